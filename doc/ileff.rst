@@ -1,0 +1,200 @@
+==============
+Ileff datasheet
+==============
+
+Ileff characterises the cells of open process kits with ngspice and writes Liberty (NLDM) that
+OpenSTA and Yosys read without a warning. Every value it writes comes from its own runs on the
+kit's device models and the kit's plain SPICE netlists, the same files that the sign-off simulates.
+The flow has five steps (devices, cells, wires, stages, paths); the cell step is built for
+combinational cells, and the other steps stand on signoff/pending with the rules of section 6.
+
+1 Kits and corners
+==================
+
+Each kit is run at its nominal supply at 25 C and at 340 K (66.85 C). The table gives the kits and
+corners that kits/ describes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Cells
+     - Models
+     - Geometry unit
+     - VDD
+     - Corners
+   * - sky130A
+     - sky130_fd_sc_hd
+     - libs.tech/combined, section tt
+     - um (the models set scale=1.0u)
+     - 1.80 V
+     - tt_025C_1v80, tt_340K_1v80
+   * - ihp-sg13g2
+     - sg13g2_stdcell
+     - cornerMOSlv.lib, section mos_tt
+     - m
+     - 1.20 V
+     - typ_1p20V_25C, typ_1p20V_340K
+
+The Liberty header (units, delay and slew thresholds, slew derate) is read from the kit's own
+Liberty of that process and supply, and written unchanged. Neither kit ships a 340 K library, so
+both corners of a kit take the header of its 25 C library. Functions, pin directions, power pins,
+footprint and area are read from the kit Liberty as facts; the index grid of a cell starts from the
+kit's index values. No timing, power or capacitance value of a shipped library is read.
+
+2 Simulation
+============
+
+A deck is a template in decks/ filled from the kit description. Each run has its own folder under
+build/runs with the deck, the kit's start-up file (.spiceinit) and the log. A worker runs one ngspice
+process at a time with ``set num_threads=1``, HOME set to the run folder, and PDK set where the kit
+needs it. ``--jobs N`` starts N workers (default: every core); the runs of all cells and corners of
+a kit share them.
+
+A run has failed when ngspice exits non-zero, when the log holds an error, fatal, "no model
+available", "could not find a valid modelname", "Timestep too small", "singular matrix" or
+"simulation(s) aborted" line, when a measure fails that the template does not declare as allowed to
+fail, when an expected value is missing, repeated or not a number, when an analysis runs at a
+temperature that the template does not declare, or when the log is empty or garbled. A failed run
+stops the step with its folder named, and nothing stands in for it.
+
+3 Combinational cells
+=====================
+
+3.1 Arcs and side states
+------------------------
+
+The arcs follow from the function. For each input, every state of the other inputs that makes the
+output follow the input is a side state of the arc, and its edge sense follows from the function.
+An arc with several side states gets a ``when`` table for each, and a default table that holds at
+each point the slowest delay and the largest slew of its states. An arc whose states differ in
+sense is non-unate.
+
+3.2 Measurement
+---------------
+
+The table gives each measured figure and its definition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - input waveform
+     - straight ramp whose full swing lasts the index slew x derate / (upper - lower slew threshold)
+   * - delay
+     - input crossing its delay threshold to output crossing its own, each edge a transient of its
+       own from the operating point of its initial state
+   * - slew
+     - time between the output's slew thresholds, divided by the derate
+   * - pin capacitance
+     - charge that the input source delivers over a full swing, over VDD, at the first grid point;
+       the largest over side states, rise and fall apart
+   * - leakage
+     - supply power in every input state at gmin 1e-16 S, which must agree within 1% with a second
+       run at 1e-17 S; the cell figure is the mean of the states
+
+Each transient runs until the output has settled: a static deck first measures, for each arc, the
+time to settle within 1% of VDD at the smallest and largest load, and each window is 1.5 times that
+time plus 20 ps. An output that is not within 2% of VDD of its rail at the end of a window fails
+the run. ngspice's measures interpolate linearly between time points, so the maximum step is a
+hundredth of the settling time in the first pass and a twentieth of the smallest output slew at the
+neighbouring points after it.
+
+3.3 Index grid
+--------------
+
+A grid starts from the kit's index values for the cell. After each pass the centre of every new
+grid cell is simulated and compared with the bilinear estimate from its four corners. A centre that
+misses by more than 2.5% and 1 ps (half of the sign-off bound of 5% or 2 ps) cuts the intervals
+whose curvature along the grid lines predicts the miss into two to four parts; when neither axis
+predicts it, both are halved. At most three passes are made. A cell whose final grid still holds a
+centre past 5% and 2 ps is left out of the Liberty and named in the report.
+
+4 Results
+=========
+
+The figures below come from the CI sample committed under models/, and from ``signoff run
+signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on it.
+
+RESULTS
+
+5 Verification
+==============
+
+Each figure is checked once, by the sign-off where it can be and by the project's own tests
+otherwise. The table gives where.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference
+     - Bound
+     - Where
+   * - delay and slew, on and between grid points
+     - fresh ngspice runs
+     - 5% or 2 ps
+     - signoff check arcs
+   * - delay and slew median
+     - kit tables at 25 C
+     - 25% (plain netlists)
+     - signoff check reference
+   * - pin capacitance, leakage
+     - fresh ngspice runs
+     - factor 1.35
+     - signoff check arcs
+   * - delay and slew measures
+     - RC steps by hand (ln 2 and ln 4 times tau)
+     - 0.5%
+     - Simulation tests
+   * - pin charge measure
+     - a 2 fF capacitor by hand
+     - 0.5%
+     - Simulation tests
+   * - leakage against gmin
+     - the same state at a tenfold lower gmin
+     - 1%
+     - every static deck; LeakageCheck tests
+   * - Liberty read by OpenSTA and Yosys
+     -
+     - no warning
+     - signoff check liberty
+   * - Yosys maps a comparator on each Liberty written
+     -
+     - every cell mapped, no warning
+     - tests/yosys/run.sh
+
+6 Parts not built yet
+=====================
+
+The parts below are planned and stand on signoff/pending. Their rules are fixed here so that the
+build follows them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Rule
+   * - device fields
+     - Fit and prove the fields of the Bulk45LVT technology model over the single-device widths of
+       the kit's cells. Off-state fields take the source current with the body tied to the source.
+       The temperature swing is proved from runs at T - 5 K and T + 5 K.
+   * - drain capacitance
+     - Fit and proof decks write ad, pd, as and ps on every device, as functions of W taken from the
+       kit's cell layouts, so the drain junction is in the measured charge.
+   * - flip-flop constraints
+     - A setup, hold, recovery or pulse-width point passes when Q and Q_N settle to the new state and
+       hold it; a removal point passes when the old state holds with no output edge. A missing edge
+       alone never decides.
+   * - internal power
+     - internal_power tables per arc on the slew and load grid: supply energy per output edge less
+       leakage over the window and the load's CV2 where the supply charges it, with one point
+       checked against a hand calculation.
+   * - path timing
+     - The OpenSTA path script sets sta_cond_default_arcs_enabled to 0 and ties every side input to
+       its non-controlling constant, so only the matching ``when`` table times a stage; Ileff's own
+       timer picks the same table.
+   * - three-state cells
+     - The output is held at the opposite rail through a resistor released at the enable edge, and
+       disable is measured against a pull resistor.

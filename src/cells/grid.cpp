@@ -1,0 +1,265 @@
+// ======================================================================
+// grid.cpp  index grids and their refinement
+// ======================================================================
+#include "cells/grid.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "kit/error.h"
+
+namespace ileff::cells {
+
+std::vector<Point> Grid::points() const {
+    std::vector<Point> out;
+    for (double s : slew)
+        for (double l : load) out.push_back({s, l});
+    return out;
+}
+
+Point Grid::midpoint(std::size_t slew_interval, std::size_t load_interval) const {
+    return {(slew.at(slew_interval) + slew.at(slew_interval + 1)) / 2,
+            (load.at(load_interval) + load.at(load_interval + 1)) / 2};
+}
+
+void check_grid(const Grid& grid, const char* origin) {
+    for (const auto* axis : {&grid.slew, &grid.load}) {
+        if (axis->size() < 2) throw Error(fmt::format("{}: index grid needs at least two points an axis", origin));
+        for (std::size_t i = 0; i < axis->size(); ++i) {
+            if (!((*axis)[i] > 0) || !std::isfinite((*axis)[i]))
+                throw Error(fmt::format("{}: index value {} is not a positive number", origin, (*axis)[i]));
+            if (i > 0 && !((*axis)[i] > (*axis)[i - 1]))
+                throw Error(fmt::format("{}: index values are not strictly increasing", origin));
+        }
+    }
+}
+
+double centre_estimate(double low_low, double low_high, double high_low, double high_high) {
+    return (low_low + low_high + high_low + high_high) / 4;
+}
+
+double relative_error(double estimate, double simulated) {
+    if (simulated == 0) return estimate == 0 ? 0 : INFINITY;
+    return std::fabs(estimate - simulated) / std::fabs(simulated);
+}
+
+bool misses(double estimate, double simulated, const SplitLimit& limit) {
+    if (!std::isfinite(estimate) || !std::isfinite(simulated))
+        throw Error("refinement: a table value is not a number");
+    double difference = std::fabs(estimate - simulated);
+    return difference > limit.fraction * std::fabs(simulated) && difference > limit.absolute;
+}
+
+Grid split(const Grid& grid, const std::set<std::size_t>& slew_intervals,
+           const std::set<std::size_t>& load_intervals) {
+    auto refine = [](const std::vector<double>& axis, const std::set<std::size_t>& marked) {
+        for (std::size_t interval : marked)
+            if (interval + 1 >= axis.size()) throw Error("refinement: interval beyond the last index point");
+        std::vector<double> out;
+        for (std::size_t i = 0; i < axis.size(); ++i) {
+            out.push_back(axis[i]);
+            if (marked.count(i)) out.push_back((axis[i] + axis[i + 1]) / 2);
+        }
+        return out;
+    };
+    return {refine(grid.slew, slew_intervals), refine(grid.load, load_intervals)};
+}
+
+namespace {
+
+// Ranks errors by how far past the limit they stand in its weaker term
+double severity(double fraction, double absolute, const SplitLimit& limit) {
+    double by_fraction = limit.fraction > 0 ? fraction / limit.fraction : INFINITY;
+    double by_absolute = limit.absolute > 0 ? absolute / limit.absolute : INFINITY;
+    return std::min(by_fraction, by_absolute);
+}
+
+}  // namespace
+
+CentreError centre_error(const Grid& grid, std::size_t i, std::size_t j, const TableValues& values,
+                         const SplitLimit& limit, const SplitLimit& bound) {
+    CentreError worst;
+    worst.centre = grid.midpoint(i, j);
+    std::vector<double> corners[4] = {values({grid.slew.at(i), grid.load.at(j)}),
+                                      values({grid.slew.at(i), grid.load.at(j + 1)}),
+                                      values({grid.slew.at(i + 1), grid.load.at(j)}),
+                                      values({grid.slew.at(i + 1), grid.load.at(j + 1)})};
+    std::vector<double> centre = values(worst.centre);
+    for (const auto& corner : corners)
+        if (corner.size() != centre.size()) throw Error("refinement: table values differ in count between points");
+    if (centre.empty()) throw Error("refinement: no table value at a point");
+
+    double worst_severity = -1;
+    for (std::size_t k = 0; k < centre.size(); ++k) {
+        double estimate = centre_estimate(corners[0][k], corners[1][k], corners[2][k], corners[3][k]);
+        double simulated = centre[k];
+        worst.split = misses(estimate, simulated, limit) || worst.split;
+        worst.bound = misses(estimate, simulated, bound) || worst.bound;
+        double fraction = relative_error(estimate, simulated);
+        double absolute = std::fabs(estimate - simulated);
+        double rank = severity(fraction, absolute, limit);
+        if (rank > worst_severity) {
+            worst_severity = rank;
+            worst.fraction = fraction;
+            worst.absolute = absolute;
+            worst.table = k;
+        }
+    }
+    return worst;
+}
+
+Refinement::Refinement(Grid start, int max_passes, SplitLimit limit, SplitLimit bound)
+    : grid_(std::move(start)), max_passes_(max_passes), limit_(limit), bound_(bound) {
+    check_grid(grid_, "refinement");
+    if (max_passes_ < 1) throw Error("refinement: at least one pass is needed");
+}
+
+std::vector<Point> Refinement::needed() const {
+    std::set<Point> wanted;
+    if (done_) return {};
+    for (const auto& point : grid_.points()) wanted.insert(point);
+    for (std::size_t i = 0; i < grid_.slew_intervals(); ++i)
+        for (std::size_t j = 0; j < grid_.load_intervals(); ++j) wanted.insert(grid_.midpoint(i, j));
+    std::vector<Point> out;
+    for (const auto& point : wanted)
+        if (!sampled_.count(point)) out.push_back(point);
+    return out;
+}
+
+std::size_t Refinement::finish_pass(const TableValues& values) {
+    if (done_) throw Error("refinement: a pass after the last one");
+    for (const auto& point : needed()) sampled_.insert(point);
+    ++passes_;
+    sampled_grid_ = grid_;
+
+    // Table values along every grid line, for the curvature of each axis
+    std::size_t rows = grid_.slew.size(), columns = grid_.load.size();
+    std::vector<std::vector<std::vector<double>>> at(rows, std::vector<std::vector<double>>(columns));
+    for (std::size_t i = 0; i < rows; ++i)
+        for (std::size_t j = 0; j < columns; ++j) at[i][j] = values({grid_.slew[i], grid_.load[j]});
+    std::size_t tables = at[0][0].size();
+
+    auto along_slew = [&](std::size_t i, std::size_t j) {
+        double worst = -1;
+        for (std::size_t column : {j, j + 1})
+            for (std::size_t k = 0; k < tables; ++k) {
+                std::vector<double> line(rows);
+                for (std::size_t r = 0; r < rows; ++r) line[r] = at[r][column].at(k);
+                worst = std::max(worst, interval_excess(grid_.slew, line, i, limit_));
+            }
+        return worst;
+    };
+    auto along_load = [&](std::size_t i, std::size_t j) {
+        double worst = -1;
+        for (std::size_t row : {i, i + 1})
+            for (std::size_t k = 0; k < tables; ++k) {
+                std::vector<double> line(columns);
+                for (std::size_t c = 0; c < columns; ++c) line[c] = at[row][c].at(k);
+                worst = std::max(worst, interval_excess(grid_.load, line, j, limit_));
+            }
+        return worst;
+    };
+    auto parts_for = [](double excess) {
+        return std::clamp(static_cast<int>(std::ceil(std::sqrt(excess * 1.25))), 2, 4);
+    };
+
+    std::map<std::size_t, int> slew_parts, load_parts;
+    std::size_t missed = 0;
+    for (std::size_t i = 0; i < grid_.slew_intervals(); ++i) {
+        for (std::size_t j = 0; j < grid_.load_intervals(); ++j) {
+            Point centre = grid_.midpoint(i, j);
+            if (judged_.count(centre)) continue;
+            CentreError error = centre_error(grid_, i, j, values, limit_, bound_);
+            judged_[centre] = error.split;
+            if (!error.split) continue;
+            ++missed;
+
+            double slew_excess = along_slew(i, j), load_excess = along_load(i, j);
+            bool slew_split = slew_excess >= 1, load_split = load_excess >= 1;
+            if (!slew_split && !load_split) slew_split = load_split = true;
+            if (slew_split) slew_parts[i] = std::max(slew_parts[i], parts_for(std::max(slew_excess, 1.0)));
+            if (load_split) load_parts[j] = std::max(load_parts[j], parts_for(std::max(load_excess, 1.0)));
+        }
+    }
+    if (missed == 0 || passes_ >= max_passes_)
+        done_ = true;
+    else
+        grid_ = split_into(grid_, slew_parts, load_parts);
+    return missed;
+}
+
+Refinement::Final Refinement::final_centres(const TableValues& values) const {
+    Final out;
+    double worst_severity = -1;
+    for (std::size_t i = 0; i < grid_.slew_intervals(); ++i) {
+        for (std::size_t j = 0; j < grid_.load_intervals(); ++j) {
+            CentreError error = centre_error(grid_, i, j, values, limit_, bound_);
+            if (error.split) ++out.misses;
+            double rank = severity(error.fraction, error.absolute, limit_);
+            if (rank > worst_severity) {
+                worst_severity = rank;
+                out.worst = error;
+            }
+            if (error.bound && !out.first_past_bound.bound) out.first_past_bound = error;
+        }
+    }
+    return out;
+}
+
+Grid split_into(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
+           const std::map<std::size_t, int>& load_parts) {
+    auto refine = [](const std::vector<double>& axis, const std::map<std::size_t, int>& marked) {
+        for (const auto& [interval, parts] : marked) {
+            if (interval + 1 >= axis.size()) throw Error("refinement: interval beyond the last index point");
+            if (parts < 1) throw Error("refinement: an interval needs at least one part");
+        }
+        std::vector<double> out;
+        for (std::size_t i = 0; i < axis.size(); ++i) {
+            out.push_back(axis[i]);
+            auto found = marked.find(i);
+            if (found == marked.end()) continue;
+            for (int k = 1; k < found->second; ++k)
+                out.push_back(axis[i] + (axis[i + 1] - axis[i]) * k / found->second);
+        }
+        return out;
+    };
+    return {refine(grid.slew, slew_parts), refine(grid.load, load_parts)};
+}
+
+double interval_excess(const std::vector<double>& axis, const std::vector<double>& values, std::size_t interval,
+                       const SplitLimit& limit) {
+    if (axis.size() != values.size()) throw Error("refinement: axis and values differ in length");
+    if (interval + 1 >= axis.size()) throw Error("refinement: interval beyond the last index point");
+    if (axis.size() < 3) return -1;
+
+    // Three points around the interval: its own two and one neighbour
+    std::size_t first = interval + 2 < axis.size() ? interval : interval - 1;
+    double x0 = axis[first], x1 = axis[first + 1], x2 = axis[first + 2];
+    double f0 = values[first], f1 = values[first + 1], f2 = values[first + 2];
+    double curvature = 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0);
+    if (interval > 0 && interval + 2 < axis.size()) {
+        double xm = axis[interval - 1], fm = values[interval - 1];
+        double other = 2 * ((f1 - f0) / (x1 - x0) - (f0 - fm) / (x0 - xm)) / (x1 - xm);
+        if (std::fabs(other) > std::fabs(curvature)) curvature = other;
+    }
+
+    double width = axis[interval + 1] - axis[interval];
+    double error = std::fabs(curvature) * width * width / 8;
+    double level = std::min(std::fabs(values[interval]), std::fabs(values[interval + 1]));
+    return severity(level > 0 ? error / level : INFINITY, error, limit);
+}
+
+std::size_t slowest(const std::vector<double>& delays) {
+    if (delays.empty()) throw Error("no side state to pick the slowest from");
+    std::size_t best = 0;
+    for (std::size_t i = 1; i < delays.size(); ++i) {
+        if (!std::isfinite(delays[i])) throw Error("side state delay is not a number");
+        if (delays[i] > delays[best]) best = i;
+    }
+    if (!std::isfinite(delays[0])) throw Error("side state delay is not a number");
+    return best;
+}
+
+}  // namespace ileff::cells

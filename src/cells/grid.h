@@ -1,0 +1,122 @@
+// ======================================================================
+// grid.h  index grids and their refinement
+// ======================================================================
+#pragma once
+
+#include <functional>
+#include <map>
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace ileff::cells {
+
+// Index point in library units
+struct Point {
+    double slew = 0, load = 0;
+    bool operator<(const Point& other) const {
+        return slew < other.slew || (slew == other.slew && load < other.load);
+    }
+    bool operator==(const Point& other) const { return slew == other.slew && load == other.load; }
+};
+
+struct Grid {
+    std::vector<double> slew, load;     // strictly increasing
+
+    std::vector<Point> points() const;
+    Point midpoint(std::size_t slew_interval, std::size_t load_interval) const;
+    std::size_t slew_intervals() const { return slew.size() - 1; }
+    std::size_t load_intervals() const { return load.size() - 1; }
+};
+
+// Throws unless both axes hold at least two strictly increasing positive values
+void check_grid(const Grid& grid, const char* origin);
+
+// Refinement limit: half of the sign-off bound of 5% or 2 ps
+struct SplitLimit {
+    double fraction = 0.025;
+    double absolute = 0;                 // in the table's unit (1 ps in library time units)
+};
+
+// The bilinear estimate at a cell centre is the mean of its four corners.
+// A centre misses when it is off by more than both the fraction of the
+// simulated value and the absolute limit.
+double centre_estimate(double low_low, double low_high, double high_low, double high_high);
+bool misses(double estimate, double simulated, const SplitLimit& limit);
+double relative_error(double estimate, double simulated);
+
+// New grid with the arithmetic midpoint of every marked interval added
+Grid split(const Grid& grid, const std::set<std::size_t>& slew_intervals,
+           const std::set<std::size_t>& load_intervals);
+
+// New grid with each marked interval cut into the given number of equal parts
+Grid split_into(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
+                const std::map<std::size_t, int>& load_parts);
+
+// Midpoint error of linear interpolation on one interval, predicted from the
+// second divided difference over it and a neighbouring point, as a multiple
+// of the split limit (1 is at the limit). Negative when the axis has fewer
+// than three points.
+double interval_excess(const std::vector<double>& axis, const std::vector<double>& values, std::size_t interval,
+                       const SplitLimit& limit);
+
+// Error of a grid cell's centre against its bilinear estimate, over every
+// table value at once; fraction and seconds belong to the worst table
+struct CentreError {
+    double fraction = 0, absolute = 0;
+    bool split = false;                  // past the split limit
+    bool bound = false;                  // past the sign-off bound
+    Point centre;
+    std::size_t table = 0;               // index of the worst table value
+};
+
+// Every table value of a cell at one point, in a fixed order
+using TableValues = std::function<std::vector<double>(const Point&)>;
+
+CentreError centre_error(const Grid& grid, std::size_t slew_interval, std::size_t load_interval,
+                         const TableValues& values, const SplitLimit& limit, const SplitLimit& bound);
+
+// Passes of grid refinement. Each pass simulates needed(); finish_pass then
+// judges the centres not judged before. For a centre that misses, each axis
+// whose interval is predicted to miss along it is cut into enough parts for
+// its predicted error to fall under the limit (at most four a pass); when
+// neither axis is predicted to miss, both are halved. Passes end when no
+// centre misses or after max_passes.
+class Refinement {
+public:
+    Refinement(Grid start, int max_passes, SplitLimit limit, SplitLimit bound);
+
+    std::vector<Point> needed() const;
+    std::size_t finish_pass(const TableValues& values);   // centres that missed
+
+    const Grid& grid() const { return grid_; }
+    const Grid& sampled_grid() const { return sampled_grid_; }   // every point of it simulated; empty before pass 1
+    int passes() const { return passes_; }
+    bool done() const { return done_; }
+    std::size_t centres_judged() const { return judged_.size(); }
+
+    // Centres of the final grid: misses past the split limit, the worst error,
+    // and the first centre past the sign-off bound (bound set) if any
+    struct Final {
+        std::size_t misses = 0;
+        CentreError worst;
+        CentreError first_past_bound;
+    };
+    Final final_centres(const TableValues& values) const;
+
+private:
+    Grid grid_;
+    Grid sampled_grid_;
+    int max_passes_;
+    SplitLimit limit_, bound_;
+    int passes_ = 0;
+    bool done_ = false;
+    std::set<Point> sampled_;
+    std::map<Point, bool> judged_;
+};
+
+// Picks the index of the largest value; ties keep the first. Throws on an empty list
+std::size_t slowest(const std::vector<double>& delays);
+
+}  // namespace ileff::cells

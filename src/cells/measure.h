@@ -1,0 +1,53 @@
+// ======================================================================
+// measure.h  ramps, thresholds and ngspice measure lines
+// ======================================================================
+#pragma once
+
+#include <string>
+
+#include "liberty/library.h"
+
+namespace ileff::cells {
+
+enum class Edge { rise, fall };
+const char* edge_name(Edge edge);
+Edge opposite(Edge edge);
+
+// Full-swing time of the straight ramp for an index slew (seconds)
+double full_ramp(double index_slew, const liberty::Header& header, Edge edge);
+
+// Slew as Liberty states it: time between the slew thresholds over the derate
+double written_slew(double threshold_time, const liberty::Header& header);
+
+// Threshold voltages of an edge
+double input_threshold(const liberty::Header& header, Edge edge, double vdd);
+double output_threshold(const liberty::Header& header, Edge edge, double vdd);
+
+// meas line: delay from the input crossing its threshold to the output crossing its own
+std::string delay_measure(const std::string& name, const std::string& input_node, Edge input_edge,
+                          const std::string& output_node, Edge output_edge,
+                          const liberty::Header& header, double vdd);
+
+// meas line: time between the slew thresholds of one output edge (not derated)
+std::string slew_measure(const std::string& name, const std::string& output_node, Edge edge,
+                         const liberty::Header& header, double vdd);
+
+// meas line: charge that a voltage source delivers between two times
+std::string charge_measure(const std::string& name, const std::string& source, double from, double to);
+
+// Leakage from a deck's run at its gmin, checked against the same state at a
+// tenfold lower gmin: the two must agree within 1%, and be positive
+double leakage_power(double at_gmin, double at_lower_gmin, const std::string& what);
+
+// An output at the end of its edge must lie within 2% of VDD of its rail
+void check_settled(double level, double rail, double vdd, const std::string& what);
+
+// Pin capacitance from the integral of an input source's current over one
+// edge. ngspice counts source current into its positive node, so a rising
+// input reads a negative integral. A result that is not positive throws.
+double pin_capacitance(double source_charge, Edge edge, double vdd, const std::string& what);
+
+// echo line read back by the log check: ileff: KEY = VALUE
+std::string result_echo(const std::string& key, const std::string& vector);
+
+}  // namespace ileff::cells

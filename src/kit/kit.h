@@ -1,0 +1,66 @@
+// ======================================================================
+// kit.h  kit description
+// ======================================================================
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ileff {
+
+struct StartupFile {
+    std::string source;            // expanded path
+    std::string target;            // name next to each deck
+};
+
+struct Corner {
+    std::string name;
+    double temperature = 0;        // C
+    std::string liberty;           // kit Liberty of the corner's process and supply
+    std::vector<std::string> models;
+};
+
+struct Kit {
+    std::string name;              // file stem: sky130, sg13g2
+    std::string process;
+    std::string signoff_kit;
+    std::string library;
+    std::string cell_prefix;
+    double vdd = 0;
+    double geometry_unit = 0;      // metres per netlist unit
+
+    std::string nmos, pmos;
+    std::string inner_device;      // "m.{instance}.m{model}": the model's device in an instance
+    double min_width = 0, min_length = 0;
+
+    // Name of the model's device inside an instance, as @NAME[w] reads it
+    std::string inner(const std::string& instance, const std::string& model) const;
+
+    std::vector<std::string> power_ports, ground_ports;
+    std::string netlist, lef, magicrc;
+    std::vector<StartupFile> startup;
+    std::map<std::string, std::string> environment;
+    std::vector<std::string> routing_layers;
+    std::vector<Corner> corners;
+
+    const Corner& corner(const std::string& name) const;
+    std::string cell_name(const std::string& short_name) const;   // o21ai_2 -> full name
+    bool is_power(const std::string& port) const;
+    bool is_ground(const std::string& port) const;
+};
+
+// Reads kits/NAME.toml; an unknown kit, missing key or bad value throws
+Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name);
+
+// Replaces $NAME and ${NAME} from the environment; an unset name throws
+std::string expand(const std::string& text);
+
+// Cell lists of kits/NAME.cells.toml
+struct CellList {
+    std::vector<std::string> brief, support, ci, full;
+};
+CellList load_cells(const std::filesystem::path& kits_folder, const std::string& name);
+
+}  // namespace ileff

@@ -1,0 +1,23 @@
+// ======================================================================
+// deck.h  deck template filling
+// ======================================================================
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+
+namespace ileff::spice {
+
+std::string read_template(const std::filesystem::path& file);
+
+// Replaces every {{field}}. An unknown field, a field left unused, or a
+// brace expression followed directly by a letter (ngspice drops such a
+// suffix silently) throws ileff::Error.
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
+                          const std::string& origin);
+
+// Number in the form decks use: up to ten digits, never a suffix
+std::string spice_number(double value);
+
+}  // namespace ileff::spice

@@ -1,0 +1,358 @@
+// ======================================================================
+// logcheck.cpp  failed-run rules for ngspice logs
+// ======================================================================
+#include "spice/logcheck.h"
+
+#include <fmt/format.h>
+
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <map>
+#include <optional>
+#include <sstream>
+
+namespace ileff::spice {
+
+namespace {
+
+constexpr double kTemperatureTolerance = 1e-6;   // C
+
+// ----------------------------------------------------------------------
+// Text helpers
+// ----------------------------------------------------------------------
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+bool is_blank(char c)
+{
+    return c == ' ' || c == '\t' || c == '\r' || c == '\n' || c == '\f' || c == '\v';
+}
+
+std::string trim(const std::string& text)
+{
+    size_t first = 0;
+    while (first < text.size() && is_blank(text[first]))
+        ++first;
+    size_t last = text.size();
+    while (last > first && is_blank(text[last - 1]))
+        --last;
+    return text.substr(first, last - first);
+}
+
+std::vector<std::string> words(const std::string& text)
+{
+    std::vector<std::string> result;
+    std::istringstream stream(text);
+    std::string word;
+    while (stream >> word)
+        result.push_back(word);
+    return result;
+}
+
+bool is_word_char(char c)
+{
+    return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
+}
+
+// Whole-word search in a lower-cased line
+bool has_word(const std::string& line, const std::string& word)
+{
+    for (size_t at = line.find(word); at != std::string::npos; at = line.find(word, at + 1)) {
+        bool starts = at == 0 || !is_word_char(line[at - 1]);
+        size_t end = at + word.size();
+        bool ends = end == line.size() || !is_word_char(line[end]);
+        if (starts && ends)
+            return true;
+    }
+    return false;
+}
+
+bool starts_with(const std::string& text, const std::string& prefix)
+{
+    return text.compare(0, prefix.size(), prefix) == 0;
+}
+
+// ----------------------------------------------------------------------
+// Values as ngspice prints them
+// ----------------------------------------------------------------------
+
+enum class Reading { number, not_finite, garbled };
+
+// Plain decimal with an optional exponent; nan and inf forms are read as
+// not finite rather than garbled so the fault says what ngspice produced
+Reading read_value(const std::string& text, double& value)
+{
+    size_t at = 0;
+    if (at < text.size() && (text[at] == '+' || text[at] == '-'))
+        ++at;
+
+    std::string word = lower(text.substr(at));
+    if (starts_with(word, "nan") || word == "inf" || word == "infinity")
+        return Reading::not_finite;
+
+    size_t digits = 0;
+    while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at]))) {
+        ++at;
+        ++digits;
+    }
+    if (at < text.size() && text[at] == '.') {
+        ++at;
+        while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at]))) {
+            ++at;
+            ++digits;
+        }
+    }
+    if (digits == 0)
+        return Reading::garbled;
+
+    if (at < text.size() && (text[at] == 'e' || text[at] == 'E')) {
+        ++at;
+        if (at < text.size() && (text[at] == '+' || text[at] == '-'))
+            ++at;
+        size_t exponent_digits = 0;
+        while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at]))) {
+            ++at;
+            ++exponent_digits;
+        }
+        if (exponent_digits == 0)
+            return Reading::garbled;
+    }
+    if (at != text.size())
+        return Reading::garbled;
+
+    value = std::strtod(text.c_str(), nullptr);
+    return std::isfinite(value) ? Reading::number : Reading::not_finite;
+}
+
+struct ResultLine {
+    std::string name;
+    std::string value;
+};
+
+// First run of characters without blanks or an equals sign
+std::string leading_name(const std::string& rest, size_t* end = nullptr)
+{
+    size_t at = 0;
+    while (at < rest.size() && is_blank(rest[at]))
+        ++at;
+    size_t start = at;
+    while (at < rest.size() && !is_blank(rest[at]) && rest[at] != '=')
+        ++at;
+    if (end)
+        *end = at;
+    return rest.substr(start, at - start);
+}
+
+// NAME = VALUE after the ileff: prefix
+std::optional<ResultLine> split_result(const std::string& rest)
+{
+    size_t at = 0;
+    std::string name = leading_name(rest, &at);
+    while (at < rest.size() && is_blank(rest[at]))
+        ++at;
+    if (name.empty() || at >= rest.size() || rest[at] != '=')
+        return std::nullopt;
+
+    std::string value = trim(rest.substr(at + 1));
+    if (value.empty())
+        return std::nullopt;
+    for (char c : value)
+        if (is_blank(c))
+            return std::nullopt;
+    return ResultLine{name, value};
+}
+
+// ----------------------------------------------------------------------
+// Failed measures
+// ----------------------------------------------------------------------
+
+// "Error: measure  NAME  FUNCTION(WHICH) : REASON"
+std::optional<std::string> measure_error_name(const std::string& line)
+{
+    std::vector<std::string> parts = words(line);
+    if (parts.size() < 3 || lower(parts[0]) != "error:" || lower(parts[1]) != "measure")
+        return std::nullopt;
+    return parts[2];
+}
+
+// " meas tran NAME ... failed!", with or without the leading dot
+std::optional<std::string> measure_echo_name(const std::string& line)
+{
+    std::vector<std::string> parts = words(line);
+    if (parts.size() < 3 || parts.back().size() < 7 ||
+        lower(parts.back()).compare(parts.back().size() - 7, 7, "failed!") != 0)
+        return std::nullopt;
+
+    std::string command = lower(parts[0]);
+    if (command[0] == '.')
+        command.erase(0, 1);
+    if (command != "meas" && command != "measure")
+        return std::nullopt;
+    return parts[2];
+}
+
+std::optional<std::string> declared(const std::set<std::string>& may_fail, const std::string& name)
+{
+    for (const std::string& measure : may_fail)
+        if (lower(measure) == lower(name))
+            return measure;
+    return std::nullopt;
+}
+
+// ----------------------------------------------------------------------
+// Reported failures
+// ----------------------------------------------------------------------
+
+std::optional<std::string> reported_failure(const std::string& line)
+{
+    static const char* const phrases[] = {
+        "no model available",
+        "could not find a valid modelname",
+        "timestep too small",
+        "singular matrix",
+        "simulation(s) aborted",
+    };
+
+    std::string text = lower(line);
+    for (const char* phrase : phrases)
+        if (text.find(phrase) != std::string::npos)
+            return std::string(phrase);
+    if (has_word(text, "error"))
+        return std::string("error");
+    if (has_word(text, "fatal"))
+        return std::string("fatal");
+    return std::nullopt;
+}
+
+// "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"
+std::optional<std::string> analysis_temperature(const std::string& line)
+{
+    static const std::string prefix = "doing analysis at temp";
+    std::string text = lower(line);
+    if (!starts_with(text, prefix))
+        return std::nullopt;
+
+    std::vector<std::string> parts = words(line.substr(prefix.size()));
+    if (parts.size() >= 2 && parts[0] == "=")
+        return parts[1];
+    if (!parts.empty() && parts[0].size() > 1 && parts[0][0] == '=')
+        return parts[0].substr(1);
+    return std::string();
+}
+
+}  // namespace
+
+LogResult check_log(const std::string& log, int exit_code, const LogRules& rules)
+{
+    LogResult result;
+    auto fault = [&](int number, const std::string& what, const std::string& line) {
+        result.faults.push_back(fmt::format("log line {}: {}: \"{}\"", number, what, line));
+    };
+
+    if (exit_code != 0)
+        result.faults.push_back(fmt::format("ngspice exited with code {}", exit_code));
+
+    bool empty = trim(log).empty();
+    if (empty)
+        result.faults.push_back("log is empty");
+
+    std::map<std::string, int> printed;   // result name to its line
+    std::istringstream stream(log);
+    std::string raw;
+    int number = 0;
+
+    while (std::getline(stream, raw)) {
+        ++number;
+        std::string line = trim(raw);
+        if (line.empty())
+            continue;
+
+        // Result lines
+        if (starts_with(line, "ileff:")) {
+            std::optional<ResultLine> entry = split_result(line.substr(6));
+            if (!entry) {
+                fault(number, "garbled result line, expected ileff: NAME = VALUE", line);
+                std::string name = leading_name(line.substr(6));
+                if (!name.empty())
+                    printed.emplace(name, number);
+                continue;
+            }
+            auto [previous, first] = printed.emplace(entry->name, number);
+            if (!first) {
+                fault(number, fmt::format("result {} printed twice (first on line {})", entry->name,
+                                          previous->second), line);
+                continue;
+            }
+            double value = 0.0;
+            switch (read_value(entry->value, value)) {
+            case Reading::number:
+                result.values[entry->name] = value;
+                break;
+            case Reading::not_finite:
+                fault(number, fmt::format("result {} is not a finite number", entry->name), line);
+                break;
+            case Reading::garbled:
+                fault(number, fmt::format("result {} has a garbled value", entry->name), line);
+                break;
+            }
+            continue;
+        }
+
+        // Analyses and their temperatures
+        if (std::optional<std::string> temperature = analysis_temperature(line)) {
+            ++result.analyses;
+            double value = 0.0;
+            if (read_value(*temperature, value) != Reading::number) {
+                fault(number, "analysis line with a garbled temperature", line);
+                continue;
+            }
+            bool known = false;
+            for (double allowed : rules.temperatures)
+                known = known || std::abs(value - allowed) <= kTemperatureTolerance;
+            if (rules.temperatures.empty())
+                fault(number, "analysis run, but the deck declares no temperature", line);
+            else if (!known)
+                fault(number, fmt::format("analysis at {} C, a temperature the deck does not declare", value),
+                      line);
+            continue;
+        }
+
+        // Failed measures, as an error line and an echo of the command
+        if (std::optional<std::string> name = measure_error_name(line)) {
+            std::optional<std::string> declaration = declared(rules.may_fail, *name);
+            if (declaration && lower(line).find("out of interval") != std::string::npos)
+                result.not_captured.insert(*declaration);
+            else if (declaration)
+                fault(number, fmt::format("measure {} failed for a reason other than out of interval", *name),
+                      line);
+            else
+                fault(number, fmt::format("measure {} failed and is not declared may-fail", *name), line);
+            continue;
+        }
+        if (std::optional<std::string> name = measure_echo_name(line)) {
+            if (!declared(rules.may_fail, *name))
+                fault(number, fmt::format("measure {} failed and is not declared may-fail", *name), line);
+            continue;
+        }
+
+        if (std::optional<std::string> kind = reported_failure(line))
+            fault(number, fmt::format("ngspice reports {}", *kind), line);
+    }
+
+    if (!empty && result.analyses == 0)
+        result.faults.push_back("log holds no analysis (no \"Doing analysis at TEMP\" line)");
+
+    for (const std::string& name : rules.expected)
+        if (!printed.count(name))
+            result.faults.push_back(fmt::format("expected result {} is missing from the log", name));
+
+    return result;
+}
+
+}  // namespace ileff::spice

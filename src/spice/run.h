@@ -1,0 +1,74 @@
+// ======================================================================
+// run.h  ngspice runs, one folder and process each
+// ======================================================================
+#pragma once
+
+#include <filesystem>
+#include <iosfwd>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+#include "spice/logcheck.h"
+
+namespace ileff::spice {
+
+struct Run {
+    std::string name;              // folder below the runs root, e.g. sky130/tt_025C_1v80/inv_1/pass1
+    std::string deck;              // filled deck text
+    LogRules rules;
+    int transients = 0;            // planned transient analyses, for the report
+};
+
+struct RunOutcome {
+    std::filesystem::path folder;
+    LogResult log;
+    double seconds = 0;
+};
+
+// Runs that depend on each other, such as a cell's passes: each run is made
+// from the results of the ones before it
+class Chain {
+public:
+    virtual ~Chain() = default;
+    virtual std::optional<Run> next() = 0;                   // none when the chain is finished
+    virtual void finished(const RunOutcome& outcome) = 0;    // the run that next() gave, passed
+};
+
+// Starts at most jobs ngspice processes at once, each in its own folder,
+// with the kit's start-up files beside the deck and HOME set to the folder
+// so that no user .spiceinit is read.
+class Runner {
+public:
+    Runner(std::filesystem::path root, const Kit& kit, int jobs, std::ostream* progress);
+
+    // Results follow the order of runs. When a run fails, no new run is
+    // started and Error is thrown naming the folder of the first failure.
+    std::vector<RunOutcome> run(const std::vector<Run>& runs);
+
+    // Runs every chain to its end, one run of a chain at a time. A failed
+    // run, or an error thrown by a chain, stops every chain and is thrown.
+    void run(const std::vector<Chain*>& chains);
+
+    int processes() const { return processes_; }
+    int transients() const { return transients_; }
+
+private:
+    RunOutcome execute(const Run& run);
+
+    std::filesystem::path root_;
+    const Kit& kit_;
+    int jobs_;
+    std::ostream* progress_;
+    int processes_ = 0;
+    int transients_ = 0;
+};
+
+// Default worker count: the cores this process may use
+int default_jobs();
+
+// Runs ngspice once in folder on deck.sp; returns the exit code and leaves ngspice.log
+int run_ngspice(const std::filesystem::path& folder, const std::vector<std::string>& environment);
+
+}  // namespace ileff::spice

@@ -1,0 +1,439 @@
+// ======================================================================
+// test_grid.cpp  tests of index grids and their refinement
+// ======================================================================
+#include "cells/grid.h"
+
+#include "kit/error.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace ileff::cells {
+namespace {
+
+template <typename Call>
+void expect_error(Call call, std::initializer_list<std::string> pieces)
+{
+    try {
+        call();
+        ADD_FAILURE() << "no ileff::Error thrown";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        for (const std::string& piece : pieces)
+            EXPECT_NE(message.find(piece), std::string::npos) << "'" << piece << "' not in: " << message;
+    }
+}
+
+const double nan = std::numeric_limits<double>::quiet_NaN();
+
+// Half the sign-off bound of 5% or 2 ps, in seconds
+const SplitLimit split_limit{0.025, 1e-12};
+
+// ----------------------------------------------------------------------
+// Grid shape
+// ----------------------------------------------------------------------
+
+TEST(GridCheck, GoodGrid)
+{
+    EXPECT_NO_THROW(check_grid({{0.01, 0.1, 1.5}, {0.0005, 0.002}}, "good.lib"));
+}
+
+TEST(GridCheck, OnePointThrows)
+{
+    expect_error([] { check_grid({{0.1}, {0.001, 0.002}}, "slew.lib"); }, {"slew.lib", "two points"});
+    expect_error([] { check_grid({{0.1, 0.2}, {0.001}}, "load.lib"); }, {"load.lib", "two points"});
+    expect_error([] { check_grid({{}, {0.001, 0.002}}, "empty.lib"); }, {"empty.lib"});
+}
+
+TEST(GridCheck, NonIncreasingAxisThrows)
+{
+    expect_error([] { check_grid({{0.1, 0.1, 0.3}, {0.001, 0.002}}, "equal.lib"); }, {"equal.lib", "increasing"});
+    expect_error([] { check_grid({{0.1, 0.3, 0.2}, {0.001, 0.002}}, "falling.lib"); },
+                 {"falling.lib", "increasing"});
+    expect_error([] { check_grid({{0.1, 0.2}, {0.002, 0.001}}, "load.lib"); }, {"load.lib", "increasing"});
+}
+
+TEST(GridCheck, ZeroOrNegativeThrows)
+{
+    expect_error([] { check_grid({{0, 0.1}, {0.001, 0.002}}, "zero.lib"); }, {"zero.lib", "positive"});
+    expect_error([] { check_grid({{-0.1, 0.1}, {0.001, 0.002}}, "negative.lib"); }, {"negative.lib", "positive"});
+    expect_error([] { check_grid({{0.1, 0.2}, {0, 0.002}}, "load.lib"); }, {"load.lib", "positive"});
+    expect_error([] { check_grid({{0.1, nan}, {0.001, 0.002}}, "nan.lib"); }, {"nan.lib"});
+}
+
+// ----------------------------------------------------------------------
+// Split
+// ----------------------------------------------------------------------
+
+using Marks = std::set<std::size_t>;
+using Parts = std::map<std::size_t, int>;
+
+TEST(GridSplit, MarkedIntervalsOnly)
+{
+    Grid grid{{0.1, 0.3, 0.9, 1.5}, {0.001, 0.005, 0.02}};
+    Grid refined = split(grid, Marks{0, 2}, Marks{1});
+    EXPECT_EQ(refined.slew, (std::vector<double>{0.1, 0.2, 0.3, 0.9, 1.2, 1.5}));
+    EXPECT_EQ(refined.load, (std::vector<double>{0.001, 0.005, 0.0125, 0.02}));
+}
+
+TEST(GridSplit, NothingMarkedLeavesTheGrid)
+{
+    Grid grid{{0.1, 0.3}, {0.001, 0.005}};
+    Grid same = split(grid, Marks{}, Marks{});
+    EXPECT_EQ(same.slew, grid.slew);
+    EXPECT_EQ(same.load, grid.load);
+}
+
+TEST(GridSplit, IntervalFromTheLastPointThrows)
+{
+    Grid grid{{0.1, 0.3, 0.9}, {0.001, 0.005}};
+    expect_error([&] { split(grid, Marks{2}, Marks{}); }, {"beyond"});
+    expect_error([&] { split(grid, Marks{}, Marks{1}); }, {"beyond"});
+}
+
+TEST(GridSplit, IntervalPastTheAxisThrows)
+{
+    Grid grid{{0.1, 0.3, 0.9}, {0.001, 0.005}};
+    expect_error([&] { split(grid, Marks{5}, Marks{}); }, {"beyond"});
+    expect_error([&] { split(grid, Marks{}, Marks{7}); }, {"beyond"});
+}
+
+TEST(GridSplit, IntoEqualParts)
+{
+    Grid grid{{0.1, 0.4, 1.0}, {0.001, 0.005}};
+    Grid refined = split_into(grid, Parts{{0, 3}, {1, 2}}, Parts{{0, 4}});
+    ASSERT_EQ(refined.slew.size(), 6u);
+    EXPECT_DOUBLE_EQ(refined.slew[1], 0.2);
+    EXPECT_DOUBLE_EQ(refined.slew[2], 0.3);
+    EXPECT_DOUBLE_EQ(refined.slew[4], 0.7);
+    ASSERT_EQ(refined.load.size(), 5u);
+    EXPECT_DOUBLE_EQ(refined.load[1], 0.002);
+    EXPECT_DOUBLE_EQ(refined.load[2], 0.003);
+    EXPECT_DOUBLE_EQ(refined.load[3], 0.004);
+
+    expect_error([&] { split_into(grid, Parts{{2, 2}}, Parts{}); }, {"beyond"});
+    expect_error([&] { split_into(grid, Parts{{9, 2}}, Parts{}); }, {"beyond"});
+    expect_error([&] { split_into(grid, Parts{{0, 0}}, Parts{}); }, {"part"});
+}
+
+// ----------------------------------------------------------------------
+// Centre errors
+// ----------------------------------------------------------------------
+
+TEST(GridMisses, CentreEstimateIsTheMeanOfTheCorners)
+{
+    EXPECT_DOUBLE_EQ(centre_estimate(10, 12, 14, 20), 14);
+    EXPECT_DOUBLE_EQ(centre_estimate(20, 14, 12, 10), 14);
+}
+
+TEST(GridMisses, RelativeError)
+{
+    EXPECT_DOUBLE_EQ(relative_error(105, 100), 0.05);
+    EXPECT_DOUBLE_EQ(relative_error(95, 100), 0.05);
+    EXPECT_DOUBLE_EQ(relative_error(-105, -100), 0.05);
+    EXPECT_DOUBLE_EQ(relative_error(0, 0), 0);
+    EXPECT_TRUE(std::isinf(relative_error(1, 0)));
+}
+
+TEST(GridMisses, PastBothTermsSplits)
+{
+    // 2.6% and 2.6 ps
+    EXPECT_TRUE(misses(102.6e-12, 100e-12, split_limit));
+    EXPECT_TRUE(misses(97.4e-12, 100e-12, split_limit));
+
+    // 2.6% and 2 ps
+    EXPECT_TRUE(misses(2e-12 / 0.026 + 2e-12, 2e-12 / 0.026, split_limit));
+}
+
+TEST(GridMisses, InsideTheFractionDoesNotSplit)
+{
+    // 2.4% and 2 ps
+    double simulated = 2e-12 / 0.024;
+    EXPECT_FALSE(misses(simulated + 2e-12, simulated, split_limit));
+    EXPECT_FALSE(misses(simulated - 2e-12, simulated, split_limit));
+}
+
+TEST(GridMisses, InsideTheAbsoluteTermDoesNotSplit)
+{
+    // 10% and 0.5 ps
+    EXPECT_FALSE(misses(5.5e-12, 5e-12, split_limit));
+    EXPECT_FALSE(misses(4.5e-12, 5e-12, split_limit));
+}
+
+TEST(GridMisses, AtTheLimitDoesNotSplit)
+{
+    // 2.95 ps off 118 ps is 2.5% exactly, also in binary
+    ASSERT_EQ(std::fabs(120.95e-12 - 118e-12), 0.025 * 118e-12);
+    EXPECT_FALSE(misses(120.95e-12, 118e-12, split_limit));
+
+    // 1 ps off 2.2 ps is 1 ps exactly, also in binary
+    ASSERT_EQ(std::fabs(1.2e-12 - 2.2e-12), 1e-12);
+    EXPECT_FALSE(misses(1.2e-12, 2.2e-12, split_limit));
+}
+
+TEST(GridMisses, NotANumberThrows)
+{
+    expect_error([] { misses(nan, 100e-12, split_limit); }, {"not a number"});
+    expect_error([] { misses(100e-12, nan, split_limit); }, {"not a number"});
+}
+
+// Two table values (ps) on a 2x2 grid whose corners all differ. The second
+// table bends far more at the centre than the first.
+class GridCentreError : public ::testing::Test {
+protected:
+    Grid grid{{0.1, 0.3}, {0.01, 0.05}};
+    SplitLimit limit{0.025, 1};
+    SplitLimit bound{0.05, 2};
+
+    // Corners give the estimates 13.25 and 28.75, the centre is 13.2 and 25
+    std::map<Point, std::vector<double>> points{
+        {{0.1, 0.01}, {10, 20}}, {{0.1, 0.05}, {12, 25}}, {{0.3, 0.01}, {14, 30}},
+        {{0.3, 0.05}, {17, 40}}, {{0.2, 0.03}, {13.2, 25}},
+    };
+
+    TableValues values(bool swapped) const
+    {
+        return [this, swapped](const Point& point) {
+            for (const auto& [at, table] : points) {
+                if (!near(at, point))
+                    continue;
+                std::vector<double> out = table;
+                if (swapped)
+                    std::swap(out[0], out[1]);
+                return out;
+            }
+            ADD_FAILURE() << "no value at slew " << point.slew << ", load " << point.load;
+            return std::vector<double>{0, 0};
+        };
+    }
+
+    // Midpoints carry rounding, so points match to a part in 1e9
+    static bool near(const Point& first, const Point& second)
+    {
+        return std::fabs(first.slew - second.slew) <= 1e-9 * std::fabs(first.slew) &&
+               std::fabs(first.load - second.load) <= 1e-9 * std::fabs(first.load);
+    }
+};
+
+TEST_F(GridCentreError, WorstTableLast)
+{
+    CentreError error = centre_error(grid, 0, 0, values(false), limit, bound);
+    EXPECT_NEAR(error.fraction, 3.75 / 25, 1e-12);
+    EXPECT_NEAR(error.absolute, 3.75, 1e-12);
+    EXPECT_TRUE(error.split);
+    EXPECT_TRUE(error.bound);
+    EXPECT_TRUE(near(error.centre, {0.2, 0.03})) << error.centre.slew << ", " << error.centre.load;
+}
+
+TEST_F(GridCentreError, WorstTableFirst)
+{
+    CentreError error = centre_error(grid, 0, 0, values(true), limit, bound);
+    EXPECT_NEAR(error.fraction, 3.75 / 25, 1e-12);
+    EXPECT_NEAR(error.absolute, 3.75, 1e-12);
+    EXPECT_TRUE(error.split);
+    EXPECT_TRUE(error.bound);
+}
+
+TEST_F(GridCentreError, SplitInsideTheBound)
+{
+    // Second table at the centre: 27.5 is 1.25 off 28.75, 4.5%
+    points[{0.2, 0.03}] = {13.2, 27.5};
+    for (bool swapped : {false, true}) {
+        CentreError error = centre_error(grid, 0, 0, values(swapped), limit, bound);
+        EXPECT_NEAR(error.absolute, 1.25, 1e-12) << swapped;
+        EXPECT_NEAR(error.fraction, 1.25 / 27.5, 1e-12) << swapped;
+        EXPECT_TRUE(error.split) << swapped;
+        EXPECT_FALSE(error.bound) << swapped;
+    }
+}
+
+TEST_F(GridCentreError, InsideTheLimit)
+{
+    // Second table at the centre: 28.0 is 0.75 off 28.75, 2.7% but under 1 ps
+    points[{0.2, 0.03}] = {13.2, 28};
+    for (bool swapped : {false, true}) {
+        CentreError error = centre_error(grid, 0, 0, values(swapped), limit, bound);
+        EXPECT_NEAR(error.absolute, 0.75, 1e-12) << swapped;
+        EXPECT_FALSE(error.split) << swapped;
+        EXPECT_FALSE(error.bound) << swapped;
+    }
+}
+
+TEST_F(GridCentreError, CountMismatchThrows)
+{
+    auto uneven = [](const Point& point) {
+        return near(point, {0.2, 0.03}) ? std::vector<double>{1} : std::vector<double>{1, 2};
+    };
+    expect_error([&] { centre_error(grid, 0, 0, uneven, limit, bound); }, {"count"});
+}
+
+// ----------------------------------------------------------------------
+// Refinement passes
+// ----------------------------------------------------------------------
+
+// Delay-like tables in ns over slew (ns) and load (pF)
+TableValues plane()
+{
+    return [](const Point& point) { return std::vector<double>{0.02 + 0.3 * point.slew + 4.0 * point.load}; };
+}
+
+TableValues curved()
+{
+    return [](const Point& point) { return std::vector<double>{1 / point.slew + point.load * point.load}; };
+}
+
+const SplitLimit ns_limit{0.025, 0.001};
+const SplitLimit ns_bound{0.05, 0.002};
+
+bool same_grid(const Grid& first, const Grid& second)
+{
+    return first.slew == second.slew && first.load == second.load;
+}
+
+TEST(Refinement, PlaneFinishesAfterOnePass)
+{
+    Grid start{{0.1, 0.5, 1.5}, {0.001, 0.01, 0.1}};
+    Refinement refinement(start, 3, ns_limit, ns_bound);
+
+    // 3x3 points and 2x2 centres
+    EXPECT_EQ(refinement.needed().size(), 9u + 4u);
+
+    EXPECT_EQ(refinement.finish_pass(plane()), 0u);
+    EXPECT_TRUE(refinement.done());
+    EXPECT_EQ(refinement.passes(), 1);
+    EXPECT_EQ(refinement.centres_judged(), 4u);
+    EXPECT_TRUE(same_grid(refinement.grid(), start));
+    EXPECT_TRUE(refinement.needed().empty());
+}
+
+// Every grid point and centre of a grid
+std::set<Point> wanted(const Grid& grid)
+{
+    std::set<Point> out;
+    for (const auto& point : grid.points())
+        out.insert(point);
+    for (std::size_t i = 0; i < grid.slew_intervals(); ++i)
+        for (std::size_t j = 0; j < grid.load_intervals(); ++j)
+            out.insert(grid.midpoint(i, j));
+    return out;
+}
+
+bool holds(const Grid& grid, const Grid& coarser)
+{
+    auto within = [](const std::vector<double>& axis, const std::vector<double>& part) {
+        return std::includes(axis.begin(), axis.end(), part.begin(), part.end());
+    };
+    return within(grid.slew, coarser.slew) && within(grid.load, coarser.load);
+}
+
+TEST(Refinement, CurvedSplitsTwiceAndStopsAfterThreePasses)
+{
+    Grid start{{0.5, 1, 2}, {0.1, 0.5, 1}};
+    Refinement refinement(start, 10, ns_limit, ns_bound);
+
+    // Pass 1 on 3x3 points and 2x2 centres. The estimates of all four centres
+    // are 12% to 17% above 1/slew + load^2.
+    auto first = refinement.needed();
+    EXPECT_EQ(first.size(), 9u + 4u);
+    std::set<Point> sampled(first.begin(), first.end());
+    EXPECT_EQ(refinement.finish_pass(curved()), 4u);
+    EXPECT_FALSE(refinement.done());
+    EXPECT_EQ(refinement.passes(), 1);
+    Grid after_first = refinement.grid();
+    EXPECT_TRUE(holds(after_first, start));
+    EXPECT_GT(after_first.slew.size(), start.slew.size());
+    EXPECT_GT(after_first.load.size(), start.load.size());
+
+    // Pass 2 simulates only the points pass 1 did not
+    auto second = refinement.needed();
+    std::size_t fresh = 0;
+    for (const auto& point : wanted(after_first))
+        fresh += sampled.count(point) ? 0 : 1;
+    EXPECT_EQ(second.size(), fresh);
+    for (const auto& point : second)
+        EXPECT_EQ(sampled.count(point), 0u) << "slew " << point.slew << ", load " << point.load;
+    EXPECT_GT(refinement.finish_pass(curved()), 0u);
+    EXPECT_FALSE(refinement.done());
+    EXPECT_EQ(refinement.passes(), 2);
+    Grid after_second = refinement.grid();
+    EXPECT_TRUE(holds(after_second, after_first));
+    EXPECT_GT(after_second.slew.size() * after_second.load.size(), after_first.slew.size() * after_first.load.size());
+
+    // Pass 3 finds every new centre inside the limit
+    EXPECT_FALSE(refinement.needed().empty());
+    EXPECT_EQ(refinement.finish_pass(curved()), 0u);
+    EXPECT_TRUE(refinement.done());
+    EXPECT_EQ(refinement.passes(), 3);
+    EXPECT_TRUE(refinement.needed().empty());
+    EXPECT_TRUE(same_grid(refinement.grid(), after_second));
+
+    expect_error([&] { refinement.finish_pass(curved()); }, {"after the last"});
+}
+
+TEST(Refinement, MaxPassesOneStopsAfterOnePass)
+{
+    Grid start{{0.5, 1, 2}, {0.1, 0.5, 1}};
+    Refinement refinement(start, 1, ns_limit, ns_bound);
+
+    EXPECT_EQ(refinement.needed().size(), 9u + 4u);
+    EXPECT_EQ(refinement.finish_pass(curved()), 4u);
+    EXPECT_TRUE(refinement.done());
+    EXPECT_EQ(refinement.passes(), 1);
+    EXPECT_TRUE(same_grid(refinement.grid(), start));
+    EXPECT_TRUE(refinement.needed().empty());
+
+    auto final = refinement.final_centres(curved());
+    EXPECT_EQ(final.misses, 4u);
+    EXPECT_TRUE(final.first_past_bound.bound);
+
+    expect_error([&] { refinement.finish_pass(curved()); }, {"after the last"});
+}
+
+TEST(Refinement, BadStartThrows)
+{
+    expect_error([] { Refinement({{0.5}, {0.1, 0.5}}, 3, ns_limit, ns_bound); }, {"refinement"});
+    expect_error([] { Refinement({{0.5, 1}, {0.1, 0.5}}, 0, ns_limit, ns_bound); }, {"pass"});
+}
+
+// ----------------------------------------------------------------------
+// Slowest side state
+// ----------------------------------------------------------------------
+
+TEST(Slowest, LargerOfTwoInBothOrders)
+{
+    EXPECT_EQ(slowest({1, 2}), 1u);
+    EXPECT_EQ(slowest({2, 1}), 0u);
+}
+
+TEST(Slowest, LargestInTheMiddle)
+{
+    EXPECT_EQ(slowest({1e-10, 3e-10, 2e-10}), 1u);
+}
+
+TEST(Slowest, TieKeepsTheFirst)
+{
+    EXPECT_EQ(slowest({2, 2}), 0u);
+}
+
+TEST(Slowest, EmptyThrows)
+{
+    expect_error([] { slowest({}); }, {"slowest"});
+}
+
+TEST(Slowest, NotANumberThrows)
+{
+    expect_error([] { slowest({nan, 1}); }, {"not a number"});
+    expect_error([] { slowest({1, nan}); }, {"not a number"});
+    expect_error([] { slowest({1, nan, 2}); }, {"not a number"});
+    expect_error([] { slowest({nan}); }, {"not a number"});
+}
+
+}  // namespace
+}  // namespace ileff::cells

@@ -1,0 +1,195 @@
+// ======================================================================
+// test_simulation.cpp  ngspice runs against hand calculations
+// ======================================================================
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+#include <unistd.h>
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include "cells/measure.h"
+#include "kit/error.h"
+#include "kit/kit.h"
+#include "spice/deck.h"
+#include "spice/netlist.h"
+#include "spice/run.h"
+
+namespace fs = std::filesystem;
+using namespace ileff;
+
+namespace {
+
+const fs::path source_dir = ILEFF_SOURCE_DIR;
+
+fs::path scratch(const std::string& name) {
+    auto folder = fs::temp_directory_path() / fmt::format("ileff-test-{}-{}", getpid(), name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+bool have_kits() { return std::getenv("PDK_ROOT") != nullptr; }
+
+// Header with 50% delay thresholds and 20%/80% slew thresholds
+liberty::Header plain_header() {
+    liberty::Header header;
+    header.time_unit = 1e-9;
+    header.capacitance_unit = 1e-12;
+    header.voltage_unit = 1;
+    header.leakage_unit = 1e-9;
+    header.input_threshold_rise = header.input_threshold_fall = 0.5;
+    header.output_threshold_rise = header.output_threshold_fall = 0.5;
+    header.slew_lower_rise = header.slew_lower_fall = 0.2;
+    header.slew_upper_rise = header.slew_upper_fall = 0.8;
+    header.slew_derate = 1;
+    return header;
+}
+
+spice::RunOutcome run_one(const Kit& kit, const std::string& name, const std::string& deck,
+                          const spice::LogRules& rules) {
+    spice::Runner runner(scratch(name), kit, 1, nullptr);
+    spice::Run run;
+    run.name = name;
+    run.deck = deck;
+    run.rules = rules;
+    return runner.run({run}).front();
+}
+
+// ----------------------------------------------------------------------
+// Delay and slew measures on an RC step
+// ----------------------------------------------------------------------
+
+struct RcResult {
+    double rise_delay, fall_delay, rise_slew, fall_slew;
+};
+
+RcResult run_rc() {
+    using cells::Edge;
+    auto header = plain_header();
+    std::string measures;
+    measures += cells::delay_measure("dr", "in", Edge::rise, "out", Edge::rise, header, 1.0) + "\n";
+    measures += cells::delay_measure("df", "in", Edge::fall, "out", Edge::fall, header, 1.0) + "\n";
+    measures += cells::slew_measure("sr", "out", Edge::rise, header, 1.0) + "\n";
+    measures += cells::slew_measure("sf", "out", Edge::fall, header, 1.0) + "\n";
+    for (const char* name : {"dr", "df", "sr", "sf"}) measures += cells::result_echo(name, name) + "\n";
+
+    auto text = spice::read_template(source_dir / "tests/cases/decks/rc_step.sp");
+    auto deck = spice::fill_template(text, {{"measures", measures}}, "rc_step.sp");
+    Kit kit;
+    kit.name = "rc";
+    spice::LogRules rules;
+    rules.temperatures = {27};
+    rules.expected = {"dr", "df", "sr", "sf"};
+    auto outcome = run_one(kit, "rc", deck, rules);
+    const auto& values = outcome.log.values;
+    return {values.at("dr"), values.at("df"), cells::written_slew(values.at("sr"), header),
+            cells::written_slew(values.at("sf"), header)};
+}
+
+}  // namespace
+
+// 1 kohm into 1 pF: tau = 1 ns, so the 50% point is ln 2 x 1 ns = 0.6931 ns.
+// The falling edge goes through 2 kohm, so a swap of edges reads 1.386 ns.
+TEST(Simulation, RcStepDelayMatchesHandCalculation) {
+    auto result = run_rc();
+    EXPECT_NEAR(result.rise_delay, 0.693147e-9, 0.005 * 0.693147e-9);
+    EXPECT_NEAR(result.fall_delay, 1.386294e-9, 0.005 * 1.386294e-9);
+}
+
+// 20% to 80% of an exponential takes tau ln 4: 1.3863 ns rising, 2.7726 ns falling
+TEST(Simulation, RcStepSlewMatchesHandCalculation) {
+    auto result = run_rc();
+    EXPECT_NEAR(result.rise_slew, 1.386294e-9, 0.005 * 1.386294e-9);
+    EXPECT_NEAR(result.fall_slew, 2.772589e-9, 0.005 * 2.772589e-9);
+}
+
+// Charge over swing of a 2 fF capacitor, through the same measure and sign rule as a pin
+TEST(Simulation, CapacitorChargeOverSwingMatchesHandCalculation) {
+    std::string measures = cells::charge_measure("qr", "vin_a", 0, 0.9e-9) + "\n" +
+                           cells::charge_measure("qf", "vin_a", 0.9e-9, 2e-9) + "\n" +
+                           cells::result_echo("qr", "qr") + "\n" + cells::result_echo("qf", "qf") + "\n";
+    auto text = spice::read_template(source_dir / "tests/cases/decks/cap_charge.sp");
+    auto deck = spice::fill_template(text, {{"measures", measures}}, "cap_charge.sp");
+    Kit kit;
+    kit.name = "cap";
+    spice::LogRules rules;
+    rules.temperatures = {27};
+    rules.expected = {"qr", "qf"};
+    auto outcome = run_one(kit, "cap", deck, rules);
+    EXPECT_NEAR(cells::pin_capacitance(outcome.log.values.at("qr"), cells::Edge::rise, 1.8, "Cpin"), 2e-15, 1e-17);
+    EXPECT_NEAR(cells::pin_capacitance(outcome.log.values.at("qf"), cells::Edge::fall, 1.8, "Cpin"), 2e-15, 1e-17);
+}
+
+// ----------------------------------------------------------------------
+// Netlist widths reach the models in the kit's geometry unit (DR1)
+// ----------------------------------------------------------------------
+
+namespace {
+
+struct WidthRun {
+    spice::RunOutcome outcome;
+    std::string error;
+};
+
+WidthRun run_width(const std::string& kit_name, const std::string& cell, const std::string& instance,
+                   double width_in_units_override = 0) {
+    Kit kit = load_kit(source_dir / "kits", kit_name);
+    const Corner& corner = kit.corners.front();
+    auto netlist = spice::Netlist::read(kit.netlist);
+    const auto& device = netlist.subckt(kit.cell_name(cell)).device(instance);
+    double width = spice::width_m(device, kit.geometry_unit) / kit.geometry_unit;
+    double length = spice::length_m(device, kit.geometry_unit) / kit.geometry_unit;
+    if (width_in_units_override > 0) width = width_in_units_override;
+
+    std::string models;
+    for (const auto& line : corner.models) models += line + "\n";
+    auto text = spice::read_template(source_dir / "decks/width_echo.sp");
+    auto deck = spice::fill_template(text,
+                                     {{"title", fmt::format("{} {} width", kit.name, device.model)},
+                                      {"models", models},
+                                      {"device", device.model},
+                                      {"width", spice::spice_number(width)},
+                                      {"length", spice::spice_number(length)},
+                                      {"vdd", spice::spice_number(kit.vdd)},
+                                      {"temperature", spice::spice_number(corner.temperature)},
+                                      {"inner", kit.inner("xdev", device.model)}},
+                                     "width_echo.sp");
+    spice::LogRules rules;
+    rules.temperatures = {corner.temperature};
+    rules.expected = {"width", "current"};
+    WidthRun out;
+    try {
+        out.outcome = run_one(kit, kit_name + "-width", deck, rules);
+    } catch (const Error& error) {
+        out.error = error.what();
+    }
+    return out;
+}
+
+}  // namespace
+
+TEST(Simulation, Sky130WidthEchoesInMetres) {
+    if (!have_kits()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit models cannot be run";
+    auto run = run_width("sky130", "o21ai_2", "X1");
+    ASSERT_TRUE(run.error.empty()) << run.error;
+    EXPECT_NEAR(run.outcome.log.values.at("width"), 6.5e-7, 1e-12);
+    EXPECT_GT(run.outcome.log.values.at("current"), 1e-5);
+}
+
+TEST(Simulation, Sg13g2WidthEchoesInMetres) {
+    if (!have_kits()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit models cannot be run";
+    auto run = run_width("sg13g2", "inv_1", "XN0");
+    ASSERT_TRUE(run.error.empty()) << run.error;
+    EXPECT_NEAR(run.outcome.log.values.at("width"), 7.4e-7, 1e-12);
+    EXPECT_GT(run.outcome.log.values.at("current"), 1e-5);
+}
+
+// A width written in metres to a sky130A deck falls in no model bin
+TEST(Simulation, Sky130WidthInMetresFailsTheRun) {
+    if (!have_kits()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit models cannot be run";
+    auto run = run_width("sky130", "o21ai_2", "X1", 6.5e-7);
+    EXPECT_NE(run.error.find("run failed"), std::string::npos) << run.error;
+    EXPECT_NE(run.error.find("could not find a valid modelname"), std::string::npos) << run.error;
+}

@@ -1,0 +1,61 @@
+# Ileff
+
+Ileff is a path correlation kit for open process kits. It characterises standard cells with ngspice and writes Liberty (NLDM) that OpenSTA and Yosys read, and it is growing towards device parameters, wire models, SPEF, SDF and path checks of OpenSTA against transistor-level runs. Every number it writes comes from its own ngspice runs on the kit's device models and cell netlists; no table of a shipped library is copied. The two kits on this machine are served: sky130A with sky130_fd_sc_hd, and ihp-sg13g2 with sg13g2_stdcell, each at its nominal supply at 25 C and at 340 K.
+
+## 1 Commands
+
+Two commands do all the set-up, from a clone with the tools of section 2 installed.
+
+| command | what it does |
+|---|---|
+| `make models` | main job: builds `ileff` and characterises every cell of the `full` lists in kits/ at every corner of both kits, into build/models/full/ |
+| `make test` | builds, runs the unit tests, characterises the CI sample into build/models/ci/, maps a comparator with Yosys on each Liberty written, runs `signoff` on both kits and checks signoff/pending |
+
+`.ci/run` installs the Debian packages, checks the tools, prints signoff/pending and calls `make test`. Set `JOBS=N` to bound the number of ngspice processes (default: every core).
+
+## 2 Tools
+
+The project needs these tools on PATH and the kits under `$PDK_ROOT`.
+
+| tool | use |
+|---|---|
+| ngspice | every simulation, one process at a time a worker |
+| yosys | mapping test of each written Liberty |
+| sta (OpenSTA) | read by `signoff` for the Liberty check |
+| signoff | the project's sign-off (section 3) |
+| cmake, g++, Eigen, Boost, GoogleTest, toml++, fmt, CLI11, nlohmann-json | the build (Debian packages) |
+
+## 3 Sign-off
+
+`signoff` is the project's sign-off. `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` judge the CI sample; `-D set=full` points them at the libraries of the main job. The last line of a run is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every cell, row and part of the plan not built yet, and is empty only when all are. No release is cut while it holds a row.
+
+## 4 Status
+
+The combinational characteriser is built and signs off the first cells of each kit. The table gives the cells of the CI sample, committed under models/ with a short report each.
+
+| kit | cells | corners |
+|---|---|---|
+| sky130A | sky130_fd_sc_hd__o21ai_2, inv_1, nand2_1 | tt_025C_1v80, tt_340K_1v80 |
+| ihp-sg13g2 | sg13g2_a21oi_1, inv_1, nand2_1 | typ_1p20V_25C, typ_1p20V_340K |
+
+The kit median errors that `signoff run` reported on the committed sample are in doc/ileff.rst, with the run that made them. Device parameters, wires, stages, paths, flip-flops and three-state cells are not built yet and stand on signoff/pending.
+
+## 5 Layout
+
+The folders follow the steps of the flow.
+
+| folder | contents |
+|---|---|
+| src/kit | kit descriptions and errors |
+| src/spice | deck templates filled in, ngspice runs, log checks, SPICE netlist reader |
+| src/liberty | Liberty reader, writer and table lookup |
+| src/cells | functions, arcs and side states, measures, grid refinement, characterisation |
+| src/report | characterisation report, pending-list rules |
+| src/cli | `ileff` subcommands |
+| decks | SPICE deck templates |
+| tcl | Yosys mapping script |
+| kits | kit descriptions and cell lists |
+| models | committed CI sample: Liberty and reports |
+| signoff | sign-off configurations, locked limits, pending list |
+| tests | unit tests, project-written cases, fixtures, Yosys test |
+| doc | datasheet and design review table |
