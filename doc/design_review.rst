@@ -6,8 +6,9 @@ Each finding against the plan is listed with the case that fails, its severity, 
 for none, and the test or run that covers it. DR1 to DR11 come from the design review of the
 architecture. R2-1 to R2-5 come from the second review of the plan, which was made by reading
 alone; each was then run at the shortest scale that shows it where its part exists. P1 to P5 were
-found while the characteriser was built. A part that is not built yet is named as such, and its
-rows stand on signoff/pending.
+found while the characteriser was built. C1 to C12 come from a review of those changes to the cell
+step by a reviewer who saw only the requirements and the plan. A part that is not built yet is named
+as such, and its rows stand on signoff/pending.
 
 1 Findings of the architecture review
 =====================================
@@ -187,3 +188,90 @@ The table below gives the faults that the first characterisation runs showed.
      - low
      - The Yosys script maps with ABC's classic map command.
      - tests/yosys/run.sh on every written Liberty.
+
+4 Review of the changed cell step
+=================================
+
+The table below gives the findings of the review of P1 to P4 and of the static deck, the pin
+charge and the shared workers. The reviewer ran ngspice probes on both kits for most of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - A rail check written as ``find v(y) at=`` the stop time fails in 17% of transients with "out
+       of interval", since the last time point falls short of the stop time.
+     - high
+     - None needed: the check reads the output half a maximum step before the stop time.
+     - Every pass deck of the committed sample.
+   * - C2
+     - Only centres are judged, so an error along an outer grid line can pass: sg13g2_a21oi_1, A1
+       falling, read 6.4% (3.2 ps) at slew 57.6 ps and 1 fF in an emulation, with its cell centre
+       at 0.9%.
+     - high
+     - The midpoint of every interval on the four outer grid lines is judged as well, and a miss
+       there cuts its own interval.
+     - Refinement.OuterLineMissCutsItsOwnAxis; Checks.CentresAndOuterLineMidpoints; signoff arcs.
+   * - C3
+     - Leakage from the supply alone leaves out the gate current that the ihp-sg13g2 models draw
+       from inputs held high: sg13g2_a21oi_1 with A1&A2&B1 read 22.2 pW against 96.25 pW from all
+       sources in the sign-off's own run, which passed the check all the same.
+     - high
+     - Leakage is the power of every source at a nonzero level.
+     - Simulation.DeliveredPowerMatchesHandCalculation (1 Gohm and 2 Gohm loads, 4.86 nW); signoff
+       arcs leakage items.
+   * - C4
+     - A first-pass step taken from the settling time at the largest load reads a 10 ps slew 17%
+       high at 0.5 fF.
+     - medium
+     - None needed: the settling time is interpolated at the point's own load.
+     - signoff arcs on the committed sample.
+   * - C5
+     - A window counted from the ramp start fails every slow-slew run.
+     - medium
+     - None needed: the window is counted from the end of the input ramp.
+     - Every pass deck of the committed sample.
+   * - C6
+     - Cutting into four parts a pass leaves the grid unbounded (7, 25, 97 points an axis).
+     - medium
+     - An axis holds at most 25 points; the intervals furthest past the limit are cut first.
+     - Refinement.AxesStayWithinTheirPointLimit; CI time on two cores in the closing run.
+   * - C7
+     - Near-zero delays judged on the percentage alone would be cut needlessly.
+     - low
+     - None needed: predictions use the same 2.5% and 1 ps rule as a miss.
+     - GridSplit and interval tests.
+   * - C8
+     - Under taskset the hardware thread count gives eight workers on two cores; a failed run must
+       stop every chain and leave its folder.
+     - low
+     - None needed: workers follow the affinity mask, each run has its own folder, and the first
+       failure stops every chain with no Liberty written.
+     - Closing CI run under ``taskset -c 0,1``.
+   * - C9
+     - The PSP models of ihp-sg13g2 ignore gmin, so the gmin check there is always met.
+     - low
+     - None: the check is harmless there and guards sky130A, where it moves leakage up to 57 times.
+     - LeakageCheck tests.
+   * - C10
+     - Pin charge integrated over the ramp alone reads 20% low.
+     - low
+     - None needed: the charge is integrated to the end of the window.
+     - Simulation.CapacitorChargeOverSwingMatchesHandCalculation; signoff arcs capacitance items.
+   * - C11
+     - Each edge from its own operating point: found sound.
+     - none
+     - None.
+     - signoff arcs.
+   * - C12
+     - The default table of slowest delay and largest slew: found sound, with the default table to
+       be judged like the others.
+     - low
+     - None needed: the default tables are among the values that every check judges.
+     - Characterisation reports.

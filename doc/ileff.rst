@@ -88,11 +88,13 @@ The table gives each measured figure and its definition.
    * - slew
      - time between the output's slew thresholds, divided by the derate
    * - pin capacitance
-     - charge that the input source delivers over a full swing, over VDD, at the first grid point;
-       the largest over side states, rise and fall apart
+     - charge that the input source delivers from the operating point to the end of the window,
+       over VDD, at the first grid point; the largest over side states, rise and fall apart
    * - leakage
-     - supply power in every input state at gmin 1e-16 S, which must agree within 1% with a second
-       run at 1e-17 S; the cell figure is the mean of the states
+     - power that every source at a nonzero level delivers (the supply and each input held high,
+       whose gate current the ihp-sg13g2 models draw), in every input state at gmin 1e-16 S; it
+       must agree within 1% with a second run at 1e-17 S, and the cell figure is the mean of the
+       states
 
 Each transient runs until the output has settled: a static deck first measures, for each arc, the
 time to settle within 1% of VDD at the smallest and largest load, and each window is 1.5 times that
@@ -105,11 +107,14 @@ neighbouring points after it.
 --------------
 
 A grid starts from the kit's index values for the cell. After each pass the centre of every new
-grid cell is simulated and compared with the bilinear estimate from its four corners. A centre that
-misses by more than 2.5% and 1 ps (half of the sign-off bound of 5% or 2 ps) cuts the intervals
-whose curvature along the grid lines predicts the miss into two to four parts; when neither axis
-predicts it, both are halved. At most three passes are made. A cell whose final grid still holds a
-centre past 5% and 2 ps is left out of the Liberty and named in the report.
+grid cell and the midpoint of every new interval on the four outer grid lines are simulated, and
+each is compared with the mean of its grid neighbours (four corners, or two ends), which is the
+bilinear estimate there. A point that misses by more than 2.5% and 1 ps (half of the sign-off bound
+of 5% or 2 ps) cuts intervals into two to four parts by its error: a centre cuts the axes whose
+curvature along the grid lines predicts the miss (both when neither does), and an outer midpoint
+cuts its own interval. An axis holds at most 25 points, the intervals furthest past the limit being
+cut first, and at most three passes are made. A cell whose final grid still holds a point past 5%
+and 2 ps is left out of the Liberty and named in the report.
 
 4 Results
 =========
@@ -117,7 +122,36 @@ centre past 5% and 2 ps is left out of the Liberty and named in the report.
 The figures below come from the CI sample committed under models/, and from ``signoff run
 signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on it.
 
-RESULTS
+The table gives the kit median errors and the largest error of any checked table value, from the
+two ``signoff run`` invocations of 2026-12-19 on the sample that ``make sample`` wrote with the
+code of this commit. The sign-off simulated one grid point and one point between grid points of
+every table, and compared the 25 C tables with the kit's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Kit median error (25 C, plain)
+     - Largest arcs error
+     - Arcs items
+     - Verdict
+   * - sky130A
+     - 6.14% of 7748 entries (inv_1 furthest, 10.7%)
+     - 1.29% (3.28 ps), inv_1 rise delay between points at 340 K
+     - 176 of 176 passed
+     - SIGNOFF OPEN
+   * - ihp-sg13g2
+     - 4.59% of 5352 entries (inv_1 furthest, 6.37%)
+     - 1.53% (0.80 ps), a21oi_1 B1 rise delay between points at 340 K
+     - 177 of 177 passed
+     - SIGNOFF OPEN
+
+Both verdicts are OPEN because every cell and row not built yet stands on signoff/pending; the 340 K
+corners have no kit tables to compare. The characterisation reports beside each Liberty give decks,
+transients, final grids and the worst between-point error of every cell. After three passes
+sg13g2_a21oi_1 at 25 C keeps five points past the split limit of 2.5% and 1 ps (worst 2.74%,
+4.61 ps) and sg13g2_inv_1 keeps two at 25 C and three at 340 K (worst 3.08%, 2.10 ps); all lie
+within the sign-off bound, so the cells are written.
 
 5 Verification
 ==============

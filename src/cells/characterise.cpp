@@ -33,7 +33,7 @@ constexpr double leakage_gmin = 1e-16;
 constexpr double leakage_gmin_check = 1e-17;
 
 // Output settling
-constexpr double settle_band = 0.01;           // share of VDD from the rail
+constexpr double settle_band = 0.01;  // share of VDD from the rail
 constexpr double settle_margin = 1.5;
 constexpr double settle_floor = 20e-12;
 constexpr double probe_window = 60e-9;
@@ -52,17 +52,19 @@ const SplitLimit split_limit{0.025, 1e-12};
 const SplitLimit signoff_bound{0.05, 2e-12};
 
 struct Sample {
-    double delay[2] = {0, 0};                  // by output edge: rise, fall (seconds)
+    double delay[2] = {0, 0};  // by output edge: rise, fall (seconds)
     double slew[2] = {0, 0};
 };
 
-int index_of(Edge edge) { return edge == Edge::rise ? 0 : 1; }
+int index_of(Edge edge) {
+    return edge == Edge::rise ? 0 : 1;
+}
 
 struct Stimulus {
     int output = 0;
     int arc = 0;
     int state = 0;
-    int input = 0;                             // index into Work::inputs
+    int input = 0;  // index into Work::inputs
     State side = 0;
     bool inverting = false;
 };
@@ -81,14 +83,16 @@ struct Work {
     std::vector<OutputWork> outputs;
     std::vector<Stimulus> stimuli;
     std::optional<Refinement> refinement;
-    std::vector<std::map<Point, Sample>> samples;    // by stimulus
-    std::vector<double> cap_rise, cap_fall;          // by input, farads
-    std::vector<double> leakage;                     // by input state, watts
+    std::vector<std::map<Point, Sample>> samples;  // by stimulus
+    std::vector<double> cap_rise, cap_fall;        // by input, farads
+    std::vector<double> leakage;                   // by input state, watts
     double settle_low = 0, settle_high = 0;
     CellSummary summary;
 };
 
-const Grid& grid(const Work& work) { return work.refinement->grid(); }
+const Grid& grid(const Work& work) {
+    return work.refinement->grid();
+}
 
 // Planned transient of a pass deck
 struct Planned {
@@ -97,8 +101,12 @@ struct Planned {
     bool charge = false;
 };
 
-std::string node_of_input(const std::string& pin) { return "in_" + pin; }
-std::string node_of_output(const std::string& pin) { return "out_" + pin; }
+std::string node_of_input(const std::string& pin) {
+    return "in_" + pin;
+}
+std::string node_of_output(const std::string& pin) {
+    return "out_" + pin;
+}
 
 std::string dut_line(const Kit& kit, const Work& work) {
     std::string line = "Xdut";
@@ -118,8 +126,8 @@ std::string dut_line(const Kit& kit, const Work& work) {
             found = true;
         }
         if (!found)
-            throw Error(fmt::format("{}: netlist port {} is neither a supply of the kit nor a Liberty pin",
-                                    work.name, port));
+            throw Error(
+                fmt::format("{}: netlist port {} is neither a supply of the kit nor a Liberty pin", work.name, port));
     }
     return line + " " + work.subckt.name;
 }
@@ -231,7 +239,9 @@ std::string edge_pwl(double vdd, Edge edge, double start, double ramp) {
                        spice_number(start + ramp), spice_number(to));
 }
 
-Edge first_output_edge(const Stimulus& stimulus) { return stimulus.inverting ? Edge::fall : Edge::rise; }
+Edge first_output_edge(const Stimulus& stimulus) {
+    return stimulus.inverting ? Edge::fall : Edge::rise;
+}
 
 // ----------------------------------------------------------------------
 // Static deck: leakage and settling probes
@@ -247,13 +257,16 @@ spice::Run static_run(const Kit& kit, const Corner& corner, const liberty::Heade
     for (double gmin : {leakage_gmin, leakage_gmin_check}) {
         sweep << fmt::format("option gmin={}\n", spice_number(gmin));
         for (State state = 0; state < states; ++state) {
-            for (std::size_t i = 0; i < work.inputs.size(); ++i)
-                sweep << fmt::format("alter @vin_{}[pwl] = {}\n", work.inputs[i],
-                                     constant_pwl((state >> i) & 1u ? kit.vdd : 0.0));
+            std::vector<std::pair<std::string, double>> sources{{"vdd", kit.vdd}};
+            for (std::size_t i = 0; i < work.inputs.size(); ++i) {
+                double level = (state >> i) & 1u ? kit.vdd : 0.0;
+                sweep << fmt::format("alter @vin_{}[pwl] = {}\n", work.inputs[i], constant_pwl(level));
+                sources.push_back({"vin_" + work.inputs[i], level});
+            }
             std::string key = fmt::format("l{}.{}", state, step);
             sweep << "op\n"
-                  << fmt::format("let leak = -vdd#branch*{}\n", spice_number(kit.vdd)) << result_echo(key, "leak")
-                  << "\ndestroy all\n";
+                  << delivered_power("leak", sources) << "\n"
+                  << result_echo(key, "leak") << "\ndestroy all\n";
             expected.push_back(key);
         }
         ++step;
@@ -278,12 +291,12 @@ spice::Run static_run(const Kit& kit, const Corner& corner, const liberty::Heade
                   << fmt::format("alter cload_{} {}\n", out, spice_number(load * header.capacitance_unit))
                   << fmt::format("tran {} {} 0 {}\n", spice_number(t.max_step), spice_number(t.stop),
                                  spice_number(t.max_step))
-                  << fmt::format("meas tran st1 trig v({}) val={} rise=1 targ v({}) val={} {}=1\n",
-                                 node_of_input(pin), spice_number(input_threshold(header, Edge::rise, kit.vdd)),
-                                 node_of_output(out), spice_number(band_first), edge_name(first))
-                  << fmt::format("meas tran st2 trig v({}) val={} fall=1 targ v({}) val={} {}=1\n",
-                                 node_of_input(pin), spice_number(input_threshold(header, Edge::fall, kit.vdd)),
-                                 node_of_output(out), spice_number(band_second), edge_name(opposite(first)));
+                  << fmt::format("meas tran st1 trig v({}) val={} rise=1 targ v({}) val={} {}=1\n", node_of_input(pin),
+                                 spice_number(input_threshold(header, Edge::rise, kit.vdd)), node_of_output(out),
+                                 spice_number(band_first), edge_name(first))
+                  << fmt::format("meas tran st2 trig v({}) val={} fall=1 targ v({}) val={} {}=1\n", node_of_input(pin),
+                                 spice_number(input_threshold(header, Edge::fall, kit.vdd)), node_of_output(out),
+                                 spice_number(band_second), edge_name(opposite(first)));
             for (int k = 1; k <= 2; ++k) {
                 std::string key = fmt::format("p{}.{}.{}", n, end, k);
                 sweep << result_echo(key, fmt::format("st{}", k)) << "\n";
@@ -342,9 +355,8 @@ void read_static(Work& work, const spice::RunOutcome& outcome) {
 // Pass decks: every stimulus at the points not simulated yet
 // ----------------------------------------------------------------------
 
-spice::Run pass_run(const Kit& kit, const Corner& corner, const liberty::Header& header, const Work& work,
-                    int pass, const std::vector<Point>& points, std::vector<Planned>& planned,
-                    const Options& options) {
+spice::Run pass_run(const Kit& kit, const Corner& corner, const liberty::Header& header, const Work& work, int pass,
+                    const std::vector<Point>& points, std::vector<Planned>& planned, const Options& options) {
     std::ostringstream sweep;
     std::vector<std::string> expected;
     Point charge_point{grid(work).slew.front(), grid(work).load.front()};
@@ -391,7 +403,8 @@ spice::Run pass_run(const Kit& kit, const Corner& corner, const liberty::Header&
                 sweep << "destroy all\n";
             }
         }
-        sweep << fmt::format("alter cload_{} {}\n", out, spice_number(grid(work).load.front() * header.capacitance_unit));
+        sweep << fmt::format("alter cload_{} {}\n", out,
+                             spice_number(grid(work).load.front() * header.capacitance_unit));
     }
 
     std::string title = fmt::format("{} {} pass {}", work.name, corner.name, pass);
@@ -428,13 +441,13 @@ void read_pass(const Kit& kit, Work& work, const std::vector<Planned>& planned, 
         sample.slew[index_of(opposite(first))] = value(outcome, key + ".s2");
         for (double slew : sample.slew)
             if (!(slew > 0))
-                throw Error(fmt::format("{}: slew {} is not positive ({}, {})", work.name, slew,
-                                        outcome.folder.string(), key));
+                throw Error(
+                    fmt::format("{}: slew {} is not positive ({}, {})", work.name, slew, outcome.folder.string(), key));
         work.samples[plan.stimulus][plan.point] = sample;
 
         if (plan.charge) {
-            std::string what = fmt::format("{} pin {} ({}, {})", work.name, work.inputs[stimulus.input],
-                                           outcome.folder.string(), key);
+            std::string what =
+                fmt::format("{} pin {} ({}, {})", work.name, work.inputs[stimulus.input], outcome.folder.string(), key);
             double rise = pin_capacitance(value(outcome, key + ".q1"), Edge::rise, kit.vdd, what);
             double fall = pin_capacitance(value(outcome, key + ".q2"), Edge::fall, kit.vdd, what);
             work.cap_rise[stimulus.input] = std::max(work.cap_rise[stimulus.input], rise);
@@ -509,8 +522,8 @@ std::vector<double> table_values(const Work& work, const Point& point) {
     return out;
 }
 
-liberty::Table table_of(const Work& work, const liberty::Header& header, const std::vector<int>& stimuli,
-                        int edge, bool delay) {
+liberty::Table table_of(const Work& work, const liberty::Header& header, const std::vector<int>& stimuli, int edge,
+                        bool delay) {
     liberty::Table table;
     table.slew = grid(work).slew;
     table.load = grid(work).load;
@@ -614,8 +627,8 @@ Work prepare(const Kit& kit, const liberty::Group& kit_library, const std::strin
         if (pin.direction == "input") {
             work.inputs.push_back(pin.name);
         } else if (pin.direction != "output") {
-            throw Error(fmt::format("{}: pin {} has direction {}, which is not characterised yet", work.name,
-                                    pin.name, pin.direction));
+            throw Error(fmt::format("{}: pin {} has direction {}, which is not characterised yet", work.name, pin.name,
+                                    pin.direction));
         }
     }
     if (work.inputs.empty()) throw Error(fmt::format("{}: cell has no input", work.name));
@@ -628,9 +641,10 @@ Work prepare(const Kit& kit, const liberty::Group& kit_library, const std::strin
         try {
             output.function = Function::parse(pin.function, work.inputs);
         } catch (const Error& error) {
-            throw Error(fmt::format("{}: output {} is not a combinational function of the inputs, so the cell is "
-                                    "not characterised yet ({})",
-                                    work.name, pin.name, error.what()));
+            throw Error(
+                fmt::format("{}: output {} is not a combinational function of the inputs, so the cell is "
+                            "not characterised yet ({})",
+                            work.name, pin.name, error.what()));
         }
         output.arcs = arcs(output.function, pin.name);
         work.outputs.push_back(output);
@@ -677,8 +691,7 @@ namespace {
 // One cell at one corner: the static deck, then a deck a pass until the grid is settled
 class CellChain : public spice::Chain {
 public:
-    CellChain(const Kit& kit, const Corner& corner, const liberty::Header& header, const Options& options,
-              Work work)
+    CellChain(const Kit& kit, const Corner& corner, const liberty::Header& header, const Options& options, Work work)
         : kit_(kit), corner_(corner), header_(header), options_(options), work_(std::move(work)) {}
 
     std::optional<spice::Run> next() override {
@@ -687,8 +700,8 @@ public:
             run = static_run(kit_, corner_, header_, work_, options_);
         } else {
             if (work_.refinement->done()) return std::nullopt;
-            run = pass_run(kit_, corner_, header_, work_, work_.refinement->passes() + 1,
-                           work_.refinement->needed(), planned_, options_);
+            run = pass_run(kit_, corner_, header_, work_, work_.refinement->passes() + 1, work_.refinement->needed(),
+                           planned_, options_);
         }
         transients_ = run.transients;
         return run;
@@ -739,8 +752,8 @@ Characterisation collect(const Kit& kit, const Corner& corner, const liberty::He
         summary.centre_misses = final.misses;
         summary.worst_centre_pct = 100 * final.worst.fraction;
         summary.worst_centre_ps = final.worst.absolute * 1e12;
-        summary.worst_centre_share = std::min(final.worst.fraction / split_limit.fraction,
-                                              final.worst.absolute / split_limit.absolute);
+        summary.worst_centre_share =
+            std::min(final.worst.fraction / split_limit.fraction, final.worst.absolute / split_limit.absolute);
         if (final.first_past_bound.bound) {
             const auto& miss = final.first_past_bound;
             summary.written = false;
@@ -779,10 +792,10 @@ std::vector<Characterisation> characterise(const Kit& kit, const std::vector<con
     std::vector<std::unique_ptr<CellChain>> chains;
     for (std::size_t c = 0; c < corners.size(); ++c)
         for (const auto& cell : cells)
-            chains.push_back(std::make_unique<CellChain>(
-                kit, *corners[c], headers[c], options,
-                prepare(kit, kit_libraries.at(corners[c]->liberty), corners[c]->liberty, netlist, cell,
-                        options.max_passes)));
+            chains.push_back(
+                std::make_unique<CellChain>(kit, *corners[c], headers[c], options,
+                                            prepare(kit, kit_libraries.at(corners[c]->liberty), corners[c]->liberty,
+                                                    netlist, cell, options.max_passes)));
 
     std::vector<spice::Chain*> handles;
     for (auto& chain : chains) handles.push_back(chain.get());

@@ -15,9 +15,9 @@
 namespace ileff::cells {
 
 struct Options {
-    std::filesystem::path decks;       // deck templates
-    std::filesystem::path runs;        // run folders
-    int jobs = 0;                      // 0: every core
+    std::filesystem::path decks;  // deck templates
+    std::filesystem::path runs;   // run folders
+    int jobs = 0;                 // 0: every core
     int max_passes = 3;
     std::ostream* progress = nullptr;
 };
@@ -26,13 +26,13 @@ struct CellSummary {
     std::string name;
     int arcs = 0, states = 0, passes = 0, processes = 0, transients = 0;
     std::size_t slew_points = 0, load_points = 0;
-    std::size_t centres = 0;           // cell centres simulated and judged
-    std::size_t centre_misses = 0;     // centres past the split limit in the last pass
-    double worst_centre_pct = 0;       // worst centre error of the final grid
+    std::size_t centres = 0;        // cell centres simulated and judged
+    std::size_t centre_misses = 0;  // centres past the split limit in the last pass
+    double worst_centre_pct = 0;    // worst centre error of the final grid
     double worst_centre_ps = 0;
-    double worst_centre_share = 0;     // the same as a share of the split limit
+    double worst_centre_share = 0;  // the same as a share of the split limit
     bool written = true;
-    std::string left_out;              // reason when not written
+    std::string left_out;  // reason when not written
 };
 
 struct Characterisation {

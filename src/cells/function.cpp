@@ -23,7 +23,7 @@ struct Function::Node {
     enum class Kind { constant, input, inverse, conjunction, disjunction, exclusive };
 
     Kind kind = Kind::constant;
-    int value = 0;                  // input index, or the constant level
+    int value = 0;  // input index, or the constant level
     std::shared_ptr<const Node> left;
     std::shared_ptr<const Node> right;
 };
@@ -52,12 +52,18 @@ NodePtr make_branch(Node::Kind kind, NodePtr left, NodePtr right = nullptr) {
 
 bool evaluate(const Node& node, State state) {
     switch (node.kind) {
-    case Node::Kind::constant:    return node.value != 0;
-    case Node::Kind::input:       return ((state >> node.value) & 1U) != 0;
-    case Node::Kind::inverse:     return !evaluate(*node.left, state);
-    case Node::Kind::conjunction: return evaluate(*node.left, state) && evaluate(*node.right, state);
-    case Node::Kind::disjunction: return evaluate(*node.left, state) || evaluate(*node.right, state);
-    case Node::Kind::exclusive:   return evaluate(*node.left, state) != evaluate(*node.right, state);
+        case Node::Kind::constant:
+            return node.value != 0;
+        case Node::Kind::input:
+            return ((state >> node.value) & 1U) != 0;
+        case Node::Kind::inverse:
+            return !evaluate(*node.left, state);
+        case Node::Kind::conjunction:
+            return evaluate(*node.left, state) && evaluate(*node.right, state);
+        case Node::Kind::disjunction:
+            return evaluate(*node.left, state) || evaluate(*node.right, state);
+        case Node::Kind::exclusive:
+            return evaluate(*node.left, state) != evaluate(*node.right, state);
     }
     return false;
 }
@@ -66,13 +72,12 @@ bool evaluate(const Node& node, State state) {
 // Tokens
 // ----------------------------------------------------------------------
 
-enum class TokenKind { name, constant, invert, postfix_invert, conjunction, disjunction, exclusive,
-                       open, close, end };
+enum class TokenKind { name, constant, invert, postfix_invert, conjunction, disjunction, exclusive, open, close, end };
 
 struct Token {
     TokenKind kind = TokenKind::end;
     std::string text;
-    std::size_t column = 0;         // 1-based
+    std::size_t column = 0;  // 1-based
 };
 
 bool name_start(char c) {
@@ -89,18 +94,15 @@ bool name_part(char c) {
 
 class Parser {
 public:
-    Parser(const std::string& text, const std::vector<std::string>& inputs)
-        : text_(text), inputs_(inputs) {}
+    Parser(const std::string& text, const std::vector<std::string>& inputs) : text_(text), inputs_(inputs) {}
 
     NodePtr parse() {
         tokenize();
-        if (tokens_.size() == 1)
-            fail("is empty");
+        if (tokens_.size() == 1) fail("is empty");
 
         NodePtr root = parse_disjunction();
         const Token& rest = peek();
-        if (rest.kind == TokenKind::close)
-            fail(fmt::format("has an unbalanced ')' at column {}", rest.column));
+        if (rest.kind == TokenKind::close) fail(fmt::format("has an unbalanced ')' at column {}", rest.column));
         if (rest.kind != TokenKind::end)
             fail(fmt::format("has an unexpected '{}' at column {}", rest.text, rest.column));
         return root;
@@ -124,8 +126,7 @@ private:
             // Names and constants
             if (name_start(c) || std::isdigit(static_cast<unsigned char>(c))) {
                 std::size_t stop = position + 1;
-                while (stop < text_.size() && name_part(text_[stop]))
-                    ++stop;
+                while (stop < text_.size() && name_part(text_[stop])) ++stop;
                 std::string word = text_.substr(position, stop - position);
                 if (name_start(c)) {
                     tokens_.push_back({TokenKind::name, word, column});
@@ -141,17 +142,31 @@ private:
             // Operators
             TokenKind kind = TokenKind::end;
             switch (c) {
-            case '!':  kind = TokenKind::invert;         break;
-            case '\'': kind = TokenKind::postfix_invert; break;
-            case '&':
-            case '*':  kind = TokenKind::conjunction;    break;
-            case '|':
-            case '+':  kind = TokenKind::disjunction;    break;
-            case '^':  kind = TokenKind::exclusive;      break;
-            case '(':  kind = TokenKind::open;           break;
-            case ')':  kind = TokenKind::close;          break;
-            default:
-                fail(fmt::format("has an unknown character '{}' at column {}", c, column));
+                case '!':
+                    kind = TokenKind::invert;
+                    break;
+                case '\'':
+                    kind = TokenKind::postfix_invert;
+                    break;
+                case '&':
+                case '*':
+                    kind = TokenKind::conjunction;
+                    break;
+                case '|':
+                case '+':
+                    kind = TokenKind::disjunction;
+                    break;
+                case '^':
+                    kind = TokenKind::exclusive;
+                    break;
+                case '(':
+                    kind = TokenKind::open;
+                    break;
+                case ')':
+                    kind = TokenKind::close;
+                    break;
+                default:
+                    fail(fmt::format("has an unknown character '{}' at column {}", c, column));
             }
             tokens_.push_back({kind, std::string(1, c), column});
             ++position;
@@ -216,33 +231,30 @@ private:
     NodePtr parse_primary() {
         const Token& token = take();
         switch (token.kind) {
-        case TokenKind::constant:
-            return make_leaf(Node::Kind::constant, token.text == "1" ? 1 : 0);
+            case TokenKind::constant:
+                return make_leaf(Node::Kind::constant, token.text == "1" ? 1 : 0);
 
-        case TokenKind::name:
-            for (std::size_t index = 0; index < inputs_.size(); ++index)
-                if (inputs_[index] == token.text)
-                    return make_leaf(Node::Kind::input, static_cast<int>(index));
-            fail(fmt::format("uses {}, which is not among the inputs ({})", token.text,
-                             fmt::join(inputs_, ", ")));
+            case TokenKind::name:
+                for (std::size_t index = 0; index < inputs_.size(); ++index)
+                    if (inputs_[index] == token.text) return make_leaf(Node::Kind::input, static_cast<int>(index));
+                fail(fmt::format("uses {}, which is not among the inputs ({})", token.text, fmt::join(inputs_, ", ")));
 
-        case TokenKind::open: {
-            NodePtr node = parse_disjunction();
-            if (peek().kind != TokenKind::close) {
-                if (peek().kind == TokenKind::end)
-                    fail(fmt::format("has an unbalanced '(' at column {}", token.column));
-                fail(fmt::format("has an unexpected '{}' at column {}", peek().text, peek().column));
+            case TokenKind::open: {
+                NodePtr node = parse_disjunction();
+                if (peek().kind != TokenKind::close) {
+                    if (peek().kind == TokenKind::end)
+                        fail(fmt::format("has an unbalanced '(' at column {}", token.column));
+                    fail(fmt::format("has an unexpected '{}' at column {}", peek().text, peek().column));
+                }
+                take();
+                return node;
             }
-            take();
-            return node;
-        }
 
-        case TokenKind::end:
-            fail("ends where an operand is expected");
+            case TokenKind::end:
+                fail("ends where an operand is expected");
 
-        default:
-            fail(fmt::format("has '{}' at column {} where an operand is expected", token.text,
-                             token.column));
+            default:
+                fail(fmt::format("has '{}' at column {} where an operand is expected", token.text, token.column));
         }
     }
 
@@ -260,8 +272,8 @@ private:
 
 Function Function::parse(const std::string& text, const std::vector<std::string>& inputs) {
     if (inputs.size() > max_inputs)
-        throw Error(fmt::format("Liberty function \"{}\" has {} inputs, at most {} are supported",
-                                text, inputs.size(), max_inputs));
+        throw Error(fmt::format("Liberty function \"{}\" has {} inputs, at most {} are supported", text, inputs.size(),
+                                max_inputs));
 
     std::set<std::string> seen;
     for (const auto& input : inputs)
@@ -276,16 +288,18 @@ Function Function::parse(const std::string& text, const std::vector<std::string>
 }
 
 bool Function::eval(State state) const {
-    if (!root_)
-        throw Error("Liberty function evaluated before it was parsed");
+    if (!root_) throw Error("Liberty function evaluated before it was parsed");
     return evaluate(*root_, state);
 }
 
 const char* sense_name(Sense sense) {
     switch (sense) {
-    case Sense::positive_unate: return "positive_unate";
-    case Sense::negative_unate: return "negative_unate";
-    case Sense::non_unate:      return "non_unate";
+        case Sense::positive_unate:
+            return "positive_unate";
+        case Sense::negative_unate:
+            return "negative_unate";
+        case Sense::non_unate:
+            return "non_unate";
     }
     return "non_unate";
 }
@@ -309,26 +323,22 @@ std::vector<Arc> arcs(const Function& function, const std::string& output) {
 
         // Side states that sensitise this input
         for (State side = 0; side < states; ++side) {
-            if (side & bit)
-                continue;
+            if (side & bit) continue;
             const bool low = function.eval(side);
             const bool high = function.eval(side | bit);
-            if (low == high)
-                continue;
+            if (low == high) continue;
             ArcState state;
             state.side = side;
             state.inverting = !high;
             state.when = when_text(inputs, side, index);
             arc.states.push_back(std::move(state));
         }
-        if (arc.states.empty())
-            continue;
+        if (arc.states.empty()) continue;
 
         // Sense
         bool inverting = false;
         bool following = false;
-        for (const auto& state : arc.states)
-            (state.inverting ? inverting : following) = true;
+        for (const auto& state : arc.states) (state.inverting ? inverting : following) = true;
         if (inverting && following)
             arc.sense = Sense::non_unate;
         else if (inverting)
@@ -344,17 +354,13 @@ std::vector<Arc> arcs(const Function& function, const std::string& output) {
 std::string when_text(const std::vector<std::string>& inputs, State state, int skip) {
     constexpr std::size_t state_bits = sizeof(State) * 8;
     if (inputs.size() > state_bits)
-        throw Error(fmt::format("condition over {} inputs, a state holds at most {}", inputs.size(),
-                                state_bits));
+        throw Error(fmt::format("condition over {} inputs, a state holds at most {}", inputs.size(), state_bits));
 
     std::string text;
     for (std::size_t index = 0; index < inputs.size(); ++index) {
-        if (static_cast<int>(index) == skip)
-            continue;
-        if (!text.empty())
-            text += '&';
-        if (((state >> index) & 1U) == 0)
-            text += '!';
+        if (static_cast<int>(index) == skip) continue;
+        if (!text.empty()) text += '&';
+        if (((state >> index) & 1U) == 0) text += '!';
         text += inputs[index];
     }
     return text;

@@ -24,6 +24,7 @@ public:
     const std::string& text() const { return text_; }
 
     struct Node;
+
 private:
     std::string text_;
     std::vector<std::string> inputs_;
@@ -35,9 +36,9 @@ const char* sense_name(Sense sense);
 
 // One side state of an arc, under which the output follows the input
 struct ArcState {
-    State side = 0;                 // levels of the other inputs; the arc input's bit is 0
-    bool inverting = false;         // output falls when the input rises
-    std::string when;               // "A1&!A2" over the other inputs, in input order
+    State side = 0;          // levels of the other inputs; the arc input's bit is 0
+    bool inverting = false;  // output falls when the input rises
+    std::string when;        // "A1&!A2" over the other inputs, in input order
 };
 
 struct Arc {
@@ -45,7 +46,7 @@ struct Arc {
     int input_index = 0;
     std::string output;
     Sense sense = Sense::positive_unate;
-    std::vector<ArcState> states;   // in increasing order of side state
+    std::vector<ArcState> states;  // in increasing order of side state
 };
 
 // Arcs of one output: every input that some side state sensitises

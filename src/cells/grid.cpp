@@ -46,14 +46,12 @@ double relative_error(double estimate, double simulated) {
 }
 
 bool misses(double estimate, double simulated, const SplitLimit& limit) {
-    if (!std::isfinite(estimate) || !std::isfinite(simulated))
-        throw Error("refinement: a table value is not a number");
+    if (!std::isfinite(estimate) || !std::isfinite(simulated)) throw Error("refinement: a table value is not a number");
     double difference = std::fabs(estimate - simulated);
     return difference > limit.fraction * std::fabs(simulated) && difference > limit.absolute;
 }
 
-Grid split(const Grid& grid, const std::set<std::size_t>& slew_intervals,
-           const std::set<std::size_t>& load_intervals) {
+Grid split(const Grid& grid, const std::set<std::size_t>& slew_intervals, const std::set<std::size_t>& load_intervals) {
     auto refine = [](const std::vector<double>& axis, const std::set<std::size_t>& marked) {
         for (std::size_t interval : marked)
             if (interval + 1 >= axis.size()) throw Error("refinement: interval beyond the last index point");
@@ -78,23 +76,49 @@ double severity(double fraction, double absolute, const SplitLimit& limit) {
 
 }  // namespace
 
-CentreError centre_error(const Grid& grid, std::size_t i, std::size_t j, const TableValues& values,
-                         const SplitLimit& limit, const SplitLimit& bound) {
+std::vector<Check> checks(const Grid& grid) {
+    std::vector<Check> out;
+    for (std::size_t i = 0; i < grid.slew_intervals(); ++i)
+        for (std::size_t j = 0; j < grid.load_intervals(); ++j)
+            out.push_back({grid.midpoint(i, j),
+                           {{grid.slew[i], grid.load[j]},
+                            {grid.slew[i], grid.load[j + 1]},
+                            {grid.slew[i + 1], grid.load[j]},
+                            {grid.slew[i + 1], grid.load[j + 1]}},
+                           static_cast<int>(i),
+                           static_cast<int>(j)});
+    for (double load : {grid.load.front(), grid.load.back()})
+        for (std::size_t i = 0; i < grid.slew_intervals(); ++i)
+            out.push_back({{(grid.slew[i] + grid.slew[i + 1]) / 2, load},
+                           {{grid.slew[i], load}, {grid.slew[i + 1], load}},
+                           static_cast<int>(i),
+                           -1});
+    for (double slew : {grid.slew.front(), grid.slew.back()})
+        for (std::size_t j = 0; j < grid.load_intervals(); ++j)
+            out.push_back({{slew, (grid.load[j] + grid.load[j + 1]) / 2},
+                           {{slew, grid.load[j]}, {slew, grid.load[j + 1]}},
+                           -1,
+                           static_cast<int>(j)});
+    return out;
+}
+
+CentreError check_error(const Check& check, const TableValues& values, const SplitLimit& limit,
+                        const SplitLimit& bound) {
     CentreError worst;
-    worst.centre = grid.midpoint(i, j);
-    std::vector<double> corners[4] = {values({grid.slew.at(i), grid.load.at(j)}),
-                                      values({grid.slew.at(i), grid.load.at(j + 1)}),
-                                      values({grid.slew.at(i + 1), grid.load.at(j)}),
-                                      values({grid.slew.at(i + 1), grid.load.at(j + 1)})};
-    std::vector<double> centre = values(worst.centre);
-    for (const auto& corner : corners)
-        if (corner.size() != centre.size()) throw Error("refinement: table values differ in count between points");
-    if (centre.empty()) throw Error("refinement: no table value at a point");
+    worst.centre = check.middle;
+    std::vector<std::vector<double>> ends;
+    for (const auto& point : check.ends) ends.push_back(values(point));
+    std::vector<double> middle = values(check.middle);
+    for (const auto& end : ends)
+        if (end.size() != middle.size()) throw Error("refinement: table values differ in count between points");
+    if (middle.empty() || ends.empty()) throw Error("refinement: no table value at a point");
 
     double worst_severity = -1;
-    for (std::size_t k = 0; k < centre.size(); ++k) {
-        double estimate = centre_estimate(corners[0][k], corners[1][k], corners[2][k], corners[3][k]);
-        double simulated = centre[k];
+    for (std::size_t k = 0; k < middle.size(); ++k) {
+        double estimate = 0;
+        for (const auto& end : ends) estimate += end[k];
+        estimate /= static_cast<double>(ends.size());
+        double simulated = middle[k];
         worst.split = misses(estimate, simulated, limit) || worst.split;
         worst.bound = misses(estimate, simulated, bound) || worst.bound;
         double fraction = relative_error(estimate, simulated);
@@ -104,29 +128,68 @@ CentreError centre_error(const Grid& grid, std::size_t i, std::size_t j, const T
             worst_severity = rank;
             worst.fraction = fraction;
             worst.absolute = absolute;
+            worst.share = rank;
             worst.table = k;
         }
     }
     return worst;
 }
 
-Refinement::Refinement(Grid start, int max_passes, SplitLimit limit, SplitLimit bound)
-    : grid_(std::move(start)), max_passes_(max_passes), limit_(limit), bound_(bound) {
+CentreError centre_error(const Grid& grid, std::size_t i, std::size_t j, const TableValues& values,
+                         const SplitLimit& limit, const SplitLimit& bound) {
+    if (i + 1 >= grid.slew.size() || j + 1 >= grid.load.size())
+        throw Error("refinement: cell beyond the last index point");
+    for (const auto& check : checks(grid))
+        if (check.slew_interval == static_cast<int>(i) && check.load_interval == static_cast<int>(j))
+            return check_error(check, values, limit, bound);
+    throw Error("refinement: no such cell");
+}
+
+Refinement::Refinement(Grid start, int max_passes, SplitLimit limit, SplitLimit bound, std::size_t max_points)
+    : grid_(std::move(start)), max_passes_(max_passes), limit_(limit), bound_(bound), max_points_(max_points) {
     check_grid(grid_, "refinement");
     if (max_passes_ < 1) throw Error("refinement: at least one pass is needed");
+    if (max_points_ < grid_.slew.size() || max_points_ < grid_.load.size())
+        throw Error("refinement: the starting grid is larger than the points allowed an axis");
 }
 
 std::vector<Point> Refinement::needed() const {
     std::set<Point> wanted;
     if (done_) return {};
     for (const auto& point : grid_.points()) wanted.insert(point);
-    for (std::size_t i = 0; i < grid_.slew_intervals(); ++i)
-        for (std::size_t j = 0; j < grid_.load_intervals(); ++j) wanted.insert(grid_.midpoint(i, j));
+    for (const auto& check : checks(grid_)) wanted.insert(check.middle);
     std::vector<Point> out;
     for (const auto& point : wanted)
         if (!sampled_.count(point)) out.push_back(point);
     return out;
 }
+
+namespace {
+
+// Parts for an interval whose error is share times the limit: error falls
+// with the square of the interval
+int parts_for(double share) { return std::clamp(static_cast<int>(std::ceil(std::sqrt(share * 1.25))), 2, 4); }
+
+// Keeps an axis within max_points: the intervals furthest past the limit keep their cuts
+void cap_parts(std::map<std::size_t, int>& parts, const std::map<std::size_t, double>& excess, std::size_t points,
+               std::size_t max_points) {
+    std::vector<std::pair<double, std::size_t>> order;
+    for (const auto& [interval, count] : parts) order.push_back({excess.at(interval), interval});
+    std::sort(order.begin(), order.end(), [](const auto& a, const auto& b) {
+        return a.first > b.first || (a.first == b.first && a.second < b.second);
+    });
+    std::size_t room = max_points > points ? max_points - points : 0;
+    std::map<std::size_t, int> kept;
+    for (const auto& [share, interval] : order) {
+        int added = std::min<int>(parts.at(interval) - 1, static_cast<int>(room));
+        if (added <= 0) continue;
+        kept[interval] = added + 1;
+        room -= static_cast<std::size_t>(added);
+    }
+    parts = kept;
+}
+
+}  // namespace
 
 std::size_t Refinement::finish_pass(const TableValues& values) {
     if (done_) throw Error("refinement: a pass after the last one");
@@ -161,29 +224,43 @@ std::size_t Refinement::finish_pass(const TableValues& values) {
             }
         return worst;
     };
-    auto parts_for = [](double excess) {
-        return std::clamp(static_cast<int>(std::ceil(std::sqrt(excess * 1.25))), 2, 4);
-    };
 
     std::map<std::size_t, int> slew_parts, load_parts;
-    std::size_t missed = 0;
-    for (std::size_t i = 0; i < grid_.slew_intervals(); ++i) {
-        for (std::size_t j = 0; j < grid_.load_intervals(); ++j) {
-            Point centre = grid_.midpoint(i, j);
-            if (judged_.count(centre)) continue;
-            CentreError error = centre_error(grid_, i, j, values, limit_, bound_);
-            judged_[centre] = error.split;
-            if (!error.split) continue;
-            ++missed;
+    std::map<std::size_t, double> slew_excess, load_excess;
+    auto mark = [](std::map<std::size_t, int>& parts, std::map<std::size_t, double>& excess, std::size_t interval,
+                   double share) {
+        parts[interval] = std::max(parts[interval], parts_for(std::max(share, 1.0)));
+        excess[interval] = std::max(excess[interval], share);
+    };
 
-            double slew_excess = along_slew(i, j), load_excess = along_load(i, j);
-            bool slew_split = slew_excess >= 1, load_split = load_excess >= 1;
-            if (!slew_split && !load_split) slew_split = load_split = true;
-            if (slew_split) slew_parts[i] = std::max(slew_parts[i], parts_for(std::max(slew_excess, 1.0)));
-            if (load_split) load_parts[j] = std::max(load_parts[j], parts_for(std::max(load_excess, 1.0)));
+    std::size_t missed = 0;
+    for (const auto& check : checks(grid_)) {
+        if (judged_.count(check.middle)) continue;
+        CentreError error = check_error(check, values, limit_, bound_);
+        judged_[check.middle] = error.split;
+        if (!error.split) continue;
+        ++missed;
+
+        if (check.slew_interval >= 0 && check.load_interval >= 0) {
+            auto i = static_cast<std::size_t>(check.slew_interval), j = static_cast<std::size_t>(check.load_interval);
+            double by_slew = along_slew(i, j), by_load = along_load(i, j);
+            bool slew_split = by_slew >= 1, load_split = by_load >= 1;
+            if (!slew_split && !load_split) {
+                by_slew = by_load = error.share;
+                slew_split = load_split = true;
+            }
+            if (slew_split) mark(slew_parts, slew_excess, i, by_slew);
+            if (load_split) mark(load_parts, load_excess, j, by_load);
+        } else if (check.slew_interval >= 0) {
+            mark(slew_parts, slew_excess, static_cast<std::size_t>(check.slew_interval), error.share);
+        } else {
+            mark(load_parts, load_excess, static_cast<std::size_t>(check.load_interval), error.share);
         }
     }
-    if (missed == 0 || passes_ >= max_passes_)
+
+    cap_parts(slew_parts, slew_excess, grid_.slew.size(), max_points_);
+    cap_parts(load_parts, load_excess, grid_.load.size(), max_points_);
+    if (missed == 0 || passes_ >= max_passes_ || (slew_parts.empty() && load_parts.empty()))
         done_ = true;
     else
         grid_ = split_into(grid_, slew_parts, load_parts);
@@ -193,23 +270,20 @@ std::size_t Refinement::finish_pass(const TableValues& values) {
 Refinement::Final Refinement::final_centres(const TableValues& values) const {
     Final out;
     double worst_severity = -1;
-    for (std::size_t i = 0; i < grid_.slew_intervals(); ++i) {
-        for (std::size_t j = 0; j < grid_.load_intervals(); ++j) {
-            CentreError error = centre_error(grid_, i, j, values, limit_, bound_);
-            if (error.split) ++out.misses;
-            double rank = severity(error.fraction, error.absolute, limit_);
-            if (rank > worst_severity) {
-                worst_severity = rank;
-                out.worst = error;
-            }
-            if (error.bound && !out.first_past_bound.bound) out.first_past_bound = error;
+    for (const auto& check : checks(grid_)) {
+        CentreError error = check_error(check, values, limit_, bound_);
+        if (error.split) ++out.misses;
+        if (error.share > worst_severity) {
+            worst_severity = error.share;
+            out.worst = error;
         }
+        if (error.bound && !out.first_past_bound.bound) out.first_past_bound = error;
     }
     return out;
 }
 
 Grid split_into(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
-           const std::map<std::size_t, int>& load_parts) {
+                const std::map<std::size_t, int>& load_parts) {
     auto refine = [](const std::vector<double>& axis, const std::map<std::size_t, int>& marked) {
         for (const auto& [interval, parts] : marked) {
             if (interval + 1 >= axis.size()) throw Error("refinement: interval beyond the last index point");

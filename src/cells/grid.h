@@ -15,14 +15,12 @@ namespace ileff::cells {
 // Index point in library units
 struct Point {
     double slew = 0, load = 0;
-    bool operator<(const Point& other) const {
-        return slew < other.slew || (slew == other.slew && load < other.load);
-    }
+    bool operator<(const Point& other) const { return slew < other.slew || (slew == other.slew && load < other.load); }
     bool operator==(const Point& other) const { return slew == other.slew && load == other.load; }
 };
 
 struct Grid {
-    std::vector<double> slew, load;     // strictly increasing
+    std::vector<double> slew, load;  // strictly increasing
 
     std::vector<Point> points() const;
     Point midpoint(std::size_t slew_interval, std::size_t load_interval) const;
@@ -36,7 +34,7 @@ void check_grid(const Grid& grid, const char* origin);
 // Refinement limit: half of the sign-off bound of 5% or 2 ps
 struct SplitLimit {
     double fraction = 0.025;
-    double absolute = 0;                 // in the table's unit (1 ps in library time units)
+    double absolute = 0;  // in the table's unit (1 ps in library time units)
 };
 
 // The bilinear estimate at a cell centre is the mean of its four corners.
@@ -47,8 +45,7 @@ bool misses(double estimate, double simulated, const SplitLimit& limit);
 double relative_error(double estimate, double simulated);
 
 // New grid with the arithmetic midpoint of every marked interval added
-Grid split(const Grid& grid, const std::set<std::size_t>& slew_intervals,
-           const std::set<std::size_t>& load_intervals);
+Grid split(const Grid& grid, const std::set<std::size_t>& slew_intervals, const std::set<std::size_t>& load_intervals);
 
 // New grid with each marked interval cut into the given number of equal parts
 Grid split_into(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
@@ -61,10 +58,24 @@ Grid split_into(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
 double interval_excess(const std::vector<double>& axis, const std::vector<double>& values, std::size_t interval,
                        const SplitLimit& limit);
 
-// Error of a grid cell's centre against its bilinear estimate, over every
-// table value at once; fraction and seconds belong to the worst table
+// A point between grid points, with the grid points whose mean is its
+// interpolated estimate: the four corners of a cell for its centre, or the
+// two ends of an interval on an outer grid line for its midpoint
+struct Check {
+    Point middle;
+    std::vector<Point> ends;
+    int slew_interval = -1;              // the interval it cuts, or -1 on a grid line of that axis
+    int load_interval = -1;
+};
+
+// Centres of every cell and midpoints of every interval on the four outer lines
+std::vector<Check> checks(const Grid& grid);
+
+// Error of a check against its estimate, over every table value at once;
+// fraction and absolute belong to the worst table
 struct CentreError {
     double fraction = 0, absolute = 0;
+    double share = 0;                    // worst error as a share of the split limit in its nearer term
     bool split = false;                  // past the split limit
     bool bound = false;                  // past the sign-off bound
     Point centre;
@@ -74,30 +85,37 @@ struct CentreError {
 // Every table value of a cell at one point, in a fixed order
 using TableValues = std::function<std::vector<double>(const Point&)>;
 
+CentreError check_error(const Check& check, const TableValues& values, const SplitLimit& limit,
+                        const SplitLimit& bound);
 CentreError centre_error(const Grid& grid, std::size_t slew_interval, std::size_t load_interval,
                          const TableValues& values, const SplitLimit& limit, const SplitLimit& bound);
 
 // Passes of grid refinement. Each pass simulates needed(); finish_pass then
-// judges the centres not judged before. For a centre that misses, each axis
+// judges the checks not judged before. For a centre that misses, each axis
 // whose interval is predicted to miss along it is cut into enough parts for
 // its predicted error to fall under the limit (at most four a pass); when
-// neither axis is predicted to miss, both are halved. Passes end when no
-// centre misses or after max_passes.
+// neither axis is predicted to miss, both are halved. An outer-line midpoint
+// that misses cuts its own interval by its measured error. No axis grows
+// past max_points; the intervals furthest past the limit are cut first.
+// Passes end when nothing misses, nothing can be cut, or after max_passes.
 class Refinement {
 public:
-    Refinement(Grid start, int max_passes, SplitLimit limit, SplitLimit bound);
+    static constexpr std::size_t default_max_points = 25;
+
+    Refinement(Grid start, int max_passes, SplitLimit limit, SplitLimit bound,
+               std::size_t max_points = default_max_points);
 
     std::vector<Point> needed() const;
-    std::size_t finish_pass(const TableValues& values);   // centres that missed
+    std::size_t finish_pass(const TableValues& values);  // checks that missed
 
     const Grid& grid() const { return grid_; }
-    const Grid& sampled_grid() const { return sampled_grid_; }   // every point of it simulated; empty before pass 1
+    const Grid& sampled_grid() const { return sampled_grid_; }  // every point of it simulated; empty before pass 1
     int passes() const { return passes_; }
     bool done() const { return done_; }
     std::size_t centres_judged() const { return judged_.size(); }
 
-    // Centres of the final grid: misses past the split limit, the worst error,
-    // and the first centre past the sign-off bound (bound set) if any
+    // Checks of the final grid: misses past the split limit, the worst error,
+    // and the first check past the sign-off bound (bound set) if any
     struct Final {
         std::size_t misses = 0;
         CentreError worst;
@@ -110,6 +128,7 @@ private:
     Grid sampled_grid_;
     int max_passes_;
     SplitLimit limit_, bound_;
+    std::size_t max_points_;
     int passes_ = 0;
     bool done_ = false;
     std::set<Point> sampled_;

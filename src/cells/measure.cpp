@@ -12,9 +12,13 @@
 
 namespace ileff::cells {
 
-const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
+const char* edge_name(Edge edge) {
+    return edge == Edge::rise ? "rise" : "fall";
+}
 
-Edge opposite(Edge edge) { return edge == Edge::rise ? Edge::fall : Edge::rise; }
+Edge opposite(Edge edge) {
+    return edge == Edge::rise ? Edge::fall : Edge::rise;
+}
 
 double full_ramp(double index_slew, const liberty::Header& header, Edge edge) {
     double lower = edge == Edge::rise ? header.slew_lower_rise : header.slew_lower_fall;
@@ -39,8 +43,7 @@ double output_threshold(const liberty::Header& header, Edge edge, double vdd) {
 }
 
 std::string delay_measure(const std::string& name, const std::string& input_node, Edge input_edge,
-                          const std::string& output_node, Edge output_edge,
-                          const liberty::Header& header, double vdd) {
+                          const std::string& output_node, Edge output_edge, const liberty::Header& header, double vdd) {
     return fmt::format("meas tran {} trig v({}) val={} {}=1 targ v({}) val={} {}=1", name, input_node,
                        spice::spice_number(input_threshold(header, input_edge, vdd)), edge_name(input_edge),
                        output_node, spice::spice_number(output_threshold(header, output_edge, vdd)),
@@ -63,13 +66,24 @@ std::string charge_measure(const std::string& name, const std::string& source, d
                        spice::spice_number(to));
 }
 
+std::string delivered_power(const std::string& name, const std::vector<std::pair<std::string, double>>& sources) {
+    std::string sum;
+    for (const auto& [source, level] : sources) {
+        if (!std::isfinite(level)) throw Error(fmt::format("source {} has no level", source));
+        if (level == 0) continue;
+        sum += fmt::format("{}{}*{}#branch", sum.empty() ? "" : " + ", spice::spice_number(level), source);
+    }
+    if (sum.empty()) throw Error(fmt::format("{}: no source at a nonzero level", name));
+    return fmt::format("let {} = -({})", name, sum);
+}
+
 double leakage_power(double at_gmin, double at_lower_gmin, const std::string& what) {
     if (!std::isfinite(at_gmin) || !std::isfinite(at_lower_gmin))
         throw Error(fmt::format("{}: leakage is not a number", what));
     if (!(at_gmin > 0)) throw Error(fmt::format("{}: leakage {} W is not positive", what, at_gmin));
     if (std::fabs(at_gmin - at_lower_gmin) > 0.01 * at_gmin)
-        throw Error(fmt::format("{}: leakage moved from {} W to {} W when gmin was cut tenfold", what, at_gmin,
-                                at_lower_gmin));
+        throw Error(
+            fmt::format("{}: leakage moved from {} W to {} W when gmin was cut tenfold", what, at_gmin, at_lower_gmin));
     return at_gmin;
 }
 
@@ -81,8 +95,8 @@ void check_settled(double level, double rail, double vdd, const std::string& wha
 double pin_capacitance(double source_charge, Edge edge, double vdd, const std::string& what) {
     double capacitance = (edge == Edge::rise ? -source_charge : source_charge) / vdd;
     if (!(capacitance > 0))
-        throw Error(fmt::format("{}: input charge {} C of a {} edge has the wrong sign", what, source_charge,
-                                edge_name(edge)));
+        throw Error(
+            fmt::format("{}: input charge {} C of a {} edge has the wrong sign", what, source_charge, edge_name(edge)));
     return capacitance;
 }
 

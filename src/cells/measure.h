@@ -4,6 +4,8 @@
 #pragma once
 
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "liberty/library.h"
 
@@ -25,8 +27,7 @@ double output_threshold(const liberty::Header& header, Edge edge, double vdd);
 
 // meas line: delay from the input crossing its threshold to the output crossing its own
 std::string delay_measure(const std::string& name, const std::string& input_node, Edge input_edge,
-                          const std::string& output_node, Edge output_edge,
-                          const liberty::Header& header, double vdd);
+                          const std::string& output_node, Edge output_edge, const liberty::Header& header, double vdd);
 
 // meas line: time between the slew thresholds of one output edge (not derated)
 std::string slew_measure(const std::string& name, const std::string& output_node, Edge edge,
@@ -34,6 +35,12 @@ std::string slew_measure(const std::string& name, const std::string& output_node
 
 // meas line: charge that a voltage source delivers between two times
 std::string charge_measure(const std::string& name, const std::string& source, double from, double to);
+
+// let line: power that voltage sources deliver at their levels, -sum(V x I)
+// with ngspice's current into the positive node. Every source at a nonzero
+// level counts, inputs held high too, because the models draw gate current
+// from them; a source at 0 V delivers nothing and is left out.
+std::string delivered_power(const std::string& name, const std::vector<std::pair<std::string, double>>& sources);
 
 // Leakage from a deck's run at its gmin, checked against the same state at a
 // tenfold lower gmin: the two must agree within 1%, and be positive

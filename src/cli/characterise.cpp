@@ -51,9 +51,12 @@ int run(const Arguments& args) {
     if (!args.set.empty()) {
         if (!cells.empty()) throw Error("give either --cells or --set, not both");
         CellList list = load_cells(args.kits, args.kit);
-        if (args.set == "ci") cells = list.ci;
-        else if (args.set == "full") cells = list.full;
-        else throw Error(fmt::format("unknown cell set '{}' (ci or full)", args.set));
+        if (args.set == "ci")
+            cells = list.ci;
+        else if (args.set == "full")
+            cells = list.full;
+        else
+            throw Error(fmt::format("unknown cell set '{}' (ci or full)", args.set));
     }
     if (cells.empty()) throw Error("no cells given (--cells or --set)");
 

@@ -3,9 +3,9 @@
 // ======================================================================
 #include "kit/kit.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cstdlib>
-#include <algorithm>
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
@@ -32,8 +32,8 @@ toml::table read_toml(const std::filesystem::path& file) {
     try {
         return toml::parse_file(file.string());
     } catch (const toml::parse_error& error) {
-        throw Error(fmt::format("{}:{}: {}", file.string(), error.source().begin.line,
-                                std::string(error.description())));
+        throw Error(
+            fmt::format("{}:{}: {}", file.string(), error.source().begin.line, std::string(error.description())));
     }
 }
 
@@ -48,8 +48,7 @@ struct Reader {
     }
     std::string text(const std::string& path) const {
         auto value = node(path).value<std::string>();
-        if (!value || value->empty())
-            throw Error(fmt::format("{}: key '{}' must be a non-empty string", origin, path));
+        if (!value || value->empty()) throw Error(fmt::format("{}: key '{}' must be a non-empty string", origin, path));
         return *value;
     }
     double number(const std::string& path) const {
@@ -72,8 +71,7 @@ struct Reader {
                 throw Error(fmt::format("{}: key '{}' must hold non-empty strings", origin, path));
             out.push_back(*value);
         }
-        if (out.empty() && !may_be_empty)
-            throw Error(fmt::format("{}: key '{}' is empty", origin, path));
+        if (out.empty() && !may_be_empty) throw Error(fmt::format("{}: key '{}' is empty", origin, path));
         return out;
     }
 };
@@ -91,13 +89,13 @@ std::string expand(const std::string& text) {
         bool braced = start < text.size() && text[start] == '{';
         if (braced) ++start;
         std::size_t end = start;
-        while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_'))
-            ++end;
+        while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
         std::string name = text.substr(start, end - start);
         if (name.empty() || (braced && (end >= text.size() || text[end] != '}')))
             throw Error(fmt::format("bad variable reference in '{}'", text));
         const char* value = std::getenv(name.c_str());
-        if (!value || !*value) throw Error(fmt::format("environment variable {} is not set (needed by '{}')", name, text));
+        if (!value || !*value)
+            throw Error(fmt::format("environment variable {} is not set (needed by '{}')", name, text));
         out += value;
         i = braced ? end : end - 1;
     }
@@ -157,7 +155,8 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
     kit.nmos = read.text("devices.nmos");
     kit.pmos = read.text("devices.pmos");
     kit.inner_device = read.text("devices.inner");
-    if (kit.inner_device.find("{instance}") == std::string::npos || kit.inner_device.find("{model}") == std::string::npos)
+    if (kit.inner_device.find("{instance}") == std::string::npos ||
+        kit.inner_device.find("{model}") == std::string::npos)
         throw Error(fmt::format("{}: devices.inner must hold {{instance}} and {{model}}", file.string()));
     kit.min_width = read.positive("devices.min_width");
     kit.min_length = read.positive("devices.min_length");
@@ -204,7 +203,8 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
         corner.liberty = expand(item.text("liberty"));
         for (const auto& line : item.texts("models")) corner.models.push_back(expand(line));
         if (!std::filesystem::is_regular_file(corner.liberty))
-            throw Error(fmt::format("{}: Liberty of corner {} not found: {}", file.string(), corner.name, corner.liberty));
+            throw Error(
+                fmt::format("{}: Liberty of corner {} not found: {}", file.string(), corner.name, corner.liberty));
         for (const auto& other : kit.corners)
             if (other.name == corner.name)
                 throw Error(fmt::format("{}: corner {} given twice", file.string(), corner.name));

@@ -11,28 +11,28 @@
 namespace ileff {
 
 struct StartupFile {
-    std::string source;            // expanded path
-    std::string target;            // name next to each deck
+    std::string source;  // expanded path
+    std::string target;  // name next to each deck
 };
 
 struct Corner {
     std::string name;
-    double temperature = 0;        // C
-    std::string liberty;           // kit Liberty of the corner's process and supply
+    double temperature = 0;  // C
+    std::string liberty;     // kit Liberty of the corner's process and supply
     std::vector<std::string> models;
 };
 
 struct Kit {
-    std::string name;              // file stem: sky130, sg13g2
+    std::string name;  // file stem: sky130, sg13g2
     std::string process;
     std::string signoff_kit;
     std::string library;
     std::string cell_prefix;
     double vdd = 0;
-    double geometry_unit = 0;      // metres per netlist unit
+    double geometry_unit = 0;  // metres per netlist unit
 
     std::string nmos, pmos;
-    std::string inner_device;      // "m.{instance}.m{model}": the model's device in an instance
+    std::string inner_device;  // "m.{instance}.m{model}": the model's device in an instance
     double min_width = 0, min_length = 0;
 
     // Name of the model's device inside an instance, as @NAME[w] reads it
@@ -46,7 +46,7 @@ struct Kit {
     std::vector<Corner> corners;
 
     const Corner& corner(const std::string& name) const;
-    std::string cell_name(const std::string& short_name) const;   // o21ai_2 -> full name
+    std::string cell_name(const std::string& short_name) const;  // o21ai_2 -> full name
     bool is_power(const std::string& port) const;
     bool is_ground(const std::string& port) const;
 };

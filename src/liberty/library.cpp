@@ -12,6 +12,7 @@
 #include <fmt/format.h>
 
 #include "kit/error.h"
+#include "kit/text.h"
 
 namespace ileff::liberty {
 
@@ -20,19 +21,6 @@ namespace {
 // ----------------------------------------------------------------------
 // Value helpers
 // ----------------------------------------------------------------------
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
-std::string trim(const std::string& text) {
-    std::size_t first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos) return {};
-    std::size_t last = text.find_last_not_of(" \t\r\n");
-    return text.substr(first, last - first + 1);
-}
 
 // Whole text as one finite number, or false
 bool to_number(const std::string& text, double& value) {
@@ -48,8 +36,7 @@ bool to_number(const std::string& text, double& value) {
 bool plain_number(const std::string& text) {
     if (text.empty()) return false;
     for (char c : text)
-        if (!std::isdigit(static_cast<unsigned char>(c)) && c != '.' && c != '-' && c != '+' && c != 'e' &&
-            c != 'E')
+        if (!std::isdigit(static_cast<unsigned char>(c)) && c != '.' && c != '-' && c != '+' && c != 'e' && c != 'E')
             return false;
     double value = 0;
     return to_number(text, value);
@@ -83,8 +70,7 @@ double unit_value(const std::string& text, char base) {
 bool bare_name(const std::string& text) {
     if (text.empty()) return false;
     for (char c : text)
-        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '.' && c != '[' && c != ']')
-            return false;
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '.' && c != '[' && c != ']') return false;
     return true;
 }
 
@@ -110,11 +96,10 @@ const char* const header_names[] = {
 const Attribute& simple_attribute(const Group& group, const std::string& name, const std::string& origin) {
     const Attribute* attribute = group.attribute(name);
     if (!attribute)
-        throw Error(fmt::format("{}:{}: {} '{}' has no {} attribute", origin, group.line, group.type,
-                                group.name(), name));
+        throw Error(
+            fmt::format("{}:{}: {} '{}' has no {} attribute", origin, group.line, group.type, group.name(), name));
     if (attribute->complex || attribute->values.size() != 1)
-        throw Error(fmt::format("{}:{}: {} must be written as '{} : VALUE ;'", origin, attribute->line, name,
-                                name));
+        throw Error(fmt::format("{}:{}: {} must be written as '{} : VALUE ;'", origin, attribute->line, name, name));
     return *attribute;
 }
 
@@ -131,12 +116,13 @@ Header read_header(const Group& library, const std::string& origin) {
 
     const Attribute* load = library.attribute("capacitive_load_unit");
     if (!load)
-        throw Error(fmt::format("{}:{}: library '{}' has no capacitive_load_unit attribute", origin,
-                                library.line, library.name()));
+        throw Error(fmt::format("{}:{}: library '{}' has no capacitive_load_unit attribute", origin, library.line,
+                                library.name()));
     if (!load->complex || load->values.size() != 2)
-        throw Error(fmt::format("{}:{}: capacitive_load_unit must be written as "
-                                "'capacitive_load_unit (1, pf) ;'",
-                                origin, load->line));
+        throw Error(
+            fmt::format("{}:{}: capacitive_load_unit must be written as "
+                        "'capacitive_load_unit (1, pf) ;'",
+                        origin, load->line));
     header.capacitive_load_unit[0] = load->values[0];
     header.capacitive_load_unit[1] = load->values[1];
 
@@ -157,8 +143,8 @@ Header read_header(const Group& library, const std::string& origin) {
     double load_count = 0;
     if (!to_number(load->values[0], load_count) || load_count <= 0 ||
         (load_scale = unit_value("1" + load->values[1], 'f')) <= 0)
-        throw Error(fmt::format("{}:{}: capacitive_load_unit ({}, {}) is not a unit such as (1, pf) or (1, ff)",
-                                origin, load->line, load->values[0], load->values[1]));
+        throw Error(fmt::format("{}:{}: capacitive_load_unit ({}, {}) is not a unit such as (1, pf) or (1, ff)", origin,
+                                load->line, load->values[0], load->values[1]));
     header.capacitance_unit = load_count * load_scale;
 
     // Thresholds as fractions
@@ -166,8 +152,8 @@ Header read_header(const Group& library, const std::string& origin) {
         const Attribute& attribute = *library.attribute(name);
         double value = 0;
         if (!to_number(attribute.values.front(), value))
-            throw Error(fmt::format("{}:{}: {} '{}' is not a number", origin, attribute.line, name,
-                                    attribute.values.front()));
+            throw Error(
+                fmt::format("{}:{}: {} '{}' is not a number", origin, attribute.line, name, attribute.values.front()));
         if (value < 0 || value > 100)
             throw Error(fmt::format("{}:{}: {} {} lies outside 0 to 100 percent", origin, attribute.line, name,
                                     attribute.values.front()));
@@ -184,8 +170,8 @@ Header read_header(const Group& library, const std::string& origin) {
 
     auto ordered = [&](double lower_value, double upper_value, const char* lower_name, const char* upper_name) {
         if (lower_value >= upper_value)
-            throw Error(fmt::format("{}:{}: {} must lie below {}", origin,
-                                    library.attribute(lower_name)->line, lower_name, upper_name));
+            throw Error(fmt::format("{}:{}: {} must lie below {}", origin, library.attribute(lower_name)->line,
+                                    lower_name, upper_name));
     };
     ordered(header.slew_lower_rise, header.slew_upper_rise, "slew_lower_threshold_pct_rise",
             "slew_upper_threshold_pct_rise");
@@ -225,8 +211,7 @@ std::vector<double> table_index(const Group& table, const Group& table_template,
         owner = &table_template;
     }
     if (!attribute)
-        throw Error(fmt::format("{}: neither the table nor template '{}' has {}", where, table_template.name(),
-                                index));
+        throw Error(fmt::format("{}: neither the table nor template '{}' has {}", where, table_template.name(), index));
     if (attribute->values.size() != 1)
         throw Error(fmt::format("{}:{}: {} of {} '{}' must hold one quoted list", where, attribute->line, index,
                                 owner->type, owner->name()));
@@ -246,8 +231,7 @@ CellFacts read_cell(const Group& library, const std::string& cell, const std::st
     const Attribute* area = group->attribute("area");
     if (!area) throw Error(fmt::format("{}:{}: cell '{}' has no area", origin, group->line, cell));
     if (area->values.size() != 1 || !to_number(area->values.front(), facts.area) || facts.area < 0)
-        throw Error(fmt::format("{}:{}: area of cell '{}' is not a number of zero or more", origin, area->line,
-                                cell));
+        throw Error(fmt::format("{}:{}: area of cell '{}' is not a number of zero or more", origin, area->line, cell));
     facts.footprint = optional_text(*group, "cell_footprint");
 
     // Power pins and signal pins
@@ -276,8 +260,10 @@ CellFacts read_cell(const Group& library, const std::string& cell, const std::st
         for (const Group* timing : pin->groups_of("timing")) {
             auto rise = timing->groups_of("cell_rise");
             auto fall = timing->groups_of("cell_fall");
-            if (!rise.empty()) table = rise.front();
-            else if (!fall.empty()) table = fall.front();
+            if (!rise.empty())
+                table = rise.front();
+            else if (!fall.empty())
+                table = fall.front();
             if (table) break;
         }
         if (table) break;
@@ -289,21 +275,23 @@ CellFacts read_cell(const Group& library, const std::string& cell, const std::st
     // Axes by the template's variables
     const Group* table_template = library.group("lu_table_template", table->name());
     if (!table_template)
-        throw Error(fmt::format("{}:{}: {} of cell '{}' names template '{}', which the library does not define",
-                                origin, table->line, table->type, cell, table->name()));
+        throw Error(fmt::format("{}:{}: {} of cell '{}' names template '{}', which the library does not define", origin,
+                                table->line, table->type, cell, table->name()));
 
     std::string variables[2] = {optional_text(*table_template, "variable_1"),
                                 optional_text(*table_template, "variable_2")};
     std::vector<double>* targets[2] = {nullptr, nullptr};
     for (int axis = 0; axis < 2; ++axis) {
         std::string variable = lower(variables[axis]);
-        if (variable == "input_net_transition") targets[axis] = &facts.slew_index;
-        else if (variable == "total_output_net_capacitance") targets[axis] = &facts.load_index;
+        if (variable == "input_net_transition")
+            targets[axis] = &facts.slew_index;
+        else if (variable == "total_output_net_capacitance")
+            targets[axis] = &facts.load_index;
         else
-            throw Error(fmt::format("{}:{}: variable_{} of template '{}' is '{}', expected input_net_transition "
-                                    "or total_output_net_capacitance",
-                                    origin, table_template->line, axis + 1, table_template->name(),
-                                    variables[axis]));
+            throw Error(
+                fmt::format("{}:{}: variable_{} of template '{}' is '{}', expected input_net_transition "
+                            "or total_output_net_capacitance",
+                            origin, table_template->line, axis + 1, table_template->name(), variables[axis]));
     }
     if (targets[0] == targets[1])
         throw Error(fmt::format("{}:{}: template '{}' uses {} on both axes", origin, table_template->line,
@@ -322,8 +310,8 @@ namespace {
 
 void check_table(const Table& table, const std::string& what) {
     if (table.slew.empty() || table.load.empty())
-        throw Error(fmt::format("{}: empty table ({} slew and {} load points)", what, table.slew.size(),
-                                table.load.size()));
+        throw Error(
+            fmt::format("{}: empty table ({} slew and {} load points)", what, table.slew.size(), table.load.size()));
     if (table.values.rows() != static_cast<Eigen::Index>(table.slew.size()) ||
         table.values.cols() != static_cast<Eigen::Index>(table.load.size()))
         throw Error(fmt::format("{}: values are {}x{} but the indices give {}x{}", what, table.values.rows(),
@@ -349,9 +337,12 @@ void locate(const std::vector<double>& axis, double x, std::size_t& lower_point,
         fraction = 0;
         return;
     }
-    if (x <= axis[0]) lower_point = 0;
-    else if (x >= axis[count - 2]) lower_point = count - 2;
-    else lower_point = static_cast<std::size_t>(std::upper_bound(axis.begin(), axis.end(), x) - axis.begin()) - 1;
+    if (x <= axis[0])
+        lower_point = 0;
+    else if (x >= axis[count - 2])
+        lower_point = count - 2;
+    else
+        lower_point = static_cast<std::size_t>(std::upper_bound(axis.begin(), axis.end(), x) - axis.begin()) - 1;
     fraction = (x - axis[lower_point]) / (axis[lower_point + 1] - axis[lower_point]);
 }
 
@@ -441,8 +432,8 @@ private:
         const auto& load = library_.header.capacitive_load_unit;
         double count = 0;
         if (!to_number(load[0], count) || !bare_name(load[1]))
-            throw Error(fmt::format("{}: capacitive_load_unit ({}, {}) is not a number and a unit", where_, load[0],
-                                    load[1]));
+            throw Error(
+                fmt::format("{}: capacitive_load_unit ({}, {}) is not a number and a unit", where_, load[0], load[1]));
         line(1, fmt::format("capacitive_load_unit ({}, {}) ;", load[0], load[1]));
     }
 
@@ -481,8 +472,7 @@ private:
                     if (timing.has_fall) tables.insert(tables.end(), {&timing.cell_fall, &timing.fall_transition});
                     for (const Table* table : tables) {
                         std::pair<std::size_t, std::size_t> shape{table->slew.size(), table->load.size()};
-                        if (std::find(shapes_.begin(), shapes_.end(), shape) == shapes_.end())
-                            shapes_.push_back(shape);
+                        if (std::find(shapes_.begin(), shapes_.end(), shape) == shapes_.end()) shapes_.push_back(shape);
                     }
                 }
     }
@@ -557,8 +547,8 @@ private:
         line(3, "direction : output ;");
         if (!output.function.empty()) line(3, fmt::format("function : {} ;", quoted(output.function, "function")));
         if (!output.power_down_function.empty())
-            line(3, fmt::format("power_down_function : {} ;",
-                                quoted(output.power_down_function, "power_down_function")));
+            line(3,
+                 fmt::format("power_down_function : {} ;", quoted(output.power_down_function, "power_down_function")));
         std::string max_capacitance = number(output.max_capacitance, "pin " + output.name + " max_capacitance");
         if (output.max_capacitance > 0) line(3, fmt::format("max_capacitance : {} ;", max_capacitance));
         related(output.related_power_pin, output.related_ground_pin);
@@ -571,8 +561,8 @@ private:
                          std::any_of(cell.outputs.begin(), cell.outputs.end(),
                                      [&](const OutputPin& pin) { return pin.name == timing.related_pin; });
             if (!known)
-                throw Error(fmt::format("{}: {}: related pin '{}' is not a pin of the cell", where_, what,
-                                        timing.related_pin));
+                throw Error(
+                    fmt::format("{}: {}: related pin '{}' is not a pin of the cell", where_, what, timing.related_pin));
             if (!timing.has_rise && !timing.has_fall)
                 throw Error(fmt::format("{}: {}: neither rise nor fall tables are marked present", where_, what));
 
@@ -620,8 +610,10 @@ private:
                 values[static_cast<std::size_t>(column)] = table.values(row, column);
             std::string text = fmt::format("\"{}\"", list(values, fmt::format("value in row {}", row + 1)));
             bool last = row + 1 == table.values.rows();
-            if (row == 0) line(5, fmt::format("values ({}{}", text, last ? ") ;" : ", \\"));
-            else line(6, fmt::format("{}{}", text, last ? ") ;" : ", \\"));
+            if (row == 0)
+                line(5, fmt::format("values ({}{}", text, last ? ") ;" : ", \\"));
+            else
+                line(6, fmt::format("{}{}", text, last ? ") ;" : ", \\"));
         }
         line(4, "}");
 

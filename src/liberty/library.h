@@ -15,15 +15,15 @@ namespace ileff::liberty {
 
 // Header of the kit's own Liberty, kept as written and also in SI
 struct Header {
-    std::vector<std::pair<std::string, std::string>> simple;   // name, value as written
-    std::string capacitive_load_unit[2];                       // "1", "pf"
+    std::vector<std::pair<std::string, std::string>> simple;  // name, value as written
+    std::string capacitive_load_unit[2];                      // "1", "pf"
 
-    double time_unit = 0;          // seconds per time unit
-    double capacitance_unit = 0;   // farads per capacitance unit
-    double voltage_unit = 0;       // volts per voltage unit
-    double leakage_unit = 0;       // watts per leakage power unit
+    double time_unit = 0;         // seconds per time unit
+    double capacitance_unit = 0;  // farads per capacitance unit
+    double voltage_unit = 0;      // volts per voltage unit
+    double leakage_unit = 0;      // watts per leakage power unit
 
-    double input_threshold_rise = 0, input_threshold_fall = 0;     // fractions of VDD
+    double input_threshold_rise = 0, input_threshold_fall = 0;  // fractions of VDD
     double output_threshold_rise = 0, output_threshold_fall = 0;
     double slew_lower_rise = 0, slew_lower_fall = 0;
     double slew_upper_rise = 0, slew_upper_fall = 0;
@@ -35,15 +35,15 @@ Header read_header(const Group& library, const std::string& origin);
 
 struct PgPin {
     std::string name;
-    std::string pg_type;           // primary_power, primary_ground, nwell, pwell
+    std::string pg_type;  // primary_power, primary_ground, nwell, pwell
     std::string voltage_name;
 };
 
 struct PinFacts {
     std::string name;
-    std::string direction;         // input, output, inout
-    std::string function;          // outputs only
-    std::string three_state;       // empty unless three-state
+    std::string direction;    // input, output, inout
+    std::string function;     // outputs only
+    std::string three_state;  // empty unless three-state
     std::string power_down_function;
     std::string related_power_pin, related_ground_pin;
 };
@@ -55,7 +55,7 @@ struct CellFacts {
     std::string footprint;
     std::vector<PgPin> pg_pins;
     std::vector<PinFacts> pins;
-    std::vector<double> slew_index;    // index of the first delay table, library units
+    std::vector<double> slew_index;  // index of the first delay table, library units
     std::vector<double> load_index;
 };
 
@@ -64,7 +64,7 @@ CellFacts read_cell(const Group& library, const std::string& cell, const std::st
 
 // Table of the written model: rows follow slew, columns follow load
 struct Table {
-    std::vector<double> slew;      // library units
+    std::vector<double> slew;  // library units
     std::vector<double> load;
     Eigen::MatrixXd values;
 };
@@ -74,8 +74,8 @@ double lookup(const Table& table, double slew, double load);
 
 struct TimingGroup {
     std::string related_pin;
-    std::string sense;             // positive_unate, negative_unate, non_unate
-    std::string when;              // empty for the default table
+    std::string sense;  // positive_unate, negative_unate, non_unate
+    std::string when;   // empty for the default table
     bool has_rise = false, has_fall = false;
     Table cell_rise, rise_transition, cell_fall, fall_transition;
 };
@@ -85,19 +85,19 @@ struct OutputPin {
     std::string function;
     std::string power_down_function;
     std::string related_power_pin, related_ground_pin;
-    double max_capacitance = 0;    // library units, 0 for none
+    double max_capacitance = 0;  // library units, 0 for none
     std::vector<TimingGroup> timing;
 };
 
 struct InputPin {
     std::string name;
     std::string related_power_pin, related_ground_pin;
-    double capacitance = 0, rise_capacitance = 0, fall_capacitance = 0;   // library units
+    double capacitance = 0, rise_capacitance = 0, fall_capacitance = 0;  // library units
 };
 
 struct LeakageState {
     std::string when;
-    double value = 0;              // library units
+    double value = 0;  // library units
 };
 
 struct Cell {
@@ -113,7 +113,7 @@ struct Cell {
 
 struct Library {
     std::string name;
-    std::vector<std::string> comments;     // written as /* */ lines after the library line
+    std::vector<std::string> comments;  // written as /* */ lines after the library line
     Header header;
     std::string operating_conditions;
     double process = 1, voltage = 0, temperature = 0;

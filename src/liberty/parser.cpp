@@ -56,32 +56,55 @@ struct Token {
     Kind kind = Kind::end;
     std::string_view text;
     int line = 0;
-    bool after_newline = false;    // a real line break, not a continuation, came before it
+    bool after_newline = false;  // a real line break, not a continuation, came before it
 };
 
 const char* kind_name(Kind kind) {
     switch (kind) {
-    case Kind::word:        return "word";
-    case Kind::string:      return "string";
-    case Kind::open_paren:  return "'('";
-    case Kind::close_paren: return "')'";
-    case Kind::open_brace:  return "'{'";
-    case Kind::close_brace: return "'}'";
-    case Kind::colon:       return "':'";
-    case Kind::semicolon:   return "';'";
-    case Kind::comma:       return "','";
-    case Kind::end:         return "end of file";
+        case Kind::word:
+            return "word";
+        case Kind::string:
+            return "string";
+        case Kind::open_paren:
+            return "'('";
+        case Kind::close_paren:
+            return "')'";
+        case Kind::open_brace:
+            return "'{'";
+        case Kind::close_brace:
+            return "'}'";
+        case Kind::colon:
+            return "':'";
+        case Kind::semicolon:
+            return "';'";
+        case Kind::comma:
+            return "','";
+        case Kind::end:
+            return "end of file";
     }
     return "token";
 }
 
 bool is_delimiter(char c) {
     switch (c) {
-    case ' ': case '\t': case '\r': case '\n': case '\f': case '\v':
-    case '(': case ')': case '{': case '}': case ':': case ';': case ',': case '"': case '\\':
-        return true;
-    default:
-        return false;
+        case ' ':
+        case '\t':
+        case '\r':
+        case '\n':
+        case '\f':
+        case '\v':
+        case '(':
+        case ')':
+        case '{':
+        case '}':
+        case ':':
+        case ';':
+        case ',':
+        case '"':
+        case '\\':
+            return true;
+        default:
+            return false;
     }
 }
 
@@ -102,16 +125,26 @@ public:
 
         char c = text_[pos_];
         switch (c) {
-        case '(': return single(token, Kind::open_paren);
-        case ')': return single(token, Kind::close_paren);
-        case '{': return single(token, Kind::open_brace);
-        case '}': return single(token, Kind::close_brace);
-        case ':': return single(token, Kind::colon);
-        case ';': return single(token, Kind::semicolon);
-        case ',': return single(token, Kind::comma);
-        case '"': return quoted(token);
-        case '\\': fail(line_, "stray '\\' that does not end a line");
-        default: break;
+            case '(':
+                return single(token, Kind::open_paren);
+            case ')':
+                return single(token, Kind::close_paren);
+            case '{':
+                return single(token, Kind::open_brace);
+            case '}':
+                return single(token, Kind::close_brace);
+            case ':':
+                return single(token, Kind::colon);
+            case ';':
+                return single(token, Kind::semicolon);
+            case ',':
+                return single(token, Kind::comma);
+            case '"':
+                return quoted(token);
+            case '\\':
+                fail(line_, "stray '\\' that does not end a line");
+            default:
+                break;
         }
 
         std::size_t start = pos_;
@@ -153,8 +186,7 @@ private:
     Token quoted(Token& token) {
         std::size_t start = ++pos_;
         while (true) {
-            if (pos_ >= text_.size() || text_[pos_] == '\n')
-                fail(token.line, "unterminated string");
+            if (pos_ >= text_.size() || text_[pos_] == '\n') fail(token.line, "unterminated string");
             char c = text_[pos_];
             if (c == '"') break;
             if (c == '\\' && pos_ + 1 < text_.size()) {
@@ -164,7 +196,7 @@ private:
                     pos_ = j;
                     continue;
                 }
-                pos_ += 2;    // escaped character, kept as written
+                pos_ += 2;  // escaped character, kept as written
                 continue;
             }
             ++pos_;
@@ -238,7 +270,8 @@ public:
         Token type = token_;
         advance();
         if (token_.kind != Kind::open_paren)
-            lexer_.fail(type.line, fmt::format("expected a group such as 'library (NAME) {{' but found '{}'", type.text));
+            lexer_.fail(type.line,
+                        fmt::format("expected a group such as 'library (NAME) {{' but found '{}'", type.text));
         std::vector<std::string> names = value_list(type);
         if (token_.kind != Kind::open_brace)
             lexer_.fail(type.line, fmt::format("'{}' at the top of the file is not a group", type.text));
@@ -354,8 +387,8 @@ private:
                     group.attributes.push_back(std::move(attribute));
                 }
             } else {
-                lexer_.fail(name.line, fmt::format("stray '{}' in group '{}', expected ':' or '(' after it",
-                                                   name.text, group.type));
+                lexer_.fail(name.line, fmt::format("stray '{}' in group '{}', expected ':' or '(' after it", name.text,
+                                                   group.type));
             }
         }
     }
@@ -403,8 +436,8 @@ std::vector<double> parse_list(const std::string& text, const std::string& what)
         char* stop = nullptr;
         double value = std::strtod(item.c_str(), &stop);
         if (stop != item.c_str() + item.size() || errno == ERANGE || !std::isfinite(value))
-            throw Error(fmt::format("{}: '{}' is not a number (item {} of \"{}\")", what, item,
-                                    numbers.size() + 1, text));
+            throw Error(
+                fmt::format("{}: '{}' is not a number (item {} of \"{}\")", what, item, numbers.size() + 1, text));
         numbers.push_back(value);
 
         if (comma == std::string::npos) break;

@@ -12,19 +12,19 @@ namespace ileff::liberty {
 // "name : value ;" is simple; "name (v1, v2, ...) ;" is complex
 struct Attribute {
     std::string name;
-    std::vector<std::string> values;    // quotes removed
+    std::vector<std::string> values;  // quotes removed
     bool complex = false;
     int line = 0;
 };
 
 struct Group {
-    std::string type;                   // library, cell, pin, timing, cell_rise ...
-    std::vector<std::string> names;     // the bracketed names, quotes removed
+    std::string type;                // library, cell, pin, timing, cell_rise ...
+    std::vector<std::string> names;  // the bracketed names, quotes removed
     std::vector<Attribute> attributes;
     std::vector<Group> groups;
     int line = 0;
 
-    const std::string& name() const;    // first name, or empty
+    const std::string& name() const;  // first name, or empty
     const Attribute* attribute(const std::string& name) const;
     const Group* group(const std::string& type, const std::string& name) const;
     std::vector<const Group*> groups_of(const std::string& type) const;

@@ -11,7 +11,7 @@ namespace ileff::report {
 struct PendingRow {
     int line = 0;
     std::string key, reason;
-    std::string name, check, item;    // key as NAME:CHECK[:ITEM]
+    std::string name, check, item;  // key as NAME:CHECK[:ITEM]
 };
 
 // Checks that may never be pending: a missed delay, slew or kit median

@@ -18,44 +18,39 @@ namespace ileff::spice {
 
 namespace {
 
-bool is_name_char(char c)
-{
+bool is_name_char(char c) {
     return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
 }
 
-bool is_letter(char c)
-{
+bool is_letter(char c) {
     return std::isalpha(static_cast<unsigned char>(c)) != 0;
 }
 
 }  // namespace
 
-std::string read_template(const std::filesystem::path& file)
-{
+std::string read_template(const std::filesystem::path& file) {
     std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw Error(fmt::format("cannot open deck template {}", file.string()));
+    if (!stream) throw Error(fmt::format("cannot open deck template {}", file.string()));
     std::ostringstream text;
     text << stream.rdbuf();
     return text.str();
 }
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
-                          const std::string& origin)
-{
+                          const std::string& origin) {
     std::string out;
     out.reserve(text.size());
     std::set<std::string> used;
     int line = 1;
-    int depth = 0;       // open single-brace expressions
+    int depth = 0;  // open single-brace expressions
     size_t i = 0;
 
     while (i < text.size()) {
         char c = text[i];
 
         // Field: {{name}}, where a third brace belongs to an expression around it
-        bool field = c == '{' && i + 1 < text.size() && text[i + 1] == '{' &&
-                     !(i + 2 < text.size() && text[i + 2] == '{');
+        bool field =
+            c == '{' && i + 1 < text.size() && text[i + 1] == '{' && !(i + 2 < text.size() && text[i + 2] == '{');
         if (field) {
             size_t start = i + 2;
             size_t close = text.find("}}", start);
@@ -65,23 +60,22 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 
             std::string name = text.substr(start, close - start);
             bool valid = !name.empty();
-            for (char n : name)
-                valid = valid && is_name_char(n);
+            for (char n : name) valid = valid && is_name_char(n);
             if (!valid)
                 throw Error(fmt::format("{}:{}: field '{{{{{}}}}}' is not a name of letters, digits and underscores",
                                         origin, line, name));
 
             auto found = fields.find(name);
-            if (found == fields.end())
-                throw Error(fmt::format("{}:{}: field {} has no value", origin, line, name));
+            if (found == fields.end()) throw Error(fmt::format("{}:{}: field {} has no value", origin, line, name));
 
             // A scale letter after a field is refused, because ngspice does
             // not apply one after a brace expression and a field may sit in one
             size_t after = close + 2;
             if (after < text.size() && is_letter(text[after]))
-                throw Error(fmt::format("{}:{}: field {} is followed directly by the letter '{}'; "
-                                        "write the whole number into the field",
-                                        origin, line, name, text[after]));
+                throw Error(
+                    fmt::format("{}:{}: field {} is followed directly by the letter '{}'; "
+                                "write the whole number into the field",
+                                origin, line, name, text[after]));
 
             out += found->second;
             used.insert(name);
@@ -95,8 +89,10 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
         } else if (c == '}' && depth > 0) {
             --depth;
             if (i + 1 < text.size() && is_letter(text[i + 1]))
-                throw Error(fmt::format("{}:{}: brace expression is followed directly by the letter '{}'; "
-                                        "scale the value inside the braces", origin, line, text[i + 1]));
+                throw Error(
+                    fmt::format("{}:{}: brace expression is followed directly by the letter '{}'; "
+                                "scale the value inside the braces",
+                                origin, line, text[i + 1]));
         } else if (c == '\n') {
             ++line;
         }
@@ -106,18 +102,14 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 
     std::string unused;
     for (const auto& [name, value] : fields)
-        if (!used.count(name))
-            unused += (unused.empty() ? "" : ", ") + name;
-    if (!unused.empty())
-        throw Error(fmt::format("{}: fields never used by the template: {}", origin, unused));
+        if (!used.count(name)) unused += (unused.empty() ? "" : ", ") + name;
+    if (!unused.empty()) throw Error(fmt::format("{}: fields never used by the template: {}", origin, unused));
 
     return out;
 }
 
-std::string spice_number(double value)
-{
-    if (!std::isfinite(value))
-        throw Error(fmt::format("cannot write {} as a SPICE number", value));
+std::string spice_number(double value) {
+    if (!std::isfinite(value)) throw Error(fmt::format("cannot write {} as a SPICE number", value));
     char buffer[32];
     std::snprintf(buffer, sizeof buffer, "%.10g", value);
     return buffer;

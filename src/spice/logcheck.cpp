@@ -5,6 +5,9 @@
 
 #include <fmt/format.h>
 
+#include "kit/error.h"
+#include "kit/text.h"
+
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
@@ -14,67 +17,39 @@
 
 namespace ileff::spice {
 
+using ileff::decimal_length;
+using ileff::is_blank;
+using ileff::lower;
+using ileff::trim;
+
 namespace {
 
-constexpr double kTemperatureTolerance = 1e-6;   // C
+constexpr double kTemperatureTolerance = 1e-6;  // C
 
-// ----------------------------------------------------------------------
-// Text helpers
-// ----------------------------------------------------------------------
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-bool is_blank(char c)
-{
-    return c == ' ' || c == '\t' || c == '\r' || c == '\n' || c == '\f' || c == '\v';
-}
-
-std::string trim(const std::string& text)
-{
-    size_t first = 0;
-    while (first < text.size() && is_blank(text[first]))
-        ++first;
-    size_t last = text.size();
-    while (last > first && is_blank(text[last - 1]))
-        --last;
-    return text.substr(first, last - first);
-}
-
-std::vector<std::string> words(const std::string& text)
-{
+std::vector<std::string> words(const std::string& text) {
     std::vector<std::string> result;
     std::istringstream stream(text);
     std::string word;
-    while (stream >> word)
-        result.push_back(word);
+    while (stream >> word) result.push_back(word);
     return result;
 }
 
-bool is_word_char(char c)
-{
+bool is_word_char(char c) {
     return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
 }
 
 // Whole-word search in a lower-cased line
-bool has_word(const std::string& line, const std::string& word)
-{
+bool has_word(const std::string& line, const std::string& word) {
     for (size_t at = line.find(word); at != std::string::npos; at = line.find(word, at + 1)) {
         bool starts = at == 0 || !is_word_char(line[at - 1]);
         size_t end = at + word.size();
         bool ends = end == line.size() || !is_word_char(line[end]);
-        if (starts && ends)
-            return true;
+        if (starts && ends) return true;
     }
     return false;
 }
 
-bool starts_with(const std::string& text, const std::string& prefix)
-{
+bool starts_with(const std::string& text, const std::string& prefix) {
     return text.compare(0, prefix.size(), prefix) == 0;
 }
 
@@ -86,45 +61,13 @@ enum class Reading { number, not_finite, garbled };
 
 // Plain decimal with an optional exponent; nan and inf forms are read as
 // not finite rather than garbled so the fault says what ngspice produced
-Reading read_value(const std::string& text, double& value)
-{
-    size_t at = 0;
-    if (at < text.size() && (text[at] == '+' || text[at] == '-'))
-        ++at;
+Reading read_value(const std::string& text, double& value) {
+    std::size_t sign = !text.empty() && (text[0] == '+' || text[0] == '-') ? 1 : 0;
+    std::string word = lower(text.substr(sign));
+    if (starts_with(word, "nan") || word == "inf" || word == "infinity") return Reading::not_finite;
 
-    std::string word = lower(text.substr(at));
-    if (starts_with(word, "nan") || word == "inf" || word == "infinity")
-        return Reading::not_finite;
-
-    size_t digits = 0;
-    while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at]))) {
-        ++at;
-        ++digits;
-    }
-    if (at < text.size() && text[at] == '.') {
-        ++at;
-        while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at]))) {
-            ++at;
-            ++digits;
-        }
-    }
-    if (digits == 0)
-        return Reading::garbled;
-
-    if (at < text.size() && (text[at] == 'e' || text[at] == 'E')) {
-        ++at;
-        if (at < text.size() && (text[at] == '+' || text[at] == '-'))
-            ++at;
-        size_t exponent_digits = 0;
-        while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at]))) {
-            ++at;
-            ++exponent_digits;
-        }
-        if (exponent_digits == 0)
-            return Reading::garbled;
-    }
-    if (at != text.size())
-        return Reading::garbled;
+    std::size_t length = decimal_length(text);
+    if (length == 0 || length != text.size()) return Reading::garbled;
 
     value = std::strtod(text.c_str(), nullptr);
     return std::isfinite(value) ? Reading::number : Reading::not_finite;
@@ -136,35 +79,26 @@ struct ResultLine {
 };
 
 // First run of characters without blanks or an equals sign
-std::string leading_name(const std::string& rest, size_t* end = nullptr)
-{
+std::string leading_name(const std::string& rest, size_t* end = nullptr) {
     size_t at = 0;
-    while (at < rest.size() && is_blank(rest[at]))
-        ++at;
+    while (at < rest.size() && is_blank(rest[at])) ++at;
     size_t start = at;
-    while (at < rest.size() && !is_blank(rest[at]) && rest[at] != '=')
-        ++at;
-    if (end)
-        *end = at;
+    while (at < rest.size() && !is_blank(rest[at]) && rest[at] != '=') ++at;
+    if (end) *end = at;
     return rest.substr(start, at - start);
 }
 
 // NAME = VALUE after the ileff: prefix
-std::optional<ResultLine> split_result(const std::string& rest)
-{
+std::optional<ResultLine> split_result(const std::string& rest) {
     size_t at = 0;
     std::string name = leading_name(rest, &at);
-    while (at < rest.size() && is_blank(rest[at]))
-        ++at;
-    if (name.empty() || at >= rest.size() || rest[at] != '=')
-        return std::nullopt;
+    while (at < rest.size() && is_blank(rest[at])) ++at;
+    if (name.empty() || at >= rest.size() || rest[at] != '=') return std::nullopt;
 
     std::string value = trim(rest.substr(at + 1));
-    if (value.empty())
-        return std::nullopt;
+    if (value.empty()) return std::nullopt;
     for (char c : value)
-        if (is_blank(c))
-            return std::nullopt;
+        if (is_blank(c)) return std::nullopt;
     return ResultLine{name, value};
 }
 
@@ -173,35 +107,28 @@ std::optional<ResultLine> split_result(const std::string& rest)
 // ----------------------------------------------------------------------
 
 // "Error: measure  NAME  FUNCTION(WHICH) : REASON"
-std::optional<std::string> measure_error_name(const std::string& line)
-{
+std::optional<std::string> measure_error_name(const std::string& line) {
     std::vector<std::string> parts = words(line);
-    if (parts.size() < 3 || lower(parts[0]) != "error:" || lower(parts[1]) != "measure")
-        return std::nullopt;
+    if (parts.size() < 3 || lower(parts[0]) != "error:" || lower(parts[1]) != "measure") return std::nullopt;
     return parts[2];
 }
 
 // " meas tran NAME ... failed!", with or without the leading dot
-std::optional<std::string> measure_echo_name(const std::string& line)
-{
+std::optional<std::string> measure_echo_name(const std::string& line) {
     std::vector<std::string> parts = words(line);
     if (parts.size() < 3 || parts.back().size() < 7 ||
         lower(parts.back()).compare(parts.back().size() - 7, 7, "failed!") != 0)
         return std::nullopt;
 
     std::string command = lower(parts[0]);
-    if (command[0] == '.')
-        command.erase(0, 1);
-    if (command != "meas" && command != "measure")
-        return std::nullopt;
+    if (command[0] == '.') command.erase(0, 1);
+    if (command != "meas" && command != "measure") return std::nullopt;
     return parts[2];
 }
 
-std::optional<std::string> declared(const std::set<std::string>& may_fail, const std::string& name)
-{
+std::optional<std::string> declared(const std::set<std::string>& may_fail, const std::string& name) {
     for (const std::string& measure : may_fail)
-        if (lower(measure) == lower(name))
-            return measure;
+        if (lower(measure) == lower(name)) return measure;
     return std::nullopt;
 }
 
@@ -209,60 +136,46 @@ std::optional<std::string> declared(const std::set<std::string>& may_fail, const
 // Reported failures
 // ----------------------------------------------------------------------
 
-std::optional<std::string> reported_failure(const std::string& line)
-{
+std::optional<std::string> reported_failure(const std::string& line) {
     static const char* const phrases[] = {
-        "no model available",
-        "could not find a valid modelname",
-        "timestep too small",
-        "singular matrix",
+        "no model available",    "could not find a valid modelname", "timestep too small", "singular matrix",
         "simulation(s) aborted",
     };
 
     std::string text = lower(line);
     for (const char* phrase : phrases)
-        if (text.find(phrase) != std::string::npos)
-            return std::string(phrase);
-    if (has_word(text, "error"))
-        return std::string("error");
-    if (has_word(text, "fatal"))
-        return std::string("fatal");
+        if (text.find(phrase) != std::string::npos) return std::string(phrase);
+    if (has_word(text, "error")) return std::string("error");
+    if (has_word(text, "fatal")) return std::string("fatal");
     return std::nullopt;
 }
 
 // "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"
-std::optional<std::string> analysis_temperature(const std::string& line)
-{
+std::optional<std::string> analysis_temperature(const std::string& line) {
     static const std::string prefix = "doing analysis at temp";
     std::string text = lower(line);
-    if (!starts_with(text, prefix))
-        return std::nullopt;
+    if (!starts_with(text, prefix)) return std::nullopt;
 
     std::vector<std::string> parts = words(line.substr(prefix.size()));
-    if (parts.size() >= 2 && parts[0] == "=")
-        return parts[1];
-    if (!parts.empty() && parts[0].size() > 1 && parts[0][0] == '=')
-        return parts[0].substr(1);
+    if (parts.size() >= 2 && parts[0] == "=") return parts[1];
+    if (!parts.empty() && parts[0].size() > 1 && parts[0][0] == '=') return parts[0].substr(1);
     return std::string();
 }
 
 }  // namespace
 
-LogResult check_log(const std::string& log, int exit_code, const LogRules& rules)
-{
+LogResult check_log(const std::string& log, int exit_code, const LogRules& rules) {
     LogResult result;
     auto fault = [&](int number, const std::string& what, const std::string& line) {
         result.faults.push_back(fmt::format("log line {}: {}: \"{}\"", number, what, line));
     };
 
-    if (exit_code != 0)
-        result.faults.push_back(fmt::format("ngspice exited with code {}", exit_code));
+    if (exit_code != 0) result.faults.push_back(fmt::format("ngspice exited with code {}", exit_code));
 
     bool empty = trim(log).empty();
-    if (empty)
-        result.faults.push_back("log is empty");
+    if (empty) result.faults.push_back("log is empty");
 
-    std::map<std::string, int> printed;   // result name to its line
+    std::map<std::string, int> printed;  // result name to its line
     std::istringstream stream(log);
     std::string raw;
     int number = 0;
@@ -270,8 +183,7 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
     while (std::getline(stream, raw)) {
         ++number;
         std::string line = trim(raw);
-        if (line.empty())
-            continue;
+        if (line.empty()) continue;
 
         // Result lines
         if (starts_with(line, "ileff:")) {
@@ -279,27 +191,26 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
             if (!entry) {
                 fault(number, "garbled result line, expected ileff: NAME = VALUE", line);
                 std::string name = leading_name(line.substr(6));
-                if (!name.empty())
-                    printed.emplace(name, number);
+                if (!name.empty()) printed.emplace(name, number);
                 continue;
             }
             auto [previous, first] = printed.emplace(entry->name, number);
             if (!first) {
-                fault(number, fmt::format("result {} printed twice (first on line {})", entry->name,
-                                          previous->second), line);
+                fault(number, fmt::format("result {} printed twice (first on line {})", entry->name, previous->second),
+                      line);
                 continue;
             }
             double value = 0.0;
             switch (read_value(entry->value, value)) {
-            case Reading::number:
-                result.values[entry->name] = value;
-                break;
-            case Reading::not_finite:
-                fault(number, fmt::format("result {} is not a finite number", entry->name), line);
-                break;
-            case Reading::garbled:
-                fault(number, fmt::format("result {} has a garbled value", entry->name), line);
-                break;
+                case Reading::number:
+                    result.values[entry->name] = value;
+                    break;
+                case Reading::not_finite:
+                    fault(number, fmt::format("result {} is not a finite number", entry->name), line);
+                    break;
+                case Reading::garbled:
+                    fault(number, fmt::format("result {} has a garbled value", entry->name), line);
+                    break;
             }
             continue;
         }
@@ -318,8 +229,7 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
             if (rules.temperatures.empty())
                 fault(number, "analysis run, but the deck declares no temperature", line);
             else if (!known)
-                fault(number, fmt::format("analysis at {} C, a temperature the deck does not declare", value),
-                      line);
+                fault(number, fmt::format("analysis at {} C, a temperature the deck does not declare", value), line);
             continue;
         }
 
@@ -329,8 +239,7 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
             if (declaration && lower(line).find("out of interval") != std::string::npos)
                 result.not_captured.insert(*declaration);
             else if (declaration)
-                fault(number, fmt::format("measure {} failed for a reason other than out of interval", *name),
-                      line);
+                fault(number, fmt::format("measure {} failed for a reason other than out of interval", *name), line);
             else
                 fault(number, fmt::format("measure {} failed and is not declared may-fail", *name), line);
             continue;

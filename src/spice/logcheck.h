@@ -12,9 +12,9 @@ namespace ileff::spice {
 
 // What a deck template declares about its own log
 struct LogRules {
-    std::set<std::string> may_fail;        // measures whose failure reads "not captured"
-    std::vector<double> temperatures;      // analysis temperatures in C
-    std::vector<std::string> expected;     // result names that must be printed
+    std::set<std::string> may_fail;     // measures whose failure reads "not captured"
+    std::vector<double> temperatures;   // analysis temperatures in C
+    std::vector<std::string> expected;  // result names that must be printed
 };
 
 struct LogResult {

@@ -4,6 +4,7 @@
 #include "spice/netlist.h"
 
 #include "kit/error.h"
+#include "kit/text.h"
 
 #include <fmt/format.h>
 
@@ -16,34 +17,12 @@
 
 namespace ileff::spice {
 
+using ileff::decimal_length;
+using ileff::is_blank;
+using ileff::lower;
+using ileff::trim;
+
 namespace {
-
-// ----------------------------------------------------------------------
-// Text helpers
-// ----------------------------------------------------------------------
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-bool is_blank(char c)
-{
-    return c == ' ' || c == '\t' || c == '\r' || c == '\n' || c == '\f' || c == '\v';
-}
-
-std::string trim(const std::string& text)
-{
-    size_t first = 0;
-    while (first < text.size() && is_blank(text[first]))
-        ++first;
-    size_t last = text.size();
-    while (last > first && is_blank(text[last - 1]))
-        --last;
-    return text.substr(first, last - first);
-}
 
 // One statement after continuation lines are joined
 struct Statement {
@@ -53,15 +32,13 @@ struct Statement {
 
 // Drops a ; comment anywhere and a $ comment that starts a field. Braces
 // and quotes are skipped, because expressions may hold either character.
-std::string strip_trailing_comment(const std::string& text)
-{
+std::string strip_trailing_comment(const std::string& text) {
     int depth = 0;
     char quote = 0;
     for (size_t i = 0; i < text.size(); ++i) {
         char c = text[i];
         if (quote) {
-            if (c == quote)
-                quote = 0;
+            if (c == quote) quote = 0;
             continue;
         }
         if (c == '\'' || c == '"') {
@@ -69,8 +46,7 @@ std::string strip_trailing_comment(const std::string& text)
         } else if (c == '{') {
             ++depth;
         } else if (c == '}') {
-            if (depth > 0)
-                --depth;
+            if (depth > 0) --depth;
         } else if (depth == 0 && c == ';') {
             return text.substr(0, i);
         } else if (depth == 0 && c == '$' && (i == 0 || is_blank(text[i - 1]))) {
@@ -80,8 +56,7 @@ std::string strip_trailing_comment(const std::string& text)
     return text;
 }
 
-std::vector<Statement> join_lines(const std::string& text, const std::string& origin)
-{
+std::vector<Statement> join_lines(const std::string& text, const std::string& origin) {
     std::vector<Statement> statements;
     std::istringstream stream(text);
     std::string raw;
@@ -90,12 +65,10 @@ std::vector<Statement> join_lines(const std::string& text, const std::string& or
     while (std::getline(stream, raw)) {
         ++number;
         std::string line = trim(raw);
-        if (line.empty() || line[0] == '*')
-            continue;
+        if (line.empty() || line[0] == '*') continue;
 
         line = trim(strip_trailing_comment(line));
-        if (line.empty())
-            continue;
+        if (line.empty()) continue;
 
         if (line[0] == '+') {
             if (statements.empty())
@@ -111,16 +84,14 @@ std::vector<Statement> join_lines(const std::string& text, const std::string& or
 
 // Splits on blanks but keeps {expressions} and quoted strings whole and
 // joins "key = value" written with blanks around the equals sign
-std::vector<std::string> split_fields(const std::string& text, const std::string& where)
-{
+std::vector<std::string> split_fields(const std::string& text, const std::string& where) {
     std::vector<std::string> fields;
     std::string current;
     int depth = 0;
     char quote = 0;
 
     auto next_solid = [&](size_t from) {
-        while (from < text.size() && is_blank(text[from]))
-            ++from;
+        while (from < text.size() && is_blank(text[from])) ++from;
         return from;
     };
 
@@ -128,8 +99,7 @@ std::vector<std::string> split_fields(const std::string& text, const std::string
         char c = text[i];
         if (quote) {
             current += c;
-            if (c == quote)
-                quote = 0;
+            if (c == quote) quote = 0;
             continue;
         }
         if (depth > 0) {
@@ -148,8 +118,7 @@ std::vector<std::string> split_fields(const std::string& text, const std::string
                 i = next - 1;
                 continue;
             }
-            if (!current.empty())
-                fields.push_back(current);
+            if (!current.empty()) fields.push_back(current);
             current.clear();
             i = next - 1;
             continue;
@@ -161,29 +130,22 @@ std::vector<std::string> split_fields(const std::string& text, const std::string
         current += c;
     }
 
-    if (quote)
-        throw Error(fmt::format("{}: quote {} is not closed", where, quote));
-    if (depth > 0)
-        throw Error(fmt::format("{}: brace '{{' is not closed", where));
-    if (!current.empty())
-        fields.push_back(current);
+    if (quote) throw Error(fmt::format("{}: quote {} is not closed", where, quote));
+    if (depth > 0) throw Error(fmt::format("{}: brace '{{' is not closed", where));
+    if (!current.empty()) fields.push_back(current);
     return fields;
 }
 
-bool is_assignment(const std::string& field)
-{
-    if (field.empty() || field[0] == '{' || field[0] == '\'' || field[0] == '"')
-        return false;
+bool is_assignment(const std::string& field) {
+    if (field.empty() || field[0] == '{' || field[0] == '\'' || field[0] == '"') return false;
     return field.find('=') != std::string::npos;
 }
 
-bool is_expression(const std::string& value)
-{
+bool is_expression(const std::string& value) {
     return !value.empty() && (value[0] == '{' || value[0] == '\'' || value[0] == '"');
 }
 
-bool starts_with_nocase(const std::string& text, const std::string& prefix)
-{
+bool starts_with_nocase(const std::string& text, const std::string& prefix) {
     return text.size() >= prefix.size() && lower(text.substr(0, prefix.size())) == prefix;
 }
 
@@ -191,23 +153,19 @@ bool starts_with_nocase(const std::string& text, const std::string& prefix)
 // Statements
 // ----------------------------------------------------------------------
 
-Subckt read_header(const std::vector<std::string>& fields, const std::string& where)
-{
-    if (fields.size() < 2)
-        throw Error(fmt::format("{}: .subckt line has no subcircuit name", where));
+Subckt read_header(const std::vector<std::string>& fields, const std::string& where) {
+    if (fields.size() < 2) throw Error(fmt::format("{}: .subckt line has no subcircuit name", where));
 
     Subckt subckt;
     subckt.name = fields[1];
     for (size_t i = 2; i < fields.size(); ++i) {
-        if (is_assignment(fields[i]) || starts_with_nocase(fields[i], "params:"))
-            break;
+        if (is_assignment(fields[i]) || starts_with_nocase(fields[i], "params:")) break;
         subckt.ports.push_back(fields[i]);
     }
     return subckt;
 }
 
-Device read_device(const std::vector<std::string>& fields, const std::string& where)
-{
+Device read_device(const std::vector<std::string>& fields, const std::string& where) {
     const std::string& name = fields[0];
     char kind = static_cast<char>(std::toupper(static_cast<unsigned char>(name[0])));
     if (!std::isalpha(static_cast<unsigned char>(kind)))
@@ -217,15 +175,14 @@ Device read_device(const std::vector<std::string>& fields, const std::string& wh
     device.name = name;
 
     size_t first_param = 1;
-    while (first_param < fields.size() && !is_assignment(fields[first_param]))
-        ++first_param;
+    while (first_param < fields.size() && !is_assignment(fields[first_param])) ++first_param;
     std::vector<std::string> positional(fields.begin() + 1, fields.begin() + static_cast<long>(first_param));
 
     // Terminal counts
     if (kind == 'X') {
         if (positional.size() < 2)
-            throw Error(fmt::format("{}: device {} has too few fields (needs nodes and a subcircuit name)",
-                                    where, name));
+            throw Error(
+                fmt::format("{}: device {} has too few fields (needs nodes and a subcircuit name)", where, name));
     } else if (kind == 'M') {
         if (positional.size() < 5)
             throw Error(fmt::format("{}: device {} has too few fields (needs 4 nodes and a model)", where, name));
@@ -251,8 +208,7 @@ Device read_device(const std::vector<std::string>& fields, const std::string& wh
         std::string value = field.substr(equals + 1);
         if (key.empty() || value.empty())
             throw Error(fmt::format("{}: device {} has garbled parameter '{}'", where, name, field));
-        if (is_expression(value))
-            continue;
+        if (is_expression(value)) continue;
 
         if (device.params.count(key))
             throw Error(fmt::format("{}: device {} sets parameter {} twice", where, name, key));
@@ -265,14 +221,12 @@ Device read_device(const std::vector<std::string>& fields, const std::string& wh
     return device;
 }
 
-double scaled(const Device& device, const std::string& key, double unit)
-{
+double scaled(const Device& device, const std::string& key, double unit) {
     if (!(unit > 0.0) || !std::isfinite(unit))
         throw Error(fmt::format("geometry unit {} is not a positive number", unit));
 
     auto found = device.params.find(key);
-    if (found == device.params.end())
-        throw Error(fmt::format("device {} has no {} parameter", device.name, key));
+    if (found == device.params.end()) throw Error(fmt::format("device {} has no {} parameter", device.name, key));
     return found->second * unit;
 }
 
@@ -282,11 +236,9 @@ double scaled(const Device& device, const std::string& key, double unit)
 // Subckt
 // ----------------------------------------------------------------------
 
-const Device& Subckt::device(const std::string& device_name) const
-{
+const Device& Subckt::device(const std::string& device_name) const {
     for (const Device& device : devices)
-        if (device.name == device_name)
-            return device;
+        if (device.name == device_name) return device;
     throw Error(fmt::format("subcircuit {} has no device {}", name, device_name));
 }
 
@@ -294,18 +246,15 @@ const Device& Subckt::device(const std::string& device_name) const
 // Netlist
 // ----------------------------------------------------------------------
 
-Netlist Netlist::read(const std::filesystem::path& file)
-{
+Netlist Netlist::read(const std::filesystem::path& file) {
     std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw Error(fmt::format("cannot open netlist {}", file.string()));
+    if (!stream) throw Error(fmt::format("cannot open netlist {}", file.string()));
     std::ostringstream text;
     text << stream.rdbuf();
     return parse(text.str(), file.string());
 }
 
-Netlist Netlist::parse(const std::string& text, const std::string& origin)
-{
+Netlist Netlist::parse(const std::string& text, const std::string& origin) {
     Netlist netlist;
     netlist.origin_ = origin;
 
@@ -319,16 +268,16 @@ Netlist Netlist::parse(const std::string& text, const std::string& origin)
 
         // Lines outside a subcircuit are not split, so control blocks with
         // unbalanced quotes do not stop the read
-        bool wanted = keyword == ".subckt" || keyword == ".ends" || keyword == ".end" ||
-                      (open && keyword[0] != '.');
-        if (!wanted)
-            continue;
+        bool wanted = keyword == ".subckt" || keyword == ".ends" || keyword == ".end" || (open && keyword[0] != '.');
+        if (!wanted) continue;
         std::vector<std::string> fields = split_fields(statement.text, where);
 
         if (keyword == ".subckt") {
             if (open)
-                throw Error(fmt::format("{}: .subckt inside subcircuit {} (opened on line {}), "
-                                        "nested subcircuits are not read", where, open->name, open_line));
+                throw Error(
+                    fmt::format("{}: .subckt inside subcircuit {} (opened on line {}), "
+                                "nested subcircuits are not read",
+                                where, open->name, open_line));
             Subckt subckt = read_header(fields, where);
             if (netlist.subckts_.count(subckt.name))
                 throw Error(fmt::format("{}: subcircuit {} is defined twice", where, subckt.name));
@@ -339,8 +288,7 @@ Netlist Netlist::parse(const std::string& text, const std::string& origin)
         }
 
         if (keyword == ".ends") {
-            if (!open)
-                throw Error(fmt::format("{}: .ends without a .subckt", where));
+            if (!open) throw Error(fmt::format("{}: .ends without a .subckt", where));
             if (fields.size() > 1 && lower(fields[1]) != lower(open->name))
                 throw Error(fmt::format("{}: .ends {} closes subcircuit {}", where, fields[1], open->name));
             std::string name = open->name;
@@ -349,32 +297,27 @@ Netlist Netlist::parse(const std::string& text, const std::string& origin)
             continue;
         }
 
-        if (keyword == ".end")
-            break;
+        if (keyword == ".end") break;
 
         Device device = read_device(fields, where);
         auto [previous, added] = device_lines.emplace(device.name, statement.line);
         if (!added)
-            throw Error(fmt::format("{}: device {} of subcircuit {} is also on line {}",
-                                    where, device.name, open->name, previous->second));
+            throw Error(fmt::format("{}: device {} of subcircuit {} is also on line {}", where, device.name, open->name,
+                                    previous->second));
         open->devices.push_back(std::move(device));
     }
 
-    if (open)
-        throw Error(fmt::format("{}:{}: subcircuit {} has no .ends", origin, open_line, open->name));
+    if (open) throw Error(fmt::format("{}:{}: subcircuit {} has no .ends", origin, open_line, open->name));
     return netlist;
 }
 
-bool Netlist::has(const std::string& subckt) const
-{
+bool Netlist::has(const std::string& subckt) const {
     return subckts_.count(subckt) > 0;
 }
 
-const Subckt& Netlist::subckt(const std::string& name) const
-{
+const Subckt& Netlist::subckt(const std::string& name) const {
     auto found = subckts_.find(name);
-    if (found == subckts_.end())
-        throw Error(fmt::format("cell {} is not in netlist {}", name, origin_));
+    if (found == subckts_.end()) throw Error(fmt::format("cell {} is not in netlist {}", name, origin_));
     return found->second;
 }
 
@@ -382,43 +325,11 @@ const Subckt& Netlist::subckt(const std::string& name) const
 // Numbers and geometry
 // ----------------------------------------------------------------------
 
-double parse_number(const std::string& text)
-{
-    auto garbled = [&](const char* why) {
-        return Error(fmt::format("garbled number '{}' ({})", text, why));
-    };
+double parse_number(const std::string& text) {
+    auto garbled = [&](const char* why) { return Error(fmt::format("garbled number '{}' ({})", text, why)); };
 
-    size_t at = 0;
-    if (at < text.size() && (text[at] == '+' || text[at] == '-'))
-        ++at;
-
-    // Mantissa
-    size_t digits = 0;
-    while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at]))) {
-        ++at;
-        ++digits;
-    }
-    if (at < text.size() && text[at] == '.') {
-        ++at;
-        while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at]))) {
-            ++at;
-            ++digits;
-        }
-    }
-    if (digits == 0)
-        throw garbled("no digits");
-
-    // Exponent
-    if (at < text.size() && (text[at] == 'e' || text[at] == 'E')) {
-        size_t exponent = at + 1;
-        if (exponent < text.size() && (text[exponent] == '+' || text[exponent] == '-'))
-            ++exponent;
-        if (exponent >= text.size() || !std::isdigit(static_cast<unsigned char>(text[exponent])))
-            throw garbled("exponent without digits");
-        at = exponent;
-        while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at])))
-            ++at;
-    }
+    std::size_t at = decimal_length(text);
+    if (at == 0) throw garbled("no digits, or an exponent without digits");
 
     double value = std::strtod(text.substr(0, at).c_str(), nullptr);
 
@@ -435,34 +346,48 @@ double parse_number(const std::string& text)
     } else if (!rest.empty()) {
         suffix = 1;
         switch (rest[0]) {
-        case 'f': scale = 1e-15; break;
-        case 'p': scale = 1e-12; break;
-        case 'n': scale = 1e-9;  break;
-        case 'u': scale = 1e-6;  break;
-        case 'm': scale = 1e-3;  break;
-        case 'k': scale = 1e3;   break;
-        case 'g': scale = 1e9;   break;
-        case 't': scale = 1e12;  break;
-        default:  suffix = 0;    break;
+            case 'f':
+                scale = 1e-15;
+                break;
+            case 'p':
+                scale = 1e-12;
+                break;
+            case 'n':
+                scale = 1e-9;
+                break;
+            case 'u':
+                scale = 1e-6;
+                break;
+            case 'm':
+                scale = 1e-3;
+                break;
+            case 'k':
+                scale = 1e3;
+                break;
+            case 'g':
+                scale = 1e9;
+                break;
+            case 't':
+                scale = 1e12;
+                break;
+            default:
+                suffix = 0;
+                break;
         }
     }
     for (size_t i = suffix; i < rest.size(); ++i)
-        if (!std::isalpha(static_cast<unsigned char>(rest[i])))
-            throw garbled("stray characters after the number");
+        if (!std::isalpha(static_cast<unsigned char>(rest[i]))) throw garbled("stray characters after the number");
 
     value *= scale;
-    if (!std::isfinite(value))
-        throw garbled("out of range");
+    if (!std::isfinite(value)) throw garbled("out of range");
     return value;
 }
 
-double width_m(const Device& device, double unit)
-{
+double width_m(const Device& device, double unit) {
     return scaled(device, "w", unit);
 }
 
-double length_m(const Device& device, double unit)
-{
+double length_m(const Device& device, double unit) {
     return scaled(device, "l", unit);
 }
 

@@ -14,8 +14,8 @@ namespace ileff::spice {
 struct Device {
     std::string name;
     std::vector<std::string> nodes;
-    std::string model;                      // empty for elements without one
-    std::map<std::string, double> params;   // keys in lower case, values in netlist units
+    std::string model;                     // empty for elements without one
+    std::map<std::string, double> params;  // keys in lower case, values in netlist units
 };
 
 struct Subckt {
@@ -23,16 +23,16 @@ struct Subckt {
     std::vector<std::string> ports;
     std::vector<Device> devices;
 
-    const Device& device(const std::string& name) const;   // throws ileff::Error when absent
+    const Device& device(const std::string& name) const;  // throws ileff::Error when absent
 };
 
 class Netlist {
 public:
-    static Netlist read(const std::filesystem::path& file);    // throws on a missing file
+    static Netlist read(const std::filesystem::path& file);  // throws on a missing file
     static Netlist parse(const std::string& text, const std::string& origin);
 
     bool has(const std::string& subckt) const;
-    const Subckt& subckt(const std::string& name) const;     // throws, naming the file
+    const Subckt& subckt(const std::string& name) const;  // throws, naming the file
     const std::string& origin() const { return origin_; }
 
 private:

@@ -56,8 +56,7 @@ int run_ngspice(const fs::path& folder, const std::vector<std::string>& environm
     pid_t pid = 0;
     int status = posix_spawnp(&pid, "ngspice", &actions, nullptr, const_cast<char**>(argv), envp.data());
     posix_spawn_file_actions_destroy(&actions);
-    if (status != 0)
-        throw Error(fmt::format("cannot start ngspice in {}: {}", folder.string(), std::strerror(status)));
+    if (status != 0) throw Error(fmt::format("cannot start ngspice in {}: {}", folder.string(), std::strerror(status)));
 
     int wait_status = 0;
     while (waitpid(pid, &wait_status, 0) < 0) {

@@ -15,10 +15,10 @@
 namespace ileff::spice {
 
 struct Run {
-    std::string name;              // folder below the runs root, e.g. sky130/tt_025C_1v80/inv_1/pass1
-    std::string deck;              // filled deck text
+    std::string name;  // folder below the runs root, e.g. sky130/tt_025C_1v80/inv_1/pass1
+    std::string deck;  // filled deck text
     LogRules rules;
-    int transients = 0;            // planned transient analyses, for the report
+    int transients = 0;  // planned transient analyses, for the report
 };
 
 struct RunOutcome {
@@ -32,8 +32,8 @@ struct RunOutcome {
 class Chain {
 public:
     virtual ~Chain() = default;
-    virtual std::optional<Run> next() = 0;                   // none when the chain is finished
-    virtual void finished(const RunOutcome& outcome) = 0;    // the run that next() gave, passed
+    virtual std::optional<Run> next() = 0;                 // none when the chain is finished
+    virtual void finished(const RunOutcome& outcome) = 0;  // the run that next() gave, passed
 };
 
 // Starts at most jobs ngspice processes at once, each in its own folder,

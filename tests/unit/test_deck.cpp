@@ -7,6 +7,8 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -16,25 +18,13 @@
 namespace ileff::spice {
 namespace {
 
-template <typename Call>
-void expect_error(Call call, std::initializer_list<std::string> pieces)
-{
-    try {
-        call();
-        ADD_FAILURE() << "no ileff::Error thrown";
-    } catch (const Error& error) {
-        std::string message = error.what();
-        for (const std::string& piece : pieces)
-            EXPECT_NE(message.find(piece), std::string::npos) << "'" << piece << "' not in: " << message;
-    }
-}
+using test::expect_error;
 
 // ----------------------------------------------------------------------
 // Filling
 // ----------------------------------------------------------------------
 
-TEST(FillTemplate, ReplacesEveryField)
-{
+TEST(FillTemplate, ReplacesEveryField) {
     std::string text =
         "* {{cell}} delay arc\n"
         "Vdd vdd 0 {{vdd}}\n"
@@ -53,26 +43,22 @@ TEST(FillTemplate, ReplacesEveryField)
               "* again inv_1\n");
 }
 
-TEST(FillTemplate, NamesWithDigitsAndUnderscores)
-{
+TEST(FillTemplate, NamesWithDigitsAndUnderscores) {
     std::string deck = fill_template("w={{w_n2}} l={{L0}}", {{"w_n2", "1"}, {"L0", "2"}}, "names.sp");
     EXPECT_EQ(deck, "w=1 l=2");
 }
 
-TEST(FillTemplate, BraceExpressionsOfNgspicePassThrough)
-{
+TEST(FillTemplate, BraceExpressionsOfNgspicePassThrough) {
     std::string text = ".param w={{w}}\nX1 a b c d nch w={w*2} l={ {{l}} + 0 }\nXa a b c d nch w={{{w}}*3}\n";
     std::string deck = fill_template(text, {{"w", "0.5"}, {"l", "0.15"}}, "expr.sp");
     EXPECT_EQ(deck, ".param w=0.5\nX1 a b c d nch w={w*2} l={ 0.15 + 0 }\nXa a b c d nch w={0.5*3}\n");
 }
 
-TEST(FillTemplate, ValuesAreNotScannedAgain)
-{
+TEST(FillTemplate, ValuesAreNotScannedAgain) {
     EXPECT_EQ(fill_template("x={{a}}", {{"a", "{{b}}"}}, "raw.sp"), "x={{b}}");
 }
 
-TEST(FillTemplate, FieldFollowedByDigitOrSymbolIsAllowed)
-{
+TEST(FillTemplate, FieldFollowedByDigitOrSymbolIsAllowed) {
     EXPECT_EQ(fill_template("n{{i}}0 {{w}}*2 {{w}}_x", {{"i", "3"}, {"w", "1"}}, "ok.sp"), "n30 1*2 1_x");
 }
 
@@ -80,51 +66,52 @@ TEST(FillTemplate, FieldFollowedByDigitOrSymbolIsAllowed)
 // Refusals
 // ----------------------------------------------------------------------
 
-TEST(FillTemplate, UnknownFieldThrows)
-{
+TEST(FillTemplate, UnknownFieldThrows) {
     expect_error([] { fill_template("a\nVdd vdd 0 {{vdd}}\n", {}, "supply.sp"); }, {"supply.sp:2", "vdd"});
 }
 
-TEST(FillTemplate, UnusedFieldThrows)
-{
-    expect_error([] { fill_template("Vdd vdd 0 {{vdd}}\n", {{"vdd", "1.8"}, {"vss", "0"}}, "supply.sp"); },
-                 {"supply.sp", "vss"});
+TEST(FillTemplate, UnusedFieldThrows) {
+    expect_error(
+        [] {
+            fill_template("Vdd vdd 0 {{vdd}}\n", {{"vdd", "1.8"}, {"vss", "0"}}, "supply.sp");
+        },
+        {"supply.sp", "vss"});
 }
 
-TEST(FillTemplate, UnclosedFieldThrows)
-{
+TEST(FillTemplate, UnclosedFieldThrows) {
     expect_error([] { fill_template("a\nb\nw={{w\n", {{"w", "1"}}, "open.sp"); }, {"open.sp:3", "not closed"});
     expect_error([] { fill_template("w={{w\n}}\n", {{"w", "1"}}, "split.sp"); }, {"split.sp:1", "not closed"});
     expect_error([] { fill_template("w={{w}", {{"w", "1"}}, "half.sp"); }, {"half.sp:1", "not closed"});
 }
 
-TEST(FillTemplate, BadFieldNameThrows)
-{
+TEST(FillTemplate, BadFieldNameThrows) {
     expect_error([] { fill_template("w={{ w }}", {{"w", "1"}}, "blank.sp"); }, {"blank.sp:1", " w "});
     expect_error([] { fill_template("w={{a-b}}", {{"a", "1"}}, "dash.sp"); }, {"dash.sp:1", "a-b"});
     expect_error([] { fill_template("w={{}}", {}, "empty.sp"); }, {"empty.sp:1"});
 }
 
-TEST(FillTemplate, LetterAfterFieldThrows)
-{
-    expect_error([] { fill_template("X1 a b c d nch\n+ w={{w}}u l=1\n", {{"w", "0.65"}}, "width.sp"); },
-                 {"width.sp:2", "w", "'u'"});
-    expect_error([] { fill_template("C1 y 0 {{load}}f\n", {{"load", "5"}}, "load.sp"); },
-                 {"load.sp:1", "load", "'f'"});
+TEST(FillTemplate, LetterAfterFieldThrows) {
+    expect_error(
+        [] {
+            fill_template("X1 a b c d nch\n+ w={{w}}u l=1\n", {{"w", "0.65"}}, "width.sp");
+        },
+        {"width.sp:2", "w", "'u'"});
+    expect_error([] { fill_template("C1 y 0 {{load}}f\n", {{"load", "5"}}, "load.sp"); }, {"load.sp:1", "load", "'f'"});
 }
 
-TEST(FillTemplate, LetterAfterBraceExpressionThrows)
-{
-    expect_error([] { fill_template("X1 a b c d nch w={{{w}}*2}u\n", {{"w", "0.65"}}, "expr.sp"); },
-                 {"expr.sp:1", "'u'"});
+TEST(FillTemplate, LetterAfterBraceExpressionThrows) {
+    expect_error(
+        [] {
+            fill_template("X1 a b c d nch w={{{w}}*2}u\n", {{"w", "0.65"}}, "expr.sp");
+        },
+        {"expr.sp:1", "'u'"});
 }
 
 // ----------------------------------------------------------------------
 // Numbers and files
 // ----------------------------------------------------------------------
 
-TEST(SpiceNumber, PlainAndExponentForms)
-{
+TEST(SpiceNumber, PlainAndExponentForms) {
     EXPECT_EQ(spice_number(1.8), "1.8");
     EXPECT_EQ(spice_number(0.0), "0");
     EXPECT_EQ(spice_number(-0.25), "-0.25");
@@ -134,27 +121,23 @@ TEST(SpiceNumber, PlainAndExponentForms)
     EXPECT_EQ(spice_number(12345678901.0), "1.23456789e+10");
 }
 
-TEST(SpiceNumber, TenSignificantDigits)
-{
+TEST(SpiceNumber, TenSignificantDigits) {
     EXPECT_EQ(spice_number(1.23456789012345), "1.23456789");
     EXPECT_EQ(spice_number(1.234567891e-12), "1.234567891e-12");
     EXPECT_EQ(spice_number(2.0 / 3.0), "0.6666666667");
 }
 
-TEST(SpiceNumber, NotFiniteThrows)
-{
+TEST(SpiceNumber, NotFiniteThrows) {
     expect_error([] { spice_number(std::numeric_limits<double>::quiet_NaN()); }, {"nan"});
     expect_error([] { spice_number(std::numeric_limits<double>::infinity()); }, {"inf"});
     expect_error([] { spice_number(-std::numeric_limits<double>::infinity()); }, {"-inf"});
 }
 
-TEST(ReadTemplate, MissingFileThrows)
-{
+TEST(ReadTemplate, MissingFileThrows) {
     expect_error([] { read_template("no/such/dir/delay.sp"); }, {"no/such/dir/delay.sp"});
 }
 
-TEST(ReadTemplate, ReadsWholeFile)
-{
+TEST(ReadTemplate, ReadsWholeFile) {
     std::filesystem::path file = std::filesystem::temp_directory_path() / "ileff_test_deck_template.sp";
     std::string text = "* arc {{cell}}\r\nVdd vdd 0 {{vdd}}\n.end\n";
     {

@@ -24,8 +24,7 @@ namespace {
 std::string table(const Function& function) {
     std::string bits;
     const State count = State(1) << function.inputs().size();
-    for (State state = 0; state < count; ++state)
-        bits += function.eval(state) ? '1' : '0';
+    for (State state = 0; state < count; ++state) bits += function.eval(state) ? '1' : '0';
     return bits;
 }
 
@@ -48,43 +47,39 @@ bool quotes(const std::string& message, const std::string& text) {
 
 const Arc* find_arc(const std::vector<Arc>& found, const std::string& input) {
     for (const auto& arc : found)
-        if (arc.input == input)
-            return &arc;
+        if (arc.input == input) return &arc;
     return nullptr;
 }
 
 std::vector<State> sides(const Arc& arc) {
     std::vector<State> result;
-    for (const auto& state : arc.states)
-        result.push_back(state.side);
+    for (const auto& state : arc.states) result.push_back(state.side);
     return result;
 }
 
 std::vector<std::string> whens(const Arc& arc) {
     std::vector<std::string> result;
-    for (const auto& state : arc.states)
-        result.push_back(state.when);
+    for (const auto& state : arc.states) result.push_back(state.when);
     return result;
 }
 
 std::vector<bool> inversions(const Arc& arc) {
     std::vector<bool> result;
-    for (const auto& state : arc.states)
-        result.push_back(state.inverting);
+    for (const auto& state : arc.states) result.push_back(state.inverting);
     return result;
 }
 
 const std::vector<std::string> o21ai_inputs = {"A1", "A2", "B1"};
-const std::vector<std::string> mux_inputs   = {"A0", "A1", "S"};
+const std::vector<std::string> mux_inputs = {"A0", "A1", "S"};
 const std::vector<std::string> adder_inputs = {"A", "B", "CIN"};
-const std::vector<std::string> abc_inputs   = {"A", "B", "C"};
+const std::vector<std::string> abc_inputs = {"A", "B", "C"};
 
-const std::string o21ai_text      = "(!A1&!A2) | (!B1)";
-const std::string mux_hd_text     = "(A0&!S) | (A1&S)";
-const std::string sum_text        = "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)";
-const std::string carry_text      = "(A&B) | (A&CIN) | (B&CIN)";
-const std::string nand_text       = "(!A) | (!B)";
-const std::string a21oi_text      = "!((A1*A2)+B1)";
+const std::string o21ai_text = "(!A1&!A2) | (!B1)";
+const std::string mux_hd_text = "(A0&!S) | (A1&S)";
+const std::string sum_text = "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)";
+const std::string carry_text = "(A&B) | (A&CIN) | (B&CIN)";
+const std::string nand_text = "(!A) | (!B)";
+const std::string a21oi_text = "!((A1*A2)+B1)";
 const std::string mux_sg13g2_text = "(!S*A0)+(S*A1)";
 
 }  // namespace
@@ -179,8 +174,8 @@ TEST(FunctionPrecedence, BlankIsAnd) {
 // ======================================================================
 
 TEST(FunctionErrors, GarbledText) {
-    for (const std::string text : {"A &", "(A", "A )", "", "   ", "A $ B", "&A", "()", "A!", "A ^",
-                                   "A 2", "(A))", "A | | B"}) {
+    for (const std::string text :
+         {"A &", "(A", "A )", "", "   ", "A $ B", "&A", "()", "A!", "A ^", "A 2", "(A))", "A | | B"}) {
         const std::string message = parse_error(text, {"A", "B"});
         EXPECT_TRUE(quotes(message, text)) << "text '" << text << "': " << message;
     }

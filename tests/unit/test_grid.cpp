@@ -7,6 +7,8 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <algorithm>
 #include <cmath>
 #include <limits>
@@ -18,18 +20,7 @@
 namespace ileff::cells {
 namespace {
 
-template <typename Call>
-void expect_error(Call call, std::initializer_list<std::string> pieces)
-{
-    try {
-        call();
-        ADD_FAILURE() << "no ileff::Error thrown";
-    } catch (const Error& error) {
-        std::string message = error.what();
-        for (const std::string& piece : pieces)
-            EXPECT_NE(message.find(piece), std::string::npos) << "'" << piece << "' not in: " << message;
-    }
-}
+using test::expect_error;
 
 const double nan = std::numeric_limits<double>::quiet_NaN();
 
@@ -40,28 +31,23 @@ const SplitLimit split_limit{0.025, 1e-12};
 // Grid shape
 // ----------------------------------------------------------------------
 
-TEST(GridCheck, GoodGrid)
-{
+TEST(GridCheck, GoodGrid) {
     EXPECT_NO_THROW(check_grid({{0.01, 0.1, 1.5}, {0.0005, 0.002}}, "good.lib"));
 }
 
-TEST(GridCheck, OnePointThrows)
-{
+TEST(GridCheck, OnePointThrows) {
     expect_error([] { check_grid({{0.1}, {0.001, 0.002}}, "slew.lib"); }, {"slew.lib", "two points"});
     expect_error([] { check_grid({{0.1, 0.2}, {0.001}}, "load.lib"); }, {"load.lib", "two points"});
     expect_error([] { check_grid({{}, {0.001, 0.002}}, "empty.lib"); }, {"empty.lib"});
 }
 
-TEST(GridCheck, NonIncreasingAxisThrows)
-{
+TEST(GridCheck, NonIncreasingAxisThrows) {
     expect_error([] { check_grid({{0.1, 0.1, 0.3}, {0.001, 0.002}}, "equal.lib"); }, {"equal.lib", "increasing"});
-    expect_error([] { check_grid({{0.1, 0.3, 0.2}, {0.001, 0.002}}, "falling.lib"); },
-                 {"falling.lib", "increasing"});
+    expect_error([] { check_grid({{0.1, 0.3, 0.2}, {0.001, 0.002}}, "falling.lib"); }, {"falling.lib", "increasing"});
     expect_error([] { check_grid({{0.1, 0.2}, {0.002, 0.001}}, "load.lib"); }, {"load.lib", "increasing"});
 }
 
-TEST(GridCheck, ZeroOrNegativeThrows)
-{
+TEST(GridCheck, ZeroOrNegativeThrows) {
     expect_error([] { check_grid({{0, 0.1}, {0.001, 0.002}}, "zero.lib"); }, {"zero.lib", "positive"});
     expect_error([] { check_grid({{-0.1, 0.1}, {0.001, 0.002}}, "negative.lib"); }, {"negative.lib", "positive"});
     expect_error([] { check_grid({{0.1, 0.2}, {0, 0.002}}, "load.lib"); }, {"load.lib", "positive"});
@@ -75,38 +61,33 @@ TEST(GridCheck, ZeroOrNegativeThrows)
 using Marks = std::set<std::size_t>;
 using Parts = std::map<std::size_t, int>;
 
-TEST(GridSplit, MarkedIntervalsOnly)
-{
+TEST(GridSplit, MarkedIntervalsOnly) {
     Grid grid{{0.1, 0.3, 0.9, 1.5}, {0.001, 0.005, 0.02}};
     Grid refined = split(grid, Marks{0, 2}, Marks{1});
     EXPECT_EQ(refined.slew, (std::vector<double>{0.1, 0.2, 0.3, 0.9, 1.2, 1.5}));
     EXPECT_EQ(refined.load, (std::vector<double>{0.001, 0.005, 0.0125, 0.02}));
 }
 
-TEST(GridSplit, NothingMarkedLeavesTheGrid)
-{
+TEST(GridSplit, NothingMarkedLeavesTheGrid) {
     Grid grid{{0.1, 0.3}, {0.001, 0.005}};
     Grid same = split(grid, Marks{}, Marks{});
     EXPECT_EQ(same.slew, grid.slew);
     EXPECT_EQ(same.load, grid.load);
 }
 
-TEST(GridSplit, IntervalFromTheLastPointThrows)
-{
+TEST(GridSplit, IntervalFromTheLastPointThrows) {
     Grid grid{{0.1, 0.3, 0.9}, {0.001, 0.005}};
     expect_error([&] { split(grid, Marks{2}, Marks{}); }, {"beyond"});
     expect_error([&] { split(grid, Marks{}, Marks{1}); }, {"beyond"});
 }
 
-TEST(GridSplit, IntervalPastTheAxisThrows)
-{
+TEST(GridSplit, IntervalPastTheAxisThrows) {
     Grid grid{{0.1, 0.3, 0.9}, {0.001, 0.005}};
     expect_error([&] { split(grid, Marks{5}, Marks{}); }, {"beyond"});
     expect_error([&] { split(grid, Marks{}, Marks{7}); }, {"beyond"});
 }
 
-TEST(GridSplit, IntoEqualParts)
-{
+TEST(GridSplit, IntoEqualParts) {
     Grid grid{{0.1, 0.4, 1.0}, {0.001, 0.005}};
     Grid refined = split_into(grid, Parts{{0, 3}, {1, 2}}, Parts{{0, 4}});
     ASSERT_EQ(refined.slew.size(), 6u);
@@ -127,14 +108,12 @@ TEST(GridSplit, IntoEqualParts)
 // Centre errors
 // ----------------------------------------------------------------------
 
-TEST(GridMisses, CentreEstimateIsTheMeanOfTheCorners)
-{
+TEST(GridMisses, CentreEstimateIsTheMeanOfTheCorners) {
     EXPECT_DOUBLE_EQ(centre_estimate(10, 12, 14, 20), 14);
     EXPECT_DOUBLE_EQ(centre_estimate(20, 14, 12, 10), 14);
 }
 
-TEST(GridMisses, RelativeError)
-{
+TEST(GridMisses, RelativeError) {
     EXPECT_DOUBLE_EQ(relative_error(105, 100), 0.05);
     EXPECT_DOUBLE_EQ(relative_error(95, 100), 0.05);
     EXPECT_DOUBLE_EQ(relative_error(-105, -100), 0.05);
@@ -142,8 +121,7 @@ TEST(GridMisses, RelativeError)
     EXPECT_TRUE(std::isinf(relative_error(1, 0)));
 }
 
-TEST(GridMisses, PastBothTermsSplits)
-{
+TEST(GridMisses, PastBothTermsSplits) {
     // 2.6% and 2.6 ps
     EXPECT_TRUE(misses(102.6e-12, 100e-12, split_limit));
     EXPECT_TRUE(misses(97.4e-12, 100e-12, split_limit));
@@ -152,23 +130,20 @@ TEST(GridMisses, PastBothTermsSplits)
     EXPECT_TRUE(misses(2e-12 / 0.026 + 2e-12, 2e-12 / 0.026, split_limit));
 }
 
-TEST(GridMisses, InsideTheFractionDoesNotSplit)
-{
+TEST(GridMisses, InsideTheFractionDoesNotSplit) {
     // 2.4% and 2 ps
     double simulated = 2e-12 / 0.024;
     EXPECT_FALSE(misses(simulated + 2e-12, simulated, split_limit));
     EXPECT_FALSE(misses(simulated - 2e-12, simulated, split_limit));
 }
 
-TEST(GridMisses, InsideTheAbsoluteTermDoesNotSplit)
-{
+TEST(GridMisses, InsideTheAbsoluteTermDoesNotSplit) {
     // 10% and 0.5 ps
     EXPECT_FALSE(misses(5.5e-12, 5e-12, split_limit));
     EXPECT_FALSE(misses(4.5e-12, 5e-12, split_limit));
 }
 
-TEST(GridMisses, AtTheLimitDoesNotSplit)
-{
+TEST(GridMisses, AtTheLimitDoesNotSplit) {
     // 2.95 ps off 118 ps is 2.5% exactly, also in binary
     ASSERT_EQ(std::fabs(120.95e-12 - 118e-12), 0.025 * 118e-12);
     EXPECT_FALSE(misses(120.95e-12, 118e-12, split_limit));
@@ -178,8 +153,7 @@ TEST(GridMisses, AtTheLimitDoesNotSplit)
     EXPECT_FALSE(misses(1.2e-12, 2.2e-12, split_limit));
 }
 
-TEST(GridMisses, NotANumberThrows)
-{
+TEST(GridMisses, NotANumberThrows) {
     expect_error([] { misses(nan, 100e-12, split_limit); }, {"not a number"});
     expect_error([] { misses(100e-12, nan, split_limit); }, {"not a number"});
 }
@@ -194,19 +168,16 @@ protected:
 
     // Corners give the estimates 13.25 and 28.75, the centre is 13.2 and 25
     std::map<Point, std::vector<double>> points{
-        {{0.1, 0.01}, {10, 20}}, {{0.1, 0.05}, {12, 25}}, {{0.3, 0.01}, {14, 30}},
+        {{0.1, 0.01}, {10, 20}}, {{0.1, 0.05}, {12, 25}},   {{0.3, 0.01}, {14, 30}},
         {{0.3, 0.05}, {17, 40}}, {{0.2, 0.03}, {13.2, 25}},
     };
 
-    TableValues values(bool swapped) const
-    {
+    TableValues values(bool swapped) const {
         return [this, swapped](const Point& point) {
             for (const auto& [at, table] : points) {
-                if (!near(at, point))
-                    continue;
+                if (!near(at, point)) continue;
                 std::vector<double> out = table;
-                if (swapped)
-                    std::swap(out[0], out[1]);
+                if (swapped) std::swap(out[0], out[1]);
                 return out;
             }
             ADD_FAILURE() << "no value at slew " << point.slew << ", load " << point.load;
@@ -215,15 +186,13 @@ protected:
     }
 
     // Midpoints carry rounding, so points match to a part in 1e9
-    static bool near(const Point& first, const Point& second)
-    {
+    static bool near(const Point& first, const Point& second) {
         return std::fabs(first.slew - second.slew) <= 1e-9 * std::fabs(first.slew) &&
                std::fabs(first.load - second.load) <= 1e-9 * std::fabs(first.load);
     }
 };
 
-TEST_F(GridCentreError, WorstTableLast)
-{
+TEST_F(GridCentreError, WorstTableLast) {
     CentreError error = centre_error(grid, 0, 0, values(false), limit, bound);
     EXPECT_NEAR(error.fraction, 3.75 / 25, 1e-12);
     EXPECT_NEAR(error.absolute, 3.75, 1e-12);
@@ -232,8 +201,7 @@ TEST_F(GridCentreError, WorstTableLast)
     EXPECT_TRUE(near(error.centre, {0.2, 0.03})) << error.centre.slew << ", " << error.centre.load;
 }
 
-TEST_F(GridCentreError, WorstTableFirst)
-{
+TEST_F(GridCentreError, WorstTableFirst) {
     CentreError error = centre_error(grid, 0, 0, values(true), limit, bound);
     EXPECT_NEAR(error.fraction, 3.75 / 25, 1e-12);
     EXPECT_NEAR(error.absolute, 3.75, 1e-12);
@@ -241,8 +209,7 @@ TEST_F(GridCentreError, WorstTableFirst)
     EXPECT_TRUE(error.bound);
 }
 
-TEST_F(GridCentreError, SplitInsideTheBound)
-{
+TEST_F(GridCentreError, SplitInsideTheBound) {
     // Second table at the centre: 27.5 is 1.25 off 28.75, 4.5%
     points[{0.2, 0.03}] = {13.2, 27.5};
     for (bool swapped : {false, true}) {
@@ -254,8 +221,7 @@ TEST_F(GridCentreError, SplitInsideTheBound)
     }
 }
 
-TEST_F(GridCentreError, InsideTheLimit)
-{
+TEST_F(GridCentreError, InsideTheLimit) {
     // Second table at the centre: 28.0 is 0.75 off 28.75, 2.7% but under 1 ps
     points[{0.2, 0.03}] = {13.2, 28};
     for (bool swapped : {false, true}) {
@@ -266,8 +232,7 @@ TEST_F(GridCentreError, InsideTheLimit)
     }
 }
 
-TEST_F(GridCentreError, CountMismatchThrows)
-{
+TEST_F(GridCentreError, CountMismatchThrows) {
     auto uneven = [](const Point& point) {
         return near(point, {0.2, 0.03}) ? std::vector<double>{1} : std::vector<double>{1, 2};
     };
@@ -279,71 +244,72 @@ TEST_F(GridCentreError, CountMismatchThrows)
 // ----------------------------------------------------------------------
 
 // Delay-like tables in ns over slew (ns) and load (pF)
-TableValues plane()
-{
+TableValues plane() {
     return [](const Point& point) { return std::vector<double>{0.02 + 0.3 * point.slew + 4.0 * point.load}; };
 }
 
-TableValues curved()
-{
+TableValues curved() {
     return [](const Point& point) { return std::vector<double>{1 / point.slew + point.load * point.load}; };
 }
 
 const SplitLimit ns_limit{0.025, 0.001};
 const SplitLimit ns_bound{0.05, 0.002};
 
-bool same_grid(const Grid& first, const Grid& second)
-{
+bool same_grid(const Grid& first, const Grid& second) {
     return first.slew == second.slew && first.load == second.load;
 }
 
-TEST(Refinement, PlaneFinishesAfterOnePass)
-{
+TEST(Refinement, PlaneFinishesAfterOnePass) {
     Grid start{{0.1, 0.5, 1.5}, {0.001, 0.01, 0.1}};
     Refinement refinement(start, 3, ns_limit, ns_bound);
 
-    // 3x3 points and 2x2 centres
-    EXPECT_EQ(refinement.needed().size(), 9u + 4u);
+    // 3x3 points, 2x2 centres and 8 midpoints on the outer lines
+    EXPECT_EQ(refinement.needed().size(), 9u + 4u + 8u);
 
     EXPECT_EQ(refinement.finish_pass(plane()), 0u);
     EXPECT_TRUE(refinement.done());
     EXPECT_EQ(refinement.passes(), 1);
-    EXPECT_EQ(refinement.centres_judged(), 4u);
+    EXPECT_EQ(refinement.centres_judged(), 4u + 8u);
     EXPECT_TRUE(same_grid(refinement.grid(), start));
     EXPECT_TRUE(refinement.needed().empty());
 }
 
-// Every grid point and centre of a grid
-std::set<Point> wanted(const Grid& grid)
-{
+// Every grid point, centre and outer-line midpoint of a grid
+std::set<Point> wanted(const Grid& grid) {
     std::set<Point> out;
-    for (const auto& point : grid.points())
-        out.insert(point);
+    for (const auto& point : grid.points()) out.insert(point);
     for (std::size_t i = 0; i < grid.slew_intervals(); ++i)
-        for (std::size_t j = 0; j < grid.load_intervals(); ++j)
-            out.insert(grid.midpoint(i, j));
+        for (std::size_t j = 0; j < grid.load_intervals(); ++j) out.insert(grid.midpoint(i, j));
+    for (std::size_t i = 0; i < grid.slew_intervals(); ++i)
+        for (double load : {grid.load.front(), grid.load.back()})
+            out.insert({(grid.slew[i] + grid.slew[i + 1]) / 2, load});
+    for (std::size_t j = 0; j < grid.load_intervals(); ++j)
+        for (double slew : {grid.slew.front(), grid.slew.back()})
+            out.insert({slew, (grid.load[j] + grid.load[j + 1]) / 2});
     return out;
 }
 
-bool holds(const Grid& grid, const Grid& coarser)
-{
+bool holds(const Grid& grid, const Grid& coarser) {
     auto within = [](const std::vector<double>& axis, const std::vector<double>& part) {
         return std::includes(axis.begin(), axis.end(), part.begin(), part.end());
     };
     return within(grid.slew, coarser.slew) && within(grid.load, coarser.load);
 }
 
-TEST(Refinement, CurvedSplitsTwiceAndStopsAfterThreePasses)
-{
+TEST(Refinement, CurvedSplitsTwiceAndStopsAfterThreePasses) {
     Grid start{{0.5, 1, 2}, {0.1, 0.5, 1}};
     Refinement refinement(start, 10, ns_limit, ns_bound);
 
-    // Pass 1 on 3x3 points and 2x2 centres. The estimates of all four centres
-    // are 12% to 17% above 1/slew + load^2.
+    // Pass 1 on 3x3 points, 2x2 centres and 8 outer midpoints. The estimates
+    // of all four centres are 12% to 17% above 1/slew + load^2. Along slew
+    // the midpoints at 0.75 and 1.5 are 0.167 and 0.083 high, so all four
+    // miss. Along load the midpoints at 0.3 and 0.75 are 0.04 and 0.0625
+    // high: 1.9% and 2.4% on the slew 0.5 line, which pass, and 6.8% and
+    // 5.9% on the slew 2 line, which miss. Ten checks miss in all.
     auto first = refinement.needed();
-    EXPECT_EQ(first.size(), 9u + 4u);
+    EXPECT_EQ(first.size(), 9u + 4u + 8u);
     std::set<Point> sampled(first.begin(), first.end());
-    EXPECT_EQ(refinement.finish_pass(curved()), 4u);
+    EXPECT_EQ(refinement.finish_pass(curved()), 10u);
     EXPECT_FALSE(refinement.done());
     EXPECT_EQ(refinement.passes(), 1);
     Grid after_first = refinement.grid();
@@ -354,8 +320,7 @@ TEST(Refinement, CurvedSplitsTwiceAndStopsAfterThreePasses)
     // Pass 2 simulates only the points pass 1 did not
     auto second = refinement.needed();
     std::size_t fresh = 0;
-    for (const auto& point : wanted(after_first))
-        fresh += sampled.count(point) ? 0 : 1;
+    for (const auto& point : wanted(after_first)) fresh += sampled.count(point) ? 0 : 1;
     EXPECT_EQ(second.size(), fresh);
     for (const auto& point : second)
         EXPECT_EQ(sampled.count(point), 0u) << "slew " << point.slew << ", load " << point.load;
@@ -377,27 +342,25 @@ TEST(Refinement, CurvedSplitsTwiceAndStopsAfterThreePasses)
     expect_error([&] { refinement.finish_pass(curved()); }, {"after the last"});
 }
 
-TEST(Refinement, MaxPassesOneStopsAfterOnePass)
-{
+TEST(Refinement, MaxPassesOneStopsAfterOnePass) {
     Grid start{{0.5, 1, 2}, {0.1, 0.5, 1}};
     Refinement refinement(start, 1, ns_limit, ns_bound);
 
-    EXPECT_EQ(refinement.needed().size(), 9u + 4u);
-    EXPECT_EQ(refinement.finish_pass(curved()), 4u);
+    EXPECT_EQ(refinement.needed().size(), 9u + 4u + 8u);
+    EXPECT_EQ(refinement.finish_pass(curved()), 10u);
     EXPECT_TRUE(refinement.done());
     EXPECT_EQ(refinement.passes(), 1);
     EXPECT_TRUE(same_grid(refinement.grid(), start));
     EXPECT_TRUE(refinement.needed().empty());
 
     auto final = refinement.final_centres(curved());
-    EXPECT_EQ(final.misses, 4u);
+    EXPECT_EQ(final.misses, 10u);
     EXPECT_TRUE(final.first_past_bound.bound);
 
     expect_error([&] { refinement.finish_pass(curved()); }, {"after the last"});
 }
 
-TEST(Refinement, BadStartThrows)
-{
+TEST(Refinement, BadStartThrows) {
     expect_error([] { Refinement({{0.5}, {0.1, 0.5}}, 3, ns_limit, ns_bound); }, {"refinement"});
     expect_error([] { Refinement({{0.5, 1}, {0.1, 0.5}}, 0, ns_limit, ns_bound); }, {"pass"});
 }
@@ -406,33 +369,96 @@ TEST(Refinement, BadStartThrows)
 // Slowest side state
 // ----------------------------------------------------------------------
 
-TEST(Slowest, LargerOfTwoInBothOrders)
-{
+TEST(Slowest, LargerOfTwoInBothOrders) {
     EXPECT_EQ(slowest({1, 2}), 1u);
     EXPECT_EQ(slowest({2, 1}), 0u);
 }
 
-TEST(Slowest, LargestInTheMiddle)
-{
+TEST(Slowest, LargestInTheMiddle) {
     EXPECT_EQ(slowest({1e-10, 3e-10, 2e-10}), 1u);
 }
 
-TEST(Slowest, TieKeepsTheFirst)
-{
+TEST(Slowest, TieKeepsTheFirst) {
     EXPECT_EQ(slowest({2, 2}), 0u);
 }
 
-TEST(Slowest, EmptyThrows)
-{
+TEST(Slowest, EmptyThrows) {
     expect_error([] { slowest({}); }, {"slowest"});
 }
 
-TEST(Slowest, NotANumberThrows)
-{
+TEST(Slowest, NotANumberThrows) {
     expect_error([] { slowest({nan, 1}); }, {"not a number"});
     expect_error([] { slowest({1, nan}); }, {"not a number"});
     expect_error([] { slowest({1, nan, 2}); }, {"not a number"});
     expect_error([] { slowest({nan}); }, {"not a number"});
+}
+
+}  // namespace
+}  // namespace ileff::cells
+
+namespace ileff::cells {
+namespace {
+
+// A bump along slew on the smallest-load line alone, zero at every grid slew:
+// every centre and the other outer lines are exact, the two midpoints on that
+// line are not
+TableValues bump_on_first_load() {
+    return [](const Point& point) {
+        double bump = point.load == 0.1 ? -10 * (point.slew - 0.5) * (point.slew - 1) * (point.slew - 2) : 0;
+        return std::vector<double>{1 + point.slew + bump};
+    };
+}
+
+TEST(Refinement, OuterLineMissCutsItsOwnAxis) {
+    Grid start{{0.5, 1, 2}, {0.1, 0.5, 1}};
+    Refinement refinement(start, 3, ns_limit, ns_bound);
+    EXPECT_EQ(refinement.finish_pass(bump_on_first_load()), 2u);
+    EXPECT_FALSE(refinement.done());
+    EXPECT_EQ(refinement.grid().load, start.load);
+    EXPECT_GT(refinement.grid().slew.size(), start.slew.size());
+}
+
+TEST(Refinement, AxesStayWithinTheirPointLimit) {
+    Grid start{{0.5, 1, 2}, {0.1, 0.5, 1}};
+    Refinement refinement(start, 3, ns_limit, ns_bound, 4);
+    refinement.finish_pass(curved());
+    EXPECT_LE(refinement.grid().slew.size(), 4u);
+    EXPECT_LE(refinement.grid().load.size(), 4u);
+    EXPECT_TRUE(holds(refinement.grid(), start));
+
+    // With no room at all the pass ends the refinement
+    Refinement full(start, 3, ns_limit, ns_bound, 3);
+    EXPECT_GT(full.finish_pass(curved()), 0u);
+    EXPECT_TRUE(full.done());
+    EXPECT_TRUE(same_grid(full.grid(), start));
+}
+
+TEST(Refinement, StartLargerThanThePointLimitThrows) {
+    expect_error([] { Refinement({{0.5, 1, 2}, {0.1, 0.5}}, 3, ns_limit, ns_bound, 2); }, {"points allowed"});
+}
+
+TEST(Checks, CentresAndOuterLineMidpoints) {
+    Grid grid{{0.5, 1, 2}, {0.1, 0.5, 1}};
+    auto all = checks(grid);
+    ASSERT_EQ(all.size(), 4u + 8u);
+    std::size_t centres = 0, along_slew = 0, along_load = 0;
+    for (const auto& check : all) {
+        if (check.slew_interval >= 0 && check.load_interval >= 0) {
+            ++centres;
+            EXPECT_EQ(check.ends.size(), 4u);
+        } else if (check.slew_interval >= 0) {
+            ++along_slew;
+            EXPECT_EQ(check.ends.size(), 2u);
+            EXPECT_TRUE(check.middle.load == 0.1 || check.middle.load == 1);
+        } else {
+            ++along_load;
+            EXPECT_EQ(check.ends.size(), 2u);
+            EXPECT_TRUE(check.middle.slew == 0.5 || check.middle.slew == 2);
+        }
+    }
+    EXPECT_EQ(centres, 4u);
+    EXPECT_EQ(along_slew, 4u);
+    EXPECT_EQ(along_load, 4u);
 }
 
 }  // namespace

@@ -7,6 +7,8 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
@@ -23,26 +25,13 @@ const std::filesystem::path cases_folder = std::filesystem::path(ILEFF_SOURCE_DI
 // Unset variable cases rely on this name being absent from the environment
 const char* const unset_variable = "ILEFF_NOKIT_UNSET_ROOT";
 
-template <typename Call>
-void expect_error(Call call, std::initializer_list<std::string> pieces)
-{
-    try {
-        call();
-        ADD_FAILURE() << "no ileff::Error thrown";
-    } catch (const Error& error) {
-        std::string message = error.what();
-        for (const std::string& piece : pieces)
-            EXPECT_NE(message.find(piece), std::string::npos) << "'" << piece << "' not in: " << message;
-    }
-}
+using test::expect_error;
 
-bool contains(const std::vector<std::string>& list, const std::string& item)
-{
+bool contains(const std::vector<std::string>& list, const std::string& item) {
     return std::find(list.begin(), list.end(), item) != list.end();
 }
 
-bool has_pdk_root()
-{
+bool has_pdk_root() {
     const char* root = std::getenv("PDK_ROOT");
     return root && *root;
 }
@@ -51,10 +40,8 @@ bool has_pdk_root()
 // Kits of the project
 // ----------------------------------------------------------------------
 
-TEST(KitLoad, Sky130)
-{
-    if (!has_pdk_root())
-        GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
+TEST(KitLoad, Sky130) {
+    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit kit = load_kit(kits_folder, "sky130");
 
     EXPECT_EQ(kit.name, "sky130");
@@ -83,10 +70,8 @@ TEST(KitLoad, Sky130)
     EXPECT_EQ(kit.corners[0].models[0].find('$'), std::string::npos) << kit.corners[0].models[0];
 }
 
-TEST(KitLoad, Sg13g2)
-{
-    if (!has_pdk_root())
-        GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
+TEST(KitLoad, Sg13g2) {
+    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit kit = load_kit(kits_folder, "sg13g2");
 
     EXPECT_EQ(kit.name, "sg13g2");
@@ -108,18 +93,14 @@ TEST(KitLoad, Sg13g2)
     EXPECT_EQ(kit.environment, (std::map<std::string, std::string>{{"PDK", "ihp-sg13g2"}}));
 }
 
-TEST(KitLoad, UnknownCornerIsNamed)
-{
-    if (!has_pdk_root())
-        GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
+TEST(KitLoad, UnknownCornerIsNamed) {
+    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit kit = load_kit(kits_folder, "sky130");
     expect_error([&] { kit.corner("ff_100C_1v95"); }, {"ff_100C_1v95", "tt_025C_1v80", "tt_340K_1v80"});
 }
 
-TEST(KitLoad, CellNamesAndPorts)
-{
-    if (!has_pdk_root())
-        GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
+TEST(KitLoad, CellNamesAndPorts) {
+    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit sky130 = load_kit(kits_folder, "sky130");
     Kit sg13g2 = load_kit(kits_folder, "sg13g2");
 
@@ -146,8 +127,7 @@ TEST(KitLoad, CellNamesAndPorts)
     EXPECT_FALSE(sg13g2.is_power("VPWR"));
 }
 
-TEST(KitLoad, UnknownKitListsTheKits)
-{
+TEST(KitLoad, UnknownKitListsTheKits) {
     expect_error([] { load_kit(kits_folder, "nokit"); }, {"nokit", "sky130", "sg13g2"});
 }
 
@@ -155,36 +135,29 @@ TEST(KitLoad, UnknownKitListsTheKits)
 // Broken kit descriptions
 // ----------------------------------------------------------------------
 
-TEST(KitBroken, GarbledToml)
-{
+TEST(KitBroken, GarbledToml) {
     expect_error([] { load_kit(cases_folder, "garbled"); }, {"garbled.toml:7"});
 }
 
-TEST(KitBroken, MissingVdd)
-{
+TEST(KitBroken, MissingVdd) {
     expect_error([] { load_kit(cases_folder, "no_vdd"); }, {"no_vdd.toml", "'vdd'"});
 }
 
-TEST(KitBroken, NegativeGeometryUnit)
-{
+TEST(KitBroken, NegativeGeometryUnit) {
     expect_error([] { load_kit(cases_folder, "negative_unit"); }, {"negative_unit.toml", "geometry_unit", "positive"});
 }
 
-TEST(KitBroken, NetlistNotFound)
-{
+TEST(KitBroken, NetlistNotFound) {
     expect_error([] { load_kit(cases_folder, "missing_netlist"); },
                  {"missing_netlist.toml", "tests/cases/kits/nokit_cells.spice"});
 }
 
-TEST(KitBroken, CornerGivenTwice)
-{
-    if (!has_pdk_root())
-        GTEST_SKIP() << "PDK_ROOT is not set, so the files the corners name cannot be found";
+TEST(KitBroken, CornerGivenTwice) {
+    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the files the corners name cannot be found";
     expect_error([] { load_kit(cases_folder, "corner_twice"); }, {"corner_twice.toml", "tt_025C_1v80", "twice"});
 }
 
-TEST(KitBroken, UnsetVariable)
-{
+TEST(KitBroken, UnsetVariable) {
     ASSERT_EQ(std::getenv(unset_variable), nullptr) << unset_variable << " must not be set";
     expect_error([] { load_kit(cases_folder, "unset_variable"); }, {unset_variable});
 }
@@ -199,8 +172,7 @@ protected:
     void TearDown() override { unsetenv("ILEFF_KIT_TEST_ROOT"); }
 };
 
-TEST_F(KitExpand, PlainAndBraced)
-{
+TEST_F(KitExpand, PlainAndBraced) {
     EXPECT_EQ(expand("$ILEFF_KIT_TEST_ROOT/sky130A"), "kit-root/sky130A");
     EXPECT_EQ(expand("${ILEFF_KIT_TEST_ROOT}_x/y"), "kit-root_x/y");
     EXPECT_EQ(expand(".lib \"$ILEFF_KIT_TEST_ROOT/a.lib\" tt"), ".lib \"kit-root/a.lib\" tt");
@@ -208,15 +180,13 @@ TEST_F(KitExpand, PlainAndBraced)
     EXPECT_EQ(expand("no variable"), "no variable");
 }
 
-TEST_F(KitExpand, UnsetNameThrows)
-{
+TEST_F(KitExpand, UnsetNameThrows) {
     ASSERT_EQ(std::getenv(unset_variable), nullptr) << unset_variable << " must not be set";
     expect_error([] { expand(std::string("$") + unset_variable + "/x"); }, {unset_variable});
     expect_error([] { expand(std::string("${") + unset_variable + "}/x"); }, {unset_variable});
 }
 
-TEST_F(KitExpand, BadReferenceThrows)
-{
+TEST_F(KitExpand, BadReferenceThrows) {
     expect_error([] { expand("${X"); }, {"${X"});
     expect_error([] { expand("${ILEFF_KIT_TEST_ROOT"); }, {"${ILEFF_KIT_TEST_ROOT"});
     expect_error([] { expand("$"); }, {"'$'"});
@@ -228,8 +198,7 @@ TEST_F(KitExpand, BadReferenceThrows)
 // Cell lists
 // ----------------------------------------------------------------------
 
-TEST(KitCells, Sky130)
-{
+TEST(KitCells, Sky130) {
     CellList cells = load_cells(kits_folder, "sky130");
     EXPECT_TRUE(contains(cells.brief, "o21ai_2"));
     EXPECT_TRUE(contains(cells.ci, "o21ai_2"));
@@ -237,8 +206,7 @@ TEST(KitCells, Sky130)
     EXPECT_FALSE(cells.full.empty());
 }
 
-TEST(KitCells, Sg13g2)
-{
+TEST(KitCells, Sg13g2) {
     CellList cells = load_cells(kits_folder, "sg13g2");
     EXPECT_TRUE(contains(cells.brief, "a21oi_1"));
     EXPECT_TRUE(contains(cells.ci, "a21oi_1"));
@@ -246,8 +214,7 @@ TEST(KitCells, Sg13g2)
     EXPECT_FALSE(cells.full.empty());
 }
 
-TEST(KitCells, MissingListThrows)
-{
+TEST(KitCells, MissingListThrows) {
     expect_error([] { load_cells(kits_folder, "nokit"); }, {"nokit", "nokit.cells.toml"});
     expect_error([] { load_cells(cases_folder, "no_vdd"); }, {"no_vdd.cells.toml"});
 }

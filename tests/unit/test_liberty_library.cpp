@@ -184,9 +184,9 @@ TEST(LibertyHeader, RejectsGarbledUnits) {
     EXPECT_TRUE(contains(header_error(header_text({{"leakage_power_unit", "\"1nJ\""}})), "leakage_power_unit"));
     EXPECT_TRUE(contains(header_error(header_text({{"time_unit", "(\"1ns\")"}})), "time_unit"));
 
-    for (const char* load : {"capacitive_load_unit (1, pv) ;", "capacitive_load_unit (x, pf) ;",
-                             "capacitive_load_unit (0, pf) ;", "capacitive_load_unit (1) ;",
-                             "capacitive_load_unit : 1pf ;"}) {
+    for (const char* load :
+         {"capacitive_load_unit (1, pv) ;", "capacitive_load_unit (x, pf) ;", "capacitive_load_unit (0, pf) ;",
+          "capacitive_load_unit (1) ;", "capacitive_load_unit : 1pf ;"}) {
         std::string message = header_error(header_text({}, "", load));
         EXPECT_TRUE(contains(message, "capacitive_load_unit")) << load << ": " << message;
     }
@@ -220,19 +220,19 @@ TEST(LibertyHeader, RejectsGarbledThreshold) {
 TEST(LibertyHeader, ChecksThresholdLimits) {
     EXPECT_DOUBLE_EQ(header_of(header_text({{"output_threshold_pct_rise", "100"}})).output_threshold_rise, 1.0);
     EXPECT_DOUBLE_EQ(header_of(header_text({{"output_threshold_pct_rise", "0"}})).output_threshold_rise, 0.0);
-    EXPECT_TRUE(contains(header_error(header_text({{"output_threshold_pct_rise", "100.01"}})),
-                         "output_threshold_pct_rise"));
-    EXPECT_TRUE(contains(header_error(header_text({{"output_threshold_pct_rise", "-0.01"}})),
-                         "output_threshold_pct_rise"));
+    EXPECT_TRUE(
+        contains(header_error(header_text({{"output_threshold_pct_rise", "100.01"}})), "output_threshold_pct_rise"));
+    EXPECT_TRUE(
+        contains(header_error(header_text({{"output_threshold_pct_rise", "-0.01"}})), "output_threshold_pct_rise"));
 
     // Lower below upper, in both orders and equal
     Header header = header_of(header_text({{"slew_lower_threshold_pct_fall", "79.9"}}));
     EXPECT_DOUBLE_EQ(header.slew_lower_fall, 0.799);
     EXPECT_TRUE(contains(header_error(header_text({{"slew_lower_threshold_pct_fall", "80"}})),
                          "slew_lower_threshold_pct_fall"));
-    EXPECT_TRUE(contains(header_error(header_text({{"slew_lower_threshold_pct_rise", "80"},
-                                                   {"slew_upper_threshold_pct_rise", "20"}})),
-                         "slew_lower_threshold_pct_rise"));
+    EXPECT_TRUE(contains(
+        header_error(header_text({{"slew_lower_threshold_pct_rise", "80"}, {"slew_upper_threshold_pct_rise", "20"}})),
+        "slew_lower_threshold_pct_rise"));
     EXPECT_TRUE(contains(header_error(header_text({{"slew_upper_threshold_pct_rise", "101"}})),
                          "slew_upper_threshold_pct_rise"));
 }
@@ -407,9 +407,7 @@ Table sample_table() {
     table.slew = {0.1, 0.3, 0.7};
     table.load = {0.01, 0.03, 0.1};
     table.values.resize(3, 3);
-    table.values << 1.0, 1.7, 3.1,
-                    1.4, 2.5, 4.6,
-                    2.3, 3.9, 7.5;
+    table.values << 1.0, 1.7, 3.1, 1.4, 2.5, 4.6, 2.3, 3.9, 7.5;
     return table;
 }
 
@@ -421,8 +419,8 @@ double line_through(double x0, double y0, double x1, double y1, double x) {
 double expected(const Table& table, int row, int column, double slew, double load) {
     const auto& v = table.values;
     double low = line_through(table.load[column], v(row, column), table.load[column + 1], v(row, column + 1), load);
-    double high = line_through(table.load[column], v(row + 1, column), table.load[column + 1],
-                               v(row + 1, column + 1), load);
+    double high =
+        line_through(table.load[column], v(row + 1, column), table.load[column + 1], v(row + 1, column + 1), load);
     return line_through(table.slew[row], low, table.slew[row + 1], high, slew);
 }
 
@@ -654,9 +652,8 @@ void expect_table(const Group& group, const Table& table, const std::string& wha
         auto numbers = parse_list(values->values[row], what);
         ASSERT_EQ(numbers.size(), load.size()) << what;
         for (std::size_t column = 0; column < numbers.size(); ++column)
-            EXPECT_TRUE(same_to_ten_digits(numbers[column],
-                                           table.values(static_cast<Eigen::Index>(row),
-                                                        static_cast<Eigen::Index>(column))))
+            EXPECT_TRUE(same_to_ten_digits(
+                numbers[column], table.values(static_cast<Eigen::Index>(row), static_cast<Eigen::Index>(column))))
                 << what << " row " << row << " column " << column;
     }
 }
@@ -681,18 +678,20 @@ std::string write_error(const Library& library) {
 TEST(LibertyWriter, WritesExpectedLayout) {
     std::string text = write(sample_library());
     EXPECT_EQ(text.rfind("library (ileff_small) {\n  /* Characterised with ngspice */\n  /* second line */\n"
-                         "  delay_model : table_lookup ;\n  time_unit : \"1ns\" ;\n", 0),
+                         "  delay_model : table_lookup ;\n  time_unit : \"1ns\" ;\n",
+                         0),
               0u)
         << text.substr(0, 200);
     EXPECT_TRUE(contains(text, "  input_threshold_pct_rise : 50 ;\n"));
     EXPECT_TRUE(contains(text, "  capacitive_load_unit (1, pf) ;\n"));
     EXPECT_TRUE(contains(text, "  default_operating_conditions : typical ;\n"));
     EXPECT_TRUE(contains(text, "  voltage_map (VGND, 0) ;\n"));
-    EXPECT_TRUE(contains(text, "lu_table_template (delay_template_3x4) {\n"
-                               "    variable_1 : input_net_transition ;\n"
-                               "    variable_2 : total_output_net_capacitance ;\n"
-                               "    index_1 (\"1, 2, 3\") ;\n"
-                               "    index_2 (\"1, 2, 3, 4\") ;\n"));
+    EXPECT_TRUE(contains(text,
+                         "lu_table_template (delay_template_3x4) {\n"
+                         "    variable_1 : input_net_transition ;\n"
+                         "    variable_2 : total_output_net_capacitance ;\n"
+                         "    index_1 (\"1, 2, 3\") ;\n"
+                         "    index_2 (\"1, 2, 3, 4\") ;\n"));
     EXPECT_TRUE(contains(text, "lu_table_template (delay_template_2x2)"));
     EXPECT_TRUE(contains(text, "timing_type : combinational ;"));
     EXPECT_TRUE(contains(text, "\", \\\n"));

@@ -55,8 +55,8 @@ double seconds_to_read(const std::string& file, Group& library) {
 TEST(LibertyParser, ReadsSky130Library) {
     if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is unset, so the sky130A Liberty file cannot be found";
     Group library;
-    double seconds = seconds_to_read(
-        kit_file("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"), library);
+    double seconds =
+        seconds_to_read(kit_file("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"), library);
     EXPECT_LT(seconds, 3.0);
 
     EXPECT_EQ(library.type, "library");
@@ -83,8 +83,8 @@ TEST(LibertyParser, ReadsSky130Library) {
 TEST(LibertyParser, ReadsSg13g2Library) {
     if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is unset, so the ihp-sg13g2 Liberty file cannot be found";
     Group library;
-    double seconds = seconds_to_read(
-        kit_file("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"), library);
+    double seconds =
+        seconds_to_read(kit_file("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"), library);
     EXPECT_LT(seconds, 3.0);
 
     EXPECT_EQ(library.name(), "sg13g2_stdcell_typ_1p20V_25C");

@@ -13,8 +13,7 @@ namespace ileff::spice {
 namespace {
 
 // Logs captured from ngspice 45 in batch mode (ngspice -b deck.sp > out 2>&1)
-std::string read_log(const std::string& name)
-{
+std::string read_log(const std::string& name) {
     std::string path = std::string(ILEFF_SOURCE_DIR) + "/tests/cases/logs/" + name;
     std::ifstream stream(path, std::ios::binary);
     if (!stream) {
@@ -27,40 +26,33 @@ std::string read_log(const std::string& name)
 }
 
 // Places extra lines after the first line that holds anchor
-std::string insert_after(const std::string& log, const std::string& anchor, const std::string& lines)
-{
+std::string insert_after(const std::string& log, const std::string& anchor, const std::string& lines) {
     size_t at = log.find(anchor);
     EXPECT_NE(at, std::string::npos) << anchor;
     size_t end = log.find('\n', at);
     return log.substr(0, end + 1) + lines + log.substr(end + 1);
 }
 
-std::string replace(std::string log, const std::string& from, const std::string& to)
-{
+std::string replace(std::string log, const std::string& from, const std::string& to) {
     size_t at = log.find(from);
     EXPECT_NE(at, std::string::npos) << from;
     return log.replace(at, from.size(), to);
 }
 
-int count_with(const LogResult& result, const std::string& piece)
-{
+int count_with(const LogResult& result, const std::string& piece) {
     int count = 0;
     for (const std::string& fault : result.faults)
-        if (fault.find(piece) != std::string::npos)
-            ++count;
+        if (fault.find(piece) != std::string::npos) ++count;
     return count;
 }
 
-std::string listing(const LogResult& result)
-{
+std::string listing(const LogResult& result) {
     std::string text;
-    for (const std::string& fault : result.faults)
-        text += "\n  " + fault;
+    for (const std::string& fault : result.faults) text += "\n  " + fault;
     return text;
 }
 
-LogRules rc_rules()
-{
+LogRules rc_rules() {
     LogRules rules;
     rules.temperatures = {25.0};
     rules.expected = {"dx"};
@@ -71,8 +63,7 @@ LogRules rc_rules()
 // Passing runs
 // ----------------------------------------------------------------------
 
-TEST(CheckLog, CleanLogWithSeveralValuesPasses)
-{
+TEST(CheckLog, CleanLogWithSeveralValuesPasses) {
     LogRules rules;
     rules.temperatures = {25.0};
     rules.expected = {"dx", "vb", "qb"};
@@ -87,8 +78,7 @@ TEST(CheckLog, CleanLogWithSeveralValuesPasses)
     EXPECT_TRUE(result.not_captured.empty());
 }
 
-TEST(CheckLog, Sky130LogAtTwoDeclaredTemperaturesPasses)
-{
+TEST(CheckLog, Sky130LogAtTwoDeclaredTemperaturesPasses) {
     LogRules rules;
     rules.temperatures = {66.85, 25.0};
     rules.expected = {"tphl_25", "tplh_25", "q_25", "tphl_340k", "tplh_340k"};
@@ -102,8 +92,7 @@ TEST(CheckLog, Sky130LogAtTwoDeclaredTemperaturesPasses)
     EXPECT_DOUBLE_EQ(result.values.at("tplh_340k"), 4.63799e-11);
 }
 
-TEST(CheckLog, HarmlessLinesPass)
-{
+TEST(CheckLog, HarmlessLinesPass) {
     std::string log = insert_after(read_log("rc_clean.out"), "No. of Data Rows",
                                    "Warning: m=xx on .subckt line will override multiplier m hierarchy!\n"
                                    "option SCALE: Scale is set to 1e-06 for instance and model parameters\n"
@@ -117,8 +106,7 @@ TEST(CheckLog, HarmlessLinesPass)
     EXPECT_DOUBLE_EQ(result.values.at("arc_error"), 0.5);
 }
 
-TEST(CheckLog, ValueSpellingsOfNgspiceEcho)
-{
+TEST(CheckLog, ValueSpellingsOfNgspiceEcho) {
     std::string log = insert_after(read_log("rc_clean.out"), "ileff: qb",
                                    "ileff: a = 6.93142E-10\n"
                                    "ileff: b = 0.693142\n"
@@ -138,8 +126,7 @@ TEST(CheckLog, ValueSpellingsOfNgspiceEcho)
 // Rule 1: exit code
 // ----------------------------------------------------------------------
 
-TEST(CheckLog, NonZeroExitFails)
-{
+TEST(CheckLog, NonZeroExitFails) {
     LogResult result = check_log(read_log("rc_clean.out"), 1, rc_rules());
     ASSERT_EQ(result.faults.size(), 1u) << listing(result);
     EXPECT_EQ(count_with(result, "exited with code 1"), 1);
@@ -152,8 +139,7 @@ TEST(CheckLog, NonZeroExitFails)
 // Rule 2: reported failures
 // ----------------------------------------------------------------------
 
-TEST(CheckLog, ErrorLineFails)
-{
+TEST(CheckLog, ErrorLineFails) {
     LogResult result = check_log(read_log("rc_error.out"), 0, rc_rules());
     ASSERT_EQ(result.faults.size(), 1u) << listing(result);
     EXPECT_EQ(count_with(result, "ngspice reports error"), 1);
@@ -161,8 +147,7 @@ TEST(CheckLog, ErrorLineFails)
     EXPECT_EQ(count_with(result, "\"Error: RHS \"nosuch + 1\" invalid\""), 1);
 }
 
-TEST(CheckLog, FatalLineFails)
-{
+TEST(CheckLog, FatalLineFails) {
     LogResult result = check_log(read_log("rc_fatal.out"), 1, rc_rules());
     EXPECT_FALSE(result.ok());
     EXPECT_EQ(count_with(result, "\"ERROR: fatal error in ngspice, exit(1)\""), 1) << listing(result);
@@ -175,25 +160,22 @@ TEST(CheckLog, FatalLineFails)
     EXPECT_EQ(count_with(result, "ngspice reports fatal"), 1);
 }
 
-TEST(CheckLog, CouldNotFindModelFails)
-{
+TEST(CheckLog, CouldNotFindModelFails) {
     LogResult result = check_log(read_log("rc_model_missing.out"), 1, rc_rules());
     EXPECT_EQ(count_with(result, "ngspice reports could not find a valid modelname"), 1) << listing(result);
     EXPECT_EQ(count_with(result, "no analysis"), 1);
 }
 
-TEST(CheckLog, NoModelAvailableFails)
-{
+TEST(CheckLog, NoModelAvailableFails) {
     // The wording after the phrase is composed, not captured from a run
-    std::string log = insert_after(read_log("rc_clean.out"), "Circuit:",
-                                   "Warning: no model available for instance m.x1.mn0 at w=0.2 l=0.15\n");
+    std::string log = insert_after(read_log("rc_clean.out"),
+                                   "Circuit:", "Warning: no model available for instance m.x1.mn0 at w=0.2 l=0.15\n");
     LogResult result = check_log(log, 0, rc_rules());
     ASSERT_EQ(result.faults.size(), 1u) << listing(result);
     EXPECT_EQ(count_with(result, "ngspice reports no model available"), 1);
 }
 
-TEST(CheckLog, TimestepTooSmallAndAbortFail)
-{
+TEST(CheckLog, TimestepTooSmallAndAbortFail) {
     LogResult result = check_log(read_log("rc_timestep.out"), 1, rc_rules());
     EXPECT_EQ(count_with(result, "ngspice reports timestep too small"), 1) << listing(result);
     EXPECT_EQ(count_with(result, "ngspice reports simulation(s) aborted"), 1);
@@ -203,16 +185,14 @@ TEST(CheckLog, TimestepTooSmallAndAbortFail)
     EXPECT_TRUE(result.values.empty());
 }
 
-TEST(CheckLog, SimulationAbortedAloneFails)
-{
+TEST(CheckLog, SimulationAbortedAloneFails) {
     std::string log = insert_after(read_log("rc_clean.out"), "No. of Data Rows", "op simulation(s) aborted\n");
     LogResult result = check_log(log, 0, rc_rules());
     ASSERT_EQ(result.faults.size(), 1u) << listing(result);
     EXPECT_EQ(count_with(result, "simulation(s) aborted"), 1);
 }
 
-TEST(CheckLog, SingularMatrixFails)
-{
+TEST(CheckLog, SingularMatrixFails) {
     LogResult result = check_log(read_log("rc_singular.out"), 0, rc_rules());
     EXPECT_EQ(result.faults.size(), 6u) << listing(result);
     EXPECT_EQ(count_with(result, "ngspice reports singular matrix"), 6);
@@ -220,8 +200,7 @@ TEST(CheckLog, SingularMatrixFails)
     EXPECT_DOUBLE_EQ(result.values.at("dx"), 1.03972e-09);
 }
 
-TEST(CheckLog, ReportedKindsMatchAnyCase)
-{
+TEST(CheckLog, ReportedKindsMatchAnyCase) {
     std::string log = insert_after(read_log("rc_clean.out"), "No. of Data Rows", "TIMESTEP TOO SMALL\nerror\n");
     LogResult result = check_log(log, 0, rc_rules());
     EXPECT_EQ(result.faults.size(), 2u) << listing(result);
@@ -231,8 +210,7 @@ TEST(CheckLog, ReportedKindsMatchAnyCase)
 // Rule 3: failed measures
 // ----------------------------------------------------------------------
 
-TEST(CheckLog, DeclaredMayFailMeasurePasses)
-{
+TEST(CheckLog, DeclaredMayFailMeasurePasses) {
     LogRules rules = rc_rules();
     rules.may_fail = {"dslow"};
     LogResult result = check_log(read_log("rc_may_fail.out"), 0, rules);
@@ -241,8 +219,7 @@ TEST(CheckLog, DeclaredMayFailMeasurePasses)
     EXPECT_DOUBLE_EQ(result.values.at("dx"), 6.93151e-10);
 }
 
-TEST(CheckLog, UndeclaredFailedMeasureFails)
-{
+TEST(CheckLog, UndeclaredFailedMeasureFails) {
     LogResult result = check_log(read_log("rc_may_fail.out"), 0, rc_rules());
     ASSERT_EQ(result.faults.size(), 2u) << listing(result);
     EXPECT_EQ(count_with(result, "measure dslow failed and is not declared may-fail"), 2);
@@ -250,8 +227,7 @@ TEST(CheckLog, UndeclaredFailedMeasureFails)
     EXPECT_TRUE(result.not_captured.empty());
 }
 
-TEST(CheckLog, Sky130MayFailMeasure)
-{
+TEST(CheckLog, Sky130MayFailMeasure) {
     LogRules rules;
     rules.temperatures = {25.0};
     rules.expected = {"tphl", "tplh"};
@@ -266,8 +242,7 @@ TEST(CheckLog, Sky130MayFailMeasure)
     EXPECT_TRUE(result.not_captured.empty());
 }
 
-TEST(CheckLog, MayFailNameIgnoresCase)
-{
+TEST(CheckLog, MayFailNameIgnoresCase) {
     // ngspice prints measure names in lower case
     LogRules rules = rc_rules();
     rules.may_fail = {"DSlow"};
@@ -276,10 +251,9 @@ TEST(CheckLog, MayFailNameIgnoresCase)
     EXPECT_EQ(result.not_captured, std::set<std::string>{"DSlow"});
 }
 
-TEST(CheckLog, DeclaredMeasureFailingForAnotherReasonFails)
-{
-    std::string log = replace(read_log("rc_may_fail.out"), "trig(TARG) : out of interval",
-                              "trig(TARG) : no such vector as 'v(q)'");
+TEST(CheckLog, DeclaredMeasureFailingForAnotherReasonFails) {
+    std::string log =
+        replace(read_log("rc_may_fail.out"), "trig(TARG) : out of interval", "trig(TARG) : no such vector as 'v(q)'");
     LogRules rules = rc_rules();
     rules.may_fail = {"dslow"};
     LogResult result = check_log(log, 0, rules);
@@ -288,8 +262,7 @@ TEST(CheckLog, DeclaredMeasureFailingForAnotherReasonFails)
     EXPECT_TRUE(result.not_captured.empty());
 }
 
-TEST(CheckLog, DotMeasureEchoOfBatchRun)
-{
+TEST(CheckLog, DotMeasureEchoOfBatchRun) {
     std::string log = insert_after(read_log("rc_clean.out"), "No. of Data Rows",
                                    "Error: measure  tw  when(WHEN) : out of interval\n"
                                    " .meas tran tw when v(b)=2 failed!\n");
@@ -307,8 +280,7 @@ TEST(CheckLog, DotMeasureEchoOfBatchRun)
 // Rule 4: values
 // ----------------------------------------------------------------------
 
-TEST(CheckLog, MissingExpectedValueFails)
-{
+TEST(CheckLog, MissingExpectedValueFails) {
     LogRules rules = rc_rules();
     rules.expected = {"dx", "tau", "vb"};
     LogResult result = check_log(read_log("rc_clean.out"), 0, rules);
@@ -316,8 +288,7 @@ TEST(CheckLog, MissingExpectedValueFails)
     EXPECT_EQ(count_with(result, "expected result tau is missing"), 1);
 }
 
-TEST(CheckLog, NanValueFails)
-{
+TEST(CheckLog, NanValueFails) {
     LogRules rules = rc_rules();
     rules.expected = {"dx", "slope"};
     LogResult result = check_log(read_log("rc_nan.out"), 0, rules);
@@ -327,8 +298,7 @@ TEST(CheckLog, NanValueFails)
     EXPECT_EQ(result.values.count("slope"), 0u);
 }
 
-TEST(CheckLog, InfiniteValuesFail)
-{
+TEST(CheckLog, InfiniteValuesFail) {
     std::string log = insert_after(read_log("rc_clean.out"), "ileff: qb",
                                    "ileff: ratio = -INF\nileff: gain = inf\nileff: big = 1e999\nileff: n = nan\n");
     LogResult result = check_log(log, 0, rc_rules());
@@ -340,8 +310,7 @@ TEST(CheckLog, InfiniteValuesFail)
 // Rule 5: temperatures
 // ----------------------------------------------------------------------
 
-TEST(CheckLog, UndeclaredTemperatureFails)
-{
+TEST(CheckLog, UndeclaredTemperatureFails) {
     LogRules rules;
     rules.temperatures = {25.0};
     LogResult result = check_log(read_log("inv_two_temps.out"), 0, rules);
@@ -351,8 +320,7 @@ TEST(CheckLog, UndeclaredTemperatureFails)
     EXPECT_EQ(result.analyses, 2);
 }
 
-TEST(CheckLog, TemperatureToleranceBothSides)
-{
+TEST(CheckLog, TemperatureToleranceBothSides) {
     const std::string line = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000";
     auto run = [&](const std::string& temperature) {
         std::string log = replace(read_log("rc_clean.out"), line,
@@ -367,16 +335,14 @@ TEST(CheckLog, TemperatureToleranceBothSides)
     EXPECT_FALSE(run("27.000000").ok());
 }
 
-TEST(CheckLog, NoDeclaredTemperatureFailsEveryAnalysis)
-{
+TEST(CheckLog, NoDeclaredTemperatureFailsEveryAnalysis) {
     LogRules rules;
     LogResult result = check_log(read_log("inv_two_temps.out"), 0, rules);
     EXPECT_EQ(result.faults.size(), 2u) << listing(result);
     EXPECT_EQ(count_with(result, "declares no temperature"), 2);
 }
 
-TEST(CheckLog, GarbledTemperatureFails)
-{
+TEST(CheckLog, GarbledTemperatureFails) {
     std::string log = replace(read_log("rc_clean.out"), "TEMP = 25.000000", "TEMP = 25.0.0");
     LogResult result = check_log(log, 0, rc_rules());
     ASSERT_EQ(result.faults.size(), 1u) << listing(result);
@@ -388,8 +354,7 @@ TEST(CheckLog, GarbledTemperatureFails)
 // Rule 6: garbled logs
 // ----------------------------------------------------------------------
 
-TEST(CheckLog, EmptyLogFails)
-{
+TEST(CheckLog, EmptyLogFails) {
     for (const std::string& log : {std::string(), std::string("\n \n\t\n")}) {
         LogResult result = check_log(log, 0, rc_rules());
         EXPECT_EQ(count_with(result, "log is empty"), 1) << listing(result);
@@ -398,20 +363,17 @@ TEST(CheckLog, EmptyLogFails)
     }
 }
 
-TEST(CheckLog, LogWithoutAnalysisFails)
-{
+TEST(CheckLog, LogWithoutAnalysisFails) {
     LogResult result = check_log(read_log("rc_no_analysis.out"), 1, LogRules{});
     EXPECT_EQ(count_with(result, "no analysis"), 1) << listing(result);
 
-    std::string log = replace(read_log("rc_clean.out"), "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
-                              "");
+    std::string log = replace(read_log("rc_clean.out"), "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "");
     result = check_log(log, 0, rc_rules());
     ASSERT_EQ(result.faults.size(), 1u) << listing(result);
     EXPECT_EQ(count_with(result, "no analysis"), 1);
 }
 
-TEST(CheckLog, EmptyResultValueIsGarbled)
-{
+TEST(CheckLog, EmptyResultValueIsGarbled) {
     LogRules rules = rc_rules();
     rules.expected = {"dx", "gain"};
     LogResult result = check_log(read_log("rc_garbled.out"), 0, rules);
@@ -424,10 +386,9 @@ TEST(CheckLog, EmptyResultValueIsGarbled)
     EXPECT_EQ(count_with(result, "missing"), 0);
 }
 
-TEST(CheckLog, GarbledResultLinesFail)
-{
-    for (std::string line : {"ileff: x = 1.2.3", "ileff: x = 5 V", "ileff: = 3", "ileff: x 3", "ileff:",
-                                    "ileff: x = 0x1p3", "ileff: x = 1e", "ileff: x = 2u", "ileff: x == 2"}) {
+TEST(CheckLog, GarbledResultLinesFail) {
+    for (std::string line : {"ileff: x = 1.2.3", "ileff: x = 5 V", "ileff: = 3", "ileff: x 3",
+                             "ileff:", "ileff: x = 0x1p3", "ileff: x = 1e", "ileff: x = 2u", "ileff: x == 2"}) {
         std::string log = insert_after(read_log("rc_clean.out"), "ileff: qb", line + "\n");
         LogResult result = check_log(log, 0, rc_rules());
         EXPECT_EQ(result.faults.size(), 1u) << line << listing(result);
@@ -436,8 +397,7 @@ TEST(CheckLog, GarbledResultLinesFail)
     }
 }
 
-TEST(CheckLog, NamePrintedTwiceFails)
-{
+TEST(CheckLog, NamePrintedTwiceFails) {
     LogResult result = check_log(read_log("rc_duplicate.out"), 0, rc_rules());
     ASSERT_EQ(result.faults.size(), 1u) << listing(result);
     EXPECT_EQ(count_with(result, "result dx printed twice"), 1);

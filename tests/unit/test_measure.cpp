@@ -7,27 +7,17 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <string>
 
 namespace ileff::cells {
 namespace {
 
-template <typename Call>
-void expect_error(Call call, std::initializer_list<std::string> pieces)
-{
-    try {
-        call();
-        ADD_FAILURE() << "no ileff::Error thrown";
-    } catch (const Error& error) {
-        std::string message = error.what();
-        for (const std::string& piece : pieces)
-            EXPECT_NE(message.find(piece), std::string::npos) << "'" << piece << "' not in: " << message;
-    }
-}
+using test::expect_error;
 
 // Slew thresholds of 20% and 80% on both edges, delay thresholds at half swing
-liberty::Header even_header(double derate)
-{
+liberty::Header even_header(double derate) {
     liberty::Header header;
     header.input_threshold_rise = header.input_threshold_fall = 0.5;
     header.output_threshold_rise = header.output_threshold_fall = 0.5;
@@ -38,8 +28,7 @@ liberty::Header even_header(double derate)
 }
 
 // Every rise value differs from its fall value
-liberty::Header uneven_header()
-{
+liberty::Header uneven_header() {
     liberty::Header header;
     header.input_threshold_rise = 0.4;
     header.input_threshold_fall = 0.6;
@@ -57,8 +46,7 @@ liberty::Header uneven_header()
 // Ramps
 // ----------------------------------------------------------------------
 
-TEST(MeasureRamp, FullSwingOfAnIndexSlew)
-{
+TEST(MeasureRamp, FullSwingOfAnIndexSlew) {
     // 0.1 ns between 20% and 80% is 60% of the swing, so the full ramp is
     // 0.1 / 0.6 = 0.16667 ns. A derate of 0.5 halves it to 0.08333 ns.
     EXPECT_NEAR(full_ramp(0.1e-9, even_header(1), Edge::rise), 0.1e-9 / 0.6, 0.1e-9 / 0.6 * 1e-4);
@@ -68,28 +56,24 @@ TEST(MeasureRamp, FullSwingOfAnIndexSlew)
     EXPECT_NEAR(full_ramp(0.1e-9, even_header(0.5), Edge::fall), 0.083333e-9, 0.083333e-9 * 1e-4);
 }
 
-TEST(MeasureRamp, EachEdgeUsesItsOwnThresholds)
-{
+TEST(MeasureRamp, EachEdgeUsesItsOwnThresholds) {
     // Rise 20% to 80% gives 0.1 / 0.6, fall 30% to 70% gives 0.1 / 0.4
     liberty::Header header = uneven_header();
     EXPECT_NEAR(full_ramp(0.1e-9, header, Edge::rise), 0.16667e-9, 0.16667e-9 * 1e-4);
     EXPECT_NEAR(full_ramp(0.1e-9, header, Edge::fall), 0.25e-9, 0.25e-9 * 1e-4);
 }
 
-TEST(MeasureRamp, ZeroSlewThrows)
-{
+TEST(MeasureRamp, ZeroSlewThrows) {
     expect_error([] { full_ramp(0, even_header(1), Edge::rise); }, {"slew"});
     expect_error([] { full_ramp(-0.1e-9, even_header(1), Edge::fall); }, {"slew"});
 }
 
-TEST(MeasureRamp, ZeroDerateThrows)
-{
+TEST(MeasureRamp, ZeroDerateThrows) {
     expect_error([] { full_ramp(0.1e-9, even_header(0), Edge::rise); }, {"derate"});
     expect_error([] { full_ramp(0.1e-9, even_header(-0.5), Edge::fall); }, {"derate"});
 }
 
-TEST(MeasureRamp, LowerNotBelowUpperThrows)
-{
+TEST(MeasureRamp, LowerNotBelowUpperThrows) {
     liberty::Header equal = even_header(1);
     equal.slew_lower_rise = equal.slew_upper_rise = 0.5;
     expect_error([&] { full_ramp(0.1e-9, equal, Edge::rise); }, {"threshold"});
@@ -102,8 +86,7 @@ TEST(MeasureRamp, LowerNotBelowUpperThrows)
     EXPECT_NO_THROW(full_ramp(0.1e-9, swapped, Edge::rise));
 }
 
-TEST(MeasureRamp, WrittenSlewDividesByTheDerate)
-{
+TEST(MeasureRamp, WrittenSlewDividesByTheDerate) {
     EXPECT_DOUBLE_EQ(written_slew(0.06e-9, even_header(1)), 0.06e-9);
     EXPECT_DOUBLE_EQ(written_slew(0.06e-9, even_header(0.5)), 0.12e-9);
     EXPECT_DOUBLE_EQ(written_slew(0.06e-9, even_header(0.6)), 0.1e-9);
@@ -114,22 +97,19 @@ TEST(MeasureRamp, WrittenSlewDividesByTheDerate)
 // Thresholds
 // ----------------------------------------------------------------------
 
-TEST(MeasureThreshold, InputUsesTheEdgeAsked)
-{
+TEST(MeasureThreshold, InputUsesTheEdgeAsked) {
     liberty::Header header = uneven_header();
     EXPECT_DOUBLE_EQ(input_threshold(header, Edge::rise, 1.8), 0.72);
     EXPECT_DOUBLE_EQ(input_threshold(header, Edge::fall, 1.8), 1.08);
 }
 
-TEST(MeasureThreshold, OutputUsesTheEdgeAsked)
-{
+TEST(MeasureThreshold, OutputUsesTheEdgeAsked) {
     liberty::Header header = uneven_header();
     EXPECT_DOUBLE_EQ(output_threshold(header, Edge::rise, 1.2), 0.54);
     EXPECT_DOUBLE_EQ(output_threshold(header, Edge::fall, 1.2), 0.66);
 }
 
-TEST(MeasureThreshold, EdgeNames)
-{
+TEST(MeasureThreshold, EdgeNames) {
     EXPECT_STREQ(edge_name(Edge::rise), "rise");
     EXPECT_STREQ(edge_name(Edge::fall), "fall");
     EXPECT_EQ(opposite(Edge::rise), Edge::fall);
@@ -140,27 +120,23 @@ TEST(MeasureThreshold, EdgeNames)
 // meas lines
 // ----------------------------------------------------------------------
 
-TEST(MeasureLine, DelayRisingInFallingOut)
-{
+TEST(MeasureLine, DelayRisingInFallingOut) {
     EXPECT_EQ(delay_measure("tphl", "a", Edge::rise, "y", Edge::fall, uneven_header(), 1.8),
               "meas tran tphl trig v(a) val=0.72 rise=1 targ v(y) val=0.99 fall=1");
 }
 
-TEST(MeasureLine, DelayFallingInRisingOut)
-{
+TEST(MeasureLine, DelayFallingInRisingOut) {
     EXPECT_EQ(delay_measure("tplh", "a", Edge::fall, "y", Edge::rise, uneven_header(), 1.8),
               "meas tran tplh trig v(a) val=1.08 fall=1 targ v(y) val=0.81 rise=1");
 }
 
-TEST(MeasureLine, SlewOfARisingEdge)
-{
+TEST(MeasureLine, SlewOfARisingEdge) {
     // 20% and 80% of 1.8 V
     EXPECT_EQ(slew_measure("trise", "y", Edge::rise, uneven_header(), 1.8),
               "meas tran trise trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1");
 }
 
-TEST(MeasureLine, SlewOfAFallingEdgeGoesFromUpperToLower)
-{
+TEST(MeasureLine, SlewOfAFallingEdgeGoesFromUpperToLower) {
     // 70% and 30% of 1.8 V
     EXPECT_EQ(slew_measure("tfall", "y", Edge::fall, uneven_header(), 1.8),
               "meas tran tfall trig v(y) val=1.26 fall=1 targ v(y) val=0.54 fall=1");

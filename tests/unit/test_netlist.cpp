@@ -7,6 +7,8 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <cstdlib>
 #include <filesystem>
 #include <string>
@@ -15,21 +17,9 @@ namespace ileff::spice {
 namespace {
 
 // Expects an ileff::Error whose message holds every given piece
-template <typename Call>
-void expect_error(Call call, std::initializer_list<std::string> pieces)
-{
-    try {
-        call();
-        ADD_FAILURE() << "no ileff::Error thrown";
-    } catch (const Error& error) {
-        std::string message = error.what();
-        for (const std::string& piece : pieces)
-            EXPECT_NE(message.find(piece), std::string::npos) << "'" << piece << "' not in: " << message;
-    }
-}
+using test::expect_error;
 
-std::filesystem::path pdk_file(const std::string& relative)
-{
+std::filesystem::path pdk_file(const std::string& relative) {
     const char* root = std::getenv("PDK_ROOT");
     return root ? std::filesystem::path(root) / relative : std::filesystem::path();
 }
@@ -38,10 +28,8 @@ std::filesystem::path pdk_file(const std::string& relative)
 // Kit netlists
 // ----------------------------------------------------------------------
 
-TEST(NetlistKit, Sky130O21aiGeometryAndPorts)
-{
-    if (!std::getenv("PDK_ROOT"))
-        GTEST_SKIP() << "PDK_ROOT is not set, so the sky130A netlist cannot be found";
+TEST(NetlistKit, Sky130O21aiGeometryAndPorts) {
+    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the sky130A netlist cannot be found";
 
     Netlist netlist = Netlist::read(pdk_file("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"));
     const Subckt& cell = netlist.subckt("sky130_fd_sc_hd__o21ai_2");
@@ -57,10 +45,8 @@ TEST(NetlistKit, Sky130O21aiGeometryAndPorts)
     EXPECT_NEAR(length_m(device, 1e-6), 1.5e-7, 1e-18);
 }
 
-TEST(NetlistKit, Sg13g2InverterGeometryAndPorts)
-{
-    if (!std::getenv("PDK_ROOT"))
-        GTEST_SKIP() << "PDK_ROOT is not set, so the ihp-sg13g2 netlist cannot be found";
+TEST(NetlistKit, Sg13g2InverterGeometryAndPorts) {
+    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the ihp-sg13g2 netlist cannot be found";
 
     Netlist netlist = Netlist::read(pdk_file("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"));
     const Subckt& cell = netlist.subckt("sg13g2_inv_1");
@@ -75,10 +61,8 @@ TEST(NetlistKit, Sg13g2InverterGeometryAndPorts)
     EXPECT_DOUBLE_EQ(device.params.at("ng"), 1.0);
 }
 
-TEST(NetlistKit, Sky130ContinuedPortList)
-{
-    if (!std::getenv("PDK_ROOT"))
-        GTEST_SKIP() << "PDK_ROOT is not set, so the sky130A netlist cannot be found";
+TEST(NetlistKit, Sky130ContinuedPortList) {
+    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the sky130A netlist cannot be found";
 
     Netlist netlist = Netlist::read(pdk_file("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"));
     const Subckt& cell = netlist.subckt("sky130_fd_sc_hd__sdfbbn_1");
@@ -87,10 +71,8 @@ TEST(NetlistKit, Sky130ContinuedPortList)
     EXPECT_EQ(cell.ports[11], "Q_N");
 }
 
-TEST(NetlistKit, MissingCellNamesCellAndFile)
-{
-    if (!std::getenv("PDK_ROOT"))
-        GTEST_SKIP() << "PDK_ROOT is not set, so the ihp-sg13g2 netlist cannot be found";
+TEST(NetlistKit, MissingCellNamesCellAndFile) {
+    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the ihp-sg13g2 netlist cannot be found";
 
     Netlist netlist = Netlist::read(pdk_file("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"));
     EXPECT_FALSE(netlist.has("sg13g2_inv_99"));
@@ -101,8 +83,7 @@ TEST(NetlistKit, MissingCellNamesCellAndFile)
 // Syntax
 // ----------------------------------------------------------------------
 
-TEST(NetlistText, ContinuationLinesAreJoined)
-{
+TEST(NetlistText, ContinuationLinesAreJoined) {
     std::string text =
         ".subckt cell A B\n"
         "+ VDD VSS\n"
@@ -124,8 +105,7 @@ TEST(NetlistText, ContinuationLinesAreJoined)
     EXPECT_DOUBLE_EQ(device.params.at("l"), 0.15e-6);
 }
 
-TEST(NetlistText, CommentsAndBlankLinesAreDropped)
-{
+TEST(NetlistText, CommentsAndBlankLinesAreDropped) {
     std::string text =
         "* library header\n"
         "\n"
@@ -148,8 +128,7 @@ TEST(NetlistText, CommentsAndBlankLinesAreDropped)
     EXPECT_EQ(cell.device("XN").params.size(), 2u);
 }
 
-TEST(NetlistText, NamesKeepTheirCaseAndKeysAreLowered)
-{
+TEST(NetlistText, NamesKeepTheirCaseAndKeysAreLowered) {
     Netlist netlist = Netlist::parse(".subckt MyCell In Out\nXa In Out Sub W=3 NF=2\n.ends\n", "case.sp");
     const Device& device = netlist.subckt("MyCell").device("Xa");
     EXPECT_EQ(device.model, "Sub");
@@ -158,8 +137,7 @@ TEST(NetlistText, NamesKeepTheirCaseAndKeysAreLowered)
     expect_error([&] { netlist.subckt("MyCell").device("XA"); }, {"MyCell", "XA"});
 }
 
-TEST(NetlistText, SubcircuitParametersEndThePortList)
-{
+TEST(NetlistText, SubcircuitParametersEndThePortList) {
     std::string text =
         ".subckt a P Q wn=1u\nX1 P Q s\n.ends\n"
         ".subckt b P Q params: wn=1u\nX1 P Q s\n.ends\n";
@@ -169,8 +147,7 @@ TEST(NetlistText, SubcircuitParametersEndThePortList)
     EXPECT_EQ(netlist.subckt("b").ports, ports);
 }
 
-TEST(NetlistText, InstanceWithoutParametersTakesLastFieldAsModel)
-{
+TEST(NetlistText, InstanceWithoutParametersTakesLastFieldAsModel) {
     Netlist netlist = Netlist::parse(".subckt top A Y\nXinv A Y VDD VSS inv_1\n.ends\n", "top.sp");
     const Device& device = netlist.subckt("top").device("Xinv");
     EXPECT_EQ(device.model, "inv_1");
@@ -178,8 +155,7 @@ TEST(NetlistText, InstanceWithoutParametersTakesLastFieldAsModel)
     EXPECT_TRUE(device.params.empty());
 }
 
-TEST(NetlistText, MosLineHasModel)
-{
+TEST(NetlistText, MosLineHasModel) {
     Netlist netlist = Netlist::parse(".subckt c D G S B\nM1 D G S B nmos_a w=0.5u l=0.15u m=2\n.ends\n", "m.sp");
     const Device& device = netlist.subckt("c").device("M1");
     EXPECT_EQ(device.model, "nmos_a");
@@ -187,8 +163,7 @@ TEST(NetlistText, MosLineHasModel)
     EXPECT_DOUBLE_EQ(device.params.at("m"), 2.0);
 }
 
-TEST(NetlistText, OtherElementsKeepEveryFieldAsNode)
-{
+TEST(NetlistText, OtherElementsKeepEveryFieldAsNode) {
     Netlist netlist = Netlist::parse(".subckt c A B\nC1 A B 1.5f\nR1 A B 2k tc1=0\n.ends\n", "rc.sp");
     const Subckt& cell = netlist.subckt("c");
     std::vector<std::string> fields{"A", "B", "1.5f"};
@@ -197,8 +172,7 @@ TEST(NetlistText, OtherElementsKeepEveryFieldAsNode)
     EXPECT_DOUBLE_EQ(cell.device("R1").params.at("tc1"), 0.0);
 }
 
-TEST(NetlistText, ExpressionValuesStayOutOfParams)
-{
+TEST(NetlistText, ExpressionValuesStayOutOfParams) {
     std::string text =
         ".subckt c A B\n"
         "X1 A B A B nch w={wn * 2} l='ln' nf=\"2\" m=1\n"
@@ -213,16 +187,14 @@ TEST(NetlistText, ExpressionValuesStayOutOfParams)
     expect_error([&] { width_m(device, 1e-6); }, {"X1", "w"});
 }
 
-TEST(NetlistText, BlanksAroundEqualsSign)
-{
+TEST(NetlistText, BlanksAroundEqualsSign) {
     Netlist netlist = Netlist::parse(".subckt c A B\nX1 A B A B nch w = 2u l =1u\n.ends\n", "eq.sp");
     const Device& device = netlist.subckt("c").device("X1");
     EXPECT_DOUBLE_EQ(device.params.at("w"), 2e-6);
     EXPECT_DOUBLE_EQ(device.params.at("l"), 1e-6);
 }
 
-TEST(NetlistText, LinesOutsideSubcircuitsAreIgnored)
-{
+TEST(NetlistText, LinesOutsideSubcircuitsAreIgnored) {
     std::string text =
         "title line\n"
         ".param wn=1u\n"
@@ -242,8 +214,7 @@ TEST(NetlistText, LinesOutsideSubcircuitsAreIgnored)
 // Numbers
 // ----------------------------------------------------------------------
 
-TEST(ParseNumber, EachScaleSuffix)
-{
+TEST(ParseNumber, EachScaleSuffix) {
     EXPECT_DOUBLE_EQ(parse_number("2f"), 2e-15);
     EXPECT_DOUBLE_EQ(parse_number("2p"), 2e-12);
     EXPECT_DOUBLE_EQ(parse_number("2n"), 2e-9);
@@ -256,8 +227,7 @@ TEST(ParseNumber, EachScaleSuffix)
     EXPECT_DOUBLE_EQ(parse_number("2"), 2.0);
 }
 
-TEST(ParseNumber, SuffixCaseDoesNotMatter)
-{
+TEST(ParseNumber, SuffixCaseDoesNotMatter) {
     EXPECT_DOUBLE_EQ(parse_number("2F"), 2e-15);
     EXPECT_DOUBLE_EQ(parse_number("2U"), 2e-6);
     EXPECT_DOUBLE_EQ(parse_number("2M"), 2e-3);
@@ -266,8 +236,7 @@ TEST(ParseNumber, SuffixCaseDoesNotMatter)
     EXPECT_DOUBLE_EQ(parse_number("2K"), 2e3);
 }
 
-TEST(ParseNumber, KitSpellings)
-{
+TEST(ParseNumber, KitSpellings) {
     EXPECT_DOUBLE_EQ(parse_number("1e+06u"), 1.0);
     EXPECT_DOUBLE_EQ(parse_number("650000u"), 0.65);
     EXPECT_DOUBLE_EQ(parse_number("740.00n"), 7.4e-7);
@@ -278,8 +247,7 @@ TEST(ParseNumber, KitSpellings)
     EXPECT_DOUBLE_EQ(parse_number("+5."), 5.0);
 }
 
-TEST(ParseNumber, UnitLettersAfterSuffixAreIgnored)
-{
+TEST(ParseNumber, UnitLettersAfterSuffixAreIgnored) {
     EXPECT_DOUBLE_EQ(parse_number("3pF"), 3e-12);
     EXPECT_DOUBLE_EQ(parse_number("10nH"), 10e-9);
     EXPECT_DOUBLE_EQ(parse_number("5megohm"), 5e6);
@@ -287,10 +255,9 @@ TEST(ParseNumber, UnitLettersAfterSuffixAreIgnored)
     EXPECT_DOUBLE_EQ(parse_number("1mil"), 25.4e-6);
 }
 
-TEST(ParseNumber, GarbledNumbersThrow)
-{
-    for (const char* text : {"", "u", "abc", "-", ".", "1e", "1e+", "1.2.3", "12u3", "1 u", "1u-", "0x10", "nan",
-                             "inf", "1e999"})
+TEST(ParseNumber, GarbledNumbersThrow) {
+    for (const char* text :
+         {"", "u", "abc", "-", ".", "1e", "1e+", "1.2.3", "12u3", "1 u", "1u-", "0x10", "nan", "inf", "1e999"})
         expect_error([&] { parse_number(text); }, {"garbled number", std::string("'") + text + "'"});
 }
 
@@ -298,8 +265,7 @@ TEST(ParseNumber, GarbledNumbersThrow)
 // Geometry
 // ----------------------------------------------------------------------
 
-TEST(DeviceGeometry, UnitScalesTheParameter)
-{
+TEST(DeviceGeometry, UnitScalesTheParameter) {
     Device device;
     device.name = "X7";
     device.params = {{"w", 0.42}, {"l", 0.15}};
@@ -308,8 +274,7 @@ TEST(DeviceGeometry, UnitScalesTheParameter)
     EXPECT_DOUBLE_EQ(width_m(device, 1.0), 0.42);
 }
 
-TEST(DeviceGeometry, MissingParameterThrows)
-{
+TEST(DeviceGeometry, MissingParameterThrows) {
     Device device;
     device.name = "X7";
     device.params = {{"w", 1.0}};
@@ -318,8 +283,7 @@ TEST(DeviceGeometry, MissingParameterThrows)
     expect_error([&] { width_m(device, 1e-6); }, {"X7", "w parameter"});
 }
 
-TEST(DeviceGeometry, NonPositiveUnitThrows)
-{
+TEST(DeviceGeometry, NonPositiveUnitThrows) {
     Device device;
     device.name = "X7";
     device.params = {{"w", 1.0}, {"l", 1.0}};
@@ -331,42 +295,34 @@ TEST(DeviceGeometry, NonPositiveUnitThrows)
 // Failures
 // ----------------------------------------------------------------------
 
-TEST(NetlistFailure, MissingFile)
-{
+TEST(NetlistFailure, MissingFile) {
     expect_error([] { Netlist::read("no/such/dir/cells.spice"); }, {"no/such/dir/cells.spice"});
 }
 
-TEST(NetlistFailure, MissingSubcircuit)
-{
+TEST(NetlistFailure, MissingSubcircuit) {
     Netlist netlist = Netlist::parse(".subckt inv A Y\nX1 A Y s\n.ends\n", "lib.sp");
     expect_error([&] { netlist.subckt("nand2"); }, {"nand2", "lib.sp"});
 }
 
-TEST(NetlistFailure, UnterminatedSubcircuit)
-{
+TEST(NetlistFailure, UnterminatedSubcircuit) {
     expect_error([] { Netlist::parse("* lib\n.subckt inv A Y\nX1 A Y s\n", "open.sp"); },
                  {"open.sp:2", "inv", ".ends"});
     expect_error([] { Netlist::parse(".subckt inv A Y\nX1 A Y s\n.end\n", "end.sp"); }, {"end.sp:1", "inv"});
 }
 
-TEST(NetlistFailure, NestedSubcircuit)
-{
-    expect_error([] { Netlist::parse(".subckt a P\n.subckt b P\n.ends\n.ends\n", "nest.sp"); },
-                 {"nest.sp:2", "a"});
+TEST(NetlistFailure, NestedSubcircuit) {
+    expect_error([] { Netlist::parse(".subckt a P\n.subckt b P\n.ends\n.ends\n", "nest.sp"); }, {"nest.sp:2", "a"});
 }
 
-TEST(NetlistFailure, StrayEnds)
-{
+TEST(NetlistFailure, StrayEnds) {
     expect_error([] { Netlist::parse(".ends\n", "stray.sp"); }, {"stray.sp:1", ".ends"});
 }
 
-TEST(NetlistFailure, EndsNamesAnotherSubcircuit)
-{
+TEST(NetlistFailure, EndsNamesAnotherSubcircuit) {
     expect_error([] { Netlist::parse(".subckt a P\n.ends b\n", "mismatch.sp"); }, {"mismatch.sp:2", "b", "a"});
 }
 
-TEST(NetlistFailure, DeviceLinesWithTooFewFields)
-{
+TEST(NetlistFailure, DeviceLinesWithTooFewFields) {
     expect_error([] { Netlist::parse(".subckt c A\nX1 sub\n.ends\n", "x.sp"); }, {"x.sp:2", "X1", "too few"});
     expect_error([] { Netlist::parse(".subckt c A\nM1 A A A nch w=1u\n.ends\n", "m.sp"); },
                  {"m.sp:2", "M1", "too few"});
@@ -374,42 +330,34 @@ TEST(NetlistFailure, DeviceLinesWithTooFewFields)
     expect_error([] { Netlist::parse(".subckt c A\nX1 A w=1u\n.ends\n", "xp.sp"); }, {"xp.sp:2", "X1"});
 }
 
-TEST(NetlistFailure, GarbledParameterValue)
-{
+TEST(NetlistFailure, GarbledParameterValue) {
     expect_error([] { Netlist::parse(".subckt c A\nX1 A A s w=1.2.3u\n.ends\n", "v.sp"); },
                  {"v.sp:2", "X1", "w", "1.2.3u"});
     expect_error([] { Netlist::parse(".subckt c A\nX1 A A s w=\n.ends\n", "e.sp"); }, {"e.sp:2", "w="});
-    expect_error([] { Netlist::parse(".subckt c A\nX1 A A s w=1u extra\n.ends\n", "f.sp"); },
-                 {"f.sp:2", "extra"});
+    expect_error([] { Netlist::parse(".subckt c A\nX1 A A s w=1u extra\n.ends\n", "f.sp"); }, {"f.sp:2", "extra"});
 }
 
-TEST(NetlistFailure, ParameterSetTwice)
-{
+TEST(NetlistFailure, ParameterSetTwice) {
     expect_error([] { Netlist::parse(".subckt c A\nX1 A A s w=1u W=2u\n.ends\n", "w2.sp"); },
                  {"w2.sp:2", "X1", "w twice"});
 }
 
-TEST(NetlistFailure, UnclosedBraceOrQuote)
-{
+TEST(NetlistFailure, UnclosedBraceOrQuote) {
     expect_error([] { Netlist::parse(".subckt c A\nX1 A A s w={wn\n.ends\n", "b.sp"); }, {"b.sp:2", "brace"});
     expect_error([] { Netlist::parse(".subckt c A\nX1 A A s w='wn\n.ends\n", "q.sp"); }, {"q.sp:2", "quote"});
 }
 
-TEST(NetlistFailure, ContinuationWithoutLine)
-{
+TEST(NetlistFailure, ContinuationWithoutLine) {
     expect_error([] { Netlist::parse("+ A B\n", "plus.sp"); }, {"plus.sp:1", "continu"});
 }
 
-TEST(NetlistFailure, DuplicateNames)
-{
-    expect_error([] { Netlist::parse(".subckt a P\n.ends\n.subckt a P\n.ends\n", "twice.sp"); },
-                 {"twice.sp:3", "a"});
+TEST(NetlistFailure, DuplicateNames) {
+    expect_error([] { Netlist::parse(".subckt a P\n.ends\n.subckt a P\n.ends\n", "twice.sp"); }, {"twice.sp:3", "a"});
     expect_error([] { Netlist::parse(".subckt a P\nX1 P P s\nX1 P P s\n.ends\n", "dev.sp"); },
                  {"dev.sp:3", "X1", "line 2"});
 }
 
-TEST(NetlistFailure, DeviceLineWithoutElementLetter)
-{
+TEST(NetlistFailure, DeviceLineWithoutElementLetter) {
     expect_error([] { Netlist::parse(".subckt a P\n1X P P s\n.ends\n", "digit.sp"); }, {"digit.sp:2", "1X"});
 }
 

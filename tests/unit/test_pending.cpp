@@ -12,21 +12,16 @@ namespace ileff::report {
 namespace {
 
 // Faults that start with "line N:" and hold every piece
-void expect_fault(const std::vector<std::string>& faults, int line, std::initializer_list<std::string> pieces)
-{
+void expect_fault(const std::vector<std::string>& faults, int line, std::initializer_list<std::string> pieces) {
     std::string prefix = "line " + std::to_string(line) + ":";
     for (const auto& fault : faults) {
-        if (fault.rfind(prefix, 0) != 0)
-            continue;
+        if (fault.rfind(prefix, 0) != 0) continue;
         bool all = true;
-        for (const auto& piece : pieces)
-            all = all && fault.find(piece) != std::string::npos;
-        if (all)
-            return;
+        for (const auto& piece : pieces) all = all && fault.find(piece) != std::string::npos;
+        if (all) return;
     }
     std::string seen;
-    for (const auto& fault : faults)
-        seen += "\n  " + fault;
+    for (const auto& fault : faults) seen += "\n  " + fault;
     ADD_FAILURE() << "no fault on line " << line << " with the expected text; faults:" << seen;
 }
 
@@ -34,8 +29,7 @@ void expect_fault(const std::vector<std::string>& faults, int line, std::initial
 // Good rows
 // ----------------------------------------------------------------------
 
-TEST(PendingRead, GoodRows)
-{
+TEST(PendingRead, GoodRows) {
     std::string text =
         "sky130:liberty:sky130_fd_sc_hd__mux2_4/tt_025C_1v80/present  mux2_4 is not characterised yet\n"
         "\n"
@@ -74,8 +68,7 @@ TEST(PendingRead, GoodRows)
     EXPECT_EQ(rows[3].item, "");
 }
 
-TEST(PendingRead, EmptyText)
-{
+TEST(PendingRead, EmptyText) {
     std::vector<std::string> faults;
     EXPECT_TRUE(read_pending("", faults).empty());
     EXPECT_TRUE(read_pending("\n\n  \n", faults).empty());
@@ -86,8 +79,7 @@ TEST(PendingRead, EmptyText)
 // Faults
 // ----------------------------------------------------------------------
 
-TEST(PendingRead, AccuracyChecksMayNotBePending)
-{
+TEST(PendingRead, AccuracyChecksMayNotBePending) {
     std::string text =
         "sky130:arcs:sky130_fd_sc_hd__o21ai_2  waiting for the next run\n"
         "\n"
@@ -100,8 +92,7 @@ TEST(PendingRead, AccuracyChecksMayNotBePending)
     expect_fault(faults, 3, {"reference"});
 }
 
-TEST(PendingRead, KeyWithOnePart)
-{
+TEST(PendingRead, KeyWithOnePart) {
     std::vector<std::string> faults;
     auto rows = read_pending("\nsky130  no check named\n", faults);
     EXPECT_TRUE(rows.empty());
@@ -109,8 +100,7 @@ TEST(PendingRead, KeyWithOnePart)
     expect_fault(faults, 2, {"'sky130'"});
 }
 
-TEST(PendingRead, KeyWithEmptyPart)
-{
+TEST(PendingRead, KeyWithEmptyPart) {
     std::string text =
         "sky130::nmos_dibl  empty check\n"
         ":spec:nmos_dibl  empty name\n"
@@ -128,8 +118,7 @@ TEST(PendingRead, KeyWithEmptyPart)
     expect_fault(faults, 5, {"sky130:liberty:a:b"});
 }
 
-TEST(PendingRead, RowWithoutReason)
-{
+TEST(PendingRead, RowWithoutReason) {
     std::string text =
         "sky130:spec:nmos_dibl  models give no point\n"
         "\n"
@@ -144,8 +133,7 @@ TEST(PendingRead, RowWithoutReason)
     expect_fault(faults, 5, {"sg13g2:spec:nmos_dibl", "reason"});
 }
 
-TEST(PendingRead, CarriageReturnsAreNotPartOfTheReason)
-{
+TEST(PendingRead, CarriageReturnsAreNotPartOfTheReason) {
     std::vector<std::string> faults;
     auto rows = read_pending("sky130:spec:nmos_dibl  models give no point\r\n\r\nileff:paths:correlation\r\n", faults);
 

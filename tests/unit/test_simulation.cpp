@@ -1,10 +1,10 @@
 // ======================================================================
 // test_simulation.cpp  ngspice runs against hand calculations
 // ======================================================================
+#include <unistd.h>
 #include <cstdlib>
 #include <filesystem>
 #include <string>
-#include <unistd.h>
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
@@ -30,7 +30,9 @@ fs::path scratch(const std::string& name) {
     return folder;
 }
 
-bool have_kits() { return std::getenv("PDK_ROOT") != nullptr; }
+bool have_kits() {
+    return std::getenv("PDK_ROOT") != nullptr;
+}
 
 // Header with 50% delay thresholds and 20%/80% slew thresholds
 liberty::Header plain_header() {
@@ -108,8 +110,8 @@ TEST(Simulation, RcStepSlewMatchesHandCalculation) {
 // Charge over swing of a 2 fF capacitor, through the same measure and sign rule as a pin
 TEST(Simulation, CapacitorChargeOverSwingMatchesHandCalculation) {
     std::string measures = cells::charge_measure("qr", "vin_a", 0, 0.9e-9) + "\n" +
-                           cells::charge_measure("qf", "vin_a", 0.9e-9, 2e-9) + "\n" +
-                           cells::result_echo("qr", "qr") + "\n" + cells::result_echo("qf", "qf") + "\n";
+                           cells::charge_measure("qf", "vin_a", 0.9e-9, 2e-9) + "\n" + cells::result_echo("qr", "qr") +
+                           "\n" + cells::result_echo("qf", "qf") + "\n";
     auto text = spice::read_template(source_dir / "tests/cases/decks/cap_charge.sp");
     auto deck = spice::fill_template(text, {{"measures", measures}}, "cap_charge.sp");
     Kit kit;
@@ -120,6 +122,28 @@ TEST(Simulation, CapacitorChargeOverSwingMatchesHandCalculation) {
     auto outcome = run_one(kit, "cap", deck, rules);
     EXPECT_NEAR(cells::pin_capacitance(outcome.log.values.at("qr"), cells::Edge::rise, 1.8, "Cpin"), 2e-15, 1e-17);
     EXPECT_NEAR(cells::pin_capacitance(outcome.log.values.at("qf"), cells::Edge::fall, 1.8, "Cpin"), 2e-15, 1e-17);
+}
+
+// Supply power counts every source at a nonzero level: 3.24 nW from the
+// supply and 1.62 nW from the input held high; the supply alone reads 3.24 nW
+TEST(Simulation, DeliveredPowerMatchesHandCalculation) {
+    std::string measures =
+        cells::delivered_power("power", {{"vdd", 1.8}, {"vin_a", 1.8}, {"vin_b", 0.0}}) + "\n" +
+        cells::result_echo("power", "power") + "\n";
+    auto text = spice::read_template(source_dir / "tests/cases/decks/supply_power.sp");
+    auto deck = spice::fill_template(text, {{"measures", measures}}, "supply_power.sp");
+    Kit kit;
+    kit.name = "power";
+    spice::LogRules rules;
+    rules.temperatures = {27};
+    rules.expected = {"power"};
+    auto outcome = run_one(kit, "power", deck, rules);
+    EXPECT_NEAR(outcome.log.values.at("power"), 4.86e-9, 0.001 * 4.86e-9);
+}
+
+TEST(Simulation, DeliveredPowerNeedsASource) {
+    EXPECT_THROW(cells::delivered_power("power", {{"vin_b", 0.0}}), Error);
+    EXPECT_THROW(cells::delivered_power("power", {}), Error);
 }
 
 // ----------------------------------------------------------------------
