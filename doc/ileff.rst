@@ -153,6 +153,14 @@ sg13g2_a21oi_1 at 25 C keeps five points past the split limit of 2.5% and 1 ps (
 4.61 ps) and sg13g2_inv_1 keeps two at 25 C and three at 340 K (worst 3.08%, 2.10 ps); all lie
 within the sign-off bound, so the cells are written.
 
+``make models`` on the same day wrote the same two libraries a kit, byte for byte, since the full
+lists equal the CI lists for now, and ``signoff run -D set=full`` gave the same verdicts and medians.
+
+A clean clone ran ``.ci/run`` under ``taskset -c 0,1`` with HOME set to an empty folder in 13 min
+20 s, of which ``make test`` took 800 s: the characterisation of the sample took 339 s for sky130A
+and 325 s for ihp-sg13g2, both corners at once, and both sign-off runs under a minute together. The
+Debian packages were installed already, so that run does not include their download.
+
 5 Verification
 ==============
 

@@ -27,8 +27,8 @@ namespace {
 namespace fs = std::filesystem;
 using spice::spice_number;
 
-// Gmin of the leakage decks; the default 1e-12 S across each drain junction
-// would swamp the channel current of a sky130A cell by ten times
+// Gmin of the leakage decks. The default 1e-12 S across each drain junction
+// read the leakage of sky130A inv_1 with A=0 fifteen times high in a probe.
 constexpr double leakage_gmin = 1e-16;
 constexpr double leakage_gmin_check = 1e-17;
 
