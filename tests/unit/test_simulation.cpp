@@ -4,7 +4,9 @@
 #include <unistd.h>
 #include <cstdlib>
 #include <filesystem>
+#include <map>
 #include <string>
+#include <vector>
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
@@ -59,6 +61,19 @@ spice::RunOutcome run_one(const Kit& kit, const std::string& name, const std::st
     return runner.run({run}).front();
 }
 
+// A case deck of tests/cases/decks with its measures filled in, run at 27 C
+std::map<std::string, double> run_case(const std::string& name, const std::string& measures,
+                                       const std::vector<std::string>& expected) {
+    auto text = spice::read_template(source_dir / "tests/cases/decks" / (name + ".sp"));
+    auto deck = spice::fill_template(text, {{"measures", measures}}, name + ".sp");
+    Kit kit;
+    kit.name = name;
+    spice::LogRules rules;
+    rules.temperatures = {27};
+    rules.expected = expected;
+    return run_one(kit, name, deck, rules).log.values;
+}
+
 // ----------------------------------------------------------------------
 // Delay and slew measures on an RC step
 // ----------------------------------------------------------------------
@@ -77,15 +92,7 @@ RcResult run_rc() {
     measures += cells::slew_measure("sf", "out", Edge::fall, header, 1.0) + "\n";
     for (const char* name : {"dr", "df", "sr", "sf"}) measures += cells::result_echo(name, name) + "\n";
 
-    auto text = spice::read_template(source_dir / "tests/cases/decks/rc_step.sp");
-    auto deck = spice::fill_template(text, {{"measures", measures}}, "rc_step.sp");
-    Kit kit;
-    kit.name = "rc";
-    spice::LogRules rules;
-    rules.temperatures = {27};
-    rules.expected = {"dr", "df", "sr", "sf"};
-    auto outcome = run_one(kit, "rc", deck, rules);
-    const auto& values = outcome.log.values;
+    auto values = run_case("rc_step", measures, {"dr", "df", "sr", "sf"});
     return {values.at("dr"), values.at("df"), cells::written_slew(values.at("sr"), header),
             cells::written_slew(values.at("sf"), header)};
 }
@@ -112,33 +119,18 @@ TEST(Simulation, CapacitorChargeOverSwingMatchesHandCalculation) {
     std::string measures = cells::charge_measure("qr", "vin_a", 0, 0.9e-9) + "\n" +
                            cells::charge_measure("qf", "vin_a", 0.9e-9, 2e-9) + "\n" + cells::result_echo("qr", "qr") +
                            "\n" + cells::result_echo("qf", "qf") + "\n";
-    auto text = spice::read_template(source_dir / "tests/cases/decks/cap_charge.sp");
-    auto deck = spice::fill_template(text, {{"measures", measures}}, "cap_charge.sp");
-    Kit kit;
-    kit.name = "cap";
-    spice::LogRules rules;
-    rules.temperatures = {27};
-    rules.expected = {"qr", "qf"};
-    auto outcome = run_one(kit, "cap", deck, rules);
-    EXPECT_NEAR(cells::pin_capacitance(outcome.log.values.at("qr"), cells::Edge::rise, 1.8, "Cpin"), 2e-15, 1e-17);
-    EXPECT_NEAR(cells::pin_capacitance(outcome.log.values.at("qf"), cells::Edge::fall, 1.8, "Cpin"), 2e-15, 1e-17);
+    auto values = run_case("cap_charge", measures, {"qr", "qf"});
+    EXPECT_NEAR(cells::pin_capacitance(values.at("qr"), cells::Edge::rise, 1.8, "Cpin"), 2e-15, 1e-17);
+    EXPECT_NEAR(cells::pin_capacitance(values.at("qf"), cells::Edge::fall, 1.8, "Cpin"), 2e-15, 1e-17);
 }
 
 // Supply power counts every source at a nonzero level: 3.24 nW from the
 // supply and 1.62 nW from the input held high; the supply alone reads 3.24 nW
 TEST(Simulation, DeliveredPowerMatchesHandCalculation) {
-    std::string measures =
-        cells::delivered_power("power", {{"vdd", 1.8}, {"vin_a", 1.8}, {"vin_b", 0.0}}) + "\n" +
-        cells::result_echo("power", "power") + "\n";
-    auto text = spice::read_template(source_dir / "tests/cases/decks/supply_power.sp");
-    auto deck = spice::fill_template(text, {{"measures", measures}}, "supply_power.sp");
-    Kit kit;
-    kit.name = "power";
-    spice::LogRules rules;
-    rules.temperatures = {27};
-    rules.expected = {"power"};
-    auto outcome = run_one(kit, "power", deck, rules);
-    EXPECT_NEAR(outcome.log.values.at("power"), 4.86e-9, 0.001 * 4.86e-9);
+    std::string measures = cells::delivered_power("power", {{"vdd", 1.8}, {"vin_a", 1.8}, {"vin_b", 0.0}}) + "\n" +
+                           cells::result_echo("power", "power") + "\n";
+    auto values = run_case("supply_power", measures, {"power"});
+    EXPECT_NEAR(values.at("power"), 4.86e-9, 0.001 * 4.86e-9);
 }
 
 TEST(Simulation, DeliveredPowerNeedsASource) {
