@@ -748,12 +748,11 @@ Characterisation collect(const Kit& kit, const Corner& corner, const liberty::He
         auto final = work->refinement->final_centres([&](const Point& p) { return table_values(*work, p); });
         auto& summary = work->summary;
         summary.passes = work->refinement->passes();
-        summary.centres = work->refinement->centres_judged();
-        summary.centre_misses = final.misses;
-        summary.worst_centre_pct = 100 * final.worst.fraction;
-        summary.worst_centre_ps = final.worst.absolute * 1e12;
-        summary.worst_centre_share =
-            std::min(final.worst.fraction / split_limit.fraction, final.worst.absolute / split_limit.absolute);
+        summary.checks = work->refinement->centres_judged();
+        summary.check_misses = final.misses;
+        summary.worst_check_pct = 100 * final.worst.fraction;
+        summary.worst_check_ps = final.worst.absolute * 1e12;
+        summary.worst_check_share = final.worst.share;
         if (final.first_past_bound.bound) {
             const auto& miss = final.first_past_bound;
             summary.written = false;

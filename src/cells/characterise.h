@@ -26,11 +26,11 @@ struct CellSummary {
     std::string name;
     int arcs = 0, states = 0, passes = 0, processes = 0, transients = 0;
     std::size_t slew_points = 0, load_points = 0;
-    std::size_t centres = 0;        // cell centres simulated and judged
-    std::size_t centre_misses = 0;  // centres past the split limit in the last pass
-    double worst_centre_pct = 0;    // worst centre error of the final grid
-    double worst_centre_ps = 0;
-    double worst_centre_share = 0;  // the same as a share of the split limit
+    std::size_t checks = 0;        // centres and outer-line midpoints simulated and judged
+    std::size_t check_misses = 0;  // checks of the final grid past the split limit
+    double worst_check_pct = 0;    // worst check error of the final grid
+    double worst_check_ps = 0;
+    double worst_check_share = 0;  // the same as a share of the split limit
     bool written = true;
     std::string left_out;  // reason when not written
 };

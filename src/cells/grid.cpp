@@ -36,10 +36,6 @@ void check_grid(const Grid& grid, const char* origin) {
     }
 }
 
-double centre_estimate(double low_low, double low_high, double high_low, double high_high) {
-    return (low_low + low_high + high_low + high_high) / 4;
-}
-
 double relative_error(double estimate, double simulated) {
     if (simulated == 0) return estimate == 0 ? 0 : INFINITY;
     return std::fabs(estimate - simulated) / std::fabs(simulated);
@@ -49,20 +45,6 @@ bool misses(double estimate, double simulated, const SplitLimit& limit) {
     if (!std::isfinite(estimate) || !std::isfinite(simulated)) throw Error("refinement: a table value is not a number");
     double difference = std::fabs(estimate - simulated);
     return difference > limit.fraction * std::fabs(simulated) && difference > limit.absolute;
-}
-
-Grid split(const Grid& grid, const std::set<std::size_t>& slew_intervals, const std::set<std::size_t>& load_intervals) {
-    auto refine = [](const std::vector<double>& axis, const std::set<std::size_t>& marked) {
-        for (std::size_t interval : marked)
-            if (interval + 1 >= axis.size()) throw Error("refinement: interval beyond the last index point");
-        std::vector<double> out;
-        for (std::size_t i = 0; i < axis.size(); ++i) {
-            out.push_back(axis[i]);
-            if (marked.count(i)) out.push_back((axis[i] + axis[i + 1]) / 2);
-        }
-        return out;
-    };
-    return {refine(grid.slew, slew_intervals), refine(grid.load, load_intervals)};
 }
 
 namespace {
@@ -76,17 +58,26 @@ double severity(double fraction, double absolute, const SplitLimit& limit) {
 
 }  // namespace
 
+namespace {
+
+Check centre_check(const Grid& grid, std::size_t i, std::size_t j) {
+    if (i + 1 >= grid.slew.size() || j + 1 >= grid.load.size())
+        throw Error("refinement: cell beyond the last index point");
+    return {grid.midpoint(i, j),
+            {{grid.slew[i], grid.load[j]},
+             {grid.slew[i], grid.load[j + 1]},
+             {grid.slew[i + 1], grid.load[j]},
+             {grid.slew[i + 1], grid.load[j + 1]}},
+            static_cast<int>(i),
+            static_cast<int>(j)};
+}
+
+}  // namespace
+
 std::vector<Check> checks(const Grid& grid) {
     std::vector<Check> out;
     for (std::size_t i = 0; i < grid.slew_intervals(); ++i)
-        for (std::size_t j = 0; j < grid.load_intervals(); ++j)
-            out.push_back({grid.midpoint(i, j),
-                           {{grid.slew[i], grid.load[j]},
-                            {grid.slew[i], grid.load[j + 1]},
-                            {grid.slew[i + 1], grid.load[j]},
-                            {grid.slew[i + 1], grid.load[j + 1]}},
-                           static_cast<int>(i),
-                           static_cast<int>(j)});
+        for (std::size_t j = 0; j < grid.load_intervals(); ++j) out.push_back(centre_check(grid, i, j));
     for (double load : {grid.load.front(), grid.load.back()})
         for (std::size_t i = 0; i < grid.slew_intervals(); ++i)
             out.push_back({{(grid.slew[i] + grid.slew[i + 1]) / 2, load},
@@ -137,12 +128,7 @@ CentreError check_error(const Check& check, const TableValues& values, const Spl
 
 CentreError centre_error(const Grid& grid, std::size_t i, std::size_t j, const TableValues& values,
                          const SplitLimit& limit, const SplitLimit& bound) {
-    if (i + 1 >= grid.slew.size() || j + 1 >= grid.load.size())
-        throw Error("refinement: cell beyond the last index point");
-    for (const auto& check : checks(grid))
-        if (check.slew_interval == static_cast<int>(i) && check.load_interval == static_cast<int>(j))
-            return check_error(check, values, limit, bound);
-    throw Error("refinement: no such cell");
+    return check_error(centre_check(grid, i, j), values, limit, bound);
 }
 
 Refinement::Refinement(Grid start, int max_passes, SplitLimit limit, SplitLimit bound, std::size_t max_points)
@@ -168,7 +154,9 @@ namespace {
 
 // Parts for an interval whose error is share times the limit: error falls
 // with the square of the interval
-int parts_for(double share) { return std::clamp(static_cast<int>(std::ceil(std::sqrt(share * 1.25))), 2, 4); }
+int parts_for(double share) {
+    return std::clamp(static_cast<int>(std::ceil(std::sqrt(share * 1.25))), 2, 4);
+}
 
 // Keeps an axis within max_points: the intervals furthest past the limit keep their cuts
 void cap_parts(std::map<std::size_t, int>& parts, const std::map<std::size_t, double>& excess, std::size_t points,
@@ -263,7 +251,7 @@ std::size_t Refinement::finish_pass(const TableValues& values) {
     if (missed == 0 || passes_ >= max_passes_ || (slew_parts.empty() && load_parts.empty()))
         done_ = true;
     else
-        grid_ = split_into(grid_, slew_parts, load_parts);
+        grid_ = split(grid_, slew_parts, load_parts);
     return missed;
 }
 
@@ -282,8 +270,8 @@ Refinement::Final Refinement::final_centres(const TableValues& values) const {
     return out;
 }
 
-Grid split_into(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
-                const std::map<std::size_t, int>& load_parts) {
+Grid split(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
+           const std::map<std::size_t, int>& load_parts) {
     auto refine = [](const std::vector<double>& axis, const std::map<std::size_t, int>& marked) {
         for (const auto& [interval, parts] : marked) {
             if (interval + 1 >= axis.size()) throw Error("refinement: interval beyond the last index point");

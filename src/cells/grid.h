@@ -37,19 +37,14 @@ struct SplitLimit {
     double absolute = 0;  // in the table's unit (1 ps in library time units)
 };
 
-// The bilinear estimate at a cell centre is the mean of its four corners.
-// A centre misses when it is off by more than both the fraction of the
-// simulated value and the absolute limit.
-double centre_estimate(double low_low, double low_high, double high_low, double high_high);
+// A point misses when it is off its estimate by more than both the fraction
+// of the simulated value and the absolute limit
 bool misses(double estimate, double simulated, const SplitLimit& limit);
 double relative_error(double estimate, double simulated);
 
-// New grid with the arithmetic midpoint of every marked interval added
-Grid split(const Grid& grid, const std::set<std::size_t>& slew_intervals, const std::set<std::size_t>& load_intervals);
-
 // New grid with each marked interval cut into the given number of equal parts
-Grid split_into(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
-                const std::map<std::size_t, int>& load_parts);
+Grid split(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
+           const std::map<std::size_t, int>& load_parts);
 
 // Midpoint error of linear interpolation on one interval, predicted from the
 // second divided difference over it and a neighbouring point, as a multiple
@@ -64,7 +59,7 @@ double interval_excess(const std::vector<double>& axis, const std::vector<double
 struct Check {
     Point middle;
     std::vector<Point> ends;
-    int slew_interval = -1;              // the interval it cuts, or -1 on a grid line of that axis
+    int slew_interval = -1;  // the interval it cuts, or -1 on a grid line of that axis
     int load_interval = -1;
 };
 
@@ -75,11 +70,11 @@ std::vector<Check> checks(const Grid& grid);
 // fraction and absolute belong to the worst table
 struct CentreError {
     double fraction = 0, absolute = 0;
-    double share = 0;                    // worst error as a share of the split limit in its nearer term
-    bool split = false;                  // past the split limit
-    bool bound = false;                  // past the sign-off bound
+    double share = 0;    // worst error as a share of the split limit in its nearer term
+    bool split = false;  // past the split limit
+    bool bound = false;  // past the sign-off bound
     Point centre;
-    std::size_t table = 0;               // index of the worst table value
+    std::size_t table = 0;  // index of the worst table value
 };
 
 // Every table value of a cell at one point, in a fixed order

@@ -18,23 +18,24 @@ std::string characterisation(const Kit& kit, const Corner& corner, const cells::
     out += fmt::format("ngspice      {} processes, {} transients\n\n", result.processes, result.transients);
 
     out += fmt::format("{:<26} {:>4} {:>6} {:>5} {:>10} {:>6} {:>6} {:>7} {:>6} {:>23}  {}\n", "cell", "arcs", "states",
-                       "decks", "transients", "passes", "grid", "centres", "missed", "worst centre", "written");
+                       "decks", "transients", "passes", "grid", "checks", "missed", "worst check", "written");
     for (const auto& cell : result.cells) {
         out += fmt::format("{:<26} {:>4} {:>6} {:>5} {:>10} {:>6} {:>6} {:>7} {:>6} {:>23}  {}\n", cell.name, cell.arcs,
                            cell.states, cell.processes, cell.transients, cell.passes,
-                           fmt::format("{}x{}", cell.slew_points, cell.load_points), cell.centres, cell.centre_misses,
-                           fmt::format("{:.2f} ({:.2f}%, {:.2f} ps)", cell.worst_centre_share, cell.worst_centre_pct,
-                                       cell.worst_centre_ps),
+                           fmt::format("{}x{}", cell.slew_points, cell.load_points), cell.checks, cell.check_misses,
+                           fmt::format("{:.2f} ({:.2f}%, {:.2f} ps)", cell.worst_check_share, cell.worst_check_pct,
+                                       cell.worst_check_ps),
                            cell.written ? "yes" : "no");
     }
 
     out +=
         "\nEach cell takes one static deck (leakage, settling) and one deck a pass. The grid starts\n"
-        "from the kit's index values. After each pass the centre of every new grid cell is simulated\n"
-        "and compared with the bilinear estimate; a centre off by more than 2.5% and 1 ps cuts the\n"
-        "intervals whose curvature explains the miss, for at most three passes. Missed counts the\n"
-        "centres of the final grid still past that limit. Worst centre gives the error that stands\n"
-        "furthest towards it, as a share of the limit in its nearer term (1 is at the limit).\n";
+        "from the kit's index values. After each pass the centre of every new grid cell and the\n"
+        "midpoint of every new interval on the outer grid lines are simulated and compared with\n"
+        "their bilinear estimate; a check off by more than 2.5% and 1 ps cuts intervals, for at most\n"
+        "three passes. Missed counts the checks of the final grid still past that limit. Worst check\n"
+        "gives the error that stands furthest towards it, as a share of the limit in its nearer\n"
+        "term (1 is at the limit).\n";
 
     bool any = false;
     for (const auto& cell : result.cells) {

@@ -58,38 +58,37 @@ TEST(GridCheck, ZeroOrNegativeThrows) {
 // Split
 // ----------------------------------------------------------------------
 
-using Marks = std::set<std::size_t>;
 using Parts = std::map<std::size_t, int>;
 
 TEST(GridSplit, MarkedIntervalsOnly) {
     Grid grid{{0.1, 0.3, 0.9, 1.5}, {0.001, 0.005, 0.02}};
-    Grid refined = split(grid, Marks{0, 2}, Marks{1});
+    Grid refined = split(grid, Parts{{0, 2}, {2, 2}}, Parts{{1, 2}});
     EXPECT_EQ(refined.slew, (std::vector<double>{0.1, 0.2, 0.3, 0.9, 1.2, 1.5}));
     EXPECT_EQ(refined.load, (std::vector<double>{0.001, 0.005, 0.0125, 0.02}));
 }
 
 TEST(GridSplit, NothingMarkedLeavesTheGrid) {
     Grid grid{{0.1, 0.3}, {0.001, 0.005}};
-    Grid same = split(grid, Marks{}, Marks{});
+    Grid same = split(grid, Parts{}, Parts{});
     EXPECT_EQ(same.slew, grid.slew);
     EXPECT_EQ(same.load, grid.load);
 }
 
 TEST(GridSplit, IntervalFromTheLastPointThrows) {
     Grid grid{{0.1, 0.3, 0.9}, {0.001, 0.005}};
-    expect_error([&] { split(grid, Marks{2}, Marks{}); }, {"beyond"});
-    expect_error([&] { split(grid, Marks{}, Marks{1}); }, {"beyond"});
+    expect_error([&] { split(grid, Parts{{2, 2}}, Parts{}); }, {"beyond"});
+    expect_error([&] { split(grid, Parts{}, Parts{{1, 2}}); }, {"beyond"});
 }
 
 TEST(GridSplit, IntervalPastTheAxisThrows) {
     Grid grid{{0.1, 0.3, 0.9}, {0.001, 0.005}};
-    expect_error([&] { split(grid, Marks{5}, Marks{}); }, {"beyond"});
-    expect_error([&] { split(grid, Marks{}, Marks{7}); }, {"beyond"});
+    expect_error([&] { split(grid, Parts{{5, 2}}, Parts{}); }, {"beyond"});
+    expect_error([&] { split(grid, Parts{}, Parts{{7, 2}}); }, {"beyond"});
 }
 
 TEST(GridSplit, IntoEqualParts) {
     Grid grid{{0.1, 0.4, 1.0}, {0.001, 0.005}};
-    Grid refined = split_into(grid, Parts{{0, 3}, {1, 2}}, Parts{{0, 4}});
+    Grid refined = split(grid, Parts{{0, 3}, {1, 2}}, Parts{{0, 4}});
     ASSERT_EQ(refined.slew.size(), 6u);
     EXPECT_DOUBLE_EQ(refined.slew[1], 0.2);
     EXPECT_DOUBLE_EQ(refined.slew[2], 0.3);
@@ -99,18 +98,31 @@ TEST(GridSplit, IntoEqualParts) {
     EXPECT_DOUBLE_EQ(refined.load[2], 0.003);
     EXPECT_DOUBLE_EQ(refined.load[3], 0.004);
 
-    expect_error([&] { split_into(grid, Parts{{2, 2}}, Parts{}); }, {"beyond"});
-    expect_error([&] { split_into(grid, Parts{{9, 2}}, Parts{}); }, {"beyond"});
-    expect_error([&] { split_into(grid, Parts{{0, 0}}, Parts{}); }, {"part"});
+    expect_error([&] { split(grid, Parts{{2, 2}}, Parts{}); }, {"beyond"});
+    expect_error([&] { split(grid, Parts{{9, 2}}, Parts{}); }, {"beyond"});
+    expect_error([&] { split(grid, Parts{{0, 0}}, Parts{}); }, {"part"});
 }
 
 // ----------------------------------------------------------------------
 // Centre errors
 // ----------------------------------------------------------------------
 
+// The estimate at a cell centre is the mean of its four corners, whichever
+// corner holds which value
 TEST(GridMisses, CentreEstimateIsTheMeanOfTheCorners) {
-    EXPECT_DOUBLE_EQ(centre_estimate(10, 12, 14, 20), 14);
-    EXPECT_DOUBLE_EQ(centre_estimate(20, 14, 12, 10), 14);
+    Grid grid{{1, 2}, {1, 2}};
+    for (bool reversed : {false, true}) {
+        TableValues values = [reversed](const Point& p) {
+            if (p.slew == 1.5) return std::vector<double>{15};
+            double corner = 10 + 2 * (p.slew - 1) * 2 + 2 * (p.load - 1) + (p.slew == 2 && p.load == 2 ? 4 : 0);
+            return std::vector<double>{reversed ? 34 - corner : corner};
+        };
+        // Corners 10, 12, 14, 20 (or 24, 22, 20, 14): mean 14 or 20
+        CentreError error = centre_error(grid, 0, 0, values, {0.025, 0.001}, {0.05, 0.002});
+        double mean = reversed ? 20 : 14;
+        EXPECT_NEAR(error.absolute, std::fabs(mean - 15), 1e-12);
+        EXPECT_NEAR(error.fraction, std::fabs(mean - 15) / 15, 1e-12);
+    }
 }
 
 TEST(GridMisses, RelativeError) {
