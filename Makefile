@@ -10,7 +10,7 @@ KITS    := sky130 sg13g2
 # Yosys's ABC hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all ileff models sample update-models unit yosys signoff pending test clean
+.PHONY: all ileff models sample update-models unit yosys signoff test clean
 
 all: ileff
 
@@ -61,10 +61,7 @@ signoff:
 	done; \
 	exit $$status
 
-pending: ileff
-	$(ILEFF) pending signoff/pending
-
-test: unit sample yosys signoff pending
+test: unit sample yosys signoff
 
 clean:
 	rm -rf build

@@ -3,17 +3,20 @@ Ileff design review
 =====================
 
 Each finding against the plan is listed with the case that fails, its severity, the fix or the reason
-for none, and the test or run that covers it. DR1 to DR11 come from the design review of the
-architecture. R2-1 to R2-5 come from the second review of the plan, which was made by reading
-alone; each was then run at the shortest scale that shows it where its part exists. P1 to P5 were
-found while the characteriser was built. C1 to C12 come from a review of those changes to the cell
-step by a reviewer who saw only the requirements and the plan. A part that is not built yet is named
-as such, and its rows stand on signoff/pending.
+for none, and the test or run that covers it. DR1 to DR18 come from the design review of the
+architecture and its later sections. R2-1 to R2-5 come from the second review of the plan, which
+was made by reading alone; each was then run at the shortest scale that shows it where its part
+exists. P1 to P5 were found while the characteriser was built. C1 to C12 come from a separate
+reading of those changes to the cell step against the requirements and the plan alone. F1 to F17
+come from a review of the built code at commit 59849f2, and N1 onwards from a separate reading of
+the resulting changes against the requirements and the plan alone. A part that is not built yet is
+named as such, and its rows stand on signoff/pending.
 
 1 Findings of the architecture review
 =====================================
 
-The table below gives DR1 to DR11.
+The table below gives DR1 to DR18. DR12 to DR16 belong to the device step, and DR17 and DR18 were
+found by probes after the first build.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +91,56 @@ The table below gives DR1 to DR11.
      - medium
      - One static deck and one deck a refinement pass for each cell and corner; every transient of
        a pass shares one model load. Reports print decks and transients per cell.
-     - Characterise.CommittedReportsHoldOneDeckACellAndPass reads the committed reports.
+     - SmallCells.Sky130OneDeckACellAndPass and Sg13g2OneDeckACellAndPass characterise inv_1 and
+       buf_1 and count the decks of each cell. The earlier test read the committed reports, so no
+       code change could fail it; it was removed.
+   * - DR12
+     - The reference off-current model cannot follow the kits' narrow devices (best worst error
+       32.6% on sky130A NMOS).
+     - high
+     - Not built yet: the device step. The plan states the expected misses; no bound is widened.
+     - On signoff/pending (the off-current [[spec]] rows and ileff:devices rows).
+   * - DR13
+     - DIBL and swing depend on width, and a proof at one width cannot see it.
+     - medium
+     - Not built yet: the device step.
+     - On signoff/pending.
+   * - DR14
+     - Drain capacitance loses its junction on sky130A only (0.31 against 0.60 fF/um).
+     - high
+     - Not built yet: the device step.
+     - On signoff/pending (ileff:devices:drain_junctions).
+   * - DR15
+     - The body current read as junction leakage is gmin.
+     - medium
+     - Built for cell leakage: every static deck runs at gmin 1e-16 and again at 1e-17. The device
+       step is not built.
+     - LeakageCheck tests; the device rows on signoff/pending.
+   * - DR16
+     - ihp-sg13g2 finger counts read as width stretch the span to 11.84 um.
+     - medium
+     - Built in the netlist reader, which reads widths a finger with the kit's finger parameter.
+       The device fits are not built.
+     - The netlist tests of sg13g2 widths; the device rows on signoff/pending.
+   * - DR17
+     - With ``sta_cond_default_arcs_enabled 0``, OpenSTA 3.1 disables the single unconditional A1
+       to Y arc of o21ai_2 and a21oi_1 and finds no path on either kit.
+     - high
+     - The rule is corrected in the datasheet (section 6) and on signoff/pending: side inputs are
+       tied as constants, which disable the default and non-matching ``when`` arcs, and
+       ``report_edges`` must show exactly one live arc a stage. The variable is not set.
+     - Not built yet: the path script (ileff:paths:side_states on signoff/pending).
+   * - DR18
+     - Every positive-unate cell stopped at its settle measure: sky130_fd_sc_hd__buf_1's falling
+       settle measure found a crossing at 17 ps, during the first edge, and read -60 ns.
+     - high
+     - Every measure (delay, slew, settle) looks for both crossings from the start of its own input
+       edge (``td``). The start of the ramp is used, not the input threshold crossing, so negative
+       delays at slow slews are kept.
+     - Simulation.GlitchBeforeTheEdgeIsNotRead (a case deck whose output pulses before the edge
+       reads 1.0 ns, 0.6 ns and 1.49 ns, where time zero gives -4.25, 0.3 and -4.005 ns);
+       SmallCells.Sky130BufferIsCharacterised and Sg13g2BufferIsCharacterised; buf_1 of both kits
+       in the CI sample at both corners, judged by signoff arcs.
 
 2 Findings of the second review
 ===============================
@@ -137,9 +189,10 @@ The table below gives the five cases of the second review of the plan.
      - OpenSTA's default arc (the slowest side state) would time a path whose side inputs select a
        faster state in ngspice.
      - medium
-     - Not built yet. The rule is in the datasheet: the path script sets
-       sta_cond_default_arcs_enabled to 0 and ties side inputs, and Ileff's timer picks the same
-       when table.
+     - Not built yet. The rule is in the datasheet: side inputs are tied as constants in the netlist
+       and the path deck, ``report_edges`` must show exactly one live arc a stage, and Ileff's timer
+       picks the same when table. An earlier form of this rule set
+       ``sta_cond_default_arcs_enabled`` to 0, which removes every path (DR17).
      - On signoff/pending (ileff:paths:side_states).
 
 3 Findings while building
@@ -192,8 +245,8 @@ The table below gives the faults that the first characterisation runs showed.
 4 Review of the changed cell step
 =================================
 
-The table below gives the findings of the review of P1 to P4 and of the static deck, the pin
-charge and the shared workers. The reviewer ran ngspice probes on both kits for most of them.
+The table below gives the findings of the separate reading of P1 to P4, the static deck, the pin
+charge and the shared workers. ngspice probes on both kits were run for most of them.
 
 .. list-table::
    :header-rows: 1
@@ -246,19 +299,25 @@ charge and the shared workers. The reviewer ran ngspice probes on both kits for 
      - Near-zero delays judged on the percentage alone would be cut needlessly.
      - low
      - None needed: predictions use the same 2.5% and 1 ps rule as a miss.
-     - GridSplit and interval tests.
+     - IntervalExcess.NearZeroDelayUnderOnePicosecondStaysUnderTheLimit: delays of 0.5, 1 and
+       2.5 ps are 25% off their chord but under 1 ps, and stay under the limit; the same shape 8.4
+       times larger reaches 1.05.
    * - C8
      - Under taskset the hardware thread count gives eight workers on two cores; a failed run must
        stop every chain and leave its folder.
      - low
      - None needed: workers follow the affinity mask, each run has its own folder, and the first
        failure stops every chain with no Liberty written.
-     - Closing CI run under ``taskset -c 0,1``.
+     - Workers.DefaultCountFollowsTheAffinityMask; Workers.FailedRunStopsEveryChainAndKeepsItsFolder
+       (one worker, two chains, the second run of the first fails: no later run starts, and the
+       error names the folder, which keeps its deck and log).
    * - C9
      - The PSP models of ihp-sg13g2 ignore gmin, so the gmin check there is always met.
      - low
-     - None: the check is harmless there and guards sky130A, where it moves leakage up to 57 times.
-     - LeakageCheck tests.
+     - None: the check guards sky130A, where it moves leakage up to 57 times, and cannot fail on
+       ihp-sg13g2. The datasheet says so where the check is listed. ihp-sg13g2 has no leakage check
+       of its own in the static deck; its inv_1 leakage is compared with a second deck in a test (F11).
+     - LeakageCheck tests; SmallCells.Sg13g2InverterMatchesASecondDeck.
    * - C10
      - Pin charge integrated over the ramp alone reads 20% low.
      - low
@@ -275,3 +334,224 @@ charge and the shared workers. The reviewer ran ngspice probes on both kits for 
      - low
      - None needed: the default tables are among the values that every check judges.
      - Characterisation reports.
+
+5 Review of the first build
+===========================
+
+The table below gives the faults that a review of commit 59849f2 found, by running the program as a
+new user would and by reading every source file. F1 and F13 are DR18 and DR17 of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - ``ileff characterise --kit sky130 --cells buf_1 --passes 1`` stopped after the static deck with
+       "settling time is not positive", so no positive-unate cell could be characterised.
+     - high
+     - DR18: every measure looks for its crossings from the start of its own input edge.
+     - As DR18.
+   * - F2
+     - SIGINT to the ``ileff`` process alone exited 130, left its ngspice child running under init,
+       and had already emptied the output folder.
+     - high
+     - SIGINT, SIGTERM and SIGHUP kill every ngspice child by its process id (a lock-free table that
+       the handler reads; a child added after the signal is killed by its worker). Outputs are
+       written beside the old ones and renamed when all are complete.
+     - Program.InterruptEndsNgspiceAndKeepsEarlierOutput and
+       Program.TerminateEndsNgspiceAndKeepsEarlierOutput: a signal while a pass deck runs leaves
+       no ngspice process in the test's run folders, and the earlier Liberty and report byte for
+       byte.
+   * - F3
+     - An output folder that could not be written was found after the simulation, as "internal
+       error" with exit code 2.
+     - medium
+     - The run folder and every corner's output folder are made and written to before the first
+       run; a failure is a plain error with exit code 1.
+     - Program.UnwritableOutputFailsBeforeAnyRun (the folder's parent is a file, which stops root
+       too; no run folder is made) and Program.UnwritableRunFolderFailsBeforeAnyRun.
+   * - F4
+     - A misspelt key (``min_lenght``) in a kit description passed silently.
+     - medium
+     - Every table of a kit description and a cell list rejects each key that the loader does not
+       read, naming the file, line and key. [environment] stays free-form.
+     - KitUnknownKey.MisspeltDeviceKey, TopLevel, InsideCorner and InsideCellList.
+   * - F5
+     - ``ileff`` ran only from the project root ("kits here: none" elsewhere), had no
+       ``--version``, and recorded no ngspice version.
+     - medium
+     - Data folders come from the program's own path; ``--help`` shows them; ``--version`` prints
+       the commit; the ngspice version is in each Liberty comment and report.
+     - Program.FindsItsKitsFromAnotherFolder, HelpShowsTheDefaultFolders and VersionNamesTheCommit;
+       the committed sample's headers.
+   * - F6
+     - A long pass printed nothing for minutes, and no line gave a total.
+     - low
+     - A line every 30 s while runs are busy gives decks done out of the most still possible,
+       transients done out of those planned so far, and the time.
+     - ``make sample`` output of the closing CI run.
+   * - F7
+     - No ``max_transition``, so OpenSTA never checked slews on the written Liberty.
+     - medium
+     - Each output pin gets ``max_transition`` (largest slew index) and the library
+       ``default_max_transition`` (the smallest of them), described as table-range facts.
+     - The committed sample; signoff liberty reads it with no warning.
+   * - F8
+     - With PDK_ROOT unset, 24 tests were skipped and the run passed.
+     - high
+     - A test that needs a kit fails when the kit is absent; no test is skipped.
+     - ``env -u PDK_ROOT build/cmake/ileff_tests`` in the closing note.
+   * - F9
+     - The sign-off compares pin capacitance and leakage within a factor of 1.35 only: a copy with
+       ``rise_capacitance`` doubled passed all unit tests.
+     - high
+     - A second, separately written ngspice deck of each kit's inv_1 (charge over swing, ``.op``
+       supply and input currents) is compared with the written values within 1%. The rise and
+       fall charges of inv_1 differ by 0.02% in that deck, because a full settled swing moves the
+       same charge both ways, so a swap of the two cannot be seen; the two leakage states differ
+       twelvefold (sky130A) and twofold (ihp-sg13g2).
+     - SmallCells.Sky130InverterMatchesASecondDeck and Sg13g2InverterMatchesASecondDeck.
+   * - F10
+     - The interval order of the refinement, the worst pick among final checks, the larger-curvature
+       pick, the settle-time interpolation in load and the step bracket had no test that fails when
+       reversed or unclamped.
+     - medium
+     - The settle interpolation, the bracket and the smallest-of-four pick were moved out of the
+       characteriser into grid.cpp so that they can be tested.
+     - CapParts tests (excesses 1.5 and 3.0 in both orders, room for one cut, ties to the lower
+       interval); FinalCentres tests (7 ps against 5 ps in the first and the last cell, 4.98% and
+       5.04%, 1.99 and 2.01 ps); IntervalExcess.InnerIntervalTakesTheLeftBend and
+       TakesTheRightBend; SettleAtLoad tests (off the grid, at the ends, held beyond them);
+       Bracket and SmallestAround tests on a 3 x 4 grid whose values all differ (first, middle and
+       last intervals of both axes, off the grid, on an inner grid line). Each was applied by hand
+       to its reversed or unclamped pick and seen to fail.
+   * - F11
+     - The gmin check cannot fail on ihp-sg13g2, whose PSP models ignore gmin.
+     - low
+     - Stated where the check is listed (datasheet section 5, C9). ihp-sg13g2 has no leakage check
+       of its own in the static deck.
+     - SmallCells.Sg13g2InverterMatchesASecondDeck compares one kit's inv_1 leakage with a second deck.
+   * - F12
+     - ``ileff pending`` repeated a rule that ``signoff run`` already enforces.
+     - low
+     - The subcommand and its rules were removed, since nothing of the project's own was left in
+       it; CI prints signoff/pending.
+     - .ci/run output.
+   * - F13
+     - ``sta_cond_default_arcs_enabled 0`` removes every path in OpenSTA 3.1.
+     - high
+     - DR17.
+     - As DR17.
+   * - F14
+     - Datasheet figures named "the code of this commit" and a CI time from an earlier commit.
+     - low
+     - Each figure names the commit and the command that made it.
+     - Datasheet section 4.
+   * - F15
+     - C7 and C8 cited tests that did not exist, and DR11 a test that could not fail on a code
+       change; rows said that a reviewer did something.
+     - low
+     - The tests were written (C7, C8, DR11) and the rows rephrased to say what was run.
+     - The rows of C7, C8 and DR11.
+   * - F16
+     - The CI sample had no buffer, so the Yosys script used ABC's classic map instead of its
+       default script (P5).
+     - low
+     - buf_1 is in the CI sample of both kits, and the comparator maps with ABC's default script.
+     - tests/yosys/run.sh on every written Liberty; signoff arcs on buf_1.
+   * - F17
+     - Six mutants of a random draw (seed 20261220) survived every test: c004 (slew check deleted),
+       c009 (item number off by two), c010 (heading repeats), c014 (``||`` made ``&&``), c015
+       (``waitpid`` error not thrown) and c017 (bracket starts at 1).
+     - medium
+     - A test for each, each applied to its mutant by hand and seen to fail. The draw is a score and
+       is not in CI.
+     - c004: MeasureSlew tests; c009: LibertyParser.NamesTheItemOfAGarbledNumber; c010:
+       ReportCharacterisation.ListsLeftOutCellsUnderOneHeading; c014: KitBroken.EmptyPortName and
+       NumberAsPortName; c015: Program.WaitOnAProcessNotOursFails; c017: Bracket and
+       SmallestAround tests.
+
+6 Separate reading of the repairs
+=================================
+
+The table below gives the findings of a separate reading of the changed datasheet against the
+requirements of section 5 alone, with ngspice probes on both kits and runs of the built program.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - N1
+     - Two ``ileff`` runs on the same run root write the same run folders
+       (runs/KIT/CORNER/CELL/pass1), so one can read the other's log.
+     - medium
+     - The run root is locked (flock) before the first run; a second program stops with exit code 1.
+     - Program.RunFolderInUseFails.
+   * - N2
+     - After a signal ``ileff`` exited with code 130, so a shell loop over cells went on to the next
+       cell.
+     - medium
+     - ``ileff`` ends by the same signal with its default action once its children are ended.
+     - Program.InterruptEndsNgspiceAndKeepsEarlierOutput reads the signal's status.
+   * - N3
+     - ngspice in batch mode carries on after SIGINT (alive 25 s later in two of two probes), and the
+       killed deck printed as FAILED.
+     - medium
+     - Children are killed with SIGKILL, which the datasheet now names; a deck ended by an interrupt
+       prints as stopped.
+     - Program interrupt tests.
+   * - N4
+     - A failed run leaves the earlier report in place with nothing to say that a newer run failed,
+       and a failure at one corner discards the complete output of the others.
+     - medium
+     - None: the earlier output must stay until a new one is complete, and a failure note beside it
+       would be a half-written result. The error on standard error names the run folder.
+     - Program interrupt tests (earlier files kept).
+   * - N5
+     - A signal between the renames of two corners leaves a new 25 C file beside an old 340 K one.
+     - medium
+     - Interrupt signals are held while the files are renamed.
+     - None beyond the interrupt tests; the window is too short to hit from a test.
+   * - N6
+     - Near ``max_capacitance`` the cell's own output slew passes ``max_transition`` (sky130A inv_1
+       1.907 ns into 181.3 fF against 1.5 ns), and ``default_max_transition`` as the smallest over
+       cells moves every pin's limit when a cell with a shorter grid is written.
+     - low
+     - None: both are table-range facts, and every cell of both kits shares one slew index. The
+       datasheet says so.
+     - Datasheet section 3.4.
+   * - N7
+     - A window opening at the ramp start could still take a Miller kick for the edge.
+     - low
+     - None needed: every crossing is qualified by direction towards the final rail, and the kicks
+       seen in probes of buf_1, fa_1 and mux2_4 (down to -323 mV) move away from it. Negative delays
+       (-62.9 ps on inv_1) are kept. The datasheet says so.
+     - Simulation.GlitchBeforeTheEdgeIsNotRead; buf_1 in the CI sample.
+   * - N8
+     - The datasheet did not say where the settling time starts; taken from the ramp start at a
+       1.5 ns slew, its hundredth is a 13.9 ps step that reads a buf_1 slew 6.7% high.
+     - low
+     - The datasheet states it: from the input threshold crossing at the smallest index slew, as
+       built.
+     - Datasheet section 3.2.
+   * - N9
+     - The deck upper bound counts three passes a cell, so a finished run can end at "9 of 12".
+     - low
+     - None: the line says "at most" and "planned so far", and the last line gives the totals.
+     - ``make sample`` output.
+   * - N10
+     - The datasheet did not state unknown keys, ``--version`` or the defaults in ``--help``, and its
+       figures came from the three-cell sample.
+     - medium
+     - Stated in section 2; section 4 holds the figures of the closing run.
+     - Datasheet sections 2 and 4.

@@ -58,6 +58,26 @@ fail, when an expected value is missing, repeated or not a number, when an analy
 temperature that the template does not declare, or when the log is empty or garbled. A failed run
 stops the step with its folder named, and nothing stands in for it.
 
+``ileff`` finds kits/, decks/ and build/runs/ from its own path in the build folder, and
+``--kits``, ``--decks`` and ``--runs`` override them; ``ileff characterise --help`` shows the
+defaults, and ``ileff --version`` the commit that the program was built from (with ``-dirty`` when
+the tree held changes). A kit description with a key that the loader does not read fails with the
+file, line and key. Before the first run ``ileff`` makes the run folder and each corner's output
+folder and writes a file into each, so a folder that cannot be written fails at once with exit code
+1. It then locks the run folder, so a second ``ileff`` on the same folders stops with exit code 1
+instead of sharing run folders.
+
+The Liberty and report of every corner are written beside the old ones and renamed only when all of
+them are complete, with interrupt signals held during the renames. A run that fails leaves every
+earlier file as it was, for every corner. SIGINT, SIGTERM and SIGHUP end every ngspice process that
+``ileff`` started with SIGKILL, by its process id (ngspice in batch mode carries on after SIGINT),
+and ``ileff`` then ends by the same signal, so a calling shell stops too. While runs are busy, a
+line at least every 30 s gives the decks and transients done out of those planned and the time
+taken. Later passes are planned only when the pass before them ends, so the deck count is an upper
+bound (one static deck and three passes a cell) and the transient count covers the decks known so
+far. The ngspice version (``ngspice -v``) is written into each Liberty's header comment and each
+report.
+
 3 Combinational cells
 =====================
 
@@ -96,6 +116,17 @@ The table gives each measured figure and its definition.
        must agree within 1% with a second run at 1e-17 S, and the cell figure is the mean of the
        states
 
+Every measure looks for its crossings from the start of its own input edge, so an output glitch
+before that edge is never taken for it. The window opens where the input ramp begins, not where the
+input crosses its threshold, because a delay can be negative at a slow input slew (in an ngspice
+probe of finding N7 of the review table, sky130A inv_1 gave -62.9 ps at tt_025C_1v80, a 1.5 ns slew
+and 0.5 fF). Each crossing is qualified by its direction and taken
+towards the output's final rail, so a Miller kick early in the input ramp, which moves the output
+away from its new rail, is not read either. The settling time runs from the input's threshold
+crossing to the output entering the 1% band of its new rail, at the smallest index slew. Before this rule
+sky130_fd_sc_hd__buf_1 stopped in its static deck: the falling settle measure of its second edge found
+a crossing at 17 ps, during the first edge, and read a settling time of -60 ns.
+
 Each transient runs until the output has settled: a static deck first measures, for each arc, the
 time to settle within 1% of VDD at the smallest and largest load, and each window is 1.5 times that
 time plus 20 ps. An output that is not within 2% of VDD of its rail at the end of a window fails
@@ -115,6 +146,32 @@ curvature along the grid lines predicts the miss (both when neither does), and a
 cuts its own interval. An axis holds at most 25 points, the intervals furthest past the limit being
 cut first, and at most three passes are made. A cell whose final grid still holds a point past 5%
 and 2 ps is left out of the Liberty and named in the report.
+
+3.4 Range of the tables
+-----------------------
+
+Refinement adds points inside the starting grid only, so the tables of a cell span the kit's own
+index range. The table gives the limits written from that range. They state where the tables hold;
+they are not electrical limits of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Value
+   * - ``max_capacitance`` (output pin)
+     - largest load index of the cell's grid, which is the kit's starting value
+   * - ``max_transition`` (output pin)
+     - largest input-slew index of the cell's grid, which is the kit's starting value; a slew past
+       it at this pin drives the fanout's tables beyond their range
+   * - ``default_max_transition`` (library)
+     - the smallest ``max_transition`` of the written cells
+
+Near ``max_capacitance`` a cell's own output slew can pass ``max_transition``: in an ngspice probe
+of finding N6 of the review table, sky130A inv_1 rose in 1.907 ns into 181.3 fF at tt_025C_1v80,
+against a largest slew index of 1.5 ns. OpenSTA then reports a slew
+violation at that pin before a capacitance one, which is the intended reading: the fanout's tables
+do not reach that slew.
 
 4 Results
 =========
@@ -194,10 +251,17 @@ otherwise. The table gives where.
      - a 2 fF capacitor by hand
      - 0.5%
      - Simulation tests
+   * - pin capacitance and leakage of inv_1, one corner a kit
+     - a separately written ngspice deck of the same definitions (charge over swing, ``.op`` supply
+       and input currents)
+     - 1%
+     - SmallCells tests on a 2 x 2 grid from tests/cases
    * - leakage against gmin
      - the same state at a tenfold lower gmin
      - 1%
-     - every static deck; LeakageCheck tests
+     - every static deck on sky130A; LeakageCheck tests. The ihp-sg13g2 PSP models place no gmin on
+       their junctions, so this check cannot fail there, and that kit has no leakage check of its
+       own beyond the SmallCells test
    * - Liberty read by OpenSTA and Yosys
      -
      - no warning
@@ -234,9 +298,12 @@ build follows them.
        leakage over the window and the load's CV2 where the supply charges it, with one point
        checked against a hand calculation.
    * - path timing
-     - The OpenSTA path script sets sta_cond_default_arcs_enabled to 0 and ties every side input to
-       its non-controlling constant, so only the matching ``when`` table times a stage; Ileff's own
-       timer picks the same table.
+     - Every side input is tied to its non-controlling constant in the Verilog netlist and the path
+       deck. Constants alone disable the default arc and every other ``when`` arc of the pin in
+       OpenSTA 3.1, and the path script checks with ``report_edges`` that exactly one arc a stage is
+       live; Ileff's own timer picks the same table. ``sta_cond_default_arcs_enabled`` must stay at
+       its default: set to 0, it also disables the single unconditional A1 to Y arc of o21ai_2 and
+       a21oi_1, and no path is found on either kit.
    * - three-state cells
      - The output is held at the opposite rail through a resistor released at the enable edge, and
        disable is measured against a pull resistor.

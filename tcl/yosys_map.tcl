@@ -19,9 +19,7 @@ set top     $::env(TOP)
 read_verilog $design
 read_liberty -lib $liberty
 synth -flatten -top $top
-# ABC's default mapper stops with status B on a library that has no buffer,
-# as the CI sample has none; the classic map command serves every library
-abc -liberty $liberty -script "+strash;dc2;map"
+abc -liberty $liberty
 opt_clean
 
 # Every cell must come from the Liberty

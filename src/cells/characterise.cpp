@@ -170,9 +170,7 @@ std::map<std::string, std::string> deck_fields(const Kit& kit, const Corner& cor
 }
 
 double settle_at(const Work& work, double load) {
-    double low = grid(work).load.front(), high = grid(work).load.back();
-    double share = (load - low) / (high - low);
-    return work.settle_low + (work.settle_high - work.settle_low) * std::clamp(share, 0.0, 1.0);
+    return settle_at_load(grid(work).load.front(), grid(work).load.back(), work.settle_low, work.settle_high, load);
 }
 
 // Side inputs of a stimulus at their levels, the arc input low
@@ -196,18 +194,10 @@ struct Timing {
 double step_from_neighbours(const Work& work, int stimulus, const Point& point) {
     const Grid& known = work.refinement->sampled_grid();
     if (known.slew.size() < 2) return 0;
-    auto bracket = [](const std::vector<double>& axis, double value) {
-        std::size_t i = 0;
-        while (i + 2 < axis.size() && axis[i + 1] <= value) ++i;
-        return i;
-    };
-    std::size_t i = bracket(known.slew, point.slew), j = bracket(known.load, point.load);
-    double smallest = INFINITY;
-    for (std::size_t a : {i, i + 1})
-        for (std::size_t b : {j, j + 1}) {
-            const Sample& sample = work.samples[stimulus].at({known.slew[a], known.load[b]});
-            smallest = std::min({smallest, sample.slew[0], sample.slew[1]});
-        }
+    double smallest = smallest_around(known, point, [&](const Point& corner) {
+        const Sample& sample = work.samples[stimulus].at(corner);
+        return std::min(sample.slew[0], sample.slew[1]);
+    });
     return smallest / steps_per_slew;
 }
 
@@ -291,12 +281,12 @@ spice::Run static_run(const Kit& kit, const Corner& corner, const liberty::Heade
                   << fmt::format("alter cload_{} {}\n", out, spice_number(load * header.capacitance_unit))
                   << fmt::format("tran {} {} 0 {}\n", spice_number(t.max_step), spice_number(t.stop),
                                  spice_number(t.max_step))
-                  << fmt::format("meas tran st1 trig v({}) val={} rise=1 targ v({}) val={} {}=1\n", node_of_input(pin),
-                                 spice_number(input_threshold(header, Edge::rise, kit.vdd)), node_of_output(out),
-                                 spice_number(band_first), edge_name(first))
-                  << fmt::format("meas tran st2 trig v({}) val={} fall=1 targ v({}) val={} {}=1\n", node_of_input(pin),
-                                 spice_number(input_threshold(header, Edge::fall, kit.vdd)), node_of_output(out),
-                                 spice_number(band_second), edge_name(opposite(first)));
+                  << settle_measure("st1", node_of_input(pin), Edge::rise, node_of_output(out), band_first, first,
+                                    input_threshold(header, Edge::rise, kit.vdd), t.first_edge)
+                  << "\n"
+                  << settle_measure("st2", node_of_input(pin), Edge::fall, node_of_output(out), band_second,
+                                    opposite(first), input_threshold(header, Edge::fall, kit.vdd), t.second_edge)
+                  << "\n";
             for (int k = 1; k <= 2; ++k) {
                 std::string key = fmt::format("p{}.{}.{}", n, end, k);
                 sweep << result_echo(key, fmt::format("st{}", k)) << "\n";
@@ -386,9 +376,10 @@ spice::Run pass_run(const Kit& kit, const Corner& corner, const liberty::Header&
                 sweep << fmt::format("alter @vin_{}[pwl] = {}\n", pin, edge_pwl(kit.vdd, input, t.first_edge, ramp))
                       << fmt::format("tran {} {} 0 {}\n", spice_number(t.max_step), spice_number(stop),
                                      spice_number(t.max_step))
-                      << delay_measure("d" + n, node_of_input(pin), input, node_of_output(out), output, header, kit.vdd)
+                      << delay_measure("d" + n, node_of_input(pin), input, node_of_output(out), output, header, kit.vdd,
+                                       t.first_edge)
                       << "\n"
-                      << slew_measure("s" + n, node_of_output(out), output, header, kit.vdd) << "\n"
+                      << slew_measure("s" + n, node_of_output(out), output, header, kit.vdd, t.first_edge) << "\n"
                       << fmt::format("meas tran v{} find v({}) at={}\n", n, node_of_output(out),
                                      spice_number(stop - t.max_step / 2));
                 std::vector<std::string> names{"d" + n, "s" + n, "v" + n};
@@ -439,10 +430,8 @@ void read_pass(const Kit& kit, Work& work, const std::vector<Planned>& planned, 
         sample.slew[index_of(first)] = value(outcome, key + ".s1");
         sample.delay[index_of(opposite(first))] = value(outcome, key + ".d2");
         sample.slew[index_of(opposite(first))] = value(outcome, key + ".s2");
-        for (double slew : sample.slew)
-            if (!(slew > 0))
-                throw Error(
-                    fmt::format("{}: slew {} is not positive ({}, {})", work.name, slew, outcome.folder.string(), key));
+        for (double& slew : sample.slew)
+            slew = positive_slew(slew, fmt::format("{} ({}, {})", work.name, outcome.folder.string(), key));
         work.samples[plan.stimulus][plan.point] = sample;
 
         if (plan.charge) {
@@ -587,6 +576,7 @@ liberty::Cell assemble(const liberty::Header& header, const Work& work) {
                 pin.related_ground_pin = fact.related_ground_pin;
             }
         pin.max_capacitance = grid(work).load.back();
+        pin.max_transition = grid(work).slew.back();
         for (const auto& members : groups) {
             const auto& first = work.stimuli[members.front()];
             if (first.output != static_cast<int>(o)) continue;
@@ -614,7 +604,7 @@ liberty::Cell assemble(const liberty::Header& header, const Work& work) {
 }
 
 Work prepare(const Kit& kit, const liberty::Group& kit_library, const std::string& kit_liberty,
-             const spice::Netlist& netlist, const std::string& short_name, int max_passes) {
+             const spice::Netlist& netlist, const std::string& short_name, const Options& options) {
     Work work;
     work.short_name = short_name;
     work.name = kit.cell_name(short_name);
@@ -670,9 +660,9 @@ Work prepare(const Kit& kit, const liberty::Group& kit_library, const std::strin
     work.summary.states = static_cast<int>(work.stimuli.size());
     if (work.stimuli.empty()) throw Error(fmt::format("{}: no input sensitises an output", work.name));
 
-    Grid start{work.facts.slew_index, work.facts.load_index};
+    Grid start = options.grid ? *options.grid : Grid{work.facts.slew_index, work.facts.load_index};
     check_grid(start, work.name.c_str());
-    work.refinement.emplace(start, max_passes, split_limit, signoff_bound);
+    work.refinement.emplace(start, options.max_passes, split_limit, signoff_bound);
     work.samples.resize(work.stimuli.size());
     work.cap_rise.assign(work.inputs.size(), 0);
     work.cap_fall.assign(work.inputs.size(), 0);
@@ -702,9 +692,26 @@ public:
             if (work_.refinement->done()) return std::nullopt;
             run = pass_run(kit_, corner_, header_, work_, work_.refinement->passes() + 1, work_.refinement->needed(),
                            planned_, options_);
+            ++passes_given_;
         }
+        given_ = true;
         transients_ = run.transients;
         return run;
+    }
+
+    int runs_left_at_most() const override {
+        if (static_done_ && work_.refinement->done()) return 0;
+        int passes_left = work_.refinement->max_passes() - passes_given_;
+        return passes_left + (static_done_ || given_ ? 0 : 1);
+    }
+
+    int transients_known() const override {
+        // Nothing is known while a run is out
+        if (given_) return 0;
+        if (static_done_ && work_.refinement->done()) return 0;
+        int stimuli = static_cast<int>(work_.stimuli.size());
+        int pass = 2 * stimuli * static_cast<int>(work_.refinement->needed().size());
+        return static_done_ ? pass : 2 * stimuli + pass;
     }
 
     void finished(const spice::RunOutcome& outcome) override {
@@ -717,6 +724,7 @@ public:
         }
         work_.summary.processes += 1;
         work_.summary.transients += transients_;
+        given_ = false;
     }
 
     Work& work() { return work_; }
@@ -728,6 +736,8 @@ private:
     const Options& options_;
     Work work_;
     bool static_done_ = false;
+    bool given_ = false;
+    int passes_given_ = 0;
     int transients_ = 0;
     std::vector<Planned> planned_;
 };
@@ -768,6 +778,12 @@ Characterisation collect(const Kit& kit, const Corner& corner, const liberty::He
         if (summary.written) result.library.cells.push_back(assemble(header, *work));
         result.cells.push_back(summary);
     }
+
+    // Default slew limit: the range that every written cell's tables cover
+    for (const auto& cell : result.library.cells)
+        for (const auto& pin : cell.outputs)
+            if (result.library.default_max_transition == 0 || pin.max_transition < result.library.default_max_transition)
+                result.library.default_max_transition = pin.max_transition;
     return result;
 }
 
@@ -794,7 +810,7 @@ std::vector<Characterisation> characterise(const Kit& kit, const std::vector<con
             chains.push_back(
                 std::make_unique<CellChain>(kit, *corners[c], headers[c], options,
                                             prepare(kit, kit_libraries.at(corners[c]->liberty), corners[c]->liberty,
-                                                    netlist, cell, options.max_passes)));
+                                                    netlist, cell, options)));
 
     std::vector<spice::Chain*> handles;
     for (auto& chain : chains) handles.push_back(chain.get());

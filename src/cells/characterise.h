@@ -5,6 +5,7 @@
 
 #include <filesystem>
 #include <iosfwd>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,6 +20,7 @@ struct Options {
     std::filesystem::path runs;   // run folders
     int jobs = 0;                 // 0: every core
     int max_passes = 3;
+    std::optional<Grid> grid;  // starting grid of every cell instead of the kit's index
     std::ostream* progress = nullptr;
 };
 
@@ -39,6 +41,7 @@ struct Characterisation {
     liberty::Library library;
     std::vector<CellSummary> cells;
     int processes = 0, transients = 0;
+    std::string ngspice_version;  // for the report, set by the caller
 };
 
 // Characterises the cells (short names) at each corner, all runs sharing

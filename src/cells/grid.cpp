@@ -158,7 +158,8 @@ int parts_for(double share) {
     return std::clamp(static_cast<int>(std::ceil(std::sqrt(share * 1.25))), 2, 4);
 }
 
-// Keeps an axis within max_points: the intervals furthest past the limit keep their cuts
+}  // namespace
+
 void cap_parts(std::map<std::size_t, int>& parts, const std::map<std::size_t, double>& excess, std::size_t points,
                std::size_t max_points) {
     std::vector<std::pair<double, std::size_t>> order;
@@ -176,8 +177,6 @@ void cap_parts(std::map<std::size_t, int>& parts, const std::map<std::size_t, do
     }
     parts = kept;
 }
-
-}  // namespace
 
 std::size_t Refinement::finish_pass(const TableValues& values) {
     if (done_) throw Error("refinement: a pass after the last one");
@@ -311,6 +310,29 @@ double interval_excess(const std::vector<double>& axis, const std::vector<double
     double error = std::fabs(curvature) * width * width / 8;
     double level = std::min(std::fabs(values[interval]), std::fabs(values[interval + 1]));
     return severity(level > 0 ? error / level : INFINITY, error, limit);
+}
+
+double settle_at_load(double low_load, double high_load, double settle_low, double settle_high, double load) {
+    if (!(high_load > low_load)) throw Error("settling time: the largest load is not above the smallest");
+    if (!std::isfinite(load)) throw Error("settling time: the load is not a number");
+    double share = (load - low_load) / (high_load - low_load);
+    return settle_low + (settle_high - settle_low) * std::clamp(share, 0.0, 1.0);
+}
+
+std::size_t bracket(const std::vector<double>& axis, double value) {
+    if (axis.size() < 2) throw Error("bracket: an axis needs two points");
+    if (!std::isfinite(value)) throw Error("bracket: the value is not a number");
+    std::size_t i = 0;
+    while (i + 2 < axis.size() && axis[i + 1] <= value) ++i;
+    return i;
+}
+
+double smallest_around(const Grid& grid, const Point& point, const std::function<double(const Point&)>& value) {
+    std::size_t i = bracket(grid.slew, point.slew), j = bracket(grid.load, point.load);
+    double smallest = INFINITY;
+    for (std::size_t a : {i, i + 1})
+        for (std::size_t b : {j, j + 1}) smallest = std::min(smallest, value({grid.slew[a], grid.load[b]}));
+    return smallest;
 }
 
 std::size_t slowest(const std::vector<double>& delays) {

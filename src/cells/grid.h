@@ -106,6 +106,7 @@ public:
     const Grid& grid() const { return grid_; }
     const Grid& sampled_grid() const { return sampled_grid_; }  // every point of it simulated; empty before pass 1
     int passes() const { return passes_; }
+    int max_passes() const { return max_passes_; }
     bool done() const { return done_; }
     std::size_t centres_judged() const { return judged_.size(); }
 
@@ -129,6 +130,21 @@ private:
     std::set<Point> sampled_;
     std::map<Point, bool> judged_;
 };
+
+// Settling time at a load: straight between the smallest and largest load
+// of the grid, and held at its end values beyond them
+double settle_at_load(double low_load, double high_load, double settle_low, double settle_high, double load);
+
+// Interval of an axis that holds a value; below the axis the first, past it the last
+std::size_t bracket(const std::vector<double>& axis, double value);
+
+// Smallest value at the four grid points of the cell that holds a point
+double smallest_around(const Grid& grid, const Point& point, const std::function<double(const Point&)>& value);
+
+// Keeps an axis within max_points: the intervals furthest past the limit
+// (by excess) keep their cuts, ties going to the lower interval
+void cap_parts(std::map<std::size_t, int>& parts, const std::map<std::size_t, double>& excess, std::size_t points,
+               std::size_t max_points);
 
 // Picks the index of the largest value; ties keep the first. Throws on an empty list
 std::size_t slowest(const std::vector<double>& delays);

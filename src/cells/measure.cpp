@@ -42,23 +42,44 @@ double output_threshold(const liberty::Header& header, Edge edge, double vdd) {
     return vdd * (edge == Edge::rise ? header.output_threshold_rise : header.output_threshold_fall);
 }
 
+namespace {
+
+std::string window_start(double from) {
+    if (!std::isfinite(from) || from < 0) throw Error(fmt::format("measure window start {} is not a time", from));
+    return spice::spice_number(from);
+}
+
+}  // namespace
+
 std::string delay_measure(const std::string& name, const std::string& input_node, Edge input_edge,
-                          const std::string& output_node, Edge output_edge, const liberty::Header& header, double vdd) {
-    return fmt::format("meas tran {} trig v({}) val={} {}=1 targ v({}) val={} {}=1", name, input_node,
-                       spice::spice_number(input_threshold(header, input_edge, vdd)), edge_name(input_edge),
-                       output_node, spice::spice_number(output_threshold(header, output_edge, vdd)),
+                          const std::string& output_node, Edge output_edge, const liberty::Header& header, double vdd,
+                          double from) {
+    std::string td = window_start(from);
+    return fmt::format("meas tran {} trig v({}) val={} td={} {}=1 targ v({}) val={} td={} {}=1", name, input_node,
+                       spice::spice_number(input_threshold(header, input_edge, vdd)), td, edge_name(input_edge),
+                       output_node, spice::spice_number(output_threshold(header, output_edge, vdd)), td,
                        edge_name(output_edge));
 }
 
 std::string slew_measure(const std::string& name, const std::string& output_node, Edge edge,
-                         const liberty::Header& header, double vdd) {
+                         const liberty::Header& header, double vdd, double from) {
+    std::string td = window_start(from);
     double lower = vdd * (edge == Edge::rise ? header.slew_lower_rise : header.slew_lower_fall);
     double upper = vdd * (edge == Edge::rise ? header.slew_upper_rise : header.slew_upper_fall);
     double first = edge == Edge::rise ? lower : upper;
     double second = edge == Edge::rise ? upper : lower;
-    return fmt::format("meas tran {} trig v({}) val={} {}=1 targ v({}) val={} {}=1", name, output_node,
-                       spice::spice_number(first), edge_name(edge), output_node, spice::spice_number(second),
+    return fmt::format("meas tran {} trig v({}) val={} td={} {}=1 targ v({}) val={} td={} {}=1", name, output_node,
+                       spice::spice_number(first), td, edge_name(edge), output_node, spice::spice_number(second), td,
                        edge_name(edge));
+}
+
+std::string settle_measure(const std::string& name, const std::string& input_node, Edge input_edge,
+                           const std::string& output_node, double band, Edge output_edge, double input_level,
+                           double from) {
+    std::string td = window_start(from);
+    return fmt::format("meas tran {} trig v({}) val={} td={} {}=1 targ v({}) val={} td={} {}=1", name, input_node,
+                       spice::spice_number(input_level), td, edge_name(input_edge), output_node,
+                       spice::spice_number(band), td, edge_name(output_edge));
 }
 
 std::string charge_measure(const std::string& name, const std::string& source, double from, double to) {
@@ -98,6 +119,12 @@ double pin_capacitance(double source_charge, Edge edge, double vdd, const std::s
         throw Error(
             fmt::format("{}: input charge {} C of a {} edge has the wrong sign", what, source_charge, edge_name(edge)));
     return capacitance;
+}
+
+double positive_slew(double seconds, const std::string& what) {
+    if (!(seconds > 0) || !std::isfinite(seconds))
+        throw Error(fmt::format("{}: slew {} s is not a positive number", what, seconds));
+    return seconds;
 }
 
 std::string result_echo(const std::string& key, const std::string& vector) {

@@ -25,13 +25,26 @@ double written_slew(double threshold_time, const liberty::Header& header);
 double input_threshold(const liberty::Header& header, Edge edge, double vdd);
 double output_threshold(const liberty::Header& header, Edge edge, double vdd);
 
-// meas line: delay from the input crossing its threshold to the output crossing its own
+// meas line: delay from the input crossing its threshold to the output
+// crossing its own. Both crossings are looked for from the start of the input
+// edge (from, seconds), so an output glitch before it is never read as the
+// edge. The window opens at the edge's start, not at the input threshold,
+// because a delay can be negative at a slow input slew.
 std::string delay_measure(const std::string& name, const std::string& input_node, Edge input_edge,
-                          const std::string& output_node, Edge output_edge, const liberty::Header& header, double vdd);
+                          const std::string& output_node, Edge output_edge, const liberty::Header& header, double vdd,
+                          double from);
 
-// meas line: time between the slew thresholds of one output edge (not derated)
+// meas line: time between the slew thresholds of one output edge (not
+// derated), looked for from the start of the input edge
 std::string slew_measure(const std::string& name, const std::string& output_node, Edge edge,
-                         const liberty::Header& header, double vdd);
+                         const liberty::Header& header, double vdd, double from);
+
+// meas line: time from the input crossing its threshold to the output
+// entering the band of its new rail, both looked for from the start of the
+// input edge
+std::string settle_measure(const std::string& name, const std::string& input_node, Edge input_edge,
+                           const std::string& output_node, double band, Edge output_edge, double input_level,
+                           double from);
 
 // meas line: charge that a voltage source delivers between two times
 std::string charge_measure(const std::string& name, const std::string& source, double from, double to);
@@ -53,6 +66,9 @@ void check_settled(double level, double rail, double vdd, const std::string& wha
 // edge. ngspice counts source current into its positive node, so a rising
 // input reads a negative integral. A result that is not positive throws.
 double pin_capacitance(double source_charge, Edge edge, double vdd, const std::string& what);
+
+// An output slew that is not positive throws; returns it otherwise
+double positive_slew(double seconds, const std::string& what);
 
 // echo line read back by the log check: ileff: KEY = VALUE
 std::string result_echo(const std::string& key, const std::string& vector);

@@ -9,11 +9,13 @@
 #include <fmt/format.h>
 
 #include "cells/characterise.h"
+#include "cells/grid_file.h"
 #include "cli/commands.h"
 #include "kit/error.h"
 #include "kit/kit.h"
 #include "liberty/library.h"
 #include "report/characterisation.h"
+#include "spice/run.h"
 
 namespace ileff::cli {
 
@@ -27,25 +29,65 @@ struct Arguments {
     std::vector<std::string> cells;
     std::string set;
     std::string out;
-    std::string kits = "kits";
-    std::string decks = "decks";
-    std::string runs = "build/runs";
+    std::string grid;
+    std::string kits, decks, runs;
     int jobs = 0;
     int passes = 3;
 };
 
-void write_file(const fs::path& file, const std::string& text) {
-    fs::path partial = file;
-    partial += ".partial";
+// A folder must exist or be made, and take a new file
+void check_writable(const fs::path& folder, const std::string& what) {
+    std::error_code error;
+    fs::create_directories(folder, error);
+    if (error) throw Error(fmt::format("{} {} cannot be made: {}", what, folder.string(), error.message()));
+    fs::path probe = folder / ".ileff-write-check";
     {
-        std::ofstream out(partial, std::ios::binary);
-        out << text;
-        if (!out) throw Error(fmt::format("cannot write {}", partial.string()));
+        std::ofstream out(probe);
+        out << "ileff\n";
+        if (!out) throw Error(fmt::format("{} {} cannot be written", what, folder.string()));
     }
-    fs::rename(partial, file);
+    fs::remove(probe, error);
 }
 
+// Output files are written beside their final names and renamed only when
+// every file of the run is complete, so earlier results stay until then
+class Staged {
+public:
+    ~Staged() {
+        std::error_code error;
+        for (const auto& [partial, final] : files_) fs::remove(partial, error);
+    }
+
+    void add(const fs::path& file, const std::string& text) {
+        fs::path partial = file;
+        partial += ".partial";
+        files_.push_back({partial, file});
+        std::ofstream out(partial, std::ios::binary);
+        out << text;
+        out.close();
+        if (!out) throw Error(fmt::format("cannot write {}", partial.string()));
+    }
+
+    void commit() {
+        spice::HeldInterrupts hold;
+        if (spice::interrupt_signal()) throw spice::Interrupted(spice::interrupt_signal());
+        for (const auto& [partial, final] : files_) {
+            std::error_code error;
+            fs::rename(partial, final, error);
+            if (error) throw Error(fmt::format("cannot rename {} to {}: {}", partial.string(), final.string(),
+                                               error.message()));
+        }
+        files_.clear();
+    }
+
+private:
+    std::vector<std::pair<fs::path, fs::path>> files_;
+};
+
 int run(const Arguments& args) {
+    spice::catch_interrupts();
+
+    // Kit, cells and corners
     Kit kit = load_kit(args.kits, args.kit);
     std::vector<std::string> cells = args.cells;
     if (!args.set.empty()) {
@@ -72,23 +114,26 @@ int run(const Arguments& args) {
     options.jobs = args.jobs;
     options.max_passes = args.passes;
     options.progress = &std::cerr;
+    if (!args.grid.empty()) options.grid = cells::read_grid(args.grid);
 
-    int left_out = 0;
+    // Folders before the first run
+    check_writable(args.runs, "run folder");
+    spice::RunLock lock(args.runs);
+    for (const Corner* corner : corners) check_writable(fs::path(args.out) / corner->name, "output folder");
+    std::string version = spice::ngspice_version(fs::path(args.runs) / kit.name);
+
     auto start = std::chrono::steady_clock::now();
-    std::cerr << fmt::format("ileff: {}: {} cells at {} corners\n", kit.name, cells.size(), corners.size());
-    for (const Corner* corner : corners) {
-        fs::path folder = fs::path(args.out) / corner->name;
-        fs::remove(folder / (cells::library_name(kit, *corner) + ".lib"));
-        fs::remove(folder / "report.txt");
-    }
+    std::cerr << fmt::format("ileff: {}: {} cells at {} corners, {}\n", kit.name, cells.size(), corners.size(), version);
     auto results = cells::characterise(kit, corners, cells, options);
 
+    // Liberty and report of each corner
+    int left_out = 0;
+    Staged staged;
     for (std::size_t c = 0; c < corners.size(); ++c) {
         const Corner* corner = corners[c];
         auto& result = results[c];
+        result.ngspice_version = version;
         fs::path folder = fs::path(args.out) / corner->name;
-        fs::path liberty_file = folder / (cells::library_name(kit, *corner) + ".lib");
-        fs::create_directories(folder);
         for (const auto& cell : result.cells)
             if (!cell.written) {
                 ++left_out;
@@ -102,12 +147,16 @@ int run(const Arguments& args) {
                         kit.library),
             fmt::format("Corner {}: {} C, {} V. Header from {}.", corner->name, corner->temperature, kit.vdd,
                         fs::path(corner->liberty).filename().string()),
-            fmt::format("ngspice: {} processes, {} transients.", result.processes, result.transients)};
-        write_file(liberty_file, liberty::write(result.library));
-        write_file(folder / "report.txt", report::characterisation(kit, *corner, result));
-        std::cerr << fmt::format("ileff: wrote {} ({} processes, {} transients)\n", liberty_file.string(),
-                                 result.processes, result.transients);
+            fmt::format("{}: {} processes, {} transients.", version, result.processes, result.transients)};
+        staged.add(folder / (cells::library_name(kit, *corner) + ".lib"), liberty::write(result.library));
+        staged.add(folder / "report.txt", report::characterisation(kit, *corner, result));
     }
+    staged.commit();
+
+    for (std::size_t c = 0; c < corners.size(); ++c)
+        std::cerr << fmt::format("ileff: wrote {} ({} processes, {} transients)\n",
+                                 (fs::path(args.out) / corners[c]->name).string(), results[c].processes,
+                                 results[c].transients);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::cerr << fmt::format("ileff: {} done in {:.0f} s\n", kit.name, seconds);
     if (left_out) std::cerr << fmt::format("ileff: {} cell models left out; list them on signoff/pending\n", left_out);
@@ -116,20 +165,25 @@ int run(const Arguments& args) {
 
 }  // namespace
 
-void add_characterise(CLI::App& app, std::function<int()>& action) {
+void add_characterise(CLI::App& app, std::function<int()>& action, const Folders& folders) {
     auto args = std::make_shared<Arguments>();
+    args->kits = folders.kits;
+    args->decks = folders.decks;
+    args->runs = folders.runs;
     auto* command = app.add_subcommand("characterise", "characterise cells into Liberty at the kit's corners");
-    command->add_option("--kit", args->kit, "kit description name (kits/NAME.toml)")->required();
+    command->add_option("--kit", args->kit, "kit description name (KITS/NAME.toml)")->required();
     command->add_option("--corner", args->corners, "corner name; default every corner of the kit");
     command->add_option("--cells", args->cells, "cell names, short or full")->delimiter(',');
-    command->add_option("--set", args->set, "cell set of kits/NAME.cells.toml: ci or full");
+    command->add_option("--set", args->set, "cell set of KITS/NAME.cells.toml: ci or full");
     command->add_option("--out", args->out, "output folder; one sub-folder a corner")->required();
-    command->add_option("--jobs", args->jobs, "ngspice processes at once (default: every core)")
-        ->check(CLI::NonNegativeNumber);
-    command->add_option("--passes", args->passes, "grid passes at most")->check(CLI::Range(1, 3));
-    command->add_option("--kits", args->kits, "kit descriptions folder");
-    command->add_option("--decks", args->decks, "deck templates folder");
-    command->add_option("--runs", args->runs, "run folders root");
+    command->add_option("--grid", args->grid, "TOML file with slew and load index lists for every cell");
+    command->add_option("--jobs", args->jobs, "ngspice processes at once (0: every core)")
+        ->check(CLI::NonNegativeNumber)
+        ->capture_default_str();
+    command->add_option("--passes", args->passes, "grid passes at most")->check(CLI::Range(1, 3))->capture_default_str();
+    command->add_option("--kits", args->kits, "kit descriptions folder")->capture_default_str();
+    command->add_option("--decks", args->decks, "deck templates folder")->capture_default_str();
+    command->add_option("--runs", args->runs, "run folders root")->capture_default_str();
     command->callback([args, &action]() { action = [args]() { return run(*args); }; });
 }
 

@@ -4,14 +4,20 @@
 #pragma once
 
 #include <functional>
+#include <string>
 
 #include <CLI/CLI.hpp>
 
 namespace ileff::cli {
 
+// Data folders of the project, found from the program's own path
+struct Folders {
+    std::string kits, decks, runs;
+};
+Folders default_folders();
+
 // Each adds its subcommand and sets action to run it; the action returns the exit code
-void add_characterise(CLI::App& app, std::function<int()>& action);
-void add_pending(CLI::App& app, std::function<int()>& action);
-void add_netlist(CLI::App& app, std::function<int()>& action);
+void add_characterise(CLI::App& app, std::function<int()>& action, const Folders& folders);
+void add_netlist(CLI::App& app, std::function<int()>& action, const Folders& folders);
 
 }  // namespace ileff::cli

@@ -11,15 +11,16 @@
 
 namespace ileff::cli {
 
-void add_netlist(CLI::App& app, std::function<int()>& action) {
+void add_netlist(CLI::App& app, std::function<int()>& action, const Folders& folders) {
     struct Arguments {
-        std::string kit, cell, kits = "kits";
+        std::string kit, cell, kits;
     };
     auto args = std::make_shared<Arguments>();
+    args->kits = folders.kits;
     auto* command = app.add_subcommand("netlist", "list a kit cell's devices with W and L in metres");
     command->add_option("--kit", args->kit, "kit description name")->required();
     command->add_option("--cell", args->cell, "cell name, short or full")->required();
-    command->add_option("--kits", args->kits, "kit descriptions folder");
+    command->add_option("--kits", args->kits, "kit descriptions folder")->capture_default_str();
     command->callback([args, &action]() {
         action = [args]() {
             Kit kit = load_kit(args->kits, args->kit);

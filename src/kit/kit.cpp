@@ -6,6 +6,10 @@
 #include <algorithm>
 #include <cctype>
 #include <cstdlib>
+#include <optional>
+#include <set>
+#include <string_view>
+#include <utility>
 
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
@@ -37,43 +41,144 @@ toml::table read_toml(const std::filesystem::path& file) {
     }
 }
 
-struct Reader {
-    const toml::table& table;
-    std::string origin;
+// Reads the keys of one table and notes each, so that finish() can reject
+// the keys no one read. Faults are held back until finish() so that a
+// misspelt key is reported as unknown, not as the missing key it replaced.
+class Reader {
+public:
+    Reader(const toml::table& table, std::string file, std::string origin, std::string prefix = {})
+        : table_(table), file_(std::move(file)), origin_(std::move(origin)), prefix_(std::move(prefix)) {}
 
-    const toml::node& node(const std::string& path) const {
-        auto found = table.at_path(path);
-        if (!found) throw Error(fmt::format("{}: missing key '{}'", origin, path));
-        return *found.node();
-    }
-    std::string text(const std::string& path) const {
-        auto value = node(path).value<std::string>();
-        if (!value || value->empty()) throw Error(fmt::format("{}: key '{}' must be a non-empty string", origin, path));
+    std::string text(const std::string& path) {
+        const toml::node* found = node(path);
+        if (!found) return {};
+        auto value = found->value<std::string>();
+        if (!value || value->empty()) {
+            fault(fmt::format("{}: key '{}' must be a non-empty string", origin_, path));
+            return {};
+        }
         return *value;
     }
-    double number(const std::string& path) const {
-        auto value = node(path).value<double>();
-        if (!value) throw Error(fmt::format("{}: key '{}' must be a number", origin, path));
+
+    double number(const std::string& path) {
+        const toml::node* found = node(path);
+        if (!found) return 0;
+        auto value = found->value<double>();
+        if (!value) {
+            fault(fmt::format("{}: key '{}' must be a number", origin_, path));
+            return 0;
+        }
         return *value;
     }
-    double positive(const std::string& path) const {
+
+    double positive(const std::string& path) {
         double value = number(path);
-        if (!(value > 0)) throw Error(fmt::format("{}: key '{}' must be positive", origin, path));
+        if (!(value > 0)) fault(fmt::format("{}: key '{}' must be positive", origin_, path));
         return value;
     }
-    std::vector<std::string> texts(const std::string& path, bool may_be_empty = false) const {
-        const auto* array = node(path).as_array();
-        if (!array) throw Error(fmt::format("{}: key '{}' must be a list of strings", origin, path));
+
+    std::vector<std::string> texts(const std::string& path, bool may_be_empty = false) {
+        const toml::node* found = node(path);
+        if (!found) return {};
+        const auto* array = found->as_array();
+        if (!array) {
+            fault(fmt::format("{}: key '{}' must be a list of strings", origin_, path));
+            return {};
+        }
         std::vector<std::string> out;
         for (const auto& item : *array) {
             auto value = item.value<std::string>();
-            if (!value || value->empty())
-                throw Error(fmt::format("{}: key '{}' must hold non-empty strings", origin, path));
+            if (!value || value->empty()) {
+                fault(fmt::format("{}: key '{}' must hold non-empty strings", origin_, path));
+                return {};
+            }
             out.push_back(*value);
         }
-        if (out.empty() && !may_be_empty) throw Error(fmt::format("{}: key '{}' is empty", origin, path));
+        if (out.empty() && !may_be_empty) fault(fmt::format("{}: key '{}' is empty", origin_, path));
         return out;
     }
+
+    // Entries of [[path]], each left to a Reader of its own
+    std::vector<const toml::table*> entries(const std::string& path, bool may_be_absent) {
+        const toml::node* found = find(path);
+        const auto* array = found ? found->as_array() : nullptr;
+        if (found && !array) {
+            fault(fmt::format("{}: key '{}' must be given as [[{}]] entries", origin_, path, path));
+            return {};
+        }
+        std::vector<const toml::table*> out;
+        for (std::size_t i = 0; array && i < array->size(); ++i) {
+            const auto* entry = (*array)[i].as_table();
+            if (!entry) {
+                fault(fmt::format("{}: [[{}]] entry {} is not a table", origin_, path, i + 1));
+                return {};
+            }
+            out.push_back(entry);
+        }
+        if (out.empty() && !may_be_absent) fault(fmt::format("{}: no [[{}]] entries", origin_, path));
+        return out;
+    }
+
+    // Optional table taken whole, its keys free-form
+    const toml::table* free_table(const std::string& path) {
+        const toml::node* found = find(path);
+        if (found && !found->is_table()) fault(fmt::format("{}: key '{}' must be a table", origin_, path));
+        return found ? found->as_table() : nullptr;
+    }
+
+    // Throws on the first key not read, in file order, else on the first fault
+    void finish() const {
+        std::vector<std::pair<toml::source_index, std::string>> unknown;
+        unread(table_, prefix_, unknown);
+        if (!unknown.empty()) {
+            auto first = *std::min_element(unknown.begin(), unknown.end());
+            throw Error(fmt::format("{}:{}: unknown key '{}'", file_, first.first, first.second));
+        }
+        if (fault_) throw Error(*fault_);
+    }
+
+private:
+    // Notes the node at path and the tables on the way to it
+    const toml::node* find(const std::string& path) {
+        for (auto dot = path.find('.'); dot != std::string::npos; dot = path.find('.', dot + 1)) {
+            const toml::node* step = table_.at_path(std::string_view(path).substr(0, dot)).node();
+            if (!step) break;
+            if (step->is_table())
+                opened_.insert(step);
+            else
+                read_.insert(step);
+        }
+        const toml::node* found = table_.at_path(path).node();
+        if (found) read_.insert(found);
+        return found;
+    }
+
+    const toml::node* node(const std::string& path) {
+        const toml::node* found = find(path);
+        if (!found) fault(fmt::format("{}: missing key '{}'", origin_, path));
+        return found;
+    }
+
+    void fault(std::string message) {
+        if (!fault_) fault_ = std::move(message);
+    }
+
+    void unread(const toml::table& level, const std::string& prefix,
+                std::vector<std::pair<toml::source_index, std::string>>& out) const {
+        for (const auto& [key, value] : level) {
+            std::string name = prefix + std::string(key.str());
+            if (read_.count(&value)) continue;
+            if (opened_.count(&value))
+                unread(*value.as_table(), name + ".", out);
+            else
+                out.emplace_back(value.source().begin.line, name);
+        }
+    }
+
+    const toml::table& table_;
+    std::string file_, origin_, prefix_;
+    std::set<const toml::node*> read_, opened_;
+    std::optional<std::string> fault_;
 };
 
 }  // namespace
@@ -142,7 +247,7 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
                                 known.empty() ? "none" : known));
     }
     auto table = read_toml(file);
-    Reader read{table, file.string()};
+    Reader read{table, file.string(), file.string()};
 
     Kit kit;
     kit.name = name;
@@ -155,35 +260,41 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
     kit.nmos = read.text("devices.nmos");
     kit.pmos = read.text("devices.pmos");
     kit.inner_device = read.text("devices.inner");
-    if (kit.inner_device.find("{instance}") == std::string::npos ||
-        kit.inner_device.find("{model}") == std::string::npos)
-        throw Error(fmt::format("{}: devices.inner must hold {{instance}} and {{model}}", file.string()));
     kit.min_width = read.positive("devices.min_width");
     kit.min_length = read.positive("devices.min_length");
     kit.power_ports = read.texts("ports.power");
     kit.ground_ports = read.texts("ports.ground");
-    kit.netlist = expand(read.text("files.netlist"));
-    kit.lef = expand(read.text("files.lef"));
-    kit.magicrc = expand(read.text("files.magicrc"));
+    kit.netlist = read.text("files.netlist");
+    kit.lef = read.text("files.lef");
+    kit.magicrc = read.text("files.magicrc");
     kit.routing_layers = read.texts("routing.layers");
+    auto startup = read.entries("startup", true);
+    const auto* environment = read.free_table("environment");
+    auto corners = read.entries("corner", false);
+    read.finish();
 
-    for (const auto& path : {kit.netlist, kit.lef})
-        if (!std::filesystem::is_regular_file(path))
-            throw Error(fmt::format("{}: file not found: {}", file.string(), path));
-
-    if (const auto* startup = table["startup"].as_array()) {
-        for (std::size_t i = 0; i < startup->size(); ++i) {
-            const auto* entry = (*startup)[i].as_table();
-            if (!entry) throw Error(fmt::format("{}: [[startup]] entry {} is not a table", file.string(), i + 1));
-            Reader item{*entry, fmt::format("{} [[startup]] {}", file.string(), i + 1)};
-            StartupFile startup_file{expand(item.text("source")), item.text("target")};
-            if (!std::filesystem::is_regular_file(startup_file.source))
-                throw Error(fmt::format("{}: start-up file not found: {}", file.string(), startup_file.source));
-            kit.startup.push_back(startup_file);
-        }
+    for (std::size_t i = 0; i < startup.size(); ++i) {
+        Reader item{*startup[i], file.string(), fmt::format("{} [[startup]] {}", file.string(), i + 1), "startup."};
+        kit.startup.push_back({item.text("source"), item.text("target")});
+        item.finish();
     }
 
-    if (const auto* environment = table["environment"].as_table()) {
+    for (std::size_t i = 0; i < corners.size(); ++i) {
+        Reader item{*corners[i], file.string(), fmt::format("{} [[corner]] {}", file.string(), i + 1), "corner."};
+        Corner corner;
+        corner.name = item.text("name");
+        corner.temperature = item.number("temperature");
+        corner.liberty = item.text("liberty");
+        corner.models = item.texts("models");
+        item.finish();
+
+        for (const auto& other : kit.corners)
+            if (other.name == corner.name)
+                throw Error(fmt::format("{}: corner {} given twice", file.string(), corner.name));
+        kit.corners.push_back(corner);
+    }
+
+    if (environment) {
         for (const auto& [key, value] : *environment) {
             auto text = value.value<std::string>();
             if (!text) throw Error(fmt::format("{}: environment.{} must be a string", file.string(), key.str()));
@@ -191,24 +302,30 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
         }
     }
 
-    const auto* corners = table["corner"].as_array();
-    if (!corners || corners->empty()) throw Error(fmt::format("{}: no [[corner]] entries", file.string()));
-    for (std::size_t i = 0; i < corners->size(); ++i) {
-        const auto* entry = (*corners)[i].as_table();
-        if (!entry) throw Error(fmt::format("{}: [[corner]] entry {} is not a table", file.string(), i + 1));
-        Reader item{*entry, fmt::format("{} [[corner]] {}", file.string(), i + 1)};
-        Corner corner;
-        corner.name = item.text("name");
-        corner.temperature = item.number("temperature");
-        corner.liberty = expand(item.text("liberty"));
-        for (const auto& line : item.texts("models")) corner.models.push_back(expand(line));
+    if (kit.inner_device.find("{instance}") == std::string::npos ||
+        kit.inner_device.find("{model}") == std::string::npos)
+        throw Error(fmt::format("{}: devices.inner must hold {{instance}} and {{model}}", file.string()));
+
+    // Paths
+    kit.netlist = expand(kit.netlist);
+    kit.lef = expand(kit.lef);
+    kit.magicrc = expand(kit.magicrc);
+    for (const auto& path : {kit.netlist, kit.lef})
+        if (!std::filesystem::is_regular_file(path))
+            throw Error(fmt::format("{}: file not found: {}", file.string(), path));
+
+    for (auto& startup_file : kit.startup) {
+        startup_file.source = expand(startup_file.source);
+        if (!std::filesystem::is_regular_file(startup_file.source))
+            throw Error(fmt::format("{}: start-up file not found: {}", file.string(), startup_file.source));
+    }
+
+    for (auto& corner : kit.corners) {
+        corner.liberty = expand(corner.liberty);
+        for (auto& line : corner.models) line = expand(line);
         if (!std::filesystem::is_regular_file(corner.liberty))
             throw Error(
                 fmt::format("{}: Liberty of corner {} not found: {}", file.string(), corner.name, corner.liberty));
-        for (const auto& other : kit.corners)
-            if (other.name == corner.name)
-                throw Error(fmt::format("{}: corner {} given twice", file.string(), corner.name));
-        kit.corners.push_back(corner);
     }
     return kit;
 }
@@ -218,12 +335,13 @@ CellList load_cells(const std::filesystem::path& kits_folder, const std::string&
     if (!std::filesystem::is_regular_file(file))
         throw Error(fmt::format("unknown kit '{}': no cell list {}", name, file.string()));
     auto table = read_toml(file);
-    Reader read{table, file.string()};
+    Reader read{table, file.string(), file.string()};
     CellList list;
     list.brief = read.texts("brief");
     list.support = read.texts("support");
     list.ci = read.texts("ci");
     list.full = read.texts("full");
+    read.finish();
     return list;
 }
 

@@ -51,7 +51,7 @@ struct Kit {
     bool is_ground(const std::string& port) const;
 };
 
-// Reads kits/NAME.toml; an unknown kit, missing key or bad value throws
+// Reads kits/NAME.toml; an unknown kit, an unknown or missing key or a bad value throws
 Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name);
 
 // Replaces $NAME and ${NAME} from the environment; an unset name throws
@@ -61,6 +61,7 @@ std::string expand(const std::string& text);
 struct CellList {
     std::vector<std::string> brief, support, ci, full;
 };
+// An unknown or missing list throws
 CellList load_cells(const std::filesystem::path& kits_folder, const std::string& name);
 
 }  // namespace ileff

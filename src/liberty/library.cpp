@@ -452,6 +452,8 @@ private:
         line(2, fmt::format("voltage : {} ;", voltage));
         line(1, "}");
         line(1, fmt::format("default_operating_conditions : {} ;", conditions));
+        std::string transition = number(library_.default_max_transition, "default_max_transition");
+        if (library_.default_max_transition > 0) line(1, fmt::format("default_max_transition : {} ;", transition));
 
         for (const auto& [supply, value] : library_.voltage_map)
             line(1, fmt::format("voltage_map ({}, {}) ;", name(supply, "voltage_map name"),
@@ -551,6 +553,8 @@ private:
                  fmt::format("power_down_function : {} ;", quoted(output.power_down_function, "power_down_function")));
         std::string max_capacitance = number(output.max_capacitance, "pin " + output.name + " max_capacitance");
         if (output.max_capacitance > 0) line(3, fmt::format("max_capacitance : {} ;", max_capacitance));
+        std::string max_transition = number(output.max_transition, "pin " + output.name + " max_transition");
+        if (output.max_transition > 0) line(3, fmt::format("max_transition : {} ;", max_transition));
         related(output.related_power_pin, output.related_ground_pin);
 
         for (const auto& timing : output.timing) {

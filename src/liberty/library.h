@@ -86,6 +86,7 @@ struct OutputPin {
     std::string power_down_function;
     std::string related_power_pin, related_ground_pin;
     double max_capacitance = 0;  // library units, 0 for none
+    double max_transition = 0;
     std::vector<TimingGroup> timing;
 };
 
@@ -118,6 +119,7 @@ struct Library {
     std::string operating_conditions;
     double process = 1, voltage = 0, temperature = 0;
     std::vector<std::pair<std::string, double>> voltage_map;
+    double default_max_transition = 0;  // library units, 0 for none
     std::vector<Cell> cells;
 };
 

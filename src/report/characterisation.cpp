@@ -15,7 +15,9 @@ std::string characterisation(const Kit& kit, const Corner& corner, const cells::
     out += fmt::format("kit          {} ({})\n", kit.process, kit.library);
     out += fmt::format("corner       {}, {} C, {} V\n", corner.name, corner.temperature, kit.vdd);
     out += fmt::format("header from  {}\n", std::filesystem::path(corner.liberty).filename().string());
-    out += fmt::format("ngspice      {} processes, {} transients\n\n", result.processes, result.transients);
+    out += fmt::format("ngspice      {}, {} processes, {} transients\n\n",
+                       result.ngspice_version.empty() ? "version not read" : result.ngspice_version, result.processes,
+                       result.transients);
 
     out += fmt::format("{:<26} {:>4} {:>6} {:>5} {:>10} {:>6} {:>6} {:>7} {:>6} {:>23}  {}\n", "cell", "arcs", "states",
                        "decks", "transients", "passes", "grid", "checks", "missed", "worst check", "written");

@@ -5,8 +5,10 @@
 
 #include <atomic>
 #include <cerrno>
+#include <csignal>
 #include <chrono>
 #include <condition_variable>
+#include <cstdlib>
 #include <cstring>
 #include <fstream>
 #include <mutex>
@@ -15,7 +17,9 @@
 #include <thread>
 
 #include <fcntl.h>
+#include <pthread.h>
 #include <sched.h>
+#include <sys/file.h>
 #include <spawn.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -40,7 +44,61 @@ int default_jobs() {
     return count > 0 ? static_cast<int>(count) : 1;
 }
 
-int run_ngspice(const fs::path& folder, const std::vector<std::string>& environment) {
+// ----------------------------------------------------------------------
+// Children and interrupts
+// ----------------------------------------------------------------------
+
+namespace {
+
+// Live children, read by the signal handler, so a fixed table of atomics
+constexpr int child_slots = 1024;
+std::atomic<pid_t> children[child_slots];
+std::atomic<int> arrived{0};
+
+static_assert(std::atomic<pid_t>::is_always_lock_free && std::atomic<int>::is_always_lock_free,
+              "the signal handler needs lock-free atomics");
+
+extern "C" void end_children(int signal) {
+    arrived.store(signal);
+    for (auto& child : children) {
+        pid_t pid = child.load();
+        if (pid > 0) kill(pid, SIGKILL);
+    }
+}
+
+void add_child(pid_t pid) {
+    for (auto& child : children) {
+        pid_t empty = 0;
+        if (child.compare_exchange_strong(empty, pid)) {
+            // A signal that came before the slot was filled did not see this child
+            if (arrived.load() != 0) kill(pid, SIGKILL);
+            return;
+        }
+    }
+    kill(pid, SIGKILL);
+    throw Error(fmt::format("more than {} child processes at once", child_slots));
+}
+
+void drop_child(pid_t pid) {
+    for (auto& child : children) {
+        pid_t expected = pid;
+        if (child.compare_exchange_strong(expected, 0)) return;
+    }
+}
+
+// Interrupt signals are taken by the main thread alone, and each child starts
+// with none blocked and the default actions
+constexpr int interrupt_signals[] = {SIGINT, SIGTERM, SIGHUP};
+
+sigset_t interrupt_set() {
+    sigset_t set;
+    sigemptyset(&set);
+    for (int signal : interrupt_signals) sigaddset(&set, signal);
+    return set;
+}
+
+pid_t spawn(const char* const argv[], const fs::path& folder, const std::string& log,
+            const std::vector<std::string>& environment) {
     std::vector<char*> envp;
     for (const auto& item : environment) envp.push_back(const_cast<char*>(item.c_str()));
     envp.push_back(nullptr);
@@ -49,21 +107,127 @@ int run_ngspice(const fs::path& folder, const std::vector<std::string>& environm
     posix_spawn_file_actions_init(&actions);
     posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
     posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
-    posix_spawn_file_actions_addopen(&actions, 1, "ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
     posix_spawn_file_actions_adddup2(&actions, 1, 2);
 
-    const char* argv[] = {"ngspice", "-b", "deck.sp", nullptr};
-    pid_t pid = 0;
-    int status = posix_spawnp(&pid, "ngspice", &actions, nullptr, const_cast<char**>(argv), envp.data());
-    posix_spawn_file_actions_destroy(&actions);
-    if (status != 0) throw Error(fmt::format("cannot start ngspice in {}: {}", folder.string(), std::strerror(status)));
+    posix_spawnattr_t attributes;
+    posix_spawnattr_init(&attributes);
+    sigset_t none, defaults = interrupt_set();
+    sigemptyset(&none);
+    posix_spawnattr_setsigmask(&attributes, &none);
+    posix_spawnattr_setsigdefault(&attributes, &defaults);
+    posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETSIGMASK | POSIX_SPAWN_SETSIGDEF);
 
-    int wait_status = 0;
-    while (waitpid(pid, &wait_status, 0) < 0) {
-        if (errno != EINTR) throw Error(fmt::format("lost the ngspice process of {}", folder.string()));
+    pid_t pid = 0;
+    int status = posix_spawnp(&pid, argv[0], &actions, &attributes, const_cast<char**>(argv), envp.data());
+    posix_spawn_file_actions_destroy(&actions);
+    posix_spawnattr_destroy(&attributes);
+    if (status != 0) throw Error(fmt::format("cannot start {} in {}: {}", argv[0], folder.string(), std::strerror(status)));
+    add_child(pid);
+    return pid;
+}
+
+}  // namespace
+
+Interrupted::Interrupted(int signal)
+    : Error(fmt::format("interrupted by signal {} ({}); every ngspice process was ended", signal, strsignal(signal))),
+      signal_(signal) {}
+
+void catch_interrupts() {
+    struct sigaction action {};
+    action.sa_handler = end_children;
+    sigemptyset(&action.sa_mask);
+    for (int signal : interrupt_signals) sigaction(signal, &action, nullptr);
+}
+
+int interrupt_signal() {
+    return arrived.load();
+}
+
+void end_by_signal(int signal) {
+    struct sigaction action {};
+    action.sa_handler = SIG_DFL;
+    sigemptyset(&action.sa_mask);
+    sigaction(signal, &action, nullptr);
+    sigset_t set;
+    sigemptyset(&set);
+    sigaddset(&set, signal);
+    pthread_sigmask(SIG_UNBLOCK, &set, nullptr);
+    raise(signal);
+    std::_Exit(128 + signal);
+}
+
+HeldInterrupts::HeldInterrupts() {
+    sigset_t set = interrupt_set();
+    pthread_sigmask(SIG_BLOCK, &set, nullptr);
+}
+
+HeldInterrupts::~HeldInterrupts() {
+    sigset_t set = interrupt_set();
+    pthread_sigmask(SIG_UNBLOCK, &set, nullptr);
+}
+
+RunLock::RunLock(const fs::path& root) {
+    fs::path file = root / ".ileff-lock";
+    descriptor_ = open(file.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (descriptor_ < 0)
+        throw Error(fmt::format("cannot open the lock {}: {}", file.string(), std::strerror(errno)));
+    if (flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+        close(descriptor_);
+        throw Error(fmt::format("run folder {} is in use by another ileff (lock {}); give --runs another folder",
+                                root.string(), file.string()));
     }
-    if (WIFEXITED(wait_status)) return WEXITSTATUS(wait_status);
-    return 128 + (WIFSIGNALED(wait_status) ? WTERMSIG(wait_status) : 0);
+}
+
+RunLock::~RunLock() {
+    close(descriptor_);
+}
+
+int wait_child(pid_t pid, const std::string& what) {
+    constexpr int retries = 1000;
+    // The child is dropped from the table while it is still a zombie, so the
+    // signal handler can never kill a process that reused its id
+    for (int attempt = 0; attempt < retries; ++attempt) {
+        siginfo_t info{};
+        if (waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOWAIT) == 0) {
+            drop_child(pid);
+            int wait_status = 0;
+            if (waitpid(pid, &wait_status, WNOHANG) != pid)
+                throw Error(fmt::format("lost the process of {}: {}", what, std::strerror(errno)));
+            if (WIFEXITED(wait_status)) return WEXITSTATUS(wait_status);
+            return 128 + (WIFSIGNALED(wait_status) ? WTERMSIG(wait_status) : 0);
+        }
+        if (errno != EINTR) throw Error(fmt::format("lost the process of {}: {}", what, std::strerror(errno)));
+    }
+    throw Error(fmt::format("the wait for the process of {} was interrupted {} times", what, retries));
+}
+
+int run_ngspice(const fs::path& folder, const std::vector<std::string>& environment) {
+    const char* argv[] = {"ngspice", "-b", "deck.sp", nullptr};
+    pid_t pid = spawn(argv, folder, "ngspice.log", environment);
+    return wait_child(pid, folder.string());
+}
+
+std::string ngspice_version(const fs::path& folder) {
+    fs::create_directories(folder);
+    std::vector<std::string> environment;
+    for (char** entry = environ; *entry; ++entry) environment.push_back(*entry);
+    const char* argv[] = {"ngspice", "-v", nullptr};
+    pid_t pid = spawn(argv, folder, "version.log", environment);
+    int code = wait_child(pid, "ngspice -v");
+    if (interrupt_signal()) throw Interrupted(interrupt_signal());
+
+    std::ifstream in(folder / "version.log");
+    std::string line;
+    while (std::getline(in, line)) {
+        auto at = line.find("ngspice-");
+        if (at == std::string::npos) continue;
+        auto end = line.find_first_of(" \t:", at);
+        std::string version = line.substr(at, end == std::string::npos ? std::string::npos : end - at);
+        if (code == 0 && version.size() > 8) return version;
+    }
+    throw Error(fmt::format("ngspice -v gave no version line (exit code {}, see {})", code,
+                            (folder / "version.log").string()));
 }
 
 namespace {
@@ -122,13 +286,32 @@ void Runner::run(const std::vector<Chain*>& chains) {
     enum class State { idle, busy, ended };
     std::vector<State> states(chains.size(), State::idle);
     std::mutex lock;
-    std::condition_variable changed;
+    std::condition_variable changed, tick;
     std::string failure;
-    int done = 0;
+    bool over = false;
+    int done = 0, given = 0, transients_done = 0, transients_given = 0;
+    auto start = std::chrono::steady_clock::now();
+
+    // Progress: runs and transients done out of those planned, and the time
+    auto summary = [&]() {
+        int most = given, known = transients_given;
+        for (std::size_t c = 0; c < chains.size(); ++c) {
+            if (states[c] == State::ended) continue;
+            most += chains[c]->runs_left_at_most();
+            known += chains[c]->transients_known();
+        }
+        auto seconds = static_cast<long>(
+            std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+        return fmt::format("ileff: {}: decks {} done of {} at most, transients {} done of {} planned so far, {} min {:02} s",
+                           kit_.name, done, most, transients_done, known, seconds / 60, seconds % 60);
+    };
 
     auto worker = [&]() {
+        sigset_t blocked = interrupt_set();
+        pthread_sigmask(SIG_BLOCK, &blocked, nullptr);
         std::unique_lock<std::mutex> guard(lock);
         while (true) {
+            if (interrupt_signal() && failure.empty()) failure = "interrupted";
             if (!failure.empty()) return;
 
             // Next run of the first chain that waits for one
@@ -160,6 +343,8 @@ void Runner::run(const std::vector<Chain*>& chains) {
                 changed.wait(guard);
                 continue;
             }
+            ++given;
+            transients_given += job->transients;
 
             guard.unlock();
             RunOutcome outcome = execute(*job);
@@ -168,11 +353,16 @@ void Runner::run(const std::vector<Chain*>& chains) {
             ++done;
             ++processes_;
             transients_ += job->transients;
-            if (progress_)
-                *progress_ << fmt::format("[{}] {} {}: {} transients, {:.1f} s\n", done, job->name,
-                                          outcome.log.ok() ? "ok" : "FAILED", job->transients, outcome.seconds)
+            transients_done += job->transients;
+            if (progress_) {
+                const char* verdict = interrupt_signal() ? "stopped" : outcome.log.ok() ? "ok" : "FAILED";
+                *progress_ << fmt::format("[{}] {} {}: {} transients, {:.1f} s\n", done, job->name, verdict,
+                                          job->transients, outcome.seconds)
                            << std::flush;
-            if (!outcome.log.ok()) {
+            }
+            if (interrupt_signal()) {
+                if (failure.empty()) failure = "interrupted";
+            } else if (!outcome.log.ok()) {
                 std::string faults;
                 for (std::size_t i = 0; i < outcome.log.faults.size() && i < 5; ++i)
                     faults += "\n  " + outcome.log.faults[i];
@@ -190,9 +380,29 @@ void Runner::run(const std::vector<Chain*>& chains) {
         }
     };
 
+    // A progress line every period while runs are busy
+    std::thread reporter;
+    if (progress_)
+        reporter = std::thread([&]() {
+            sigset_t blocked = interrupt_set();
+            pthread_sigmask(SIG_BLOCK, &blocked, nullptr);
+            std::unique_lock<std::mutex> guard(lock);
+            while (!tick.wait_for(guard, std::chrono::seconds(progress_period), [&]() { return over; }))
+                *progress_ << summary() << "\n" << std::flush;
+        });
+
     std::vector<std::thread> workers;
     for (int i = 0; i < jobs_; ++i) workers.emplace_back(worker);
     for (auto& thread : workers) thread.join();
+    {
+        std::lock_guard<std::mutex> guard(lock);
+        over = true;
+        if (progress_ && failure.empty()) *progress_ << summary() << "\n" << std::flush;
+    }
+    tick.notify_all();
+    if (reporter.joinable()) reporter.join();
+
+    if (interrupt_signal()) throw Interrupted(interrupt_signal());
     if (!failure.empty()) throw Error(failure);
 }
 

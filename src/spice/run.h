@@ -9,6 +9,9 @@
 #include <string>
 #include <vector>
 
+#include <sys/types.h>
+
+#include "kit/error.h"
 #include "kit/kit.h"
 #include "spice/logcheck.h"
 
@@ -34,6 +37,11 @@ public:
     virtual ~Chain() = default;
     virtual std::optional<Run> next() = 0;                 // none when the chain is finished
     virtual void finished(const RunOutcome& outcome) = 0;  // the run that next() gave, passed
+
+    // Progress figures: runs still to come at most, and the transients of
+    // the runs that are known now but not yet given out
+    virtual int runs_left_at_most() const { return 0; }
+    virtual int transients_known() const { return 0; }
 };
 
 // Starts at most jobs ngspice processes at once, each in its own folder,
@@ -42,6 +50,9 @@ public:
 class Runner {
 public:
     Runner(std::filesystem::path root, const Kit& kit, int jobs, std::ostream* progress);
+
+    // Seconds between progress lines while runs are busy
+    static constexpr int progress_period = 30;
 
     // Results follow the order of runs. When a run fails, no new run is
     // started and Error is thrown naming the folder of the first failure.
@@ -70,5 +81,51 @@ int default_jobs();
 
 // Runs ngspice once in folder on deck.sp; returns the exit code and leaves ngspice.log
 int run_ngspice(const std::filesystem::path& folder, const std::vector<std::string>& environment);
+
+// Version line of the ngspice on PATH ("ngspice-45"), from a run in folder
+std::string ngspice_version(const std::filesystem::path& folder);
+
+// Waits for a child; retries an interrupted wait a bounded number of times
+// and throws on any other wait error. Returns the exit code, or 128 plus
+// the signal that ended it.
+int wait_child(pid_t pid, const std::string& what);
+
+// SIGINT, SIGTERM and SIGHUP end every ngspice process that this program
+// started, by its process id, and make the runners stop with Interrupted
+void catch_interrupts();
+int interrupt_signal();  // the signal that arrived, or 0
+
+// Ends the program by a signal with its default action, so that a calling
+// shell sees the signal and stops as well
+[[noreturn]] void end_by_signal(int signal);
+
+// Interrupt signals wait while one of these lives (the final renames)
+class HeldInterrupts {
+public:
+    HeldInterrupts();
+    ~HeldInterrupts();
+    HeldInterrupts(const HeldInterrupts&) = delete;
+    HeldInterrupts& operator=(const HeldInterrupts&) = delete;
+};
+
+// Lock on a run root, so two programs never share run folders
+class RunLock {
+public:
+    explicit RunLock(const std::filesystem::path& root);
+    ~RunLock();
+    RunLock(const RunLock&) = delete;
+    RunLock& operator=(const RunLock&) = delete;
+
+private:
+    int descriptor_ = -1;
+};
+class Interrupted : public Error {
+public:
+    explicit Interrupted(int signal);
+    int signal() const { return signal_; }
+
+private:
+    int signal_;
+};
 
 }  // namespace ileff::spice

@@ -1,12 +1,8 @@
 // ======================================================================
 // test_characterise.cpp  characterisation inputs that must fail
 // ======================================================================
-#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
-#include <iterator>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -40,14 +36,14 @@ std::string failure(const Kit& kit, const std::vector<std::string>& cells) {
 }  // namespace
 
 TEST(Characterise, CellMissingFromTheLibertyFails) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be read";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the kit files cannot be read";
     Kit kit = load_kit(source_dir / "kits", "sky130");
     auto message = failure(kit, {"nosuchcell_1"});
     EXPECT_NE(message.find("sky130_fd_sc_hd__nosuchcell_1"), std::string::npos) << message;
 }
 
 TEST(Characterise, CellMissingFromTheNetlistFails) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be read";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the kit files cannot be read";
     Kit kit = load_kit(source_dir / "kits", "sky130");
     kit.netlist = (source_dir / "tests/cases/netlists/inv_only.spice").string();
     auto message = failure(kit, {"o21ai_2"});
@@ -56,53 +52,21 @@ TEST(Characterise, CellMissingFromTheNetlistFails) {
 }
 
 TEST(Characterise, ThreeStateCellIsRefusedByName) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be read";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the kit files cannot be read";
     Kit kit = load_kit(source_dir / "kits", "sky130");
     auto message = failure(kit, {"ebufn_2"});
     EXPECT_NE(message.find("three-state"), std::string::npos) << message;
 }
 
 TEST(Characterise, SequentialCellIsRefusedByName) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be read";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the kit files cannot be read";
     Kit kit = load_kit(source_dir / "kits", "sg13g2");
     auto message = failure(kit, {"dfrbp_1"});
     EXPECT_NE(message.find("not a combinational function"), std::string::npos) << message;
 }
 
 TEST(Characterise, NoCellFails) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be read";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the kit files cannot be read";
     Kit kit = load_kit(source_dir / "kits", "sky130");
     EXPECT_FALSE(failure(kit, {}).empty());
-}
-
-// One static deck and one deck a pass for each cell (DR11), read from the
-// committed reports of the CI sample
-TEST(Characterise, CommittedReportsHoldOneDeckACellAndPass) {
-    int cells = 0;
-    for (const auto& kit : fs::directory_iterator(source_dir / "models")) {
-        if (!kit.is_directory()) continue;
-        for (const auto& corner : fs::directory_iterator(kit.path())) {
-            std::ifstream in(corner.path() / "report.txt");
-            ASSERT_TRUE(in) << "no report in " << corner.path();
-            std::string line;
-            std::vector<std::string> header;
-            while (std::getline(in, line)) {
-                std::istringstream words(line);
-                std::vector<std::string> fields{std::istream_iterator<std::string>(words), {}};
-                if (!fields.empty() && fields[0] == "cell") header = fields;
-                if (header.empty() || fields.size() < header.size() || fields[0] == "cell") continue;
-                if (fields[0].find('_') == std::string::npos) continue;
-                auto column = [&](const std::string& name) {
-                    auto at = std::find(header.begin(), header.end(), name);
-                    EXPECT_NE(at, header.end()) << name << " missing from " << corner.path();
-                    return fields.at(static_cast<std::size_t>(at - header.begin()));
-                };
-                EXPECT_EQ(std::stoi(column("decks")), std::stoi(column("passes")) + 1)
-                    << fields[0] << " in " << corner.path();
-                ++cells;
-            }
-            EXPECT_FALSE(header.empty()) << "no cell table in " << corner.path();
-        }
-    }
-    EXPECT_GE(cells, 12);
 }

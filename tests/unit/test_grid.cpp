@@ -405,11 +405,9 @@ TEST(Slowest, NotANumberThrows) {
     expect_error([] { slowest({nan}); }, {"not a number"});
 }
 
-}  // namespace
-}  // namespace ileff::cells
-
-namespace ileff::cells {
-namespace {
+// ----------------------------------------------------------------------
+// Outer lines and point limits
+// ----------------------------------------------------------------------
 
 // A bump along slew on the smallest-load line alone, zero at every grid slew:
 // every centre and the other outer lines are exact, the two midpoints on that
@@ -471,6 +469,351 @@ TEST(Checks, CentresAndOuterLineMidpoints) {
     EXPECT_EQ(centres, 4u);
     EXPECT_EQ(along_slew, 4u);
     EXPECT_EQ(along_load, 4u);
+}
+
+// ----------------------------------------------------------------------
+// Cuts within the point limit
+// ----------------------------------------------------------------------
+
+using Excess = std::map<std::size_t, double>;
+
+TEST(CapParts, FurthestPastTheLimitCutFirst) {
+    // Three points and a limit of four leave room for one cut
+    Parts parts{{0, 2}, {1, 2}};
+    cap_parts(parts, Excess{{0, 1.5}, {1, 3.0}}, 3, 4);
+    EXPECT_EQ(parts, (Parts{{1, 2}}));
+
+    parts = {{0, 2}, {1, 2}};
+    cap_parts(parts, Excess{{0, 3.0}, {1, 1.5}}, 3, 4);
+    EXPECT_EQ(parts, (Parts{{0, 2}}));
+}
+
+TEST(CapParts, RoomLeftGoesToTheNextInterval) {
+    // Room for three points: the worse interval takes all its cuts, the
+    // other keeps one
+    Parts parts{{0, 4}, {1, 3}};
+    cap_parts(parts, Excess{{0, 2.0}, {1, 5.0}}, 3, 6);
+    EXPECT_EQ(parts, (Parts{{0, 2}, {1, 3}}));
+
+    parts = {{0, 3}, {1, 4}};
+    cap_parts(parts, Excess{{0, 5.0}, {1, 2.0}}, 3, 6);
+    EXPECT_EQ(parts, (Parts{{0, 3}, {1, 2}}));
+}
+
+TEST(CapParts, RoomForEveryCutKeepsThemAll) {
+    Parts parts{{0, 2}, {2, 3}};
+    cap_parts(parts, Excess{{0, 1.2}, {2, 4.0}}, 4, 7);
+    EXPECT_EQ(parts, (Parts{{0, 2}, {2, 3}}));
+
+    // One point short drops the lesser cut
+    parts = {{0, 2}, {2, 3}};
+    cap_parts(parts, Excess{{0, 1.2}, {2, 4.0}}, 4, 6);
+    EXPECT_EQ(parts, (Parts{{2, 3}}));
+}
+
+TEST(CapParts, NoRoomDropsEveryCut) {
+    Parts parts{{0, 2}, {1, 4}};
+    cap_parts(parts, Excess{{0, 1.2}, {1, 4.0}}, 5, 5);
+    EXPECT_TRUE(parts.empty());
+}
+
+TEST(CapParts, TieGoesToTheLowerInterval) {
+    Parts parts{{0, 2}, {1, 2}, {2, 2}};
+    cap_parts(parts, Excess{{0, 1.1}, {1, 2.5}, {2, 2.5}}, 4, 5);
+    EXPECT_EQ(parts, (Parts{{1, 2}}));
+}
+
+// ----------------------------------------------------------------------
+// Checks of the final grid
+// ----------------------------------------------------------------------
+
+// One table (ps) on a 3x2 grid: a plane with corners 135, 160, 145, 170,
+// 155 and 180, exact between its points but for the bumps added
+class FinalCentres : public ::testing::Test {
+protected:
+    Grid grid{{1, 2, 3}, {1, 2}};
+    double scale = 1;
+    std::map<Point, double> bumps;
+
+    TableValues values() const {
+        return [this](const Point& point) {
+            auto found = bumps.find(point);
+            double bump = found == bumps.end() ? 0 : found->second;
+            return std::vector<double>{scale * (100 + 10 * point.slew + 25 * point.load) + bump};
+        };
+    }
+
+    Refinement::Final judge() const {
+        return Refinement(grid, 1, {0.025, 1}, {0.05, 2}).final_centres(values());
+    }
+};
+
+TEST_F(FinalCentres, WorstInTheFirstCell) {
+    // 7 ps over 159.5 ps against 5 ps over 167.5 ps
+    bumps = {{{1.5, 1.5}, 7}, {{2.5, 1.5}, 5}};
+    auto final = judge();
+    EXPECT_EQ(final.worst.centre.slew, 1.5);
+    EXPECT_EQ(final.worst.centre.load, 1.5);
+    EXPECT_NEAR(final.worst.absolute, 7, 1e-12);
+    EXPECT_NEAR(final.worst.fraction, 7 / 159.5, 1e-12);
+    EXPECT_NEAR(final.worst.share, 7 / 159.5 / 0.025, 1e-12);
+    EXPECT_EQ(final.misses, 2u);
+    EXPECT_FALSE(final.first_past_bound.bound);
+}
+
+TEST_F(FinalCentres, WorstInTheLastCell) {
+    // 5 ps over 157.5 ps against 7 ps over 169.5 ps
+    bumps = {{{1.5, 1.5}, 5}, {{2.5, 1.5}, 7}};
+    auto final = judge();
+    EXPECT_EQ(final.worst.centre.slew, 2.5);
+    EXPECT_EQ(final.worst.centre.load, 1.5);
+    EXPECT_NEAR(final.worst.absolute, 7, 1e-12);
+    EXPECT_NEAR(final.worst.fraction, 7 / 169.5, 1e-12);
+    EXPECT_EQ(final.misses, 2u);
+    EXPECT_FALSE(final.first_past_bound.bound);
+}
+
+TEST_F(FinalCentres, MissesCountCentresAndOuterLines) {
+    // Past the split limit: 5 ps at a centre, 6 ps at a midpoint on the
+    // largest load. Inside it: 0.9 ps, and 3 ps over 170.5 ps
+    bumps = {{{1.5, 1.5}, 5}, {{2.5, 2}, 6}, {{1, 1.5}, -0.9}, {{3, 1.5}, 3}};
+    auto final = judge();
+    EXPECT_EQ(final.misses, 2u);
+    EXPECT_EQ(final.worst.centre.slew, 2.5);
+    EXPECT_EQ(final.worst.centre.load, 2);
+    EXPECT_NEAR(final.worst.absolute, 6, 1e-12);
+
+    bumps.clear();
+    EXPECT_EQ(judge().misses, 0u);
+}
+
+TEST_F(FinalCentres, BoundByFraction) {
+    // 8 ps over 160.5 ps is 4.98%, 8.1 ps over 160.6 ps is 5.04%
+    bumps = {{{1.5, 1.5}, 8}};
+    auto under = judge();
+    EXPECT_EQ(under.misses, 1u);
+    EXPECT_FALSE(under.first_past_bound.bound);
+
+    bumps = {{{1.5, 1.5}, 8.1}};
+    auto past = judge();
+    EXPECT_TRUE(past.first_past_bound.bound);
+    EXPECT_EQ(past.first_past_bound.centre.slew, 1.5);
+    EXPECT_EQ(past.first_past_bound.centre.load, 1.5);
+    EXPECT_NEAR(past.first_past_bound.absolute, 8.1, 1e-12);
+}
+
+TEST_F(FinalCentres, BoundByAbsoluteError) {
+    // A plane near 1.5 ps: 1.99 ps off is over 50% but under 2 ps
+    scale = 0.01;
+    bumps = {{{1.5, 1.5}, 1.99}};
+    auto under = judge();
+    EXPECT_EQ(under.misses, 1u);
+    EXPECT_FALSE(under.first_past_bound.bound);
+
+    bumps = {{{1.5, 1.5}, 2.01}};
+    auto past = judge();
+    EXPECT_TRUE(past.first_past_bound.bound);
+    EXPECT_NEAR(past.first_past_bound.absolute, 2.01, 1e-12);
+}
+
+TEST_F(FinalCentres, FirstPastTheBoundNotTheWorst) {
+    bumps = {{{1.5, 1.5}, 9}, {{2.5, 1.5}, 12}};
+    auto both = judge();
+    EXPECT_TRUE(both.first_past_bound.bound);
+    EXPECT_EQ(both.first_past_bound.centre.slew, 1.5);
+    EXPECT_EQ(both.worst.centre.slew, 2.5);
+
+    // The first cell under the bound is passed over
+    bumps = {{{1.5, 1.5}, 5}, {{2.5, 1.5}, 9}};
+    auto last = judge();
+    EXPECT_TRUE(last.first_past_bound.bound);
+    EXPECT_EQ(last.first_past_bound.centre.slew, 2.5);
+    EXPECT_NEAR(last.first_past_bound.absolute, 9, 1e-12);
+}
+
+// ----------------------------------------------------------------------
+// Predicted interval error
+// ----------------------------------------------------------------------
+
+const SplitLimit ps_limit{0.025, 1};
+
+TEST(IntervalExcess, InnerIntervalTakesTheLeftBend) {
+    // Second differences -10 over points 0 to 2 and 2 over points 1 to 3.
+    // A bend of 10 puts the midpoint 1.25 ps off, against 2.5% of 120 ps.
+    std::vector<double> axis{1, 2, 3, 4}, values{100, 120, 130, 142};
+    EXPECT_NEAR(interval_excess(axis, values, 1, ps_limit), 1.25 / 3, 1e-12);
+
+    // End intervals see only their own triple
+    EXPECT_NEAR(interval_excess(axis, values, 0, ps_limit), 1.25 / 2.5, 1e-12);
+    EXPECT_NEAR(interval_excess(axis, values, 2, ps_limit), 0.25 / 3.25, 1e-12);
+}
+
+TEST(IntervalExcess, InnerIntervalTakesTheRightBend) {
+    // Second differences 4 over points 0 to 2 and -16 over points 1 to 3.
+    // A bend of 16 puts the midpoint 2 ps off, against 2.5% of 110 ps.
+    std::vector<double> axis{1, 2, 3, 4}, values{100, 110, 124, 122};
+    EXPECT_NEAR(interval_excess(axis, values, 1, ps_limit), 2 / 2.75, 1e-12);
+
+    EXPECT_NEAR(interval_excess(axis, values, 0, ps_limit), 0.5 / 2.5, 1e-12);
+    EXPECT_NEAR(interval_excess(axis, values, 2, ps_limit), 2 / 3.05, 1e-12);
+}
+
+// Delays of 0.5, 1 and 2.5 ps bend by 1 ps: each midpoint is 0.125 ps off,
+// which is 25% and 12.5% of the smaller end but under 1 ps
+TEST(IntervalExcess, NearZeroDelayUnderOnePicosecondStaysUnderTheLimit) {
+    std::vector<double> axis{1, 2, 3};
+    EXPECT_NEAR(interval_excess(axis, {0.5e-12, 1e-12, 2.5e-12}, 0, split_limit), 0.125, 1e-9);
+    EXPECT_NEAR(interval_excess(axis, {0.5e-12, 1e-12, 2.5e-12}, 1, split_limit), 0.125, 1e-9);
+
+    // 8.4 times larger: 1.05 ps off, just past 1 ps
+    EXPECT_NEAR(interval_excess(axis, {4.2e-12, 8.4e-12, 21e-12}, 0, split_limit), 1.05, 1e-9);
+}
+
+// ----------------------------------------------------------------------
+// Settling time
+// ----------------------------------------------------------------------
+
+TEST(SettleAtLoad, StraightBetweenTheEndLoads) {
+    // 5 ns at 0.002 pF rising to 45 ns at 0.01 pF
+    EXPECT_NEAR(settle_at_load(0.002, 0.01, 5e-9, 45e-9, 0.004), 15e-9, 1e-18);
+    EXPECT_NEAR(settle_at_load(0.002, 0.01, 5e-9, 45e-9, 0.009), 40e-9, 1e-18);
+    EXPECT_NEAR(settle_at_load(0.002, 0.01, 45e-9, 5e-9, 0.004), 35e-9, 1e-18);
+    EXPECT_NEAR(settle_at_load(0.002, 0.01, 45e-9, 5e-9, 0.009), 10e-9, 1e-18);
+}
+
+TEST(SettleAtLoad, EndLoadsGiveTheirOwnTimes) {
+    EXPECT_DOUBLE_EQ(settle_at_load(0.002, 0.01, 5e-9, 45e-9, 0.002), 5e-9);
+    EXPECT_DOUBLE_EQ(settle_at_load(0.002, 0.01, 5e-9, 45e-9, 0.01), 45e-9);
+    EXPECT_DOUBLE_EQ(settle_at_load(0.002, 0.01, 45e-9, 5e-9, 0.002), 45e-9);
+    EXPECT_DOUBLE_EQ(settle_at_load(0.002, 0.01, 45e-9, 5e-9, 0.01), 5e-9);
+}
+
+TEST(SettleAtLoad, HeldBeyondTheEndLoads) {
+    for (double below : {0.0019, 0.0005}) {
+        EXPECT_DOUBLE_EQ(settle_at_load(0.002, 0.01, 5e-9, 45e-9, below), 5e-9) << below;
+        EXPECT_DOUBLE_EQ(settle_at_load(0.002, 0.01, 45e-9, 5e-9, below), 45e-9) << below;
+    }
+    for (double past : {0.0101, 0.05}) {
+        EXPECT_DOUBLE_EQ(settle_at_load(0.002, 0.01, 5e-9, 45e-9, past), 45e-9) << past;
+        EXPECT_DOUBLE_EQ(settle_at_load(0.002, 0.01, 45e-9, 5e-9, past), 5e-9) << past;
+    }
+}
+
+TEST(SettleAtLoad, EndLoadsNotIncreasingThrow) {
+    expect_error([] { settle_at_load(0.004, 0.004, 5e-9, 45e-9, 0.004); }, {"largest load"});
+    expect_error([] { settle_at_load(0.01, 0.002, 5e-9, 45e-9, 0.004); }, {"largest load"});
+}
+
+TEST(SettleAtLoad, LoadNotANumberThrows) {
+    expect_error([] { settle_at_load(0.002, 0.01, 5e-9, 45e-9, std::numeric_limits<double>::quiet_NaN()); },
+                 {"not a number"});
+}
+
+// ----------------------------------------------------------------------
+// Cell around a point
+// ----------------------------------------------------------------------
+
+const std::vector<double> load_axis{0.001, 0.004, 0.01, 0.03};
+
+TEST(Bracket, IntervalHoldingAValue) {
+    EXPECT_EQ(bracket(load_axis, 0.002), 0u);
+    EXPECT_EQ(bracket(load_axis, 0.007), 1u);
+    EXPECT_EQ(bracket(load_axis, 0.02), 2u);
+}
+
+TEST(Bracket, GridPointOpensTheIntervalAbove) {
+    EXPECT_EQ(bracket(load_axis, 0.001), 0u);
+    EXPECT_EQ(bracket(load_axis, 0.004), 1u);
+    EXPECT_EQ(bracket(load_axis, 0.01), 2u);
+
+    // The last point stays in the last interval
+    EXPECT_EQ(bracket(load_axis, 0.03), 2u);
+}
+
+TEST(Bracket, OffTheAxisTakesTheEndInterval) {
+    EXPECT_EQ(bracket(load_axis, 0.0005), 0u);
+    EXPECT_EQ(bracket(load_axis, 0.05), 2u);
+}
+
+TEST(Bracket, TwoPointAxisHasOneInterval) {
+    for (double value : {0.05, 0.2, 0.4})
+        EXPECT_EQ(bracket({0.1, 0.3}, value), 0u) << value;
+}
+
+TEST(Bracket, OnePointThrows) {
+    expect_error([] { bracket({0.1}, 0.1); }, {"two points"});
+}
+
+TEST(Bracket, NotANumberThrows) {
+    expect_error([] { bracket({0.1, 0.2}, std::numeric_limits<double>::quiet_NaN()); }, {"not a number"});
+}
+
+// Output slews (ps) on a 3x4 grid, all different, each cell with its own
+// smallest corner
+//
+//               load 0.001  0.004  0.01   0.03
+//   slew 0.1           10     20     30     11
+//   slew 0.3           31     32     33     34
+//   slew 0.9           12     35     21     13
+//
+// Smallest by cell: 10, 20 and 11 on the first slew interval, 12, 21 and 13
+// on the second
+class SmallestAround : public ::testing::Test {
+protected:
+    Grid grid{{0.1, 0.3, 0.9}, {0.001, 0.004, 0.01, 0.03}};
+    std::vector<std::vector<double>> slews{{10, 20, 30, 11}, {31, 32, 33, 34}, {12, 35, 21, 13}};
+
+    double at(double slew, double load) const {
+        return smallest_around(grid, {slew, load}, [this](const Point& corner) {
+            auto i = static_cast<std::size_t>(std::find(grid.slew.begin(), grid.slew.end(), corner.slew) -
+                                              grid.slew.begin());
+            auto j = static_cast<std::size_t>(std::find(grid.load.begin(), grid.load.end(), corner.load) -
+                                              grid.load.begin());
+            if (i == grid.slew.size() || j == grid.load.size()) {
+                ADD_FAILURE() << "not a grid point: slew " << corner.slew << ", load " << corner.load;
+                return nan;
+            }
+            return slews[i][j];
+        });
+    }
+};
+
+TEST_F(SmallestAround, FirstIntervalOfBothAxes) {
+    EXPECT_EQ(at(0.2, 0.002), 10);
+}
+
+TEST_F(SmallestAround, MiddleLoadInterval) {
+    EXPECT_EQ(at(0.2, 0.007), 20);
+    EXPECT_EQ(at(0.5, 0.007), 21);
+}
+
+TEST_F(SmallestAround, LastIntervals) {
+    EXPECT_EQ(at(0.2, 0.02), 11);
+    EXPECT_EQ(at(0.5, 0.002), 12);
+    EXPECT_EQ(at(0.5, 0.02), 13);
+}
+
+TEST_F(SmallestAround, OffTheGridTakesTheEndCells) {
+    EXPECT_EQ(at(0.05, 0.0005), 10);
+    EXPECT_EQ(at(0.05, 0.05), 11);
+    EXPECT_EQ(at(1.2, 0.0005), 12);
+    EXPECT_EQ(at(1.2, 0.05), 13);
+
+    // Off one axis only
+    EXPECT_EQ(at(0.05, 0.007), 20);
+    EXPECT_EQ(at(1.2, 0.007), 21);
+}
+
+// A point on an inner grid line takes the cell above the line
+TEST_F(SmallestAround, OnAnInnerGridLine) {
+    EXPECT_EQ(at(0.3, 0.007), 21);
+    EXPECT_EQ(at(0.2, 0.004), 20);
+    EXPECT_EQ(at(0.2, 0.01), 11);
+}
+
+TEST_F(SmallestAround, OnTheGridCorners) {
+    EXPECT_EQ(at(0.1, 0.001), 10);
+    EXPECT_EQ(at(0.9, 0.03), 13);
 }
 
 }  // namespace

@@ -41,7 +41,7 @@ bool has_pdk_root() {
 // ----------------------------------------------------------------------
 
 TEST(KitLoad, Sky130) {
-    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
+    if (!has_pdk_root()) FAIL() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit kit = load_kit(kits_folder, "sky130");
 
     EXPECT_EQ(kit.name, "sky130");
@@ -71,7 +71,7 @@ TEST(KitLoad, Sky130) {
 }
 
 TEST(KitLoad, Sg13g2) {
-    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
+    if (!has_pdk_root()) FAIL() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit kit = load_kit(kits_folder, "sg13g2");
 
     EXPECT_EQ(kit.name, "sg13g2");
@@ -94,13 +94,13 @@ TEST(KitLoad, Sg13g2) {
 }
 
 TEST(KitLoad, UnknownCornerIsNamed) {
-    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
+    if (!has_pdk_root()) FAIL() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit kit = load_kit(kits_folder, "sky130");
     expect_error([&] { kit.corner("ff_100C_1v95"); }, {"ff_100C_1v95", "tt_025C_1v80", "tt_340K_1v80"});
 }
 
 TEST(KitLoad, CellNamesAndPorts) {
-    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit files cannot be found";
+    if (!has_pdk_root()) FAIL() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit sky130 = load_kit(kits_folder, "sky130");
     Kit sg13g2 = load_kit(kits_folder, "sg13g2");
 
@@ -153,13 +153,45 @@ TEST(KitBroken, NetlistNotFound) {
 }
 
 TEST(KitBroken, CornerGivenTwice) {
-    if (!has_pdk_root()) GTEST_SKIP() << "PDK_ROOT is not set, so the files the corners name cannot be found";
     expect_error([] { load_kit(cases_folder, "corner_twice"); }, {"corner_twice.toml", "tt_025C_1v80", "twice"});
+}
+
+TEST(KitBroken, EmptyPortName) {
+    expect_error([] { load_kit(cases_folder, "empty_port"); }, {"empty_port.toml", "'ports.power'", "non-empty"});
+}
+
+TEST(KitBroken, NumberAsPortName) {
+    expect_error([] { load_kit(cases_folder, "number_port"); }, {"number_port.toml", "'ports.power'", "non-empty"});
 }
 
 TEST(KitBroken, UnsetVariable) {
     ASSERT_EQ(std::getenv(unset_variable), nullptr) << unset_variable << " must not be set";
     expect_error([] { load_kit(cases_folder, "unset_variable"); }, {unset_variable});
+}
+
+// ----------------------------------------------------------------------
+// Unknown keys
+// ----------------------------------------------------------------------
+
+// A misspelt key leaves the real one missing; the misspelling is named first
+TEST(KitUnknownKey, MisspeltDeviceKey) {
+    expect_error([] { load_kit(cases_folder, "misspelt_length"); },
+                 {"misspelt_length.toml:17:", "unknown key 'devices.min_lenght'"});
+}
+
+TEST(KitUnknownKey, TopLevel) {
+    expect_error([] { load_kit(cases_folder, "unknown_top_key"); },
+                 {"unknown_top_key.toml:10:", "unknown key 'temperature'"});
+}
+
+TEST(KitUnknownKey, InsideCorner) {
+    expect_error([] { load_kit(cases_folder, "unknown_corner_key"); },
+                 {"unknown_corner_key.toml:40:", "unknown key 'corner.voltage'"});
+}
+
+TEST(KitUnknownKey, InsideCellList) {
+    expect_error([] { load_cells(cases_folder, "misspelt_support"); },
+                 {"misspelt_support.cells.toml:6:", "unknown key 'suport'"});
 }
 
 // ----------------------------------------------------------------------

@@ -92,7 +92,7 @@ bool contains(const std::string& text, const std::string& part) {
 // ======================================================================
 
 TEST(LibertyHeader, ReadsSky130Header) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is unset, so the sky130A Liberty file cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is unset, so the sky130A Liberty file cannot be found";
     std::string file = kit_file(sky130_file);
     Header header = read_header(read_file(file), file);
 
@@ -118,7 +118,7 @@ TEST(LibertyHeader, ReadsSky130Header) {
 }
 
 TEST(LibertyHeader, ReadsSg13g2Header) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is unset, so the ihp-sg13g2 Liberty file cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is unset, so the ihp-sg13g2 Liberty file cannot be found";
     std::string file = kit_file(sg13g2_file);
     Header header = read_header(read_file(file), file);
 
@@ -251,7 +251,7 @@ TEST(LibertyHeader, ChecksSlewDerateLimits) {
 // ======================================================================
 
 TEST(LibertyCell, ReadsSky130Cell) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is unset, so the sky130A Liberty file cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is unset, so the sky130A Liberty file cannot be found";
     std::string file = kit_file(sky130_file);
     CellFacts cell = read_cell(read_file(file), "sky130_fd_sc_hd__o21ai_2", file);
 
@@ -287,7 +287,7 @@ TEST(LibertyCell, ReadsSky130Cell) {
 }
 
 TEST(LibertyCell, ReadsSg13g2Cell) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is unset, so the ihp-sg13g2 Liberty file cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is unset, so the ihp-sg13g2 Liberty file cannot be found";
     std::string file = kit_file(sg13g2_file);
     CellFacts cell = read_cell(read_file(file), "sg13g2_a21oi_1", file);
 
@@ -306,7 +306,7 @@ TEST(LibertyCell, ReadsSg13g2Cell) {
 }
 
 TEST(LibertyCell, RejectsAbsentCell) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is unset, so the sky130A Liberty file cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is unset, so the sky130A Liberty file cannot be found";
     std::string file = kit_file(sky130_file);
     std::string message = cell_error(read_file(file), "sky130_fd_sc_hd__nokit_1", file);
     EXPECT_TRUE(contains(message, "sky130_fd_sc_hd__nokit_1")) << message;

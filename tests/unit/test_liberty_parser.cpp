@@ -53,7 +53,7 @@ double seconds_to_read(const std::string& file, Group& library) {
 // ----------------------------------------------------------------------
 
 TEST(LibertyParser, ReadsSky130Library) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is unset, so the sky130A Liberty file cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is unset, so the sky130A Liberty file cannot be found";
     Group library;
     double seconds =
         seconds_to_read(kit_file("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"), library);
@@ -81,7 +81,7 @@ TEST(LibertyParser, ReadsSky130Library) {
 }
 
 TEST(LibertyParser, ReadsSg13g2Library) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is unset, so the ihp-sg13g2 Liberty file cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is unset, so the ihp-sg13g2 Liberty file cannot be found";
     Group library;
     double seconds =
         seconds_to_read(kit_file("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"), library);
@@ -277,4 +277,15 @@ TEST(LibertyParser, RejectsGarbledNumberList) {
     EXPECT_NE(list_error("nan").find("index_1"), std::string::npos);
     EXPECT_NE(list_error("1, inf").find("index_1"), std::string::npos);
     EXPECT_NE(list_error("1e999").find("index_1"), std::string::npos);
+}
+
+TEST(LibertyParser, NamesTheItemOfAGarbledNumber) {
+    std::string message = list_error("0.01, 0.02, 0.0x3, 0.04");
+    EXPECT_NE(message.find("'0.0x3' is not a number (item 3 of"), std::string::npos) << message;
+
+    message = list_error("0.0x1, 0.02");
+    EXPECT_NE(message.find("(item 1 of"), std::string::npos) << message;
+
+    message = list_error("0.01, 0.02, , 0.04");
+    EXPECT_NE(message.find("empty item 3 in"), std::string::npos) << message;
 }

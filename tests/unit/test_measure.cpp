@@ -9,6 +9,7 @@
 
 #include "support.h"
 
+#include <limits>
 #include <string>
 
 namespace ileff::cells {
@@ -121,25 +122,52 @@ TEST(MeasureThreshold, EdgeNames) {
 // ----------------------------------------------------------------------
 
 TEST(MeasureLine, DelayRisingInFallingOut) {
-    EXPECT_EQ(delay_measure("tphl", "a", Edge::rise, "y", Edge::fall, uneven_header(), 1.8),
-              "meas tran tphl trig v(a) val=0.72 rise=1 targ v(y) val=0.99 fall=1");
+    EXPECT_EQ(delay_measure("tphl", "a", Edge::rise, "y", Edge::fall, uneven_header(), 1.8, 1e-11),
+              "meas tran tphl trig v(a) val=0.72 td=1e-11 rise=1 targ v(y) val=0.99 td=1e-11 fall=1");
 }
 
 TEST(MeasureLine, DelayFallingInRisingOut) {
-    EXPECT_EQ(delay_measure("tplh", "a", Edge::fall, "y", Edge::rise, uneven_header(), 1.8),
-              "meas tran tplh trig v(a) val=1.08 fall=1 targ v(y) val=0.81 rise=1");
+    EXPECT_EQ(delay_measure("tplh", "a", Edge::fall, "y", Edge::rise, uneven_header(), 1.8, 2e-9),
+              "meas tran tplh trig v(a) val=1.08 td=2e-09 fall=1 targ v(y) val=0.81 td=2e-09 rise=1");
 }
 
 TEST(MeasureLine, SlewOfARisingEdge) {
     // 20% and 80% of 1.8 V
-    EXPECT_EQ(slew_measure("trise", "y", Edge::rise, uneven_header(), 1.8),
-              "meas tran trise trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1");
+    EXPECT_EQ(slew_measure("trise", "y", Edge::rise, uneven_header(), 1.8, 1e-11),
+              "meas tran trise trig v(y) val=0.36 td=1e-11 rise=1 targ v(y) val=1.44 td=1e-11 rise=1");
 }
 
 TEST(MeasureLine, SlewOfAFallingEdgeGoesFromUpperToLower) {
     // 70% and 30% of 1.8 V
-    EXPECT_EQ(slew_measure("tfall", "y", Edge::fall, uneven_header(), 1.8),
-              "meas tran tfall trig v(y) val=1.26 fall=1 targ v(y) val=0.54 fall=1");
+    EXPECT_EQ(slew_measure("tfall", "y", Edge::fall, uneven_header(), 1.8, 1e-11),
+              "meas tran tfall trig v(y) val=1.26 td=1e-11 fall=1 targ v(y) val=0.54 td=1e-11 fall=1");
+}
+
+// ----------------------------------------------------------------------
+// Output slews
+// ----------------------------------------------------------------------
+
+TEST(MeasureSlew, PositiveSlewReturnedUnchanged) {
+    EXPECT_EQ(positive_slew(35e-12, "inv_1"), 35e-12);
+    EXPECT_EQ(positive_slew(1e-15, "inv_1"), 1e-15);
+}
+
+TEST(MeasureSlew, ZeroSlewThrows) {
+    expect_error([] { positive_slew(0, "nand2_1 (p4)"); }, {"nand2_1 (p4)", "not a positive number"});
+}
+
+TEST(MeasureSlew, NegativeSlewThrows) {
+    expect_error([] { positive_slew(-2e-12, "nand2_1 (p4)"); }, {"nand2_1 (p4)", "not a positive number"});
+}
+
+TEST(MeasureSlew, NotANumberThrows) {
+    double nan = std::numeric_limits<double>::quiet_NaN();
+    expect_error([nan] { positive_slew(nan, "nand2_1 (p4)"); }, {"nand2_1 (p4)", "not a positive number"});
+}
+
+TEST(MeasureSlew, InfiniteSlewThrows) {
+    double infinite = std::numeric_limits<double>::infinity();
+    expect_error([infinite] { positive_slew(infinite, "nand2_1 (p5)"); }, {"nand2_1 (p5)", "not a positive number"});
 }
 
 }  // namespace

@@ -29,7 +29,7 @@ std::filesystem::path pdk_file(const std::string& relative) {
 // ----------------------------------------------------------------------
 
 TEST(NetlistKit, Sky130O21aiGeometryAndPorts) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the sky130A netlist cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the sky130A netlist cannot be found";
 
     Netlist netlist = Netlist::read(pdk_file("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"));
     const Subckt& cell = netlist.subckt("sky130_fd_sc_hd__o21ai_2");
@@ -46,7 +46,7 @@ TEST(NetlistKit, Sky130O21aiGeometryAndPorts) {
 }
 
 TEST(NetlistKit, Sg13g2InverterGeometryAndPorts) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the ihp-sg13g2 netlist cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the ihp-sg13g2 netlist cannot be found";
 
     Netlist netlist = Netlist::read(pdk_file("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"));
     const Subckt& cell = netlist.subckt("sg13g2_inv_1");
@@ -62,7 +62,7 @@ TEST(NetlistKit, Sg13g2InverterGeometryAndPorts) {
 }
 
 TEST(NetlistKit, Sky130ContinuedPortList) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the sky130A netlist cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the sky130A netlist cannot be found";
 
     Netlist netlist = Netlist::read(pdk_file("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"));
     const Subckt& cell = netlist.subckt("sky130_fd_sc_hd__sdfbbn_1");
@@ -72,7 +72,7 @@ TEST(NetlistKit, Sky130ContinuedPortList) {
 }
 
 TEST(NetlistKit, MissingCellNamesCellAndFile) {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT is not set, so the ihp-sg13g2 netlist cannot be found";
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the ihp-sg13g2 netlist cannot be found";
 
     Netlist netlist = Netlist::read(pdk_file("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"));
     EXPECT_FALSE(netlist.has("sg13g2_inv_99"));

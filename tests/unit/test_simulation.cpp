@@ -1,10 +1,12 @@
 // ======================================================================
 // test_simulation.cpp  ngspice runs against hand calculations
 // ======================================================================
+#include <sched.h>
 #include <unistd.h>
 #include <cstdlib>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -86,10 +88,10 @@ RcResult run_rc() {
     using cells::Edge;
     auto header = plain_header();
     std::string measures;
-    measures += cells::delay_measure("dr", "in", Edge::rise, "out", Edge::rise, header, 1.0) + "\n";
-    measures += cells::delay_measure("df", "in", Edge::fall, "out", Edge::fall, header, 1.0) + "\n";
-    measures += cells::slew_measure("sr", "out", Edge::rise, header, 1.0) + "\n";
-    measures += cells::slew_measure("sf", "out", Edge::fall, header, 1.0) + "\n";
+    measures += cells::delay_measure("dr", "in", Edge::rise, "out", Edge::rise, header, 1.0, 1e-9) + "\n";
+    measures += cells::delay_measure("df", "in", Edge::fall, "out", Edge::fall, header, 1.0, 30e-9) + "\n";
+    measures += cells::slew_measure("sr", "out", Edge::rise, header, 1.0, 1e-9) + "\n";
+    measures += cells::slew_measure("sf", "out", Edge::fall, header, 1.0, 30e-9) + "\n";
     for (const char* name : {"dr", "df", "sr", "sf"}) measures += cells::result_echo(name, name) + "\n";
 
     auto values = run_case("rc_step", measures, {"dr", "df", "sr", "sf"});
@@ -112,6 +114,23 @@ TEST(Simulation, RcStepSlewMatchesHandCalculation) {
     auto result = run_rc();
     EXPECT_NEAR(result.rise_slew, 1.386294e-9, 0.005 * 1.386294e-9);
     EXPECT_NEAR(result.fall_slew, 2.772589e-9, 0.005 * 2.772589e-9);
+}
+
+// Output pulse before the input edge
+TEST(Simulation, GlitchBeforeTheEdgeIsNotRead) {
+    using cells::Edge;
+    auto header = plain_header();
+    std::string measures =
+        cells::delay_measure("delay", "in", Edge::rise, "out", Edge::rise, header, 1.0, 5e-9) + "\n" +
+        cells::slew_measure("slew", "out", Edge::rise, header, 1.0, 5e-9) + "\n" +
+        cells::settle_measure("settle", "in", Edge::rise, "out", 0.99, Edge::rise, 0.5, 5e-9) + "\n";
+    for (const char* name : {"delay", "slew", "settle"}) measures += cells::result_echo(name, name) + "\n";
+    auto values = run_case("glitch", measures, {"delay", "slew", "settle"});
+
+    // Read from time zero, the pulse gives -4.25 ns, 0.3 ns and -4.005 ns
+    EXPECT_NEAR(values.at("delay"), 1.0e-9, 1e-12);
+    EXPECT_NEAR(values.at("slew"), 0.6e-9, 1e-12);
+    EXPECT_NEAR(values.at("settle"), 1.49e-9, 1e-12);
 }
 
 // Charge over swing of a 2 fF capacitor, through the same measure and sign rule as a pin
@@ -187,7 +206,7 @@ WidthRun run_width(const std::string& kit_name, const std::string& cell, const s
 }  // namespace
 
 TEST(Simulation, Sky130WidthEchoesInMetres) {
-    if (!have_kits()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit models cannot be run";
+    if (!have_kits()) FAIL() << "PDK_ROOT is not set, so the kit models cannot be run";
     auto run = run_width("sky130", "o21ai_2", "X1");
     ASSERT_TRUE(run.error.empty()) << run.error;
     EXPECT_NEAR(run.outcome.log.values.at("width"), 6.5e-7, 1e-12);
@@ -195,7 +214,7 @@ TEST(Simulation, Sky130WidthEchoesInMetres) {
 }
 
 TEST(Simulation, Sg13g2WidthEchoesInMetres) {
-    if (!have_kits()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit models cannot be run";
+    if (!have_kits()) FAIL() << "PDK_ROOT is not set, so the kit models cannot be run";
     auto run = run_width("sg13g2", "inv_1", "XN0");
     ASSERT_TRUE(run.error.empty()) << run.error;
     EXPECT_NEAR(run.outcome.log.values.at("width"), 7.4e-7, 1e-12);
@@ -204,8 +223,70 @@ TEST(Simulation, Sg13g2WidthEchoesInMetres) {
 
 // A width written in metres to a sky130A deck falls in no model bin
 TEST(Simulation, Sky130WidthInMetresFailsTheRun) {
-    if (!have_kits()) GTEST_SKIP() << "PDK_ROOT is not set, so the kit models cannot be run";
+    if (!have_kits()) FAIL() << "PDK_ROOT is not set, so the kit models cannot be run";
     auto run = run_width("sky130", "o21ai_2", "X1", 6.5e-7);
     EXPECT_NE(run.error.find("run failed"), std::string::npos) << run.error;
     EXPECT_NE(run.error.find("could not find a valid modelname"), std::string::npos) << run.error;
+}
+
+// ----------------------------------------------------------------------
+// Workers and failed runs
+// ----------------------------------------------------------------------
+
+namespace {
+
+// Chain of a fixed number of one-line runs; the run numbered fail_at has a
+// deck that ngspice refuses
+struct CountingChain : spice::Chain {
+    std::string name;
+    int runs = 0, fail_at = -1, given = 0, finished_runs = 0;
+
+    std::optional<spice::Run> next() override {
+        if (given == runs) return std::nullopt;
+        spice::Run run;
+        run.name = fmt::format("{}/run{}", name, given);
+        std::string body = given == fail_at ? "Vbad a 0 nosuchvalue\n" : "Vok a 0 1\nR1 a 0 1k\n";
+        run.deck = "* ileff worker case\n" + body + ".control\nop\necho \"ileff: done = 1\"\n.endc\n.end\n";
+        run.rules.temperatures = {27};
+        run.rules.expected = {"done"};
+        ++given;
+        return run;
+    }
+    void finished(const spice::RunOutcome&) override { ++finished_runs; }
+};
+
+}  // namespace
+
+TEST(Workers, FailedRunStopsEveryChainAndKeepsItsFolder) {
+    auto folder = scratch("failed-chain");
+    Kit kit;
+    kit.name = "workers";
+    CountingChain first, second;
+    first.name = "first";
+    first.runs = 4;
+    first.fail_at = 1;
+    second.name = "second";
+    second.runs = 4;
+    spice::Runner runner(folder, kit, 1, nullptr);
+    std::string message;
+    try {
+        runner.run(std::vector<spice::Chain*>{&first, &second});
+    } catch (const Error& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find((folder / "first/run1").string()), std::string::npos) << message;
+    EXPECT_TRUE(fs::exists(folder / "first/run1/deck.sp"));
+    EXPECT_TRUE(fs::exists(folder / "first/run1/ngspice.log"));
+
+    // One worker takes the chains in turn, so no run starts after the failure
+    EXPECT_EQ(first.given, 2);
+    EXPECT_LE(second.given, 2);
+    EXPECT_EQ(runner.processes(), first.given + second.given);
+    EXPECT_EQ(first.finished_runs, 1);
+}
+
+TEST(Workers, DefaultCountFollowsTheAffinityMask) {
+    cpu_set_t set;
+    ASSERT_EQ(sched_getaffinity(0, sizeof(set), &set), 0);
+    EXPECT_EQ(spice::default_jobs(), CPU_COUNT(&set));
 }

@@ -9,9 +9,11 @@ Two commands do all the set-up, from a clone with the tools of section 2 install
 | command | what it does |
 |---|---|
 | `make models` | main job: builds `ileff` and characterises every cell of the `full` lists in kits/ at every corner of both kits, into build/models/full/ |
-| `make test` | builds, runs the unit tests, characterises the CI sample into build/models/ci/, maps a comparator with Yosys on each Liberty written, runs `signoff` on both kits and checks signoff/pending |
+| `make test` | builds, runs the unit tests, characterises the CI sample into build/models/ci/, maps a comparator with Yosys on each Liberty written, and runs `signoff` on both kits |
 
 `.ci/run` installs the Debian packages, checks the tools, prints signoff/pending and calls `make test`. Set `JOBS=N` to bound the number of ngspice processes (default: every core).
+
+`ileff` finds kits/, decks/ and build/runs/ from its own location in the build folder, so it runs from any working folder; `--kits`, `--decks` and `--runs` override them, and `ileff characterise --help` shows the defaults. `ileff --version` prints the commit it was built from. A run that is interrupted (SIGINT, SIGTERM or SIGHUP) ends its ngspice processes and leaves the earlier output in place, because new files are written beside the old ones and renamed only when every file is complete.
 
 ## 2 Tools
 
@@ -22,7 +24,7 @@ The project needs these tools on PATH and the kits under `$PDK_ROOT`.
 | ngspice | every simulation, one process at a time a worker |
 | yosys | mapping test of each written Liberty |
 | sta (OpenSTA) | read by `signoff` for the Liberty check |
-| signoff | the project's sign-off (section 3) |
+| signoff | the project's sign-off (section 3); its last line is the verdict, and only SIGNOFF PASS is signed off |
 | cmake, g++, Eigen, Boost, GoogleTest, toml++, fmt, CLI11, nlohmann-json | the build (Debian packages) |
 
 ## 3 Sign-off
@@ -35,8 +37,8 @@ The combinational characteriser is built and signs off the first cells of each k
 
 | kit | cells | corners |
 |---|---|---|
-| sky130A | sky130_fd_sc_hd__o21ai_2, inv_1, nand2_1 | tt_025C_1v80, tt_340K_1v80 |
-| ihp-sg13g2 | sg13g2_a21oi_1, inv_1, nand2_1 | typ_1p20V_25C, typ_1p20V_340K |
+| sky130A | sky130_fd_sc_hd__o21ai_2, inv_1, nand2_1, buf_1 | tt_025C_1v80, tt_340K_1v80 |
+| ihp-sg13g2 | sg13g2_a21oi_1, inv_1, nand2_1, buf_1 | typ_1p20V_25C, typ_1p20V_340K |
 
 The kit median errors that `signoff run` reported on the committed sample are in doc/ileff.rst, with the run that made them. Device parameters, wires, stages, paths, flip-flops and three-state cells are not built yet and stand on signoff/pending.
 
@@ -50,7 +52,7 @@ The folders follow the steps of the flow.
 | src/spice | deck templates filled in, ngspice runs, log checks, SPICE netlist reader |
 | src/liberty | Liberty reader, writer and table lookup |
 | src/cells | functions, arcs and side states, measures, grid refinement, characterisation |
-| src/report | characterisation report, pending-list rules |
+| src/report | characterisation report |
 | src/cli | `ileff` subcommands |
 | decks | SPICE deck templates |
 | tcl | Yosys mapping script |
