@@ -27,10 +27,11 @@ namespace {
 namespace fs = std::filesystem;
 using spice::spice_number;
 
-// Gmin of the leakage decks. The default 1e-12 S across each drain junction
-// read the leakage of sky130A inv_1 with A=0 fifteen times high in a probe.
+// Leakage decks run at a low gmin, because the default 1e-12 S across each
+// drain junction read sky130A inv_1 leakage (A=0) fifteen times high in a probe.
 constexpr double leakage_gmin = 1e-16;
 constexpr double leakage_gmin_check = 1e-17;
+constexpr double default_gmin = 1e-12;
 
 // Output settling
 constexpr double settle_band = 0.01;  // share of VDD from the rail
@@ -40,14 +41,14 @@ constexpr double probe_window = 60e-9;
 constexpr double probe_step = 20e-12;
 constexpr double ramp_start = 10e-12;
 
-// The measures interpolate linearly between time points, so the maximum step
-// follows the output transition: a 153 ps slew read 1.1% high at a 40 ps step
-// and 0.14% high at 10 ps in a probe on sky130A o21ai_2
+// Maximum step follows the output transition, because the measures interpolate
+// linearly between time points. In a probe on sky130A o21ai_2 a 153 ps slew read
+// 1.1% high at a 40 ps step and 0.14% high at 10 ps.
 constexpr double steps_per_settle = 100;
 constexpr double steps_per_slew = 20;
 constexpr double minimum_step = 1e-13;
 
-// Split at half of the sign-off bound of 5% or 2 ps
+// Split limit and sign-off bound
 const SplitLimit split_limit{0.025, 1e-12};
 const SplitLimit signoff_bound{0.05, 2e-12};
 
@@ -94,7 +95,7 @@ const Grid& grid(const Work& work) {
     return work.refinement->grid();
 }
 
-// Planned transient of a pass deck
+// Planned pass transient
 struct Planned {
     int stimulus = 0;
     Point point;
@@ -110,6 +111,8 @@ std::string node_of_output(const std::string& pin) {
 
 std::string dut_line(const Kit& kit, const Work& work) {
     std::string line = "Xdut";
+
+    // Supply and pin nodes
     for (const auto& port : work.subckt.ports) {
         if (kit.is_power(port)) {
             line += " vdd";
@@ -173,7 +176,7 @@ double settle_at(const Work& work, double load) {
     return settle_at_load(grid(work).load.front(), grid(work).load.back(), work.settle_low, work.settle_high, load);
 }
 
-// Side inputs of a stimulus at their levels, the arc input low
+// Side inputs at their levels
 std::string side_levels(const Kit& kit, const Work& work, const Stimulus& stimulus) {
     std::string out;
     for (std::size_t i = 0; i < work.inputs.size(); ++i) {
@@ -188,9 +191,8 @@ struct Timing {
     double rise_ramp, fall_ramp, window, first_edge, second_edge, stop, max_step;
 };
 
-// Maximum step from the output slews already simulated around a point: the
-// smallest of the four corners of its cell in the last judged grid. Zero
-// before the first pass.
+// Maximum step from the smallest output slew at the four corners of the
+// point's cell in the last judged grid; 0 before the first pass.
 double step_from_neighbours(const Work& work, int stimulus, const Point& point) {
     const Grid& known = work.refinement->sampled_grid();
     if (known.slew.size() < 2) return 0;
@@ -221,7 +223,7 @@ std::string ramp_pwl(double vdd, const Timing& t) {
                        spice_number(vdd), spice_number(t.second_edge + t.fall_ramp));
 }
 
-// One input edge from a steady level: low before a rise, high before a fall
+// Single input edge
 std::string edge_pwl(double vdd, Edge edge, double start, double ramp) {
     double from = edge == Edge::rise ? 0 : vdd;
     double to = vdd - from;
@@ -243,6 +245,7 @@ spice::Run static_run(const Kit& kit, const Corner& corner, const liberty::Heade
     std::vector<std::string> expected;
     State states = State(1) << work.inputs.size();
 
+    // Leakage at both gmins
     int step = 0;
     for (double gmin : {leakage_gmin, leakage_gmin_check}) {
         sweep << fmt::format("option gmin={}\n", spice_number(gmin));
@@ -261,8 +264,9 @@ spice::Run static_run(const Kit& kit, const Corner& corner, const liberty::Heade
         }
         ++step;
     }
-    sweep << "option gmin=1e-12\n";
+    sweep << fmt::format("option gmin={}\n", spice_number(default_gmin));
 
+    // Settling probes, both load ends
     int transients = 0;
     for (std::size_t n = 0; n < work.stimuli.size(); ++n) {
         const auto& stimulus = work.stimuli[n];
@@ -272,6 +276,8 @@ spice::Run static_run(const Kit& kit, const Corner& corner, const liberty::Heade
         for (int end = 0; end < 2; ++end) {
             double load = end == 0 ? grid(work).load.front() : grid(work).load.back();
             Point point{grid(work).slew.front(), load};
+
+            // Both edges, settle bands
             Timing t = timing_of(header, work, point, probe_window);
             t.max_step = probe_step;
             Edge first = first_output_edge(stimulus);
@@ -287,6 +293,8 @@ spice::Run static_run(const Kit& kit, const Corner& corner, const liberty::Heade
                   << settle_measure("st2", node_of_input(pin), Edge::fall, node_of_output(out), band_second,
                                     opposite(first), input_threshold(header, Edge::fall, kit.vdd), t.second_edge)
                   << "\n";
+
+            // Echo, then reset the load
             for (int k = 1; k <= 2; ++k) {
                 std::string key = fmt::format("p{}.{}.{}", n, end, k);
                 sweep << result_echo(key, fmt::format("st{}", k)) << "\n";
@@ -299,6 +307,7 @@ spice::Run static_run(const Kit& kit, const Corner& corner, const liberty::Heade
         }
     }
 
+    // Static deck
     std::string title = fmt::format("{} {} static", work.name, corner.name);
     auto text = spice::read_template(options.decks / "cell_static.sp");
     spice::Run run;
@@ -318,6 +327,7 @@ double value(const spice::RunOutcome& outcome, const std::string& key) {
 }
 
 void read_static(Work& work, const spice::RunOutcome& outcome) {
+    // Leakage by state
     State states = State(1) << work.inputs.size();
     work.leakage.assign(states, 0);
     for (State state = 0; state < states; ++state) {
@@ -326,6 +336,7 @@ void read_static(Work& work, const spice::RunOutcome& outcome) {
             fmt::format("{} state {} ({})", work.name, when_text(work.inputs, state), outcome.folder.string()));
     }
 
+    // Slowest settling per load end
     double low = 0, high = 0;
     for (std::size_t n = 0; n < work.stimuli.size(); ++n) {
         for (int k = 1; k <= 2; ++k) {
@@ -352,6 +363,7 @@ spice::Run pass_run(const Kit& kit, const Corner& corner, const liberty::Header&
     Point charge_point{grid(work).slew.front(), grid(work).load.front()};
     planned.clear();
 
+    // All stimuli at all points
     for (std::size_t n = 0; n < work.stimuli.size(); ++n) {
         const auto& stimulus = work.stimuli[n];
         const auto& pin = work.inputs[stimulus.input];
@@ -361,31 +373,34 @@ spice::Run pass_run(const Kit& kit, const Corner& corner, const liberty::Header&
         for (const auto& point : points) {
             std::size_t key_index = planned.size();
             planned.push_back({static_cast<int>(n), point, pass == 1 && point == charge_point});
+
+            // Timing, step from the neighbours
             Timing t = timing_of(header, work, point, settle_at(work, point.load));
             double hint = step_from_neighbours(work, static_cast<int>(n), point);
             if (hint > 0) t.max_step = std::max(minimum_step, hint);
             std::string key = fmt::format("k{}", key_index);
             sweep << fmt::format("alter cload_{} {}\n", out, spice_number(point.load * header.capacitance_unit));
 
-            // Each input edge starts from the operating point of its own initial state
+            // One transient per input edge, each from the operating point of its
+            // own initial state
             for (Edge input : {Edge::rise, Edge::fall}) {
-                std::string n = input == Edge::rise ? "1" : "2";
+                std::string edge_key = input == Edge::rise ? "1" : "2";
                 Edge output = input == Edge::rise ? first : opposite(first);
                 double ramp = input == Edge::rise ? t.rise_ramp : t.fall_ramp;
                 double stop = t.first_edge + ramp + t.window;
                 sweep << fmt::format("alter @vin_{}[pwl] = {}\n", pin, edge_pwl(kit.vdd, input, t.first_edge, ramp))
                       << fmt::format("tran {} {} 0 {}\n", spice_number(t.max_step), spice_number(stop),
                                      spice_number(t.max_step))
-                      << delay_measure("d" + n, node_of_input(pin), input, node_of_output(out), output, header, kit.vdd,
+                      << delay_measure("d" + edge_key, node_of_input(pin), input, node_of_output(out), output, header, kit.vdd,
                                        t.first_edge)
                       << "\n"
-                      << slew_measure("s" + n, node_of_output(out), output, header, kit.vdd, t.first_edge) << "\n"
-                      << fmt::format("meas tran v{} find v({}) at={}\n", n, node_of_output(out),
+                      << slew_measure("s" + edge_key, node_of_output(out), output, header, kit.vdd, t.first_edge) << "\n"
+                      << fmt::format("meas tran v{} find v({}) at={}\n", edge_key, node_of_output(out),
                                      spice_number(stop - t.max_step / 2));
-                std::vector<std::string> names{"d" + n, "s" + n, "v" + n};
+                std::vector<std::string> names{"d" + edge_key, "s" + edge_key, "v" + edge_key};
                 if (planned.back().charge) {
-                    sweep << charge_measure("q" + n, "vin_" + pin, 0, stop) << "\n";
-                    names.push_back("q" + n);
+                    sweep << charge_measure("q" + edge_key, "vin_" + pin, 0, stop) << "\n";
+                    names.push_back("q" + edge_key);
                 }
                 for (const auto& name : names) {
                     sweep << result_echo(key + "." + name, name) << "\n";
@@ -398,6 +413,7 @@ spice::Run pass_run(const Kit& kit, const Corner& corner, const liberty::Header&
                              spice_number(grid(work).load.front() * header.capacitance_unit));
     }
 
+    // Pass deck
     std::string title = fmt::format("{} {} pass {}", work.name, corner.name, pass);
     auto text = spice::read_template(options.decks / "comb_arcs.sp");
     spice::Run run;
@@ -416,6 +432,7 @@ void read_pass(const Kit& kit, Work& work, const std::vector<Planned>& planned, 
         std::string key = fmt::format("k{}", k);
         Edge first = first_output_edge(stimulus);
 
+        // Output settled after each edge
         double settled_first = first == Edge::rise ? kit.vdd : 0.0;
         for (int n = 1; n <= 2; ++n) {
             double level = value(outcome, fmt::format("{}.v{}", key, n));
@@ -425,6 +442,7 @@ void read_pass(const Kit& kit, Work& work, const std::vector<Planned>& planned, 
                                       n == 1 ? "a rising" : "a falling", outcome.folder.string(), key));
         }
 
+        // Delays and slews
         Sample sample;
         sample.delay[index_of(first)] = value(outcome, key + ".d1");
         sample.slew[index_of(first)] = value(outcome, key + ".s1");
@@ -434,6 +452,7 @@ void read_pass(const Kit& kit, Work& work, const std::vector<Planned>& planned, 
             slew = positive_slew(slew, fmt::format("{} ({}, {})", work.name, outcome.folder.string(), key));
         work.samples[plan.stimulus][plan.point] = sample;
 
+        // Pin capacitance at charge point
         if (plan.charge) {
             std::string what =
                 fmt::format("{} pin {} ({}, {})", work.name, work.inputs[stimulus.input], outcome.folder.string(), key);
@@ -476,7 +495,7 @@ std::vector<std::vector<int>> arc_groups(const Work& work) {
     return out;
 }
 
-// Names of the table values, in the order of table_values
+// Names in table_values order
 std::vector<std::string> table_names(const Work& work) {
     std::vector<std::string> out;
     for (const auto& members : arc_groups(work)) {
@@ -493,7 +512,7 @@ std::vector<std::string> table_names(const Work& work) {
     return out;
 }
 
-// Every table value at a point: per arc the slowest-state tables, then each state's own
+// Table values at a point
 std::vector<double> table_values(const Work& work, const Point& point) {
     std::vector<double> out;
     for (const auto& members : arc_groups(work)) {
@@ -547,6 +566,7 @@ liberty::Cell assemble(const liberty::Header& header, const Work& work) {
     cell.footprint = work.facts.footprint;
     cell.pg_pins = work.facts.pg_pins;
 
+    // Input pins
     for (std::size_t i = 0; i < work.inputs.size(); ++i) {
         liberty::InputPin pin;
         pin.name = work.inputs[i];
@@ -563,6 +583,7 @@ liberty::Cell assemble(const liberty::Header& header, const Work& work) {
         cell.inputs.push_back(pin);
     }
 
+    // Output pins and timing
     auto groups = arc_groups(work);
     for (std::size_t o = 0; o < work.outputs.size(); ++o) {
         const auto& output = work.outputs[o];
@@ -593,6 +614,7 @@ liberty::Cell assemble(const liberty::Header& header, const Work& work) {
         cell.outputs.push_back(pin);
     }
 
+    // Leakage by state and mean
     double total = 0;
     for (State state = 0; state < work.leakage.size(); ++state) {
         double value = work.leakage[state] / header.leakage_unit;
@@ -605,6 +627,7 @@ liberty::Cell assemble(const liberty::Header& header, const Work& work) {
 
 Work prepare(const Kit& kit, const liberty::Group& kit_library, const std::string& kit_liberty,
              const spice::Netlist& netlist, const std::string& short_name, const Options& options) {
+    // Kit facts and netlist
     Work work;
     work.short_name = short_name;
     work.name = kit.cell_name(short_name);
@@ -613,6 +636,7 @@ Work prepare(const Kit& kit, const liberty::Group& kit_library, const std::strin
         throw Error(fmt::format("cell {} is not in the netlist {}", work.name, netlist.origin()));
     work.subckt = netlist.subckt(work.name);
 
+    // Input pins
     for (const auto& pin : work.facts.pins) {
         if (pin.direction == "input") {
             work.inputs.push_back(pin.name);
@@ -622,6 +646,8 @@ Work prepare(const Kit& kit, const liberty::Group& kit_library, const std::strin
         }
     }
     if (work.inputs.empty()) throw Error(fmt::format("{}: cell has no input", work.name));
+
+    // Outputs and their arcs
     for (const auto& pin : work.facts.pins) {
         if (pin.direction != "output") continue;
         if (!pin.three_state.empty())
@@ -641,6 +667,7 @@ Work prepare(const Kit& kit, const liberty::Group& kit_library, const std::strin
     }
     if (work.outputs.empty()) throw Error(fmt::format("{}: cell has no output", work.name));
 
+    // One stimulus per side state
     for (std::size_t o = 0; o < work.outputs.size(); ++o) {
         const auto& arcs_of = work.outputs[o].arcs;
         for (std::size_t a = 0; a < arcs_of.size(); ++a) {
@@ -660,6 +687,7 @@ Work prepare(const Kit& kit, const liberty::Group& kit_library, const std::strin
     work.summary.states = static_cast<int>(work.stimuli.size());
     if (work.stimuli.empty()) throw Error(fmt::format("{}: no input sensitises an output", work.name));
 
+    // Starting grid
     Grid start = options.grid ? *options.grid : Grid{work.facts.slew_index, work.facts.load_index};
     check_grid(start, work.name.c_str());
     work.refinement.emplace(start, options.max_passes, split_limit, signoff_bound);
@@ -678,7 +706,7 @@ std::string library_name(const Kit& kit, const Corner& corner) {
 
 namespace {
 
-// One cell at one corner: the static deck, then a deck a pass until the grid is settled
+// Static deck, then pass decks
 class CellChain : public spice::Chain {
 public:
     CellChain(const Kit& kit, const Corner& corner, const liberty::Header& header, const Options& options, Work work)
@@ -743,9 +771,12 @@ private:
 };
 
 Characterisation collect(const Kit& kit, const Corner& corner, const liberty::Header& header,
-                         std::vector<Work*>& works) {
+                         std::vector<Work*>& works, const Options& options) {
+    // Library header and supplies
     Characterisation result;
     result.library.name = library_name(kit, corner);
+    result.max_passes = options.max_passes;
+    result.grid_given = options.grid.has_value();
     result.library.header = header;
     result.library.operating_conditions = corner.name;
     result.library.voltage = kit.vdd;
@@ -754,6 +785,7 @@ Characterisation collect(const Kit& kit, const Corner& corner, const liberty::He
     for (const auto& port : kit.power_ports) result.library.voltage_map.push_back({port, kit.vdd});
     for (const auto& port : kit.ground_ports) result.library.voltage_map.push_back({port, 0.0});
 
+    // Summary and cell per work
     for (Work* work : works) {
         auto final = work->refinement->final_centres([&](const Point& p) { return table_values(*work, p); });
         auto& summary = work->summary;
@@ -763,6 +795,8 @@ Characterisation collect(const Kit& kit, const Corner& corner, const liberty::He
         summary.worst_check_pct = 100 * final.worst.fraction;
         summary.worst_check_ps = final.worst.absolute * 1e12;
         summary.worst_check_share = final.worst.share;
+
+        // Left out past sign-off bound
         if (final.first_past_bound.bound) {
             const auto& miss = final.first_past_bound;
             summary.written = false;
@@ -771,6 +805,8 @@ Characterisation collect(const Kit& kit, const Corner& corner, const liberty::He
                 100 * miss.fraction, miss.absolute * 1e12, table_names(*work).at(miss.table), miss.centre.slew,
                 miss.centre.load, 100 * signoff_bound.fraction, signoff_bound.absolute * 1e12);
         }
+
+        // Grid size, totals and cell
         summary.slew_points = grid(*work).slew.size();
         summary.load_points = grid(*work).load.size();
         result.processes += summary.processes;
@@ -779,7 +815,7 @@ Characterisation collect(const Kit& kit, const Corner& corner, const liberty::He
         result.cells.push_back(summary);
     }
 
-    // Default slew limit: the range that every written cell's tables cover
+    // Default slew limit
     for (const auto& cell : result.library.cells)
         for (const auto& pin : cell.outputs)
             if (result.library.default_max_transition == 0 || pin.max_transition < result.library.default_max_transition)
@@ -795,7 +831,7 @@ std::vector<Characterisation> characterise(const Kit& kit, const std::vector<con
     if (corners.empty()) throw Error("no corner to characterise");
     auto netlist = spice::Netlist::read(kit.netlist);
 
-    // The kit Liberty of each corner, read once a file
+    // Kit Liberty, once per file
     std::map<std::string, liberty::Group> kit_libraries;
     std::vector<liberty::Header> headers;
     for (const Corner* corner : corners) {
@@ -804,6 +840,7 @@ std::vector<Characterisation> characterise(const Kit& kit, const std::vector<con
         headers.push_back(liberty::read_header(kit_libraries.at(corner->liberty), corner->liberty));
     }
 
+    // Chains by corner and cell
     std::vector<std::unique_ptr<CellChain>> chains;
     for (std::size_t c = 0; c < corners.size(); ++c)
         for (const auto& cell : cells)
@@ -812,16 +849,18 @@ std::vector<Characterisation> characterise(const Kit& kit, const std::vector<con
                                             prepare(kit, kit_libraries.at(corners[c]->liberty), corners[c]->liberty,
                                                     netlist, cell, options)));
 
+    // Run the chains
     std::vector<spice::Chain*> handles;
     for (auto& chain : chains) handles.push_back(chain.get());
     spice::Runner runner(options.runs, kit, options.jobs, options.progress);
     runner.run(handles);
 
+    // Results by corner
     std::vector<Characterisation> results;
     for (std::size_t c = 0; c < corners.size(); ++c) {
         std::vector<Work*> works;
         for (std::size_t k = 0; k < cells.size(); ++k) works.push_back(&chains[c * cells.size() + k]->work());
-        results.push_back(collect(kit, *corners[c], headers[c], works));
+        results.push_back(collect(kit, *corners[c], headers[c], works, options));
     }
     return results;
 }

@@ -41,6 +41,8 @@ struct Characterisation {
     liberty::Library library;
     std::vector<CellSummary> cells;
     int processes = 0, transients = 0;
+    int max_passes = 3;
+    bool grid_given = false;      // every cell started from Options::grid
     std::string ngspice_version;  // for the report, set by the caller
 };
 
@@ -52,7 +54,7 @@ std::vector<Characterisation> characterise(const Kit& kit, const std::vector<con
 Characterisation characterise(const Kit& kit, const Corner& corner, const std::vector<std::string>& cells,
                               const Options& options);
 
-// Library name and file name of a corner
+// Library and file name
 std::string library_name(const Kit& kit, const Corner& corner);
 
 }  // namespace ileff::cells

@@ -97,9 +97,11 @@ public:
     Parser(const std::string& text, const std::vector<std::string>& inputs) : text_(text), inputs_(inputs) {}
 
     NodePtr parse() {
+        // Tokens, at least one
         tokenize();
         if (tokens_.size() == 1) fail("is empty");
 
+        // Whole text, nothing left over
         NodePtr root = parse_disjunction();
         const Token& rest = peek();
         if (rest.kind == TokenKind::close) fail(fmt::format("has an unbalanced ')' at column {}", rest.column));
@@ -139,7 +141,7 @@ private:
                 continue;
             }
 
-            // Operators
+            // Operator characters
             TokenKind kind = TokenKind::end;
             switch (c) {
                 case '!':
@@ -271,15 +273,18 @@ private:
 // ----------------------------------------------------------------------
 
 Function Function::parse(const std::string& text, const std::vector<std::string>& inputs) {
+    // Input count
     if (inputs.size() > max_inputs)
         throw Error(fmt::format("Liberty function \"{}\" has {} inputs, at most {} are supported", text, inputs.size(),
                                 max_inputs));
 
+    // Inputs named once each
     std::set<std::string> seen;
     for (const auto& input : inputs)
         if (!seen.insert(input).second)
             throw Error(fmt::format("Liberty function \"{}\" lists input {} twice", text, input));
 
+    // Parse tree
     Function function;
     function.text_ = text;
     function.inputs_ = inputs;
@@ -313,6 +318,7 @@ std::vector<Arc> arcs(const Function& function, const std::string& output) {
     const int count = static_cast<int>(inputs.size());
     const State states = State(1) << count;
 
+    // One arc per sensitised input
     std::vector<Arc> result;
     for (int index = 0; index < count; ++index) {
         const State bit = State(1) << index;
@@ -321,7 +327,7 @@ std::vector<Arc> arcs(const Function& function, const std::string& output) {
         arc.input_index = index;
         arc.output = output;
 
-        // Side states that sensitise this input
+        // Sensitising side states
         for (State side = 0; side < states; ++side) {
             if (side & bit) continue;
             const bool low = function.eval(side);
@@ -335,7 +341,7 @@ std::vector<Arc> arcs(const Function& function, const std::string& output) {
         }
         if (arc.states.empty()) continue;
 
-        // Sense
+        // Arc sense
         bool inverting = false;
         bool following = false;
         for (const auto& state : arc.states) (state.inverting ? inverting : following) = true;
@@ -356,6 +362,7 @@ std::string when_text(const std::vector<std::string>& inputs, State state, int s
     if (inputs.size() > state_bits)
         throw Error(fmt::format("condition over {} inputs, a state holds at most {}", inputs.size(), state_bits));
 
+    // Levels joined by '&'
     std::string text;
     for (std::size_t index = 0; index < inputs.size(); ++index) {
         if (static_cast<int>(index) == skip) continue;

@@ -10,7 +10,7 @@
 
 namespace ileff::cells {
 
-// Input levels as bits: bit i is the level of inputs[i]
+// Bit i: level of inputs[i]
 using State = std::uint32_t;
 
 // Boolean function in Liberty syntax: ! ' & * | + ^ ( ) 0 1, and a blank as AND
@@ -34,7 +34,7 @@ private:
 enum class Sense { positive_unate, negative_unate, non_unate };
 const char* sense_name(Sense sense);
 
-// One side state of an arc, under which the output follows the input
+// Sensitising side state
 struct ArcState {
     State side = 0;          // levels of the other inputs; the arc input's bit is 0
     bool inverting = false;  // output falls when the input rises
@@ -52,7 +52,7 @@ struct Arc {
 // Arcs of one output: every input that some side state sensitises
 std::vector<Arc> arcs(const Function& function, const std::string& output);
 
-// Condition text for a full input state: "!A&B"
+// Condition text: "!A&B"
 std::string when_text(const std::vector<std::string>& inputs, State state, int skip = -1);
 
 }  // namespace ileff::cells

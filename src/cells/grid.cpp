@@ -49,7 +49,7 @@ bool misses(double estimate, double simulated, const SplitLimit& limit) {
 
 namespace {
 
-// Ranks errors by how far past the limit they stand in its weaker term
+// Excess in the weaker term
 double severity(double fraction, double absolute, const SplitLimit& limit) {
     double by_fraction = limit.fraction > 0 ? fraction / limit.fraction : INFINITY;
     double by_absolute = limit.absolute > 0 ? absolute / limit.absolute : INFINITY;
@@ -75,15 +75,20 @@ Check centre_check(const Grid& grid, std::size_t i, std::size_t j) {
 }  // namespace
 
 std::vector<Check> checks(const Grid& grid) {
+    // Cell centres
     std::vector<Check> out;
     for (std::size_t i = 0; i < grid.slew_intervals(); ++i)
         for (std::size_t j = 0; j < grid.load_intervals(); ++j) out.push_back(centre_check(grid, i, j));
+
+    // Outer load lines
     for (double load : {grid.load.front(), grid.load.back()})
         for (std::size_t i = 0; i < grid.slew_intervals(); ++i)
             out.push_back({{(grid.slew[i] + grid.slew[i + 1]) / 2, load},
                            {{grid.slew[i], load}, {grid.slew[i + 1], load}},
                            static_cast<int>(i),
                            -1});
+
+    // Outer slew lines
     for (double slew : {grid.slew.front(), grid.slew.back()})
         for (std::size_t j = 0; j < grid.load_intervals(); ++j)
             out.push_back({{slew, (grid.load[j] + grid.load[j + 1]) / 2},
@@ -97,6 +102,8 @@ CentreError check_error(const Check& check, const TableValues& values, const Spl
                         const SplitLimit& bound) {
     CentreError worst;
     worst.centre = check.middle;
+
+    // Values at ends and middle
     std::vector<std::vector<double>> ends;
     for (const auto& point : check.ends) ends.push_back(values(point));
     std::vector<double> middle = values(check.middle);
@@ -104,6 +111,7 @@ CentreError check_error(const Check& check, const TableValues& values, const Spl
         if (end.size() != middle.size()) throw Error("refinement: table values differ in count between points");
     if (middle.empty() || ends.empty()) throw Error("refinement: no table value at a point");
 
+    // Worst table value
     double worst_severity = -1;
     for (std::size_t k = 0; k < middle.size(); ++k) {
         double estimate = 0;
@@ -152,8 +160,9 @@ std::vector<Point> Refinement::needed() const {
 
 namespace {
 
-// Parts for an interval whose error is share times the limit: error falls
-// with the square of the interval
+// Parts for an interval whose error is share times the limit. Error falls
+// with the square of the interval; with the factor 1.25 a part predicts at
+// most 80% of the limit, unless the cap of four parts binds.
 int parts_for(double share) {
     return std::clamp(static_cast<int>(std::ceil(std::sqrt(share * 1.25))), 2, 4);
 }
@@ -162,11 +171,14 @@ int parts_for(double share) {
 
 void cap_parts(std::map<std::size_t, int>& parts, const std::map<std::size_t, double>& excess, std::size_t points,
                std::size_t max_points) {
+    // Furthest past the limit first
     std::vector<std::pair<double, std::size_t>> order;
     for (const auto& [interval, count] : parts) order.push_back({excess.at(interval), interval});
     std::sort(order.begin(), order.end(), [](const auto& a, const auto& b) {
         return a.first > b.first || (a.first == b.first && a.second < b.second);
     });
+
+    // Keep cuts while room lasts
     std::size_t room = max_points > points ? max_points - points : 0;
     std::map<std::size_t, int> kept;
     for (const auto& [share, interval] : order) {
@@ -184,13 +196,14 @@ std::size_t Refinement::finish_pass(const TableValues& values) {
     ++passes_;
     sampled_grid_ = grid_;
 
-    // Table values along every grid line, for the curvature of each axis
+    // Table values at grid points
     std::size_t rows = grid_.slew.size(), columns = grid_.load.size();
     std::vector<std::vector<std::vector<double>>> at(rows, std::vector<std::vector<double>>(columns));
     for (std::size_t i = 0; i < rows; ++i)
         for (std::size_t j = 0; j < columns; ++j) at[i][j] = values({grid_.slew[i], grid_.load[j]});
     std::size_t tables = at[0][0].size();
 
+    // Predicted excess along each axis
     auto along_slew = [&](std::size_t i, std::size_t j) {
         double worst = -1;
         for (std::size_t column : {j, j + 1})
@@ -212,6 +225,7 @@ std::size_t Refinement::finish_pass(const TableValues& values) {
         return worst;
     };
 
+    // Cuts by interval
     std::map<std::size_t, int> slew_parts, load_parts;
     std::map<std::size_t, double> slew_excess, load_excess;
     auto mark = [](std::map<std::size_t, int>& parts, std::map<std::size_t, double>& excess, std::size_t interval,
@@ -220,6 +234,7 @@ std::size_t Refinement::finish_pass(const TableValues& values) {
         excess[interval] = std::max(excess[interval], share);
     };
 
+    // Judge new checks
     std::size_t missed = 0;
     for (const auto& check : checks(grid_)) {
         if (judged_.count(check.middle)) continue;
@@ -228,6 +243,7 @@ std::size_t Refinement::finish_pass(const TableValues& values) {
         if (!error.split) continue;
         ++missed;
 
+        // Centre, then outer-line midpoints
         if (check.slew_interval >= 0 && check.load_interval >= 0) {
             auto i = static_cast<std::size_t>(check.slew_interval), j = static_cast<std::size_t>(check.load_interval);
             double by_slew = along_slew(i, j), by_load = along_load(i, j);
@@ -245,6 +261,7 @@ std::size_t Refinement::finish_pass(const TableValues& values) {
         }
     }
 
+    // Capped cuts, split or stop
     cap_parts(slew_parts, slew_excess, grid_.slew.size(), max_points_);
     cap_parts(load_parts, load_excess, grid_.load.size(), max_points_);
     if (missed == 0 || passes_ >= max_passes_ || (slew_parts.empty() && load_parts.empty()))
@@ -272,10 +289,13 @@ Refinement::Final Refinement::final_centres(const TableValues& values) const {
 Grid split(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
            const std::map<std::size_t, int>& load_parts) {
     auto refine = [](const std::vector<double>& axis, const std::map<std::size_t, int>& marked) {
+        // Marks inside the axis
         for (const auto& [interval, parts] : marked) {
             if (interval + 1 >= axis.size()) throw Error("refinement: interval beyond the last index point");
             if (parts < 1) throw Error("refinement: an interval needs at least one part");
         }
+
+        // Axis with the cut points
         std::vector<double> out;
         for (std::size_t i = 0; i < axis.size(); ++i) {
             out.push_back(axis[i]);
@@ -295,7 +315,7 @@ double interval_excess(const std::vector<double>& axis, const std::vector<double
     if (interval + 1 >= axis.size()) throw Error("refinement: interval beyond the last index point");
     if (axis.size() < 3) return -1;
 
-    // Three points around the interval: its own two and one neighbour
+    // Curvature, one or two triples
     std::size_t first = interval + 2 < axis.size() ? interval : interval - 1;
     double x0 = axis[first], x1 = axis[first + 1], x2 = axis[first + 2];
     double f0 = values[first], f1 = values[first + 1], f2 = values[first + 2];
@@ -306,6 +326,7 @@ double interval_excess(const std::vector<double>& axis, const std::vector<double
         if (std::fabs(other) > std::fabs(curvature)) curvature = other;
     }
 
+    // Midpoint error of the interval
     double width = axis[interval + 1] - axis[interval];
     double error = std::fabs(curvature) * width * width / 8;
     double level = std::min(std::fabs(values[interval]), std::fabs(values[interval + 1]));

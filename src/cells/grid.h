@@ -31,7 +31,7 @@ struct Grid {
 // Throws unless both axes hold at least two strictly increasing positive values
 void check_grid(const Grid& grid, const char* origin);
 
-// Refinement limit: half of the sign-off bound of 5% or 2 ps
+// Error limit; the default fraction is half the 5% sign-off bound
 struct SplitLimit {
     double fraction = 0.025;
     double absolute = 0;  // in the table's unit (1 ps in library time units)
@@ -42,14 +42,14 @@ struct SplitLimit {
 bool misses(double estimate, double simulated, const SplitLimit& limit);
 double relative_error(double estimate, double simulated);
 
-// New grid with each marked interval cut into the given number of equal parts
+// Cut marked intervals evenly
 Grid split(const Grid& grid, const std::map<std::size_t, int>& slew_parts,
            const std::map<std::size_t, int>& load_parts);
 
 // Midpoint error of linear interpolation on one interval, predicted from the
-// second divided difference over it and a neighbouring point, as a multiple
-// of the split limit (1 is at the limit). Negative when the axis has fewer
-// than three points.
+// second divided difference over it and a neighbouring point (the larger of
+// the two where both exist), as a multiple of the split limit (1 is at the
+// limit). Negative when the axis has fewer than three points.
 double interval_excess(const std::vector<double>& axis, const std::vector<double>& values, std::size_t interval,
                        const SplitLimit& limit);
 
@@ -63,7 +63,7 @@ struct Check {
     int load_interval = -1;
 };
 
-// Centres of every cell and midpoints of every interval on the four outer lines
+// Cell centres and outer-line midpoints
 std::vector<Check> checks(const Grid& grid);
 
 // Error of a check against its estimate, over every table value at once;
@@ -77,7 +77,7 @@ struct CentreError {
     std::size_t table = 0;  // index of the worst table value
 };
 
-// Every table value of a cell at one point, in a fixed order
+// All table values, fixed order
 using TableValues = std::function<std::vector<double>(const Point&)>;
 
 CentreError check_error(const Check& check, const TableValues& values, const SplitLimit& limit,
@@ -138,7 +138,7 @@ double settle_at_load(double low_load, double high_load, double settle_low, doub
 // Interval of an axis that holds a value; below the axis the first, past it the last
 std::size_t bracket(const std::vector<double>& axis, double value);
 
-// Smallest value at the four grid points of the cell that holds a point
+// Smallest of the cell's corners
 double smallest_around(const Grid& grid, const Point& point, const std::function<double(const Point&)>& value);
 
 // Keeps an axis within max_points: the intervals furthest past the limit

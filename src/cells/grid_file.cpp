@@ -18,10 +18,12 @@ Grid read_grid(const std::filesystem::path& file) {
         throw Error(fmt::format("{}:{}: {}", file.string(), error.source().begin.line, error.description()));
     }
 
+    // Only slew and load
     for (const auto& [key, node] : table)
         if (key.str() != "slew" && key.str() != "load")
             throw Error(fmt::format("{}:{}: unknown key '{}'", file.string(), node.source().begin.line, key.str()));
 
+    // Axes as numbers
     auto axis = [&](const char* name) {
         const auto* array = table[name].as_array();
         if (!array) throw Error(fmt::format("{}: '{}' must be a list of numbers", file.string(), name));

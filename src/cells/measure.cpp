@@ -88,6 +88,7 @@ std::string charge_measure(const std::string& name, const std::string& source, d
 }
 
 std::string delivered_power(const std::string& name, const std::vector<std::pair<std::string, double>>& sources) {
+    // Nonzero sources only
     std::string sum;
     for (const auto& [source, level] : sources) {
         if (!std::isfinite(level)) throw Error(fmt::format("source {} has no level", source));

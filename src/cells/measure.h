@@ -46,7 +46,7 @@ std::string settle_measure(const std::string& name, const std::string& input_nod
                            const std::string& output_node, double band, Edge output_edge, double input_level,
                            double from);
 
-// meas line: charge that a voltage source delivers between two times
+// meas line: source charge
 std::string charge_measure(const std::string& name, const std::string& source, double from, double to);
 
 // let line: power that voltage sources deliver at their levels, -sum(V x I)
@@ -67,7 +67,7 @@ void check_settled(double level, double rail, double vdd, const std::string& wha
 // input reads a negative integral. A result that is not positive throws.
 double pin_capacitance(double source_charge, Edge edge, double vdd, const std::string& what);
 
-// An output slew that is not positive throws; returns it otherwise
+// Slew, or throws unless positive
 double positive_slew(double seconds, const std::string& what);
 
 // echo line read back by the log check: ileff: KEY = VALUE

@@ -35,7 +35,7 @@ struct Arguments {
     int passes = 3;
 };
 
-// A folder must exist or be made, and take a new file
+// Folder made and writable
 void check_writable(const fs::path& folder, const std::string& what) {
     std::error_code error;
     fs::create_directories(folder, error);
@@ -69,6 +69,7 @@ public:
     }
 
     void commit() {
+        // Renames with interrupts held
         spice::HeldInterrupts hold;
         if (spice::interrupt_signal()) throw spice::Interrupted(spice::interrupt_signal());
         for (const auto& [partial, final] : files_) {
@@ -102,12 +103,14 @@ int run(const Arguments& args) {
     }
     if (cells.empty()) throw Error("no cells given (--cells or --set)");
 
+    // Corners to run
     std::vector<const Corner*> corners;
     if (args.corners.empty())
         for (const auto& corner : kit.corners) corners.push_back(&corner);
     else
         for (const auto& name : args.corners) corners.push_back(&kit.corner(name));
 
+    // Run options
     cells::Options options;
     options.decks = args.decks;
     options.runs = args.runs;
@@ -122,11 +125,12 @@ int run(const Arguments& args) {
     for (const Corner* corner : corners) check_writable(fs::path(args.out) / corner->name, "output folder");
     std::string version = spice::ngspice_version(fs::path(args.runs) / kit.name);
 
+    // Characterise all cells
     auto start = std::chrono::steady_clock::now();
     std::cerr << fmt::format("ileff: {}: {} cells at {} corners, {}\n", kit.name, cells.size(), corners.size(), version);
     auto results = cells::characterise(kit, corners, cells, options);
 
-    // Liberty and report of each corner
+    // Liberty and report per corner
     int left_out = 0;
     Staged staged;
     for (std::size_t c = 0; c < corners.size(); ++c) {
@@ -142,6 +146,7 @@ int run(const Arguments& args) {
         if (result.library.cells.empty())
             throw Error(fmt::format("{} {}: every cell was left out; no Liberty written", kit.name, corner->name));
 
+        // Liberty comments and staged files
         result.library.comments = {
             fmt::format("Written by ileff characterise from its own ngspice runs on {} ({}).", kit.process,
                         kit.library),
@@ -153,6 +158,7 @@ int run(const Arguments& args) {
     }
     staged.commit();
 
+    // Summary lines
     for (std::size_t c = 0; c < corners.size(); ++c)
         std::cerr << fmt::format("ileff: wrote {} ({} processes, {} transients)\n",
                                  (fs::path(args.out) / corners[c]->name).string(), results[c].processes,
@@ -170,6 +176,8 @@ void add_characterise(CLI::App& app, std::function<int()>& action, const Folders
     args->kits = folders.kits;
     args->decks = folders.decks;
     args->runs = folders.runs;
+
+    // Subcommand and options
     auto* command = app.add_subcommand("characterise", "characterise cells into Liberty at the kit's corners");
     command->add_option("--kit", args->kit, "kit description name (KITS/NAME.toml)")->required();
     command->add_option("--corner", args->corners, "corner name; default every corner of the kit");

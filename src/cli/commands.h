@@ -10,7 +10,7 @@
 
 namespace ileff::cli {
 
-// Data folders of the project, found from the program's own path
+// Project data folders
 struct Folders {
     std::string kits, decks, runs;
 };

@@ -11,8 +11,9 @@
 
 namespace ileff::cli {
 
-// The build folder lies at ILEFF_DATA_RELATIVE from the source tree, and the
-// program in the build folder
+// The source tree lies at ILEFF_DATA_RELATIVE from the build folder, which
+// holds the program. The working folder stands in when /proc/self/exe cannot
+// be read.
 Folders default_folders() {
     namespace fs = std::filesystem;
     std::error_code error;
@@ -24,6 +25,7 @@ Folders default_folders() {
 }  // namespace ileff::cli
 
 int main(int argc, char** argv) {
+    // Program and subcommands
     CLI::App app{"ileff: cell, device and path models from ngspice on open process kits"};
     app.set_version_flag("--version", std::string("ileff ") + ILEFF_COMMIT, "print the commit ileff was built from");
     app.require_subcommand(1);
@@ -32,12 +34,14 @@ int main(int argc, char** argv) {
     ileff::cli::add_characterise(app, action, folders);
     ileff::cli::add_netlist(app, action, folders);
 
+    // Command line
     try {
         app.parse(argc, argv);
     } catch (const CLI::ParseError& error) {
         return app.exit(error);
     }
 
+    // Action and exit code
     try {
         return action();
     } catch (const ileff::spice::Interrupted& error) {

@@ -4,6 +4,7 @@
 #include <iostream>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "cli/commands.h"
 #include "kit/kit.h"
@@ -23,6 +24,7 @@ void add_netlist(CLI::App& app, std::function<int()>& action, const Folders& fol
     command->add_option("--kits", args->kits, "kit descriptions folder")->capture_default_str();
     command->callback([args, &action]() {
         action = [args]() {
+            // Devices with W and L
             Kit kit = load_kit(args->kits, args->kit);
             auto netlist = spice::Netlist::read(kit.netlist);
             const auto& subckt = netlist.subckt(kit.cell_name(args->cell));

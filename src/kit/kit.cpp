@@ -98,7 +98,7 @@ public:
         return out;
     }
 
-    // Entries of [[path]], each left to a Reader of its own
+    // Entries of [[path]]
     std::vector<const toml::table*> entries(const std::string& path, bool may_be_absent) {
         const toml::node* found = find(path);
         const auto* array = found ? found->as_array() : nullptr;
@@ -119,7 +119,7 @@ public:
         return out;
     }
 
-    // Optional table taken whole, its keys free-form
+    // Optional free-form table
     const toml::table* free_table(const std::string& path) {
         const toml::node* found = find(path);
         if (found && !found->is_table()) fault(fmt::format("{}: key '{}' must be a table", origin_, path));
@@ -128,6 +128,7 @@ public:
 
     // Throws on the first key not read, in file order, else on the first fault
     void finish() const {
+        // Unknown keys, file order
         std::vector<std::pair<toml::source_index, std::string>> unknown;
         unread(table_, prefix_, unknown);
         if (!unknown.empty()) {
@@ -138,7 +139,7 @@ public:
     }
 
 private:
-    // Notes the node at path and the tables on the way to it
+    // Mark node and parents
     const toml::node* find(const std::string& path) {
         for (auto dot = path.find('.'); dot != std::string::npos; dot = path.find('.', dot + 1)) {
             const toml::node* step = table_.at_path(std::string_view(path).substr(0, dot)).node();
@@ -186,10 +187,13 @@ private:
 std::string expand(const std::string& text) {
     std::string out;
     for (std::size_t i = 0; i < text.size(); ++i) {
+        // Plain characters
         if (text[i] != '$') {
             out += text[i];
             continue;
         }
+
+        // Name, braced or bare
         std::size_t start = i + 1;
         bool braced = start < text.size() && text[start] == '{';
         if (braced) ++start;
@@ -198,6 +202,8 @@ std::string expand(const std::string& text) {
         std::string name = text.substr(start, end - start);
         if (name.empty() || (braced && (end >= text.size() || text[end] != '}')))
             throw Error(fmt::format("bad variable reference in '{}'", text));
+
+        // Value from the environment
         const char* value = std::getenv(name.c_str());
         if (!value || !*value)
             throw Error(fmt::format("environment variable {} is not set (needed by '{}')", name, text));
@@ -239,6 +245,7 @@ bool Kit::is_ground(const std::string& port) const {
 }
 
 Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) {
+    // Kit file
     auto file = kits_folder / (name + ".toml");
     if (name.empty() || name.find('/') != std::string::npos || !std::filesystem::is_regular_file(file)) {
         std::string known;
@@ -249,6 +256,7 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
     auto table = read_toml(file);
     Reader read{table, file.string(), file.string()};
 
+    // Top-level keys
     Kit kit;
     kit.name = name;
     kit.process = read.text("process");
@@ -273,12 +281,14 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
     auto corners = read.entries("corner", false);
     read.finish();
 
+    // Start-up files
     for (std::size_t i = 0; i < startup.size(); ++i) {
         Reader item{*startup[i], file.string(), fmt::format("{} [[startup]] {}", file.string(), i + 1), "startup."};
         kit.startup.push_back({item.text("source"), item.text("target")});
         item.finish();
     }
 
+    // Corner entries
     for (std::size_t i = 0; i < corners.size(); ++i) {
         Reader item{*corners[i], file.string(), fmt::format("{} [[corner]] {}", file.string(), i + 1), "corner."};
         Corner corner;
@@ -288,12 +298,14 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
         corner.models = item.texts("models");
         item.finish();
 
+        // Names unique
         for (const auto& other : kit.corners)
             if (other.name == corner.name)
                 throw Error(fmt::format("{}: corner {} given twice", file.string(), corner.name));
         kit.corners.push_back(corner);
     }
 
+    // Environment table
     if (environment) {
         for (const auto& [key, value] : *environment) {
             auto text = value.value<std::string>();
@@ -302,24 +314,27 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
         }
     }
 
+    // Inner device pattern
     if (kit.inner_device.find("{instance}") == std::string::npos ||
         kit.inner_device.find("{model}") == std::string::npos)
         throw Error(fmt::format("{}: devices.inner must hold {{instance}} and {{model}}", file.string()));
 
-    // Paths
+    // Expand and check paths
     kit.netlist = expand(kit.netlist);
     kit.lef = expand(kit.lef);
     kit.magicrc = expand(kit.magicrc);
-    for (const auto& path : {kit.netlist, kit.lef})
+    for (const auto& path : {kit.netlist, kit.lef, kit.magicrc})
         if (!std::filesystem::is_regular_file(path))
             throw Error(fmt::format("{}: file not found: {}", file.string(), path));
 
+    // Start-up files exist
     for (auto& startup_file : kit.startup) {
         startup_file.source = expand(startup_file.source);
         if (!std::filesystem::is_regular_file(startup_file.source))
             throw Error(fmt::format("{}: start-up file not found: {}", file.string(), startup_file.source));
     }
 
+    // Corner Liberty and models
     for (auto& corner : kit.corners) {
         corner.liberty = expand(corner.liberty);
         for (auto& line : corner.models) line = expand(line);
@@ -331,11 +346,14 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
 }
 
 CellList load_cells(const std::filesystem::path& kits_folder, const std::string& name) {
+    // Cell list file
     auto file = kits_folder / (name + ".cells.toml");
     if (!std::filesystem::is_regular_file(file))
         throw Error(fmt::format("unknown kit '{}': no cell list {}", name, file.string()));
     auto table = read_toml(file);
     Reader read{table, file.string(), file.string()};
+
+    // All four lists
     CellList list;
     list.brief = read.texts("brief");
     list.support = read.texts("support");

@@ -30,6 +30,8 @@ std::size_t decimal_length(const std::string& text) {
         while (at < text.size() && std::isdigit(static_cast<unsigned char>(text[at]))) ++at;
         return at - start;
     };
+
+    // Sign, digits and point
     std::size_t at = 0;
     if (at < text.size() && (text[at] == '+' || text[at] == '-')) ++at;
     std::size_t mantissa = digits(at);
@@ -38,6 +40,8 @@ std::size_t decimal_length(const std::string& text) {
         mantissa += digits(at);
     }
     if (mantissa == 0) return 0;
+
+    // Exponent with its digits
     if (at < text.size() && (text[at] == 'e' || text[at] == 'E')) {
         std::size_t exponent = at + 1;
         if (exponent < text.size() && (text[exponent] == '+' || text[exponent] == '-')) ++exponent;

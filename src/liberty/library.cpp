@@ -22,7 +22,7 @@ namespace {
 // Value helpers
 // ----------------------------------------------------------------------
 
-// Whole text as one finite number, or false
+// Finite number, whole text
 bool to_number(const std::string& text, double& value) {
     std::string item = trim(text);
     if (item.empty()) return false;
@@ -32,7 +32,7 @@ bool to_number(const std::string& text, double& value) {
     return stop == item.c_str() + item.size() && errno != ERANGE && std::isfinite(value);
 }
 
-// Digits, sign, point and exponent only, so "nan" and "1ns" are not plain
+// Digits, sign, point and exponent only: "nan" and "1ns" are not plain
 bool plain_number(const std::string& text) {
     if (text.empty()) return false;
     for (char c : text)
@@ -66,7 +66,7 @@ double unit_value(const std::string& text, char base) {
     return number * prefix_scale(suffix.substr(0, suffix.size() - 1));
 }
 
-// Name or value in the form the writer can emit unquoted
+// Writable without quotes
 bool bare_name(const std::string& text) {
     if (text.empty()) return false;
     for (char c : text)
@@ -114,6 +114,7 @@ Header read_header(const Group& library, const std::string& origin) {
         header.simple.emplace_back(name, attribute.values.front());
     }
 
+    // Capacitive load unit as written
     const Attribute* load = library.attribute("capacitive_load_unit");
     if (!load)
         throw Error(fmt::format("{}:{}: library '{}' has no capacitive_load_unit attribute", origin, library.line,
@@ -139,6 +140,7 @@ Header read_header(const Group& library, const std::string& origin) {
     header.voltage_unit = unit("voltage_unit", 'v', "\"1V\" or \"1mV\"");
     header.leakage_unit = unit("leakage_power_unit", 'w', "\"1nW\" or \"1pW\"");
 
+    // Capacitance unit in SI
     double load_scale = 0;
     double load_count = 0;
     if (!to_number(load->values[0], load_count) || load_count <= 0 ||
@@ -168,6 +170,7 @@ Header read_header(const Group& library, const std::string& origin) {
     header.slew_upper_rise = percent("slew_upper_threshold_pct_rise");
     header.slew_upper_fall = percent("slew_upper_threshold_pct_fall");
 
+    // Slew thresholds in order
     auto ordered = [&](double lower_value, double upper_value, const char* lower_name, const char* upper_name) {
         if (lower_value >= upper_value)
             throw Error(fmt::format("{}:{}: {} must lie below {}", origin, library.attribute(lower_name)->line,
@@ -178,6 +181,7 @@ Header read_header(const Group& library, const std::string& origin) {
     ordered(header.slew_lower_fall, header.slew_upper_fall, "slew_lower_threshold_pct_fall",
             "slew_upper_threshold_pct_fall");
 
+    // Slew derate
     const Attribute& derate = *library.attribute("slew_derate_from_library");
     if (!to_number(derate.values.front(), header.slew_derate))
         throw Error(fmt::format("{}:{}: slew_derate_from_library '{}' is not a number", origin, derate.line,
@@ -201,7 +205,7 @@ std::string optional_text(const Group& group, const std::string& name) {
     return attribute->values.front();
 }
 
-// Index of one axis: the table's own, else its template's
+// Table index, else template index
 std::vector<double> table_index(const Group& table, const Group& table_template, const std::string& index,
                                 const std::string& where) {
     const Attribute* attribute = table.attribute(index);
@@ -221,6 +225,7 @@ std::vector<double> table_index(const Group& table, const Group& table_template,
 }  // namespace
 
 CellFacts read_cell(const Group& library, const std::string& cell, const std::string& origin) {
+    // Cell group
     const Group* group = library.group("cell", cell);
     if (!group) throw Error(fmt::format("{}: cell '{}' is not in library '{}'", origin, cell, library.name()));
     std::string where = fmt::format("{}: cell '{}'", origin, cell);
@@ -228,17 +233,19 @@ CellFacts read_cell(const Group& library, const std::string& cell, const std::st
     CellFacts facts;
     facts.name = cell;
 
+    // Area and footprint
     const Attribute* area = group->attribute("area");
     if (!area) throw Error(fmt::format("{}:{}: cell '{}' has no area", origin, group->line, cell));
     if (area->values.size() != 1 || !to_number(area->values.front(), facts.area) || facts.area < 0)
         throw Error(fmt::format("{}:{}: area of cell '{}' is not a number of zero or more", origin, area->line, cell));
     facts.footprint = optional_text(*group, "cell_footprint");
 
-    // Power pins and signal pins
+    // Power pins
     for (const Group* pg_pin : group->groups_of("pg_pin"))
         for (const auto& name : pg_pin->names)
             facts.pg_pins.push_back({name, optional_text(*pg_pin, "pg_type"), optional_text(*pg_pin, "voltage_name")});
 
+    // Signal pins
     for (const Group* pin : group->groups_of("pin")) {
         for (const auto& name : pin->names) {
             PinFacts facts_of_pin;
@@ -253,7 +260,7 @@ CellFacts read_cell(const Group& library, const std::string& cell, const std::st
         }
     }
 
-    // First delay table, in pin order and then timing order
+    // First delay table
     const Group* table = nullptr;
     for (const Group* pin : group->groups_of("pin")) {
         if (lower(optional_text(*pin, "direction")) != "output") continue;
@@ -309,6 +316,7 @@ CellFacts read_cell(const Group& library, const std::string& cell, const std::st
 namespace {
 
 void check_table(const Table& table, const std::string& what) {
+    // Table shape
     if (table.slew.empty() || table.load.empty())
         throw Error(
             fmt::format("{}: empty table ({} slew and {} load points)", what, table.slew.size(), table.load.size()));
@@ -316,6 +324,8 @@ void check_table(const Table& table, const std::string& what) {
         table.values.cols() != static_cast<Eigen::Index>(table.load.size()))
         throw Error(fmt::format("{}: values are {}x{} but the indices give {}x{}", what, table.values.rows(),
                                 table.values.cols(), table.slew.size(), table.load.size()));
+
+    // Finite, increasing axes
     auto increasing = [&](const std::vector<double>& axis, const char* name) {
         for (std::size_t i = 0; i < axis.size(); ++i) {
             if (!std::isfinite(axis[i]))
@@ -331,12 +341,15 @@ void check_table(const Table& table, const std::string& what) {
 
 // Interval of x on axis and the fraction into it, which falls outside [0, 1] off the grid
 void locate(const std::vector<double>& axis, double x, std::size_t& lower_point, double& fraction) {
+    // Single point
     std::size_t count = axis.size();
     if (count == 1) {
         lower_point = 0;
         fraction = 0;
         return;
     }
+
+    // Interval, ends beyond grid
     if (x <= axis[0])
         lower_point = 0;
     else if (x >= axis[count - 2])
@@ -353,6 +366,7 @@ double lookup(const Table& table, double slew, double load) {
     if (!std::isfinite(slew) || !std::isfinite(load))
         throw Error(fmt::format("table lookup: slew {} and load {} must be finite", slew, load));
 
+    // Bracket both axes
     std::size_t row = 0, column = 0;
     double row_fraction = 0, column_fraction = 0;
     locate(table.slew, slew, row, row_fraction);
@@ -360,6 +374,7 @@ double lookup(const Table& table, double slew, double load) {
     std::size_t next_row = table.slew.size() == 1 ? row : row + 1;
     std::size_t next_column = table.load.size() == 1 ? column : column + 1;
 
+    // Bilinear blend
     const Eigen::MatrixXd& v = table.values;
     auto r = static_cast<Eigen::Index>(row), c = static_cast<Eigen::Index>(column);
     auto r1 = static_cast<Eigen::Index>(next_row), c1 = static_cast<Eigen::Index>(next_column);
@@ -382,6 +397,7 @@ public:
         where_ = fmt::format("Liberty writer: library '{}'", library_.name);
         collect_templates();
 
+        // Library line and comments
         line(0, fmt::format("library ({}) {{", name(library_.name, "library name")));
         for (std::size_t i = 0; i < library_.comments.size(); ++i) {
             const std::string& comment = library_.comments[i];
@@ -389,6 +405,8 @@ public:
                 throw Error(fmt::format("{}: comment line {} holds '*/' or a line break", where_, i + 1));
             line(1, fmt::format("/* {} */", comment));
         }
+
+        // Header, templates and cells
         line(1, "delay_model : table_lookup ;");
         header();
         conditions();
@@ -438,6 +456,7 @@ private:
     }
 
     void conditions() {
+        // Nominal values
         std::string process = number(library_.process, "process");
         std::string temperature = number(library_.temperature, "temperature");
         std::string voltage = number(library_.voltage, "voltage");
@@ -445,6 +464,7 @@ private:
         line(1, fmt::format("nom_temperature : {} ;", temperature));
         line(1, fmt::format("nom_voltage : {} ;", voltage));
 
+        // Operating conditions and slew limit
         std::string conditions = name(library_.operating_conditions, "operating_conditions name");
         line(1, fmt::format("operating_conditions ({}) {{", conditions));
         line(2, fmt::format("process : {} ;", process));
@@ -455,12 +475,13 @@ private:
         std::string transition = number(library_.default_max_transition, "default_max_transition");
         if (library_.default_max_transition > 0) line(1, fmt::format("default_max_transition : {} ;", transition));
 
+        // Supply voltages
         for (const auto& [supply, value] : library_.voltage_map)
             line(1, fmt::format("voltage_map ({}, {}) ;", name(supply, "voltage_map name"),
                                 number(value, "voltage_map " + supply)));
     }
 
-    // Table shapes in order of first use
+    // Table templates by shape
     static std::string template_name(const Table& table) {
         return fmt::format("delay_template_{}x{}", table.slew.size(), table.load.size());
     }
@@ -495,13 +516,14 @@ private:
         }
     }
 
-    // Cells
+    // Cells and pins
     void write_cell(const Cell& cell) {
         std::string cell_name = name(cell.name, "cell name");
         std::string saved = where_;
         where_ = fmt::format("{}, cell '{}'", saved, cell.name);
         if (cell.inputs.empty() && cell.outputs.empty()) throw Error(fmt::format("{}: the cell has no pins", where_));
 
+        // Cell attributes and leakage
         line(1, fmt::format("cell ({}) {{", cell_name));
         line(2, fmt::format("area : {} ;", number(cell.area, "area")));
         if (!cell.footprint.empty()) line(2, fmt::format("cell_footprint : {} ;", quoted(cell.footprint, "footprint")));
@@ -514,6 +536,7 @@ private:
             line(2, "}");
         }
 
+        // Power pins
         for (const auto& pg_pin : cell.pg_pins) {
             line(2, fmt::format("pg_pin ({}) {{", name(pg_pin.name, "pg_pin name")));
             if (!pg_pin.pg_type.empty()) line(3, fmt::format("pg_type : {} ;", name(pg_pin.pg_type, "pg_type")));
@@ -522,6 +545,7 @@ private:
             line(2, "}");
         }
 
+        // Input pins
         for (const auto& input : cell.inputs) {
             std::string pin = name(input.name, "input pin name");
             std::string what = "pin " + input.name + " ";
@@ -534,6 +558,7 @@ private:
             line(2, "}");
         }
 
+        // Output pins
         for (const auto& output : cell.outputs) write_output(cell, output);
         line(1, "}");
         where_ = saved;
@@ -545,6 +570,7 @@ private:
     }
 
     void write_output(const Cell& cell, const OutputPin& output) {
+        // Pin attributes and limits
         line(2, fmt::format("pin ({}) {{", name(output.name, "output pin name")));
         line(3, "direction : output ;");
         if (!output.function.empty()) line(3, fmt::format("function : {} ;", quoted(output.function, "function")));
@@ -557,9 +583,12 @@ private:
         if (output.max_transition > 0) line(3, fmt::format("max_transition : {} ;", max_transition));
         related(output.related_power_pin, output.related_ground_pin);
 
+        // Timing groups
         for (const auto& timing : output.timing) {
             std::string what = fmt::format("pin {} timing from {}{}", output.name, timing.related_pin,
                                            timing.when.empty() ? "" : " when " + timing.when);
+
+            // Related pin known, tables present
             bool known = std::any_of(cell.inputs.begin(), cell.inputs.end(),
                                      [&](const InputPin& pin) { return pin.name == timing.related_pin; }) ||
                          std::any_of(cell.outputs.begin(), cell.outputs.end(),
@@ -570,6 +599,7 @@ private:
             if (!timing.has_rise && !timing.has_fall)
                 throw Error(fmt::format("{}: {}: neither rise nor fall tables are marked present", where_, what));
 
+            // Group text
             line(3, "timing () {");
             line(4, fmt::format("related_pin : {} ;", quoted(timing.related_pin, "related_pin")));
             if (!timing.sense.empty()) line(4, fmt::format("timing_sense : {} ;", name(timing.sense, "timing_sense")));
@@ -601,13 +631,17 @@ private:
     }
 
     void table(const char* type, const Table& table, const std::string& what) {
+        // Checked, and named in errors
         std::string table_what = fmt::format("{}: {} {}", where_, what, type);
         check_table(table, table_what);
         where_.swap(table_what);
 
+        // Group and indices
         line(4, fmt::format("{} ({}) {{", type, template_name(table)));
         line(5, fmt::format("index_1 (\"{}\") ;", list(table.slew, "index_1 point")));
         line(5, fmt::format("index_2 (\"{}\") ;", list(table.load, "index_2 point")));
+
+        // Values, one row a line
         for (Eigen::Index row = 0; row < table.values.rows(); ++row) {
             std::vector<double> values(static_cast<std::size_t>(table.values.cols()));
             for (Eigen::Index column = 0; column < table.values.cols(); ++column)

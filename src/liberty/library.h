@@ -13,7 +13,7 @@
 
 namespace ileff::liberty {
 
-// Header of the kit's own Liberty, kept as written and also in SI
+// Kit Liberty header
 struct Header {
     std::vector<std::pair<std::string, std::string>> simple;  // name, value as written
     std::string capacitive_load_unit[2];                      // "1", "pf"
@@ -62,7 +62,7 @@ struct CellFacts {
 // Throws when the cell is absent or a fact is missing
 CellFacts read_cell(const Group& library, const std::string& cell, const std::string& origin);
 
-// Table of the written model: rows follow slew, columns follow load
+// Rows slew, columns load
 struct Table {
     std::vector<double> slew;  // library units
     std::vector<double> load;

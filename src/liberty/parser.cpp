@@ -123,6 +123,7 @@ public:
         token.after_newline = newline;
         if (pos_ >= text_.size()) return token;
 
+        // Punctuation and strings
         char c = text_[pos_];
         switch (c) {
             case '(':
@@ -147,6 +148,7 @@ public:
                 break;
         }
 
+        // Word before delimiter or comment
         std::size_t start = pos_;
         while (pos_ < text_.size() && !is_delimiter(text_[pos_])) {
             if (text_[pos_] == '/' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '*') break;
@@ -157,7 +159,7 @@ public:
         return token;
     }
 
-    // Text of a quoted token with continuations removed
+    // Continuations removed
     static std::string unquote(std::string_view raw) {
         std::string out;
         out.reserve(raw.size());
@@ -189,6 +191,8 @@ private:
             if (pos_ >= text_.size() || text_[pos_] == '\n') fail(token.line, "unterminated string");
             char c = text_[pos_];
             if (c == '"') break;
+
+            // Continuation or escape
             if (c == '\\' && pos_ + 1 < text_.size()) {
                 std::size_t j = continuation_end(pos_);
                 if (j != 0) {
@@ -267,6 +271,7 @@ public:
         if (token_.kind == Kind::end) lexer_.fail(token_.line, "empty file, no library group");
         if (token_.kind != Kind::word) unexpected("at the start of the file");
 
+        // Top group type and names
         Token type = token_;
         advance();
         if (token_.kind != Kind::open_paren)
@@ -276,6 +281,7 @@ public:
         if (token_.kind != Kind::open_brace)
             lexer_.fail(type.line, fmt::format("'{}' at the top of the file is not a group", type.text));
 
+        // Root group and body
         Group root;
         root.type = std::string(type.text);
         root.names = std::move(names);
@@ -303,12 +309,15 @@ private:
 
     // "( v1, v2 )" with the current token on '('; leaves the token after ')'
     std::vector<std::string> value_list(const Token& owner) {
+        // Empty list
         std::vector<std::string> values;
         advance();
         if (token_.kind == Kind::close_paren) {
             advance();
             return values;
         }
+
+        // Values and commas
         while (true) {
             if (token_.kind == Kind::end)
                 lexer_.fail(owner.line, fmt::format("'(' of '{}' is never closed", owner.text));
@@ -339,7 +348,7 @@ private:
         unexpected(fmt::format("after attribute '{}', expected ';'", owner.text));
     }
 
-    // Statements up to the closing '}' of group
+    // Statements up to '}'
     void body(Group& group) {
         while (true) {
             if (token_.kind == Kind::close_brace) {
@@ -354,6 +363,7 @@ private:
             }
             if (token_.kind != Kind::word) unexpected(fmt::format("in group '{}'", group.type));
 
+            // Simple attribute
             Token name = token_;
             advance();
             if (token_.kind == Kind::colon) {
@@ -368,6 +378,7 @@ private:
                 statement_end(name);
                 group.attributes.push_back(std::move(attribute));
             } else if (token_.kind == Kind::open_paren) {
+                // Group or complex attribute
                 std::vector<std::string> values = value_list(name);
                 if (token_.kind == Kind::open_brace) {
                     Group child;
@@ -420,9 +431,11 @@ std::vector<double> parse_list(const std::string& text, const std::string& what)
     std::vector<double> numbers;
     std::size_t start = 0;
     while (true) {
+        // Item before the comma
         std::size_t comma = text.find(',', start);
         std::string item = text.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
 
+        // Trimmed, not empty
         std::size_t first = item.find_first_not_of(" \t\r\n");
         std::size_t last = item.find_last_not_of(" \t\r\n");
         if (first == std::string::npos) {
@@ -432,6 +445,7 @@ std::vector<double> parse_list(const std::string& text, const std::string& what)
         }
         item = item.substr(first, last - first + 1);
 
+        // Item as finite number
         errno = 0;
         char* stop = nullptr;
         double value = std::strtod(item.c_str(), &stop);

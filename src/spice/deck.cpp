@@ -58,6 +58,7 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
             if (close == std::string::npos || (end_of_line != std::string::npos && end_of_line < close))
                 throw Error(fmt::format("{}:{}: '{{{{' is not closed on its line", origin, line));
 
+            // Field name and value
             std::string name = text.substr(start, close - start);
             bool valid = !name.empty();
             for (char n : name) valid = valid && is_name_char(n);
@@ -100,6 +101,7 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
         ++i;
     }
 
+    // Unused fields refused
     std::string unused;
     for (const auto& [name, value] : fields)
         if (!used.count(name)) unused += (unused.empty() ? "" : ", ") + name;

@@ -24,7 +24,7 @@ using ileff::trim;
 
 namespace {
 
-constexpr double kTemperatureTolerance = 1e-6;  // C
+constexpr double temperature_tolerance = 1e-6;  // C
 
 std::vector<std::string> words(const std::string& text) {
     std::vector<std::string> result;
@@ -38,7 +38,7 @@ bool is_word_char(char c) {
     return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
 }
 
-// Whole-word search in a lower-cased line
+// Whole-word search, lower case
 bool has_word(const std::string& line, const std::string& word) {
     for (size_t at = line.find(word); at != std::string::npos; at = line.find(word, at + 1)) {
         bool starts = at == 0 || !is_word_char(line[at - 1]);
@@ -66,6 +66,7 @@ Reading read_value(const std::string& text, double& value) {
     std::string word = lower(text.substr(sign));
     if (starts_with(word, "nan") || word == "inf" || word == "infinity") return Reading::not_finite;
 
+    // Decimal form only
     std::size_t length = decimal_length(text);
     if (length == 0 || length != text.size()) return Reading::garbled;
 
@@ -78,7 +79,7 @@ struct ResultLine {
     std::string value;
 };
 
-// First run of characters without blanks or an equals sign
+// Name before blank or '='
 std::string leading_name(const std::string& rest, size_t* end = nullptr) {
     size_t at = 0;
     while (at < rest.size() && is_blank(rest[at])) ++at;
@@ -88,13 +89,14 @@ std::string leading_name(const std::string& rest, size_t* end = nullptr) {
     return rest.substr(start, at - start);
 }
 
-// NAME = VALUE after the ileff: prefix
+// NAME = VALUE after "ileff:"
 std::optional<ResultLine> split_result(const std::string& rest) {
     size_t at = 0;
     std::string name = leading_name(rest, &at);
     while (at < rest.size() && is_blank(rest[at])) ++at;
     if (name.empty() || at >= rest.size() || rest[at] != '=') return std::nullopt;
 
+    // One value without blanks
     std::string value = trim(rest.substr(at + 1));
     if (value.empty()) return std::nullopt;
     for (char c : value)
@@ -120,6 +122,7 @@ std::optional<std::string> measure_echo_name(const std::string& line) {
         lower(parts.back()).compare(parts.back().size() - 7, 7, "failed!") != 0)
         return std::nullopt;
 
+    // meas or measure, dot optional
     std::string command = lower(parts[0]);
     if (command[0] == '.') command.erase(0, 1);
     if (command != "meas" && command != "measure") return std::nullopt;
@@ -142,6 +145,7 @@ std::optional<std::string> reported_failure(const std::string& line) {
         "simulation(s) aborted",
     };
 
+    // Phrases, then whole words
     std::string text = lower(line);
     for (const char* phrase : phrases)
         if (text.find(phrase) != std::string::npos) return std::string(phrase);
@@ -156,6 +160,7 @@ std::optional<std::string> analysis_temperature(const std::string& line) {
     std::string text = lower(line);
     if (!starts_with(text, prefix)) return std::nullopt;
 
+    // Value after '=', else empty
     std::vector<std::string> parts = words(line.substr(prefix.size()));
     if (parts.size() >= 2 && parts[0] == "=") return parts[1];
     if (!parts.empty() && parts[0].size() > 1 && parts[0][0] == '=') return parts[0].substr(1);
@@ -170,11 +175,14 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
         result.faults.push_back(fmt::format("log line {}: {}: \"{}\"", number, what, line));
     };
 
+    // Exit code
     if (exit_code != 0) result.faults.push_back(fmt::format("ngspice exited with code {}", exit_code));
 
+    // Empty log
     bool empty = trim(log).empty();
     if (empty) result.faults.push_back("log is empty");
 
+    // Line by line
     std::map<std::string, int> printed;  // result name to its line
     std::istringstream stream(log);
     std::string raw;
@@ -225,7 +233,7 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
             }
             bool known = false;
             for (double allowed : rules.temperatures)
-                known = known || std::abs(value - allowed) <= kTemperatureTolerance;
+                known = known || std::abs(value - allowed) <= temperature_tolerance;
             if (rules.temperatures.empty())
                 fault(number, "analysis run, but the deck declares no temperature", line);
             else if (!known)
@@ -233,7 +241,7 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
             continue;
         }
 
-        // Failed measures, as an error line and an echo of the command
+        // Failed measures, error or echo
         if (std::optional<std::string> name = measure_error_name(line)) {
             std::optional<std::string> declaration = declared(rules.may_fail, *name);
             if (declaration && lower(line).find("out of interval") != std::string::npos)
@@ -250,10 +258,12 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
             continue;
         }
 
+        // Other reported failures
         if (std::optional<std::string> kind = reported_failure(line))
             fault(number, fmt::format("ngspice reports {}", *kind), line);
     }
 
+    // No analysis or missing results
     if (!empty && result.analyses == 0)
         result.faults.push_back("log holds no analysis (no \"Doing analysis at TEMP\" line)");
 

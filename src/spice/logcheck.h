@@ -10,7 +10,7 @@
 
 namespace ileff::spice {
 
-// What a deck template declares about its own log
+// Log rules of a deck
 struct LogRules {
     std::set<std::string> may_fail;     // measures whose failure reads "not captured"
     std::vector<double> temperatures;   // analysis temperatures in C

@@ -24,7 +24,7 @@ using ileff::trim;
 
 namespace {
 
-// One statement after continuation lines are joined
+// Statement with continuations joined
 struct Statement {
     std::string text;
     int line = 0;
@@ -64,12 +64,15 @@ std::vector<Statement> join_lines(const std::string& text, const std::string& or
 
     while (std::getline(stream, raw)) {
         ++number;
+        // Comment and blank lines dropped
         std::string line = trim(raw);
         if (line.empty() || line[0] == '*') continue;
 
+        // Trailing comment dropped
         line = trim(strip_trailing_comment(line));
         if (line.empty()) continue;
 
+        // Continuation of the last statement
         if (line[0] == '+') {
             if (statements.empty())
                 throw Error(fmt::format("{}:{}: continuation line '+' has no line to continue", origin, number));
@@ -97,6 +100,8 @@ std::vector<std::string> split_fields(const std::string& text, const std::string
 
     for (size_t i = 0; i < text.size(); ++i) {
         char c = text[i];
+
+        // Quotes and expressions kept whole
         if (quote) {
             current += c;
             if (c == quote) quote = 0;
@@ -110,6 +115,8 @@ std::vector<std::string> split_fields(const std::string& text, const std::string
                 --depth;
             continue;
         }
+
+        // Blanks, except around '='
         if (is_blank(c)) {
             size_t next = next_solid(i);
             bool joins = (!current.empty() && current.back() == '=') ||
@@ -130,6 +137,7 @@ std::vector<std::string> split_fields(const std::string& text, const std::string
         current += c;
     }
 
+    // Nothing left open
     if (quote) throw Error(fmt::format("{}: quote {} is not closed", where, quote));
     if (depth > 0) throw Error(fmt::format("{}: brace '{{' is not closed", where));
     if (!current.empty()) fields.push_back(current);
@@ -156,6 +164,7 @@ bool starts_with_nocase(const std::string& text, const std::string& prefix) {
 Subckt read_header(const std::vector<std::string>& fields, const std::string& where) {
     if (fields.size() < 2) throw Error(fmt::format("{}: .subckt line has no subcircuit name", where));
 
+    // Ports up to the parameters
     Subckt subckt;
     subckt.name = fields[1];
     for (size_t i = 2; i < fields.size(); ++i) {
@@ -174,6 +183,7 @@ Device read_device(const std::vector<std::string>& fields, const std::string& wh
     Device device;
     device.name = name;
 
+    // Positional fields before parameters
     size_t first_param = 1;
     while (first_param < fields.size() && !is_assignment(fields[first_param])) ++first_param;
     std::vector<std::string> positional(fields.begin() + 1, fields.begin() + static_cast<long>(first_param));
@@ -198,11 +208,13 @@ Device read_device(const std::vector<std::string>& fields, const std::string& wh
     }
     device.nodes = positional;
 
+    // Named parameters
     for (size_t i = first_param; i < fields.size(); ++i) {
         const std::string& field = fields[i];
         if (!is_assignment(field))
             throw Error(fmt::format("{}: device {} has field '{}' after its parameters", where, name, field));
 
+        // Key and value, expressions skipped
         size_t equals = field.find('=');
         std::string key = lower(field.substr(0, equals));
         std::string value = field.substr(equals + 1);
@@ -210,6 +222,7 @@ Device read_device(const std::vector<std::string>& fields, const std::string& wh
             throw Error(fmt::format("{}: device {} has garbled parameter '{}'", where, name, field));
         if (is_expression(value)) continue;
 
+        // Number, set once
         if (device.params.count(key))
             throw Error(fmt::format("{}: device {} sets parameter {} twice", where, name, key));
         try {
@@ -272,6 +285,7 @@ Netlist Netlist::parse(const std::string& text, const std::string& origin) {
         if (!wanted) continue;
         std::vector<std::string> fields = split_fields(statement.text, where);
 
+        // Open a subcircuit
         if (keyword == ".subckt") {
             if (open)
                 throw Error(
@@ -287,6 +301,7 @@ Netlist Netlist::parse(const std::string& text, const std::string& origin) {
             continue;
         }
 
+        // Close it
         if (keyword == ".ends") {
             if (!open) throw Error(fmt::format("{}: .ends without a .subckt", where));
             if (fields.size() > 1 && lower(fields[1]) != lower(open->name))
@@ -299,6 +314,7 @@ Netlist Netlist::parse(const std::string& text, const std::string& origin) {
 
         if (keyword == ".end") break;
 
+        // Device of the open subcircuit
         Device device = read_device(fields, where);
         auto [previous, added] = device_lines.emplace(device.name, statement.line);
         if (!added)
@@ -328,12 +344,13 @@ const Subckt& Netlist::subckt(const std::string& name) const {
 double parse_number(const std::string& text) {
     auto garbled = [&](const char* why) { return Error(fmt::format("garbled number '{}' ({})", text, why)); };
 
+    // Leading decimal
     std::size_t at = decimal_length(text);
     if (at == 0) throw garbled("no digits, or an exponent without digits");
 
     double value = std::strtod(text.substr(0, at).c_str(), nullptr);
 
-    // Scale suffix, then unit letters that are ignored
+    // Scale suffix; unit letters ignored
     std::string rest = lower(text.substr(at));
     double scale = 1.0;
     size_t suffix = 0;
@@ -375,9 +392,12 @@ double parse_number(const std::string& text) {
                 break;
         }
     }
+
+    // Letters only after the number
     for (size_t i = suffix; i < rest.size(); ++i)
         if (!std::isalpha(static_cast<unsigned char>(rest[i]))) throw garbled("stray characters after the number");
 
+    // Scaled and finite
     value *= scale;
     if (!std::isfinite(value)) throw garbled("out of range");
     return value;

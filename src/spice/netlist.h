@@ -10,7 +10,7 @@
 
 namespace ileff::spice {
 
-// One instance line: X, M or any other element
+// Instance line of any element
 struct Device {
     std::string name;
     std::vector<std::string> nodes;

@@ -35,6 +35,7 @@ namespace ileff::spice {
 namespace fs = std::filesystem;
 
 int default_jobs() {
+    // Affinity mask, else hardware count
     cpu_set_t set;
     if (sched_getaffinity(0, sizeof(set), &set) == 0) {
         int count = CPU_COUNT(&set);
@@ -50,7 +51,8 @@ int default_jobs() {
 
 namespace {
 
-// Live children, read by the signal handler, so a fixed table of atomics
+// Live children sit in a fixed table of lock-free atomics, because the signal
+// handler reads them
 constexpr int child_slots = 1024;
 std::atomic<pid_t> children[child_slots];
 std::atomic<int> arrived{0};
@@ -70,12 +72,15 @@ void add_child(pid_t pid) {
     for (auto& child : children) {
         pid_t empty = 0;
         if (child.compare_exchange_strong(empty, pid)) {
-            // A signal that came before the slot was filled did not see this child
+            // Kill the child here if a signal came before the slot was filled,
+            // because the handler did not see it
             if (arrived.load() != 0) kill(pid, SIGKILL);
             return;
         }
     }
     kill(pid, SIGKILL);
+    int status = 0;
+    waitpid(pid, &status, 0);
     throw Error(fmt::format("more than {} child processes at once", child_slots));
 }
 
@@ -99,10 +104,12 @@ sigset_t interrupt_set() {
 
 pid_t spawn(const char* const argv[], const fs::path& folder, const std::string& log,
             const std::vector<std::string>& environment) {
+    // Child environment
     std::vector<char*> envp;
     for (const auto& item : environment) envp.push_back(const_cast<char*>(item.c_str()));
     envp.push_back(nullptr);
 
+    // Folder, input and log
     posix_spawn_file_actions_t actions;
     posix_spawn_file_actions_init(&actions);
     posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
@@ -110,6 +117,7 @@ pid_t spawn(const char* const argv[], const fs::path& folder, const std::string&
     posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
     posix_spawn_file_actions_adddup2(&actions, 1, 2);
 
+    // Signal mask and actions
     posix_spawnattr_t attributes;
     posix_spawnattr_init(&attributes);
     sigset_t none, defaults = interrupt_set();
@@ -118,6 +126,7 @@ pid_t spawn(const char* const argv[], const fs::path& folder, const std::string&
     posix_spawnattr_setsigdefault(&attributes, &defaults);
     posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETSIGMASK | POSIX_SPAWN_SETSIGDEF);
 
+    // Start and register
     pid_t pid = 0;
     int status = posix_spawnp(&pid, argv[0], &actions, &attributes, const_cast<char**>(argv), envp.data());
     posix_spawn_file_actions_destroy(&actions);
@@ -145,6 +154,7 @@ int interrupt_signal() {
 }
 
 void end_by_signal(int signal) {
+    // Default action, signal unblocked
     struct sigaction action {};
     action.sa_handler = SIG_DFL;
     sigemptyset(&action.sa_mask);
@@ -154,6 +164,8 @@ void end_by_signal(int signal) {
     sigaddset(&set, signal);
     pthread_sigmask(SIG_UNBLOCK, &set, nullptr);
     raise(signal);
+
+    // Fallback if raise returns
     std::_Exit(128 + signal);
 }
 
@@ -168,14 +180,18 @@ HeldInterrupts::~HeldInterrupts() {
 }
 
 RunLock::RunLock(const fs::path& root) {
+    // Open, then lock without waiting
     fs::path file = root / ".ileff-lock";
     descriptor_ = open(file.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
     if (descriptor_ < 0)
         throw Error(fmt::format("cannot open the lock {}: {}", file.string(), std::strerror(errno)));
     if (flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+        int error = errno;
         close(descriptor_);
-        throw Error(fmt::format("run folder {} is in use by another ileff (lock {}); give --runs another folder",
-                                root.string(), file.string()));
+        if (error == EWOULDBLOCK)
+            throw Error(fmt::format("run folder {} is in use by another ileff (lock {}); give --runs another folder",
+                                    root.string(), file.string()));
+        throw Error(fmt::format("cannot lock {}: {}", file.string(), std::strerror(error)));
     }
 }
 
@@ -209,6 +225,7 @@ int run_ngspice(const fs::path& folder, const std::vector<std::string>& environm
 }
 
 std::string ngspice_version(const fs::path& folder) {
+    // Run ngspice -v
     fs::create_directories(folder);
     std::vector<std::string> environment;
     for (char** entry = environ; *entry; ++entry) environment.push_back(*entry);
@@ -217,6 +234,7 @@ std::string ngspice_version(const fs::path& folder) {
     int code = wait_child(pid, "ngspice -v");
     if (interrupt_signal()) throw Interrupted(interrupt_signal());
 
+    // First version line
     std::ifstream in(folder / "version.log");
     std::string line;
     while (std::getline(in, line)) {
@@ -261,6 +279,7 @@ RunOutcome Runner::execute(const Run& job) {
     RunOutcome outcome;
     auto start = std::chrono::steady_clock::now();
     try {
+        // Fresh folder, deck, start-up files
         fs::path folder = fs::absolute(root_ / job.name);
         fs::remove_all(folder);
         fs::create_directories(folder);
@@ -273,6 +292,7 @@ RunOutcome Runner::execute(const Run& job) {
         for (const auto& file : kit_.startup)
             fs::copy_file(file.source, folder / file.target, fs::copy_options::overwrite_existing);
 
+        // Run and check the log
         int exit_code = run_ngspice(folder, child_environment(kit_, folder));
         outcome.log = check_log(read_text(folder / "ngspice.log"), exit_code, job.rules);
     } catch (const std::exception& error) {
@@ -292,7 +312,7 @@ void Runner::run(const std::vector<Chain*>& chains) {
     int done = 0, given = 0, transients_done = 0, transients_given = 0;
     auto start = std::chrono::steady_clock::now();
 
-    // Progress: runs and transients done out of those planned, and the time
+    // Progress summary line
     auto summary = [&]() {
         int most = given, known = transients_given;
         for (std::size_t c = 0; c < chains.size(); ++c) {
@@ -306,6 +326,7 @@ void Runner::run(const std::vector<Chain*>& chains) {
                            kit_.name, done, most, transients_done, known, seconds / 60, seconds % 60);
     };
 
+    // Worker: take, run, record
     auto worker = [&]() {
         sigset_t blocked = interrupt_set();
         pthread_sigmask(SIG_BLOCK, &blocked, nullptr);
@@ -314,7 +335,7 @@ void Runner::run(const std::vector<Chain*>& chains) {
             if (interrupt_signal() && failure.empty()) failure = "interrupted";
             if (!failure.empty()) return;
 
-            // Next run of the first chain that waits for one
+            // Next run, first idle chain
             std::optional<Run> job;
             std::size_t owner = 0;
             bool busy = false;
@@ -346,10 +367,12 @@ void Runner::run(const std::vector<Chain*>& chains) {
             ++given;
             transients_given += job->transients;
 
+            // Run outside the lock
             guard.unlock();
             RunOutcome outcome = execute(*job);
             guard.lock();
 
+            // Counts and progress
             ++done;
             ++processes_;
             transients_ += job->transients;
@@ -360,6 +383,8 @@ void Runner::run(const std::vector<Chain*>& chains) {
                                           job->transients, outcome.seconds)
                            << std::flush;
             }
+
+            // Interrupt, failure or result
             if (interrupt_signal()) {
                 if (failure.empty()) failure = "interrupted";
             } else if (!outcome.log.ok()) {
@@ -380,7 +405,7 @@ void Runner::run(const std::vector<Chain*>& chains) {
         }
     };
 
-    // A progress line every period while runs are busy
+    // Periodic progress line
     std::thread reporter;
     if (progress_)
         reporter = std::thread([&]() {
@@ -391,6 +416,7 @@ void Runner::run(const std::vector<Chain*>& chains) {
                 *progress_ << summary() << "\n" << std::flush;
         });
 
+    // Workers, then the final line
     std::vector<std::thread> workers;
     for (int i = 0; i < jobs_; ++i) workers.emplace_back(worker);
     for (auto& thread : workers) thread.join();
@@ -402,12 +428,13 @@ void Runner::run(const std::vector<Chain*>& chains) {
     tick.notify_all();
     if (reporter.joinable()) reporter.join();
 
+    // Interrupt or failure
     if (interrupt_signal()) throw Interrupted(interrupt_signal());
     if (!failure.empty()) throw Error(failure);
 }
 
 std::vector<RunOutcome> Runner::run(const std::vector<Run>& runs) {
-    // Each run is a chain of one
+    // Each run as a chain
     struct Single : Chain {
         const Run* job = nullptr;
         RunOutcome* outcome = nullptr;
@@ -419,6 +446,8 @@ std::vector<RunOutcome> Runner::run(const std::vector<Run>& runs) {
         }
         void finished(const RunOutcome& result) override { *outcome = result; }
     };
+
+    // One chain per run
     std::vector<RunOutcome> outcomes(runs.size());
     std::vector<Single> singles(runs.size());
     std::vector<Chain*> chains;

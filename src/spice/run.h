@@ -51,7 +51,7 @@ class Runner {
 public:
     Runner(std::filesystem::path root, const Kit& kit, int jobs, std::ostream* progress);
 
-    // Seconds between progress lines while runs are busy
+    // Progress period, seconds
     static constexpr int progress_period = 30;
 
     // Results follow the order of runs. When a run fails, no new run is
@@ -76,7 +76,7 @@ private:
     int transients_ = 0;
 };
 
-// Default worker count: the cores this process may use
+// Cores this process may use
 int default_jobs();
 
 // Runs ngspice once in folder on deck.sp; returns the exit code and leaves ngspice.log
@@ -99,7 +99,7 @@ int interrupt_signal();  // the signal that arrived, or 0
 // shell sees the signal and stops as well
 [[noreturn]] void end_by_signal(int signal);
 
-// Interrupt signals wait while one of these lives (the final renames)
+// Interrupts held, for final renames
 class HeldInterrupts {
 public:
     HeldInterrupts();
@@ -108,7 +108,7 @@ public:
     HeldInterrupts& operator=(const HeldInterrupts&) = delete;
 };
 
-// Lock on a run root, so two programs never share run folders
+// Lock on a run root
 class RunLock {
 public:
     explicit RunLock(const std::filesystem::path& root);
@@ -119,6 +119,8 @@ public:
 private:
     int descriptor_ = -1;
 };
+
+// Error after an interrupt
 class Interrupted : public Error {
 public:
     explicit Interrupted(int signal);

@@ -19,7 +19,7 @@ namespace {
 
 const fs::path source_dir = ILEFF_SOURCE_DIR;
 
-// Message of the error that characterise throws before any ngspice run
+// Error before any ngspice run
 std::string failure(const Kit& kit, const std::vector<std::string>& cells) {
     cells::Options options;
     options.decks = source_dir / "decks";

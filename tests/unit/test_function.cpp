@@ -20,7 +20,7 @@ using ileff::cells::when_text;
 
 namespace {
 
-// Output for every state, state 0 first, bit 0 of a state is the first input
+// Truth table, state 0 first
 std::string table(const Function& function) {
     std::string bits;
     const State count = State(1) << function.inputs().size();
@@ -261,13 +261,15 @@ TEST(FunctionArcs, O21ai) {
         EXPECT_EQ(found[index].sense, Sense::negative_unate);
     }
 
+    // A1 arc
     EXPECT_EQ(sides(found[0]), (std::vector<State>{0b100}));
     EXPECT_EQ(whens(found[0]), (std::vector<std::string>{"!A2&B1"}));
     EXPECT_EQ(inversions(found[0]), (std::vector<bool>{true}));
 
+    // A2 arc
     EXPECT_EQ(whens(found[1]), (std::vector<std::string>{"!A1&B1"}));
 
-    // Increasing side state: A1=1, then A2=1, then both
+    // B1 arc, side states A1=1, then A2=1, then both
     EXPECT_EQ(sides(found[2]), (std::vector<State>{0b001, 0b010, 0b011}));
     EXPECT_EQ(whens(found[2]), (std::vector<std::string>{"A1&!A2", "!A1&A2", "A1&A2"}));
     EXPECT_EQ(inversions(found[2]), (std::vector<bool>{true, true, true}));
@@ -277,11 +279,13 @@ TEST(FunctionArcs, A21oi) {
     const auto found = arcs(Function::parse(a21oi_text, o21ai_inputs), "Y");
     ASSERT_EQ(found.size(), 3u);
 
+    // A1 arc
     const Arc* a1 = find_arc(found, "A1");
     ASSERT_NE(a1, nullptr);
     EXPECT_EQ(a1->sense, Sense::negative_unate);
     EXPECT_EQ(whens(*a1), (std::vector<std::string>{"A2&!B1"}));
 
+    // B1 arc
     const Arc* b1 = find_arc(found, "B1");
     ASSERT_NE(b1, nullptr);
     EXPECT_EQ(b1->sense, Sense::negative_unate);
@@ -296,13 +300,14 @@ TEST(FunctionArcs, Nand2) {
     EXPECT_EQ(whens(found[1]), (std::vector<std::string>{"A"}));
 }
 
-// A0 matters while S=0 whatever A1 is, so it has two side states
+// A0 has two side states: it matters while S=0, whatever A1 is
 TEST(FunctionArcs, Mux2) {
     for (const std::string& text : {mux_hd_text, mux_sg13g2_text}) {
         SCOPED_TRACE(text);
         const auto found = arcs(Function::parse(text, mux_inputs), "X");
         ASSERT_EQ(found.size(), 3u);
 
+        // Select arc
         const Arc* select = find_arc(found, "S");
         ASSERT_NE(select, nullptr);
         EXPECT_EQ(select->sense, Sense::non_unate);
@@ -310,11 +315,13 @@ TEST(FunctionArcs, Mux2) {
         EXPECT_EQ(inversions(*select), (std::vector<bool>{true, false}));
         EXPECT_EQ(whens(*select), (std::vector<std::string>{"A0&!A1", "!A0&A1"}));
 
+        // A0 arc
         const Arc* a0 = find_arc(found, "A0");
         ASSERT_NE(a0, nullptr);
         EXPECT_EQ(a0->sense, Sense::positive_unate);
         EXPECT_EQ(whens(*a0), (std::vector<std::string>{"!A1&!S", "A1&!S"}));
 
+        // A1 arc
         const Arc* a1 = find_arc(found, "A1");
         ASSERT_NE(a1, nullptr);
         EXPECT_EQ(a1->sense, Sense::positive_unate);

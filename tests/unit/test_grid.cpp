@@ -24,7 +24,7 @@ using test::expect_error;
 
 const double nan = std::numeric_limits<double>::quiet_NaN();
 
-// Half the sign-off bound of 5% or 2 ps, in seconds
+// Half the sign-off bound, seconds
 const SplitLimit split_limit{0.025, 1e-12};
 
 // ----------------------------------------------------------------------
@@ -98,6 +98,7 @@ TEST(GridSplit, IntoEqualParts) {
     EXPECT_DOUBLE_EQ(refined.load[2], 0.003);
     EXPECT_DOUBLE_EQ(refined.load[3], 0.004);
 
+    // Refused marks
     expect_error([&] { split(grid, Parts{{2, 2}}, Parts{}); }, {"beyond"});
     expect_error([&] { split(grid, Parts{{9, 2}}, Parts{}); }, {"beyond"});
     expect_error([&] { split(grid, Parts{{0, 0}}, Parts{}); }, {"part"});
@@ -107,8 +108,7 @@ TEST(GridSplit, IntoEqualParts) {
 // Centre errors
 // ----------------------------------------------------------------------
 
-// The estimate at a cell centre is the mean of its four corners, whichever
-// corner holds which value
+// In either corner order
 TEST(GridMisses, CentreEstimateIsTheMeanOfTheCorners) {
     Grid grid{{1, 2}, {1, 2}};
     for (bool reversed : {false, true}) {
@@ -197,7 +197,7 @@ protected:
         };
     }
 
-    // Midpoints carry rounding, so points match to a part in 1e9
+    // Points match to a part in 1e9, because midpoints carry rounding
     static bool near(const Point& first, const Point& second) {
         return std::fabs(first.slew - second.slew) <= 1e-9 * std::fabs(first.slew) &&
                std::fabs(first.load - second.load) <= 1e-9 * std::fabs(first.load);
@@ -275,9 +275,10 @@ TEST(Refinement, PlaneFinishesAfterOnePass) {
     Grid start{{0.1, 0.5, 1.5}, {0.001, 0.01, 0.1}};
     Refinement refinement(start, 3, ns_limit, ns_bound);
 
-    // 3x3 points, 2x2 centres and 8 midpoints on the outer lines
+    // Points, centres, outer midpoints
     EXPECT_EQ(refinement.needed().size(), 9u + 4u + 8u);
 
+    // One pass, nothing missed
     EXPECT_EQ(refinement.finish_pass(plane()), 0u);
     EXPECT_TRUE(refinement.done());
     EXPECT_EQ(refinement.passes(), 1);
@@ -286,7 +287,7 @@ TEST(Refinement, PlaneFinishesAfterOnePass) {
     EXPECT_TRUE(refinement.needed().empty());
 }
 
-// Every grid point, centre and outer-line midpoint of a grid
+// Grid points, centres, outer midpoints
 std::set<Point> wanted(const Grid& grid) {
     std::set<Point> out;
     for (const auto& point : grid.points()) out.insert(point);
@@ -329,7 +330,7 @@ TEST(Refinement, CurvedSplitsTwiceAndStopsAfterThreePasses) {
     EXPECT_GT(after_first.slew.size(), start.slew.size());
     EXPECT_GT(after_first.load.size(), start.load.size());
 
-    // Pass 2 simulates only the points pass 1 did not
+    // Pass 2: new points only
     auto second = refinement.needed();
     std::size_t fresh = 0;
     for (const auto& point : wanted(after_first)) fresh += sampled.count(point) ? 0 : 1;
@@ -343,7 +344,7 @@ TEST(Refinement, CurvedSplitsTwiceAndStopsAfterThreePasses) {
     EXPECT_TRUE(holds(after_second, after_first));
     EXPECT_GT(after_second.slew.size() * after_second.load.size(), after_first.slew.size() * after_first.load.size());
 
-    // Pass 3 finds every new centre inside the limit
+    // Pass 3: all centres inside
     EXPECT_FALSE(refinement.needed().empty());
     EXPECT_EQ(refinement.finish_pass(curved()), 0u);
     EXPECT_TRUE(refinement.done());
@@ -351,6 +352,7 @@ TEST(Refinement, CurvedSplitsTwiceAndStopsAfterThreePasses) {
     EXPECT_TRUE(refinement.needed().empty());
     EXPECT_TRUE(same_grid(refinement.grid(), after_second));
 
+    // No pass after the last
     expect_error([&] { refinement.finish_pass(curved()); }, {"after the last"});
 }
 
@@ -365,10 +367,12 @@ TEST(Refinement, MaxPassesOneStopsAfterOnePass) {
     EXPECT_TRUE(same_grid(refinement.grid(), start));
     EXPECT_TRUE(refinement.needed().empty());
 
+    // Final checks
     auto final = refinement.final_centres(curved());
     EXPECT_EQ(final.misses, 10u);
     EXPECT_TRUE(final.first_past_bound.bound);
 
+    // No pass after the last
     expect_error([&] { refinement.finish_pass(curved()); }, {"after the last"});
 }
 
@@ -436,7 +440,7 @@ TEST(Refinement, AxesStayWithinTheirPointLimit) {
     EXPECT_LE(refinement.grid().load.size(), 4u);
     EXPECT_TRUE(holds(refinement.grid(), start));
 
-    // With no room at all the pass ends the refinement
+    // No room ends the refinement
     Refinement full(start, 3, ns_limit, ns_bound, 3);
     EXPECT_GT(full.finish_pass(curved()), 0u);
     EXPECT_TRUE(full.done());
@@ -478,11 +482,12 @@ TEST(Checks, CentresAndOuterLineMidpoints) {
 using Excess = std::map<std::size_t, double>;
 
 TEST(CapParts, FurthestPastTheLimitCutFirst) {
-    // Three points and a limit of four leave room for one cut
+    // Room for one cut
     Parts parts{{0, 2}, {1, 2}};
     cap_parts(parts, Excess{{0, 1.5}, {1, 3.0}}, 3, 4);
     EXPECT_EQ(parts, (Parts{{1, 2}}));
 
+    // Excess swapped
     parts = {{0, 2}, {1, 2}};
     cap_parts(parts, Excess{{0, 3.0}, {1, 1.5}}, 3, 4);
     EXPECT_EQ(parts, (Parts{{0, 2}}));
@@ -495,6 +500,7 @@ TEST(CapParts, RoomLeftGoesToTheNextInterval) {
     cap_parts(parts, Excess{{0, 2.0}, {1, 5.0}}, 3, 6);
     EXPECT_EQ(parts, (Parts{{0, 2}, {1, 3}}));
 
+    // Intervals swapped
     parts = {{0, 3}, {1, 4}};
     cap_parts(parts, Excess{{0, 5.0}, {1, 2.0}}, 3, 6);
     EXPECT_EQ(parts, (Parts{{0, 3}, {1, 2}}));
@@ -505,7 +511,7 @@ TEST(CapParts, RoomForEveryCutKeepsThemAll) {
     cap_parts(parts, Excess{{0, 1.2}, {2, 4.0}}, 4, 7);
     EXPECT_EQ(parts, (Parts{{0, 2}, {2, 3}}));
 
-    // One point short drops the lesser cut
+    // One point short
     parts = {{0, 2}, {2, 3}};
     cap_parts(parts, Excess{{0, 1.2}, {2, 4.0}}, 4, 6);
     EXPECT_EQ(parts, (Parts{{2, 3}}));
@@ -583,6 +589,7 @@ TEST_F(FinalCentres, MissesCountCentresAndOuterLines) {
     EXPECT_EQ(final.worst.centre.load, 2);
     EXPECT_NEAR(final.worst.absolute, 6, 1e-12);
 
+    // Plane alone
     bumps.clear();
     EXPECT_EQ(judge().misses, 0u);
 }
@@ -594,6 +601,7 @@ TEST_F(FinalCentres, BoundByFraction) {
     EXPECT_EQ(under.misses, 1u);
     EXPECT_FALSE(under.first_past_bound.bound);
 
+    // Just past 5%
     bumps = {{{1.5, 1.5}, 8.1}};
     auto past = judge();
     EXPECT_TRUE(past.first_past_bound.bound);
@@ -610,6 +618,7 @@ TEST_F(FinalCentres, BoundByAbsoluteError) {
     EXPECT_EQ(under.misses, 1u);
     EXPECT_FALSE(under.first_past_bound.bound);
 
+    // Just past 2 ps
     bumps = {{{1.5, 1.5}, 2.01}};
     auto past = judge();
     EXPECT_TRUE(past.first_past_bound.bound);
@@ -623,7 +632,7 @@ TEST_F(FinalCentres, FirstPastTheBoundNotTheWorst) {
     EXPECT_EQ(both.first_past_bound.centre.slew, 1.5);
     EXPECT_EQ(both.worst.centre.slew, 2.5);
 
-    // The first cell under the bound is passed over
+    // Cell under bound passed over
     bumps = {{{1.5, 1.5}, 5}, {{2.5, 1.5}, 9}};
     auto last = judge();
     EXPECT_TRUE(last.first_past_bound.bound);
@@ -643,7 +652,7 @@ TEST(IntervalExcess, InnerIntervalTakesTheLeftBend) {
     std::vector<double> axis{1, 2, 3, 4}, values{100, 120, 130, 142};
     EXPECT_NEAR(interval_excess(axis, values, 1, ps_limit), 1.25 / 3, 1e-12);
 
-    // End intervals see only their own triple
+    // End intervals, own triple only
     EXPECT_NEAR(interval_excess(axis, values, 0, ps_limit), 1.25 / 2.5, 1e-12);
     EXPECT_NEAR(interval_excess(axis, values, 2, ps_limit), 0.25 / 3.25, 1e-12);
 }
@@ -654,6 +663,7 @@ TEST(IntervalExcess, InnerIntervalTakesTheRightBend) {
     std::vector<double> axis{1, 2, 3, 4}, values{100, 110, 124, 122};
     EXPECT_NEAR(interval_excess(axis, values, 1, ps_limit), 2 / 2.75, 1e-12);
 
+    // End intervals
     EXPECT_NEAR(interval_excess(axis, values, 0, ps_limit), 0.5 / 2.5, 1e-12);
     EXPECT_NEAR(interval_excess(axis, values, 2, ps_limit), 2 / 3.05, 1e-12);
 }
@@ -726,7 +736,7 @@ TEST(Bracket, GridPointOpensTheIntervalAbove) {
     EXPECT_EQ(bracket(load_axis, 0.004), 1u);
     EXPECT_EQ(bracket(load_axis, 0.01), 2u);
 
-    // The last point stays in the last interval
+    // Last point, last interval
     EXPECT_EQ(bracket(load_axis, 0.03), 2u);
 }
 
@@ -804,7 +814,7 @@ TEST_F(SmallestAround, OffTheGridTakesTheEndCells) {
     EXPECT_EQ(at(1.2, 0.007), 21);
 }
 
-// A point on an inner grid line takes the cell above the line
+// Inner line: cell above it
 TEST_F(SmallestAround, OnAnInnerGridLine) {
     EXPECT_EQ(at(0.3, 0.007), 21);
     EXPECT_EQ(at(0.2, 0.004), 20);

@@ -44,6 +44,7 @@ TEST(KitLoad, Sky130) {
     if (!has_pdk_root()) FAIL() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit kit = load_kit(kits_folder, "sky130");
 
+    // Top-level keys
     EXPECT_EQ(kit.name, "sky130");
     EXPECT_EQ(kit.process, "sky130A");
     EXPECT_DOUBLE_EQ(kit.geometry_unit, 1e-6);
@@ -51,6 +52,7 @@ TEST(KitLoad, Sky130) {
     EXPECT_EQ(kit.power_ports, (std::vector<std::string>{"VPWR", "VPB"}));
     EXPECT_EQ(kit.ground_ports, (std::vector<std::string>{"VGND", "VNB"}));
 
+    // Both corners
     ASSERT_EQ(kit.corners.size(), 2u);
     EXPECT_EQ(kit.corners[0].name, "tt_025C_1v80");
     EXPECT_DOUBLE_EQ(kit.corners[0].temperature, 25);
@@ -58,6 +60,7 @@ TEST(KitLoad, Sky130) {
     EXPECT_DOUBLE_EQ(kit.corners[1].temperature, 66.85);
     EXPECT_DOUBLE_EQ(kit.corner("tt_340K_1v80").temperature, 66.85);
 
+    // Start-up file and environment
     ASSERT_EQ(kit.startup.size(), 1u);
     EXPECT_EQ(kit.startup[0].target, ".spiceinit");
     EXPECT_TRUE(std::filesystem::is_regular_file(kit.startup[0].source)) << kit.startup[0].source;
@@ -74,6 +77,7 @@ TEST(KitLoad, Sg13g2) {
     if (!has_pdk_root()) FAIL() << "PDK_ROOT is not set, so the kit files cannot be found";
     Kit kit = load_kit(kits_folder, "sg13g2");
 
+    // Top-level keys
     EXPECT_EQ(kit.name, "sg13g2");
     EXPECT_EQ(kit.process, "ihp-sg13g2");
     EXPECT_DOUBLE_EQ(kit.geometry_unit, 1);
@@ -81,12 +85,14 @@ TEST(KitLoad, Sg13g2) {
     EXPECT_EQ(kit.power_ports, (std::vector<std::string>{"VDD"}));
     EXPECT_EQ(kit.ground_ports, (std::vector<std::string>{"VSS"}));
 
+    // Both corners
     ASSERT_EQ(kit.corners.size(), 2u);
     EXPECT_EQ(kit.corners[0].name, "typ_1p20V_25C");
     EXPECT_DOUBLE_EQ(kit.corners[0].temperature, 25);
     EXPECT_EQ(kit.corners[1].name, "typ_1p20V_340K");
     EXPECT_DOUBLE_EQ(kit.corners[1].temperature, 66.85);
 
+    // Start-up file and environment
     ASSERT_EQ(kit.startup.size(), 1u);
     EXPECT_EQ(kit.startup[0].target, ".spiceinit");
     EXPECT_TRUE(std::filesystem::is_regular_file(kit.startup[0].source)) << kit.startup[0].source;
@@ -104,11 +110,13 @@ TEST(KitLoad, CellNamesAndPorts) {
     Kit sky130 = load_kit(kits_folder, "sky130");
     Kit sg13g2 = load_kit(kits_folder, "sg13g2");
 
+    // Short and full cell names
     EXPECT_EQ(sky130.cell_name("inv_1"), "sky130_fd_sc_hd__inv_1");
     EXPECT_EQ(sky130.cell_name("sky130_fd_sc_hd__inv_1"), "sky130_fd_sc_hd__inv_1");
     EXPECT_EQ(sg13g2.cell_name("a21oi_1"), "sg13g2_a21oi_1");
     EXPECT_EQ(sg13g2.cell_name("sg13g2_a21oi_1"), "sg13g2_a21oi_1");
 
+    // sky130 supply ports
     for (const char* port : {"VPWR", "VPB"}) {
         EXPECT_TRUE(sky130.is_power(port)) << port;
         EXPECT_FALSE(sky130.is_ground(port)) << port;
@@ -120,6 +128,7 @@ TEST(KitLoad, CellNamesAndPorts) {
     EXPECT_FALSE(sky130.is_power("A"));
     EXPECT_FALSE(sky130.is_ground("Y"));
 
+    // sg13g2 supply ports
     EXPECT_TRUE(sg13g2.is_power("VDD"));
     EXPECT_TRUE(sg13g2.is_ground("VSS"));
     EXPECT_FALSE(sg13g2.is_power("VSS"));

@@ -28,7 +28,7 @@ std::string kit_file(const std::string& relative) {
     return std::string(std::getenv("PDK_ROOT")) + "/" + relative;
 }
 
-// Header attributes of a valid library, in the order read_header keeps
+// Valid header, read_header order
 std::vector<std::pair<std::string, std::string>> base_header() {
     return {
         {"time_unit", "\"1ns\""},
@@ -46,7 +46,7 @@ std::vector<std::pair<std::string, std::string>> base_header() {
     };
 }
 
-// Library text with some header values replaced and one attribute left out
+// Header text with changes
 std::string header_text(const std::map<std::string, std::string>& changes = {}, const std::string& left_out = "",
                         const std::string& load = "capacitive_load_unit (1, pf) ;") {
     std::string text = "library (header_case) {\n  delay_model : table_lookup ;\n";
@@ -96,6 +96,7 @@ TEST(LibertyHeader, ReadsSky130Header) {
     std::string file = kit_file(sky130_file);
     Header header = read_header(read_file(file), file);
 
+    // Units and threshold fractions
     EXPECT_DOUBLE_EQ(header.time_unit, 1e-9);
     EXPECT_DOUBLE_EQ(header.capacitance_unit, 1e-12);
     EXPECT_DOUBLE_EQ(header.voltage_unit, 1.0);
@@ -110,6 +111,7 @@ TEST(LibertyHeader, ReadsSky130Header) {
     EXPECT_DOUBLE_EQ(header.slew_upper_fall, 0.8);
     EXPECT_DOUBLE_EQ(header.slew_derate, 1.0);
 
+    // Values as written
     EXPECT_EQ(header.capacitive_load_unit[0], "1.0000000000");
     EXPECT_EQ(header.capacitive_load_unit[1], "pf");
     ASSERT_EQ(header.simple.size(), 12u);
@@ -184,6 +186,7 @@ TEST(LibertyHeader, RejectsGarbledUnits) {
     EXPECT_TRUE(contains(header_error(header_text({{"leakage_power_unit", "\"1nJ\""}})), "leakage_power_unit"));
     EXPECT_TRUE(contains(header_error(header_text({{"time_unit", "(\"1ns\")"}})), "time_unit"));
 
+    // Capacitive load unit
     for (const char* load :
          {"capacitive_load_unit (1, pv) ;", "capacitive_load_unit (x, pf) ;", "capacitive_load_unit (0, pf) ;",
           "capacitive_load_unit (1) ;", "capacitive_load_unit : 1pf ;"}) {
@@ -213,6 +216,7 @@ TEST(LibertyHeader, RejectsGarbledThreshold) {
     EXPECT_TRUE(contains(message, "input_threshold_pct_fall")) << message;
     EXPECT_TRUE(contains(message, "header.lib:")) << message;
 
+    // Empty string
     message = header_error(header_text({{"slew_upper_threshold_pct_rise", "\"\""}}));
     EXPECT_TRUE(contains(message, "slew_upper_threshold_pct_rise")) << message;
 }
@@ -225,7 +229,7 @@ TEST(LibertyHeader, ChecksThresholdLimits) {
     EXPECT_TRUE(
         contains(header_error(header_text({{"output_threshold_pct_rise", "-0.01"}})), "output_threshold_pct_rise"));
 
-    // Lower below upper, in both orders and equal
+    // Slew lower below upper
     Header header = header_of(header_text({{"slew_lower_threshold_pct_fall", "79.9"}}));
     EXPECT_DOUBLE_EQ(header.slew_lower_fall, 0.799);
     EXPECT_TRUE(contains(header_error(header_text({{"slew_lower_threshold_pct_fall", "80"}})),
@@ -255,10 +259,12 @@ TEST(LibertyCell, ReadsSky130Cell) {
     std::string file = kit_file(sky130_file);
     CellFacts cell = read_cell(read_file(file), "sky130_fd_sc_hd__o21ai_2", file);
 
+    // Cell attributes
     EXPECT_EQ(cell.name, "sky130_fd_sc_hd__o21ai_2");
     EXPECT_DOUBLE_EQ(cell.area, 8.7584);
     EXPECT_EQ(cell.footprint, "sky130_fd_sc_hd__o21ai");
 
+    // Power pins
     ASSERT_EQ(cell.pg_pins.size(), 4u);
     EXPECT_EQ(cell.pg_pins[0].name, "VGND");
     EXPECT_EQ(cell.pg_pins[0].pg_type, "primary_ground");
@@ -266,6 +272,7 @@ TEST(LibertyCell, ReadsSky130Cell) {
     EXPECT_EQ(cell.pg_pins[3].pg_type, "primary_power");
     EXPECT_EQ(cell.pg_pins[3].voltage_name, "VPWR");
 
+    // Signal pins
     ASSERT_EQ(cell.pins.size(), 4u);
     EXPECT_EQ(cell.pins[0].name, "A1");
     EXPECT_EQ(cell.pins[0].direction, "input");
@@ -278,6 +285,7 @@ TEST(LibertyCell, ReadsSky130Cell) {
     EXPECT_EQ(output.related_ground_pin, "VGND");
     EXPECT_EQ(output.three_state, "");
 
+    // First delay table index
     ASSERT_EQ(cell.slew_index.size(), 7u);
     ASSERT_EQ(cell.load_index.size(), 7u);
     EXPECT_DOUBLE_EQ(cell.slew_index.front(), 0.01);
@@ -346,10 +354,12 @@ TEST(LibertyCell, ReadsSmallCase) {
 TEST(LibertyCell, MapsSwappedTemplateVariables) {
     Group library = read_file(cases + "swapped.lib");
 
+    // Axes from the template
     CellFacts from_template = read_cell(library, "template_axes", "swapped.lib");
     EXPECT_EQ(from_template.slew_index, (std::vector<double>{0.05, 0.2, 0.8}));
     EXPECT_EQ(from_template.load_index, (std::vector<double>{0.002, 0.02}));
 
+    // Axes of the table
     CellFacts own = read_cell(library, "own_axes", "swapped.lib");
     EXPECT_EQ(own.slew_index, (std::vector<double>{0.03, 0.3, 0.9}));
     EXPECT_EQ(own.load_index, (std::vector<double>{0.004, 0.04}));
@@ -358,14 +368,17 @@ TEST(LibertyCell, MapsSwappedTemplateVariables) {
 TEST(LibertyCell, RejectsMissingFacts) {
     Group library = read_file(cases + "swapped.lib");
 
+    // No area
     std::string message = cell_error(library, "no_area", "swapped.lib");
     EXPECT_TRUE(contains(message, "area")) << message;
     EXPECT_TRUE(contains(message, "no_area")) << message;
 
+    // No delay table
     message = cell_error(library, "no_table", "swapped.lib");
     EXPECT_TRUE(contains(message, "delay table")) << message;
     EXPECT_TRUE(contains(message, "no_table")) << message;
 
+    // Undefined template
     message = cell_error(library, "unknown_template", "swapped.lib");
     EXPECT_TRUE(contains(message, "missing_template")) << message;
 }
@@ -385,9 +398,11 @@ TEST(LibertyCell, RejectsBadTemplateAndArea) {
         "  }\n"
         "}\n";
 
+    // Constraint template variable
     std::string message = cell_error(parse(head + "    area : 1 ;\n" + tail, "t.lib"), "c", "t.lib");
     EXPECT_TRUE(contains(message, "related_pin_transition")) << message;
 
+    // Negative or garbled area
     message = cell_error(parse(head + "    area : -1 ;\n" + tail, "t.lib"), "c", "t.lib");
     EXPECT_TRUE(contains(message, "area")) << message;
     message = cell_error(parse(head + "    area : big ;\n" + tail, "t.lib"), "c", "t.lib");
@@ -415,7 +430,7 @@ double line_through(double x0, double y0, double x1, double y1, double x) {
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
 }
 
-// Bilinear form over cell (row, column), evaluated at any point
+// Bilinear form of one cell
 double expected(const Table& table, int row, int column, double slew, double load) {
     const auto& v = table.values;
     double low = line_through(table.load[column], v(row, column), table.load[column + 1], v(row, column + 1), load);
@@ -454,17 +469,17 @@ TEST(LibertyLookup, ReturnsGridPoints) {
 TEST(LibertyLookup, InterpolatesInsideGrid) {
     Table table = sample_table();
 
-    // Slew off the grid only, load off the grid only, then both
+    // Off-grid slew, load, then both
     EXPECT_NEAR(lookup(table, 0.2, 0.03), line_through(0.1, 1.7, 0.3, 2.5, 0.2), 1e-12);
     EXPECT_NEAR(lookup(table, 0.3, 0.02), line_through(0.01, 1.4, 0.03, 2.5, 0.02), 1e-12);
     EXPECT_NEAR(lookup(table, 0.15, 0.025), expected(table, 0, 0, 0.15, 0.025), 1e-12);
 
-    // Last interval of each axis, alone and together
+    // Last intervals, alone and together
     EXPECT_NEAR(lookup(table, 0.6, 0.02), expected(table, 1, 0, 0.6, 0.02), 1e-12);
     EXPECT_NEAR(lookup(table, 0.2, 0.08), expected(table, 0, 1, 0.2, 0.08), 1e-12);
     EXPECT_NEAR(lookup(table, 0.45, 0.05), expected(table, 1, 1, 0.45, 0.05), 1e-12);
 
-    // Bilinear, not a plane through three corners
+    // Bilinear, not a plane
     double plane = 1.4 + (2.5 - 1.4) * 0.5 + (3.9 - 2.5) * 0.5;
     EXPECT_GT(std::abs(lookup(table, 0.5, 0.02) - plane), 0.01);
 }
@@ -489,6 +504,7 @@ TEST(LibertyLookup, ExtrapolatesOutsideGrid) {
 }
 
 TEST(LibertyLookup, HoldsSinglePointAxisConstant) {
+    // Single slew point
     Table row;
     row.slew = {0.2};
     row.load = {0.01, 0.03, 0.1};
@@ -498,6 +514,7 @@ TEST(LibertyLookup, HoldsSinglePointAxisConstant) {
     EXPECT_NEAR(lookup(row, -1.0, 0.08), line_through(0.03, 2.0, 0.1, 4.5, 0.08), 1e-12);
     EXPECT_NEAR(lookup(row, 0.2, 0.2), line_through(0.03, 2.0, 0.1, 4.5, 0.2), 1e-12);
 
+    // Single load point
     Table column;
     column.slew = {0.1, 0.3};
     column.load = {0.05};
@@ -506,6 +523,7 @@ TEST(LibertyLookup, HoldsSinglePointAxisConstant) {
     EXPECT_NEAR(lookup(column, 0.2, 9.0), 4.0, 1e-12);
     EXPECT_NEAR(lookup(column, 0.0, 0.0), 2.0, 1e-12);
 
+    // Single point
     Table single;
     single.slew = {0.1};
     single.load = {0.05};
@@ -518,23 +536,28 @@ TEST(LibertyLookup, RejectsBadTables) {
     Table empty;
     EXPECT_TRUE(contains(lookup_error(empty), "empty"));
 
+    // Values not matching the indices
     Table wrong_size = sample_table();
     wrong_size.values.resize(3, 2);
     wrong_size.values.setOnes();
     EXPECT_TRUE(contains(lookup_error(wrong_size), "3x2")) << lookup_error(wrong_size);
 
+    // Load index too short
     Table transposed = sample_table();
     transposed.load = {0.01, 0.03};
     EXPECT_TRUE(contains(lookup_error(transposed), "3x3")) << lookup_error(transposed);
 
+    // Load not increasing
     Table descending = sample_table();
     descending.load = {0.01, 0.1, 0.03};
     EXPECT_TRUE(contains(lookup_error(descending), "load")) << lookup_error(descending);
 
+    // Slew point repeated
     Table repeated = sample_table();
     repeated.slew = {0.1, 0.1, 0.7};
     EXPECT_TRUE(contains(lookup_error(repeated), "slew")) << lookup_error(repeated);
 
+    // Slew not a number
     EXPECT_THROW(lookup(sample_table(), std::nan(""), 0.02), ileff::Error);
 }
 
@@ -556,6 +579,7 @@ Table grid(double base, int rows, int columns) {
 }
 
 Library sample_library() {
+    // Header and operating point
     Library library;
     library.name = "ileff_small";
     library.comments = {"Characterised with ngspice", "second line"};
@@ -566,6 +590,7 @@ Library sample_library() {
     library.temperature = 25;
     library.voltage_map = {{"VPWR", 1.8}, {"VGND", 0}};
 
+    // NAND2 with a conditional arc
     Cell nand;
     nand.name = "ileff_nand2";
     nand.area = 3.75362514;
@@ -612,6 +637,7 @@ Library sample_library() {
     nand.outputs.push_back(output);
     library.cells.push_back(nand);
 
+    // Inverter, rise tables only
     Cell inverter;
     inverter.name = "ileff_inv";
     inverter.area = 1.25;
@@ -682,6 +708,8 @@ TEST(LibertyWriter, WritesExpectedLayout) {
                          0),
               0u)
         << text.substr(0, 200);
+
+    // Header, templates and continuations
     EXPECT_TRUE(contains(text, "  input_threshold_pct_rise : 50 ;\n"));
     EXPECT_TRUE(contains(text, "  capacitive_load_unit (1, pf) ;\n"));
     EXPECT_TRUE(contains(text, "  default_operating_conditions : typical ;\n"));
@@ -695,6 +723,8 @@ TEST(LibertyWriter, WritesExpectedLayout) {
     EXPECT_TRUE(contains(text, "lu_table_template (delay_template_2x2)"));
     EXPECT_TRUE(contains(text, "timing_type : combinational ;"));
     EXPECT_TRUE(contains(text, "\", \\\n"));
+
+    // No bare nan or inf
     for (const std::string word : {"nan", "inf"})
         for (std::size_t at = text.find(word); at != std::string::npos; at = text.find(word, at + 1)) {
             auto part_of_name = [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; };
@@ -739,6 +769,7 @@ TEST(LibertyWriter, RoundTripKeepsNumbersAndConditions) {
     EXPECT_TRUE(same_to_ten_digits(number_of(*cell, "area"), nand.area));
     EXPECT_TRUE(same_to_ten_digits(number_of(*cell, "cell_leakage_power"), nand.cell_leakage_power));
 
+    // Leakage states
     auto leakage = cell->groups_of("leakage_power");
     ASSERT_EQ(leakage.size(), 2u);
     for (std::size_t i = 0; i < leakage.size(); ++i) {
@@ -746,12 +777,14 @@ TEST(LibertyWriter, RoundTripKeepsNumbersAndConditions) {
         EXPECT_TRUE(same_to_ten_digits(number_of(*leakage[i], "value"), nand.leakage[i].value));
     }
 
+    // Input pin
     const Group* input = cell->group("pin", "B");
     ASSERT_NE(input, nullptr);
     EXPECT_TRUE(same_to_ten_digits(number_of(*input, "capacitance"), nand.inputs[1].capacitance));
     EXPECT_TRUE(same_to_ten_digits(number_of(*input, "rise_capacitance"), nand.inputs[1].rise_capacitance));
     EXPECT_TRUE(same_to_ten_digits(number_of(*input, "fall_capacitance"), nand.inputs[1].fall_capacitance));
 
+    // Output pin and timing groups
     const Group* output = cell->group("pin", "Y");
     ASSERT_NE(output, nullptr);
     EXPECT_TRUE(same_to_ten_digits(number_of(*output, "max_capacitance"), nand.outputs[0].max_capacitance));
@@ -781,7 +814,7 @@ TEST(LibertyWriter, RoundTripKeepsNumbersAndConditions) {
         }
     }
 
-    // Optional attributes stay out when empty
+    // Empty optional attributes omitted
     const Group* inverter = parsed.group("cell", "ileff_inv");
     ASSERT_NE(inverter, nullptr);
     EXPECT_EQ(inverter->attribute("cell_footprint"), nullptr);
@@ -804,23 +837,28 @@ TEST(LibertyWriter, WritesTenSignificantDigits) {
 
 TEST(LibertyWriter, RejectsNonFiniteValues) {
     Library library = sample_library();
+    // Table value
     library.cells[0].outputs[0].timing[1].cell_fall.values(2, 3) = std::nan("");
     std::string message = write_error(library);
     EXPECT_TRUE(contains(message, "ileff_nand2")) << message;
     EXPECT_TRUE(contains(message, "cell_fall")) << message;
 
+    // Pin capacitance
     library = sample_library();
     library.cells[0].inputs[0].capacitance = std::numeric_limits<double>::infinity();
     EXPECT_TRUE(contains(write_error(library), "capacitance"));
 
+    // Leakage value
     library = sample_library();
     library.cells[0].leakage[1].value = std::nan("");
     EXPECT_TRUE(contains(write_error(library), "leakage_power"));
 
+    // Nominal voltage
     library = sample_library();
     library.voltage = std::nan("");
     EXPECT_TRUE(contains(write_error(library), "voltage"));
 
+    // Index point
     library = sample_library();
     library.cells[1].outputs[0].timing[0].rise_transition.slew[1] = std::nan("");
     EXPECT_TRUE(contains(write_error(library), "rise_transition"));
@@ -828,9 +866,11 @@ TEST(LibertyWriter, RejectsNonFiniteValues) {
 
 TEST(LibertyWriter, RejectsInvalidModel) {
     Library library = sample_library();
+    // Table shape
     library.cells[0].outputs[0].timing[0].cell_rise.load.pop_back();
     EXPECT_TRUE(contains(write_error(library), "cell_rise"));
 
+    // Cell without pins
     library = sample_library();
     library.cells[1].inputs.clear();
     library.cells[1].outputs.clear();
@@ -838,26 +878,32 @@ TEST(LibertyWriter, RejectsInvalidModel) {
     EXPECT_TRUE(contains(message, "ileff_inv")) << message;
     EXPECT_TRUE(contains(message, "no pins")) << message;
 
+    // Empty library name
     library = sample_library();
     library.name.clear();
     EXPECT_TRUE(contains(write_error(library), "no name"));
 
+    // Empty operating conditions
     library = sample_library();
     library.operating_conditions.clear();
     EXPECT_TRUE(contains(write_error(library), "operating_conditions"));
 
+    // Unknown related pin
     library = sample_library();
     library.cells[0].outputs[0].timing[0].related_pin = "C";
     EXPECT_TRUE(contains(write_error(library), "'C'"));
 
+    // No tables marked
     library = sample_library();
     library.cells[0].outputs[0].timing[2].has_fall = false;
     EXPECT_TRUE(contains(write_error(library), "neither"));
 
+    // Comment closing early
     library = sample_library();
     library.comments.push_back("closes */ early");
     EXPECT_TRUE(contains(write_error(library), "comment"));
 
+    // Quote in a function
     library = sample_library();
     library.cells[0].outputs[0].function = "!(A&\"B)";
     EXPECT_TRUE(contains(write_error(library), "function"));

@@ -21,7 +21,7 @@ std::string kit_file(const std::string& relative) {
     return root ? std::string(root) + "/" + relative : std::string();
 }
 
-// Message of the ileff::Error that parse throws, or a note that it did not throw
+// Parse error message
 std::string parse_error(const std::string& text, const std::string& origin = "bad.lib") {
     try {
         parse(text, origin);
@@ -59,15 +59,18 @@ TEST(LibertyParser, ReadsSky130Library) {
         seconds_to_read(kit_file("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"), library);
     EXPECT_LT(seconds, 3.0);
 
+    // Library group
     EXPECT_EQ(library.type, "library");
     EXPECT_EQ(library.name(), "sky130_fd_sc_hd__tt_025C_1v80");
     EXPECT_EQ(library.groups_of("cell").size(), 428u);
 
+    // Complex define attribute
     const Attribute* define = library.attribute("define");
     ASSERT_NE(define, nullptr);
     EXPECT_TRUE(define->complex);
     EXPECT_EQ(define->values, (std::vector<std::string>{"def_sim_opt", "library", "string"}));
 
+    // Cell, pin and function
     const Group* cell = library.group("cell", "sky130_fd_sc_hd__o21ai_2");
     ASSERT_NE(cell, nullptr);
     const Group* pin = cell->group("pin", "Y");
@@ -75,6 +78,7 @@ TEST(LibertyParser, ReadsSky130Library) {
     ASSERT_NE(pin->attribute("function"), nullptr);
     EXPECT_EQ(pin->attribute("function")->values.front(), "(!A1&!A2) | (!B1)");
 
+    // First delay table
     const Group* table = pin->groups_of("timing").front()->groups_of("cell_rise").front();
     ASSERT_NE(table->attribute("values"), nullptr);
     EXPECT_EQ(table->attribute("values")->values.size(), 7u);
@@ -87,11 +91,13 @@ TEST(LibertyParser, ReadsSg13g2Library) {
         seconds_to_read(kit_file("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"), library);
     EXPECT_LT(seconds, 3.0);
 
+    // Library group
     EXPECT_EQ(library.name(), "sg13g2_stdcell_typ_1p20V_25C");
     EXPECT_EQ(library.groups_of("cell").size(), 84u);
     ASSERT_NE(library.attribute("delay_model"), nullptr);
     EXPECT_EQ(library.attribute("delay_model")->values.front(), "table_lookup");
 
+    // First delay table
     const Group* cell = library.group("cell", "sg13g2_a21oi_1");
     ASSERT_NE(cell, nullptr);
     const Group* table = cell->group("pin", "Y")->groups_of("timing").front()->groups_of("cell_rise").front();
@@ -130,7 +136,7 @@ TEST(LibertyParser, ReadsSmallCase) {
     EXPECT_EQ(library.attribute("capacitive_load_unit")->values, (std::vector<std::string>{"1", "pf"}));
     EXPECT_EQ(library.attribute("technology")->values, (std::vector<std::string>{"cmos"}));
 
-    // Missing ';' at the end of a line, and a comment after one
+    // Missing ';', trailing comment
     ASSERT_NE(library.attribute("slew_lower_threshold_pct_rise"), nullptr);
     EXPECT_EQ(library.attribute("slew_lower_threshold_pct_rise")->values.front(), "20");
     EXPECT_EQ(library.attribute("slew_lower_threshold_pct_fall")->line, 16);
@@ -149,7 +155,7 @@ TEST(LibertyParser, ReadsSmallCase) {
     EXPECT_EQ(inverter->group("pin", "A")->attribute("related_power_pin")->values.front(), "VDD");
     EXPECT_EQ(inverter->group("pin", "Y")->attribute("function")->values.front(), "!A");
 
-    // Continuation lines in a values list
+    // Continued values list
     const Group* timing = inverter->group("pin", "Y")->groups_of("timing").front();
     EXPECT_TRUE(timing->names.empty());
     EXPECT_EQ(timing->name(), "");
@@ -170,6 +176,7 @@ TEST(LibertyParser, ReadsSmallCase) {
     EXPECT_EQ(buffer->group("pin", "Y")->attribute("function")->values.front(), "A&B");
     EXPECT_EQ(buffer->group("pin", "Y")->groups_of("timing").size(), 1u);
 
+    // Absent names
     EXPECT_EQ(library.attribute("no_such_attribute"), nullptr);
     EXPECT_EQ(library.group("cell", "no_such_cell"), nullptr);
     EXPECT_EQ(library.groups_of("cell").size(), 2u);
@@ -186,32 +193,40 @@ TEST(LibertyParser, KeepsAttributeWithoutSemicolonBeforeBrace) {
 // ----------------------------------------------------------------------
 
 TEST(LibertyParser, RejectsUnclosedGroup) {
+    // Unclosed group
     std::string message = parse_error("library (x) {\n  cell (a) {\n    area : 1 ;\n  \n}\n");
     EXPECT_NE(message.find("bad.lib:1:"), std::string::npos) << message;
     EXPECT_NE(message.find("library"), std::string::npos) << message;
 
+    // Unclosed name list
     message = parse_error("library (x) {\n  cell (a {\n  }\n}\n");
     EXPECT_NE(message.find("bad.lib:2:"), std::string::npos) << message;
 }
 
 TEST(LibertyParser, RejectsStrayToken) {
+    // Bare word
     std::string message = parse_error("library (x) {\n  area : 1 ;\n  junk\n}\n");
     EXPECT_NE(message.find("bad.lib:3:"), std::string::npos) << message;
     EXPECT_NE(message.find("junk"), std::string::npos) << message;
 
+    // Two values
     message = parse_error("library (x) {\n  area : 1 2 ;\n}\n");
     EXPECT_NE(message.find("bad.lib:2:"), std::string::npos) << message;
     EXPECT_NE(message.find("'2'"), std::string::npos) << message;
 
+    // Extra '}'
     message = parse_error("library (x) {\n  area : 1 ;\n}\n}\n");
     EXPECT_NE(message.find("bad.lib:4:"), std::string::npos) << message;
 
+    // Missing comma
     message = parse_error("library (x) {\n  index_1 (\"1\" \"2\") ;\n}\n");
     EXPECT_NE(message.find("bad.lib:2:"), std::string::npos) << message;
 
+    // Missing value
     message = parse_error("library (x) {\n  area : ;\n}\n");
     EXPECT_NE(message.find("bad.lib:2:"), std::string::npos) << message;
 
+    // Backslash not ending a line
     message = parse_error("library (x) {\n  values (\"1\") \\ x ;\n}\n");
     EXPECT_NE(message.find("bad.lib:2:"), std::string::npos) << message;
 }
@@ -221,6 +236,7 @@ TEST(LibertyParser, RejectsUnterminatedString) {
     EXPECT_NE(message.find("bad.lib:2:"), std::string::npos) << message;
     EXPECT_NE(message.find("unterminated string"), std::string::npos) << message;
 
+    // At end of file
     message = parse_error("library (x) {\n  time_unit : \"1ns");
     EXPECT_NE(message.find("bad.lib:2:"), std::string::npos) << message;
 }
@@ -236,6 +252,7 @@ TEST(LibertyParser, RejectsEmptyFile) {
     EXPECT_NE(message.find("empty.lib:1:"), std::string::npos) << message;
     EXPECT_NE(message.find("empty"), std::string::npos) << message;
 
+    // Comment only
     message = parse_error("/* only a comment */\n\n", "empty.lib");
     EXPECT_NE(message.find("empty.lib:3:"), std::string::npos) << message;
 }
@@ -269,6 +286,7 @@ TEST(LibertyParser, RejectsGarbledNumberList) {
     EXPECT_NE(message.find("index_1"), std::string::npos) << message;
     EXPECT_NE(message.find("0.0x2"), std::string::npos) << message;
 
+    // Empty, garbled, out of range
     EXPECT_NE(list_error("").find("empty"), std::string::npos);
     EXPECT_NE(list_error("   ").find("empty"), std::string::npos);
     EXPECT_NE(list_error("1,,2").find("index_1"), std::string::npos);
@@ -283,9 +301,11 @@ TEST(LibertyParser, NamesTheItemOfAGarbledNumber) {
     std::string message = list_error("0.01, 0.02, 0.0x3, 0.04");
     EXPECT_NE(message.find("'0.0x3' is not a number (item 3 of"), std::string::npos) << message;
 
+    // First item
     message = list_error("0.0x1, 0.02");
     EXPECT_NE(message.find("(item 1 of"), std::string::npos) << message;
 
+    // Empty item
     message = list_error("0.01, 0.02, , 0.04");
     EXPECT_NE(message.find("empty item 3 in"), std::string::npos) << message;
 }

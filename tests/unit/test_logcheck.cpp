@@ -25,7 +25,7 @@ std::string read_log(const std::string& name) {
     return text.str();
 }
 
-// Places extra lines after the first line that holds anchor
+// Lines after the anchor line
 std::string insert_after(const std::string& log, const std::string& anchor, const std::string& lines) {
     size_t at = log.find(anchor);
     EXPECT_NE(at, std::string::npos) << anchor;
@@ -131,6 +131,7 @@ TEST(CheckLog, NonZeroExitFails) {
     ASSERT_EQ(result.faults.size(), 1u) << listing(result);
     EXPECT_EQ(count_with(result, "exited with code 1"), 1);
 
+    // Negative exit code
     result = check_log(read_log("rc_clean.out"), -11, rc_rules());
     EXPECT_EQ(count_with(result, "exited with code -11"), 1) << listing(result);
 }
@@ -231,11 +232,14 @@ TEST(CheckLog, Sky130MayFailMeasure) {
     LogRules rules;
     rules.temperatures = {25.0};
     rules.expected = {"tphl", "tplh"};
+
+    // Failing measure declared
     rules.may_fail = {"never"};
     LogResult result = check_log(read_log("inv_may_fail.out"), 0, rules);
     EXPECT_TRUE(result.ok()) << listing(result);
     EXPECT_EQ(result.not_captured, std::set<std::string>{"never"});
 
+    // Another measure declared
     rules.may_fail = {"tphl"};
     result = check_log(read_log("inv_may_fail.out"), 0, rules);
     EXPECT_EQ(count_with(result, "measure never failed"), 2) << listing(result);
@@ -266,12 +270,15 @@ TEST(CheckLog, DotMeasureEchoOfBatchRun) {
     std::string log = insert_after(read_log("rc_clean.out"), "No. of Data Rows",
                                    "Error: measure  tw  when(WHEN) : out of interval\n"
                                    " .meas tran tw when v(b)=2 failed!\n");
+
+    // Measure declared
     LogRules rules = rc_rules();
     rules.may_fail = {"tw"};
     LogResult result = check_log(log, 0, rules);
     EXPECT_TRUE(result.ok()) << listing(result);
     EXPECT_EQ(result.not_captured, std::set<std::string>{"tw"});
 
+    // Measure undeclared
     result = check_log(log, 0, rc_rules());
     EXPECT_EQ(count_with(result, "measure tw failed"), 2) << listing(result);
 }
@@ -328,8 +335,11 @@ TEST(CheckLog, TemperatureToleranceBothSides) {
         return check_log(log, 0, rc_rules());
     };
 
+    // Within 1e-6 C
     EXPECT_TRUE(run("25.0000009").ok());
     EXPECT_TRUE(run("24.9999991").ok());
+
+    // Past the tolerance
     EXPECT_FALSE(run("25.0000020").ok());
     EXPECT_FALSE(run("24.9999980").ok());
     EXPECT_FALSE(run("27.000000").ok());
@@ -367,6 +377,7 @@ TEST(CheckLog, LogWithoutAnalysisFails) {
     LogResult result = check_log(read_log("rc_no_analysis.out"), 1, LogRules{});
     EXPECT_EQ(count_with(result, "no analysis"), 1) << listing(result);
 
+    // Analysis line removed
     std::string log = replace(read_log("rc_clean.out"), "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "");
     result = check_log(log, 0, rc_rules());
     ASSERT_EQ(result.faults.size(), 1u) << listing(result);

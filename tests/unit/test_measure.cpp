@@ -17,7 +17,7 @@ namespace {
 
 using test::expect_error;
 
-// Slew thresholds of 20% and 80% on both edges, delay thresholds at half swing
+// 20/80 slews, 50% delays
 liberty::Header even_header(double derate) {
     liberty::Header header;
     header.input_threshold_rise = header.input_threshold_fall = 0.5;
@@ -28,7 +28,7 @@ liberty::Header even_header(double derate) {
     return header;
 }
 
-// Every rise value differs from its fall value
+// Rise differs from fall
 liberty::Header uneven_header() {
     liberty::Header header;
     header.input_threshold_rise = 0.4;
@@ -75,11 +75,13 @@ TEST(MeasureRamp, ZeroDerateThrows) {
 }
 
 TEST(MeasureRamp, LowerNotBelowUpperThrows) {
+    // Equal rise thresholds
     liberty::Header equal = even_header(1);
     equal.slew_lower_rise = equal.slew_upper_rise = 0.5;
     expect_error([&] { full_ramp(0.1e-9, equal, Edge::rise); }, {"threshold"});
     EXPECT_NO_THROW(full_ramp(0.1e-9, equal, Edge::fall));
 
+    // Swapped fall thresholds
     liberty::Header swapped = even_header(1);
     swapped.slew_lower_fall = 0.8;
     swapped.slew_upper_fall = 0.2;
@@ -132,13 +134,13 @@ TEST(MeasureLine, DelayFallingInRisingOut) {
 }
 
 TEST(MeasureLine, SlewOfARisingEdge) {
-    // 20% and 80% of 1.8 V
+    // 20% and 80% of VDD
     EXPECT_EQ(slew_measure("trise", "y", Edge::rise, uneven_header(), 1.8, 1e-11),
               "meas tran trise trig v(y) val=0.36 td=1e-11 rise=1 targ v(y) val=1.44 td=1e-11 rise=1");
 }
 
 TEST(MeasureLine, SlewOfAFallingEdgeGoesFromUpperToLower) {
-    // 70% and 30% of 1.8 V
+    // 70% and 30% of VDD
     EXPECT_EQ(slew_measure("tfall", "y", Edge::fall, uneven_header(), 1.8, 1e-11),
               "meas tran tfall trig v(y) val=1.26 td=1e-11 fall=1 targ v(y) val=0.54 td=1e-11 fall=1");
 }

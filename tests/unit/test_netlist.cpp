@@ -16,7 +16,6 @@
 namespace ileff::spice {
 namespace {
 
-// Expects an ileff::Error whose message holds every given piece
 using test::expect_error;
 
 std::filesystem::path pdk_file(const std::string& relative) {
@@ -34,9 +33,11 @@ TEST(NetlistKit, Sky130O21aiGeometryAndPorts) {
     Netlist netlist = Netlist::read(pdk_file("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"));
     const Subckt& cell = netlist.subckt("sky130_fd_sc_hd__o21ai_2");
 
+    // Ports in order
     std::vector<std::string> ports{"A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"};
     EXPECT_EQ(cell.ports, ports);
 
+    // Device model, nodes and size
     const Device& device = cell.device("X1");
     EXPECT_EQ(device.model, "sky130_fd_pr__nfet_01v8");
     std::vector<std::string> nodes{"VGND", "A2", "a_29_47#", "VNB"};
@@ -51,9 +52,11 @@ TEST(NetlistKit, Sg13g2InverterGeometryAndPorts) {
     Netlist netlist = Netlist::read(pdk_file("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"));
     const Subckt& cell = netlist.subckt("sg13g2_inv_1");
 
+    // Ports in order
     std::vector<std::string> ports{"Y", "A", "VDD", "VSS"};
     EXPECT_EQ(cell.ports, ports);
 
+    // Device model and size
     const Device& device = cell.device("XN0");
     EXPECT_EQ(device.model, "sg13_lv_nmos");
     EXPECT_NEAR(width_m(device, 1.0), 7.4e-7, 1e-18);
@@ -116,9 +119,12 @@ TEST(NetlistText, CommentsAndBlankLinesAreDropped) {
         "XN Y A VSS VSS nch w=1u l=1u $ note w=9u\n"
         ".ENDS\n";
     Netlist netlist = Netlist::parse(text, "comments.sp");
+
+    // Name keeps its case
     ASSERT_TRUE(netlist.has("Cell"));
     EXPECT_FALSE(netlist.has("cell"));
 
+    // Comments out of ports, values
     const Subckt& cell = netlist.subckt("Cell");
     std::vector<std::string> ports{"A", "Y", "VDD", "VSS"};
     EXPECT_EQ(cell.ports, ports);

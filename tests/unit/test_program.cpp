@@ -19,6 +19,7 @@
 #include <gtest/gtest.h>
 
 #include "spice/run.h"
+#include "support.h"
 
 extern char** environ;
 
@@ -28,12 +29,7 @@ namespace {
 
 const fs::path program = ILEFF_PROGRAM;
 
-fs::path scratch(const std::string& name) {
-    auto folder = fs::temp_directory_path() / fmt::format("ileff-test-{}-{}", getpid(), name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+using ileff::test::scratch;
 
 std::string read_text(const fs::path& file) {
     std::ifstream in(file, std::ios::binary);
@@ -42,7 +38,7 @@ std::string read_text(const fs::path& file) {
     return out.str();
 }
 
-// Starts ileff in a folder with its standard error in a file
+// Start ileff, output to log
 pid_t start(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& log) {
     std::vector<char*> argv{const_cast<char*>(program.c_str())};
     for (const auto& argument : arguments) argv.push_back(const_cast<char*>(argument.c_str()));
@@ -67,7 +63,7 @@ int run(const std::vector<std::string>& arguments, const fs::path& folder, const
     return finish(start(arguments, folder, log));
 }
 
-// Live ngspice processes whose working folder lies below a folder
+// Live ngspice below a folder
 std::vector<pid_t> ngspice_below(const fs::path& folder) {
     std::vector<pid_t> found;
     std::string root = fs::weakly_canonical(folder).string();
@@ -89,6 +85,8 @@ std::vector<pid_t> ngspice_below(const fs::path& folder) {
 // A signal to the ileff process alone while ngspice runs
 void interrupt_case(int signal, const std::string& name) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+
+    // Earlier output in place
     auto folder = scratch(name);
     fs::path out = folder / "out", runs = folder / "runs";
     fs::path corner = out / "typ_1p20V_25C";
@@ -97,11 +95,12 @@ void interrupt_case(int signal, const std::string& name) {
     std::ofstream(liberty) << "earlier Liberty\n";
     std::ofstream(report) << "earlier report\n";
 
+    // Characterise two cells
     pid_t pid = start({"characterise", "--kit", "sg13g2", "--cells", "inv_1,nand2_1", "--corner", "typ_1p20V_25C",
                        "--out", out.string(), "--runs", runs.string(), "--jobs", "2"},
                       folder, folder / "ileff.err");
 
-    // Wait for a simulation to be under way, a bounded number of looks
+    // Wait for ngspice, bounded
     std::vector<pid_t> running;
     for (int look = 0; look < 3000 && running.empty(); ++look) {
         if (look > 0) std::this_thread::sleep_for(std::chrono::milliseconds(10));
@@ -112,10 +111,14 @@ void interrupt_case(int signal, const std::string& name) {
     int status = 0;
     ASSERT_EQ(waitpid(pid, &status, 0), pid);
 
-    // Ended by the same signal, so that a calling shell stops too
+    // Same signal ends ileff, because a calling shell must stop too
     EXPECT_TRUE(WIFSIGNALED(status) && WTERMSIG(status) == signal) << read_text(folder / "ileff.err");
+
+    // No ngspice left
     EXPECT_TRUE(ngspice_below(runs).empty()) << "ngspice still runs below " << runs;
     for (pid_t child : running) EXPECT_NE(kill(child, 0), 0) << "ngspice " << child << " still exists";
+
+    // Earlier output kept, nothing partial
     EXPECT_EQ(read_text(liberty), "earlier Liberty\n");
     EXPECT_EQ(read_text(report), "earlier report\n");
     for (const auto& entry : fs::directory_iterator(corner))
@@ -161,7 +164,7 @@ TEST(Program, UnwritableRunFolderFailsBeforeAnyRun) {
     EXPECT_NE(message.find("run folder"), std::string::npos) << message;
 }
 
-// Kits are found beside the program, whatever the working folder
+// Kits beside the program
 TEST(Program, FindsItsKitsFromAnotherFolder) {
     auto folder = scratch("elsewhere");
     int code = run({"characterise", "--kit", "nokit", "--out", (folder / "out").string()}, folder,
@@ -200,12 +203,13 @@ TEST(Program, WaitOnAProcessNotOursFails) {
     }
 }
 
-// A second program on the same run folders stops before its first run
 TEST(Program, RunFolderInUseFails) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
     auto folder = scratch("locked");
     fs::path runs = folder / "runs";
     fs::create_directories(runs);
+
+    // This process holds the lock
     ileff::spice::RunLock held(runs);
     int code = run({"characterise", "--kit", "sg13g2", "--cells", "inv_1", "--out", (folder / "out").string(), "--runs",
                     runs.string()},

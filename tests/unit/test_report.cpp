@@ -61,6 +61,7 @@ TEST(ReportCharacterisation, ListsLeftOutCellsUnderOneHeading) {
 
     std::string text = characterisation(hand_kit(), hand_corner(), result);
 
+    // One heading, each reason once
     EXPECT_EQ(count(text, left_out_heading), 1u) << text;
     EXPECT_EQ(count(text, "  sky130_fd_sc_hd__o21ai_2: " + rise_reason + "\n"), 1u) << text;
     EXPECT_EQ(count(text, "  sky130_fd_sc_hd__nand2_1: " + fall_reason + "\n"), 1u) << text;
@@ -79,9 +80,31 @@ TEST(ReportCharacterisation, NoHeadingWhenEveryCellIsWritten) {
 
     std::string text = characterisation(hand_kit(), hand_corner(), result);
 
+    // No heading, cells still listed
     EXPECT_EQ(count(text, left_out_heading), 0u) << text;
     EXPECT_NE(text.find("sky130_fd_sc_hd__o21ai_2"), std::string::npos) << text;
     EXPECT_NE(text.find("sky130_fd_sc_hd__inv_1"), std::string::npos) << text;
+}
+
+// ----------------------------------------------------------------------
+// Method note
+// ----------------------------------------------------------------------
+
+TEST(ReportCharacterisation, MethodNoteFollowsTheRun) {
+    cells::Characterisation defaults;
+    defaults.cells = {cell("sky130_fd_sc_hd__inv_1")};
+    defaults.ngspice_version = "ngspice-45";
+    std::string text = characterisation(hand_kit(), hand_corner(), defaults);
+    EXPECT_NE(text.find("from the kit's index values."), std::string::npos) << text;
+    EXPECT_NE(text.find("for at most\nthree passes."), std::string::npos) << text;
+    EXPECT_NE(text.find("ngspice      ngspice-45,"), std::string::npos) << text;
+
+    cells::Characterisation short_run = defaults;
+    short_run.max_passes = 1;
+    short_run.grid_given = true;
+    text = characterisation(hand_kit(), hand_corner(), short_run);
+    EXPECT_NE(text.find("from the grid file given."), std::string::npos) << text;
+    EXPECT_NE(text.find("for at most\none pass."), std::string::npos) << text;
 }
 
 }  // namespace

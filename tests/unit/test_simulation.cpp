@@ -19,6 +19,7 @@
 #include "spice/deck.h"
 #include "spice/netlist.h"
 #include "spice/run.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace ileff;
@@ -27,18 +28,13 @@ namespace {
 
 const fs::path source_dir = ILEFF_SOURCE_DIR;
 
-fs::path scratch(const std::string& name) {
-    auto folder = fs::temp_directory_path() / fmt::format("ileff-test-{}-{}", getpid(), name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+using ileff::test::scratch;
 
 bool have_kits() {
     return std::getenv("PDK_ROOT") != nullptr;
 }
 
-// Header with 50% delay thresholds and 20%/80% slew thresholds
+// 50% delays, 20/80 slews
 liberty::Header plain_header() {
     liberty::Header header;
     header.time_unit = 1e-9;
@@ -63,7 +59,7 @@ spice::RunOutcome run_one(const Kit& kit, const std::string& name, const std::st
     return runner.run({run}).front();
 }
 
-// A case deck of tests/cases/decks with its measures filled in, run at 27 C
+// Case deck at 27 C
 std::map<std::string, double> run_case(const std::string& name, const std::string& measures,
                                        const std::vector<std::string>& expected) {
     auto text = spice::read_template(source_dir / "tests/cases/decks" / (name + ".sp"));
@@ -116,7 +112,7 @@ TEST(Simulation, RcStepSlewMatchesHandCalculation) {
     EXPECT_NEAR(result.fall_slew, 2.772589e-9, 0.005 * 2.772589e-9);
 }
 
-// Output pulse before the input edge
+// Output pulse before the edge
 TEST(Simulation, GlitchBeforeTheEdgeIsNotRead) {
     using cells::Edge;
     auto header = plain_header();
@@ -158,7 +154,7 @@ TEST(Simulation, DeliveredPowerNeedsASource) {
 }
 
 // ----------------------------------------------------------------------
-// Netlist widths reach the models in the kit's geometry unit (DR1)
+// Netlist widths reach the models in the kit's geometry unit
 // ----------------------------------------------------------------------
 
 namespace {
@@ -170,6 +166,7 @@ struct WidthRun {
 
 WidthRun run_width(const std::string& kit_name, const std::string& cell, const std::string& instance,
                    double width_in_units_override = 0) {
+    // Device size in netlist units
     Kit kit = load_kit(source_dir / "kits", kit_name);
     const Corner& corner = kit.corners.front();
     auto netlist = spice::Netlist::read(kit.netlist);
@@ -178,6 +175,7 @@ WidthRun run_width(const std::string& kit_name, const std::string& cell, const s
     double length = spice::length_m(device, kit.geometry_unit) / kit.geometry_unit;
     if (width_in_units_override > 0) width = width_in_units_override;
 
+    // Width echo deck
     std::string models;
     for (const auto& line : corner.models) models += line + "\n";
     auto text = spice::read_template(source_dir / "decks/width_echo.sp");
@@ -191,6 +189,8 @@ WidthRun run_width(const std::string& kit_name, const std::string& cell, const s
                                       {"temperature", spice::spice_number(corner.temperature)},
                                       {"inner", kit.inner("xdev", device.model)}},
                                      "width_echo.sp");
+
+    // One run, its error kept
     spice::LogRules rules;
     rules.temperatures = {corner.temperature};
     rules.expected = {"width", "current"};
@@ -261,6 +261,8 @@ TEST(Workers, FailedRunStopsEveryChainAndKeepsItsFolder) {
     auto folder = scratch("failed-chain");
     Kit kit;
     kit.name = "workers";
+
+    // First chain fails at run1
     CountingChain first, second;
     first.name = "first";
     first.runs = 4;
@@ -274,11 +276,13 @@ TEST(Workers, FailedRunStopsEveryChainAndKeepsItsFolder) {
     } catch (const Error& error) {
         message = error.what();
     }
+
+    // Failed folder named and kept
     EXPECT_NE(message.find((folder / "first/run1").string()), std::string::npos) << message;
     EXPECT_TRUE(fs::exists(folder / "first/run1/deck.sp"));
     EXPECT_TRUE(fs::exists(folder / "first/run1/ngspice.log"));
 
-    // One worker takes the chains in turn, so no run starts after the failure
+    // No run starts after the failure, because one worker takes the chains in turn
     EXPECT_EQ(first.given, 2);
     EXPECT_LE(second.given, 2);
     EXPECT_EQ(runner.processes(), first.given + second.given);

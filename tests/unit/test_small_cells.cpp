@@ -1,5 +1,5 @@
 // ======================================================================
-// test_small_cells.cpp  inv_1 and buf_1 on a 2 x 2 grid, both kits
+// test_small_cells.cpp  inv_1 and buf_1 on a 2x2 grid, both kits
 // ======================================================================
 #include <cstdlib>
 #include <filesystem>
@@ -23,7 +23,7 @@ namespace {
 
 const fs::path source_dir = ILEFF_SOURCE_DIR;
 
-// One characterisation a kit, shared by the tests of that kit
+// One shared run per kit
 struct KitRun {
     Kit kit;
     cells::Characterisation result;
@@ -47,6 +47,7 @@ const KitRun& kit_run(const std::string& name) {
         auto folder = fs::temp_directory_path() / fmt::format("ileff-test-{}-small-{}", getpid(), name);
         fs::remove_all(folder);
 
+        // One pass on two_by_two.toml
         cells::Options options;
         options.decks = source_dir / "decks";
         options.runs = folder;
@@ -55,7 +56,7 @@ const KitRun& kit_run(const std::string& name) {
         options.grid = cells::read_grid(source_dir / "tests/cases/grids/two_by_two.toml");
         run.result = cells::characterise(run.kit, corner, {"inv_1", "buf_1"}, options);
 
-        // Second deck of the same definitions
+        // Second deck, same models
         auto text = spice::read_template(source_dir / "tests/cases/decks" / fmt::format("inv_1_{}.sp", name));
         std::string models;
         for (const auto& line : corner.models) models += line + "\n";
@@ -80,7 +81,7 @@ const liberty::Cell* written(const KitRun& run, const std::string& short_name) {
     return nullptr;
 }
 
-// Pin charge and leakage of inv_1 against the second deck, within 1%
+// inv_1 against the second deck
 void compare_inverter(const std::string& name) {
     const KitRun& run = kit_run(name);
     ASSERT_TRUE(run.failure.empty()) << run.failure;
@@ -89,11 +90,13 @@ void compare_inverter(const std::string& name) {
     const auto& header = run.result.library.header;
     ASSERT_EQ(cell->inputs.size(), 1u);
 
+    // Pin capacitance
     double rise = cell->inputs[0].rise_capacitance * header.capacitance_unit;
     double fall = cell->inputs[0].fall_capacitance * header.capacitance_unit;
     EXPECT_NEAR(rise, run.second_deck.at("cap_rise"), 0.01 * run.second_deck.at("cap_rise"));
     EXPECT_NEAR(fall, run.second_deck.at("cap_fall"), 0.01 * run.second_deck.at("cap_fall"));
 
+    // Leakage by state
     std::map<std::string, double> leakage;
     for (const auto& state : cell->leakage) leakage[state.when] = state.value * header.leakage_unit;
     ASSERT_EQ(leakage.count("!A"), 1u);
@@ -102,7 +105,7 @@ void compare_inverter(const std::string& name) {
     EXPECT_NEAR(leakage["A"], run.second_deck.at("leak_high"), 0.01 * run.second_deck.at("leak_high"));
 }
 
-// A positive-unate cell is written, with positive delays and slews
+// Positive-unate buffer written
 void check_buffer(const std::string& name) {
     const KitRun& run = kit_run(name);
     ASSERT_TRUE(run.failure.empty()) << run.failure;
@@ -116,7 +119,7 @@ void check_buffer(const std::string& name) {
         EXPECT_GT(table->values.minCoeff(), 0);
 }
 
-// One static deck and one deck a pass for each cell
+// Static deck and pass decks
 void check_decks(const std::string& name) {
     const KitRun& run = kit_run(name);
     ASSERT_TRUE(run.failure.empty()) << run.failure;
