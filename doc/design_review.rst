@@ -394,7 +394,7 @@ new user would and by reading every source file. F1 and F13 are DR18 and DR17 of
      - low
      - A line every 30 s while runs are busy gives decks done out of the most still possible,
        transients done out of those planned so far, and the time.
-     - ``make sample`` output of the closing CI run.
+     - ``make sample`` output of the ``.ci/run`` of datasheet section 4.
    * - F7
      - No ``max_transition``, so OpenSTA never checked slews on the written Liberty.
      - medium
@@ -405,7 +405,8 @@ new user would and by reading every source file. F1 and F13 are DR18 and DR17 of
      - With PDK_ROOT unset, 24 tests were skipped and the run passed.
      - high
      - A test that needs a kit fails when the kit is absent; no test is skipped.
-     - ``env -u PDK_ROOT build/cmake/ileff_tests`` in the closing note.
+     - ``env -u PDK_ROOT build/cmake/ileff_tests`` on commit 815873d: 34 of 302 tests fail and
+       none is skipped.
    * - F9
      - The sign-off compares pin capacitance and leakage within a factor of 1.35 only: a copy with
        ``rise_capacitance`` doubled passed all unit tests.

@@ -176,31 +176,32 @@ do not reach that slew.
 4 Results
 =========
 
-The figures below come from the CI sample committed under models/, and from ``signoff run
-signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on it.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 815873d, under
+``taskset -c 0,1`` with HOME set to an empty folder. Its ``make test`` characterised the CI sample
+(``make sample``) and ran ``signoff run signoff/sky130.toml`` and ``signoff run
+signoff/sg13g2.toml`` on it. The sign-off simulated one grid point and one point between grid points
+of every table, and compared the 25 C tables with the kit's own.
 
-The table gives the kit median errors and the largest error of any checked table value, from the
-two ``signoff run`` invocations of 2026-12-19 on the sample that ``make sample`` wrote with the
-code of this commit. The sign-off simulated one grid point and one point between grid points of
-every table, and compared the 25 C tables with the kit's own.
+The table gives the kit median errors and the checked table value that stands furthest towards the
+sign-off bound of 5% or 2 ps, with both verdicts.
 
 .. list-table::
    :header-rows: 1
 
    * - Kit
      - Kit median error (25 C, plain)
-     - Largest arcs error
+     - Furthest arcs item
      - Arcs items
      - Verdict
    * - sky130A
-     - 6.14% of 7748 entries (inv_1 furthest, 10.7%)
+     - 6.27% of 8108 entries (buf_1 furthest, 12.2%)
      - 1.29% (3.28 ps), inv_1 rise delay between points at 340 K
-     - 176 of 176 passed
+     - 200 of 200 passed
      - SIGNOFF OPEN
    * - ihp-sg13g2
-     - 4.59% of 5352 entries (inv_1 furthest, 6.37%)
-     - 1.53% (0.80 ps), a21oi_1 B1 rise delay between points at 340 K
-     - 177 of 177 passed
+     - 4.01% of 6036 entries (inv_1 furthest, 6.37%)
+     - 2.24% (1.23 ps), buf_1 fall slew between points at 340 K
+     - 201 of 201 passed
      - SIGNOFF OPEN
 
 Both verdicts are OPEN because every cell and row not built yet stands on signoff/pending; the 340 K
@@ -210,13 +211,15 @@ sg13g2_a21oi_1 at 25 C keeps five points past the split limit of 2.5% and 1 ps (
 4.61 ps) and sg13g2_inv_1 keeps two at 25 C and three at 340 K (worst 3.08%, 2.10 ps); all lie
 within the sign-off bound, so the cells are written.
 
-``make models`` on the same day wrote the same two libraries a kit, byte for byte, since the full
-lists equal the CI lists for now, and ``signoff run -D set=full`` gave the same verdicts and medians.
+That ``.ci/run`` took 18 min 43 s in all, of which the unit tests took 56 s and the sample
+characterisation 461 s for sky130A and 432 s for ihp-sg13g2, both corners at once; the build, the
+Yosys mapping and both sign-off runs took the remaining 174 s. The Debian packages were installed
+already, so the run does not include their download.
 
-A clean clone ran ``.ci/run`` under ``taskset -c 0,1`` with HOME set to an empty folder in 13 min
-20 s, of which ``make test`` took 800 s: the characterisation of the sample took 339 s for sky130A
-and 325 s for ihp-sg13g2, both corners at once, and both sign-off runs under a minute together. The
-Debian packages were installed already, so that run does not include their download.
+``make models JOBS=2`` in the same clone, the main job, took 13 min 30 s and wrote the four
+libraries byte for byte equal to the committed sample, since the full lists equal the CI lists for
+now. ``signoff run signoff/KIT.toml -D set=full`` on both kits then gave SIGNOFF OPEN with the same
+medians (6.27% and 4.01%) and every arcs item passed.
 
 5 Verification
 ==============
