@@ -123,7 +123,7 @@ int run(const Arguments& args) {
     check_writable(args.runs, "run folder");
     spice::RunLock lock(args.runs);
     for (const Corner* corner : corners) check_writable(fs::path(args.out) / corner->name, "output folder");
-    std::string version = spice::ngspice_version(fs::path(args.runs) / kit.name);
+    std::string version = spice::ngspice_version(kit, fs::path(args.runs) / kit.name);
 
     // Characterise all cells
     auto start = std::chrono::steady_clock::now();

@@ -102,6 +102,21 @@ sigset_t interrupt_set() {
     return set;
 }
 
+// Environment of every ngspice process: HOME is the run folder, so that no
+// user .spiceinit is read, and the kit's own variables are set
+std::vector<std::string> child_environment(const Kit& kit, const fs::path& folder) {
+    std::vector<std::string> out;
+    for (char** entry = environ; *entry; ++entry) {
+        std::string item(*entry);
+        auto name = item.substr(0, item.find('='));
+        if (name == "HOME" || kit.environment.count(name)) continue;
+        out.push_back(item);
+    }
+    out.push_back("HOME=" + folder.string());
+    for (const auto& [name, value] : kit.environment) out.push_back(name + "=" + value);
+    return out;
+}
+
 pid_t spawn(const char* const argv[], const fs::path& folder, const std::string& log,
             const std::vector<std::string>& environment) {
     // Child environment
@@ -224,13 +239,11 @@ int run_ngspice(const fs::path& folder, const std::vector<std::string>& environm
     return wait_child(pid, folder.string());
 }
 
-std::string ngspice_version(const fs::path& folder) {
-    // Run ngspice -v
+std::string ngspice_version(const Kit& kit, const fs::path& folder) {
+    // Run ngspice -v as the decks are run
     fs::create_directories(folder);
-    std::vector<std::string> environment;
-    for (char** entry = environ; *entry; ++entry) environment.push_back(*entry);
     const char* argv[] = {"ngspice", "-v", nullptr};
-    pid_t pid = spawn(argv, folder, "version.log", environment);
+    pid_t pid = spawn(argv, folder, "version.log", child_environment(kit, folder));
     int code = wait_child(pid, "ngspice -v");
     if (interrupt_signal()) throw Interrupted(interrupt_signal());
 
@@ -255,19 +268,6 @@ std::string read_text(const fs::path& file) {
     std::ostringstream out;
     out << in.rdbuf();
     return out.str();
-}
-
-std::vector<std::string> child_environment(const Kit& kit, const fs::path& folder) {
-    std::vector<std::string> out;
-    for (char** entry = environ; *entry; ++entry) {
-        std::string item(*entry);
-        auto name = item.substr(0, item.find('='));
-        if (name == "HOME" || kit.environment.count(name)) continue;
-        out.push_back(item);
-    }
-    out.push_back("HOME=" + folder.string());
-    for (const auto& [name, value] : kit.environment) out.push_back(name + "=" + value);
-    return out;
 }
 
 }  // namespace

@@ -83,7 +83,7 @@ int default_jobs();
 int run_ngspice(const std::filesystem::path& folder, const std::vector<std::string>& environment);
 
 // Version line of the ngspice on PATH ("ngspice-45"), from a run in folder
-std::string ngspice_version(const std::filesystem::path& folder);
+std::string ngspice_version(const Kit& kit, const std::filesystem::path& folder);
 
 // Waits for a child; retries an interrupted wait a bounded number of times
 // and throws on any other wait error. Returns the exit code, or 128 plus

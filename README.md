@@ -56,6 +56,7 @@ The folders follow the steps of the flow.
 | src/cli | `ileff` subcommands |
 | decks | SPICE deck templates |
 | tcl | Yosys mapping script |
+| cmake | build-time script that records the commit for `ileff --version` |
 | kits | kit descriptions and cell lists |
 | models | committed CI sample: Liberty and reports |
 | signoff | sign-off configurations, locked limits, pending list |
