@@ -10,7 +10,7 @@ KITS    := sky130 sg13g2
 # Yosys's ABC hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all ileff models sample update-models unit yosys signoff test clean
+.PHONY: all ileff devices models sample update-models unit yosys signoff test clean
 
 all: ileff
 
@@ -19,10 +19,19 @@ ileff:
 	cmake --build $(BUILD) -j $(JOBS)
 
 # ----------------------------------------------------------------------
-# Main job: every cell of kits/ at every corner of both kits
+# Device step: technology files of both kits, committed under models/
 # ----------------------------------------------------------------------
 
-models: ileff
+devices: ileff
+	for kit in $(KITS); do \
+	    $(ILEFF) devices --kit $$kit --out build/devices/$$kit --jobs $(JOBS) || exit 1; \
+	done
+
+# ----------------------------------------------------------------------
+# Main job: the device step and every cell of kits/ at every corner
+# ----------------------------------------------------------------------
+
+models: devices
 	for kit in $(KITS); do \
 	    $(ILEFF) characterise --kit $$kit --set full --out build/models/full/$$kit --jobs $(JOBS) || exit 1; \
 	done
@@ -41,6 +50,10 @@ update-models:
 	    for folder in build/models/ci/$$kit/*/; do \
 	        corner=$$(basename $$folder); mkdir -p models/$$kit/$$corner; \
 	        cp $$folder/*.lib $$folder/report.txt models/$$kit/$$corner/; \
+	    done; \
+	    for folder in build/devices/$$kit/*/; do \
+	        corner=$$(basename $$folder); mkdir -p models/$$kit/$$corner; \
+	        cp $$folder/*.model $$folder/devices_report.txt models/$$kit/$$corner/; \
 	    done; \
 	done
 
@@ -61,7 +74,7 @@ signoff:
 	done; \
 	exit $$status
 
-test: unit sample yosys signoff
+test: unit devices sample yosys signoff
 
 clean:
 	rm -rf build

@@ -40,8 +40,13 @@ found by probes after the first build.
    * - DR2
      - One R = rho/W misses 5% over 1 to 16 Wmin.
      - high
-     - Not built yet: the device step (release 1). The fit span rule stands in the plan.
-     - On signoff/pending (ileff:devices:technology_file and the [[spec]] rows).
+     - Every per-width field is fitted over six widths spanning the single-device widths of every
+       cell listed in kits/NAME.cells.toml (sky130A nfet_01v8 0.42 to 0.65 um, pfet_01v8_hvt 0.42
+       to 1.0 um), and a fit whose worst residual passes 5% is refused, so its field is left out.
+     - DeviceFit.WideSky130SpanIsRefused fits the committed sky130A nfet_01v8 currents over 0.42 to
+       6.72 um (tests/cases/devices/sky130_nfet_wide.csv): worst residual -10.5% at 0.42 um,
+       refused. The devices bench of ``signoff run`` proves EffResWidth at the midpoint widths at
+       all four corners (datasheet section 4).
    * - DR3
      - Off-state fields read body leakage from the drain current.
      - high
@@ -51,7 +56,9 @@ found by probes after the first build.
      - The first failed-run rule rejects bisections and temperature sweeps.
      - high
      - Each deck template declares its may-fail measures and its temperatures; the log check
-       accepts only those. Built for the log check; no bisection deck exists yet.
+       accepts only those. Built for the log check; no bisection deck exists yet. The device drive
+       decks declare their one corner temperature; the temperature sweeps of the swing fields
+       belong to part 2 of the device step and are not built yet.
      - test_logcheck.cpp: every failure kind fails a real ngspice log, a declared may-fail measure
        and a declared temperature pass, undeclared ones fail, garbled and empty logs fail. The
        dfxtp_1 setup search is not built (signoff/pending).
@@ -79,8 +86,13 @@ found by probes after the first build.
    * - DR9
      - A copied build folder keeps the unpatched program in a planted fault.
      - high
-     - Not built yet: no [[fault]] exists.
-     - On signoff/pending (ileff:faults rows).
+     - The ``dropped_2ln2`` fault configures a fresh CMake tree inside the copy with relative
+       paths (``cmake -S . -B build/fault``), builds only ``ileff``, rewrites the copy's sky130A
+       technology files and reruns only ``spec:nmos_eff_res_width``. It is entered once, in
+       signoff/sky130.toml. CMake itself refuses a build folder whose CMakeCache.txt names another
+       source folder. The other four faults are not built yet.
+     - ``signoff run signoff/sky130.toml --only faults`` (datasheet section 4 gives the run and its
+       time); the remaining faults stand on signoff/pending (ileff:faults rows).
    * - DR10
      - ihp-sg13g2 dfrbp_1 costs more than the whole CI characterisation.
      - high
@@ -98,30 +110,36 @@ found by probes after the first build.
      - The reference off-current model cannot follow the kits' narrow devices (best worst error
        32.6% on sky130A NMOS).
      - high
-     - Not built yet: the device step. The plan states the expected misses; no bound is widened.
+     - Part 2 of the device step (off current, swing, DIBL, capacitances) is not built yet. The
+       plan states the expected misses; no bound is widened.
      - On signoff/pending (the off-current [[spec]] rows and ileff:devices rows).
    * - DR13
      - DIBL and swing depend on width, and a proof at one width cannot see it.
      - medium
-     - Not built yet: the device step.
-     - On signoff/pending.
+     - Part 2 of the device step is not built yet. The drive fields of part 1 are already fitted
+       over every fit width and proven at the midpoints.
+     - On signoff/pending (the swing and DIBL [[spec]] rows).
    * - DR14
      - Drain capacitance loses its junction on sky130A only (0.31 against 0.60 fF/um).
      - high
-     - Not built yet: the device step.
-     - On signoff/pending (ileff:devices:drain_junctions).
+     - Part 2 of the device step is not built yet. The kit descriptions hold the diffusion length
+       (0.265 um and 0.34 um), and every device of the drive sweeps and the devices bench already
+       carries ad, as, pd and ps from it.
+     - On signoff/pending (ileff:devices:drain_junctions and the capacitance [[spec]] rows).
    * - DR15
      - The body current read as junction leakage is gmin.
      - medium
-     - Built for cell leakage: every static deck runs at gmin 1e-16 and again at 1e-17. The device
-       step is not built.
+     - Built for cell leakage: every static deck runs at gmin 1e-16 and again at 1e-17. The
+       off-state decks of the device step belong to part 2 and are not built yet.
      - LeakageCheck tests; the device rows on signoff/pending.
    * - DR16
      - ihp-sg13g2 finger counts read as width stretch the span to 11.84 um.
      - medium
-     - Built in the netlist reader, which reads widths a finger with the kit's finger parameter.
-       The device fits are not built.
-     - The netlist tests of sg13g2 widths; the device rows on signoff/pending.
+     - The kit description names the finger parameter (``fingers = "ng"`` on ihp-sg13g2), and the
+       device step reads every width a finger, so sg13g2_buf_8's w=5.92u ng=8 is eight fingers of
+       0.74 um and the NMOS span is 0.42 to 0.77 um.
+     - DeviceSpan.Sg13g2Buf8IsReadAsFingers (both buf_8 NMOS read as 0.74 um, and the report's span
+       line reads 0.42 to 0.77 um with no 5.92 or 11.84); the devices_report.txt of each corner.
    * - DR17
      - With ``sta_cond_default_arcs_enabled 0``, OpenSTA 3.1 disables the single unconditional A1
        to Y arc of o21ai_2 and a21oi_1 and finds no path on either kit.

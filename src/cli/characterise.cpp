@@ -3,7 +3,6 @@
 // ======================================================================
 #include <chrono>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 
 #include <fmt/format.h>
@@ -11,6 +10,7 @@
 #include "cells/characterise.h"
 #include "cells/grid_file.h"
 #include "cli/commands.h"
+#include "cli/output.h"
 #include "kit/error.h"
 #include "kit/kit.h"
 #include "liberty/library.h"
@@ -33,56 +33,6 @@ struct Arguments {
     std::string kits, decks, runs;
     int jobs = 0;
     int passes = 3;
-};
-
-// Folder made and writable
-void check_writable(const fs::path& folder, const std::string& what) {
-    std::error_code error;
-    fs::create_directories(folder, error);
-    if (error) throw Error(fmt::format("{} {} cannot be made: {}", what, folder.string(), error.message()));
-    fs::path probe = folder / ".ileff-write-check";
-    {
-        std::ofstream out(probe);
-        out << "ileff\n";
-        if (!out) throw Error(fmt::format("{} {} cannot be written", what, folder.string()));
-    }
-    fs::remove(probe, error);
-}
-
-// Output files are written beside their final names and renamed only when
-// every file of the run is complete, so earlier results stay until then
-class Staged {
-public:
-    ~Staged() {
-        std::error_code error;
-        for (const auto& [partial, final] : files_) fs::remove(partial, error);
-    }
-
-    void add(const fs::path& file, const std::string& text) {
-        fs::path partial = file;
-        partial += ".partial";
-        files_.push_back({partial, file});
-        std::ofstream out(partial, std::ios::binary);
-        out << text;
-        out.close();
-        if (!out) throw Error(fmt::format("cannot write {}", partial.string()));
-    }
-
-    void commit() {
-        // Renames with interrupts held
-        spice::HeldInterrupts hold;
-        if (spice::interrupt_signal()) throw spice::Interrupted(spice::interrupt_signal());
-        for (const auto& [partial, final] : files_) {
-            std::error_code error;
-            fs::rename(partial, final, error);
-            if (error) throw Error(fmt::format("cannot rename {} to {}: {}", partial.string(), final.string(),
-                                               error.message()));
-        }
-        files_.clear();
-    }
-
-private:
-    std::vector<std::pair<fs::path, fs::path>> files_;
 };
 
 int run(const Arguments& args) {

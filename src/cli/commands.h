@@ -19,5 +19,6 @@ Folders default_folders();
 // Each adds its subcommand and sets action to run it; the action returns the exit code
 void add_characterise(CLI::App& app, std::function<int()>& action, const Folders& folders);
 void add_netlist(CLI::App& app, std::function<int()>& action, const Folders& folders);
+void add_devices(CLI::App& app, std::function<int()>& action, const Folders& folders);
 
 }  // namespace ileff::cli

@@ -32,6 +32,7 @@ int main(int argc, char** argv) {
     std::function<int()> action;
     auto folders = ileff::cli::default_folders();
     ileff::cli::add_characterise(app, action, folders);
+    ileff::cli::add_devices(app, action, folders);
     ileff::cli::add_netlist(app, action, folders);
 
     // Command line

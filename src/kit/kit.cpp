@@ -60,6 +60,12 @@ public:
         return *value;
     }
 
+    // Optional string; empty when absent
+    std::string optional_text(const std::string& path) {
+        if (!find(path)) return {};
+        return text(path);
+    }
+
     double number(const std::string& path) {
         const toml::node* found = node(path);
         if (!found) return 0;
@@ -270,6 +276,8 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
     kit.inner_device = read.text("devices.inner");
     kit.min_width = read.positive("devices.min_width");
     kit.min_length = read.positive("devices.min_length");
+    kit.finger_parameter = read.optional_text("devices.fingers");
+    kit.diffusion_length = read.positive("devices.diffusion_length");
     kit.power_ports = read.texts("ports.power");
     kit.ground_ports = read.texts("ports.ground");
     kit.netlist = read.text("files.netlist");

@@ -34,6 +34,8 @@ struct Kit {
     std::string nmos, pmos;
     std::string inner_device;  // "m.{instance}.m{model}": the model's device in an instance
     double min_width = 0, min_length = 0;
+    std::string finger_parameter;  // instance parameter counting fingers; empty when one instance is one finger
+    double diffusion_length = 0;   // m; drain and source area is W times this
 
     // Name of the model's device inside an instance, as @NAME[w] reads it
     std::string inner(const std::string& instance, const std::string& model) const;

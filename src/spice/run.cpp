@@ -322,8 +322,11 @@ void Runner::run(const std::vector<Chain*>& chains) {
         }
         auto seconds = static_cast<long>(
             std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
-        return fmt::format("ileff: {}: decks {} done of {} at most, transients {} done of {} planned so far, {} min {:02} s",
-                           kit_.name, done, most, transients_done, known, seconds / 60, seconds % 60);
+        // DC decks plan no transients
+        std::string transients =
+            known ? fmt::format(", transients {} done of {} planned so far", transients_done, known) : "";
+        return fmt::format("ileff: {}: decks {} done of {} at most{}, {} min {:02} s", kit_.name, done, most,
+                           transients, seconds / 60, seconds % 60);
     };
 
     // Worker: take, run, record

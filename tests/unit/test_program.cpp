@@ -152,6 +152,40 @@ TEST(Program, UnwritableOutputFailsBeforeAnyRun) {
     EXPECT_FALSE(fs::exists(runs / "sky130")) << "a run started before the check";
 }
 
+TEST(Program, DevicesWidthNotInMetresFailsBeforeAnyRun) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto folder = scratch("devices-widths");
+    fs::path runs = folder / "runs";
+    for (const std::string widths : {"-0.42e-6", "0.42"}) {
+        int code = run({"devices", "--kit", "sky130", "--widths", widths, "--out", (folder / "out").string(), "--runs",
+                        runs.string()},
+                       folder, folder / "ileff.err");
+        std::string message = read_text(folder / "ileff.err");
+        EXPECT_EQ(code, 1) << message;
+        EXPECT_NE(message.find("--widths"), std::string::npos) << message;
+        EXPECT_FALSE(fs::exists(runs)) << "a run started before the check";
+    }
+}
+
+TEST(Program, DevicesFailedRunKeepsTheEarlierFile) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    auto folder = scratch("devices-failed");
+    fs::path earlier = folder / "out/tt_025C_1v80/sky130A_tt_025C_1v80.model";
+    fs::create_directories(earlier.parent_path());
+    std::ofstream(earlier) << "Name = earlier\n";
+
+    // Widths in metres on a kit whose models take micrometres
+    int code = run({"devices", "--kit", "sky130_metres", "--kits", (fs::path(ILEFF_SOURCE_DIR) / "tests/cases/kits").string(),
+                    "--corner", "tt_025C_1v80", "--widths", "0.42e-6", "--out", (folder / "out").string(), "--runs",
+                    (folder / "runs").string()},
+                   folder, folder / "ileff.err");
+    std::string message = read_text(folder / "ileff.err");
+    EXPECT_EQ(code, 1) << message;
+    EXPECT_NE(message.find("could not find a valid modelname"), std::string::npos) << message;
+    EXPECT_EQ(read_text(earlier), "Name = earlier\n");
+    EXPECT_FALSE(fs::exists(earlier.parent_path() / "devices_report.txt"));
+}
+
 TEST(Program, UnwritableRunFolderFailsBeforeAnyRun) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
     auto folder = scratch("unwritable-runs");

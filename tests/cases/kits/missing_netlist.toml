@@ -15,6 +15,7 @@ pmos       = "sky130_fd_pr__pfet_01v8_hvt"
 inner      = "m.{instance}.m{model}"
 min_width  = 0.42e-6
 min_length = 0.15e-6
+diffusion_length = 0.265e-6
 
 [ports]
 power  = ["VPWR", "VPB"]

@@ -1,0 +1,127 @@
+// ======================================================================
+// devices.cpp  ileff devices subcommand
+// ======================================================================
+#include <chrono>
+#include <filesystem>
+#include <iostream>
+
+#include <fmt/format.h>
+
+#include "cli/commands.h"
+#include "cli/output.h"
+#include "devices/span.h"
+#include "devices/step.h"
+#include "devices/techfile.h"
+#include "kit/error.h"
+#include "kit/kit.h"
+#include "report/devices.h"
+#include "spice/run.h"
+
+namespace ileff::cli {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+struct Arguments {
+    std::string kit;
+    std::vector<std::string> corners;
+    std::vector<double> widths;
+    std::string out;
+    std::string kits, decks, runs;
+    int jobs = 0;
+};
+
+int run(const Arguments& args) {
+    spice::catch_interrupts();
+
+    // Kit, cells and corners
+    Kit kit = load_kit(args.kits, args.kit);
+    std::vector<std::string> cells;
+    if (args.widths.empty()) cells = devices::listed_cells(load_cells(args.kits, args.kit));
+    std::vector<const Corner*> corners;
+    if (args.corners.empty())
+        for (const auto& corner : kit.corners) corners.push_back(&corner);
+    else
+        for (const auto& name : args.corners) corners.push_back(&kit.corner(name));
+
+    // Run options
+    devices::Options options;
+    options.decks = args.decks;
+    options.runs = args.runs;
+    options.jobs = args.jobs;
+    options.progress = &std::cerr;
+    if (!args.widths.empty()) {
+        for (double width : args.widths)
+            if (!(width > 0) || width > 1e-3)
+                throw Error(fmt::format("--widths: {} is not a width in metres", width));
+        options.widths = args.widths;
+    }
+
+    // Folders before the first run
+    check_writable(args.runs, "run folder");
+    spice::RunLock lock(args.runs);
+    for (const Corner* corner : corners) check_writable(fs::path(args.out) / corner->name, "output folder");
+    std::string version = spice::ngspice_version(kit, fs::path(args.runs) / kit.name);
+
+    // Sweeps and fits
+    auto start = std::chrono::steady_clock::now();
+    std::cerr << fmt::format("ileff: {}: devices at {} corners, {}\n", kit.name, corners.size(), version);
+    auto results = devices::characterise_devices(kit, corners, cells, options);
+
+    // Technology file and report per corner
+    int left_out = 0;
+    Staged staged;
+    for (auto& result : results) {
+        result.ngspice_version = version;
+        fs::path folder = fs::path(args.out) / result.corner->name;
+        for (const auto& device : result.devices)
+            for (const auto& [name, fit] : {std::pair<const char*, const devices::Fit*>{"EffResWidth", &device.eff_res_width},
+                                            {"EffResStackRatio", &device.stack_ratio}})
+                if (!fit->accepted) {
+                    ++left_out;
+                    std::cerr << fmt::format("ileff: left out {}->{} at {}: worst fit residual {:.2f}%\n",
+                                             devices::polarity_field(device.polarity), name, result.corner->name,
+                                             100 * fit->worst_residual());
+                }
+        staged.add(folder / devices::technology_file_name(kit, *result.corner), devices::technology_file(kit, result));
+        staged.add(folder / "devices_report.txt", report::device_fits(kit, result));
+    }
+    staged.commit();
+
+    // Summary lines
+    for (const auto& result : results)
+        std::cerr << fmt::format("ileff: wrote {} ({} processes, {} DC points)\n",
+                                 (fs::path(args.out) / result.corner->name / devices::technology_file_name(kit, *result.corner)).string(),
+                                 result.processes, result.dc_points);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::cerr << fmt::format("ileff: {} devices done in {:.0f} s\n", kit.name, seconds);
+    if (left_out) std::cerr << fmt::format("ileff: {} fields left out; list them on signoff/pending\n", left_out);
+    return 0;
+}
+
+}  // namespace
+
+void add_devices(CLI::App& app, std::function<int()>& action, const Folders& folders) {
+    auto args = std::make_shared<Arguments>();
+    args->kits = folders.kits;
+    args->decks = folders.decks;
+    args->runs = folders.runs;
+
+    // Subcommand and options
+    auto* command = app.add_subcommand("devices", "fit device fields into a technology file at the kit's corners");
+    command->add_option("--kit", args->kit, "kit description name (KITS/NAME.toml)")->required();
+    command->add_option("--corner", args->corners, "corner name; default every corner of the kit");
+    command->add_option("--widths", args->widths, "fit widths in metres for both types; default six over the cells' span")
+        ->delimiter(',');
+    command->add_option("--out", args->out, "output folder; one sub-folder a corner")->required();
+    command->add_option("--jobs", args->jobs, "ngspice processes at once (0: every core)")
+        ->check(CLI::NonNegativeNumber)
+        ->capture_default_str();
+    command->add_option("--kits", args->kits, "kit descriptions folder")->capture_default_str();
+    command->add_option("--decks", args->decks, "deck templates folder")->capture_default_str();
+    command->add_option("--runs", args->runs, "run folders root")->capture_default_str();
+    command->callback([args, &action]() { action = [args]() { return run(*args); }; });
+}
+
+}  // namespace ileff::cli

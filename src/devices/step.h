@@ -1,0 +1,58 @@
+// ======================================================================
+// step.h  device step: sweeps and fits of one kit
+// ======================================================================
+#pragma once
+
+#include <filesystem>
+#include <iosfwd>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "devices/fit.h"
+#include "devices/span.h"
+#include "devices/sweep.h"
+#include "kit/kit.h"
+
+namespace ileff::devices {
+
+struct Options {
+    std::filesystem::path decks;  // deck templates
+    std::filesystem::path runs;   // run folders
+    int jobs = 0;                 // 0: every core
+    std::ostream* progress = nullptr;
+    std::optional<std::vector<double>> widths;  // fit widths (m) of both types instead of the cells' span
+};
+
+// Fits of one device type at one corner
+struct DeviceFits {
+    Polarity polarity = Polarity::nmos;
+    std::string model;
+    std::optional<WidthSpan> span;  // absent when the widths were given
+    std::vector<double> widths;     // m
+    std::vector<DrivePoint> points;
+    std::vector<double> resistances;      // R_EFF of one device at each width, ohm
+    Fit eff_res_width;                    // ohm m
+    std::vector<StackPoint> stack_points;  // n = 2..4 at every width
+    Fit stack_ratio;
+};
+
+struct DeviceResult {
+    const Corner* corner = nullptr;
+    std::vector<DeviceFits> devices;  // NMOS, then PMOS
+    int processes = 0;
+    int dc_points = 0;
+    std::string ngspice_version;
+};
+
+// Fits of one device type from its sweep
+DeviceFits fit_device(Polarity polarity, const std::string& model, double vdd, const std::vector<double>& widths,
+                      const std::vector<DrivePoint>& points);
+
+// Sweeps both device types at every corner over the span of the given cells
+// (or the widths of options) and fits their fields. A failed run throws,
+// naming its folder.
+std::vector<DeviceResult> characterise_devices(const Kit& kit, const std::vector<const Corner*>& corners,
+                                               const std::vector<std::string>& cells, const Options& options);
+
+}  // namespace ileff::devices

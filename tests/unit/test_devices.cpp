@@ -1,0 +1,428 @@
+// ======================================================================
+// test_devices.cpp  device step: spans, fits, logs, technology file
+// ======================================================================
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include "devices/fit.h"
+#include "devices/span.h"
+#include "devices/step.h"
+#include "devices/sweep.h"
+#include "devices/techfile.h"
+#include "report/devices.h"
+#include "spice/deck.h"
+#include "spice/logcheck.h"
+#include "spice/netlist.h"
+#include "spice/run.h"
+#include "support.h"
+
+namespace fs = std::filesystem;
+using namespace ileff;
+using namespace ileff::devices;
+using ileff::test::expect_error;
+using ileff::test::scratch;
+
+namespace {
+
+const fs::path source_dir = ILEFF_SOURCE_DIR;
+const fs::path cases = source_dir / "tests/cases";
+
+std::string read_text(const fs::path& file) {
+    std::ifstream in(file, std::ios::binary);
+    EXPECT_TRUE(in) << "cannot read " << file;
+    std::ostringstream out;
+    out << in.rdbuf();
+    return out.str();
+}
+
+// Field value of a technology file, or NaN when absent
+double field(const std::string& text, const std::string& name) {
+    std::smatch match;
+    std::regex line("(^|\n)" + std::regex_replace(name, std::regex(R"(([>\-]))"), R"(\$1)") + R"( = (\S+))");
+    if (!std::regex_search(text, match, line)) return std::nan("");
+    return std::stod(match[2]);
+}
+
+// Two-point fit whose worst residual is target, by bisection on the second point
+Fit two_point_fit(double target) {
+    double low = 1, high = 2;
+    for (int step = 0; step < 200; ++step) {
+        double middle = (low + high) / 2;
+        Fit fit = fit_per_width({1e-6, 1e-6}, {1e6, 1e6 / middle});
+        (std::abs(fit.worst_residual()) < target ? low : high) = middle;
+    }
+    return fit_per_width({1e-6, 1e-6}, {1e6, 1e6 / low});
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// Fits
+// ----------------------------------------------------------------------
+
+TEST(DeviceFit, EffectiveResistanceByHand) {
+    // I_EFF = (1e-4 + 3e-4) / 2 = 2e-4 A; R = 1.8 / 2e-4 / (2 ln 2) = 6492.13 ohm
+    EXPECT_NEAR(effective_resistance(1.8, 1e-4, 3e-4), 6492.127, 0.01);
+    expect_error([] { effective_resistance(1.8, 0, 0); }, {"I_EFF"});
+    expect_error([] { effective_resistance(1.8, std::nan(""), 1e-4); }, {"I_EFF"});
+}
+
+TEST(DeviceFit, ExactInverseWidthGivesItsRho) {
+    std::vector<double> widths{0.42e-6, 0.5e-6, 0.65e-6};
+    std::vector<double> resistances;
+    for (double width : widths) resistances.push_back(5.9e-3 / width);
+    Fit fit = fit_per_width(widths, resistances);
+    EXPECT_NEAR(fit.value, 5.9e-3, 1e-12);
+    EXPECT_TRUE(fit.accepted);
+    for (double residual : fit.residuals) EXPECT_NEAR(residual, 0, 1e-12);
+}
+
+TEST(DeviceFit, WorstResidualIsFoundInBothOrders) {
+    // R W of 5.0, 5.2 and 6.0 ohm um: the 6.0 point lies furthest from the fit
+    std::vector<double> widths{1e-6, 2e-6, 3e-6};
+    std::vector<double> resistances{5.0e-6 / 1e-6, 5.2e-6 / 2e-6, 6.0e-6 / 3e-6};
+    Fit forward = fit_per_width(widths, resistances);
+    EXPECT_EQ(forward.worst, 2u);
+    EXPECT_LT(forward.worst_residual(), 0);
+
+    Fit backward = fit_per_width({3e-6, 2e-6, 1e-6}, {resistances[2], resistances[1], resistances[0]});
+    EXPECT_EQ(backward.worst, 0u);
+    EXPECT_NEAR(backward.worst_residual(), forward.worst_residual(), 1e-12);
+
+    // Unequal magnitudes of either sign
+    EXPECT_EQ(largest_magnitude({-0.03, 0.02}), 0u);
+    EXPECT_EQ(largest_magnitude({0.02, -0.03}), 1u);
+    EXPECT_EQ(largest_magnitude({0.01, 0.04, -0.02}), 1u);
+}
+
+TEST(DeviceFit, ResidualJustPastTheBoundIsRefused) {
+    Fit past;
+    past.residuals = {0.01, -0.0501};
+    judge(past);
+    EXPECT_FALSE(past.accepted);
+
+    Fit fitted = two_point_fit(0.0501);
+    EXPECT_NEAR(std::abs(fitted.worst_residual()), 0.0501, 1e-6);
+    EXPECT_FALSE(fitted.accepted);
+}
+
+TEST(DeviceFit, ResidualJustInsideTheBoundPasses) {
+    Fit inside;
+    inside.residuals = {0.0499, -0.01};
+    judge(inside);
+    EXPECT_TRUE(inside.accepted);
+
+    Fit fitted = two_point_fit(0.0499);
+    EXPECT_NEAR(std::abs(fitted.worst_residual()), 0.0499, 1e-6);
+    EXPECT_TRUE(fitted.accepted);
+}
+
+TEST(DeviceFit, GarbledPointsFail) {
+    expect_error([] { fit_per_width({}, {}); }, {"no widths"});
+    expect_error([] { fit_per_width({1e-6, 2e-6}, {1e3}); }, {"count"});
+    expect_error([] { fit_per_width({1e-6, -2e-6}, {1e3, 1e3}); }, {"width"});
+    expect_error([] { fit_per_width({1e-6, 2e-6}, {1e3, std::nan("")}); }, {"resistance"});
+}
+
+// DR2: over 0.42 to 6.72 um no single rho holds sky130A nfet_01v8
+TEST(DeviceFit, WideSky130SpanIsRefused) {
+    std::ifstream in(cases / "devices/sky130_nfet_wide.csv");
+    ASSERT_TRUE(in);
+    std::vector<double> widths, resistances;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#' || line.rfind("width", 0) == 0) continue;
+        double width, half_gate, half_drain;
+        ASSERT_EQ(std::sscanf(line.c_str(), "%lf,%lf,%lf", &width, &half_gate, &half_drain), 3) << line;
+        widths.push_back(width);
+        resistances.push_back(effective_resistance(1.8, half_gate, half_drain));
+    }
+    ASSERT_EQ(widths.size(), 6u);
+
+    Fit fit = fit_per_width(widths, resistances);
+    EXPECT_NEAR(fit.worst_residual(), -0.105, 0.01);
+    EXPECT_EQ(fit.worst, 0u);
+    EXPECT_FALSE(fit.accepted);
+}
+
+TEST(StackFit, KnownRatioFromExactPoints) {
+    std::vector<StackPoint> points;
+    for (double width : {0.42e-6, 0.65e-6})
+        for (int n = 2; n <= 4; ++n) points.push_back({n, width, 1 + (n - 1) * 0.75});
+    Fit fit = fit_stack_ratio(points);
+    EXPECT_NEAR(fit.value, 0.75, 1e-12);
+    EXPECT_TRUE(fit.accepted);
+}
+
+TEST(StackFit, UnequalErrorsPickTheWorstInBothOrders) {
+    // Ratio 0.7 with errors of +1%, -3% and +0.5% on R(2), R(3), R(4)
+    std::vector<StackPoint> points{{2, 1e-6, 1.7 * 1.01}, {3, 1e-6, 2.4 * 0.97}, {4, 1e-6, 3.1 * 1.005}};
+    Fit forward = fit_stack_ratio(points);
+    EXPECT_NEAR(forward.value, 0.7, 0.7 * 0.02);
+    EXPECT_EQ(forward.worst, 1u);
+    EXPECT_GT(forward.worst_residual(), 0.02);
+
+    Fit backward = fit_stack_ratio({points[2], points[1], points[0]});
+    EXPECT_EQ(backward.worst, 1u);
+    EXPECT_NEAR(backward.value, forward.value, 1e-12);
+
+    std::vector<StackPoint> moved{points[1], points[0], points[2]};
+    EXPECT_EQ(fit_stack_ratio(moved).worst, 0u);
+}
+
+TEST(StackFit, FewerThanThreePointsFail) {
+    expect_error([] { fit_stack_ratio({{2, 1e-6, 1.7}, {3, 1e-6, 2.4}}); }, {"three"});
+    expect_error([] { fit_stack_ratio({{1, 1e-6, 1}, {2, 1e-6, 1.7}, {3, 1e-6, 2.4}}); }, {"two"});
+    expect_error([] { fit_stack_ratio({{2, 1e-6, 1.7}, {3, 1e-6, -2.4}, {4, 1e-6, 3.1}}); }, {"positive"});
+}
+
+// ----------------------------------------------------------------------
+// Widths
+// ----------------------------------------------------------------------
+
+TEST(DeviceSpan, FitWidthsAreGeometricWithBothEnds) {
+    auto widths = fit_widths(0.42e-6, 0.65e-6);
+    ASSERT_EQ(widths.size(), 6u);
+    EXPECT_DOUBLE_EQ(widths.front(), 0.42e-6);
+    EXPECT_DOUBLE_EQ(widths.back(), 0.65e-6);
+    for (std::size_t i = 1; i + 1 < widths.size(); ++i)
+        EXPECT_NEAR(widths[i + 1] / widths[i], widths[1] / widths[0], 1e-12);
+
+    auto middle = midpoints({1e-6, 4e-6, 9e-6});
+    ASSERT_EQ(middle.size(), 2u);
+    EXPECT_NEAR(middle[0], 2e-6, 1e-18);
+    EXPECT_NEAR(middle[1], 6e-6, 1e-18);
+    expect_error([] { fit_widths(0.65e-6, 0.42e-6); }, {"span"});
+}
+
+TEST(DeviceSpan, Sg13g2Buf8IsReadAsFingers) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sg13g2");
+    auto netlist = spice::Netlist::read(kit.netlist);
+
+    // w=5.92u ng=8 is eight fingers of 0.74 um, w=2.22u ng=3 three
+    const auto& buffer = netlist.subckt("sg13g2_buf_8");
+    EXPECT_NEAR(finger_width(kit, buffer.device("XN1")), 0.74e-6, 1e-12);
+    EXPECT_NEAR(finger_width(kit, buffer.device("XN0")), 0.74e-6, 1e-12);
+    WidthSpan alone = read_span(kit, netlist, {"buf_8"}, kit.nmos);
+    EXPECT_NEAR(alone.largest.width, 0.74e-6, 1e-12);
+
+    // Span of every listed cell, in the report
+    auto cells = listed_cells(load_cells(source_dir / "kits", "sg13g2"));
+    WidthSpan span = read_span(kit, netlist, cells, kit.nmos);
+    EXPECT_NEAR(span.smallest.width, 0.42e-6, 1e-12);
+    EXPECT_NEAR(span.largest.width, 0.77e-6, 1e-12);
+    EXPECT_NE(std::find(span.cells.begin(), span.cells.end(), "sg13g2_buf_8"), span.cells.end());
+
+    DeviceFits fits;
+    fits.model = kit.nmos;
+    fits.span = span;
+    DeviceResult result;
+    result.corner = &kit.corners.front();
+    result.devices.push_back(fits);
+    std::string report = report::device_fits(kit, result);
+    EXPECT_NE(report.find("0.42 to 0.77 um"), std::string::npos) << report;
+    EXPECT_EQ(report.find("5.92"), std::string::npos) << report;
+    EXPECT_EQ(report.find("11.84"), std::string::npos) << report;
+}
+
+TEST(DeviceSpan, Sky130SpecialNfetIsNotInTheSpan) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sky130");
+    auto netlist = spice::Netlist::read(kit.netlist);
+
+    // dfxtp_1 also holds 0.36 um sky130_fd_pr__special_nfet_01v8 devices
+    WidthSpan span = read_span(kit, netlist, {"dfxtp_1"}, kit.nmos);
+    EXPECT_NEAR(span.smallest.width, 0.42e-6, 1e-12);
+    for (const auto& width : span.widths) EXPECT_GE(width.width, 0.42e-6 - 1e-12) << width.instance;
+
+    auto cells = listed_cells(load_cells(source_dir / "kits", "sky130"));
+    WidthSpan nmos = read_span(kit, netlist, cells, kit.nmos);
+    WidthSpan pmos = read_span(kit, netlist, cells, kit.pmos);
+    EXPECT_NEAR(nmos.smallest.width, 0.42e-6, 1e-12);
+    EXPECT_NEAR(nmos.largest.width, 0.65e-6, 1e-12);
+    EXPECT_NEAR(pmos.smallest.width, 0.42e-6, 1e-12);
+    EXPECT_NEAR(pmos.largest.width, 1.0e-6, 1e-12);
+}
+
+TEST(DeviceSpan, FingerCountGarbledOrModelAbsentFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sg13g2");
+    auto netlist = spice::Netlist::parse(
+        ".subckt sg13g2_nokit_cell Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n ng=0\n.ends\n", "case");
+    expect_error([&] { read_span(kit, netlist, {"nokit_cell"}, kit.nmos); }, {"XN0", "ng=0", "finger"});
+    expect_error([&] { read_span(kit, netlist, {"nokit_cell"}, kit.pmos); }, {"no sg13_lv_pmos"});
+    expect_error([&] { read_span(kit, netlist, {"nokit_other"}, kit.nmos); }, {"nokit_other"});
+}
+
+// ----------------------------------------------------------------------
+// Sweep logs
+// ----------------------------------------------------------------------
+
+namespace {
+
+// Rules of the deck that wrote the drive_*.out logs
+struct DriveCase {
+    Kit kit;
+    std::vector<double> widths;
+    spice::Run run;
+};
+
+DriveCase drive_case() {
+    DriveCase out{load_kit(source_dir / "kits", "sg13g2"), fit_widths(0.42e-6, 0.77e-6), {}};
+    out.run = drive_run(out.kit, out.kit.corners.front(), Polarity::nmos, out.widths,
+                        spice::read_template(source_dir / "decks/device_drive.sp"), "case");
+    return out;
+}
+
+}  // namespace
+
+TEST(DriveLog, CleanLogIsRead) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto drive = drive_case();
+    auto log = spice::check_log(read_text(cases / "logs/drive_clean.out"), 0, drive.run.rules);
+    ASSERT_TRUE(log.ok()) << log.faults.front();
+    auto points = read_drive(log, drive.widths);
+    ASSERT_EQ(points.size(), 6u);
+    EXPECT_NEAR(points[2].half_gate[0], 1.14698e-05, 1e-10);
+    EXPECT_NEAR(points[0].half_drain[3], points[0].half_drain[3], 0);
+    EXPECT_GT(points[0].half_drain[0], points[0].half_drain[3]);
+}
+
+TEST(DriveLog, MissingCurrentFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto drive = drive_case();
+    auto log = spice::check_log(read_text(cases / "logs/drive_missing.out"), 0, drive.run.rules);
+    ASSERT_FALSE(log.ok());
+    EXPECT_NE(log.faults.front().find("ib3_4"), std::string::npos) << log.faults.front();
+    expect_error([&] { read_drive(log, drive.widths); }, {"ib3_4"});
+}
+
+TEST(DriveLog, RepeatedCurrentFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto drive = drive_case();
+    auto log = spice::check_log(read_text(cases / "logs/drive_repeated.out"), 0, drive.run.rules);
+    ASSERT_FALSE(log.ok());
+    EXPECT_NE(log.faults.front().find("ia2_5"), std::string::npos) << log.faults.front();
+}
+
+TEST(DriveLog, GarbledCurrentFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto drive = drive_case();
+    auto log = spice::check_log(read_text(cases / "logs/drive_garbled.out"), 0, drive.run.rules);
+    ASSERT_FALSE(log.ok());
+    EXPECT_NE(log.faults.front().find("ia1_3"), std::string::npos) << log.faults.front();
+}
+
+TEST(DriveLog, WidthNotAsAskedFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto drive = drive_case();
+    auto log = spice::check_log(read_text(cases / "logs/drive_clean.out"), 0, drive.run.rules);
+    ASSERT_TRUE(log.ok());
+    auto wider = drive.widths;
+    wider[4] *= 1.001;
+    expect_error([&] { read_drive(log, wider); }, {"received"});
+}
+
+// ----------------------------------------------------------------------
+// Technology file
+// ----------------------------------------------------------------------
+
+TEST(TechnologyFile, RefusedFieldIsLeftOutAndNamed) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sky130");
+    DeviceResult result;
+    result.corner = &kit.corners.front();
+    for (Polarity polarity : {Polarity::nmos, Polarity::pmos}) {
+        DeviceFits fits;
+        fits.polarity = polarity;
+        fits.widths = {0.42e-6, 0.65e-6};
+        fits.eff_res_width = fit_per_width(fits.widths, {14000, polarity == Polarity::nmos ? 9000.0 : 7500.0});
+        fits.stack_ratio = fit_stack_ratio({{2, 1e-6, 1.75}, {3, 1e-6, 2.5}, {4, 1e-6, 3.25}});
+        result.devices.push_back(fits);
+    }
+    ASSERT_TRUE(result.devices[0].eff_res_width.accepted);
+    ASSERT_FALSE(result.devices[1].eff_res_width.accepted);
+
+    std::string text = technology_file(kit, result);
+    EXPECT_EQ(technology_file_name(kit, *result.corner), "sky130A_tt_025C_1v80.model");
+    EXPECT_NEAR(field(text, "Nmos->EffResWidth"), result.devices[0].eff_res_width.value, 1e-7);
+    EXPECT_TRUE(std::isnan(field(text, "Pmos->EffResWidth"))) << text;
+    EXPECT_NE(text.find("Pmos->EffResWidth is left out"), std::string::npos) << text;
+    EXPECT_NEAR(field(text, "Pmos->EffResStackRatio"), 0.75, 1e-4);
+    EXPECT_NEAR(field(text, "Temperature"), 298.15, 1e-9);
+    EXPECT_NEAR(field(text, "Vdd"), 1.8, 1e-12);
+    EXPECT_NE(text.find("# Nmos fit widths (m): 4.2e-07 6.5e-07"), std::string::npos) << text;
+}
+
+// ----------------------------------------------------------------------
+// Kit runs
+// ----------------------------------------------------------------------
+
+namespace {
+
+Options run_options(const std::string& name) {
+    Options options;
+    options.decks = source_dir / "decks";
+    options.runs = scratch(name);
+    options.jobs = 2;
+    return options;
+}
+
+// R_EFF at 1 um from a separately written deck against the written field
+void second_deck_matches(const std::string& kit_name) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    Kit kit = load_kit(source_dir / "kits", kit_name);
+    const Corner& corner = kit.corners.front();
+    ASSERT_EQ(corner.temperature, 25);
+
+    // Device step at one width
+    Options options = run_options(kit_name + "-reff");
+    options.widths = std::vector<double>{1e-6};
+    auto results = characterise_devices(kit, {&corner}, {}, options);
+    std::string text = technology_file(kit, results.front());
+
+    // Second deck, same models
+    std::string models;
+    for (const auto& line : corner.models) models += line + "\n";
+    spice::Run deck;
+    deck.name = "second_deck";
+    deck.deck = spice::fill_template(
+        spice::read_template(cases / "decks" / fmt::format("reff_{}.sp", kit_name)), {{"models", models}}, "reff deck");
+    deck.rules.temperatures = {corner.temperature};
+    deck.rules.expected = {"nmos_half_gate", "nmos_half_drain", "pmos_half_gate", "pmos_half_drain"};
+    spice::Runner runner(options.runs, kit, 1, nullptr);
+    auto values = runner.run({deck}).front().log.values;
+
+    // VDD / I_EFF / (2 ln 2) times 1 um, by hand
+    for (const std::string type : {"nmos", "pmos"}) {
+        double current = (values.at(type + "_half_gate") + values.at(type + "_half_drain")) / 2;
+        double by_hand = kit.vdd / current / (2 * std::log(2.0)) * 1e-6;
+        std::string name = (type == "nmos" ? "Nmos" : "Pmos") + std::string("->EffResWidth");
+        double written = field(text, name);
+        EXPECT_NEAR(written / by_hand, 1, 0.01) << kit_name << " " << name << ": written " << written
+                                                << " ohm m, by hand " << by_hand << " ohm m";
+    }
+}
+
+}  // namespace
+
+TEST(DeviceRuns, Sky130SecondDeckMatchesTheWrittenField) { second_deck_matches("sky130"); }
+
+TEST(DeviceRuns, Sg13g2SecondDeckMatchesTheWrittenField) { second_deck_matches("sg13g2"); }
+
+TEST(DeviceRuns, Sky130WidthInMetresFailsWithTheModelError) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    Kit kit = load_kit(cases / "kits", "sky130_metres");
+    Options options = run_options("metres");
+    options.widths = std::vector<double>{0.42e-6};
+    expect_error([&] { characterise_devices(kit, {&kit.corners.front()}, {}, options); },
+                 {"could not find a valid modelname", "devices/nmos"});
+}

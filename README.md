@@ -1,6 +1,6 @@
 # Ileff
 
-Ileff is a path correlation kit for open process kits. It characterises standard cells with ngspice and writes Liberty (NLDM) that OpenSTA and Yosys read, and it is growing towards device parameters, wire models, SPEF, SDF and path checks of OpenSTA against transistor-level runs. Every number it writes comes from its own ngspice runs on the kit's device models and cell netlists; no table of a shipped library is copied. The two kits on this machine are served: sky130A with sky130_fd_sc_hd, and ihp-sg13g2 with sg13g2_stdcell, each at its nominal supply at 25 C and at 340 K.
+Ileff is a path correlation kit for open process kits. It fits device parameters into technology files and characterises standard cells with ngspice into Liberty (NLDM) that OpenSTA and Yosys read, and it is growing towards wire models, SPEF, SDF and path checks of OpenSTA against transistor-level runs. Every number it writes comes from its own ngspice runs on the kit's device models and cell netlists; no table of a shipped library is copied. The two kits on this machine are served: sky130A with sky130_fd_sc_hd, and ihp-sg13g2 with sg13g2_stdcell, each at its nominal supply at 25 C and at 340 K.
 
 ## 1 Commands
 
@@ -8,12 +8,12 @@ Two commands do all the set-up, from a clone with the tools of section 2 install
 
 | command | what it does |
 |---|---|
-| `make models` | main job: builds `ileff` and characterises every cell of the `full` lists in kits/ at every corner of both kits, into build/models/full/ |
-| `make test` | builds, runs the unit tests, characterises the CI sample into build/models/ci/, maps a comparator with Yosys on each Liberty written, and runs `signoff` on both kits |
+| `make models` | main job: builds `ileff`, writes the technology files of both kits into build/devices/ (`make devices`), and characterises every cell of the `full` lists in kits/ at every corner of both kits, into build/models/full/ |
+| `make test` | builds, runs the unit tests, writes the technology files, characterises the CI sample into build/models/ci/, maps a comparator with Yosys on each Liberty written, and runs `signoff` on both kits |
 
-`.ci/run` installs the Debian packages, checks the tools, prints signoff/pending and calls `make test`. Set `JOBS=N` to bound the number of ngspice processes (default: every core).
+`.ci/run` installs the Debian packages, checks the tools, prints signoff/pending and calls `make test`. Set `JOBS=N` to bound the number of ngspice processes (default: every core). `make update-models` copies the CI sample and the technology files into models/, where the sign-off compares them with the ones just built.
 
-`ileff` finds kits/, decks/ and build/runs/ from its own location in the build folder, so it runs from any working folder; `--kits`, `--decks` and `--runs` override them, and `ileff characterise --help` shows the defaults. `ileff --version` prints the commit it was built from. A run that is interrupted (SIGINT, SIGTERM or SIGHUP) ends its ngspice processes and leaves the earlier output in place, because new files are written beside the old ones and renamed only when every file is complete.
+`ileff devices --kit KIT --out DIR` writes the technology file and fit report of every corner of a kit, and `ileff characterise --kit KIT --set ci --out DIR` its Liberty. `ileff` finds kits/, decks/ and build/runs/ from its own location in the build folder, so it runs from any working folder; `--kits`, `--decks` and `--runs` override them, and `ileff characterise --help` shows the defaults. `ileff --version` prints the commit it was built from. A run that is interrupted (SIGINT, SIGTERM or SIGHUP) ends its ngspice processes and leaves the earlier output in place, because new files are written beside the old ones and renamed only when every file is complete.
 
 ## 2 Tools
 
@@ -25,6 +25,7 @@ The project needs these tools on PATH and the kits under `$PDK_ROOT`.
 | yosys | mapping test of each written Liberty |
 | sta (OpenSTA) | read by `signoff` for the Liberty check |
 | signoff | the project's sign-off (section 3); its last line is the verdict, and only SIGNOFF PASS is signed off |
+| python3 (3.11 or later) | the devices bench that the sign-off runs (src/devices/proof_bench.py) |
 | cmake, g++, Eigen, Boost, GoogleTest, toml++, fmt, CLI11, nlohmann-json | the build (Debian packages) |
 
 ## 3 Sign-off
@@ -33,14 +34,14 @@ The project needs these tools on PATH and the kits under `$PDK_ROOT`.
 
 ## 4 Status
 
-The combinational characteriser is built and signs off the first cells of each kit. The table gives the cells of the CI sample, committed under models/ with a short report each.
+The drive fields of the device step and the combinational characteriser are built. Each kit and corner has a committed technology file under models/ (EffResWidth, EffResStackRatio and CharacterizedTemperature of both device types) with its fit report. The table gives the cells of the CI sample, committed beside them with a short report each.
 
 | kit | cells | corners |
 |---|---|---|
 | sky130A | sky130_fd_sc_hd__o21ai_2, inv_1, nand2_1, buf_1 | tt_025C_1v80, tt_340K_1v80 |
 | ihp-sg13g2 | sg13g2_a21oi_1, inv_1, nand2_1, buf_1 | typ_1p20V_25C, typ_1p20V_340K |
 
-The kit median errors that `signoff run` reported on the committed sample are in doc/ileff.rst, with the run that made them. Device parameters, wires, stages, paths, flip-flops and three-state cells are not built yet and stand on signoff/pending.
+The kit median errors and the device proof errors that `signoff run` reported on the committed files are in doc/ileff.rst, with the run that made them. The capacitance and off-state device fields, wires, stages, paths, flip-flops and three-state cells are not built yet and stand on signoff/pending.
 
 ## 5 Layout
 
@@ -52,13 +53,14 @@ The folders follow the steps of the flow.
 | src/spice | deck templates filled in, ngspice runs, log checks, SPICE netlist reader |
 | src/liberty | Liberty reader, writer and table lookup |
 | src/cells | functions, arcs and side states, measures, grid refinement, characterisation |
-| src/report | characterisation report |
+| src/devices | width spans, drive sweeps, fits, technology file, the devices bench of the sign-off |
+| src/report | characterisation and device fit reports |
 | src/cli | `ileff` subcommands |
 | decks | SPICE deck templates |
 | tcl | Yosys mapping script |
 | cmake | build-time script that records the commit for `ileff --version` |
 | kits | kit descriptions and cell lists |
-| models | committed CI sample: Liberty and reports |
+| models | committed technology files and CI sample Liberty, with their reports |
 | signoff | sign-off configurations, locked limits, pending list |
-| tests | unit tests, project-written cases, fixtures, Yosys test |
+| tests | unit tests, project-written cases, planted-fault patches, Yosys test |
 | doc | datasheet and design review table |
