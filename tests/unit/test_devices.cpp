@@ -3,10 +3,13 @@
 // ======================================================================
 #include <cmath>
 #include <cstdlib>
+#include <map>
 #include <filesystem>
 #include <fstream>
 #include <regex>
 #include <sstream>
+
+#include <sys/wait.h>
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
@@ -425,4 +428,112 @@ TEST(DeviceRuns, Sky130WidthInMetresFailsWithTheModelError) {
     options.widths = std::vector<double>{0.42e-6};
     expect_error([&] { characterise_devices(kit, {&kit.corners.front()}, {}, options); },
                  {"could not find a valid modelname", "devices/nmos"});
+}
+
+// ----------------------------------------------------------------------
+// Devices bench of the sign-off
+// ----------------------------------------------------------------------
+
+namespace {
+
+struct BenchRun {
+    int exit_code = -1;
+    std::map<std::string, double> figures;
+    std::string errors;
+};
+
+// The bench as the sign-off starts it, at the 25 C corner of ihp-sg13g2
+BenchRun run_bench(const fs::path& models, const std::string& name) {
+    Kit kit = load_kit(source_dir / "kits", "sg13g2");
+    const Corner& corner = kit.corners.front();
+    fs::path folder = scratch("bench-" + name);
+    {
+        std::ofstream header(folder / "header.spice");
+        for (const auto& line : corner.models) header << line << "\n";
+        header << ".temp 25\n.param vdd=1.2\n";
+    }
+    std::string command = fmt::format(
+        "cd '{}' && SIGNOFF_CORNER={} SIGNOFF_VDD=1.2 SIGNOFF_TEMP=25 SIGNOFF_HEADER='{}' SIGNOFF_DIR='{}' "
+        "python3 src/devices/proof_bench.py sg13g2 --models '{}' > '{}' 2> '{}'",
+        source_dir.string(), corner.name, (folder / "header.spice").string(), folder.string(), models.string(),
+        (folder / "figures.txt").string(), (folder / "errors.txt").string());
+    BenchRun out;
+    int status = std::system(command.c_str());
+    out.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    out.errors = read_text(folder / "errors.txt");
+
+    // name = number lines
+    std::istringstream lines(read_text(folder / "figures.txt"));
+    std::string line;
+    std::regex figure(R"((\w+) = (\S+))");
+    std::smatch match;
+    while (std::getline(lines, line))
+        if (std::regex_match(line, match, figure)) out.figures[match[1]] = std::stod(match[2]);
+    return out;
+}
+
+const std::vector<std::string> bench_figures{"nmos_eff_res_width_error_pct", "pmos_eff_res_width_error_pct",
+                                             "nmos_stack_ratio_error_pct", "pmos_stack_ratio_error_pct"};
+
+}  // namespace
+
+TEST(ProofBench, CommittedFileGivesEveryFigure) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    auto run = run_bench(source_dir / "models", "committed");
+    ASSERT_EQ(run.exit_code, 0) << run.errors;
+    for (const auto& name : bench_figures) {
+        ASSERT_EQ(run.figures.count(name), 1u) << name << "\n" << run.errors;
+        EXPECT_GE(run.figures[name], 0) << name;
+        EXPECT_LT(run.figures[name], 5) << name;
+    }
+}
+
+TEST(ProofBench, WorstIsTheSameInBothOrders) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    auto forward = run_bench(source_dir / "models", "forward");
+    auto backward = run_bench(cases / "devices/reversed", "reversed");
+    ASSERT_EQ(forward.exit_code, 0) << forward.errors;
+    ASSERT_EQ(backward.exit_code, 0) << backward.errors;
+    for (const auto& name : bench_figures) EXPECT_NEAR(backward.figures[name], forward.figures[name], 1e-4) << name;
+}
+
+TEST(ProofBench, DoubledFieldMissesByAboutOneHundredPercent) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    auto clean = run_bench(source_dir / "models", "clean");
+    auto doubled = run_bench(cases / "devices/doubled", "doubled");
+    ASSERT_EQ(doubled.exit_code, 0) << doubled.errors;
+
+    // 2 (1 + e) - 1 at the worst point, where e is at most the clean worst
+    for (const std::string type : {"nmos", "pmos"}) {
+        double error = doubled.figures[type + "_eff_res_width_error_pct"];
+        double worst = clean.figures[type + "_eff_res_width_error_pct"];
+        EXPECT_GE(error, 100 - 2 * worst) << type;
+        EXPECT_LE(error, 100 + 2 * worst) << type;
+    }
+    EXPECT_NEAR(doubled.figures["nmos_stack_ratio_error_pct"], clean.figures["nmos_stack_ratio_error_pct"], 1e-4);
+}
+
+TEST(ProofBench, AbsentFieldIsNotPrintedAndNamed) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    auto run = run_bench(cases / "devices/absent", "absent");
+    ASSERT_EQ(run.exit_code, 0) << run.errors;
+    EXPECT_EQ(run.figures.count("pmos_stack_ratio_error_pct"), 0u);
+    EXPECT_EQ(run.figures.count("nmos_stack_ratio_error_pct"), 1u);
+    EXPECT_NE(run.errors.find("Pmos->EffResStackRatio"), std::string::npos) << run.errors;
+}
+
+TEST(ProofBench, GarbledOrMissingInputFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    auto garbled = run_bench(cases / "devices/garbled", "garbled");
+    EXPECT_NE(garbled.exit_code, 0);
+    EXPECT_TRUE(garbled.figures.empty());
+    EXPECT_NE(garbled.errors.find("4.8x97e-03"), std::string::npos) << garbled.errors;
+
+    auto widths = run_bench(cases / "devices/no_widths", "no-widths");
+    EXPECT_NE(widths.exit_code, 0);
+    EXPECT_NE(widths.errors.find("Pmos fit widths"), std::string::npos) << widths.errors;
+
+    auto missing = run_bench(cases / "devices/nokit", "missing");
+    EXPECT_NE(missing.exit_code, 0);
+    EXPECT_NE(missing.errors.find("not found"), std::string::npos) << missing.errors;
 }
