@@ -9,8 +9,9 @@ was made by reading alone; each was then run at the shortest scale that shows it
 exists. P1 to P5 were found while the characteriser was built. C1 to C12 come from a separate
 reading of those changes to the cell step against the requirements and the plan alone. F1 to F17
 come from a review of the built code at commit 59849f2, and N1 onwards from a separate reading of
-the resulting changes against the requirements and the plan alone. A part that is not built yet is
-named as such, and its rows stand on signoff/pending.
+the resulting changes against the requirements and the plan alone. P6 and D1 to D12 belong to the
+device step (section 7). A part that is not built yet is named as such, and its rows stand on
+signoff/pending.
 
 1 Findings of the architecture review
 =====================================
@@ -46,7 +47,9 @@ found by probes after the first build.
      - DeviceFit.WideSky130SpanIsRefused fits the committed sky130A nfet_01v8 currents over 0.42 to
        6.72 um (tests/cases/devices/sky130_nfet_wide.csv): worst residual -10.5% at 0.42 um,
        refused. The devices bench of ``signoff run`` proves EffResWidth at the midpoint widths at
-       all four corners (datasheet section 4).
+       all four corners (datasheet section 4). The second-deck tests (DeviceRuns) fit at W = 1 um
+       alone, because 1 um lies outside the sky130A NMOS span, where R_EFF x W is 5.48e-3 ohm m
+       against the written 5.92e-3 (7.9% apart).
    * - DR3
      - Off-state fields read body leakage from the drain current.
      - high
@@ -58,7 +61,8 @@ found by probes after the first build.
      - Each deck template declares its may-fail measures and its temperatures; the log check
        accepts only those. Built for the log check; no bisection deck exists yet. The device drive
        decks declare their one corner temperature; the temperature sweeps of the swing fields
-       belong to part 2 of the device step and are not built yet.
+       belong to part 2 of the device step and are not built yet. DriveLog.UndeclaredTemperatureFails
+       feeds a drive log with one analysis at 30 C instead of 25 C, which must fail.
      - test_logcheck.cpp: every failure kind fails a real ngspice log, a declared may-fail measure
        and a declared temperature pass, undeclared ones fail, garbled and empty logs fail. The
        dfxtp_1 setup search is not built (signoff/pending).
@@ -90,7 +94,9 @@ found by probes after the first build.
        paths (``cmake -S . -B build/fault``), builds only ``ileff``, rewrites the copy's sky130A
        technology files and reruns only ``spec:nmos_eff_res_width``. It is entered once, in
        signoff/sky130.toml. CMake itself refuses a build folder whose CMakeCache.txt names another
-       source folder. The other four faults are not built yet.
+       source folder: a copy of the project given build/cmake's CMakeCache.txt in build/fault stops
+       ``cmake -S . -B build/fault`` with exit code 1 ("does not match the source ... used to
+       generate cache"), in a run at commit c0b3b66. The other four faults are not built yet.
      - ``signoff run signoff/sky130.toml --only faults`` (datasheet section 4 gives the run and its
        time); the remaining faults stand on signoff/pending (ileff:faults rows).
    * - DR10
@@ -574,3 +580,103 @@ requirements of section 5 alone, with ngspice probes on both kits and runs of th
      - medium
      - Stated in section 2; section 4 holds the figures of the closing run.
      - Datasheet sections 2 and 4.
+
+7 Findings of the device step
+=============================
+
+P6 was found while the device step was built. D1 to D12 come from a separate reading of the
+built device step (commit c0b3b66) against the requirements and the plan alone, with runs of the
+built program and the bench for the entries marked as run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P6
+     - sky130A flip-flops hold 0.36 um sky130_fd_pr__special_nfet_01v8 devices. A reader that
+       matched nfet_01v8 as a part of the model name would put 0.36 um into the NMOS span, where
+       nfet_01v8 at L = 0.15 um has no bin ("could not find a valid modelname" in a probe).
+     - medium
+     - Model names are matched whole, without regard to case.
+     - DeviceSpan.Sky130SpecialNfetIsNotInTheSpan.
+   * - D1
+     - The metres test ran two decks at once and expected the NMOS folder in the error, so it
+       failed when the PMOS deck failed first (two of four runs).
+     - high
+     - The test runs one deck at a time.
+     - DeviceRuns.Sky130WidthInMetresFailsWithTheModelError.
+   * - D2
+     - The datasheet had no device section, while README and DR2 and DR9 pointed to it.
+     - medium
+     - Datasheet section 4 gives the definitions, spans, proof and the fields of every kit and
+       corner with their worst proof errors and the run that made them.
+     - Datasheet section 4.
+   * - D3
+     - No test pinned least squares on relative error: the stack test accepted 0.7 +/- 0.014,
+       which plain least squares (0.69425) also meets, and the DR2 test never checked rho.
+     - medium
+     - The tests pin the relative-error values: 0.6920114 and rho = 5.33159e-3 with a worst
+       residual of -10.535%.
+     - StackFit.UnequalErrorsPickTheWorstInBothOrders, DeviceFit.WideSky130SpanIsRefused.
+   * - D4
+     - The bench took its proof widths from the comment line that the fitting code writes, so a
+       fault in the span reading (the 8.96 um total width of sg13g2_buf_8 read as one PMOS,
+       accepted at -2.48%) would move the proof points with it.
+     - medium
+     - The bench reads the kit's cell netlists itself, with its own parser and the kit's finger
+       parameter, and fails when the file's fit widths are not the cells' span within 0.01%.
+     - ProofBench.GarbledOrMissingInputFails (a file with the PMOS span stretched to 8.96 um);
+       DeviceSpan.Sg13g2Buf8IsReadAsFingers now also reads XP1 as 1.12 um.
+   * - D5
+     - A corner given twice made two runs share one folder, or wrote a file and then failed its
+       rename.
+     - low
+     - A corner given twice is refused before any run, and a file staged twice is refused.
+     - Program.DevicesCornerGivenTwiceFails.
+   * - D6
+     - The second-deck test fits at 1 um alone, which nothing explained.
+     - low
+     - Stated in DR2 and the datasheet: 1 um lies outside the sky130A NMOS span.
+     - DeviceRuns tests.
+   * - D7
+     - Temperature and CharacterizedTemperature were never compared with the corner.
+     - low
+     - The bench fails when any of the three differs from the corner's temperature in K.
+     - ProofBench.GarbledOrMissingInputFails (a 25 C file that says 340 K).
+   * - D8
+     - A field within 5% at the fit widths but past 5% at the midpoints stayed in the file, and
+       only the sign-off row failed.
+     - low
+     - The drive decks also sweep the midpoint widths, and a field whose worst midpoint error passes
+       5% is left out like one whose fit residual does. The bench measures the same points again
+       with its own deck.
+     - DeviceFit.MidpointErrorJustPastTheBoundIsRefused and MidpointChecksByHand; the midpoint table
+       of each devices_report.txt.
+   * - D9
+     - The file names Gate->MinWidth among the fields that no simulation measures, though the kit
+       description holds a minimum width.
+     - low
+     - None: the minimum width is a layout rule of the kit, not a figure of the project's runs, and
+       no issue asks for it, so it is not written and the file says why.
+     -
+   * - D10
+     - .ci/run did not check for Python 3.11, whose tomllib the bench needs.
+     - low
+     - .ci/run installs python3 with the other packages and stops when tomllib is missing.
+     - .ci/run.
+   * - D11
+     - DR4 named no drive-deck test, and DR9 named no run for CMake's refusal.
+     - low
+     - DriveLog.UndeclaredTemperatureFails, and the run given in DR9.
+     - DR4 and DR9.
+   * - D12
+     - A residual of exactly +5.0%, which the fit accepts, was counted in the row labelled "above
+       +5.0%".
+     - low
+     - The row reads "+5.0% and above".
+     - DeviceReport.ResidualOfExactlyFivePercentIsInTheTopRow.

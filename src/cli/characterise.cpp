@@ -1,6 +1,7 @@
 // ======================================================================
 // characterise.cpp  ileff characterise subcommand
 // ======================================================================
+#include <algorithm>
 #include <chrono>
 #include <filesystem>
 #include <iostream>
@@ -58,7 +59,12 @@ int run(const Arguments& args) {
     if (args.corners.empty())
         for (const auto& corner : kit.corners) corners.push_back(&corner);
     else
-        for (const auto& name : args.corners) corners.push_back(&kit.corner(name));
+        for (const auto& name : args.corners) {
+            const Corner* corner = &kit.corner(name);
+            if (std::find(corners.begin(), corners.end(), corner) != corners.end())
+                throw Error(fmt::format("corner {} given twice", name));
+            corners.push_back(corner);
+        }
 
     // Run options
     cells::Options options;

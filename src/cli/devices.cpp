@@ -1,6 +1,7 @@
 // ======================================================================
 // devices.cpp  ileff devices subcommand
 // ======================================================================
+#include <algorithm>
 #include <chrono>
 #include <filesystem>
 #include <iostream>
@@ -43,7 +44,12 @@ int run(const Arguments& args) {
     if (args.corners.empty())
         for (const auto& corner : kit.corners) corners.push_back(&corner);
     else
-        for (const auto& name : args.corners) corners.push_back(&kit.corner(name));
+        for (const auto& name : args.corners) {
+            const Corner* corner = &kit.corner(name);
+            if (std::find(corners.begin(), corners.end(), corner) != corners.end())
+                throw Error(fmt::format("corner {} given twice", name));
+            corners.push_back(corner);
+        }
 
     // Run options
     devices::Options options;
@@ -80,9 +86,10 @@ int run(const Arguments& args) {
                                             {"EffResStackRatio", &device.stack_ratio}})
                 if (!fit->accepted) {
                     ++left_out;
-                    std::cerr << fmt::format("ileff: left out {}->{} at {}: worst fit residual {:.2f}%\n",
-                                             devices::polarity_field(device.polarity), name, result.corner->name,
-                                             100 * fit->worst_residual());
+                    std::cerr << fmt::format(
+                        "ileff: left out {}->{} at {}: worst fit residual {:.2f}%, worst midpoint error {:.2f}%\n",
+                        devices::polarity_field(device.polarity), name, result.corner->name,
+                        100 * fit->worst_residual(), 100 * fit->worst_check_error());
                 }
         staged.add(folder / devices::technology_file_name(kit, *result.corner), devices::technology_file(kit, result));
         staged.add(folder / "devices_report.txt", report::device_fits(kit, result));

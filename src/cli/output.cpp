@@ -33,6 +33,8 @@ Staged::~Staged() {
 }
 
 void Staged::add(const fs::path& file, const std::string& text) {
+    for (const auto& [partial, final] : files_)
+        if (final == file) throw Error(fmt::format("{} would be written twice in one run", file.string()));
     fs::path partial = file;
     partial += ".partial";
     files_.push_back({partial, file});

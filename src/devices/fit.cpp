@@ -20,7 +20,9 @@ std::size_t largest_magnitude(const std::vector<double>& values) {
 
 void judge(Fit& fit, double bound) {
     fit.worst = largest_magnitude(fit.residuals);
-    fit.accepted = !fit.residuals.empty() && std::abs(fit.worst_residual()) <= bound;
+    fit.worst_check = largest_magnitude(fit.checks);
+    fit.accepted = !fit.residuals.empty() && std::abs(fit.worst_residual()) <= bound &&
+                   std::abs(fit.worst_check_error()) <= bound;
 }
 
 namespace {

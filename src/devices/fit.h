@@ -12,20 +12,24 @@ namespace ileff::devices {
 // Worst fit residual accepted, as a fraction; the proof holds fields to 5%
 constexpr double fit_bound = 0.05;
 
-// Fitted value with its relative residual at every point
+// Fitted value with its relative residual at every fit point, and its
+// relative error at points that the fit did not see
 struct Fit {
     double value = 0;
     std::vector<double> residuals;  // predicted / measured - 1
     std::size_t worst = 0;          // index of the largest |residual|
-    bool accepted = false;          // worst residual within the bound
+    std::vector<double> checks;     // the same at unseen points
+    std::size_t worst_check = 0;
+    bool accepted = false;          // every residual and check within the bound
 
     double worst_residual() const { return residuals.empty() ? 0 : residuals[worst]; }
+    double worst_check_error() const { return checks.empty() ? 0 : checks[worst_check]; }
 };
 
 // Index of the largest magnitude; the first of equal ones
 std::size_t largest_magnitude(const std::vector<double>& values);
 
-// Marks the worst residual and whether it lies within bound
+// Marks the worst residual and check, and whether both lie within bound
 void judge(Fit& fit, double bound = fit_bound);
 
 // R = rho / W by least squares on relative error; widths in m, resistances in ohm.

@@ -25,9 +25,13 @@ FIGURES = [
     ("pmos_stack_ratio_error_pct",   "Pmos->EffResStackRatio", "pmos_stack_ratio"),
 ]
 FIT_WIDTHS = {"nmos": "# Nmos fit widths (m):", "pmos": "# Pmos fit widths (m):"}
+TEMPERATURES = ["Temperature", "Nmos->CharacterizedTemperature", "Pmos->CharacterizedTemperature"]
 FIT_COUNT = 6
 WIDTH_LOW = 1e-8   # m
 WIDTH_HIGH = 1e-4  # m
+WIDTH_MATCH = 1e-4
+KELVIN = 273.15
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 FAILURES = [
@@ -111,8 +115,79 @@ def read_technology(path):
             raise BenchError(f"{path}: no line '{prefix} ...'")
 
     # Only the fields that the bench reads must be numbers; others may be names
-    read = ["Vdd"] + [field for _, field, _ in FIGURES]
+    read = ["Vdd"] + TEMPERATURES + [field for _, field, _ in FIGURES]
     return {name: number(*fields[name]) for name in read if name in fields}, widths
+
+
+# ----------------------------------------------------------------------
+# Width span of the kit's cells, read apart from ileff
+# ----------------------------------------------------------------------
+
+def spice_value(text, where):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise BenchError(f"{where}: garbled value '{text}'")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def cell_widths(kit, cells, model):
+    """Finger widths (m) of every instance of model in the cells"""
+    netlist = Path(os.path.expandvars(kit["files"]["netlist"]))
+    if "$" in str(netlist) or not netlist.is_file():
+        raise BenchError(f"kit netlist {kit['files']['netlist']} not found (is PDK_ROOT set?)")
+
+    # Continuation lines joined, subcircuits by name
+    subckts, current = {}, None
+    lines = []
+    for raw in netlist.read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = subckts.setdefault(words[1], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xXmM":
+            current.append(words)
+
+    # Instances of the model, w over the finger count
+    unit = kit["geometry_unit"]
+    fingers = kit["devices"].get("fingers", "").lower()
+    widths = []
+    for cell in cells:
+        name = cell if cell.startswith(kit["cell_prefix"]) else kit["cell_prefix"] + cell
+        if name not in subckts:
+            raise BenchError(f"cell {name} is not in {netlist}")
+        for words in subckts[name]:
+            positional = [word for word in words if "=" not in word]
+            if positional[-1].lower() != model.lower():
+                continue
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            where = f"{name} {words[0]}"
+            count = spice_value(params[fingers], where) if fingers and fingers in params else 1.0
+            widths.append(spice_value(params["w"], where) * unit / count)
+    if not widths:
+        raise BenchError(f"no {model} in the cells of {netlist}")
+    return widths
+
+
+def span_widths(kit_name, kit, model):
+    path = Path("kits") / f"{kit_name}.cells.toml"
+    if not path.is_file():
+        raise BenchError(f"{path}: cell lists not found")
+    with path.open("rb") as stream:
+        lists = tomllib.load(stream)
+    cells = []
+    for key in ("brief", "support", "ci", "full"):
+        cells += [cell for cell in lists.get(key, []) if cell not in cells]
+    widths = cell_widths(kit, cells, model)
+    low, high = min(widths), max(widths)
+    return [low * (high / low) ** (index / (FIT_COUNT - 1)) for index in range(FIT_COUNT)]
 
 
 def midpoints(widths, unit):
@@ -242,11 +317,25 @@ def bench(kit_name, models):
     technology = Path(models) / kit_name / corner / f"{kit['process']}_{corner}.model"
     fields, widths = read_technology(technology)
 
-    # Supply of the file against the corner
+    # Supply and temperature of the file against the corner
     if "Vdd" not in fields:
         raise BenchError(f"{technology}: no Vdd field")
     if abs(fields["Vdd"] - vdd) > 1e-6 * vdd:
         raise BenchError(f"{technology}: Vdd is {fields['Vdd']:g} V, but the corner is at {vdd:g} V")
+    kelvin = temperature + KELVIN
+    for name in TEMPERATURES:
+        if name not in fields:
+            raise BenchError(f"{technology}: no {name} field")
+        if abs(fields[name] - kelvin) > 1e-6 * kelvin:
+            raise BenchError(f"{technology}: {name} is {fields[name]:g} K, but the corner is at {kelvin:g} K")
+
+    # Fit widths of the file against the cells' own span
+    for device in ("nmos", "pmos"):
+        own = span_widths(kit_name, kit, kit["devices"][device])
+        for written, expected in zip(sorted(widths[device]), own):
+            if abs(written / expected - 1) > WIDTH_MATCH:
+                raise BenchError(f"{technology}: {device} fit widths {' '.join(f'{w:.6g}' for w in widths[device])} m "
+                                 f"are not the span of the kit's cells, {' '.join(f'{w:.6g}' for w in own)} m")
 
     # Non-positive fields could not be told from absent ones in the deck
     for figure, field, _ in FIGURES:

@@ -35,6 +35,10 @@ struct DeviceFits {
     Fit eff_res_width;                    // ohm m
     std::vector<StackPoint> stack_points;  // n = 2..4 at every width
     Fit stack_ratio;
+
+    // Geometric midpoints of the fit widths, which the fits did not see
+    std::vector<double> midpoint_widths;
+    std::vector<DrivePoint> midpoint_points;
 };
 
 struct DeviceResult {
@@ -48,6 +52,11 @@ struct DeviceResult {
 // Fits of one device type from its sweep
 DeviceFits fit_device(Polarity polarity, const std::string& model, double vdd, const std::vector<double>& widths,
                       const std::vector<DrivePoint>& points);
+
+// Errors of both fields at the midpoint widths, n = 2..4 for the stack ratio,
+// which then decide with the fit residuals whether a field is written
+void check_midpoints(DeviceFits& fits, double vdd, const std::vector<double>& widths,
+                     const std::vector<DrivePoint>& points);
 
 // Sweeps both device types at every corner over the span of the given cells
 // (or the widths of options) and fits their fields. A failed run throws,

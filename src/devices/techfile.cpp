@@ -64,9 +64,11 @@ std::string technology_file(const Kit& kit, const DeviceResult& result) {
              {std::pair<const char*, const Fit*>{"EffResWidth", &device.eff_res_width},
               {"EffResStackRatio", &device.stack_ratio}})
             if (!fit->accepted)
-                refused += fmt::format("# {}->{} is left out: its worst fit residual is {:.1f}%, past {:.0f}%\n",
-                                       polarity_field(device.polarity), field, 100 * std::abs(fit->worst_residual()),
-                                       100 * fit_bound);
+                refused += fmt::format(
+                    "# {}->{} is left out: worst fit residual {:.1f}% and worst midpoint error {:.1f}%, "
+                    "against {:.0f}%\n",
+                    polarity_field(device.polarity), field, 100 * std::abs(fit->worst_residual()),
+                    100 * std::abs(fit->worst_check_error()), 100 * fit_bound);
     if (!refused.empty()) out += refused;
     out += "\n";
 

@@ -39,9 +39,9 @@ std::string residual_histogram(const std::vector<double>& residuals) {
         int count = int(*bin);
         std::string label;
         if (bin.index() < 0)
-            label = "   below -5.0%";
+            label = "    below -5.0%";
         else if (bin.index() >= 10)
-            label = "  above  +5.0%";
+            label = "+5.0% and above";
         else
             label = fmt::format("{:+5.1f} to {:+5.1f}%", bin.bin().lower(), bin.bin().upper());
         out += fmt::format("    {} {:>3} {}\n", label, count, std::string(count, '#'));
@@ -79,22 +79,40 @@ std::string device_fits(const Kit& kit, const devices::DeviceResult& result) {
         }
         out += "  I_a at |VGS| = VDD/2, |VDS| = VDD; I_b at |VGS| = VDD, |VDS| = VDD/2; stacks at the same bias\n";
 
+        // Midpoints
+        if (!device.midpoint_widths.empty()) {
+            out += fmt::format("\n  Midpoint widths, not fitted: error of each field in %\n");
+            out += fmt::format("  {:>9} {:>11} {:>9}   {:>8} {:>8} {:>8}\n", "W (um)", "R_EFF (ohm)", "width",
+                               "n = 2", "n = 3", "n = 4");
+            for (std::size_t i = 0; i < device.midpoint_points.size(); ++i) {
+                const auto& point = device.midpoint_points[i];
+                out += fmt::format("  {:>9.4f} {:>11.1f} {:>+9.2f}   {:>+8.2f} {:>+8.2f} {:>+8.2f}\n",
+                                   device.midpoint_widths[i] * 1e6,
+                                   devices::effective_resistance(kit.vdd, point.half_gate[0], point.half_drain[0]),
+                                   100 * device.eff_res_width.checks[i], 100 * device.stack_ratio.checks[3 * i],
+                                   100 * device.stack_ratio.checks[3 * i + 1], 100 * device.stack_ratio.checks[3 * i + 2]);
+            }
+        }
+
         // Fits and histograms
         for (const auto& [name, fit, format] :
              {std::tuple<const char*, const devices::Fit*, const char*>{"EffResWidth", &device.eff_res_width,
                                                                         "{:.4e} ohm m"},
               {"EffResStackRatio", &device.stack_ratio, "{:.4f}"}}) {
-            out += fmt::format("\n  {}->{} = {}, worst residual {:+.2f}% over {} points, {}\n", field, name,
-                               fmt::format(fmt::runtime(format), fit->value), 100 * fit->worst_residual(),
-                               fit->residuals.size(), fit->accepted ? "written" : "left out (past 5%)");
+            out += fmt::format("\n  {}->{} = {}, worst residual {:+.2f}% over {} points, worst midpoint error "
+                               "{:+.2f}% over {}, {}\n",
+                               field, name, fmt::format(fmt::runtime(format), fit->value), 100 * fit->worst_residual(),
+                               fit->residuals.size(), 100 * fit->worst_check_error(), fit->checks.size(),
+                               fit->accepted ? "written" : "left out (past 5%)");
             out += residual_histogram(fit->residuals);
         }
     }
 
     // Method note
     out += "\nResiduals are predicted / measured - 1 of R_EFF at each fit width, and of R_EFF(n) for\n"
-           "n = 2 to 4 predicted from the measured single device. A field whose worst residual\n"
-           "passes 5% is left out of the technology file.\n";
+           "n = 2 to 4 predicted from the measured single device at the same width. The midpoint\n"
+           "errors are the same at the geometric midpoints of the fit widths. A field whose worst\n"
+           "residual or midpoint error passes 5% is left out of the technology file.\n";
     return out;
 }
 

@@ -127,6 +127,52 @@ TEST(DeviceFit, ResidualJustInsideTheBoundPasses) {
     EXPECT_TRUE(fitted.accepted);
 }
 
+TEST(DeviceFit, MidpointErrorJustPastTheBoundIsRefused) {
+    // Exact fit; midpoint errors just past and just inside 5%
+    std::vector<double> widths{1e-6, 4e-6};
+    Fit fit = fit_per_width(widths, {5e-3 / 1e-6, 5e-3 / 4e-6});
+    ASSERT_TRUE(fit.accepted);
+    fit.checks = {0.01, -0.0501};
+    judge(fit);
+    EXPECT_FALSE(fit.accepted);
+    EXPECT_EQ(fit.worst_check, 1u);
+    fit.checks = {0.0499, 0.01};
+    judge(fit);
+    EXPECT_TRUE(fit.accepted);
+    EXPECT_EQ(fit.worst_check, 0u);
+}
+
+TEST(DeviceFit, MidpointChecksByHand) {
+    // rho 5e-3 ohm m, stack ratio 0.7; at 2 um the device reads R = 2600 ohm
+    // (rho / W = 2500, 3.85% low) and R(2) = 4500 (prediction 4420, 1.78% low)
+    DeviceFits fits;
+    fits.eff_res_width.value = 5e-3;
+    fits.eff_res_width.residuals = {0};
+    fits.stack_ratio.value = 0.7;
+    fits.stack_ratio.residuals = {0};
+    DrivePoint point;
+    double single = 2600, scale = 1.8 / (2 * std::log(2.0));
+    for (int n = 1; n <= max_stack; ++n) {
+        double resistance = n == 1 ? single : n == 2 ? 4500 : single * (1 + (n - 1) * 0.7);
+        point.half_gate[n - 1] = point.half_drain[n - 1] = scale / resistance;
+    }
+    check_midpoints(fits, 1.8, {2e-6}, {point});
+    ASSERT_EQ(fits.eff_res_width.checks.size(), 1u);
+    ASSERT_EQ(fits.stack_ratio.checks.size(), 3u);
+    EXPECT_NEAR(fits.eff_res_width.checks[0], 2500.0 / 2600 - 1, 1e-9);
+    EXPECT_NEAR(fits.stack_ratio.checks[0], 2600 * 1.7 / 4500 - 1, 1e-9);
+    EXPECT_NEAR(fits.stack_ratio.checks[2], 0, 1e-9);
+    EXPECT_TRUE(fits.eff_res_width.accepted);
+    EXPECT_EQ(fits.stack_ratio.worst_check, 0u);
+}
+
+TEST(DeviceReport, ResidualOfExactlyFivePercentIsInTheTopRow) {
+    std::string text = report::residual_histogram({0.05, -0.012, 0.049});
+    EXPECT_NE(text.find("+5.0% and above   1 #"), std::string::npos) << text;
+    EXPECT_NE(text.find("+4.0 to  +5.0%   1 #"), std::string::npos) << text;
+    EXPECT_NE(text.find("-2.0 to  -1.0%   1 #"), std::string::npos) << text;
+}
+
 TEST(DeviceFit, GarbledPointsFail) {
     expect_error([] { fit_per_width({}, {}); }, {"no widths"});
     expect_error([] { fit_per_width({1e-6, 2e-6}, {1e3}); }, {"count"});
@@ -149,8 +195,10 @@ TEST(DeviceFit, WideSky130SpanIsRefused) {
     }
     ASSERT_EQ(widths.size(), 6u);
 
+    // Least squares on relative error; the mean of R W would give 5.372e-3
     Fit fit = fit_per_width(widths, resistances);
-    EXPECT_NEAR(fit.worst_residual(), -0.105, 0.01);
+    EXPECT_NEAR(fit.value, 5.33159e-3, 1e-8);
+    EXPECT_NEAR(fit.worst_residual(), -0.10535, 1e-4);
     EXPECT_EQ(fit.worst, 0u);
     EXPECT_FALSE(fit.accepted);
 }
@@ -167,8 +215,9 @@ TEST(StackFit, KnownRatioFromExactPoints) {
 TEST(StackFit, UnequalErrorsPickTheWorstInBothOrders) {
     // Ratio 0.7 with errors of +1%, -3% and +0.5% on R(2), R(3), R(4)
     std::vector<StackPoint> points{{2, 1e-6, 1.7 * 1.01}, {3, 1e-6, 2.4 * 0.97}, {4, 1e-6, 3.1 * 1.005}};
+    // Least squares on the relative error of R(n); a plain fit of q gives 0.69425
     Fit forward = fit_stack_ratio(points);
-    EXPECT_NEAR(forward.value, 0.7, 0.7 * 0.02);
+    EXPECT_NEAR(forward.value, 0.6920114, 1e-6);
     EXPECT_EQ(forward.worst, 1u);
     EXPECT_GT(forward.worst_residual(), 0.02);
 
@@ -216,6 +265,8 @@ TEST(DeviceSpan, Sg13g2Buf8IsReadAsFingers) {
     EXPECT_NEAR(finger_width(kit, buffer.device("XN0")), 0.74e-6, 1e-12);
     WidthSpan alone = read_span(kit, netlist, {"buf_8"}, kit.nmos);
     EXPECT_NEAR(alone.largest.width, 0.74e-6, 1e-12);
+    EXPECT_NEAR(finger_width(kit, buffer.device("XP1")), 1.12e-6, 1e-12);
+    EXPECT_NEAR(read_span(kit, netlist, {"buf_8"}, kit.pmos).largest.width, 1.12e-6, 1e-12);
 
     // Span of every listed cell, in the report
     auto cells = listed_cells(load_cells(source_dir / "kits", "sg13g2"));
@@ -324,6 +375,14 @@ TEST(DriveLog, GarbledCurrentFails) {
     EXPECT_NE(log.faults.front().find("ia1_3"), std::string::npos) << log.faults.front();
 }
 
+TEST(DriveLog, UndeclaredTemperatureFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto drive = drive_case();
+    auto log = spice::check_log(read_text(cases / "logs/drive_temperature.out"), 0, drive.run.rules);
+    ASSERT_FALSE(log.ok());
+    EXPECT_NE(log.faults.front().find("30"), std::string::npos) << log.faults.front();
+}
+
 TEST(DriveLog, WidthNotAsAskedFails) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
     auto drive = drive_case();
@@ -425,6 +484,7 @@ TEST(DeviceRuns, Sky130WidthInMetresFailsWithTheModelError) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
     Kit kit = load_kit(cases / "kits", "sky130_metres");
     Options options = run_options("metres");
+    options.jobs = 1;
     options.widths = std::vector<double>{0.42e-6};
     expect_error([&] { characterise_devices(kit, {&kit.corners.front()}, {}, options); },
                  {"could not find a valid modelname", "devices/nmos"});
@@ -532,6 +592,14 @@ TEST(ProofBench, GarbledOrMissingInputFails) {
     auto widths = run_bench(cases / "devices/no_widths", "no-widths");
     EXPECT_NE(widths.exit_code, 0);
     EXPECT_NE(widths.errors.find("Pmos fit widths"), std::string::npos) << widths.errors;
+
+    auto span = run_bench(cases / "devices/wrong_span", "wrong-span");
+    EXPECT_NE(span.exit_code, 0);
+    EXPECT_NE(span.errors.find("not the span of the kit's cells"), std::string::npos) << span.errors;
+
+    auto temperature = run_bench(cases / "devices/wrong_temperature", "wrong-temperature");
+    EXPECT_NE(temperature.exit_code, 0);
+    EXPECT_NE(temperature.errors.find("Temperature is 340 K"), std::string::npos) << temperature.errors;
 
     auto missing = run_bench(cases / "devices/nokit", "missing");
     EXPECT_NE(missing.exit_code, 0);

@@ -167,6 +167,19 @@ TEST(Program, DevicesWidthNotInMetresFailsBeforeAnyRun) {
     }
 }
 
+TEST(Program, DevicesCornerGivenTwiceFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto folder = scratch("devices-twice");
+    fs::path runs = folder / "runs";
+    int code = run({"devices", "--kit", "sg13g2", "--corner", "typ_1p20V_25C", "--corner", "typ_1p20V_25C", "--out",
+                    (folder / "out").string(), "--runs", runs.string()},
+                   folder, folder / "ileff.err");
+    std::string message = read_text(folder / "ileff.err");
+    EXPECT_EQ(code, 1) << message;
+    EXPECT_NE(message.find("given twice"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(runs)) << "a run started before the check";
+}
+
 TEST(Program, DevicesFailedRunKeepsTheEarlierFile) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
     auto folder = scratch("devices-failed");
