@@ -150,7 +150,7 @@ found by probes after the first build.
      - With ``sta_cond_default_arcs_enabled 0``, OpenSTA 3.1 disables the single unconditional A1
        to Y arc of o21ai_2 and a21oi_1 and finds no path on either kit.
      - high
-     - The rule is corrected in the datasheet (section 6) and on signoff/pending: side inputs are
+     - The rule is corrected in the datasheet (section 7) and on signoff/pending: side inputs are
        tied as constants, which disable the default and non-matching ``when`` arcs, and
        ``report_edges`` must show exactly one live arc a stage. The variable is not set.
      - Not built yet: the path script (ileff:paths:side_states on signoff/pending).
@@ -418,7 +418,7 @@ new user would and by reading every source file. F1 and F13 are DR18 and DR17 of
      - low
      - A line every 30 s while runs are busy gives decks done out of the most still possible,
        transients done out of those planned so far, and the time.
-     - ``make sample`` output of the ``.ci/run`` of datasheet section 4.
+     - ``make sample`` output of the ``.ci/run`` of datasheet section 5.
    * - F7
      - No ``max_transition``, so OpenSTA never checked slews on the written Liberty.
      - medium
@@ -458,7 +458,7 @@ new user would and by reading every source file. F1 and F13 are DR18 and DR17 of
    * - F11
      - The gmin check cannot fail on ihp-sg13g2, whose PSP models ignore gmin.
      - low
-     - Stated where the check is listed (datasheet section 5, C9). ihp-sg13g2 has no leakage check
+     - Stated where the check is listed (datasheet section 6, C9). ihp-sg13g2 has no leakage check
        of its own in the static deck.
      - SmallCells.Sg13g2InverterMatchesASecondDeck compares one kit's inv_1 leakage with a second deck.
    * - F12
@@ -476,7 +476,7 @@ new user would and by reading every source file. F1 and F13 are DR18 and DR17 of
      - Datasheet figures named "the code of this commit" and a CI time from an earlier commit.
      - low
      - Each figure names the commit and the command that made it.
-     - Datasheet section 4.
+     - Datasheet section 5.
    * - F15
      - C7 and C8 cited tests that did not exist, and DR11 a test that could not fail on a code
        change; rows said that a reviewer did something.
@@ -578,8 +578,8 @@ requirements of section 5 alone, with ngspice probes on both kits and runs of th
      - The datasheet did not state unknown keys, ``--version`` or the defaults in ``--help``, and its
        figures came from the three-cell sample.
      - medium
-     - Stated in section 2; section 4 holds the figures of the closing run.
-     - Datasheet sections 2 and 4.
+     - Stated in section 2; section 5 holds the figures of the closing run.
+     - Datasheet sections 2 and 5.
 
 7 Findings of the device step
 =============================

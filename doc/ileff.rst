@@ -2,11 +2,12 @@
 Ileff datasheet
 ==============
 
-Ileff characterises the cells of open process kits with ngspice and writes Liberty (NLDM) that
-OpenSTA and Yosys read without a warning. Every value it writes comes from its own runs on the
-kit's device models and the kit's plain SPICE netlists, the same files that the sign-off simulates.
-The flow has five steps (devices, cells, wires, stages, paths); the cell step is built for
-combinational cells, and the other steps stand on signoff/pending with the rules of section 6.
+Ileff fits the devices of open process kits into technology files and characterises their cells
+with ngspice into Liberty (NLDM) that OpenSTA and Yosys read without a warning. Every value it
+writes comes from its own runs on the kit's device models and the kit's plain SPICE netlists, the
+same files that the sign-off simulates. The flow has five steps (devices, cells, wires, stages,
+paths). The device step is built for the drive fields and the cell step for combinational cells,
+and the other parts stand on signoff/pending with the rules of section 7.
 
 1 Kits and corners
 ==================
@@ -173,17 +174,155 @@ against a largest slew index of 1.5 ns. OpenSTA then reports a slew
 violation at that pin before a capacitance one, which is the intended reading: the fanout's tables
 do not reach that slew.
 
-4 Results
+4 Device parameters
+===================
+
+The device step (``ileff devices``) writes one technology file a kit and corner, in the field
+layout of the Bulk45LVT technology model (section "Parameters for transistors"), with its comments,
+its ``Name``, ``Vdd`` and ``Temperature`` lines and its field names, in SI units. The files are
+models/KIT/CORNER/PROCESS_CORNER.model (sky130A_tt_025C_1v80.model and so on), each with a fit
+report (devices_report.txt) beside it. This release writes the drive fields. The capacitance and
+off-state fields are not measured yet, and each file names them in a comment. No simulation here
+measures the gate pitch, the minimum width or any interconnect or standard-cell field, so none of
+them is written, and the file says so.
+
+4.1 Definitions
+---------------
+
+The table gives the definition of each written field. PMOS uses magnitudes, with source and body at
+VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Definition
+     - Fit
+   * - Nmos->EffResWidth, Pmos->EffResWidth
+     - I_EFF = (I(VG = VDD/2, VD = VDD) + I(VG = VDD, VD = VDD/2)) / 2, R_EFF = VDD / I_EFF x
+       1 / (2 ln 2), field = R_EFF x W (ohm m)
+     - R_EFF = field / W by least squares on relative error over the six fit widths
+   * - Nmos->EffResStackRatio, Pmos->EffResStackRatio
+     - R_EFF(n) / R_EFF(1) = 1 + (n - 1) x field, for n devices of one width in series with every
+       gate at the same bias (NAND pull-down, NOR pull-up), bodies at their rail, the current taken
+       at the rail-side source
+     - least squares on the relative error of R_EFF(n) over n = 2 to 4 at the six fit widths
+   * - Nmos->CharacterizedTemperature, Pmos->CharacterizedTemperature
+     - the corner temperature in K
+     -
+
+The fit widths are six widths spaced geometrically over the single-device widths of every cell
+listed in kits/NAME.cells.toml, read a finger. ihp-sg13g2 writes the total width with ``ng``, so
+sg13g2_buf_8's w=5.92u ng=8 is eight fingers of 0.74 um; the kit description names that finger
+parameter. The devices are the ones the cells use, matched by their whole model name, so the
+0.36 um sky130_fd_pr__special_nfet_01v8 devices of the sky130A flip-flops are not in the NMOS span.
+The table gives the spans.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - NMOS (um)
+     - PMOS (um)
+     - Gate length (um)
+     - Diffusion length (um)
+   * - sky130A
+     - sky130_fd_pr__nfet_01v8, 0.42 to 0.65
+     - sky130_fd_pr__pfet_01v8_hvt, 0.42 to 1.0
+     - 0.15
+     - 0.265
+   * - ihp-sg13g2
+     - sg13_lv_nmos, 0.42 to 0.77
+     - sg13_lv_pmos, 0.42 to 1.12
+     - 0.13
+     - 0.34
+
+One deck a kit, corner and device type loads the models once, holds stacks of one to four devices,
+and loops over the fit widths with ``alterparam`` and ``reset``, never ``alter``, so a binned
+sky130A device takes the bin of its new width. One DC sweep a width gives both bias points. Every
+device carries ad = as = W x L_diff and pd = ps = 2 (W + L_diff) from the diffusion length of the kit
+description, and the deck reads back the width that the model received, which must equal the one
+asked within 0.01%. The same deck also sweeps the five geometric midpoints of the fit widths,
+which no fit uses. A field whose worst fit residual or worst midpoint error passes 5% is left out
+of the file, named in its comments and in the report, and must then stand on signoff/pending with
+its error. The report
+gives the span and the cells it came from, the currents and R_EFF of every width, the stack ratios,
+each fitted value and a text histogram of its residuals, and the ngspice processes and DC points
+used, and the midpoint errors of each field.
+
+4.2 Proof
+---------
+
+The proof is the devices bench of the sign-off (src/devices/proof_bench.py with
+decks/devices_proof.sp), which ``signoff run`` starts at every corner with its own model header.
+It reads the committed technology file, reads the cells' widths from the kit netlists with its own
+parser, and fails when the file's fit widths are not that span or its Vdd and temperatures are not
+the corner's. It then measures again at the five geometric midpoints of the fit widths, which no
+fit saw, and at n = 2 to 4 there. R_EFF, the predicted values and the errors
+are evaluated in the deck's own ``meas`` and ``let`` lines, so a fault in the fitting code cannot
+cancel against the same fault in the proof. The stack prediction takes the measured single device
+at the same width, so the stack row judges the ratio alone. Each figure is the worst relative
+error over its points, and the locked rows hold each to 5%.
+
+The table gives each written field with its worst proof error in parentheses. The values are
+those of the technology files committed at commit 875e59e, which ``make devices`` wrote again byte
+for byte in the ``.ci/run`` of section 5, and the errors come from the devices bench of that run's
+``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``. Every field of part 1
+is written at every corner, and no field was left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit and corner
+     - Nmos EffResWidth (ohm m)
+     - Pmos EffResWidth (ohm m)
+     - Nmos EffResStackRatio
+     - Pmos EffResStackRatio
+   * - sky130A tt_025C_1v80
+     - 5.9157e-3 (1.66%)
+     - 2.2847e-2 (0.60%)
+     - 0.7506 (0.94%)
+     - 1.0219 (1.04%)
+   * - sky130A tt_340K_1v80
+     - 6.1833e-3 (1.29%)
+     - 2.1260e-2 (0.91%)
+     - 0.7796 (0.73%)
+     - 1.0230 (0.85%)
+   * - ihp-sg13g2 typ_1p20V_25C
+     - 4.8497e-3 (1.97%)
+     - 9.0799e-3 (0.38%)
+     - 0.8500 (0.56%)
+     - 1.0356 (0.80%)
+   * - ihp-sg13g2 typ_1p20V_340K
+     - 4.9586e-3 (1.93%)
+     - 9.1194e-3 (0.48%)
+     - 0.8520 (0.60%)
+     - 1.0265 (0.78%)
+
+A second deck checks R_EFF at W = 1 um at the 25 C corner of each kit: DeviceRuns tests run the
+device step at that one width and compare both written fields with VDD / I_EFF / (2 ln 2) x 1 um
+from the two currents of a separately written deck (tests/cases/decks/reff_KIT.sp), within 1%. The
+step is fitted at 1 um alone for this, because 1 um lies outside the sky130A NMOS span, where
+R_EFF x W is 5.48e-3 ohm m against the written 5.92e-3. With
+the 1/(2 ln 2) factor dropped both tests fail by 38.6% (a run on the working tree before commit
+c0b3b66). The planted fault ``dropped_2ln2`` drops the
+same factor in a copy of the project, rebuilds ``ileff`` there in a fresh CMake tree and rewrites
+the sky130A technology files, and the sign-off's nmos_eff_res_width row must then fail. In the run
+of section 5 it read 40.9% at tt_025C_1v80.
+
+5 Results
 =========
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 815873d, under
-``taskset -c 0,1`` with HOME set to an empty folder. Its ``make test`` characterised the CI sample
-(``make sample``) and ran ``signoff run signoff/sky130.toml`` and ``signoff run
-signoff/sg13g2.toml`` on it. The sign-off simulated one grid point and one point between grid points
-of every table, and compared the 25 C tables with the kit's own.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 875e59e, under
+``taskset -c 0,1`` with HOME set to an empty folder. Its ``make test`` ran the unit tests, wrote the
+technology files of both kits (``make devices``), characterised the CI sample (``make sample``) and
+ran ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on them. The
+sign-off simulated one grid point and one point between grid points of every table, compared the
+25 C tables with the kit's own, ran the devices bench at every corner and planted the
+``dropped_2ln2`` fault.
 
 The table gives the kit median errors and the checked table value that stands furthest towards the
-sign-off bound of 5% or 2 ps, with both verdicts.
+sign-off bound of 5% or 2 ps, with both verdicts. The device proof errors are in section 4.2.
 
 .. list-table::
    :header-rows: 1
@@ -204,24 +343,26 @@ sign-off bound of 5% or 2 ps, with both verdicts.
      - 201 of 201 passed
      - SIGNOFF OPEN
 
-Both verdicts are OPEN because every cell and row not built yet stands on signoff/pending; the 340 K
-corners have no kit tables to compare. The characterisation reports beside each Liberty give decks,
-transients, final grids and the worst between-point error of every cell. After three passes
-sg13g2_a21oi_1 at 25 C keeps five points past the split limit of 2.5% and 1 ps (worst 2.74%,
+Both verdicts are OPEN because every cell, field and row not built yet stands on signoff/pending;
+the 340 K corners have no kit tables to compare. The characterisation reports beside each Liberty
+give decks, transients, final grids and the worst between-point error of every cell. After three
+passes sg13g2_a21oi_1 at 25 C keeps five points past the split limit of 2.5% and 1 ps (worst 2.74%,
 4.61 ps) and sg13g2_inv_1 keeps two at 25 C and three at 340 K (worst 3.08%, 2.10 ps); all lie
 within the sign-off bound, so the cells are written.
 
-That ``.ci/run`` took 18 min 43 s in all, of which the unit tests took 56 s and the sample
-characterisation 461 s for sky130A and 432 s for ihp-sg13g2, both corners at once; the build, the
-Yosys mapping and both sign-off runs took the remaining 174 s. The Debian packages were installed
-already, so the run does not include their download.
+That ``.ci/run`` took 17 min 51 s in all. ``make test`` took 1070 s, of which the unit tests took
+90 s, the device step 17 s for sky130A and 1 s for ihp-sg13g2, and the sample characterisation 332 s
+for sky130A and 359 s for ihp-sg13g2, both corners at once. The planted fault took 79 s of the
+sky130A sign-off, with its fresh build of ``ileff``. The Debian packages were installed already, so
+the run does not include their download. The Liberty files written were byte for byte equal to the
+committed sample, and so were the technology files.
 
-``make models JOBS=2`` in the same clone, the main job, took 13 min 30 s and wrote the four
-libraries byte for byte equal to the committed sample, since the full lists equal the CI lists for
-now. ``signoff run signoff/KIT.toml -D set=full`` on both kits then gave SIGNOFF OPEN with the same
-medians (6.27% and 4.01%) and every arcs item passed.
+``make models JOBS=2``, the main job, was last timed on commit 815873d, before the device step: it
+took 13 min 30 s and wrote the four libraries byte for byte equal to the committed sample, since the
+full lists equal the CI lists for now. ``signoff run signoff/KIT.toml -D set=full`` on both kits
+then gave SIGNOFF OPEN with the same medians (6.27% and 4.01%) and every arcs item passed.
 
-5 Verification
+6 Verification
 ==============
 
 Each figure is checked once, by the sign-off where it can be and by the project's own tests
@@ -265,6 +406,18 @@ otherwise. The table gives where.
      - every static deck on sky130A; LeakageCheck tests. The ihp-sg13g2 PSP models place no gmin on
        their junctions, so this check cannot fail there, and that kit has no leakage check of its
        own beyond the SmallCells test
+   * - EffResWidth and EffResStackRatio
+     - the devices bench's own deck at the midpoint widths, n = 2 to 4
+     - 5%
+     - signoff [[spec]] rows on the devices bench
+   * - R_EFF at W = 1 um, 25 C, both device types
+     - a separately written deck, currents by hand
+     - 1%
+     - DeviceRuns tests
+   * - I_EFF to R_EFF
+     - hand calculation (6492.13 ohm for 0.1 and 0.3 mA at 1.8 V)
+     - 0.01 ohm
+     - DeviceFit.EffectiveResistanceByHand
    * - Liberty read by OpenSTA and Yosys
      -
      - no warning
@@ -274,7 +427,7 @@ otherwise. The table gives where.
      - every cell mapped, no warning
      - tests/yosys/run.sh
 
-6 Parts not built yet
+7 Parts not built yet
 =====================
 
 The parts below are planned and stand on signoff/pending. Their rules are fixed here so that the
@@ -285,13 +438,16 @@ build follows them.
 
    * - Part
      - Rule
-   * - device fields
-     - Fit and prove the fields of the Bulk45LVT technology model over the single-device widths of
-       the kit's cells. Off-state fields take the source current with the body tied to the source.
-       The temperature swing is proved from runs at T - 5 K and T + 5 K.
+   * - capacitance and off-state device fields
+     - Gate->CapPerWidth, Drain->CapPerWidth, and for both device types OffCurrent, MinOffCurrent,
+       SubthresholdSwing, DIBL and SubthresholdTempSwing, fitted over the spans of section 4.1 and
+       proven by the devices bench at the midpoints. Off-state fields take the source current with
+       the body tied to the source, at gmin 1e-15 or lower with a tenfold check. The temperature
+       swing is proven from runs at T - 5 K and T + 5 K.
    * - drain capacitance
-     - Fit and proof decks write ad, pd, as and ps on every device, as functions of W taken from the
-       kit's cell layouts, so the drain junction is in the measured charge.
+     - Every fit and proof device already carries ad, pd, as and ps from the kit's diffusion length
+       (section 4.1); one point of each kit is to be checked against a Magic extraction of the
+       kit's inv_1.
    * - flip-flop constraints
      - A setup, hold, recovery or pulse-width point passes when Q and Q_N settle to the new state and
        hold it; a removal point passes when the old state holds with no output edge. A missing edge
