@@ -245,10 +245,9 @@ description, and the deck reads back the width that the model received, which mu
 asked within 0.01%. The same deck also sweeps the five geometric midpoints of the fit widths,
 which no fit uses. A field whose worst fit residual or worst midpoint error passes 5% is left out
 of the file, named in its comments and in the report, and must then stand on signoff/pending with
-its error. The report
-gives the span and the cells it came from, the currents and R_EFF of every width, the stack ratios,
-each fitted value and a text histogram of its residuals, and the ngspice processes and DC points
-used, and the midpoint errors of each field.
+its error. The report gives the span and the cells it came from, the currents and R_EFF of every
+width, the stack ratios, each fitted value with a text histogram of its residuals, the midpoint
+errors of each field, and the ngspice processes and DC points used.
 
 4.2 Proof
 ---------
@@ -258,8 +257,8 @@ decks/devices_proof.sp), which ``signoff run`` starts at every corner with its o
 It reads the committed technology file, reads the cells' widths from the kit netlists with its own
 parser, and fails when the file's fit widths are not that span or its Vdd and temperatures are not
 the corner's. It then measures again at the five geometric midpoints of the fit widths, which no
-fit saw, and at n = 2 to 4 there. R_EFF, the predicted values and the errors
-are evaluated in the deck's own ``meas`` and ``let`` lines, so a fault in the fitting code cannot
+fit saw, and at n = 2 to 4 there. R_EFF, the predicted values and the errors are evaluated in
+the deck's own ``meas`` and ``let`` lines, so a fault in the fitting code cannot
 cancel against the same fault in the proof. The stack prediction takes the measured single device
 at the same width, so the stack row judges the ratio alone. Each figure is the worst relative
 error over its points, and the locked rows hold each to 5%.
@@ -267,8 +266,8 @@ error over its points, and the locked rows hold each to 5%.
 The table gives each written field with its worst proof error in parentheses. The values are
 those of the technology files committed at commit 875e59e, which ``make devices`` wrote again byte
 for byte in the ``.ci/run`` of section 5, and the errors come from the devices bench of that run's
-``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``. Every field of part 1
-is written at every corner, and no field was left out.
+``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``. Every drive field is
+written at every corner, and none was left out.
 
 .. list-table::
    :header-rows: 1
@@ -303,10 +302,9 @@ A second deck checks R_EFF at W = 1 um at the 25 C corner of each kit: DeviceRun
 device step at that one width and compare both written fields with VDD / I_EFF / (2 ln 2) x 1 um
 from the two currents of a separately written deck (tests/cases/decks/reff_KIT.sp), within 1%. The
 step is fitted at 1 um alone for this, because 1 um lies outside the sky130A NMOS span, where
-R_EFF x W is 5.48e-3 ohm m against the written 5.92e-3. With
-the 1/(2 ln 2) factor dropped both tests fail by 38.6% (a run on the working tree before commit
-c0b3b66). The planted fault ``dropped_2ln2`` drops the
-same factor in a copy of the project, rebuilds ``ileff`` there in a fresh CMake tree and rewrites
+R_EFF x W is 5.48e-3 ohm m against the written 5.92e-3. With the 1/(2 ln 2) factor dropped both
+tests fail by 38.6% (a run on the working tree before commit c0b3b66). The planted fault
+``dropped_2ln2`` drops the same factor in a copy of the project, rebuilds ``ileff`` there in a fresh CMake tree and rewrites
 the sky130A technology files, and the sign-off's nmos_eff_res_width row must then fail. In the run
 of section 5 it read 40.9% at tt_025C_1v80.
 
