@@ -153,16 +153,10 @@ std::string load_lines(const Work& work, double capacitance_unit) {
     return out;
 }
 
-std::string model_lines(const Corner& corner) {
-    std::string out;
-    for (const auto& line : corner.models) out += line + "\n";
-    return out;
-}
-
 std::map<std::string, std::string> deck_fields(const Kit& kit, const Corner& corner, const liberty::Header& header,
                                                const Work& work, const std::string& title, const std::string& sweep) {
     return {{"title", title},
-            {"models", model_lines(corner)},
+            {"models", spice::model_lines(corner)},
             {"netlist", kit.netlist},
             {"vdd", spice_number(kit.vdd)},
             {"sources", source_lines(work)},

@@ -1,7 +1,6 @@
 // ======================================================================
 // characterise.cpp  ileff characterise subcommand
 // ======================================================================
-#include <algorithm>
 #include <chrono>
 #include <filesystem>
 #include <iostream>
@@ -24,15 +23,10 @@ namespace {
 
 namespace fs = std::filesystem;
 
-struct Arguments {
-    std::string kit;
-    std::vector<std::string> corners;
+struct Arguments : RunArguments {
     std::vector<std::string> cells;
     std::string set;
-    std::string out;
     std::string grid;
-    std::string kits, decks, runs;
-    int jobs = 0;
     int passes = 3;
 };
 
@@ -55,16 +49,7 @@ int run(const Arguments& args) {
     if (cells.empty()) throw Error("no cells given (--cells or --set)");
 
     // Corners to run
-    std::vector<const Corner*> corners;
-    if (args.corners.empty())
-        for (const auto& corner : kit.corners) corners.push_back(&corner);
-    else
-        for (const auto& name : args.corners) {
-            const Corner* corner = &kit.corner(name);
-            if (std::find(corners.begin(), corners.end(), corner) != corners.end())
-                throw Error(fmt::format("corner {} given twice", name));
-            corners.push_back(corner);
-        }
+    std::vector<const Corner*> corners = selected_corners(kit, args.corners);
 
     // Run options
     cells::Options options;
@@ -129,25 +114,14 @@ int run(const Arguments& args) {
 
 void add_characterise(CLI::App& app, std::function<int()>& action, const Folders& folders) {
     auto args = std::make_shared<Arguments>();
-    args->kits = folders.kits;
-    args->decks = folders.decks;
-    args->runs = folders.runs;
 
     // Subcommand and options
     auto* command = app.add_subcommand("characterise", "characterise cells into Liberty at the kit's corners");
-    command->add_option("--kit", args->kit, "kit description name (KITS/NAME.toml)")->required();
-    command->add_option("--corner", args->corners, "corner name; default every corner of the kit");
+    add_run_options(command, *args, folders);
     command->add_option("--cells", args->cells, "cell names, short or full")->delimiter(',');
     command->add_option("--set", args->set, "cell set of KITS/NAME.cells.toml: ci or full");
-    command->add_option("--out", args->out, "output folder; one sub-folder a corner")->required();
     command->add_option("--grid", args->grid, "TOML file with slew and load index lists for every cell");
-    command->add_option("--jobs", args->jobs, "ngspice processes at once (0: every core)")
-        ->check(CLI::NonNegativeNumber)
-        ->capture_default_str();
     command->add_option("--passes", args->passes, "grid passes at most")->check(CLI::Range(1, 3))->capture_default_str();
-    command->add_option("--kits", args->kits, "kit descriptions folder")->capture_default_str();
-    command->add_option("--decks", args->decks, "deck templates folder")->capture_default_str();
-    command->add_option("--runs", args->runs, "run folders root")->capture_default_str();
     command->callback([args, &action]() { action = [args]() { return run(*args); }; });
 }
 

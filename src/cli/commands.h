@@ -5,6 +5,7 @@
 
 #include <functional>
 #include <string>
+#include <vector>
 
 #include <CLI/CLI.hpp>
 
@@ -15,6 +16,19 @@ struct Folders {
     std::string kits, decks, runs;
 };
 Folders default_folders();
+
+// Options that every run subcommand takes
+struct RunArguments {
+    std::string kit;
+    std::vector<std::string> corners;
+    std::string out;
+    std::string kits, decks, runs;
+    int jobs = 0;
+};
+
+// Adds --kit, --corner, --out, --jobs and the folder options, the folders
+// defaulting to the given ones
+void add_run_options(CLI::App* command, RunArguments& args, const Folders& folders);
 
 // Each adds its subcommand and sets action to run it; the action returns the exit code
 void add_characterise(CLI::App& app, std::function<int()>& action, const Folders& folders);

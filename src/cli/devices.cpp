@@ -1,7 +1,6 @@
 // ======================================================================
 // devices.cpp  ileff devices subcommand
 // ======================================================================
-#include <algorithm>
 #include <chrono>
 #include <filesystem>
 #include <iostream>
@@ -24,13 +23,8 @@ namespace {
 
 namespace fs = std::filesystem;
 
-struct Arguments {
-    std::string kit;
-    std::vector<std::string> corners;
+struct Arguments : RunArguments {
     std::vector<double> widths;
-    std::string out;
-    std::string kits, decks, runs;
-    int jobs = 0;
 };
 
 int run(const Arguments& args) {
@@ -40,16 +34,7 @@ int run(const Arguments& args) {
     Kit kit = load_kit(args.kits, args.kit);
     std::vector<std::string> cells;
     if (args.widths.empty()) cells = devices::listed_cells(load_cells(args.kits, args.kit));
-    std::vector<const Corner*> corners;
-    if (args.corners.empty())
-        for (const auto& corner : kit.corners) corners.push_back(&corner);
-    else
-        for (const auto& name : args.corners) {
-            const Corner* corner = &kit.corner(name);
-            if (std::find(corners.begin(), corners.end(), corner) != corners.end())
-                throw Error(fmt::format("corner {} given twice", name));
-            corners.push_back(corner);
-        }
+    std::vector<const Corner*> corners = selected_corners(kit, args.corners);
 
     // Run options
     devices::Options options;
@@ -111,23 +96,12 @@ int run(const Arguments& args) {
 
 void add_devices(CLI::App& app, std::function<int()>& action, const Folders& folders) {
     auto args = std::make_shared<Arguments>();
-    args->kits = folders.kits;
-    args->decks = folders.decks;
-    args->runs = folders.runs;
 
     // Subcommand and options
     auto* command = app.add_subcommand("devices", "fit device fields into a technology file at the kit's corners");
-    command->add_option("--kit", args->kit, "kit description name (KITS/NAME.toml)")->required();
-    command->add_option("--corner", args->corners, "corner name; default every corner of the kit");
+    add_run_options(command, *args, folders);
     command->add_option("--widths", args->widths, "fit widths in metres for both types; default six over the cells' span")
         ->delimiter(',');
-    command->add_option("--out", args->out, "output folder; one sub-folder a corner")->required();
-    command->add_option("--jobs", args->jobs, "ngspice processes at once (0: every core)")
-        ->check(CLI::NonNegativeNumber)
-        ->capture_default_str();
-    command->add_option("--kits", args->kits, "kit descriptions folder")->capture_default_str();
-    command->add_option("--decks", args->decks, "deck templates folder")->capture_default_str();
-    command->add_option("--runs", args->runs, "run folders root")->capture_default_str();
     command->callback([args, &action]() { action = [args]() { return run(*args); }; });
 }
 

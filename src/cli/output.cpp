@@ -1,18 +1,48 @@
 // ======================================================================
-// output.cpp  output folders and staged files
+// output.cpp  corners, output folders and staged files
 // ======================================================================
 #include "cli/output.h"
 
+#include <algorithm>
 #include <fstream>
 
 #include <fmt/format.h>
 
+#include "cli/commands.h"
 #include "kit/error.h"
 #include "spice/run.h"
 
 namespace ileff::cli {
 
 namespace fs = std::filesystem;
+
+void add_run_options(CLI::App* command, RunArguments& args, const Folders& folders) {
+    args.kits = folders.kits;
+    args.decks = folders.decks;
+    args.runs = folders.runs;
+    command->add_option("--kit", args.kit, "kit description name (KITS/NAME.toml)")->required();
+    command->add_option("--corner", args.corners, "corner name; default every corner of the kit");
+    command->add_option("--out", args.out, "output folder; one sub-folder a corner")->required();
+    command->add_option("--jobs", args.jobs, "ngspice processes at once (0: every core)")
+        ->check(CLI::NonNegativeNumber)
+        ->capture_default_str();
+    command->add_option("--kits", args.kits, "kit descriptions folder")->capture_default_str();
+    command->add_option("--decks", args.decks, "deck templates folder")->capture_default_str();
+    command->add_option("--runs", args.runs, "run folders root")->capture_default_str();
+}
+
+std::vector<const Corner*> selected_corners(const Kit& kit, const std::vector<std::string>& names) {
+    std::vector<const Corner*> corners;
+    if (names.empty())
+        for (const auto& corner : kit.corners) corners.push_back(&corner);
+    for (const auto& name : names) {
+        const Corner* corner = &kit.corner(name);
+        if (std::find(corners.begin(), corners.end(), corner) != corners.end())
+            throw Error(fmt::format("corner {} given twice", name));
+        corners.push_back(corner);
+    }
+    return corners;
+}
 
 void check_writable(const fs::path& folder, const std::string& what) {
     std::error_code error;

@@ -1,5 +1,5 @@
 // ======================================================================
-// output.h  output folders and staged files
+// output.h  corners, output folders and staged files
 // ======================================================================
 #pragma once
 
@@ -8,7 +8,13 @@
 #include <utility>
 #include <vector>
 
+#include "kit/kit.h"
+
 namespace ileff::cli {
+
+// Corners named on the command line, or every corner of the kit; a corner
+// given twice throws
+std::vector<const Corner*> selected_corners(const Kit& kit, const std::vector<std::string>& names);
 
 // Makes folder and writes a probe file into it; throws naming what it is for
 void check_writable(const std::filesystem::path& folder, const std::string& what);

@@ -4,23 +4,14 @@
 #include "devices/span.h"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 
 #include <fmt/format.h>
 
 #include "kit/error.h"
+#include "kit/text.h"
 
 namespace ileff::devices {
-
-namespace {
-
-std::string lower(std::string text) {
-    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-}  // namespace
 
 double finger_width(const Kit& kit, const spice::Device& device) {
     double width = spice::width_m(device, kit.geometry_unit);

@@ -82,11 +82,7 @@ spice::Run drive_run(const Kit& kit, const Corner& corner, Polarity polarity, co
     run.deck = spice::fill_template(
         deck_template,
         {{"title", fmt::format("{} {} {} drive", kit.name, corner.name, polarity_name(polarity))},
-         {"models", [&] {
-              std::string out;
-              for (const auto& line : corner.models) out += line + "\n";
-              return out;
-          }()},
+         {"models", spice::model_lines(corner)},
          {"width", spice::spice_number(widths.front() / kit.geometry_unit)},
          {"length", spice::spice_number(kit.min_length / kit.geometry_unit)},
          {"diffusion", spice::spice_number(kit.diffusion_length / kit.geometry_unit)},

@@ -110,6 +110,12 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
     return out;
 }
 
+std::string model_lines(const Corner& corner) {
+    std::string out;
+    for (const auto& line : corner.models) out += line + "\n";
+    return out;
+}
+
 std::string spice_number(double value) {
     if (!std::isfinite(value)) throw Error(fmt::format("cannot write {} as a SPICE number", value));
     char buffer[32];

@@ -7,6 +7,8 @@
 #include <map>
 #include <string>
 
+#include "kit/kit.h"
+
 namespace ileff::spice {
 
 std::string read_template(const std::filesystem::path& file);
@@ -16,6 +18,9 @@ std::string read_template(const std::filesystem::path& file);
 // suffix silently) throws ileff::Error.
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
                           const std::string& origin);
+
+// Model lines of a corner, one a line, for a deck's {{models}} field
+std::string model_lines(const Corner& corner);
 
 // Number in the form decks use: up to ten digits, never a suffix
 std::string spice_number(double value);

@@ -382,8 +382,9 @@ void Runner::run(const std::vector<Chain*>& chains) {
             transients_done += job->transients;
             if (progress_) {
                 const char* verdict = interrupt_signal() ? "stopped" : outcome.log.ok() ? "ok" : "FAILED";
-                *progress_ << fmt::format("[{}] {} {}: {} transients, {:.1f} s\n", done, job->name, verdict,
-                                          job->transients, outcome.seconds)
+                std::string transients = job->transients ? fmt::format(" {} transients,", job->transients) : "";
+                *progress_ << fmt::format("[{}] {} {}:{} {:.1f} s\n", done, job->name, verdict, transients,
+                                          outcome.seconds)
                            << std::flush;
             }
 

@@ -350,37 +350,38 @@ TEST(DriveLog, CleanLogIsRead) {
     EXPECT_GT(points[0].half_drain[0], points[0].half_drain[3]);
 }
 
+namespace {
+
+// A drive log that must fail, its first fault naming piece
+spice::LogResult failed_drive_log(const std::string& file, const std::string& piece) {
+    auto drive = drive_case();
+    auto log = spice::check_log(read_text(cases / "logs" / file), 0, drive.run.rules);
+    EXPECT_FALSE(log.ok()) << file;
+    if (!log.ok()) EXPECT_NE(log.faults.front().find(piece), std::string::npos) << log.faults.front();
+    return log;
+}
+
+}  // namespace
+
 TEST(DriveLog, MissingCurrentFails) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
-    auto drive = drive_case();
-    auto log = spice::check_log(read_text(cases / "logs/drive_missing.out"), 0, drive.run.rules);
-    ASSERT_FALSE(log.ok());
-    EXPECT_NE(log.faults.front().find("ib3_4"), std::string::npos) << log.faults.front();
-    expect_error([&] { read_drive(log, drive.widths); }, {"ib3_4"});
+    auto log = failed_drive_log("drive_missing.out", "ib3_4");
+    expect_error([&] { read_drive(log, drive_case().widths); }, {"ib3_4"});
 }
 
 TEST(DriveLog, RepeatedCurrentFails) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
-    auto drive = drive_case();
-    auto log = spice::check_log(read_text(cases / "logs/drive_repeated.out"), 0, drive.run.rules);
-    ASSERT_FALSE(log.ok());
-    EXPECT_NE(log.faults.front().find("ia2_5"), std::string::npos) << log.faults.front();
+    failed_drive_log("drive_repeated.out", "ia2_5");
 }
 
 TEST(DriveLog, GarbledCurrentFails) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
-    auto drive = drive_case();
-    auto log = spice::check_log(read_text(cases / "logs/drive_garbled.out"), 0, drive.run.rules);
-    ASSERT_FALSE(log.ok());
-    EXPECT_NE(log.faults.front().find("ia1_3"), std::string::npos) << log.faults.front();
+    failed_drive_log("drive_garbled.out", "ia1_3");
 }
 
 TEST(DriveLog, UndeclaredTemperatureFails) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
-    auto drive = drive_case();
-    auto log = spice::check_log(read_text(cases / "logs/drive_temperature.out"), 0, drive.run.rules);
-    ASSERT_FALSE(log.ok());
-    EXPECT_NE(log.faults.front().find("30"), std::string::npos) << log.faults.front();
+    failed_drive_log("drive_temperature.out", "30");
 }
 
 TEST(DriveLog, WidthNotAsAskedFails) {
@@ -452,12 +453,10 @@ void second_deck_matches(const std::string& kit_name) {
     std::string text = technology_file(kit, results.front());
 
     // Second deck, same models
-    std::string models;
-    for (const auto& line : corner.models) models += line + "\n";
     spice::Run deck;
     deck.name = "second_deck";
     deck.deck = spice::fill_template(
-        spice::read_template(cases / "decks" / fmt::format("reff_{}.sp", kit_name)), {{"models", models}}, "reff deck");
+        spice::read_template(cases / "decks" / fmt::format("reff_{}.sp", kit_name)), {{"models", spice::model_lines(corner)}}, "reff deck");
     deck.rules.temperatures = {corner.temperature};
     deck.rules.expected = {"nmos_half_gate", "nmos_half_drain", "pmos_half_gate", "pmos_half_drain"};
     spice::Runner runner(options.runs, kit, 1, nullptr);
