@@ -36,6 +36,37 @@ void judge(Fit& fit, double bound = fit_bound);
 // At least one point, every value positive and finite.
 Fit fit_per_width(const std::vector<double>& widths, const std::vector<double>& resistances);
 
+// measured = value x scale by least squares on relative error: capacitance
+// over width, or one value of a field measured at every width (scale 1)
+Fit fit_proportional(const std::vector<double>& scales, const std::vector<double>& measured);
+
+// Off current model max(OffCurrent x W, MinOffCurrent)
+struct OffCurrentFit {
+    double per_width = 0;  // A/m
+    double minimum = 0;    // A
+    Fit fit;               // residuals of the model against the measured currents
+
+    double at(double width) const;
+};
+
+// Two-point fit in log space: the narrowest k widths take the minimum, the rest
+// scale with width, for the k of the least squared log error. With k = 0 the
+// minimum is set where it takes no effect over the widths (per_width times the
+// narrowest). Widths need not be sorted.
+OffCurrentFit fit_off_current(const std::vector<double>& widths, const std::vector<double>& currents);
+
+// Slope of least squares of y on x; at least two distinct x
+double slope(const std::vector<double>& x, const std::vector<double>& y);
+
+// Subthreshold swing (V/dec) from |VGS| and |I_S|: inverse slope of log10 I_S
+double subthreshold_swing(const std::vector<double>& gate_voltages, const std::vector<double>& currents);
+
+// DIBL (V/V): swing x log10(I_OFF at VDD / I_OFF at VDD/2) / (VDD/2)
+double dibl(double swing, double vdd, double current_full, double current_half);
+
+// Temperature swing (K/dec): inverse slope of log10 I_OFF against temperature
+double temperature_swing(const std::vector<double>& kelvins, const std::vector<double>& currents);
+
 // One point of a stack: R(n) / R(1) at one width
 struct StackPoint {
     int devices = 0;     // n, 2 or more

@@ -9,7 +9,9 @@
 #include <string>
 #include <vector>
 
+#include "devices/cap.h"
 #include "devices/fit.h"
+#include "devices/off.h"
 #include "devices/span.h"
 #include "devices/sweep.h"
 #include "kit/kit.h"
@@ -39,13 +41,32 @@ struct DeviceFits {
     // Geometric midpoints of the fit widths, which the fits did not see
     std::vector<double> midpoint_widths;
     std::vector<DrivePoint> midpoint_points;
+
+    // Off state at the fit widths and the midpoints
+    std::vector<OffPoint> off_points, off_midpoints;
+    std::vector<double> swings, dibls, temperature_swings;  // measured at each fit width
+    OffCurrentFit off_current;                               // A/m and A
+    Fit swing;                                               // V/dec
+    Fit dibl_factor;                                         // V/V
+    Fit temperature_swing;                                   // K/dec
+    double gmin_change = 0;                                  // largest relative change at the lower gmin
+};
+
+// Gate and drain capacitance of one corner
+struct CapFits {
+    Inverter inverter;
+    std::vector<double> scales, midpoint_scales;
+    std::vector<CapPoint> points, midpoints;
+    Fit gate, drain;  // F/m
 };
 
 struct DeviceResult {
     const Corner* corner = nullptr;
     std::vector<DeviceFits> devices;  // NMOS, then PMOS
+    CapFits capacitance;
     int processes = 0;
     int dc_points = 0;
+    int transients = 0;
     std::string ngspice_version;
 };
 
@@ -57,6 +78,14 @@ DeviceFits fit_device(Polarity polarity, const std::string& model, double vdd, c
 // which then decide with the fit residuals whether a field is written
 void check_midpoints(DeviceFits& fits, double vdd, const std::vector<double>& widths,
                      const std::vector<DrivePoint>& points);
+
+// Off-state fields from the fit widths, checked at the midpoints
+void fit_off_state(DeviceFits& fits, double vdd, double kelvin, const std::vector<OffPoint>& points,
+                   const std::vector<OffPoint>& midpoints);
+
+// Capacitance per width from the fit scale factors, checked at the midpoints
+void fit_capacitance(CapFits& fits, double vdd, const std::vector<CapPoint>& points,
+                     const std::vector<CapPoint>& midpoints);
 
 // Sweeps both device types at every corner over the span of the given cells
 // (or the widths of options) and fits their fields. A failed run throws,

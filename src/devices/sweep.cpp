@@ -4,6 +4,7 @@
 #include "devices/sweep.h"
 
 #include <cmath>
+#include <sstream>
 
 #include <fmt/format.h>
 
@@ -29,13 +30,37 @@ std::string device_line(const Kit& kit, Polarity polarity, const std::string& na
     return line;
 }
 
-namespace {
+void check_junctions(const Kit& kit, const std::string& deck, const std::string& origin) {
+    std::istringstream lines(deck);
+    std::string line;
+    while (std::getline(lines, line)) {
+        // Device instances of either model
+        std::istringstream words(line);
+        std::vector<std::string> tokens;
+        for (std::string word; words >> word;) tokens.push_back(word);
+        if (tokens.empty() || (tokens[0][0] != 'X' && tokens[0][0] != 'x')) continue;
+        bool device = false;
+        for (const auto& token : tokens) device = device || token == kit.nmos || token == kit.pmos;
+        if (!device) continue;
 
-std::string numbers(const std::vector<double>& values, double unit) {
+        // Junction parameters
+        for (const char* key : {"ad=", "as=", "pd=", "ps="}) {
+            bool found = false;
+            for (const auto& token : tokens) found = found || token.rfind(key, 0) == 0;
+            if (!found)
+                throw Error(fmt::format("{}: device {} has no {} parameter, so its drain junction would be left out",
+                                        origin, tokens[0], std::string(key, 2)));
+        }
+    }
+}
+
+std::string number_list(const std::vector<double>& values, double unit) {
     std::string out;
     for (double value : values) out += (out.empty() ? "" : " ") + spice::spice_number(value / unit);
     return out;
 }
+
+namespace {
 
 std::string key(const char* bias, int devices, int index) { return fmt::format("i{}{}_{}", bias, devices, index); }
 
@@ -89,11 +114,12 @@ spice::Run drive_run(const Kit& kit, const Corner& corner, Polarity polarity, co
          {"bias", bias},
          {"stacks", stacks},
          {"temperature", spice::spice_number(corner.temperature)},
-         {"widths", numbers(widths, kit.geometry_unit)},
+         {"widths", number_list(widths, kit.geometry_unit)},
          {"half", half},
          {"inner", kit.inner("x1_1", device_model(kit, polarity))},
          {"currents", currents}},
         "device_drive.sp");
+    check_junctions(kit, run.deck, run_name);
 
     // Every width and meter expected once
     run.rules.temperatures = {corner.temperature};
@@ -107,14 +133,16 @@ spice::Run drive_run(const Kit& kit, const Corner& corner, Polarity polarity, co
     return run;
 }
 
+double positive_result(const spice::LogResult& log, const std::string& name, const std::string& sweep) {
+    auto found = log.values.find(name);
+    if (found == log.values.end()) throw Error(fmt::format("{}: no result {}", sweep, name));
+    if (!(found->second > 0) || !std::isfinite(found->second))
+        throw Error(fmt::format("{}: result {} = {} is not a positive number", sweep, name, found->second));
+    return found->second;
+}
+
 std::vector<DrivePoint> read_drive(const spice::LogResult& log, const std::vector<double>& widths) {
-    auto value = [&](const std::string& name) {
-        auto found = log.values.find(name);
-        if (found == log.values.end()) throw Error(fmt::format("drive sweep: no result {}", name));
-        if (!(found->second > 0) || !std::isfinite(found->second))
-            throw Error(fmt::format("drive sweep: result {} = {} is not a positive number", name, found->second));
-        return found->second;
-    };
+    auto value = [&](const std::string& name) { return positive_result(log, name, "drive sweep"); };
 
     std::vector<DrivePoint> out;
     for (std::size_t i = 0; i < widths.size(); ++i) {

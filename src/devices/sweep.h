@@ -26,6 +26,16 @@ constexpr int max_stack = 4;
 std::string device_line(const Kit& kit, Polarity polarity, const std::string& name, const std::string& drain,
                         const std::string& gate, const std::string& source, const std::string& body);
 
+// Every instance of the kit's devices in deck must carry ad, as, pd and ps,
+// because the sky130A models leave the drain junction out without them
+void check_junctions(const Kit& kit, const std::string& deck, const std::string& origin);
+
+// Numbers in the deck's form, space separated, each divided by unit
+std::string number_list(const std::vector<double>& values, double unit = 1);
+
+// Result name of a passed run as a positive number; missing or not positive throws
+double positive_result(const spice::LogResult& log, const std::string& name, const std::string& sweep);
+
 // Deck of one kit, corner and device type over the given widths (m)
 spice::Run drive_run(const Kit& kit, const Corner& corner, Polarity polarity, const std::vector<double>& widths,
                      const std::string& deck_template, const std::string& run_name);

@@ -4,6 +4,8 @@
 #include "devices/techfile.h"
 
 #include <cmath>
+#include <utility>
+#include <vector>
 
 #include <fmt/format.h>
 
@@ -49,27 +51,49 @@ std::string technology_file(const Kit& kit, const DeviceResult& result) {
     out += rule;
     out += "# Parameters for transistors\n";
     out += rule;
-    out += "\n# Not measured yet, so not written: Gate->CapPerWidth, Drain->CapPerWidth, and for Nmos and\n";
-    out += "# Pmos OffCurrent, MinOffCurrent, SubthresholdSwing, DIBL and SubthresholdTempSwing.\n";
-    out += "# No simulation here measures Gate->PitchContacted, Gate->MinWidth or any interconnect\n";
+    out += "\n# No simulation here measures Gate->PitchContacted, Gate->MinWidth or any interconnect\n";
     out += "# or standard-cell field, so none is written.\n\n";
 
-    // Fit widths and refused fields
-    out += "# Widths of the fits, one finger each\n";
+    // Fit points
+    const CapFits& capacitance = result.capacitance;
+    out += "# Widths of the fits, one finger each, and the scale factors of the inverter\n";
     for (const auto& device : result.devices)
         out += fmt::format("# {} fit widths (m):{}\n", polarity_field(device.polarity), widths_line(device.widths));
-    std::string refused;
-    for (const auto& device : result.devices)
-        for (const auto& [field, fit] :
-             {std::pair<const char*, const Fit*>{"EffResWidth", &device.eff_res_width},
-              {"EffResStackRatio", &device.stack_ratio}})
-            if (!fit->accepted)
-                refused += fmt::format(
-                    "# {}->{} is left out: worst fit residual {:.1f}% and worst midpoint error {:.1f}%, "
-                    "against {:.0f}%\n",
-                    polarity_field(device.polarity), field, 100 * std::abs(fit->worst_residual()),
-                    100 * std::abs(fit->worst_check_error()), 100 * fit_bound);
-    if (!refused.empty()) out += refused;
+    out += fmt::format("# Capacitance scale factors of {} (Wn {:.6g} m, Wp {:.6g} m):{}\n", capacitance.inverter.cell,
+                       capacitance.inverter.nmos_width, capacitance.inverter.pmos_width,
+                       widths_line(capacitance.scales));
+
+    // Fields left out
+    std::vector<std::pair<std::string, const Fit*>> fields{{"Gate->CapPerWidth", &capacitance.gate},
+                                                           {"Drain->CapPerWidth", &capacitance.drain}};
+    for (const auto& device : result.devices) {
+        std::string type = polarity_field(device.polarity);
+        fields.push_back({type + "->EffResWidth", &device.eff_res_width});
+        fields.push_back({type + "->EffResStackRatio", &device.stack_ratio});
+        fields.push_back({type + "->OffCurrent and MinOffCurrent", &device.off_current.fit});
+        fields.push_back({type + "->SubthresholdSwing", &device.swing});
+        fields.push_back({type + "->DIBL", &device.dibl_factor});
+        fields.push_back({type + "->SubthresholdTempSwing", &device.temperature_swing});
+    }
+    for (const auto& [field, fit] : fields)
+        if (!fit->accepted)
+            out += fmt::format("# {} {} left out: worst fit residual {:.1f}% and worst midpoint error {:.1f}%, "
+                               "against {:.0f}%\n",
+                               field, field.find(" and ") == std::string::npos ? "is" : "are",
+                               100 * std::abs(fit->worst_residual()), 100 * std::abs(fit->worst_check_error()),
+                               100 * fit_bound);
+    out += "\n";
+
+    // Capacitance; a heading is written only over a field that is
+    auto field = [&](const std::string& heading, const std::string& name, const Fit& fit, const std::string& value) {
+        if (!fit.accepted) return;
+        if (!heading.empty()) out += fmt::format("# {}\n", heading);
+        out += fmt::format("{} = {}\n", name, value);
+    };
+    field("Gate cap per unit width (F/m)", "Gate->CapPerWidth", capacitance.gate,
+          fmt::format("{:.4e}", capacitance.gate.value));
+    field("Source/Drain cap per unit width (F/m)", "Drain->CapPerWidth", capacitance.drain,
+          fmt::format("{:.4e}", capacitance.drain.value));
     out += "\n";
 
     // Characterisation temperature
@@ -78,6 +102,17 @@ std::string technology_file(const Kit& kit, const DeviceResult& result) {
         out += fmt::format("{}->CharacterizedTemperature = {:g}\n", polarity_field(device.polarity), kelvin);
     out += "\n";
 
+    // Both types of one field
+    auto both = [&](const std::string& heading, const std::string& name, auto fit_of, auto value_of) {
+        std::string title = heading;
+        for (const auto& device : result.devices) {
+            field(title, polarity_field(device.polarity) + "->" + name, fit_of(device), value_of(device));
+            if (fit_of(device).accepted) title.clear();
+        }
+        if (title.empty()) out += "\n";
+    };
+    auto scientific = [](double value) { return fmt::format("{:.4e}", value); };
+
     // Effective resistance
     out += thin_rule;
     out += "# I_Eff definition in Na, IEDM 2002\n";
@@ -85,11 +120,9 @@ std::string technology_file(const Kit& kit, const DeviceResult& result) {
     out += "# R_EFF = VDD / I_EFF * 1 / (2 ln(2))\n";
     out += "# Fitted as R_EFF = EffResWidth / W by least squares on relative error\n";
     out += thin_rule;
-    out += "# Effective resistance (Ohm-m)\n";
-    for (const auto& device : result.devices)
-        if (device.eff_res_width.accepted)
-            out += fmt::format("{}->EffResWidth = {:.4e}\n", polarity_field(device.polarity), device.eff_res_width.value);
-    out += "\n";
+    both("Effective resistance (Ohm-m)", "EffResWidth",
+         [](const DeviceFits& d) -> const Fit& { return d.eff_res_width; },
+         [&](const DeviceFits& d) { return scientific(d.eff_res_width.value); });
 
     // Stack ratio
     out += thin_rule;
@@ -97,10 +130,31 @@ std::string technology_file(const Kit& kit, const DeviceResult& result) {
     out += "# transistor: R_EFF(n) / R_EFF(1) = 1 + (n - 1) * EffResStackRatio, fitted over\n";
     out += "# n = 2 to 4 at the fit widths. NAND pull-down for Nmos, NOR pull-up for Pmos.\n";
     out += thin_rule;
-    out += "# Effective resistance stack ratio\n";
-    for (const auto& device : result.devices)
-        if (device.stack_ratio.accepted)
-            out += fmt::format("{}->EffResStackRatio = {:.4f}\n", polarity_field(device.polarity), device.stack_ratio.value);
+    both("Effective resistance stack ratio", "EffResStackRatio",
+         [](const DeviceFits& d) -> const Fit& { return d.stack_ratio; },
+         [](const DeviceFits& d) { return fmt::format("{:.4f}", d.stack_ratio.value); });
+
+    // Off state
+    out += thin_rule;
+    out += "# I_OFF defined as |I_S| for |V_DS| = V_DD and |V_GS| = 0.0, body tied to the\n";
+    out += fmt::format("# source, at gmin {:g} S. Minimum off current is used as a second fit point,\n", off_gmin);
+    out += "# since I_OFF often stops scaling with transistor width below some threshold.\n";
+    out += "# Swing from |V_GS| = 0 to V_DD/10, DIBL from |V_DS| = V_DD and V_DD/2, and the\n";
+    out += "# temperature swing from T - 20, T - 10, T + 10 and T + 20 K.\n";
+    out += thin_rule;
+    both("Off current per width (A/m)", "OffCurrent",
+         [](const DeviceFits& d) -> const Fit& { return d.off_current.fit; },
+         [&](const DeviceFits& d) { return scientific(d.off_current.per_width); });
+    both("Minimum off current (A)", "MinOffCurrent",
+         [](const DeviceFits& d) -> const Fit& { return d.off_current.fit; },
+         [&](const DeviceFits& d) { return scientific(d.off_current.minimum); });
+    both("Subthreshold swing (V/dec)", "SubthresholdSwing", [](const DeviceFits& d) -> const Fit& { return d.swing; },
+         [&](const DeviceFits& d) { return scientific(d.swing.value); });
+    both("DIBL factor (V/V)", "DIBL", [](const DeviceFits& d) -> const Fit& { return d.dibl_factor; },
+         [&](const DeviceFits& d) { return scientific(d.dibl_factor.value); });
+    both("Subthreshold leakage temperature swing (K/dec)", "SubthresholdTempSwing",
+         [](const DeviceFits& d) -> const Fit& { return d.temperature_swing; },
+         [](const DeviceFits& d) { return fmt::format("{:.4f}", d.temperature_swing.value); });
     out += thin_rule;
     return out;
 }

@@ -4,6 +4,8 @@
 #include "report/devices.h"
 
 #include <cmath>
+#include <tuple>
+#include <utility>
 
 #include <boost/histogram.hpp>
 #include <fmt/format.h>
@@ -57,9 +59,9 @@ std::string device_fits(const Kit& kit, const devices::DeviceResult& result) {
     out += "Ileff device fit report (written by ileff devices)\n\n";
     out += fmt::format("kit          {}\n", kit.process);
     out += fmt::format("corner       {}, {} C, {} V\n", corner.name, corner.temperature, kit.vdd);
-    out += fmt::format("ngspice      {}, {} processes, {} DC points\n",
+    out += fmt::format("ngspice      {}, {} processes, {} DC points, {} transients\n",
                        result.ngspice_version.empty() ? "version not read" : result.ngspice_version, result.processes,
-                       result.dc_points);
+                       result.dc_points, result.transients);
 
     for (const auto& device : result.devices) {
         // Span and widths
@@ -90,7 +92,8 @@ std::string device_fits(const Kit& kit, const devices::DeviceResult& result) {
                                    device.midpoint_widths[i] * 1e6,
                                    devices::effective_resistance(kit.vdd, point.half_gate[0], point.half_drain[0]),
                                    100 * device.eff_res_width.checks[i], 100 * device.stack_ratio.checks[3 * i],
-                                   100 * device.stack_ratio.checks[3 * i + 1], 100 * device.stack_ratio.checks[3 * i + 2]);
+                                   100 * device.stack_ratio.checks[3 * i + 1],
+                                   100 * device.stack_ratio.checks[3 * i + 2]);
             }
         }
 
@@ -108,11 +111,89 @@ std::string device_fits(const Kit& kit, const devices::DeviceResult& result) {
         }
     }
 
+    // Capacitance
+    const auto& capacitance = result.capacitance;
+    out += fmt::format("\nGate and drain capacitance ({} scaled, Wn {:.4g} um, Wp {:.4g} um)\n",
+                       capacitance.inverter.cell, capacitance.inverter.nmos_width * 1e6,
+                       capacitance.inverter.pmos_width * 1e6);
+    out += fmt::format("\n  {:>7} {:>14} {:>11} {:>11} {:>9} {:>9}\n", "scale", "Wn + Wp (um)", "Qg (fC)", "Qd (fC)",
+                       "gate %", "drain %");
+    auto cap_row = [&](const devices::CapPoint& point, double gate, double drain, const char* mark) {
+        double base = capacitance.inverter.nmos_width + capacitance.inverter.pmos_width;
+        out += fmt::format("  {:>7.4f} {:>14.4f} {:>11.4f} {:>11.4f} {:>+9.2f} {:>+9.2f}{}\n", point.scale,
+                           point.scale * base * 1e6, point.gate * 1e15, point.drain * 1e15, 100 * gate, 100 * drain,
+                           mark);
+    };
+    for (std::size_t i = 0; i < capacitance.points.size(); ++i)
+        cap_row(capacitance.points[i], capacitance.gate.residuals[i], capacitance.drain.residuals[i], "");
+    for (std::size_t i = 0; i < capacitance.midpoints.size(); ++i)
+        cap_row(capacitance.midpoints[i], capacitance.gate.checks[i], capacitance.drain.checks[i], "  midpoint");
+    out += "  Charge from the source over a full swing; % is the field's error at that point\n";
+    for (const auto& [name, fit] : {std::pair<const char*, const devices::Fit*>{"Gate->CapPerWidth", &capacitance.gate},
+                                    {"Drain->CapPerWidth", &capacitance.drain}}) {
+        out += fmt::format("\n  {} = {:.4e} F/m, worst residual {:+.2f}% over {} points, worst midpoint error "
+                           "{:+.2f}% over {}, {}\n",
+                           name, fit->value, 100 * fit->worst_residual(), fit->residuals.size(),
+                           100 * fit->worst_check_error(), fit->checks.size(),
+                           fit->accepted ? "written" : "left out (past 5%)");
+        out += residual_histogram(fit->residuals);
+    }
+
+    // Off state of each type
+    for (const auto& device : result.devices) {
+        std::string field = polarity_field(device.polarity);
+        out += fmt::format("\n{} off state ({}), source current at gmin 1e-15 S\n", field, device.model);
+        out += fmt::format("\n  {:>9} {:>12} {:>12} {:>8} {:>9} {:>9} {:>10}\n", "W (um)", "I_OFF (A)", "model (A)",
+                           "model %", "S (V/dec)", "DIBL", "TS (K/dec)");
+        for (std::size_t i = 0; i < device.off_points.size(); ++i) {
+            const auto& point = device.off_points[i];
+            out += fmt::format("  {:>9.4f} {:>12.4e} {:>12.4e} {:>+8.2f} {:>9.5f} {:>9.5f} {:>10.3f}\n",
+                               point.width * 1e6, point.off(), device.off_current.at(point.width),
+                               100 * device.off_current.fit.residuals[i], device.swings[i], device.dibls[i],
+                               device.temperature_swings[i]);
+        }
+        for (std::size_t i = 0; i < device.off_midpoints.size(); ++i) {
+            const auto& point = device.off_midpoints[i];
+            out += fmt::format("  {:>9.4f} {:>12.4e} {:>12.4e} {:>+8.2f}   midpoint: S {:+.2f}%, DIBL {:+.2f}%, "
+                               "TS {:+.2f}%\n",
+                               point.width * 1e6, point.off(), device.off_current.at(point.width),
+                               100 * device.off_current.fit.checks[i], 100 * device.swing.checks[i],
+                               100 * device.dibl_factor.checks[i], 100 * device.temperature_swing.checks[i]);
+        }
+        out += "  The model column is max(OffCurrent x W, MinOffCurrent). At the midpoints TS is\n"
+               "  checked against the pair at T - 5 K and T + 5 K.\n";
+        out += fmt::format("  Largest change of I_OFF at gmin 1e-16 S: {:.3f}%{}\n", 100 * device.gmin_change,
+                           device.gmin_change == 0
+                               ? ". The source junction sits at 0 V, where gmin carries no current, so this\n"
+                                 "  check can fail only for a current read at another terminal of a model that\n"
+                                 "  uses gmin"
+                               : "");
+
+        for (const auto& [name, fit, value] :
+             {std::tuple<std::string, const devices::Fit*, std::string>{
+                  "OffCurrent", &device.off_current.fit,
+                  fmt::format("{:.4e} A/m, MinOffCurrent = {:.4e} A", device.off_current.per_width,
+                              device.off_current.minimum)},
+              {"SubthresholdSwing", &device.swing, fmt::format("{:.5f} V/dec", device.swing.value)},
+              {"DIBL", &device.dibl_factor, fmt::format("{:.5f} V/V", device.dibl_factor.value)},
+              {"SubthresholdTempSwing", &device.temperature_swing,
+               fmt::format("{:.3f} K/dec", device.temperature_swing.value)}}) {
+            out += fmt::format("\n  {}->{} = {}, worst residual {:+.2f}% over {} points, worst midpoint error "
+                               "{:+.2f}% over {}, {}\n",
+                               field, name, value, 100 * fit->worst_residual(), fit->residuals.size(),
+                               100 * fit->worst_check_error(), fit->checks.size(),
+                               fit->accepted ? "written" : "left out (past 5%)");
+            out += residual_histogram(fit->residuals);
+        }
+    }
+
     // Method note
-    out += "\nResiduals are predicted / measured - 1 of R_EFF at each fit width, and of R_EFF(n) for\n"
-           "n = 2 to 4 predicted from the measured single device at the same width. The midpoint\n"
-           "errors are the same at the geometric midpoints of the fit widths. A field whose worst\n"
-           "residual or midpoint error passes 5% is left out of the technology file.\n";
+    out += "\nResiduals are predicted / measured - 1 of each field at its fit points: R_EFF at each\n"
+           "fit width, R_EFF(n) for n = 2 to 4 predicted from the measured single device at the\n"
+           "same width, charge over swing at each scale factor, and the off-state values at each\n"
+           "fit width. The midpoint errors are the same at the geometric midpoints of the fit\n"
+           "widths and scale factors. A field whose worst residual or midpoint error passes 5% is\n"
+           "left out of the technology file.\n";
     return out;
 }
 

@@ -129,6 +129,19 @@ std::optional<std::string> measure_echo_name(const std::string& line) {
     return parts[2];
 }
 
+// "NAME = VALUE from= START to= END" of an integ or avg measure whose value
+// or window is not a number. ngspice prints such a line for a window that
+// starts after the analysis ends and reports no failure.
+std::optional<std::string> measure_window_fault(const std::string& line) {
+    std::vector<std::string> parts = words(line);
+    if (parts.size() != 7 || parts[1] != "=" || lower(parts[3]) != "from=" || lower(parts[5]) != "to=")
+        return std::nullopt;
+    double value = 0.0;
+    for (std::size_t k : {2, 4, 6})
+        if (read_value(parts[k], value) != Reading::number) return parts[0];
+    return std::nullopt;
+}
+
 std::optional<std::string> declared(const std::set<std::string>& may_fail, const std::string& name) {
     for (const std::string& measure : may_fail)
         if (lower(measure) == lower(name)) return measure;
@@ -255,6 +268,12 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
         if (std::optional<std::string> name = measure_echo_name(line)) {
             if (!declared(rules.may_fail, *name))
                 fault(number, fmt::format("measure {} failed and is not declared may-fail", *name), line);
+            continue;
+        }
+
+        if (std::optional<std::string> name = measure_window_fault(line)) {
+            fault(number, fmt::format("measure {} ran over a window or gave a value that is not a number", *name),
+                  line);
             continue;
         }
 

@@ -4,7 +4,11 @@
 #pragma once
 
 #include <filesystem>
+#include <fstream>
+#include <cmath>
 #include <initializer_list>
+#include <regex>
+#include <sstream>
 #include <string>
 
 #include <fmt/format.h>
@@ -26,6 +30,23 @@ void expect_error(Call call, std::initializer_list<std::string> pieces) {
         for (const std::string& piece : pieces)
             EXPECT_NE(message.find(piece), std::string::npos) << "'" << piece << "' not in: " << message;
     }
+}
+
+// Whole file as text; a file that cannot be read fails the test
+inline std::string read_text(const std::filesystem::path& file) {
+    std::ifstream in(file, std::ios::binary);
+    EXPECT_TRUE(in) << "cannot read " << file;
+    std::ostringstream out;
+    out << in.rdbuf();
+    return out.str();
+}
+
+// Field value of a technology file, or NaN when absent
+inline double field(const std::string& text, const std::string& name) {
+    std::smatch match;
+    std::regex line("(^|\n)" + std::regex_replace(name, std::regex(R"(([>\-]))"), R"(\$1)") + R"( = (\S+))");
+    if (!std::regex_search(text, match, line)) return std::nan("");
+    return std::stod(match[2]);
 }
 
 // Empty folder of this test process under the temporary folder

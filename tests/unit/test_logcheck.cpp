@@ -313,6 +313,17 @@ TEST(CheckLog, InfiniteValuesFail) {
     EXPECT_EQ(count_with(result, "is not a finite number"), 4);
 }
 
+TEST(CheckLog, MeasureWindowThatIsNotANumberFails) {
+    std::string log = insert_after(read_log("rc_clean.out"), "ileff: qb",
+                                   "gate_charge         =  0.00000e+00 from=  nan to=  2.10000e-09\n"
+                                   "drain_charge        =  -1.81942e-15 from=  0.00000e+00 to=  2.10000e-09\n"
+                                   "late_charge         =  nan from=  0.00000e+00 to=  inf\n");
+    LogResult result = check_log(log, 0, rc_rules());
+    EXPECT_EQ(result.faults.size(), 2u) << listing(result);
+    EXPECT_EQ(count_with(result, "measure gate_charge ran over a window"), 1);
+    EXPECT_EQ(count_with(result, "measure late_charge ran over a window"), 1);
+}
+
 // ----------------------------------------------------------------------
 // Rule 5: temperatures
 // ----------------------------------------------------------------------

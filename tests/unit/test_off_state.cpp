@@ -1,0 +1,359 @@
+// ======================================================================
+// test_off_state.cpp  off-state and capacitance fits of the device step
+// ======================================================================
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include "devices/cap.h"
+#include "devices/fit.h"
+#include "devices/off.h"
+#include "devices/step.h"
+#include "devices/sweep.h"
+#include "devices/techfile.h"
+#include "spice/deck.h"
+#include "spice/logcheck.h"
+#include "spice/run.h"
+#include "support.h"
+
+namespace fs = std::filesystem;
+using namespace ileff;
+using namespace ileff::devices;
+using ileff::test::expect_error;
+using ileff::test::field;
+using ileff::test::read_text;
+
+namespace {
+
+const fs::path source_dir = ILEFF_SOURCE_DIR;
+const fs::path cases = source_dir / "tests/cases";
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// Swing, DIBL and temperature swing
+// ----------------------------------------------------------------------
+
+TEST(OffState, SwingOfAnExponentialByHand) {
+    // I = 1e-12 x 10^(V / 0.085): 85 mV/dec
+    std::vector<double> voltages, currents;
+    for (int k = 0; k <= 10; ++k) {
+        voltages.push_back(0.018 * k);
+        currents.push_back(1e-12 * std::pow(10, 0.018 * k / 0.085));
+    }
+    EXPECT_NEAR(subthreshold_swing(voltages, currents), 0.085, 1e-9);
+
+    // Falling current, a zero and a single point fail
+    std::vector<double> falling(currents.rbegin(), currents.rend());
+    expect_error([&] { subthreshold_swing(voltages, falling); }, {"does not rise"});
+    currents[3] = 0;
+    expect_error([&] { subthreshold_swing(voltages, currents); }, {"not a positive number"});
+    expect_error([] { subthreshold_swing({0.1}, {1e-12}); }, {"two points"});
+}
+
+TEST(OffState, DiblByHand) {
+    // A tenfold current over 0.9 V at 90 mV/dec: 0.09 x 1 / 0.9 = 0.1
+    EXPECT_NEAR(dibl(0.09, 1.8, 1e-11, 1e-12), 0.1, 1e-12);
+    EXPECT_NEAR(dibl(0.09, 1.8, 1e-12, 1e-11), -0.1, 1e-12);
+}
+
+// DR5: the swing of exp(-5700/T) grows as T squared
+TEST(OffState, TemperatureSwingFromThePairAtFiveKelvin) {
+    double kelvin = 298.15;
+    auto current = [](double t) { return std::exp(-5700 / t); };
+    double local = kelvin * kelvin * std::log(10.0) / 5700;  // dT / dlog10 I at T
+
+    double pair = temperature_swing({kelvin - 5, kelvin + 5}, {current(kelvin - 5), current(kelvin + 5)});
+    EXPECT_NEAR(pair / local, 1, 0.01);
+
+    // A point 15 K above the corner reads (T + 15)^2 / T^2 - 1 more: 10.3% at 25 C, 9.0% at 340 K
+    double fifteen =
+        temperature_swing({kelvin + 14.5, kelvin + 15.5}, {current(kelvin + 14.5), current(kelvin + 15.5)});
+    EXPECT_NEAR(fifteen / local - 1, 0.103, 0.003);
+    double hot = 340, hot_local = hot * hot * std::log(10.0) / 5700;
+    double hot_fifteen = temperature_swing({hot + 14.5, hot + 15.5}, {current(hot + 14.5), current(hot + 15.5)});
+    EXPECT_NEAR(hot_fifteen / hot_local - 1, 0.090, 0.003);
+    double hot_pair = temperature_swing({hot - 5, hot + 5}, {current(hot - 5), current(hot + 5)});
+    EXPECT_NEAR(hot_pair / hot_local, 1, 0.01);
+
+    // The four-point fit of the step stays within 1% of the local swing
+    std::vector<double> kelvins, currents;
+    for (double offset : {-20.0, -10.0, 10.0, 20.0}) {
+        kelvins.push_back(kelvin + offset);
+        currents.push_back(current(kelvin + offset));
+    }
+    EXPECT_NEAR(temperature_swing(kelvins, currents) / local, 1, 0.01);
+}
+
+// ----------------------------------------------------------------------
+// Off current model
+// ----------------------------------------------------------------------
+
+TEST(OffCurrentFit, MinimumTakesEffectBelowAWidth) {
+    // 1e-13 A flat up to 0.5 um, then 2e-7 A/m
+    std::vector<double> widths{0.3e-6, 0.4e-6, 0.5e-6, 0.8e-6, 1.2e-6, 2e-6};
+    std::vector<double> currents;
+    for (double width : widths) currents.push_back(std::max(2e-7 * width, 1e-13));
+    auto fit = fit_off_current(widths, currents);
+    EXPECT_NEAR(fit.per_width, 2e-7, 2e-7 * 1e-9);
+    EXPECT_NEAR(fit.minimum, 1e-13, 1e-13 * 1e-9);
+    EXPECT_NEAR(fit.at(0.3e-6), 1e-13, 1e-22);
+    EXPECT_NEAR(fit.at(2e-6), 4e-13, 1e-22);
+    EXPECT_TRUE(fit.fit.accepted);
+
+    // The same in the other order
+    std::vector<double> reversed_widths(widths.rbegin(), widths.rend()), reversed(currents.rbegin(), currents.rend());
+    auto backward = fit_off_current(reversed_widths, reversed);
+    EXPECT_NEAR(backward.per_width, fit.per_width, 1e-20);
+    EXPECT_NEAR(backward.minimum, fit.minimum, 1e-25);
+}
+
+TEST(OffCurrentFit, MinimumTakesNoEffect) {
+    std::vector<double> widths{0.42e-6, 0.5e-6, 0.65e-6};
+    std::vector<double> currents{0.42 * 3e-13, 0.5 * 3e-13, 0.65 * 3e-13};
+    auto fit = fit_off_current(widths, currents);
+    EXPECT_NEAR(fit.per_width, 3e-7, 1e-15);
+    EXPECT_LE(fit.minimum, fit.per_width * 0.42e-6 * (1 + 1e-12));
+    for (double residual : fit.fit.residuals) EXPECT_NEAR(residual, 0, 1e-9);
+}
+
+TEST(OffCurrentFit, UnequalErrorsPickTheWorstInBothOrders) {
+    // 3e-7 A/m with errors of +2%, -6% and +1%
+    std::vector<double> widths{0.42e-6, 0.5e-6, 0.65e-6};
+    std::vector<double> currents{0.42e-6 * 3e-7 * 1.02, 0.5e-6 * 3e-7 * 0.94, 0.65e-6 * 3e-7 * 1.01};
+    auto fit = fit_off_current(widths, currents);
+    EXPECT_EQ(fit.fit.worst, 1u);
+    EXPECT_GT(fit.fit.worst_residual(), 0.03);
+    auto backward = fit_off_current({widths[2], widths[1], widths[0]}, {currents[2], currents[1], currents[0]});
+    EXPECT_EQ(backward.fit.worst, 1u);
+    EXPECT_NEAR(backward.fit.worst_residual(), fit.fit.worst_residual(), 1e-12);
+}
+
+// DR12: the probe's sky130A NMOS currents grow faster than width
+TEST(OffCurrentFit, Sky130NmosCurrentsMissAtTheMidpoints) {
+    std::ifstream in(cases / "devices/sky130_nfet_off.csv");
+    ASSERT_TRUE(in);
+    std::vector<double> widths, currents, middle_widths, middle_currents;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#' || line.rfind("width", 0) == 0) continue;
+        double width, current;
+        char kind[16] = {};
+        ASSERT_EQ(std::sscanf(line.c_str(), "%lf,%lf,%15s", &width, &current, kind), 3) << line;
+        (std::string(kind) == "fit" ? widths : middle_widths).push_back(width);
+        (std::string(kind) == "fit" ? currents : middle_currents).push_back(current);
+    }
+    ASSERT_EQ(widths.size(), 6u);
+    ASSERT_EQ(middle_widths.size(), 5u);
+
+    auto fit = fit_off_current(widths, currents);
+    for (std::size_t i = 0; i < middle_widths.size(); ++i)
+        fit.fit.checks.push_back(fit.at(middle_widths[i]) / middle_currents[i] - 1);
+    judge(fit.fit);
+    EXPECT_GT(std::abs(fit.fit.worst_check_error()), 0.05);
+    EXPECT_FALSE(fit.fit.accepted);
+}
+
+TEST(OffCurrentFit, GarbledInputFails) {
+    expect_error([] { fit_off_current({}, {}); }, {"no off currents"});
+    expect_error([] { fit_off_current({1e-6}, {0}); }, {"off current"});
+    expect_error([] { fit_off_current({1e-6, 2e-6}, {1e-12}); }, {"count"});
+}
+
+TEST(CapacitanceFit, ThroughTheOriginOnRelativeError) {
+    // 1 fF/um with errors of 0%, +1% and -5%: least squares of c W / C - 1
+    std::vector<double> widths{1e-6, 2e-6, 3e-6}, capacitances{1.00e-15, 2.02e-15, 2.85e-15};
+    Fit fit = fit_proportional(widths, capacitances);
+    double sum = 0, squares = 0;
+    for (std::size_t i = 0; i < widths.size(); ++i) {
+        sum += widths[i] / capacitances[i];
+        squares += widths[i] / capacitances[i] * widths[i] / capacitances[i];
+    }
+    EXPECT_NEAR(fit.value, sum / squares, 1e-18);
+    EXPECT_EQ(fit.worst, 2u);
+    EXPECT_EQ(fit_proportional({3e-6, 2e-6, 1e-6}, {2.85e-15, 2.02e-15, 1.00e-15}).worst, 0u);
+}
+
+// ----------------------------------------------------------------------
+// Decks and logs
+// ----------------------------------------------------------------------
+
+TEST(DeviceDecks, DeviceWithoutJunctionFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sky130");
+    std::string good = device_line(kit, Polarity::nmos, "one", "d", "g", "s", "b");
+    EXPECT_NO_THROW(check_junctions(kit, "* deck\n" + good + "\n", "case"));
+    for (const char* key : {"ad=", "pd=", "as=", "ps="}) {
+        std::string line = good;
+        line.replace(line.find(key), 2, "xx");
+        expect_error([&] { check_junctions(kit, "* deck\n" + line + "\n", "case"); },
+                     {"case", "Xone", std::string(key, 2)});
+    }
+}
+
+TEST(DeviceDecks, OffDeckDeclaresItsTemperatures) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sg13g2");
+    auto run = off_run(kit, kit.corners.front(), Polarity::nmos, {0.42e-6, 0.77e-6},
+                       spice::read_template(source_dir / "decks/device_off.sp"), "case");
+    std::vector<double> expected{25, 5, 15, 20, 30, 35, 45};
+    EXPECT_EQ(run.rules.temperatures, expected);
+
+    // The committed log passes with them and fails without
+    auto log_text = read_text(cases / "logs/off_clean.out");
+    EXPECT_TRUE(spice::check_log(log_text, 0, run.rules).ok());
+    auto rules = run.rules;
+    rules.temperatures = {25};
+    auto log = spice::check_log(log_text, 0, rules);
+    ASSERT_FALSE(log.ok());
+    EXPECT_NE(log.faults.front().find("temperature"), std::string::npos) << log.faults.front();
+}
+
+// A charge measure that starts after the transient ends fails, and the step stops
+// with the run folder named
+TEST(DeviceDecks, FailedChargeMeasureStopsTheStep) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    Kit kit = load_kit(source_dir / "kits", "sg13g2");
+    fs::path decks = ileff::test::scratch("broken-decks");
+    for (const char* name : {"device_drive.sp", "device_off.sp", "device_cap.sp"})
+        fs::copy_file(source_dir / "decks" / name, decks / name);
+    std::string text = read_text(decks / "device_cap.sp");
+    std::string measure = "integ i(vin) from=0 to={{stop}}";
+    ASSERT_NE(text.find(measure), std::string::npos);
+    text.replace(text.find(measure), measure.size(), "integ i(vin) from=3n to={{stop}}");
+    std::ofstream(decks / "device_cap.sp") << text;
+
+    Options options;
+    options.decks = decks;
+    options.runs = ileff::test::scratch("broken-runs");
+    options.jobs = 2;
+    options.widths = std::vector<double>{1e-6};
+    expect_error([&] { characterise_devices(kit, {&kit.corners.front()}, {}, options); },
+                 {"devices/charge", "measure gate_charge ran over a window"});
+}
+
+// ----------------------------------------------------------------------
+// Second decks at one point
+// ----------------------------------------------------------------------
+
+namespace {
+
+// Step at 1 um, the inverter at inv_1 widths, and its technology file; one
+// run a kit for the tests below
+struct StepAtOneMicron {
+    Kit kit;
+    DeviceResult result;
+    std::string text;
+};
+
+const StepAtOneMicron& step_at_one_micron(const std::string& kit_name) {
+    static std::map<std::string, StepAtOneMicron> runs;
+    auto found = runs.find(kit_name);
+    if (found != runs.end()) return found->second;
+
+    StepAtOneMicron run;
+    run.kit = load_kit(source_dir / "kits", kit_name);
+    Options options;
+    options.decks = source_dir / "decks";
+    options.runs = ileff::test::scratch(kit_name + "-one-micron");
+    options.jobs = 2;
+    options.widths = std::vector<double>{1e-6};
+    run.result = characterise_devices(run.kit, {&run.kit.corners.front()}, {}, options).front();
+    run.text = technology_file(run.kit, run.result);
+    return runs.emplace(kit_name, std::move(run)).first->second;
+}
+
+spice::LogResult second_deck(const Kit& kit, const std::string& file, const std::vector<std::string>& expected) {
+    const Corner& corner = kit.corners.front();
+    spice::Run deck;
+    deck.name = file;
+    deck.deck = spice::fill_template(spice::read_template(cases / "decks" / (file + ".sp")),
+                                     {{"models", spice::model_lines(corner)}}, file);
+    deck.rules.temperatures = {corner.temperature};
+    deck.rules.expected = expected;
+    spice::Runner runner(ileff::test::scratch(file), kit, 1, nullptr);
+    return runner.run({deck}).front().log;
+}
+
+// Two-point swing of the off deck, from the source or the drain current
+double two_point_swing(const spice::LogResult& log, const std::string& current, double vdd) {
+    return vdd / 10 / std::log10(log.values.at(current + "_high") / log.values.at(current + "_low"));
+}
+
+// The 11-bias trapezoid reads +20.2% on ihp-sg13g2 and -6.3% on sky130A
+// because one bias falls on the Miller peak; the same deck at 101 biases came
+// within 0.1% of the written field on both kits. 25% still catches a factor of 2.
+constexpr double small_signal_bound = 0.25;
+
+const std::vector<std::string> off_values{"source_low", "drain_low", "source_high", "drain_high", "off"};
+
+}  // namespace
+
+// The step's 11-point swing against the two-point swing of I_S at default
+// gmin, within the field's own 5% proof bound. DR3: the drain current of a
+// sky130A NMOS at VGS = 0 is mostly gmin, so the drain definition misses.
+TEST(SecondDeck, Sky130SwingFromTheSourceNotTheDrain) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    const auto& step = step_at_one_micron("sky130");
+    auto log = second_deck(step.kit, "off_sky130", off_values);
+    double written = field(step.text, "Nmos->SubthresholdSwing");
+    double source = two_point_swing(log, "source", step.kit.vdd);
+    double drain = two_point_swing(log, "drain", step.kit.vdd);
+    std::cout << fmt::format("sky130A NMOS 1 um swing: written {:.4f}, source {:.4f}, drain {:.4f} V/dec\n", written,
+                             source, drain);
+    EXPECT_NEAR(written / source, 1, fit_bound);
+    EXPECT_GT(std::abs(written / drain - 1), fit_bound);
+}
+
+TEST(SecondDeck, Sg13g2SwingFromTheSource) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    const auto& step = step_at_one_micron("sg13g2");
+    auto log = second_deck(step.kit, "off_sg13g2", off_values);
+    double written = field(step.text, "Nmos->SubthresholdSwing");
+    double source = two_point_swing(log, "source", step.kit.vdd);
+    std::cout << fmt::format("ihp-sg13g2 NMOS 1 um swing: written {:.4f}, source {:.4f} V/dec\n", written, source);
+    EXPECT_NEAR(written / source, 1, fit_bound);
+}
+
+// One width, so the written OffCurrent x 1 um is the step's own current
+TEST(SecondDeck, OffCurrentAgainstAnOperatingPoint) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    for (const std::string kit_name : {"sky130", "sg13g2"}) {
+        const auto& step = step_at_one_micron(kit_name);
+        auto log = second_deck(step.kit, "off_" + kit_name, off_values);
+        double written = field(step.text, "Nmos->OffCurrent") * 1e-6;
+        std::cout << fmt::format("{} NMOS 1 um off current: written {:.4e} A, operating point {:.4e} A\n", kit_name,
+                                 written, log.values.at("off"));
+        EXPECT_NEAR(written / log.values.at("off"), 1, gmin_agreement) << kit_name;
+    }
+}
+
+// Gate charge of the step's transient against the small-signal input
+// capacitance integrated over the swing by the trapezoid rule
+TEST(SecondDeck, GateChargeAgainstSmallSignalCapacitance) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    for (const std::string kit_name : {"sky130", "sg13g2"}) {
+        const auto& step = step_at_one_micron(kit_name);
+        std::vector<std::string> expected;
+        for (int k = 0; k <= 10; ++k) expected.push_back(fmt::format("c{}", k));
+        auto log = second_deck(step.kit, "gate_ac_" + kit_name, expected);
+
+        double charge = 0, step_voltage = step.kit.vdd / 10;
+        for (int k = 0; k < 10; ++k)
+            charge += (log.values.at(fmt::format("c{}", k)) + log.values.at(fmt::format("c{}", k + 1))) / 2 *
+                      step_voltage;
+        const Inverter& inverter = step.result.capacitance.inverter;
+        double small_signal = charge / step.kit.vdd / (inverter.nmos_width + inverter.pmos_width);
+        double written = field(step.text, "Gate->CapPerWidth");
+        std::cout << fmt::format("{} gate capacitance: written {:.4e} F/m, small-signal {:.4e} F/m ({:+.1f}%)\n",
+                                 kit_name, written, small_signal, 100 * (small_signal / written - 1));
+        EXPECT_NEAR(small_signal / written, 1, small_signal_bound) << kit_name;
+    }
+}
