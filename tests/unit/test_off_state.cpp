@@ -8,6 +8,7 @@
 #include <iostream>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
@@ -20,6 +21,7 @@
 #include "devices/techfile.h"
 #include "spice/deck.h"
 #include "spice/logcheck.h"
+#include "spice/netlist.h"
 #include "spice/run.h"
 #include "support.h"
 
@@ -181,6 +183,49 @@ TEST(CapacitanceFit, ThroughTheOriginOnRelativeError) {
     EXPECT_EQ(fit_proportional({3e-6, 2e-6, 1e-6}, {2.85e-15, 2.02e-15, 1.00e-15}).worst, 0u);
 }
 
+namespace {
+
+WidthSpan span_of(double smallest, double largest) {
+    WidthSpan span;
+    span.smallest.width = smallest;
+    span.largest.width = largest;
+    return span;
+}
+
+}  // namespace
+
+TEST(CapacitanceFit, ScaleFactorsStayInsideBothSpans) {
+    // NMOS allows 0.5 to 2, PMOS 0.4 to 1.5 times the inverter: 0.5 to 1.5
+    Inverter inverter{"inv", 1e-6, 2e-6};
+    auto scales = scale_factors(inverter, span_of(0.5e-6, 2e-6), span_of(0.8e-6, 3e-6));
+    ASSERT_EQ(scales.size(), 6u);
+    EXPECT_NEAR(scales.front(), 0.5, 1e-12);
+    EXPECT_NEAR(scales.back(), 1.5, 1e-12);
+    EXPECT_NEAR(scales[1] / scales[0], std::pow(3.0, 0.2), 1e-12);
+
+    // The other type decides each end
+    scales = scale_factors(inverter, span_of(0.3e-6, 1.2e-6), span_of(1.0e-6, 5e-6));
+    EXPECT_NEAR(scales.front(), 0.5, 1e-12);
+    EXPECT_NEAR(scales.back(), 1.2, 1e-12);
+
+    // Spans that do not overlap at the inverter's ratio
+    expect_error([&] { scale_factors(inverter, span_of(0.3e-6, 0.6e-6), span_of(1.4e-6, 3e-6)); },
+                 {"inv", "no span inside both"});
+}
+
+TEST(CapacitanceFit, InverterOfEachKit) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    for (const auto& [name, cell, nmos, pmos] :
+         {std::tuple<std::string, std::string, double, double>{"sky130", "sky130_fd_sc_hd__inv_1", 0.65e-6, 1e-6},
+          {"sg13g2", "sg13g2_inv_1", 0.74e-6, 1.12e-6}}) {
+        Kit kit = load_kit(source_dir / "kits", name);
+        Inverter inverter = read_inverter(kit, spice::Netlist::read(kit.netlist));
+        EXPECT_EQ(inverter.cell, cell);
+        EXPECT_NEAR(inverter.nmos_width, nmos, 1e-12) << name;
+        EXPECT_NEAR(inverter.pmos_width, pmos, 1e-12) << name;
+    }
+}
+
 // ----------------------------------------------------------------------
 // Decks and logs
 // ----------------------------------------------------------------------
@@ -214,6 +259,33 @@ TEST(DeviceDecks, OffDeckDeclaresItsTemperatures) {
     auto log = spice::check_log(log_text, 0, rules);
     ASSERT_FALSE(log.ok());
     EXPECT_NE(log.faults.front().find("temperature"), std::string::npos) << log.faults.front();
+}
+
+// DR15: the off current at the tenfold lower gmin must stay within 1%, on
+// either side and at either width
+TEST(DeviceDecks, OffCurrentThatMovesWithGminFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sg13g2");
+    std::vector<double> widths{0.42e-6, 0.77e-6};
+    auto run = off_run(kit, kit.corners.front(), Polarity::nmos, widths,
+                       spice::read_template(source_dir / "decks/device_off.sp"), "case");
+    std::string clean = read_text(cases / "logs/off_clean.out");
+    auto read_with = [&](const std::string& line, double factor) {
+        double current = line == "g_1" ? 7.37949e-12 : 1.62392e-11;
+        std::string old_line = fmt::format("ileff: {} = {}", line, line == "g_1" ? "7.37949E-12" : "1.62392E-11");
+        std::string text = clean;
+        EXPECT_NE(text.find(old_line), std::string::npos) << old_line;
+        text.replace(text.find(old_line), old_line.size(), fmt::format("ileff: {} = {:.6e}", line, current * factor));
+        return read_off(spice::check_log(text, 0, run.rules), widths);
+    };
+
+    EXPECT_NEAR(read_off(spice::check_log(clean, 0, run.rules), widths)[1].off(), 1.62392e-11, 1e-17);
+    for (const std::string line : {"g_1", "g_2"}) {
+        EXPECT_NO_THROW(read_with(line, 1.0099));
+        EXPECT_NO_THROW(read_with(line, 0.9901));
+        expect_error([&] { read_with(line, 1.0101); }, {"tenfold lower gmin", "more than 1%"});
+        expect_error([&] { read_with(line, 0.9899); }, {"tenfold lower gmin"});
+    }
 }
 
 // A charge measure that starts after the transient ends fails, and the step stops
