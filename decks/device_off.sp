@@ -12,8 +12,10 @@ Vsource s 0 {{rail}}
 Vbody b 0 {{rail}}
 {{device}}
 
+* Off currents reach 1e-15 A, and at the default abstol of 1e-12 A an
+* ihp-sg13g2 sweep point settles 4% away from the solution
 .temp {{temperature}}
-.options gmin={{gmin}}
+.options gmin={{gmin}} abstol=1e-18
 
 .control
 set num_threads=1

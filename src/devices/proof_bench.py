@@ -13,24 +13,60 @@ import sys
 import tomllib
 from pathlib import Path
 
-DECK = Path("decks/devices_proof.sp")
-DECK_NAME = "devices_proof.sp"
-LOG_NAME = "devices_proof.log"
+# The capacitance transients run in a deck of their own, because every device of a
+# deck is evaluated at each of their 2100 time points
+DECKS = [Path("decks/devices_proof.sp"), Path("decks/devices_proof_cap.sp")]
 
-# Figure, the field it judges, and the deck field that carries it
+# Fields that the deck judges, by their names in the deck
+FIELDS = {
+    "Nmos->EffResWidth":           "nmos_eff_res_width",
+    "Pmos->EffResWidth":           "pmos_eff_res_width",
+    "Nmos->EffResStackRatio":      "nmos_stack_ratio",
+    "Pmos->EffResStackRatio":      "pmos_stack_ratio",
+    "Gate->CapPerWidth":           "gate_cap_per_width",
+    "Drain->CapPerWidth":          "drain_cap_per_width",
+    "Nmos->OffCurrent":            "nmos_off_current",
+    "Pmos->OffCurrent":            "pmos_off_current",
+    "Nmos->MinOffCurrent":         "nmos_min_off_current",
+    "Pmos->MinOffCurrent":         "pmos_min_off_current",
+    "Nmos->SubthresholdSwing":     "nmos_subthreshold_swing",
+    "Pmos->SubthresholdSwing":     "pmos_subthreshold_swing",
+    "Nmos->DIBL":                  "nmos_dibl",
+    "Pmos->DIBL":                  "pmos_dibl",
+    "Nmos->SubthresholdTempSwing": "nmos_temp_swing",
+    "Pmos->SubthresholdTempSwing": "pmos_temp_swing",
+}
+
+# Figure and the fields it judges, which are written or left out together
 FIGURES = [
-    ("nmos_eff_res_width_error_pct", "Nmos->EffResWidth",      "nmos_eff_res_width"),
-    ("pmos_eff_res_width_error_pct", "Pmos->EffResWidth",      "pmos_eff_res_width"),
-    ("nmos_stack_ratio_error_pct",   "Nmos->EffResStackRatio", "nmos_stack_ratio"),
-    ("pmos_stack_ratio_error_pct",   "Pmos->EffResStackRatio", "pmos_stack_ratio"),
+    ("nmos_eff_res_width_error_pct",      ["Nmos->EffResWidth"]),
+    ("pmos_eff_res_width_error_pct",      ["Pmos->EffResWidth"]),
+    ("nmos_stack_ratio_error_pct",        ["Nmos->EffResStackRatio"]),
+    ("pmos_stack_ratio_error_pct",        ["Pmos->EffResStackRatio"]),
+    ("gate_cap_per_width_error_pct",      ["Gate->CapPerWidth"]),
+    ("drain_cap_per_width_error_pct",     ["Drain->CapPerWidth"]),
+    ("nmos_off_current_error_pct",        ["Nmos->OffCurrent", "Nmos->MinOffCurrent"]),
+    ("pmos_off_current_error_pct",        ["Pmos->OffCurrent", "Pmos->MinOffCurrent"]),
+    ("nmos_subthreshold_swing_error_pct", ["Nmos->SubthresholdSwing"]),
+    ("pmos_subthreshold_swing_error_pct", ["Pmos->SubthresholdSwing"]),
+    ("nmos_dibl_error_pct",               ["Nmos->DIBL"]),
+    ("pmos_dibl_error_pct",               ["Pmos->DIBL"]),
+    ("nmos_temp_swing_error_pct",         ["Nmos->SubthresholdTempSwing"]),
+    ("pmos_temp_swing_error_pct",         ["Pmos->SubthresholdTempSwing"]),
 ]
+CAPACITANCES = ["Gate->CapPerWidth", "Drain->CapPerWidth"]
 FIT_WIDTHS = {"nmos": "# Nmos fit widths (m):", "pmos": "# Pmos fit widths (m):"}
+SCALE_PREFIX = "# Capacitance scale factors of"
+SCALE_LINE = re.compile(r"# Capacitance scale factors of (\S+) \(Wn (\S+) m, Wp (\S+) m\):(.*)")
+INVERTER = "inv_1"
 TEMPERATURES = ["Temperature", "Nmos->CharacterizedTemperature", "Pmos->CharacterizedTemperature"]
 FIT_COUNT = 6
 WIDTH_LOW = 1e-8   # m
 WIDTH_HIGH = 1e-4  # m
 WIDTH_MATCH = 1e-4
 KELVIN = 273.15
+TEMPERATURE_STEP = 5.0    # K, either side of the corner
+GMIN_AGREEMENT = 1.0      # %, off current at a tenfold lower gmin
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -45,7 +81,13 @@ WORDS = re.compile(r"\b(error|fatal)\b")
 MEASURE_FAILED = re.compile(r"^\.?meas(ure)?\s+\S+\s+(\S+).*failed!$", re.IGNORECASE)
 ANALYSIS = re.compile(r"^Doing analysis at TEMP\s*=\s*(\S+)", re.IGNORECASE)
 RESULT = re.compile(r"^ileff:\s*(\w+)\s*=\s*(\S+)$")
-POINT = re.compile(r"^ileff: (nmos|pmos) point at \S+ m: r_eff ")
+POINTS = {
+    "drive":          re.compile(r"^ileff: (nmos|pmos) point at \S+ m: r_eff "),
+    "capacitance":    re.compile(r"^ileff: cap point at scale \S+: qg "),
+    "nmos off state": re.compile(r"^ileff: nmos off point at \S+ m: i_off "),
+    "pmos off state": re.compile(r"^ileff: pmos off point at \S+ m: i_off "),
+}
+GMIN_CHANGES = ["nmos_gmin_change_pct", "pmos_gmin_change_pct"]
 
 
 class BenchError(Exception):
@@ -83,6 +125,7 @@ def read_technology(path):
 
     fields = {}
     widths = {}
+    scales = None
     for line_number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.strip()
         where = f"{path}:{line_number}"
@@ -98,6 +141,24 @@ def read_technology(path):
                         raise BenchError(f"{where}: expected {FIT_COUNT} widths in metres, each from "
                                          f"{WIDTH_LOW:g} to {WIDTH_HIGH:g}")
                     widths[device] = values
+
+            # Scale factors of the capacitance fits
+            if line.startswith(SCALE_PREFIX):
+                if scales is not None:
+                    raise BenchError(f"{where}: capacitance scale factors are given twice")
+                match = SCALE_LINE.fullmatch(line)
+                if not match:
+                    raise BenchError(f"{where}: expected '{SCALE_PREFIX} CELL (Wn W m, Wp W m): "
+                                     f"{FIT_COUNT} factors'")
+                values = [number(word, where) for word in match.group(4).split()]
+                if len(values) != FIT_COUNT or not all(value > 0 for value in values):
+                    raise BenchError(f"{where}: expected {FIT_COUNT} positive scale factors")
+                scales = {
+                    "cell":    match.group(1),
+                    "nmos":    number(match.group(2), where),
+                    "pmos":    number(match.group(3), where),
+                    "factors": values,
+                }
             continue
 
         # Field = value, with an optional trailing comment
@@ -115,8 +176,8 @@ def read_technology(path):
             raise BenchError(f"{path}: no line '{prefix} ...'")
 
     # Only the fields that the bench reads must be numbers; others may be names
-    read = ["Vdd"] + TEMPERATURES + [field for _, field, _ in FIGURES]
-    return {name: number(*fields[name]) for name in read if name in fields}, widths
+    read = ["Vdd"] + TEMPERATURES + list(FIELDS)
+    return {name: number(*fields[name]) for name in read if name in fields}, widths, scales
 
 
 # ----------------------------------------------------------------------
@@ -190,8 +251,26 @@ def span_widths(kit_name, kit, model):
     return [low * (high / low) ** (index / (FIT_COUNT - 1)) for index in range(FIT_COUNT)]
 
 
-def midpoints(widths, unit):
-    points = [math.sqrt(low * high) / unit for low, high in zip(widths, widths[1:])]
+def inverter_scales(kit, spans):
+    """The kit's inverter and the scale factors that keep both its devices inside the cells' span"""
+    cell = kit["cell_prefix"] + INVERTER
+    base = {}
+    for device in ("nmos", "pmos"):
+        widths = cell_widths(kit, [cell], kit["devices"][device])
+        if len(widths) != 1:
+            raise BenchError(f"{cell} holds {len(widths)} {kit['devices'][device]} fingers, not one")
+        base[device] = widths[0]
+
+    low = max(spans[device][0] / base[device] for device in spans)
+    high = min(spans[device][-1] / base[device] for device in spans)
+    if not low < high:
+        raise BenchError(f"{cell} cannot be scaled inside the cells' span")
+    factors = [low * (high / low) ** (index / (FIT_COUNT - 1)) for index in range(FIT_COUNT)]
+    return {"cell": cell, "nmos": base["nmos"], "pmos": base["pmos"], "factors": factors}
+
+
+def midpoints(values, unit=1.0):
+    points = [math.sqrt(low * high) / unit for low, high in zip(values, values[1:])]
     return " ".join(f"{point:.6g}" for point in points)
 
 
@@ -199,16 +278,16 @@ def midpoints(widths, unit):
 # Deck
 # ----------------------------------------------------------------------
 
-def render(template, values):
+def render(deck, values):
     def fill(match):
         name = match.group(1)
         if name not in values:
-            raise BenchError(f"{DECK}: no value for {{{{{name}}}}}")
+            raise BenchError(f"{deck}: no value for {{{{{name}}}}}")
         return str(values[name])
-    return re.sub(r"\{\{(\w+)\}\}", fill, template)
+    return re.sub(r"\{\{(\w+)\}\}", fill, deck.read_text())
 
 
-def deck_values(kit, fields, widths, header):
+def deck_values(kit, fields, widths, scales, header, temperature):
     devices = kit["devices"]
     unit = kit["geometry_unit"]
     values = {
@@ -221,12 +300,18 @@ def deck_values(kit, fields, widths, header):
         "geometry_unit": f"{unit:.6g}",
         "nmos_widths":   midpoints(widths["nmos"], unit),
         "pmos_widths":   midpoints(widths["pmos"], unit),
+        "inverter_nmos": f"{scales['nmos'] / unit:.6g}",
+        "inverter_pmos": f"{scales['pmos'] / unit:.6g}",
+        "scales":        midpoints(scales["factors"]),
+        "temperature":   f"{temperature:.6g}",
+        "temperature_step": f"{TEMPERATURE_STEP:g}",
     }
     values["nmos_start"] = values["nmos_widths"].split()[0]
     values["pmos_start"] = values["pmos_widths"].split()[0]
+    values["scale_start"] = values["scales"].split()[0]
 
     # An absent field is passed as 0, which the deck skips
-    for _, field, key in FIGURES:
+    for field, key in FIELDS.items():
         values[key] = repr(fields.get(field, 0.0))
     return values
 
@@ -235,7 +320,7 @@ def deck_values(kit, fields, widths, header):
 # Run and log
 # ----------------------------------------------------------------------
 
-def run_ngspice(kit, folder):
+def run_ngspice(kit, folder, deck):
     # Startup files of the kit
     for startup in kit.get("startup", []):
         source = Path(os.path.expandvars(startup["source"]))
@@ -248,24 +333,28 @@ def run_ngspice(kit, folder):
     child.update({name: str(value) for name, value in kit.get("environment", {}).items()})
     child["HOME"] = str(folder)
 
-    with (folder / LOG_NAME).open("w") as log:
-        finished = subprocess.run(["ngspice", "-b", DECK_NAME], cwd=folder, env=child,
+    with (folder / deck.with_suffix(".log").name).open("w") as log:
+        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=child,
                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
     return finished.returncode
 
 
-def check_log(path, exit_code, temperature):
+def check_log(path, exit_code, temperature, neighbours):
+    """Results, points and faults of one log; neighbours is the count of analyses expected at T - 5 K and at T + 5 K"""
     faults = []
     results = {}
-    points = 0
+    points = {kind: 0 for kind in POINTS}
+    allowed = [temperature - TEMPERATURE_STEP, temperature, temperature + TEMPERATURE_STEP]
+    analyses = [0, 0, 0]
     for line_number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
         line = raw.strip()
         where = f"line {line_number}"
 
         # Lines of the deck
         if line.startswith("ileff:"):
-            if POINT.match(line):
-                points += 1
+            for kind, pattern in POINTS.items():
+                if pattern.match(line):
+                    points[kind] += 1
             result = RESULT.match(line)
             if result:
                 name, value = result.groups()
@@ -287,16 +376,25 @@ def check_log(path, exit_code, temperature):
             faults.append(f"{where}: {line}")
             continue
 
-        # Analyses at the corner temperature only
+        # Analyses at the corner temperature and T +/- 5 K only
         analysis = ANALYSIS.match(line)
         if analysis:
             try:
                 seen = float(analysis.group(1))
             except ValueError:
                 seen = math.nan
-            if not abs(seen - temperature) <= 1e-6:
-                faults.append(f"{where}: analysis at {analysis.group(1)} C, not {temperature} C")
+            matched = [index for index, value in enumerate(allowed) if abs(seen - value) <= 1e-6]
+            if matched:
+                analyses[matched[0]] += 1
+            else:
+                faults.append(f"{where}: analysis at {analysis.group(1)} C, not at "
+                              f"{' or '.join(f'{value:g}' for value in allowed)} C")
 
+    # The neighbours only in the temperature runs, so that a header at T + 5 K is caught
+    for index in (0, 2):
+        if analyses[index] != neighbours:
+            faults.append(f"{analyses[index]} analyses at {allowed[index]:g} C, where the temperature runs "
+                          f"make {neighbours}")
     if exit_code != 0:
         faults.append(f"ngspice exited with code {exit_code}")
     return results, points, faults
@@ -315,7 +413,7 @@ def bench(kit_name, models):
 
     kit = read_kit(kit_name)
     technology = Path(models) / kit_name / corner / f"{kit['process']}_{corner}.model"
-    fields, widths = read_technology(technology)
+    fields, widths, scales = read_technology(technology)
 
     # Supply and temperature of the file against the corner
     if "Vdd" not in fields:
@@ -330,46 +428,99 @@ def bench(kit_name, models):
             raise BenchError(f"{technology}: {name} is {fields[name]:g} K, but the corner is at {kelvin:g} K")
 
     # Fit widths of the file against the cells' own span
-    for device in ("nmos", "pmos"):
-        own = span_widths(kit_name, kit, kit["devices"][device])
+    spans = {device: span_widths(kit_name, kit, kit["devices"][device]) for device in ("nmos", "pmos")}
+    for device, own in spans.items():
         for written, expected in zip(sorted(widths[device]), own):
             if abs(written / expected - 1) > WIDTH_MATCH:
                 raise BenchError(f"{technology}: {device} fit widths {' '.join(f'{w:.6g}' for w in widths[device])} m "
                                  f"are not the span of the kit's cells, {' '.join(f'{w:.6g}' for w in own)} m")
 
+    # Scale factors of the file against the kit's own inverter
+    own = inverter_scales(kit, spans)
+    if scales is None:
+        present = [field for field in CAPACITANCES if field in fields]
+        if present:
+            raise BenchError(f"{technology}: {present[0]} is given without a line '{SCALE_PREFIX} ...'")
+        scales = own
+    else:
+        if scales["cell"] != own["cell"]:
+            raise BenchError(f"{technology}: capacitance scale factors are of {scales['cell']}, not {own['cell']}")
+        for device in ("nmos", "pmos"):
+            if abs(scales[device] / own[device] - 1) > WIDTH_MATCH:
+                raise BenchError(f"{technology}: {own['cell']} {device} width is {scales[device]:.6g} m in the file "
+                                 f"and {own[device]:.6g} m in the kit")
+        for written, expected in zip(sorted(scales["factors"]), own["factors"]):
+            if abs(written / expected - 1) > WIDTH_MATCH:
+                raise BenchError(f"{technology}: capacitance scale factors "
+                                 f"{' '.join(f'{k:.6g}' for k in scales['factors'])} are not the span of "
+                                 f"{own['cell']} in the kit's cells, {' '.join(f'{k:.6g}' for k in own['factors'])}")
+
     # Non-positive fields could not be told from absent ones in the deck
-    for figure, field, _ in FIGURES:
+    for field in FIELDS:
         if field in fields and fields[field] <= 0:
             raise BenchError(f"{technology}: {field} must be positive")
-    judged = [(figure, field) for figure, field, _ in FIGURES if field in fields]
-    for figure, field, _ in FIGURES:
-        if field not in fields:
-            print(f"proof_bench: {technology} has no {field}, so {figure} is not printed", file=sys.stderr)
+    judged = []
+    for figure, needed in FIGURES:
+        present = [field for field in needed if field in fields]
+        if len(present) == len(needed):
+            judged.append(figure)
+        elif present:
+            missing = [field for field in needed if field not in fields]
+            raise BenchError(f"{technology}: {present[0]} is given without {missing[0]}")
+        else:
+            print(f"proof_bench: {technology} has no {' or '.join(needed)}, so {figure} is not printed",
+                  file=sys.stderr)
 
-    # Deck and run
-    values = deck_values(kit, fields, widths, header)
-    (folder / DECK_NAME).write_text(render(DECK.read_text(), values))
-    exit_code = run_ngspice(kit, folder)
-    log = folder / LOG_NAME
-    results, points, faults = check_log(log, exit_code, temperature)
+    # Decks and runs; one temperature pair at every off-state point
+    values = deck_values(kit, fields, widths, scales, header, temperature)
+    pairs = len(values["nmos_widths"].split()) + len(values["pmos_widths"].split())
+    results, points, faults, logs = {}, {kind: 0 for kind in POINTS}, [], []
+    for deck, neighbours in zip(DECKS, (pairs, 0)):
+        (folder / deck.name).write_text(render(deck, values))
+        exit_code = run_ngspice(kit, folder, deck)
+        log = folder / deck.with_suffix(".log").name
+        logs.append(log)
+        deck_results, deck_points, deck_faults = check_log(log, exit_code, temperature, neighbours)
+        for name, value in deck_results.items():
+            if name in results:
+                deck_faults.append(f"{name} printed by both decks")
+            results[name] = value
+        for kind, count in deck_points.items():
+            points[kind] += count
+        faults += [f"{log.name} {fault}" for fault in deck_faults]
 
     # Every figure and every point
-    expected = len(values["nmos_widths"].split()) + len(values["pmos_widths"].split())
-    if points != expected:
-        faults.append(f"{points} of {expected} points were measured")
-    for figure, _ in judged:
+    expected = {
+        "drive":          len(values["nmos_widths"].split()) + len(values["pmos_widths"].split()),
+        "capacitance":    len(values["scales"].split()),
+        "nmos off state": len(values["nmos_widths"].split()),
+        "pmos off state": len(values["pmos_widths"].split()),
+    }
+    for kind, count in expected.items():
+        if points[kind] != count:
+            faults.append(f"{points[kind]} of {count} {kind} points were measured")
+    for figure in judged:
         if figure not in results:
             faults.append(f"no result {figure}")
-    if faults:
-        raise BenchError(f"ngspice run failed, {faults[0]} (log {log})" + "".join(f"\n  {fault}" for fault in faults[1:]))
 
-    for figure, _ in judged:
+    # Off current at a tenfold lower gmin
+    for name in GMIN_CHANGES:
+        if name not in results:
+            faults.append(f"no result {name}")
+        elif float(results[name]) > GMIN_AGREEMENT:
+            faults.append(f"{name} is {results[name]}, so the off current depends on gmin by more than "
+                          f"{GMIN_AGREEMENT:g}%")
+    if faults:
+        raise BenchError(f"ngspice run failed, {faults[0]} (logs in {folder})"
+                         + "".join(f"\n  {fault}" for fault in faults[1:]))
+
+    for figure in judged:
         print(f"{figure} = {results[figure]}")
-    print(f"proof_bench: values of every point are in {log}", file=sys.stderr)
+    print(f"proof_bench: values of every point are in {' and '.join(str(log) for log in logs)}", file=sys.stderr)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Devices bench of the sign-off: technology file drive fields.")
+    parser = argparse.ArgumentParser(description="Devices bench of the sign-off: technology file fields.")
     parser.add_argument("kit", help="kit name under kits/ (sky130 or sg13g2)")
     parser.add_argument("--models", default="models", help="folder of the technology files (default: models)")
     arguments = parser.parse_args()

@@ -30,28 +30,14 @@ namespace fs = std::filesystem;
 using namespace ileff;
 using namespace ileff::devices;
 using ileff::test::expect_error;
+using ileff::test::field;
+using ileff::test::read_text;
 using ileff::test::scratch;
 
 namespace {
 
 const fs::path source_dir = ILEFF_SOURCE_DIR;
 const fs::path cases = source_dir / "tests/cases";
-
-std::string read_text(const fs::path& file) {
-    std::ifstream in(file, std::ios::binary);
-    EXPECT_TRUE(in) << "cannot read " << file;
-    std::ostringstream out;
-    out << in.rdbuf();
-    return out.str();
-}
-
-// Field value of a technology file, or NaN when absent
-double field(const std::string& text, const std::string& name) {
-    std::smatch match;
-    std::regex line("(^|\n)" + std::regex_replace(name, std::regex(R"(([>\-]))"), R"(\$1)") + R"( = (\S+))");
-    if (!std::regex_search(text, match, line)) return std::nan("");
-    return std::stod(match[2]);
-}
 
 // Two-point fit whose worst residual is target, by bisection on the second point
 Fit two_point_fit(double target) {
@@ -501,15 +487,16 @@ struct BenchRun {
     std::string errors;
 };
 
-// The bench as the sign-off starts it, at the 25 C corner of ihp-sg13g2
-BenchRun run_bench(const fs::path& models, const std::string& name) {
+// The bench as the sign-off starts it, at the 25 C corner of ihp-sg13g2; header_temperature
+// goes into the header's .temp only
+BenchRun run_bench(const fs::path& models, const std::string& name, const std::string& header_temperature = "25") {
     Kit kit = load_kit(source_dir / "kits", "sg13g2");
     const Corner& corner = kit.corners.front();
     fs::path folder = scratch("bench-" + name);
     {
         std::ofstream header(folder / "header.spice");
         for (const auto& line : corner.models) header << line << "\n";
-        header << ".temp 25\n.param vdd=1.2\n";
+        header << ".temp " << header_temperature << "\n.param vdd=1.2\n";
     }
     std::string command = fmt::format(
         "cd '{}' && SIGNOFF_CORNER={} SIGNOFF_VDD=1.2 SIGNOFF_TEMP=25 SIGNOFF_HEADER='{}' SIGNOFF_DIR='{}' "
@@ -562,12 +549,14 @@ TEST(ProofBench, DoubledFieldMissesByAboutOneHundredPercent) {
     auto doubled = run_bench(cases / "devices/doubled", "doubled");
     ASSERT_EQ(doubled.exit_code, 0) << doubled.errors;
 
-    // 2 (1 + e) - 1 at the worst point, where e is at most the clean worst
+    // 2 (1 + e) - 1 at the worst point, where e is at most the clean worst;
+    // both figures are printed to six digits
+    double printed = 0.0005;
     for (const std::string type : {"nmos", "pmos"}) {
         double error = doubled.figures[type + "_eff_res_width_error_pct"];
         double worst = clean.figures[type + "_eff_res_width_error_pct"];
-        EXPECT_GE(error, 100 - 2 * worst) << type;
-        EXPECT_LE(error, 100 + 2 * worst) << type;
+        EXPECT_GE(error, 100 - 2 * worst - printed) << type;
+        EXPECT_LE(error, 100 + 2 * worst + printed) << type;
     }
     EXPECT_NEAR(doubled.figures["nmos_stack_ratio_error_pct"], clean.figures["nmos_stack_ratio_error_pct"], 1e-4);
 }
@@ -603,4 +592,114 @@ TEST(ProofBench, GarbledOrMissingInputFails) {
     auto missing = run_bench(cases / "devices/nokit", "missing");
     EXPECT_NE(missing.exit_code, 0);
     EXPECT_NE(missing.errors.find("not found"), std::string::npos) << missing.errors;
+}
+
+// ----------------------------------------------------------------------
+// Capacitance and off-state figures of the devices bench
+// ----------------------------------------------------------------------
+
+namespace {
+
+const std::vector<std::string> new_figures{"gate_cap_per_width_error_pct",      "drain_cap_per_width_error_pct",
+                                           "nmos_off_current_error_pct",        "pmos_off_current_error_pct",
+                                           "nmos_subthreshold_swing_error_pct", "pmos_subthreshold_swing_error_pct",
+                                           "nmos_dibl_error_pct",               "pmos_dibl_error_pct",
+                                           "nmos_temp_swing_error_pct",         "pmos_temp_swing_error_pct"};
+
+// Every field present; run once and shared by the tests that compare with it
+const BenchRun& full_run() {
+    static const BenchRun run = run_bench(cases / "devices/full", "full");
+    return run;
+}
+
+}  // namespace
+
+TEST(ProofBench, FullFileGivesEveryFigure) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    const BenchRun& run = full_run();
+    ASSERT_EQ(run.exit_code, 0) << run.errors;
+    std::vector<std::string> names = bench_figures;
+    names.insert(names.end(), new_figures.begin(), new_figures.end());
+    for (const auto& name : names) {
+        ASSERT_EQ(run.figures.count(name), 1u) << name << "\n" << run.errors;
+        EXPECT_GE(run.figures.at(name), 0) << name;
+        if (name.find("off_current") == std::string::npos) EXPECT_LT(run.figures.at(name), 5) << name;
+    }
+
+    // The step found both off-current fields past 5% and left them out; its report gives 7.60% and 7.22%
+    // at the midpoints, rounded to 0.01%, from fields that the file rounds to five digits (0.0055% more)
+    EXPECT_NEAR(run.figures.at("nmos_off_current_error_pct"), 7.60, 0.011);
+    EXPECT_NEAR(run.figures.at("pmos_off_current_error_pct"), 7.22, 0.011);
+}
+
+TEST(ProofBench, NewFiguresAreTheSameInBothOrders) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    const BenchRun& forward = full_run();
+    auto backward = run_bench(cases / "devices/full_reversed", "full-reversed");
+    ASSERT_EQ(forward.exit_code, 0) << forward.errors;
+    ASSERT_EQ(backward.exit_code, 0) << backward.errors;
+    for (const auto& name : new_figures) {
+        ASSERT_EQ(backward.figures.count(name), 1u) << name << "\n" << backward.errors;
+        EXPECT_NEAR(backward.figures.at(name), forward.figures.at(name), 1e-4) << name;
+    }
+}
+
+TEST(ProofBench, DoubledGateCapacitanceMissesByAboutOneHundredPercent) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    const BenchRun& clean = full_run();
+    auto doubled = run_bench(cases / "devices/cap_doubled", "cap-doubled");
+    ASSERT_EQ(clean.exit_code, 0) << clean.errors;
+    ASSERT_EQ(doubled.exit_code, 0) << doubled.errors;
+
+    // 2 (1 + e) - 1 = 1 + 2 e at the worst point, where e is at most the clean worst. The deck prints
+    // six significant digits, so 100.1306 reads 100.131.
+    double error = doubled.figures.at("gate_cap_per_width_error_pct");
+    double worst = clean.figures.at("gate_cap_per_width_error_pct");
+    double printed = 0.0005;
+    EXPECT_GE(error, 100 - 2 * worst - printed);
+    EXPECT_LE(error, 100 + 2 * worst + printed);
+    EXPECT_NEAR(doubled.figures.at("drain_cap_per_width_error_pct"), clean.figures.at("drain_cap_per_width_error_pct"),
+                1e-4);
+}
+
+TEST(ProofBench, OffCurrentOfTheOtherTypeFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    const BenchRun& clean = full_run();
+    auto swapped = run_bench(cases / "devices/off_swapped", "off-swapped");
+    ASSERT_EQ(clean.exit_code, 0) << clean.errors;
+    ASSERT_EQ(swapped.exit_code, 0) << swapped.errors;
+
+    // By hand from the step's report: 1.9252e-05 A/m x 0.4633 um = 8.92e-12 A against the measured
+    // 2.16e-11 A of the narrowest Pmos midpoint, 58.7% low
+    EXPECT_GT(swapped.figures.at("pmos_off_current_error_pct"), 5);
+    EXPECT_NEAR(swapped.figures.at("pmos_off_current_error_pct"), 58.7, 0.1);
+    EXPECT_NEAR(swapped.figures.at("nmos_off_current_error_pct"), clean.figures.at("nmos_off_current_error_pct"), 1e-4);
+}
+
+TEST(ProofBench, GarbledOrForeignScaleFactorsFail) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    auto garbled = run_bench(cases / "devices/garbled_scales", "garbled-scales");
+    EXPECT_NE(garbled.exit_code, 0);
+    EXPECT_TRUE(garbled.figures.empty());
+    EXPECT_NE(garbled.errors.find("0.71x1886"), std::string::npos) << garbled.errors;
+
+    auto span = run_bench(cases / "devices/wrong_scales", "wrong-scales");
+    EXPECT_NE(span.exit_code, 0);
+    EXPECT_TRUE(span.figures.empty());
+    EXPECT_NE(span.errors.find("not the span of sg13g2_inv_1"), std::string::npos) << span.errors;
+
+    auto missing = run_bench(cases / "devices/no_scales", "no-scales");
+    EXPECT_NE(missing.exit_code, 0);
+    EXPECT_TRUE(missing.figures.empty());
+    EXPECT_NE(missing.errors.find("without a line '# Capacitance scale factors"), std::string::npos) << missing.errors;
+}
+
+TEST(ProofBench, HeaderAtTheUpperTemperatureFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+
+    // 30 C is T + 5 K, which the temperature runs may use, but not every analysis
+    auto run = run_bench(cases / "devices/full", "hot-header", "30");
+    EXPECT_NE(run.exit_code, 0);
+    EXPECT_TRUE(run.figures.empty());
+    EXPECT_NE(run.errors.find("analyses at 30 C"), std::string::npos) << run.errors;
 }
