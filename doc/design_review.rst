@@ -53,24 +53,31 @@ found by probes after the first build.
    * - DR3
      - Off-state fields read body leakage from the drain current.
      - high
-     - Not built yet: the device step.
-     - On signoff/pending.
+     - Every off-state field of the step and the bench takes the source current, with the body on
+       its own 0 V source so that the source meter reads I_S alone.
+     - SecondDeck.Sky130SwingFromTheSourceNotTheDrain: at 1 um the two-point swing of I_S reads
+       0.0900 V/dec, as written, and that of I_D 0.1718 V/dec, which must miss by more than 5%.
    * - DR4
      - The first failed-run rule rejects bisections and temperature sweeps.
      - high
      - Each deck template declares its may-fail measures and its temperatures; the log check
        accepts only those. Built for the log check; no bisection deck exists yet. The device drive
-       decks declare their one corner temperature; the temperature sweeps of the swing fields
-       belong to part 2 of the device step and are not built yet. DriveLog.UndeclaredTemperatureFails
-       feeds a drive log with one analysis at 30 C instead of 25 C, which must fail.
+       decks declare their one corner temperature, and the off-state decks T and T - 20, -10, -5,
+       +5, +10 and +20 K. DriveLog.UndeclaredTemperatureFails feeds a drive log with one analysis at
+       30 C instead of 25 C, which must fail, and DeviceDecks.OffDeckDeclaresItsTemperatures fails
+       a committed off-state log checked against the corner temperature alone.
      - test_logcheck.cpp: every failure kind fails a real ngspice log, a declared may-fail measure
        and a declared temperature pass, undeclared ones fail, garbled and empty logs fail. The
        dfxtp_1 setup search is not built (signoff/pending).
    * - DR5
      - The temperature-swing proof at T + 15 K misses by physics.
      - high
-     - Not built yet: the device proof bench.
-     - On signoff/pending (ileff:devices:proof_bench).
+     - The bench and the step's midpoint check take the swing from a pair of runs at T - 5 K and
+       T + 5 K, which no fit used. The bench fails unless its log holds exactly those two
+       temperatures besides the corner's.
+     - OffState.TemperatureSwingFromThePairAtFiveKelvin (exp(-5700/T): the pair within 1%, a point
+       15 K above 10.3% off at 25 C and 9.0% at 340 K); ProofBench.HeaderAtTheUpperTemperatureFails;
+       the temp_swing rows of the devices bench at all four corners (datasheet section 4.2).
    * - DR6
      - The stack-ratio fault cannot show on an absolute NOR3 delay.
      - high
@@ -116,28 +123,40 @@ found by probes after the first build.
      - The reference off-current model cannot follow the kits' narrow devices (best worst error
        32.6% on sky130A NMOS).
      - high
-     - Part 2 of the device step (off current, swing, DIBL, capacitances) is not built yet. The
-       plan states the expected misses; no bound is widened.
-     - On signoff/pending (the off-current [[spec]] rows and ileff:devices rows).
+     - None for the model: it is fitted and proven as defined, and where it misses, both
+       OffCurrent and MinOffCurrent are left out and named with their errors. No bound is widened.
+       The report prints the measured currents against width beside the fitted model.
+     - OffCurrentFit.Sky130NmosCurrentsMissAtTheMidpoints on the committed currents
+       (tests/cases/devices/sky130_nfet_off.csv); the off-current rows on signoff/pending with the
+       errors of every corner (42.1% and 30.7% at sky130A 25 C, 7.6% and 7.2% at ihp-sg13g2 25 C).
    * - DR13
      - DIBL and swing depend on width, and a proof at one width cannot see it.
      - medium
-     - Part 2 of the device step is not built yet. The drive fields of part 1 are already fitted
-       over every fit width and proven at the midpoints.
-     - On signoff/pending (the swing and DIBL [[spec]] rows).
+     - Swing and DIBL are measured at all six fit widths, fitted as one value each, and proven at
+       the five midpoints. The sky130A PMOS DIBL (0.0235 at 0.42 um to 0.0329 at 1.0 um) misses by
+       13.4% and 14.6% and is left out.
+     - The swing and DIBL rows of the devices bench at all four corners; sky130:spec:pmos_dibl on
+       signoff/pending with its errors.
    * - DR14
      - Drain capacitance loses its junction on sky130A only (0.31 against 0.60 fF/um).
      - high
-     - Part 2 of the device step is not built yet. The kit descriptions hold the diffusion length
-       (0.265 um and 0.34 um), and every device of the drive sweeps and the devices bench already
-       carries ad, as, pd and ps from it.
-     - On signoff/pending (ileff:devices:drain_junctions and the capacitance [[spec]] rows).
+     - Every device of the step and the bench carries ad, as, pd and ps from the diffusion length of
+       the kit description (0.265 um and 0.34 um), and the deck builder refuses a device line
+       without them. Drain->CapPerWidth reads 0.610 and 0.615 fF/um on sky130A.
+     - DeviceDecks.DeviceWithoutJunctionFails; Extraction.Sky130Inverter and Sg13g2Inverter
+       (drain charge with Magic's extracted junctions of inv_1 against the formula's: 0.73% and
+       0.00%, bound 5%); the drain_cap_per_width rows of the devices bench.
    * - DR15
      - The body current read as junction leakage is gmin.
      - medium
-     - Built for cell leakage: every static deck runs at gmin 1e-16 and again at 1e-17. The
-       off-state decks of the device step belong to part 2 and are not built yet.
-     - LeakageCheck tests; the device rows on signoff/pending.
+     - Every static deck of the cell step runs at gmin 1e-16 and again at 1e-17. The off-state decks
+       of the step and the bench run at gmin 1e-15 and again at 1e-16, and the off current must
+       agree within 1%. Because the source junction sits at 0 V and the ihp-sg13g2 PSP models take
+       no gmin, I_S did not move at all for six of the eight types and corners (at most 0.019%
+       elsewhere), and the report says that the check can then fail only for a current read at
+       another terminal.
+     - LeakageCheck tests; DeviceDecks.OffCurrentThatMovesWithGminFails (1.0099 and 0.9901 pass,
+       1.0101 and 0.9899 fail, at both widths).
    * - DR16
      - ihp-sg13g2 finger counts read as width stretch the span to 11.84 um.
      - medium
@@ -193,9 +212,9 @@ The table below gives the five cases of the second review of the plan.
    * - R2-2
      - Drain capacitance would be fitted and proved on devices with no drain junction (ad = pd = 0).
      - high
-     - Not built yet. The rule is in the datasheet: fit and proof decks write ad, pd, as and ps from
-       the kit layouts.
-     - On signoff/pending (ileff:devices:drain_junctions).
+     - Fit and proof decks write ad, pd, as and ps from the kit's diffusion length, and the deck
+       builder refuses a device without them (DR14).
+     - DeviceDecks.DeviceWithoutJunctionFails; Extraction tests; datasheet section 4.2.
    * - R2-3
      - Constraint searches would judge an output edge, not the settled state.
      - high
@@ -584,9 +603,9 @@ requirements of section 5 alone, with ngspice probes on both kits and runs of th
 7 Findings of the device step
 =============================
 
-P6 was found while the device step was built. D1 to D12 come from a separate reading of the
-built device step (commit c0b3b66) against the requirements and the plan alone, with runs of the
-built program and the bench for the entries marked as run.
+P6 to P9 were found while the device step was built. D1 to D12 come from a separate reading of
+the built device step (commit c0b3b66) against the requirements and the plan alone, with runs of
+the built program and the bench for the entries marked as run.
 
 .. list-table::
    :header-rows: 1
@@ -604,6 +623,31 @@ built program and the bench for the entries marked as run.
      - medium
      - Model names are matched whole, without regard to case.
      - DeviceSpan.Sky130SpecialNfetIsNotInTheSpan.
+   * - P7
+     - At ngspice's default abstol of 1e-12 A an ihp-sg13g2 NMOS off-state sweep point settled 4.3%
+       away from the solution (1.058e-11 against 1.105e-11 A at 12 mV, W = 0.446 um), so the
+       step's NMOS swing read about 1% low.
+     - medium
+     - The off-state decks of the step and the bench run at abstol 1e-18 A. The bench's results did
+       not move between 1e-16 and 1e-20 or with reltol 1e-6.
+     - The technology files of commit 7a8ac35: the ihp-sg13g2 25 C NMOS swing moved from 8.3475e-2
+       to 8.4154e-2 V/dec, and its bench error from 1.05% to 0.25%.
+   * - P8
+     - An ngspice ``integ`` measure whose window starts after the transient ends prints
+       ``from= nan`` and a value of 0 and reports no failure. A window that ends after the transient
+       is cut at its end without a word.
+     - medium
+     - The log check fails a measure line whose value or window is not a number, and every charge
+       must be positive. None for the cut window: the charge decks take the window end and the
+       transient stop from the same value.
+     - CheckLog.MeasureWindowThatIsNotANumberFails; DeviceDecks.FailedChargeMeasureStopsTheStep.
+   * - P9
+     - In the first bench deck the PMOS off gate was driven from its source node, which put gate
+       leakage on the source meter (+2.2% on I_OFF).
+     - medium
+     - Every off-state gate has its own source in the step and the bench.
+     - decks/device_off.sp and decks/devices_proof.sp; the off_current figure of the bench on the
+       ihp-sg13g2 case file equals the step's midpoint error (7.60% and 7.22%).
    * - D1
      - The metres test ran two decks at once and expected the NMOS folder in the error, so it
        failed when the PMOS deck failed first (two of four runs).

@@ -6,8 +6,9 @@ Ileff fits the devices of open process kits into technology files and characteri
 with ngspice into Liberty (NLDM) that OpenSTA and Yosys read without a warning. Every value it
 writes comes from its own runs on the kit's device models and the kit's plain SPICE netlists, the
 same files that the sign-off simulates. The flow has five steps (devices, cells, wires, stages,
-paths). The device step is built for the drive fields and the cell step for combinational cells,
-and the other parts stand on signoff/pending with the rules of section 7.
+paths). The device step is built for the transistor fields of the technology model and the cell
+step for combinational cells, and the other parts stand on signoff/pending with the rules of
+section 7.
 
 1 Kits and corners
 ==================
@@ -181,10 +182,9 @@ The device step (``ileff devices``) writes one technology file a kit and corner,
 layout of the Bulk45LVT technology model (section "Parameters for transistors"), with its comments,
 its ``Name``, ``Vdd`` and ``Temperature`` lines and its field names, in SI units. The files are
 models/KIT/CORNER/PROCESS_CORNER.model (sky130A_tt_025C_1v80.model and so on), each with a fit
-report (devices_report.txt) beside it. This release writes the drive fields. The capacitance and
-off-state fields are not measured yet, and each file names them in a comment. No simulation here
-measures the gate pitch, the minimum width or any interconnect or standard-cell field, so none of
-them is written, and the file says so.
+report (devices_report.txt) beside it. This release writes the drive, capacitance and off-state
+fields of both device types. No simulation here measures the gate pitch, the minimum width or any
+interconnect or standard-cell field, so none of them is written, and the file says so.
 
 4.1 Definitions
 ---------------
@@ -207,6 +207,31 @@ VDD.
        gate at the same bias (NAND pull-down, NOR pull-up), bodies at their rail, the current taken
        at the rail-side source
      - least squares on the relative error of R_EFF(n) over n = 2 to 4 at the six fit widths
+   * - Gate->CapPerWidth
+     - charge that the input source delivers to an unloaded inverter with the P/N ratio of the
+       kit's inv_1 over a full swing (0 to VDD in 1 ns, 2.1 ns integrated), over VDD (Wn + Wp)
+       (F/m)
+     - through the origin by least squares on relative error over six scale factors of inv_1
+   * - Drain->CapPerWidth
+     - charge into the joined drains of an off NMOS and an off PMOS over the same swing, over
+       VDD (Wn + Wp) (F/m)
+     - as Gate->CapPerWidth, from the same transients
+   * - Nmos->OffCurrent, Nmos->MinOffCurrent (and Pmos)
+     - I_OFF = I_S at VDS = VDD and VGS = 0, body tied to the source, at gmin 1e-15 S;
+       model max(OffCurrent x W, MinOffCurrent) (A/m and A)
+     - least squares of the logarithmic error over the six fit widths, the minimum taken as the
+       mean of the widths below the split that fits best
+   * - Nmos->SubthresholdSwing (and Pmos)
+     - 1 / slope of the least-squares line of log10 I_S against VGS from 0 to VDD/10 in
+       11 steps at VDS = VDD (V/dec)
+     - one value by least squares on relative error over the values at the six fit widths
+   * - Nmos->DIBL (and Pmos)
+     - S x log10(I_OFF(VDD) / I_OFF(VDD/2)) / (VDD/2), S measured at the same width (V/V)
+     - as SubthresholdSwing
+   * - Nmos->SubthresholdTempSwing (and Pmos)
+     - dT / dlog10(I_OFF) from the least-squares line of log10 I_OFF over T - 20, T - 10,
+       T + 10 and T + 20 K (K/dec)
+     - as SubthresholdSwing
    * - Nmos->CharacterizedTemperature, Pmos->CharacterizedTemperature
      - the corner temperature in K
      -
@@ -243,7 +268,27 @@ sky130A device takes the bin of its new width. One DC sweep a width gives both b
 device carries ad = as = W x L_diff and pd = ps = 2 (W + L_diff) from the diffusion length of the kit
 description, and the deck reads back the width that the model received, which must equal the one
 asked within 0.01%. The same deck also sweeps the five geometric midpoints of the fit widths,
-which no fit uses. A field whose worst fit residual or worst midpoint error passes 5% is left out
+which no fit uses.
+
+The off-state deck of a kit, corner and type follows the same width loop. Every terminal of its
+device has its own source, so the source meter reads I_S alone. The drain current of a sky130A
+NMOS at VGS = 0 is mostly gmin current into the body (DR3), and a swing read from it is 0.172 V/dec
+where the source gives 0.090 V/dec at 1 um. The deck runs at gmin 1e-15 S and abstol 1e-18 A,
+because at the default abstol of 1e-12 A one ihp-sg13g2 sweep point settled 4.3% away from the
+solution. It runs each width again at gmin 1e-16 S, and the step stops when I_OFF moves by more
+than 1%. The source junction sits at 0 V, where gmin carries no current, and the ihp-sg13g2 PSP
+models take no gmin, so on these decks the check guards against a current read at another
+terminal. The deck sets its temperatures with ``option temp`` after each operating point and
+declares T and T - 20, -10, -5, +5, +10 and +20 K to the log check, which fails an analysis at any
+other temperature.
+
+The charge deck of a corner holds an unloaded inverter and an off pair, both at the P/N ratio of
+the kit's inv_1 (sky130A 0.65 and 1.0 um, ihp-sg13g2 0.74 and 1.12 um), and scales both widths
+by six factors spaced geometrically from the larger of the two smallest ratios to the smaller of
+the two largest, so every device stays inside its own span, and by their five midpoints. Every
+device carries its drain and source area and perimeter. The sky130A hd netlists carry none, and
+the models then leave out the junction, so the drain charge would be about half (DR14 gives
+0.31 fF/um without it, and the files hold 0.61 fF/um). A field whose worst fit residual or worst midpoint error passes 5% is left out
 of the file, named in its comments and in the report, and must then stand on signoff/pending with
 its error. The report gives the span and the cells it came from, the currents and R_EFF of every
 width, the stack ratios, each fitted value with a text histogram of its residuals, the midpoint
@@ -297,6 +342,138 @@ written at every corner, and none was left out.
      - 9.1194e-3 (0.48%)
      - 0.8520 (0.60%)
      - 1.0265 (0.78%)
+
+The same bench proves the capacitance and off-state fields. The off-state devices sit in the
+drive deck beside the stacks, and the charge transients run in a deck of their own
+(decks/devices_proof_cap.sp). The bench computes the inverter's scale factors from its own reading
+of inv_1 and fails when the file's line differs from them by more than 0.01%. Capacitances are
+measured at the five midpoints of the scale factors, and off current, swing and DIBL at the
+midpoint widths, from the source current at gmin 1e-15 S and abstol 1e-18 A. Every off-state
+point is run again at gmin 1e-16 S and must agree within 1%. The temperature swing comes from a
+pair of runs at T - 5 K and T + 5 K, which no fit used, because the swing of an activated current
+grows as T squared and a single point 15 K above the corner reads about 9% more (DR5). The log must
+hold exactly those two temperatures besides the corner's. A field that is left out of the file
+prints no figure, and its row stands on signoff/pending with the step's midpoint error.
+
+The table gives each capacitance and off-state field with its worst proof error in parentheses,
+or the step's worst midpoint error where the field is left out. The values are those of the
+technology files committed at commit 7a8ac35, and the errors come from ``signoff run
+signoff/KIT.toml --only spec`` on that commit. OffCurrent and MinOffCurrent are written or left
+out together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - sky130A tt_025C_1v80
+     - sky130A tt_340K_1v80
+     - ihp-sg13g2 typ_1p20V_25C
+     - ihp-sg13g2 typ_1p20V_340K
+   * - Gate->CapPerWidth (F/m)
+     - 1.251e-09 (0.28%)
+     - 1.273e-09 (0.26%)
+     - 2.015e-09 (0.07%)
+     - 2.013e-09 (0.06%)
+   * - Drain->CapPerWidth (F/m)
+     - 6.104e-10 (1.34%)
+     - 6.150e-10 (1.33%)
+     - 8.215e-10 (0.69%)
+     - 8.258e-10 (0.69%)
+   * - Nmos->OffCurrent (A/m)
+     - left out (42.1% at the midpoints)
+     - left out (31.9% at the midpoints)
+     - left out (7.6% at the midpoints)
+     - left out (6.6% at the midpoints)
+   * - Pmos->OffCurrent (A/m)
+     - left out (30.7% at the midpoints)
+     - left out (25.8% at the midpoints)
+     - left out (7.2% at the midpoints)
+     - left out (fit residual 5.3%, 4.4% at the midpoints)
+   * - Nmos->SubthresholdSwing (V/dec)
+     - 0.0871 (1.81%)
+     - 0.09938 (1.81%)
+     - 0.08415 (0.25%)
+     - 0.09424 (0.31%)
+   * - Pmos->SubthresholdSwing (V/dec)
+     - 0.07769 (0.07%)
+     - 0.08917 (0.25%)
+     - 0.09107 (1.80%)
+     - 0.1018 (1.68%)
+   * - Nmos->DIBL (V/V)
+     - 0.04032 (0.47%)
+     - 0.04216 (0.64%)
+     - 0.02848 (2.87%)
+     - 0.03081 (2.74%)
+   * - Pmos->DIBL (V/V)
+     - left out (13.4% at the midpoints)
+     - left out (14.6% at the midpoints)
+     - 0.03577 (1.27%)
+     - 0.03585 (1.32%)
+   * - Nmos->SubthresholdTempSwing (K/dec)
+     - 30.86 (2.97%)
+     - 40.18 (2.93%)
+     - 43.98 (0.58%)
+     - 52.59 (0.60%)
+   * - Pmos->SubthresholdTempSwing (K/dec)
+     - 20.11 (4.24%)
+     - 26.21 (4.01%)
+     - 47.09 (1.62%)
+     - 55.54 (1.30%)
+
+The off-current model cannot follow the kits' narrow devices (DR12). On sky130A the currents grow
+faster than width, from 3.02e-14 A at 0.42 um to 1.13e-13 A at 0.65 um for the NMOS at 25 C, and
+no value pair of max(OffCurrent x W, MinOffCurrent) comes within 5%. On ihp-sg13g2 they grow more
+slowly than width and miss by 6.6% to 7.6%, except the PMOS at 340 K, whose midpoints lie within
+4.4% but whose fit residual at 1.12 um is 5.3%. A least-squares fit on relative error instead of
+the logarithmic one, computed from the currents of the committed reports outside the step,
+passes none of them either (worst midpoint
+errors 4.5% to 37.8%, fit residuals 5.1% to 44.7%). The sky130A PMOS DIBL runs from 0.0235 at
+0.42 um to 0.0329 at 1.0 um at 25 C, so one value misses by 13.4% and 14.6% at the midpoints
+(DR13). The sky130A PMOS off current is not even monotonic in width (2.36e-15 A at 0.42 um,
+5.85e-15 A at 0.59 um, 4.57e-15 A at 1.0 um). Each
+report prints the measured currents and per-width values beside the fitted model.
+
+Second decks check one point of each off-state and capacitance kind at the 25 C corner of each
+kit. The SecondDeck tests run the device step at W = 1 um and the inverter at inv_1's own widths,
+and compare the written file with separately written decks (tests/cases/decks/off_KIT.sp and
+gate_ac_KIT.sp). The table gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - sky130A
+     - ihp-sg13g2
+     - Bound
+   * - NMOS swing, written against two source currents at VGS = 0 and VDD/10, default gmin
+     - 0.0900 against 0.0900 V/dec
+     - 0.0837 against 0.0837 V/dec
+     - 5%
+   * - the same from the drain current
+     - 0.1718 V/dec, must miss
+     - not judged (PSP takes no gmin)
+     - more than 5%
+   * - NMOS I_OFF, written OffCurrent x 1 um against a ``.op`` source current at gmin 1e-15 S
+     - 2.0537e-13 against 2.0537e-13 A
+     - 2.2794e-11 against 2.2794e-11 A
+     - 1%
+   * - Gate->CapPerWidth against the AC input capacitance at 11 biases, trapezoid over the swing
+     - -6.3%
+     - +20.2%
+     - 25%
+
+The AC comparison has the loose bound because one of the 11 biases falls on the Miller peak at the
+switching point. The same deck at 101 biases came within 0.1% of the written field on both kits
+(a run of the deck outside the tests, on commit b7d680a), and 25% still catches a factor of 2.
+
+One point of each kit checks the drain junction against Magic. Extraction.Sky130Inverter and
+Sg13g2Inverter extract the kit's inv_1 with tcl/extract_inv.tcl and the kit's magicrc, read the
+area and perimeter of the output-side junctions, and compare the drain charge of the off pair at
+inv_1's widths with those junctions against the charge with W x L_diff and 2 (W + L_diff), within
+the 5% bound of the field. The sky130A layout's diffusion is 0.26 um long against the kit
+description's 0.265 um (ad 0.169 against 0.172 um2 for the NMOS), and the charges differ by
+0.73%. The ihp-sg13g2 layout's junctions equal the formula's exactly, so there the charges agree
+to the printed digits.
 
 A second deck checks R_EFF at W = 1 um at the 25 C corner of each kit: DeviceRuns tests run the
 device step at that one width and compare both written fields with VDD / I_EFF / (2 ln 2) x 1 um
@@ -412,6 +589,26 @@ otherwise. The table gives where.
      - a separately written deck, currents by hand
      - 1%
      - DeviceRuns tests
+   * - capacitance and off-state fields
+     - the devices bench's own decks at the midpoint widths and scale factors, T +/- 5 K
+     - 5%
+     - signoff [[spec]] rows on the devices bench
+   * - NMOS swing and I_OFF at W = 1 um, 25 C
+     - a separately written deck: two source currents, and a ``.op`` at gmin 1e-15 S
+     - 5% and 1%
+     - SecondDeck tests
+   * - Gate->CapPerWidth at inv_1's widths, 25 C
+     - AC input capacitance at 11 biases, integrated over the swing
+     - 25%
+     - SecondDeck.GateChargeAgainstSmallSignalCapacitance
+   * - drain junction of inv_1, 25 C
+     - the drain charge with Magic's extracted area and perimeter
+     - 5%
+     - Extraction tests
+   * - temperature swing from T +/- 5 K
+     - hand calculation on exp(-5700/T)
+     - 1%
+     - OffState.TemperatureSwingFromThePairAtFiveKelvin
    * - I_EFF to R_EFF
      - hand calculation (6492.13 ohm for 0.1 and 0.3 mA at 1.8 V)
      - 0.01 ohm
@@ -436,16 +633,6 @@ build follows them.
 
    * - Part
      - Rule
-   * - capacitance and off-state device fields
-     - Gate->CapPerWidth, Drain->CapPerWidth, and for both device types OffCurrent, MinOffCurrent,
-       SubthresholdSwing, DIBL and SubthresholdTempSwing, fitted over the spans of section 4.1 and
-       proven by the devices bench at the midpoints. Off-state fields take the source current with
-       the body tied to the source, at gmin 1e-15 or lower with a tenfold check. The temperature
-       swing is proven from runs at T - 5 K and T + 5 K.
-   * - drain capacitance
-     - Every fit and proof device already carries ad, pd, as and ps from the kit's diffusion length
-       (section 4.1); one point of each kit is to be checked against a Magic extraction of the
-       kit's inv_1.
    * - flip-flop constraints
      - A setup, hold, recovery or pulse-width point passes when Q and Q_N settle to the new state and
        hold it; a removal point passes when the old state holds with no output edge. A missing edge
