@@ -10,12 +10,16 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <unistd.h>
 
 #include "kit/error.h"
+#include "kit/kit.h"
+#include "spice/deck.h"
+#include "spice/run.h"
 
 namespace ileff::test {
 
@@ -55,6 +59,22 @@ inline std::filesystem::path scratch(const std::string& name) {
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder;
+}
+
+// Deck of tests/cases/decks at the kit's first corner, run once in its own
+// scratch folder; the log must hold every expected value
+inline spice::LogResult run_case_deck(const Kit& kit, const std::string& name,
+                                      const std::vector<std::string>& expected) {
+    const Corner& corner = kit.corners.front();
+    spice::Run deck;
+    deck.name = name;
+    deck.deck = spice::fill_template(
+        spice::read_template(std::filesystem::path(ILEFF_SOURCE_DIR) / "tests/cases/decks" / (name + ".sp")),
+        {{"models", spice::model_lines(corner)}}, name);
+    deck.rules.temperatures = {corner.temperature};
+    deck.rules.expected = expected;
+    spice::Runner runner(scratch(name), kit, 1, nullptr);
+    return runner.run({deck}).front().log;
 }
 
 }  // namespace ileff::test

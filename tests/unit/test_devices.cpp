@@ -24,6 +24,7 @@
 #include "spice/logcheck.h"
 #include "spice/netlist.h"
 #include "spice/run.h"
+#include "one_micron.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -428,25 +429,15 @@ Options run_options(const std::string& name) {
 // R_EFF at 1 um from a separately written deck against the written field
 void second_deck_matches(const std::string& kit_name) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
-    Kit kit = load_kit(source_dir / "kits", kit_name);
-    const Corner& corner = kit.corners.front();
-    ASSERT_EQ(corner.temperature, 25);
-
-    // Device step at one width
-    Options options = run_options(kit_name + "-reff");
-    options.widths = std::vector<double>{1e-6};
-    auto results = characterise_devices(kit, {&corner}, {}, options);
-    std::string text = technology_file(kit, results.front());
+    const auto& step = ileff::test::step_at_one_micron(kit_name);
+    const Kit& kit = step.kit;
+    ASSERT_EQ(kit.corners.front().temperature, 25);
+    const std::string& text = step.text;
 
     // Second deck, same models
-    spice::Run deck;
-    deck.name = "second_deck";
-    deck.deck = spice::fill_template(
-        spice::read_template(cases / "decks" / fmt::format("reff_{}.sp", kit_name)), {{"models", spice::model_lines(corner)}}, "reff deck");
-    deck.rules.temperatures = {corner.temperature};
-    deck.rules.expected = {"nmos_half_gate", "nmos_half_drain", "pmos_half_gate", "pmos_half_drain"};
-    spice::Runner runner(options.runs, kit, 1, nullptr);
-    auto values = runner.run({deck}).front().log.values;
+    auto values = ileff::test::run_case_deck(kit, "reff_" + kit_name,
+                                             {"nmos_half_gate", "nmos_half_drain", "pmos_half_gate", "pmos_half_drain"})
+                      .values;
 
     // VDD / I_EFF / (2 ln 2) times 1 um, by hand
     for (const std::string type : {"nmos", "pmos"}) {

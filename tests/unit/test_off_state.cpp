@@ -23,6 +23,7 @@
 #include "spice/logcheck.h"
 #include "spice/netlist.h"
 #include "spice/run.h"
+#include "one_micron.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
@@ -31,6 +32,8 @@ using namespace ileff::devices;
 using ileff::test::expect_error;
 using ileff::test::field;
 using ileff::test::read_text;
+using ileff::test::run_case_deck;
+using ileff::test::step_at_one_micron;
 
 namespace {
 
@@ -317,43 +320,6 @@ TEST(DeviceDecks, FailedChargeMeasureStopsTheStep) {
 
 namespace {
 
-// Step at 1 um, the inverter at inv_1 widths, and its technology file; one
-// run a kit for the tests below
-struct StepAtOneMicron {
-    Kit kit;
-    DeviceResult result;
-    std::string text;
-};
-
-const StepAtOneMicron& step_at_one_micron(const std::string& kit_name) {
-    static std::map<std::string, StepAtOneMicron> runs;
-    auto found = runs.find(kit_name);
-    if (found != runs.end()) return found->second;
-
-    StepAtOneMicron run;
-    run.kit = load_kit(source_dir / "kits", kit_name);
-    Options options;
-    options.decks = source_dir / "decks";
-    options.runs = ileff::test::scratch(kit_name + "-one-micron");
-    options.jobs = 2;
-    options.widths = std::vector<double>{1e-6};
-    run.result = characterise_devices(run.kit, {&run.kit.corners.front()}, {}, options).front();
-    run.text = technology_file(run.kit, run.result);
-    return runs.emplace(kit_name, std::move(run)).first->second;
-}
-
-spice::LogResult second_deck(const Kit& kit, const std::string& file, const std::vector<std::string>& expected) {
-    const Corner& corner = kit.corners.front();
-    spice::Run deck;
-    deck.name = file;
-    deck.deck = spice::fill_template(spice::read_template(cases / "decks" / (file + ".sp")),
-                                     {{"models", spice::model_lines(corner)}}, file);
-    deck.rules.temperatures = {corner.temperature};
-    deck.rules.expected = expected;
-    spice::Runner runner(ileff::test::scratch(file), kit, 1, nullptr);
-    return runner.run({deck}).front().log;
-}
-
 // Two-point swing of the off deck, from the source or the drain current
 double two_point_swing(const spice::LogResult& log, const std::string& current, double vdd) {
     return vdd / 10 / std::log10(log.values.at(current + "_high") / log.values.at(current + "_low"));
@@ -374,7 +340,7 @@ const std::vector<std::string> off_values{"source_low", "drain_low", "source_hig
 TEST(SecondDeck, Sky130SwingFromTheSourceNotTheDrain) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
     const auto& step = step_at_one_micron("sky130");
-    auto log = second_deck(step.kit, "off_sky130", off_values);
+    auto log = run_case_deck(step.kit, "off_sky130", off_values);
     double written = field(step.text, "Nmos->SubthresholdSwing");
     double source = two_point_swing(log, "source", step.kit.vdd);
     double drain = two_point_swing(log, "drain", step.kit.vdd);
@@ -387,7 +353,7 @@ TEST(SecondDeck, Sky130SwingFromTheSourceNotTheDrain) {
 TEST(SecondDeck, Sg13g2SwingFromTheSource) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
     const auto& step = step_at_one_micron("sg13g2");
-    auto log = second_deck(step.kit, "off_sg13g2", off_values);
+    auto log = run_case_deck(step.kit, "off_sg13g2", off_values);
     double written = field(step.text, "Nmos->SubthresholdSwing");
     double source = two_point_swing(log, "source", step.kit.vdd);
     std::cout << fmt::format("ihp-sg13g2 NMOS 1 um swing: written {:.4f}, source {:.4f} V/dec\n", written, source);
@@ -399,7 +365,7 @@ TEST(SecondDeck, OffCurrentAgainstAnOperatingPoint) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
     for (const std::string kit_name : {"sky130", "sg13g2"}) {
         const auto& step = step_at_one_micron(kit_name);
-        auto log = second_deck(step.kit, "off_" + kit_name, off_values);
+        auto log = run_case_deck(step.kit, "off_" + kit_name, off_values);
         double written = field(step.text, "Nmos->OffCurrent") * 1e-6;
         std::cout << fmt::format("{} NMOS 1 um off current: written {:.4e} A, operating point {:.4e} A\n", kit_name,
                                  written, log.values.at("off"));
@@ -415,7 +381,7 @@ TEST(SecondDeck, GateChargeAgainstSmallSignalCapacitance) {
         const auto& step = step_at_one_micron(kit_name);
         std::vector<std::string> expected;
         for (int k = 0; k <= 10; ++k) expected.push_back(fmt::format("c{}", k));
-        auto log = second_deck(step.kit, "gate_ac_" + kit_name, expected);
+        auto log = run_case_deck(step.kit, "gate_ac_" + kit_name, expected);
 
         double charge = 0, step_voltage = step.kit.vdd / 10;
         for (int k = 0; k < 10; ++k)
