@@ -55,7 +55,7 @@ TEST(OffState, SwingOfAnExponentialByHand) {
     }
     EXPECT_NEAR(subthreshold_swing(voltages, currents), 0.085, 1e-9);
 
-    // Falling current, a zero and a single point fail
+    // Falling, zero and single points
     std::vector<double> falling(currents.rbegin(), currents.rend());
     expect_error([&] { subthreshold_swing(voltages, falling); }, {"does not rise"});
     currents[3] = 0;
@@ -88,7 +88,7 @@ TEST(OffState, TemperatureSwingFromThePairAtFiveKelvin) {
     double hot_pair = temperature_swing({hot - 5, hot + 5}, {current(hot - 5), current(hot + 5)});
     EXPECT_NEAR(hot_pair / hot_local, 1, 0.01);
 
-    // The four-point fit of the step stays within 1% of the local swing
+    // Four-point fit of the step
     std::vector<double> kelvins, currents;
     for (double offset : {-20.0, -10.0, 10.0, 20.0}) {
         kelvins.push_back(kelvin + offset);
@@ -113,7 +113,7 @@ TEST(OffCurrentFit, MinimumTakesEffectBelowAWidth) {
     EXPECT_NEAR(fit.at(2e-6), 4e-13, 1e-22);
     EXPECT_TRUE(fit.fit.accepted);
 
-    // The same in the other order
+    // Other order
     std::vector<double> reversed_widths(widths.rbegin(), widths.rend()), reversed(currents.rbegin(), currents.rend());
     auto backward = fit_off_current(reversed_widths, reversed);
     EXPECT_NEAR(backward.per_width, fit.per_width, 1e-20);
@@ -206,12 +206,12 @@ TEST(CapacitanceFit, ScaleFactorsStayInsideBothSpans) {
     EXPECT_NEAR(scales.back(), 1.5, 1e-12);
     EXPECT_NEAR(scales[1] / scales[0], std::pow(3.0, 0.2), 1e-12);
 
-    // The other type decides each end
+    // Other type at each end
     scales = scale_factors(inverter, span_of(0.3e-6, 1.2e-6), span_of(1.0e-6, 5e-6));
     EXPECT_NEAR(scales.front(), 0.5, 1e-12);
     EXPECT_NEAR(scales.back(), 1.2, 1e-12);
 
-    // Spans that do not overlap at the inverter's ratio
+    // Spans without overlap
     expect_error([&] { scale_factors(inverter, span_of(0.3e-6, 0.6e-6), span_of(1.4e-6, 3e-6)); },
                  {"inv", "no span inside both"});
 }
@@ -254,7 +254,7 @@ TEST(DeviceDecks, OffDeckDeclaresItsTemperatures) {
     std::vector<double> expected{25, 5, 15, 20, 30, 35, 45};
     EXPECT_EQ(run.rules.temperatures, expected);
 
-    // The committed log passes with them and fails without
+    // Committed log with and without them
     auto log_text = read_text(cases / "logs/off_clean.out");
     EXPECT_TRUE(spice::check_log(log_text, 0, run.rules).ok());
     auto rules = run.rules;
@@ -360,7 +360,7 @@ TEST(SecondDeck, Sg13g2SwingFromTheSource) {
     EXPECT_NEAR(written / source, 1, fit_bound);
 }
 
-// One width, so the written OffCurrent x 1 um is the step's own current
+// One width, so the written OffCurrent x 1 um is the step's own measured current
 TEST(SecondDeck, OffCurrentAgainstAnOperatingPoint) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
     for (const std::string kit_name : {"sky130", "sg13g2"}) {
