@@ -55,8 +55,11 @@ found by probes after the first build.
      - high
      - Every off-state field of the step and the bench takes the source current, with the body on
        its own 0 V source so that the source meter reads I_S alone.
-     - SecondDeck.Sky130SwingFromTheSourceNotTheDrain: at 1 um the two-point swing of I_S reads
-       0.0900 V/dec, as written, and that of I_D 0.1718 V/dec, which must miss by more than 5%.
+     - SecondDeck.Sky130SwingFromTheSourceNotTheDrain: at 1 um and the default gmin the two-point
+       swing of I_S reads 0.0900 V/dec, as written, and that of I_D 0.1718 V/dec, which must miss by
+       more than 5%. At the step's gmin of 1e-15 S the two swings agree within 0.3%, so
+       DeviceDecks.Sky130DrainMeterStopsTheStep runs the step on a deck patched to the drain meter,
+       which must stop at the tenfold gmin check (D13).
    * - DR4
      - The first failed-run rule rejects bisections and temperature sweeps.
      - high
@@ -605,7 +608,8 @@ requirements of section 5 alone, with ngspice probes on both kits and runs of th
 
 P6 to P9 were found while the device step was built. D1 to D12 come from a separate reading of
 the built device step (commit c0b3b66) against the requirements and the plan alone, with runs of
-the built program and the bench for the entries marked as run.
+the built program and the bench for the entries marked as run. D13 to D21 come from a separate
+reading of its second part (commit 4d2635f) in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -724,3 +728,68 @@ the built program and the bench for the entries marked as run.
      - low
      - The row reads "+5.0% and above".
      - DeviceReport.ResidualOfExactlyFivePercentIsInTheTopRow.
+   * - D13
+     - The DR3 swing test compares a drain swing taken at the default gmin, while the step runs at
+       1e-15 S, where a drain meter reads 0.0902 against 0.0900 V/dec at 1 um (run). A step that
+       read the drain would pass it.
+     - medium
+     - DeviceDecks.Sky130DrainMeterStopsTheStep patches the step's off-state deck to the drain meter
+       and expects the tenfold gmin check to stop the step (run: 3.25e-14 against 3.09e-14 A at
+       0.42 um). DR3 and datasheet section 4 say which check guards what.
+     - DeviceDecks.Sky130DrainMeterStopsTheStep.
+   * - D14
+     - The gate-charge comparison had a 25% bound set after its +20.2% was seen, so a fault between
+       5% and 25% would pass (run: 101 biases give -0.10%).
+     - medium
+     - The test integrates the AC capacitance over 101 biases and holds it to the field's 5%. The
+       11-bias figure that the issue names is printed and stands on signoff/pending.
+     - SecondDeck.GateChargeAgainstSmallSignalCapacitance (-0.05% and -0.10%).
+   * - D15
+     - ihp-sg13g2 PMOS OffCurrent at 340 K is left out on its fit residual (5.3%) although its
+       midpoint error is 4.4%.
+     - medium
+     - None: a fit whose residual passes 5% is refused by the rule of DR2 for every field. The
+       pending row gives both errors and notes that a pair chosen for the least worst error would
+       hold 4.9% over the eleven widths.
+     - sg13g2:spec:pmos_off_current on signoff/pending.
+   * - D16
+     - The pending errors of the off current belong to the plan's two-point fit in log space, not
+       to the best that the model can do; the plan's expected ihp-sg13g2 NMOS DIBL miss does not
+       occur, because the plan's probe spanned 0.30 to 0.88 um and the cells span 0.42 to 0.77 um.
+     - low
+     - The pending rows name the fit and give the best worst error of any value pair over the
+       eleven widths (a grid search over the reports' currents). ihp-sg13g2 NMOS DIBL is written
+       (2.87% and 2.74% in the bench).
+     - signoff/pending; the devices bench.
+   * - D17
+     - OffCurrentFit.Sky130NmosCurrentsMissAtTheMidpoints only asserted a miss past 5%, which any
+       fit of that table shows, and never wrote the file.
+     - medium
+     - The test pins the worst midpoint error (42.10%) and residual (66.46%) and checks that the
+       technology file leaves both fields out and names them.
+     - OffCurrentFit.Sky130NmosCurrentsMissAtTheMidpoints.
+   * - D18
+     - The off-state log check accepted any declared temperature at any analysis, so the gate sweep
+       could run at T + 20 K unnoticed.
+     - low
+     - The log rules take the order of the analysis temperatures, and the off-state deck gives it.
+     - CheckLog.AnalysesMustFollowTheDeclaredSequence; DeviceDecks.OffDeckDeclaresItsTemperatures
+       (the half-drain point moved to 45 C fails).
+   * - D19
+     - OffCurrentFit.UnequalErrorsPickTheWorstInBothOrders kept the worst point in the middle,
+       where reversing the order does not move it.
+     - low
+     - The worst point is the widest, index 2 forward and 0 backward.
+     - OffCurrentFit.UnequalErrorsPickTheWorstInBothOrders.
+   * - D20
+     - The report's gmin note appeared only at a change of exactly zero and did not name the PSP
+       models; the datasheet called the minimum off current a mean of widths.
+     - low
+     - The note is printed on every off-state table; the datasheet gives the geometric mean of the
+       currents below the split.
+     - devices_report.txt of each corner; datasheet section 4.1.
+   * - D21
+     - The datasheet's run times came from a run before this part (device step 17 s and 1 s).
+     - low
+     - Section 5 gives the closing ``.ci/run`` of this part.
+     - Datasheet section 5.

@@ -219,8 +219,9 @@ VDD.
    * - Nmos->OffCurrent, Nmos->MinOffCurrent (and Pmos)
      - I_OFF = I_S at VDS = VDD and VGS = 0, body tied to the source, at gmin 1e-15 S;
        model max(OffCurrent x W, MinOffCurrent) (A/m and A)
-     - least squares of the logarithmic error over the six fit widths, the minimum taken as the
-       mean of the widths below the split that fits best
+     - two-point fit in log space over the six fit widths: the narrowest widths up to a split take
+       the geometric mean of their currents as the minimum, the rest set OffCurrent, and the split
+       with the least squared logarithmic error is kept
    * - Nmos->SubthresholdSwing (and Pmos)
      - 1 / slope of the least-squares line of log10 I_S against VGS from 0 to VDD/10 in
        11 steps at VDS = VDD (V/dec)
@@ -272,15 +273,18 @@ which no fit uses.
 
 The off-state deck of a kit, corner and type follows the same width loop. Every terminal of its
 device has its own source, so the source meter reads I_S alone. The drain current of a sky130A
-NMOS at VGS = 0 is mostly gmin current into the body (DR3), and a swing read from it is 0.172 V/dec
-where the source gives 0.090 V/dec at 1 um. The deck runs at gmin 1e-15 S and abstol 1e-18 A,
-because at the default abstol of 1e-12 A one ihp-sg13g2 sweep point settled 4.3% away from the
-solution. It runs each width again at gmin 1e-16 S, and the step stops when I_OFF moves by more
-than 1%. The source junction sits at 0 V, where gmin carries no current, and the ihp-sg13g2 PSP
-models take no gmin, so on these decks the check guards against a current read at another
-terminal. The deck sets its temperatures with ``option temp`` after each operating point and
-declares T and T - 20, -10, -5, +5, +10 and +20 K to the log check, which fails an analysis at any
-other temperature.
+NMOS at VGS = 0 is mostly gmin current into the body at ngspice's default gmin of 1e-12 S (DR3),
+and a swing read from it there is 0.172 V/dec where the source gives 0.090 V/dec at 1 um. The deck
+runs at gmin 1e-15 S and abstol 1e-18 A, because at the default abstol of 1e-12 A one ihp-sg13g2
+sweep point settled 4.3% away from the solution. At that gmin the drain swing comes within 0.3% of
+the source's, so the swing alone cannot tell the two currents apart. The deck therefore runs each
+width again at gmin 1e-16 S, and the step stops when I_OFF moves by more than 1%. A deck that reads
+the sky130A drain stops there (3.25e-14 A against 3.09e-14 A at 0.42 um). The source junction sits
+at 0 V, where gmin carries next to no current, and the ihp-sg13g2 PSP models take no gmin, so the
+source current moved by at most 0.019% on every corner. The deck sets its temperatures with
+``option temp`` after each operating point. The log check is given the order of its analyses (T
+for the gate sweep, the half-drain point and the gmin point, then T - 20, -10, -5, +5, +10 and
++20 K), and fails an analysis at any other temperature or out of that order.
 
 The charge deck of a corner holds an unloaded inverter and an off pair, both at the P/N ratio of
 the kit's inv_1 (sky130A 0.65 and 1.0 um, ihp-sg13g2 0.74 and 1.12 um), and scales both widths
@@ -427,7 +431,9 @@ slowly than width and miss by 6.6% to 7.6%, except the PMOS at 340 K, whose midp
 4.4% but whose fit residual at 1.12 um is 5.3%. A least-squares fit on relative error instead of
 the logarithmic one, computed from the currents of the committed reports outside the step,
 passes none of them either (worst midpoint
-errors 4.5% to 37.8%, fit residuals 5.1% to 44.7%). The sky130A PMOS DIBL runs from 0.0235 at
+errors 4.5% to 37.8%, fit residuals 5.1% to 44.7%). A grid search over every value pair on the
+same currents finds none within 5% at all eleven widths, except for the ihp-sg13g2 PMOS at 340 K
+(4.9%), which the fit residual of the plan's fit leaves out. The sky130A PMOS DIBL runs from 0.0235 at
 0.42 um to 0.0329 at 1.0 um at 25 C, so one value misses by 13.4% and 14.6% at the midpoints
 (DR13). The sky130A PMOS off current is not even monotonic in width (2.36e-15 A at 0.42 um,
 5.85e-15 A at 0.59 um, 4.57e-15 A at 1.0 um). Each
@@ -457,14 +463,23 @@ gate_ac_KIT.sp). The table gives the results.
      - 2.0537e-13 against 2.0537e-13 A
      - 2.2794e-11 against 2.2794e-11 A
      - 1%
-   * - Gate->CapPerWidth against the AC input capacitance at 11 biases, trapezoid over the swing
+   * - Gate->CapPerWidth against the AC input capacitance at 101 biases, trapezoid over the swing
+     - -0.05%
+     - -0.10%
+     - 5%
+   * - the same at the 11 biases of every tenth point, printed only
      - -6.3%
      - +20.2%
-     - 25%
+     - 5%, missed
 
-The AC comparison has the loose bound because one of the 11 biases falls on the Miller peak at the
-switching point. The same deck at 101 biases came within 0.1% of the written field on both kits
-(a run of the deck outside the tests, on commit b7d680a), and 25% still catches a factor of 2.
+At 11 biases one bias falls on the Miller peak at the switching point, where the input capacitance
+of the unloaded ihp-sg13g2 inverter reaches 19.6 fF against 2.8 fF elsewhere, and the trapezoid
+misses. The 11-bias comparison therefore stands on signoff/pending, and the test judges the
+101-bias integral.
+
+The swing row cannot catch a step that reads the drain at its own gmin of 1e-15 S, where the two
+swings agree within 0.3%. DeviceDecks.Sky130DrainMeterStopsTheStep runs the step on an off-state
+deck patched to the drain meter, which must stop at the tenfold gmin check.
 
 One point of each kit checks the drain junction against Magic. Extraction.Sky130Inverter and
 Sg13g2Inverter extract the kit's inv_1 with tcl/extract_inv.tcl and the kit's magicrc, read the
@@ -598,9 +613,13 @@ otherwise. The table gives where.
      - 5% and 1%
      - SecondDeck tests
    * - Gate->CapPerWidth at inv_1's widths, 25 C
-     - AC input capacitance at 11 biases, integrated over the swing
-     - 25%
+     - AC input capacitance at 101 biases, integrated over the swing
+     - 5%
      - SecondDeck.GateChargeAgainstSmallSignalCapacitance
+   * - off current read at the drain instead of the source
+     - the step's own tenfold gmin check
+     - 1%
+     - DeviceDecks.Sky130DrainMeterStopsTheStep
    * - drain junction of inv_1, 25 C
      - the drain charge with Magic's extracted area and perimeter
      - 5%

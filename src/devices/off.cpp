@@ -65,10 +65,13 @@ spice::Run off_run(const Kit& kit, const Corner& corner, Polarity polarity, cons
         "device_off.sp");
     check_junctions(kit, run.deck, run_name);
 
-    // Every width, current and temperature expected once
+    // Every width, current and temperature expected once; the sweep, the
+    // half-drain and the gmin points must run at the corner itself
     run.rules.temperatures = {corner.temperature};
     for (double offset : temperature_offsets) run.rules.temperatures.push_back(corner.temperature + offset);
     for (std::size_t i = 1; i <= widths.size(); ++i) {
+        run.rules.sequence.insert(run.rules.sequence.end(), 3, corner.temperature);
+        for (double offset : temperature_offsets) run.rules.sequence.push_back(corner.temperature + offset);
         for (int k = 0; k < gate_points; ++k) run.rules.expected.push_back(fmt::format("s{}_{}", k, i));
         run.rules.expected.push_back(fmt::format("h_{}", i));
         run.rules.expected.push_back(fmt::format("g_{}", i));

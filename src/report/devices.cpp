@@ -162,12 +162,11 @@ std::string device_fits(const Kit& kit, const devices::DeviceResult& result) {
         }
         out += "  The model column is max(OffCurrent x W, MinOffCurrent). At the midpoints TS is\n"
                "  checked against the pair at T - 5 K and T + 5 K.\n";
-        out += fmt::format("  Largest change of I_OFF at gmin 1e-16 S: {:.3f}%{}\n", 100 * device.gmin_change,
-                           device.gmin_change == 0
-                               ? ". The source junction sits at 0 V, where gmin carries no current, so this\n"
-                                 "  check can fail only for a current read at another terminal of a model that\n"
-                                 "  uses gmin"
-                               : "");
+        out += fmt::format("  Largest change of I_OFF at gmin 1e-16 S: {:.3f}%, against 1%\n",
+                           100 * device.gmin_change);
+        out += "  The source junction sits at 0 V, where gmin carries next to no current, and PSP\n"
+               "  models (ihp-sg13g2) take no gmin at all, so this check can fail only for a current\n"
+               "  read at another terminal of a model that uses gmin.\n";
 
         for (const auto& [name, fit, value] :
              {std::tuple<std::string, const devices::Fit*, std::string>{

@@ -244,6 +244,15 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
                 fault(number, "analysis line with a garbled temperature", line);
                 continue;
             }
+            if (!rules.sequence.empty()) {
+                std::size_t at = result.analyses - 1;
+                if (at >= rules.sequence.size())
+                    fault(number, fmt::format("analysis {} where the deck runs {}", result.analyses,
+                                              rules.sequence.size()), line);
+                else if (std::abs(value - rules.sequence[at]) > temperature_tolerance)
+                    fault(number, fmt::format("analysis {} at {} C where the deck runs it at {} C", result.analyses,
+                                              value, rules.sequence[at]), line);
+            }
             bool known = false;
             for (double allowed : rules.temperatures)
                 known = known || std::abs(value - allowed) <= temperature_tolerance;
@@ -282,9 +291,12 @@ LogResult check_log(const std::string& log, int exit_code, const LogRules& rules
             fault(number, fmt::format("ngspice reports {}", *kind), line);
     }
 
-    // No analysis or missing results
+    // No analysis, too few, or missing results
     if (!empty && result.analyses == 0)
         result.faults.push_back("log holds no analysis (no \"Doing analysis at TEMP\" line)");
+    if (!rules.sequence.empty() && result.analyses > 0 && std::size_t(result.analyses) < rules.sequence.size())
+        result.faults.push_back(
+            fmt::format("log holds {} analyses where the deck runs {}", result.analyses, rules.sequence.size()));
 
     for (const std::string& name : rules.expected)
         if (!printed.count(name))

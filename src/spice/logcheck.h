@@ -15,6 +15,7 @@ struct LogRules {
     std::set<std::string> may_fail;     // measures whose failure reads "not captured"
     std::vector<double> temperatures;   // analysis temperatures in C
     std::vector<std::string> expected;  // result names that must be printed
+    std::vector<double> sequence;       // when given, every analysis temperature in order (C)
 };
 
 struct LogResult {

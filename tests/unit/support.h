@@ -7,6 +7,7 @@
 #include <fstream>
 #include <cmath>
 #include <initializer_list>
+#include <map>
 #include <regex>
 #include <sstream>
 #include <string>
@@ -64,13 +65,15 @@ inline std::filesystem::path scratch(const std::string& name) {
 // Deck of tests/cases/decks at the kit's first corner, run once in its own
 // scratch folder; the log must hold every expected value
 inline spice::LogResult run_case_deck(const Kit& kit, const std::string& name,
-                                      const std::vector<std::string>& expected) {
+                                      const std::vector<std::string>& expected,
+                                      std::map<std::string, std::string> values = {}) {
     const Corner& corner = kit.corners.front();
+    values["models"] = spice::model_lines(corner);
     spice::Run deck;
     deck.name = name;
     deck.deck = spice::fill_template(
         spice::read_template(std::filesystem::path(ILEFF_SOURCE_DIR) / "tests/cases/decks" / (name + ".sp")),
-        {{"models", spice::model_lines(corner)}}, name);
+        values, name);
     deck.rules.temperatures = {corner.temperature};
     deck.rules.expected = expected;
     spice::Runner runner(scratch(name), kit, 1, nullptr);

@@ -313,6 +313,25 @@ TEST(CheckLog, InfiniteValuesFail) {
     EXPECT_EQ(count_with(result, "is not a finite number"), 4);
 }
 
+TEST(CheckLog, AnalysesMustFollowTheDeclaredSequence) {
+    LogRules rules = rc_rules();
+    rules.temperatures = {25.0, 30.0};
+    std::string log = insert_after(read_log("rc_clean.out"), "ileff: qb",
+                                   "Doing analysis at TEMP = 30.000000 and TNOM = 27.000000\n");
+    rules.sequence = {25.0, 30.0};
+    EXPECT_TRUE(check_log(log, 0, rules).ok()) << listing(check_log(log, 0, rules));
+
+    // Swapped, one short and one over
+    rules.sequence = {30.0, 25.0};
+    LogResult swapped = check_log(log, 0, rules);
+    EXPECT_EQ(count_with(swapped, "analysis 1 at 25 C where the deck runs it at 30 C"), 1) << listing(swapped);
+    EXPECT_EQ(count_with(swapped, "analysis 2 at 30 C where the deck runs it at 25 C"), 1) << listing(swapped);
+    rules.sequence = {25.0, 30.0, 30.0};
+    EXPECT_EQ(count_with(check_log(log, 0, rules), "log holds 2 analyses where the deck runs 3"), 1);
+    rules.sequence = {25.0};
+    EXPECT_EQ(count_with(check_log(log, 0, rules), "analysis 2 where the deck runs 1"), 1);
+}
+
 TEST(CheckLog, MeasureWindowThatIsNotANumberFails) {
     std::string log = insert_after(read_log("rc_clean.out"), "ileff: qb",
                                    "gate_charge         =  0.00000e+00 from=  nan to=  2.10000e-09\n"

@@ -130,14 +130,14 @@ TEST(OffCurrentFit, MinimumTakesNoEffect) {
 }
 
 TEST(OffCurrentFit, UnequalErrorsPickTheWorstInBothOrders) {
-    // 3e-7 A/m with errors of +2%, -6% and +1%
+    // 3e-7 A/m with errors of +2%, +1% and -6%, the worst at the widest
     std::vector<double> widths{0.42e-6, 0.5e-6, 0.65e-6};
-    std::vector<double> currents{0.42e-6 * 3e-7 * 1.02, 0.5e-6 * 3e-7 * 0.94, 0.65e-6 * 3e-7 * 1.01};
+    std::vector<double> currents{0.42e-6 * 3e-7 * 1.02, 0.5e-6 * 3e-7 * 1.01, 0.65e-6 * 3e-7 * 0.94};
     auto fit = fit_off_current(widths, currents);
-    EXPECT_EQ(fit.fit.worst, 1u);
+    EXPECT_EQ(fit.fit.worst, 2u);
     EXPECT_GT(fit.fit.worst_residual(), 0.03);
     auto backward = fit_off_current({widths[2], widths[1], widths[0]}, {currents[2], currents[1], currents[0]});
-    EXPECT_EQ(backward.fit.worst, 1u);
+    EXPECT_EQ(backward.fit.worst, 0u);
     EXPECT_NEAR(backward.fit.worst_residual(), fit.fit.worst_residual(), 1e-12);
 }
 
@@ -162,8 +162,27 @@ TEST(OffCurrentFit, Sky130NmosCurrentsMissAtTheMidpoints) {
     for (std::size_t i = 0; i < middle_widths.size(); ++i)
         fit.fit.checks.push_back(fit.at(middle_widths[i]) / middle_currents[i] - 1);
     judge(fit.fit);
-    EXPECT_GT(std::abs(fit.fit.worst_check_error()), 0.05);
+    EXPECT_NEAR(fit.fit.worst_check_error(), 0.4210, 0.0001);
+    EXPECT_NEAR(fit.fit.worst_residual(), 0.6646, 0.0001);
     EXPECT_FALSE(fit.fit.accepted);
+
+    // Left out of the file and named there
+    Kit kit = load_kit(source_dir / "kits", "sky130");
+    DeviceResult result;
+    result.corner = &kit.corners.front();
+    for (Polarity polarity : {Polarity::nmos, Polarity::pmos}) {
+        DeviceFits device;
+        device.polarity = polarity;
+        device.off_current = fit;
+        result.devices.push_back(device);
+    }
+    std::string text = technology_file(kit, result);
+    EXPECT_TRUE(std::isnan(field(text, "Nmos->OffCurrent"))) << text;
+    EXPECT_TRUE(std::isnan(field(text, "Nmos->MinOffCurrent"))) << text;
+    EXPECT_NE(text.find("# Nmos->OffCurrent and MinOffCurrent are left out: worst fit residual 66.5% and worst "
+                        "midpoint error 42.1%, against 5%"),
+              std::string::npos)
+        << text;
 }
 
 TEST(OffCurrentFit, GarbledInputFails) {
@@ -259,9 +278,20 @@ TEST(DeviceDecks, OffDeckDeclaresItsTemperatures) {
     EXPECT_TRUE(spice::check_log(log_text, 0, run.rules).ok());
     auto rules = run.rules;
     rules.temperatures = {25};
+    rules.sequence.clear();
     auto log = spice::check_log(log_text, 0, rules);
     ASSERT_FALSE(log.ok());
     EXPECT_NE(log.faults.front().find("temperature"), std::string::npos) << log.faults.front();
+
+    // Half-drain point of the first width at T + 20 K, a declared temperature in the wrong place
+    std::string moved = log_text;
+    std::string second = "Doing analysis at TEMP = 25.000000";
+    auto at = moved.find(second, moved.find(second) + 1);
+    moved.replace(at, second.size(), "Doing analysis at TEMP = 45.000000");
+    log = spice::check_log(moved, 0, run.rules);
+    ASSERT_EQ(log.faults.size(), 1u);
+    EXPECT_NE(log.faults.front().find("analysis 2 at 45 C where the deck runs it at 25 C"), std::string::npos)
+        << log.faults.front();
 }
 
 // DR15: the off current at the tenfold lower gmin must stay within 1%, on
@@ -289,6 +319,32 @@ TEST(DeviceDecks, OffCurrentThatMovesWithGminFails) {
         expect_error([&] { read_with(line, 1.0101); }, {"tenfold lower gmin", "more than 1%"});
         expect_error([&] { read_with(line, 0.9899); }, {"tenfold lower gmin"});
     }
+}
+
+// DR3 at the step's own gmin: a deck that reads the drain instead of the
+// source gives a swing within 0.3% of the source's at gmin 1e-15, so the swing
+// cannot tell them apart, and the tenfold gmin check must stop the step
+TEST(DeviceDecks, Sky130DrainMeterStopsTheStep) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    Kit kit = load_kit(source_dir / "kits", "sky130");
+    fs::path decks = ileff::test::scratch("drain-meter-decks");
+    for (const char* name : {"device_drive.sp", "device_off.sp", "device_cap.sp"})
+        fs::copy_file(source_dir / "decks" / name, decks / name);
+    std::string text = read_text(decks / "device_off.sp");
+    std::string meter = "abs(i(vsource))";
+    int replaced = 0;
+    for (auto at = text.find(meter); at != std::string::npos; at = text.find(meter), ++replaced)
+        text.replace(at, meter.size(), "abs(i(vdrain))");
+    ASSERT_EQ(replaced, 3);
+    std::ofstream(decks / "device_off.sp") << text;
+
+    Options options;
+    options.decks = decks;
+    options.runs = ileff::test::scratch("drain-meter-runs");
+    options.jobs = 2;
+    options.widths = std::vector<double>{0.42e-6};
+    expect_error([&] { characterise_devices(kit, {&kit.corners.front()}, {}, options); },
+                 {"devices/nmos_off", "tenfold lower gmin"});
 }
 
 // A charge measure that starts after the transient ends fails, and the step stops
@@ -324,11 +380,6 @@ namespace {
 double two_point_swing(const spice::LogResult& log, const std::string& current, double vdd) {
     return vdd / 10 / std::log10(log.values.at(current + "_high") / log.values.at(current + "_low"));
 }
-
-// The 11-bias trapezoid reads +20.2% on ihp-sg13g2 and -6.3% on sky130A
-// because one bias falls on the Miller peak; the same deck at 101 biases came
-// within 0.1% of the written field on both kits. 25% still catches a factor of 2.
-constexpr double small_signal_bound = 0.25;
 
 const std::vector<std::string> off_values{"source_low", "drain_low", "source_high", "drain_high", "off"};
 
@@ -374,24 +425,38 @@ TEST(SecondDeck, OffCurrentAgainstAnOperatingPoint) {
 }
 
 // Gate charge of the step's transient against the small-signal input
-// capacitance integrated over the swing by the trapezoid rule
+// capacitance at 101 biases, integrated over the swing by the trapezoid rule.
+// The 11 biases of every tenth point sample the Miller peak at the switching
+// point too coarsely and are printed only.
 TEST(SecondDeck, GateChargeAgainstSmallSignalCapacitance) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    constexpr int steps = 100;
     for (const std::string kit_name : {"sky130", "sg13g2"}) {
         const auto& step = step_at_one_micron(kit_name);
+        const Kit& kit = step.kit;
+        std::string biases;
         std::vector<std::string> expected;
-        for (int k = 0; k <= 10; ++k) expected.push_back(fmt::format("c{}", k));
-        auto log = run_case_deck(step.kit, "gate_ac_" + kit_name, expected);
+        for (int k = 0; k <= steps; ++k) {
+            biases += " " + spice::spice_number(kit.vdd * k / steps);
+            expected.push_back(fmt::format("c{}", k));
+        }
+        auto log = ileff::test::run_case_deck(kit, "gate_ac_" + kit_name, expected, {{"biases", biases}});
 
-        double charge = 0, step_voltage = step.kit.vdd / 10;
-        for (int k = 0; k < 10; ++k)
-            charge += (log.values.at(fmt::format("c{}", k)) + log.values.at(fmt::format("c{}", k + 1))) / 2 *
-                      step_voltage;
-        const Inverter& inverter = step.result.capacitance.inverter;
-        double small_signal = charge / step.kit.vdd / (inverter.nmos_width + inverter.pmos_width);
+        // Trapezoid over every point and over every tenth
+        auto integral = [&](int stride) {
+            double charge = 0, step_voltage = kit.vdd * stride / steps;
+            for (int k = 0; k < steps; k += stride)
+                charge += (log.values.at(fmt::format("c{}", k)) + log.values.at(fmt::format("c{}", k + stride))) / 2 *
+                          step_voltage;
+            const Inverter& inverter = step.result.capacitance.inverter;
+            return charge / kit.vdd / (inverter.nmos_width + inverter.pmos_width);
+        };
         double written = field(step.text, "Gate->CapPerWidth");
-        std::cout << fmt::format("{} gate capacitance: written {:.4e} F/m, small-signal {:.4e} F/m ({:+.1f}%)\n",
-                                 kit_name, written, small_signal, 100 * (small_signal / written - 1));
-        EXPECT_NEAR(small_signal / written, 1, small_signal_bound) << kit_name;
+        double fine = integral(1), coarse = integral(10);
+        std::cout << fmt::format("{} gate capacitance: written {:.4e} F/m, small-signal {:.4e} F/m at 101 biases "
+                                 "({:+.2f}%), {:.4e} F/m at 11 ({:+.1f}%)\n",
+                                 kit_name, written, fine, 100 * (fine / written - 1), coarse,
+                                 100 * (coarse / written - 1));
+        EXPECT_NEAR(fine / written, 1, fit_bound) << kit_name;
     }
 }

@@ -1,5 +1,5 @@
 * ileff second deck: ihp-sg13g2 small-signal input capacitance of an inverter of inv_1 widths, typical 25 C
-* written apart from the device step; output unloaded, 100 MHz, eleven input biases across the swing
+* written apart from the device step; output unloaded, 100 MHz, input biases across the swing
 
 {{models}}
 
@@ -13,7 +13,7 @@ XMP out in vdd vdd sg13_lv_pmos w=1.12e-6 l=0.13e-6 ng=1 ad=0.3808e-12 as=0.3808
 .control
 set num_threads=1
 set index = 0
-foreach bias 0 0.12 0.24 0.36 0.48 0.6 0.72 0.84 0.96 1.08 1.2
+foreach bias {{biases}}
   alter vin dc = $bias
   ac lin 1 100meg 100meg
   let capacitance = abs(imag(i(vin))) / (2 * pi * 100e6)

@@ -1,5 +1,5 @@
 * ileff second deck: sky130A small-signal input capacitance of an inverter of inv_1 widths, tt 25 C
-* written apart from the device step; output unloaded, 100 MHz, eleven input biases across the swing
+* written apart from the device step; output unloaded, 100 MHz, input biases across the swing
 
 {{models}}
 
@@ -13,7 +13,7 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.265 as=0.265 pd=2
 .control
 set num_threads=1
 set index = 0
-foreach bias 0 0.18 0.36 0.54 0.72 0.9 1.08 1.26 1.44 1.62 1.8
+foreach bias {{biases}}
   alter vin dc = $bias
   ac lin 1 100meg 100meg
   let capacitance = abs(imag(i(vin))) / (2 * pi * 100e6)
