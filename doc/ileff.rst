@@ -312,11 +312,11 @@ cancel against the same fault in the proof. The stack prediction takes the measu
 at the same width, so the stack row judges the ratio alone. Each figure is the worst relative
 error over its points, and the locked rows hold each to 5%.
 
-The table gives each written field with its worst proof error in parentheses. The values are
-those of the technology files committed at commit 875e59e, which ``make devices`` wrote again byte
-for byte in the ``.ci/run`` of section 5, and the errors come from the devices bench of that run's
-``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``. Every drive field is
-written at every corner, and none was left out.
+The table gives each drive field with its worst proof error in parentheses. The values have not
+changed since commit 875e59e, ``make devices`` wrote the files again byte for byte in the
+``.ci/run`` of section 5, and the errors come from the devices bench of that run's ``signoff run
+signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``. Every drive field is written at
+every corner, and none was left out.
 
 .. list-table::
    :header-rows: 1
@@ -361,9 +361,9 @@ prints no figure, and its row stands on signoff/pending with the step's midpoint
 
 The table gives each capacitance and off-state field with its worst proof error in parentheses,
 or the step's worst midpoint error where the field is left out. The values are those of the
-technology files committed at commit 7a8ac35, and the errors come from ``signoff run
-signoff/KIT.toml --only spec`` on that commit. OffCurrent and MinOffCurrent are written or left
-out together.
+technology files committed at commit 7a8ac35, which the ``.ci/run`` of section 5 wrote again byte
+for byte, and the errors come from the devices bench of that run. OffCurrent and MinOffCurrent are
+written or left out together.
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +503,7 @@ of section 5 it read 40.9% at tt_025C_1v80.
 5 Results
 =========
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 875e59e, under
+The figures below come from one run of ``.ci/run`` on a clean clone of commit dd124fa, under
 ``taskset -c 0,1`` with HOME set to an empty folder. Its ``make test`` ran the unit tests, wrote the
 technology files of both kits (``make devices``), characterised the CI sample (``make sample``) and
 ran ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on them. The
@@ -524,7 +524,7 @@ sign-off bound of 5% or 2 ps, with both verdicts. The device proof errors are in
      - Verdict
    * - sky130A
      - 6.27% of 8108 entries (buf_1 furthest, 12.2%)
-     - 1.29% (3.28 ps), inv_1 rise delay between points at 340 K
+     - 1.30% (3.3 ps), inv_1 rise delay between points at 340 K
      - 200 of 200 passed
      - SIGNOFF OPEN
    * - ihp-sg13g2
@@ -533,24 +533,27 @@ sign-off bound of 5% or 2 ps, with both verdicts. The device proof errors are in
      - 201 of 201 passed
      - SIGNOFF OPEN
 
-Both verdicts are OPEN because every cell, field and row not built yet stands on signoff/pending;
-the 340 K corners have no kit tables to compare. The characterisation reports beside each Liberty
-give decks, transients, final grids and the worst between-point error of every cell. After three
-passes sg13g2_a21oi_1 at 25 C keeps five points past the split limit of 2.5% and 1 ps (worst 2.74%,
-4.61 ps) and sg13g2_inv_1 keeps two at 25 C and three at 340 K (worst 3.08%, 2.10 ps); all lie
-within the sign-off bound, so the cells are written.
+Both verdicts are OPEN because every cell, field and row not built yet, and every field left out,
+stands on signoff/pending; the 340 K corners have no kit tables to compare. The characterisation
+reports beside each Liberty give decks, transients, final grids and the worst between-point error
+of every cell. After three passes sg13g2_a21oi_1 at 25 C keeps five points past the split limit of
+2.5% and 1 ps (worst 2.74%, 4.61 ps) and sg13g2_inv_1 keeps two at 25 C and three at 340 K (worst
+3.08%, 2.10 ps); all lie within the sign-off bound, so the cells are written. The planted fault
+``dropped_2ln2`` read 40.9% on nmos_eff_res_width at tt_025C_1v80 and was caught.
 
-That ``.ci/run`` took 17 min 51 s in all. ``make test`` took 1070 s, of which the unit tests took
-90 s, the device step 17 s for sky130A and 1 s for ihp-sg13g2, and the sample characterisation 332 s
-for sky130A and 359 s for ihp-sg13g2, both corners at once. The planted fault took 79 s of the
-sky130A sign-off, with its fresh build of ``ileff``. The Debian packages were installed already, so
-the run does not include their download. The Liberty files written were byte for byte equal to the
-committed sample, and so were the technology files.
+That ``.ci/run`` took 30 min 25 s in all. ``make test`` took 1824 s, of which the 367 unit tests
+took 271 s, the device step 60 s for sky130A and 7 s for ihp-sg13g2, and the sample
+characterisation 510 s for sky130A and 490 s for ihp-sg13g2, both corners at once. The planted
+fault took 185 s of the sky130A sign-off, with its fresh build of ``ileff``. ``make models JOBS=2``
+ran at the same time on cores 2 and 3, so the machine was not otherwise idle. The Debian
+packages were installed already, so the run does not include their download. The Liberty files
+written were byte for byte equal to the committed sample, and so were the technology files.
 
-``make models JOBS=2``, the main job, was last timed on commit 815873d, before the device step: it
-took 13 min 30 s and wrote the four libraries byte for byte equal to the committed sample, since the
-full lists equal the CI lists for now. ``signoff run signoff/KIT.toml -D set=full`` on both kits
-then gave SIGNOFF OPEN with the same medians (6.27% and 4.01%) and every arcs item passed.
+``make models JOBS=2``, the main job, ran on commit dd124fa under ``taskset -c 2,3`` beside that
+``.ci/run`` and took 18 min 45 s. It wrote the technology files and the four libraries byte for
+byte equal to the committed ones, since the full lists equal the CI lists for now.
+``signoff run signoff/KIT.toml -D set=full`` on those libraries then gave SIGNOFF OPEN on both kits
+with the same medians (6.27% and 4.01%), every arcs item passed and ``dropped_2ln2`` caught.
 
 6 Verification
 ==============

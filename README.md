@@ -23,6 +23,7 @@ The project needs these tools on PATH and the kits under `$PDK_ROOT`.
 |---|---|
 | ngspice | every simulation, one process at a time a worker |
 | yosys | mapping test of each written Liberty |
+| magic | extraction of each kit's inv_1 for the drain-junction test |
 | sta (OpenSTA) | read by `signoff` for the Liberty check |
 | signoff | the project's sign-off (section 3); its last line is the verdict, and only SIGNOFF PASS is signed off |
 | python3 (3.11 or later) | the devices bench that the sign-off runs (src/devices/proof_bench.py) |
@@ -34,7 +35,7 @@ The project needs these tools on PATH and the kits under `$PDK_ROOT`.
 
 ## 4 Status
 
-The drive fields of the device step and the combinational characteriser are built. Each kit and corner has a committed technology file under models/ (EffResWidth, EffResStackRatio and CharacterizedTemperature of both device types) with its fit report. The table gives the cells of the CI sample, committed beside them with a short report each.
+The device step and the combinational characteriser are built. Each kit and corner has a committed technology file under models/ with its fit report: Gate and Drain CapPerWidth, and for both device types EffResWidth, EffResStackRatio, OffCurrent with MinOffCurrent, SubthresholdSwing, DIBL, SubthresholdTempSwing and CharacterizedTemperature. A field whose proof misses is left out and named in the file, and stands on signoff/pending with its error (the off currents of both kits and the sky130A PMOS DIBL). The table gives the cells of the CI sample, committed beside them with a short report each.
 
 | kit | cells | corners |
 |---|---|---|
