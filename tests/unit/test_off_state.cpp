@@ -321,53 +321,49 @@ TEST(DeviceDecks, OffCurrentThatMovesWithGminFails) {
     }
 }
 
+namespace {
+
+// Step at one width on a copy of the deck templates in which every from in
+// file is replaced by to; the step must stop with every piece in its error
+void expect_patched_step_fails(const std::string& kit_name, const std::string& file, const std::string& from,
+                               const std::string& to, int count, double width,
+                               std::initializer_list<std::string> pieces) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    Kit kit = load_kit(source_dir / "kits", kit_name);
+    fs::path decks = ileff::test::scratch("patched-decks-" + kit_name);
+    for (const char* name : {"device_drive.sp", "device_off.sp", "device_cap.sp"})
+        fs::copy_file(source_dir / "decks" / name, decks / name);
+    std::string text = read_text(decks / file);
+    int replaced = 0;
+    for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()), ++replaced)
+        text.replace(at, from.size(), to);
+    ASSERT_EQ(replaced, count) << from;
+    std::ofstream(decks / file) << text;
+
+    Options options;
+    options.decks = decks;
+    options.runs = ileff::test::scratch("patched-runs-" + kit_name);
+    options.jobs = 2;
+    options.widths = std::vector<double>{width};
+    expect_error([&] { characterise_devices(kit, {&kit.corners.front()}, {}, options); }, pieces);
+}
+
+}  // namespace
+
 // DR3 at the step's own gmin: a deck that reads the drain instead of the
 // source gives a swing within 0.3% of the source's at gmin 1e-15, so the swing
 // cannot tell them apart, and the tenfold gmin check must stop the step
 TEST(DeviceDecks, Sky130DrainMeterStopsTheStep) {
-    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
-    Kit kit = load_kit(source_dir / "kits", "sky130");
-    fs::path decks = ileff::test::scratch("drain-meter-decks");
-    for (const char* name : {"device_drive.sp", "device_off.sp", "device_cap.sp"})
-        fs::copy_file(source_dir / "decks" / name, decks / name);
-    std::string text = read_text(decks / "device_off.sp");
-    std::string meter = "abs(i(vsource))";
-    int replaced = 0;
-    for (auto at = text.find(meter); at != std::string::npos; at = text.find(meter), ++replaced)
-        text.replace(at, meter.size(), "abs(i(vdrain))");
-    ASSERT_EQ(replaced, 3);
-    std::ofstream(decks / "device_off.sp") << text;
-
-    Options options;
-    options.decks = decks;
-    options.runs = ileff::test::scratch("drain-meter-runs");
-    options.jobs = 2;
-    options.widths = std::vector<double>{0.42e-6};
-    expect_error([&] { characterise_devices(kit, {&kit.corners.front()}, {}, options); },
-                 {"devices/nmos_off", "tenfold lower gmin"});
+    expect_patched_step_fails("sky130", "device_off.sp", "abs(i(vsource))", "abs(i(vdrain))", 3, 0.42e-6,
+                              {"devices/nmos_off", "tenfold lower gmin"});
 }
 
-// A charge measure that starts after the transient ends fails, and the step stops
-// with the run folder named
+// A charge measure that starts after the transient ends fails, and the step
+// stops with the run folder named
 TEST(DeviceDecks, FailedChargeMeasureStopsTheStep) {
-    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
-    Kit kit = load_kit(source_dir / "kits", "sg13g2");
-    fs::path decks = ileff::test::scratch("broken-decks");
-    for (const char* name : {"device_drive.sp", "device_off.sp", "device_cap.sp"})
-        fs::copy_file(source_dir / "decks" / name, decks / name);
-    std::string text = read_text(decks / "device_cap.sp");
-    std::string measure = "integ i(vin) from=0 to={{stop}}";
-    ASSERT_NE(text.find(measure), std::string::npos);
-    text.replace(text.find(measure), measure.size(), "integ i(vin) from=3n to={{stop}}");
-    std::ofstream(decks / "device_cap.sp") << text;
-
-    Options options;
-    options.decks = decks;
-    options.runs = ileff::test::scratch("broken-runs");
-    options.jobs = 2;
-    options.widths = std::vector<double>{1e-6};
-    expect_error([&] { characterise_devices(kit, {&kit.corners.front()}, {}, options); },
-                 {"devices/charge", "measure gate_charge ran over a window"});
+    expect_patched_step_fails("sg13g2", "device_cap.sp", "integ i(vin) from=0 to={{stop}}",
+                              "integ i(vin) from=3n to={{stop}}", 1, 1e-6,
+                              {"devices/charge", "measure gate_charge ran over a window"});
 }
 
 // ----------------------------------------------------------------------
