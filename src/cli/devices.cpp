@@ -66,16 +66,13 @@ int run(const Arguments& args) {
     for (auto& result : results) {
         result.ngspice_version = version;
         fs::path folder = fs::path(args.out) / result.corner->name;
-        for (const auto& device : result.devices)
-            for (const auto& [name, fit] : {std::pair<const char*, const devices::Fit*>{"EffResWidth", &device.eff_res_width},
-                                            {"EffResStackRatio", &device.stack_ratio}})
-                if (!fit->accepted) {
-                    ++left_out;
-                    std::cerr << fmt::format(
-                        "ileff: left out {}->{} at {}: worst fit residual {:.2f}%, worst midpoint error {:.2f}%\n",
-                        devices::polarity_field(device.polarity), name, result.corner->name,
-                        100 * fit->worst_residual(), 100 * fit->worst_check_error());
-                }
+        for (const auto& [name, fit] : devices::field_fits(result))
+            if (!fit->accepted) {
+                ++left_out;
+                std::cerr << fmt::format(
+                    "ileff: left out {} at {}: worst fit residual {:.2f}%, worst midpoint error {:.2f}%\n", name,
+                    result.corner->name, 100 * fit->worst_residual(), 100 * fit->worst_check_error());
+            }
         staged.add(folder / devices::technology_file_name(kit, *result.corner), devices::technology_file(kit, result));
         staged.add(folder / "devices_report.txt", report::device_fits(kit, result));
     }

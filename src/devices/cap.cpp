@@ -58,29 +58,23 @@ spice::Run cap_run(const Kit& kit, const Corner& corner, const Inverter& inverte
     // Deck
     spice::Run run;
     run.name = run_name;
-    run.deck = spice::fill_template(
-        deck_template,
-        {{"title", fmt::format("{} {} gate and drain charge", kit.name, corner.name)},
-         {"models", spice::model_lines(corner)},
-         {"scale", spice::spice_number(scales.front())},
-         {"length", spice::spice_number(kit.min_length / kit.geometry_unit)},
-         {"diffusion", spice::spice_number(kit.diffusion_length / kit.geometry_unit)},
-         {"nmos_base", spice::spice_number(inverter.nmos_width / kit.geometry_unit)},
-         {"pmos_base", spice::spice_number(inverter.pmos_width / kit.geometry_unit)},
-         {"vdd", spice::spice_number(kit.vdd)},
-         {"ramp_start", spice::spice_number(ramp_start)},
-         {"ramp_end", spice::spice_number(ramp_start + ramp_time)},
-         {"inverter", inverter_lines},
-         {"off_pair", pair_lines},
-         {"temperature", spice::spice_number(corner.temperature)},
-         {"scales", number_list(scales)},
-         {"step", spice::spice_number(charge_step)},
-         {"stop", spice::spice_number(charge_stop)}},
-        "device_cap.sp");
+    auto fields = deck_fields(kit, corner, "gate and drain charge");
+    fields.insert({{"scale", spice::spice_number(scales.front())},
+                   {"nmos_base", spice::spice_number(inverter.nmos_width / kit.geometry_unit)},
+                   {"pmos_base", spice::spice_number(inverter.pmos_width / kit.geometry_unit)},
+                   {"vdd", spice::spice_number(kit.vdd)},
+                   {"ramp_start", spice::spice_number(ramp_start)},
+                   {"ramp_end", spice::spice_number(ramp_start + ramp_time)},
+                   {"inverter", inverter_lines},
+                   {"off_pair", pair_lines},
+                   {"scales", number_list(scales)},
+                   {"step", spice::spice_number(charge_step)},
+                   {"stop", spice::spice_number(charge_stop)}});
+    run.deck = spice::fill_template(deck_template, fields, "device_cap.sp");
     check_junctions(kit, run.deck, run_name);
 
     // Both charges of every scale factor
-    run.rules.temperatures = {corner.temperature};
+    run.rules.temperatures.assign(1, corner.temperature);
     for (std::size_t i = 1; i <= scales.size(); ++i) {
         run.rules.expected.push_back(fmt::format("qg_{}", i));
         run.rules.expected.push_back(fmt::format("qd_{}", i));

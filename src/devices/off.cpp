@@ -42,32 +42,26 @@ spice::Run off_run(const Kit& kit, const Corner& corner, Polarity polarity, cons
     // Deck
     spice::Run run;
     run.name = run_name;
-    run.deck = spice::fill_template(
-        deck_template,
-        {{"title", fmt::format("{} {} {} off state", kit.name, corner.name, polarity_name(polarity))},
-         {"models", spice::model_lines(corner)},
-         {"width", spice::spice_number(widths.front() / kit.geometry_unit)},
-         {"length", spice::spice_number(kit.min_length / kit.geometry_unit)},
-         {"diffusion", spice::spice_number(kit.diffusion_length / kit.geometry_unit)},
-         {"drain", spice::spice_number(vdd - rail)},
-         {"half_drain", spice::spice_number(vdd / 2)},
-         {"rail", spice::spice_number(rail)},
-         {"device", device_line(kit, polarity, "dev", "d", "g", "s", "b")},
-         {"temperature", spice::spice_number(corner.temperature)},
-         {"gmin", spice::spice_number(off_gmin)},
-         {"gmin_low", spice::spice_number(off_gmin_low)},
-         {"widths", number_list(widths, kit.geometry_unit)},
-         {"gate_start", spice::spice_number(rail)},
-         {"gate_stop", spice::spice_number(rail + direction * vdd / 10)},
-         {"gate_step", spice::spice_number(direction * vdd / 100)},
-         {"gate_currents", gate_currents},
-         {"temperatures", temperatures}},
-        "device_off.sp");
+    auto fields = deck_fields(kit, corner, polarity_name(polarity) + " off state");
+    fields.insert({{"width", spice::spice_number(widths.front() / kit.geometry_unit)},
+                   {"drain", spice::spice_number(vdd - rail)},
+                   {"half_drain", spice::spice_number(vdd / 2)},
+                   {"rail", spice::spice_number(rail)},
+                   {"device", device_line(kit, polarity, "dev", "d", "g", "s", "b")},
+                   {"gmin", spice::spice_number(off_gmin)},
+                   {"gmin_low", spice::spice_number(off_gmin_low)},
+                   {"widths", number_list(widths, kit.geometry_unit)},
+                   {"gate_start", spice::spice_number(rail)},
+                   {"gate_stop", spice::spice_number(rail + direction * vdd / 10)},
+                   {"gate_step", spice::spice_number(direction * vdd / 100)},
+                   {"gate_currents", gate_currents},
+                   {"temperatures", temperatures}});
+    run.deck = spice::fill_template(deck_template, fields, "device_off.sp");
     check_junctions(kit, run.deck, run_name);
 
     // Every width, current and temperature expected once; the sweep, the
     // half-drain and the gmin points must run at the corner itself
-    run.rules.temperatures = {corner.temperature};
+    run.rules.temperatures.assign(1, corner.temperature);
     for (double offset : temperature_offsets) run.rules.temperatures.push_back(corner.temperature + offset);
     for (std::size_t i = 1; i <= widths.size(); ++i) {
         run.rules.sequence.insert(run.rules.sequence.end(), 3, corner.temperature);

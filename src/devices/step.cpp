@@ -144,6 +144,21 @@ void fit_capacitance(CapFits& fits, double vdd, const std::vector<CapPoint>& poi
     judge(fits.drain);
 }
 
+std::vector<FieldFit> field_fits(const DeviceResult& result) {
+    std::vector<FieldFit> out{{"Gate->CapPerWidth", &result.capacitance.gate},
+                              {"Drain->CapPerWidth", &result.capacitance.drain}};
+    for (const auto& device : result.devices) {
+        std::string type = polarity_field(device.polarity) + "->";
+        out.push_back({type + "EffResWidth", &device.eff_res_width});
+        out.push_back({type + "EffResStackRatio", &device.stack_ratio});
+        out.push_back({type + "OffCurrent and MinOffCurrent", &device.off_current.fit});
+        out.push_back({type + "SubthresholdSwing", &device.swing});
+        out.push_back({type + "DIBL", &device.dibl_factor});
+        out.push_back({type + "SubthresholdTempSwing", &device.temperature_swing});
+    }
+    return out;
+}
+
 std::vector<DeviceResult> characterise_devices(const Kit& kit, const std::vector<const Corner*>& corners,
                                                const std::vector<std::string>& cells, const Options& options) {
     // Fit widths of each type, a finger each

@@ -87,6 +87,14 @@ void fit_off_state(DeviceFits& fits, double vdd, double kelvin, const std::vecto
 void fit_capacitance(CapFits& fits, double vdd, const std::vector<CapPoint>& points,
                      const std::vector<CapPoint>& midpoints);
 
+// Every fitted field of a corner with its fit, in the order of the file;
+// OffCurrent and MinOffCurrent share one fit and one name
+struct FieldFit {
+    std::string name;  // "Gate->CapPerWidth", "Nmos->OffCurrent and MinOffCurrent"
+    const Fit* fit = nullptr;
+};
+std::vector<FieldFit> field_fits(const DeviceResult& result);
+
 // Sweeps both device types at every corner over the span of the given cells
 // (or the widths of options) and fits their fields. A failed run throws,
 // naming its folder.

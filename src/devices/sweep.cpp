@@ -66,6 +66,14 @@ std::string key(const char* bias, int devices, int index) { return fmt::format("
 
 }  // namespace
 
+std::map<std::string, std::string> deck_fields(const Kit& kit, const Corner& corner, const std::string& title) {
+    return {{"title", fmt::format("{} {} {}", kit.name, corner.name, title)},
+            {"models", spice::model_lines(corner)},
+            {"length", spice::spice_number(kit.min_length / kit.geometry_unit)},
+            {"diffusion", spice::spice_number(kit.diffusion_length / kit.geometry_unit)},
+            {"temperature", spice::spice_number(corner.temperature)}};
+}
+
 spice::Run drive_run(const Kit& kit, const Corner& corner, Polarity polarity, const std::vector<double>& widths,
                      const std::string& deck_template, const std::string& run_name) {
     if (widths.empty()) throw Error("drive sweep: no widths");
@@ -104,25 +112,19 @@ spice::Run drive_run(const Kit& kit, const Corner& corner, Polarity polarity, co
     // Deck
     spice::Run run;
     run.name = run_name;
-    run.deck = spice::fill_template(
-        deck_template,
-        {{"title", fmt::format("{} {} {} drive", kit.name, corner.name, polarity_name(polarity))},
-         {"models", spice::model_lines(corner)},
-         {"width", spice::spice_number(widths.front() / kit.geometry_unit)},
-         {"length", spice::spice_number(kit.min_length / kit.geometry_unit)},
-         {"diffusion", spice::spice_number(kit.diffusion_length / kit.geometry_unit)},
-         {"bias", bias},
-         {"stacks", stacks},
-         {"temperature", spice::spice_number(corner.temperature)},
-         {"widths", number_list(widths, kit.geometry_unit)},
-         {"half", half},
-         {"inner", kit.inner("x1_1", device_model(kit, polarity))},
-         {"currents", currents}},
-        "device_drive.sp");
+    auto fields = deck_fields(kit, corner, polarity_name(polarity) + " drive");
+    fields.insert({{"width", spice::spice_number(widths.front() / kit.geometry_unit)},
+                   {"bias", bias},
+                   {"stacks", stacks},
+                   {"widths", number_list(widths, kit.geometry_unit)},
+                   {"half", half},
+                   {"inner", kit.inner("x1_1", device_model(kit, polarity))},
+                   {"currents", currents}});
+    run.deck = spice::fill_template(deck_template, fields, "device_drive.sp");
     check_junctions(kit, run.deck, run_name);
 
     // Every width and meter expected once
-    run.rules.temperatures = {corner.temperature};
+    run.rules.temperatures.assign(1, corner.temperature);
     for (std::size_t i = 1; i <= widths.size(); ++i) {
         run.rules.expected.push_back(fmt::format("w_{}", i));
         for (int n = 1; n <= max_stack; ++n) {

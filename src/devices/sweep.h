@@ -4,6 +4,7 @@
 #pragma once
 
 #include <array>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -29,6 +30,10 @@ std::string device_line(const Kit& kit, Polarity polarity, const std::string& na
 // Every instance of the kit's devices in deck must carry ad, as, pd and ps,
 // because the sky130A models leave the drain junction out without them
 void check_junctions(const Kit& kit, const std::string& deck, const std::string& origin);
+
+// Template fields of every device deck: title, models, length, diffusion and
+// temperature, lengths in the kit's geometry unit
+std::map<std::string, std::string> deck_fields(const Kit& kit, const Corner& corner, const std::string& title);
 
 // Numbers in the deck's form, space separated, each divided by unit
 std::string number_list(const std::vector<double>& values, double unit = 1);

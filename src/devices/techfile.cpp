@@ -4,7 +4,6 @@
 #include "devices/techfile.h"
 
 #include <cmath>
-#include <utility>
 #include <vector>
 
 #include <fmt/format.h>
@@ -64,18 +63,7 @@ std::string technology_file(const Kit& kit, const DeviceResult& result) {
                        widths_line(capacitance.scales));
 
     // Fields left out
-    std::vector<std::pair<std::string, const Fit*>> fields{{"Gate->CapPerWidth", &capacitance.gate},
-                                                           {"Drain->CapPerWidth", &capacitance.drain}};
-    for (const auto& device : result.devices) {
-        std::string type = polarity_field(device.polarity);
-        fields.push_back({type + "->EffResWidth", &device.eff_res_width});
-        fields.push_back({type + "->EffResStackRatio", &device.stack_ratio});
-        fields.push_back({type + "->OffCurrent and MinOffCurrent", &device.off_current.fit});
-        fields.push_back({type + "->SubthresholdSwing", &device.swing});
-        fields.push_back({type + "->DIBL", &device.dibl_factor});
-        fields.push_back({type + "->SubthresholdTempSwing", &device.temperature_swing});
-    }
-    for (const auto& [field, fit] : fields)
+    for (const auto& [field, fit] : field_fits(result))
         if (!fit->accepted)
             out += fmt::format("# {} {} left out: worst fit residual {:.1f}% and worst midpoint error {:.1f}%, "
                                "against {:.0f}%\n",

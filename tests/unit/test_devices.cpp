@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <fstream>
 #include <regex>
+#include <set>
 #include <sstream>
 
 #include <sys/wait.h>
@@ -344,7 +345,9 @@ spice::LogResult failed_drive_log(const std::string& file, const std::string& pi
     auto drive = drive_case();
     auto log = spice::check_log(read_text(cases / "logs" / file), 0, drive.run.rules);
     EXPECT_FALSE(log.ok()) << file;
-    if (!log.ok()) EXPECT_NE(log.faults.front().find(piece), std::string::npos) << log.faults.front();
+    if (!log.ok()) {
+        EXPECT_NE(log.faults.front().find(piece), std::string::npos) << log.faults.front();
+    }
     return log;
 }
 
@@ -410,6 +413,26 @@ TEST(TechnologyFile, RefusedFieldIsLeftOutAndNamed) {
     EXPECT_NEAR(field(text, "Temperature"), 298.15, 1e-9);
     EXPECT_NEAR(field(text, "Vdd"), 1.8, 1e-12);
     EXPECT_NE(text.find("# Nmos fit widths (m): 4.2e-07 6.5e-07"), std::string::npos) << text;
+}
+
+TEST(TechnologyFile, FieldFitsNameEveryFieldOnce) {
+    DeviceResult result;
+    for (Polarity polarity : {Polarity::nmos, Polarity::pmos}) {
+        DeviceFits fits;
+        fits.polarity = polarity;
+        result.devices.push_back(fits);
+    }
+    auto fields = field_fits(result);
+    ASSERT_EQ(fields.size(), 14u);
+    EXPECT_EQ(fields[0].name, "Gate->CapPerWidth");
+    EXPECT_EQ(fields[0].fit, &result.capacitance.gate);
+    EXPECT_EQ(fields[4].name, "Nmos->OffCurrent and MinOffCurrent");
+    EXPECT_EQ(fields[4].fit, &result.devices[0].off_current.fit);
+    EXPECT_EQ(fields[13].name, "Pmos->SubthresholdTempSwing");
+    EXPECT_EQ(fields[13].fit, &result.devices[1].temperature_swing);
+    std::set<std::string> names;
+    for (const auto& field : fields) names.insert(field.name);
+    EXPECT_EQ(names.size(), fields.size());
 }
 
 // ----------------------------------------------------------------------
@@ -614,7 +637,9 @@ TEST(ProofBench, FullFileGivesEveryFigure) {
     for (const auto& name : names) {
         ASSERT_EQ(run.figures.count(name), 1u) << name << "\n" << run.errors;
         EXPECT_GE(run.figures.at(name), 0) << name;
-        if (name.find("off_current") == std::string::npos) EXPECT_LT(run.figures.at(name), 5) << name;
+        if (name.find("off_current") == std::string::npos) {
+            EXPECT_LT(run.figures.at(name), 5) << name;
+        }
     }
 
     // The step found both off-current fields past 5% and left them out; its report gives 7.60% and 7.22%
