@@ -79,10 +79,11 @@ int run(const Arguments& args) {
     staged.commit();
 
     // Summary lines
-    for (const auto& result : results)
-        std::cerr << fmt::format("ileff: wrote {} ({} processes, {} DC points)\n",
-                                 (fs::path(args.out) / result.corner->name / devices::technology_file_name(kit, *result.corner)).string(),
-                                 result.processes, result.dc_points);
+    for (const auto& result : results) {
+        fs::path file = fs::path(args.out) / result.corner->name / devices::technology_file_name(kit, *result.corner);
+        std::cerr << fmt::format("ileff: wrote {} ({} processes, {} DC points)\n", file.string(), result.processes,
+                                 result.dc_points);
+    }
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::cerr << fmt::format("ileff: {} devices done in {:.0f} s\n", kit.name, seconds);
     if (left_out) std::cerr << fmt::format("ileff: {} fields left out; list them on signoff/pending\n", left_out);
@@ -97,7 +98,8 @@ void add_devices(CLI::App& app, std::function<int()>& action, const Folders& fol
     // Subcommand and options
     auto* command = app.add_subcommand("devices", "fit device fields into a technology file at the kit's corners");
     add_run_options(command, *args, folders);
-    command->add_option("--widths", args->widths, "fit widths in metres for both types; default six over the cells' span")
+    command
+        ->add_option("--widths", args->widths, "fit widths in metres for both types; default six over the cells' span")
         ->delimiter(',');
     command->callback([args, &action]() { action = [args]() { return run(*args); }; });
 }
