@@ -61,18 +61,15 @@ int run(const Arguments& args) {
     auto results = devices::characterise_devices(kit, corners, cells, options);
 
     // Technology file and report per corner
-    int left_out = 0;
     Staged staged;
     for (auto& result : results) {
         result.ngspice_version = version;
         fs::path folder = fs::path(args.out) / result.corner->name;
-        for (const auto& [name, fit] : devices::field_fits(result))
-            if (!fit->accepted) {
-                ++left_out;
+        for (const auto& field : devices::field_fits(result))
+            if (!field.fit->accepted)
                 std::cerr << fmt::format(
-                    "ileff: left out {} at {}: worst fit residual {:.2f}%, worst midpoint error {:.2f}%\n", name,
-                    result.corner->name, 100 * fit->worst_residual(), 100 * fit->worst_check_error());
-            }
+                    "ileff: left out {} at {}: worst fit residual {:.2f}%, worst midpoint error {:.2f}%\n", field.name,
+                    result.corner->name, 100 * field.fit->worst_residual(), 100 * field.fit->worst_check_error());
         staged.add(folder / devices::technology_file_name(kit, *result.corner), devices::technology_file(kit, result));
         staged.add(folder / "devices_report.txt", report::device_fits(kit, result));
     }
@@ -86,7 +83,21 @@ int run(const Arguments& args) {
     }
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::cerr << fmt::format("ileff: {} devices done in {:.0f} s\n", kit.name, seconds);
-    if (left_out) std::cerr << fmt::format("ileff: {} fields left out; list them on signoff/pending\n", left_out);
+
+    // Fields left out, by corner
+    int left_out = 0;
+    std::string corners_left;
+    for (const auto& result : results) {
+        int count = devices::fields_left_out(result);
+        left_out += count;
+        if (count)
+            corners_left += fmt::format("{}{} at {}", corners_left.empty() ? "" : ", ", count, result.corner->name);
+    }
+    if (left_out)
+        std::cerr << fmt::format(
+            "ileff: {} {} left out ({}); each technology file names them in its comments, and its "
+            "devices_report.txt gives their errors\n",
+            left_out, left_out == 1 ? "field" : "fields", corners_left);
     return 0;
 }
 

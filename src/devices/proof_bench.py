@@ -102,8 +102,10 @@ def number(text, where):
 
 def environment(name):
     value = os.environ.get(name)
-    if not value:
+    if value is None:
         raise BenchError(f"{name} is not set; the bench runs under signoff")
+    if not value:
+        raise BenchError(f"{name} is set but empty; the bench runs under signoff")
     return value
 
 

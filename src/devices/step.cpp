@@ -107,10 +107,14 @@ void fit_off_state(DeviceFits& fits, double vdd, double kelvin, const std::vecto
     for (const auto& point : midpoints) {
         fits.off_current.fit.checks.push_back(fits.off_current.at(point.width) / point.off() - 1);
         double swing = swing_of(point);
-        fits.swing.checks.push_back(fits.swing.value / swing - 1);
-        fits.dibl_factor.checks.push_back(fits.dibl_factor.value / dibl(swing, vdd, point.off(), point.half_drain) - 1);
+        double factor = dibl(swing, vdd, point.off(), point.half_drain);
         double pair =
             temperature_swing({kelvin - 5, kelvin + 5}, {point.temperatures[below], point.temperatures[above]});
+        fits.midpoint_swings.push_back(swing);
+        fits.midpoint_dibls.push_back(factor);
+        fits.midpoint_temperature_swings.push_back(pair);
+        fits.swing.checks.push_back(fits.swing.value / swing - 1);
+        fits.dibl_factor.checks.push_back(fits.dibl_factor.value / factor - 1);
         fits.temperature_swing.checks.push_back(fits.temperature_swing.value / pair - 1);
     }
     for (Fit* fit : {&fits.off_current.fit, &fits.swing, &fits.dibl_factor, &fits.temperature_swing}) judge(*fit);
@@ -151,12 +155,19 @@ std::vector<FieldFit> field_fits(const DeviceResult& result) {
         std::string type = polarity_field(device.polarity) + "->";
         out.push_back({type + "EffResWidth", &device.eff_res_width});
         out.push_back({type + "EffResStackRatio", &device.stack_ratio});
-        out.push_back({type + "OffCurrent and MinOffCurrent", &device.off_current.fit});
+        out.push_back({type + "OffCurrent and MinOffCurrent", &device.off_current.fit, 2});
         out.push_back({type + "SubthresholdSwing", &device.swing});
         out.push_back({type + "DIBL", &device.dibl_factor});
         out.push_back({type + "SubthresholdTempSwing", &device.temperature_swing});
     }
     return out;
+}
+
+int fields_left_out(const DeviceResult& result) {
+    int count = 0;
+    for (const auto& field : field_fits(result))
+        if (!field.fit->accepted) count += field.fields;
+    return count;
 }
 
 std::vector<DeviceResult> characterise_devices(const Kit& kit, const std::vector<const Corner*>& corners,

@@ -45,6 +45,8 @@ struct DeviceFits {
     // Off state at the fit widths and the midpoints
     std::vector<OffPoint> off_points, off_midpoints;
     std::vector<double> swings, dibls, temperature_swings;  // measured at each fit width
+    std::vector<double> midpoint_swings, midpoint_dibls;    // and at each midpoint
+    std::vector<double> midpoint_temperature_swings;        // from the T -+ 5 K pair
     OffCurrentFit off_current;                               // A/m and A
     Fit swing;                                               // V/dec
     Fit dibl_factor;                                         // V/V
@@ -92,8 +94,12 @@ void fit_capacitance(CapFits& fits, double vdd, const std::vector<CapPoint>& poi
 struct FieldFit {
     std::string name;  // "Gate->CapPerWidth", "Nmos->OffCurrent and MinOffCurrent"
     const Fit* fit = nullptr;
+    int fields = 1;    // fields of the file that the fit decides
 };
 std::vector<FieldFit> field_fits(const DeviceResult& result);
+
+// Fields of the file left out at a corner, OffCurrent and MinOffCurrent as two
+int fields_left_out(const DeviceResult& result);
 
 // Sweeps both device types at every corner over the span of the given cells
 // (or the widths of options) and fits their fields. A failed run throws,

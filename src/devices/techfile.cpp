@@ -3,6 +3,7 @@
 // ======================================================================
 #include "devices/techfile.h"
 
+#include <algorithm>
 #include <cmath>
 #include <vector>
 
@@ -62,12 +63,26 @@ std::string technology_file(const Kit& kit, const DeviceResult& result) {
                        capacitance.inverter.nmos_width, capacitance.inverter.pmos_width,
                        widths_line(capacitance.scales));
 
+    // Range of the fields
+    std::string ranges;
+    for (const auto& device : result.devices) {
+        if (device.widths.empty()) continue;
+        auto [narrowest, widest] = std::minmax_element(device.widths.begin(), device.widths.end());
+        ranges += fmt::format("{}{} from {:.6g} to {:.6g} m", ranges.empty() ? "" : ", ",
+                              polarity_field(device.polarity), *narrowest, *widest);
+    }
+    if (!ranges.empty()) {
+        out += "# Every transistor field holds for one finger between the smallest and the largest\n";
+        out += "# fit width of its type, and a wider device is several fingers in parallel:\n";
+        out += fmt::format("# {}\n", ranges);
+    }
+
     // Fields left out
-    for (const auto& [field, fit] : field_fits(result))
+    for (const auto& [field, fit, count] : field_fits(result))
         if (!fit->accepted)
             out += fmt::format("# {} {} left out: worst fit residual {:.1f}% and worst midpoint error {:.1f}%, "
                                "against {:.0f}%\n",
-                               field, field.find(" and ") == std::string::npos ? "is" : "are",
+                               field, count > 1 ? "are" : "is",
                                100 * std::abs(fit->worst_residual()), 100 * std::abs(fit->worst_check_error()),
                                100 * fit_bound);
     out += "\n";

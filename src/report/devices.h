@@ -11,9 +11,9 @@
 
 namespace ileff::report {
 
-// Text histogram of relative residuals in percent, bins of 1% from -5% to
-// +5% with an under- and overflow row each
-std::string residual_histogram(const std::vector<double>& residuals);
+// Text histograms of the fit residuals and the midpoint errors side by side,
+// in percent: bins of 2.5% from -5% to +5% and a row past each end
+std::string error_histograms(const std::vector<double>& residuals, const std::vector<double>& checks);
 
 std::string device_fits(const Kit& kit, const devices::DeviceResult& result);
 

@@ -5,6 +5,7 @@
 
 #include <filesystem>
 #include <map>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -22,6 +23,7 @@ struct StepAtOneMicron {
     Kit kit;
     devices::DeviceResult result;
     std::string text;
+    std::string progress;
 };
 
 // One run a kit for the whole test program, because the sky130A model
@@ -39,7 +41,10 @@ inline const StepAtOneMicron& step_at_one_micron(const std::string& kit_name) {
     options.runs = scratch(kit_name + "-one-micron");
     options.jobs = 2;
     options.widths = std::vector<double>{1e-6};
+    std::ostringstream progress;
+    options.progress = &progress;
     run.result = devices::characterise_devices(run.kit, {&run.kit.corners.front()}, {}, options).front();
+    run.progress = progress.str();
     run.text = devices::technology_file(run.kit, run.result);
     return runs.emplace(kit_name, std::move(run)).first->second;
 }

@@ -6,6 +6,7 @@
 #include <map>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -154,11 +155,13 @@ TEST(DeviceFit, MidpointChecksByHand) {
     EXPECT_EQ(fits.stack_ratio.worst_check, 0u);
 }
 
-TEST(DeviceReport, ResidualOfExactlyFivePercentIsInTheTopRow) {
-    std::string text = report::residual_histogram({0.05, -0.012, 0.049});
-    EXPECT_NE(text.find("+5.0% and above   1 #"), std::string::npos) << text;
-    EXPECT_NE(text.find("+4.0 to  +5.0%   1 #"), std::string::npos) << text;
-    EXPECT_NE(text.find("-2.0 to  -1.0%   1 #"), std::string::npos) << text;
+TEST(DeviceReport, ErrorOfExactlyFivePercentIsInTheTopRow) {
+    std::string text = report::error_histograms({0.05, -0.012, 0.049}, {-0.051, 0.0});
+    EXPECT_NE(text.find("+5.0 and above     1 #           0\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("+2.5 to +5.0       1 #           0\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("-2.5 to +0.0       1 #           0\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("below -5.0         0             1 #\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("+0.0 to +2.5       0             1 #\n"), std::string::npos) << text;
 }
 
 TEST(DeviceFit, GarbledPointsFail) {
@@ -415,6 +418,60 @@ TEST(TechnologyFile, RefusedFieldIsLeftOutAndNamed) {
     EXPECT_NE(text.find("# Nmos fit widths (m): 4.2e-07 6.5e-07"), std::string::npos) << text;
 }
 
+TEST(TechnologyFile, RangeLineNamesBothEndsOfEachSpan) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sky130");
+    DeviceResult result;
+    result.corner = &kit.corners.front();
+    for (Polarity polarity : {Polarity::nmos, Polarity::pmos}) {
+        DeviceFits fits;
+        fits.polarity = polarity;
+        fits.widths = polarity == Polarity::nmos ? std::vector<double>{0.65e-6, 0.42e-6, 0.5e-6}
+                                                 : std::vector<double>{0.42e-6, 1e-6, 0.7e-6};
+        result.devices.push_back(fits);
+    }
+    std::string text = technology_file(kit, result);
+    EXPECT_NE(text.find("# fit width of its type, and a wider device is several fingers in parallel:\n"
+                        "# Nmos from 4.2e-07 to 6.5e-07 m, Pmos from 4.2e-07 to 1e-06 m\n"),
+              std::string::npos)
+        << text;
+}
+
+TEST(TechnologyFile, BiasPointsAreHalfAndFullSupply) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    for (const auto& [name, line] :
+         {std::pair<std::string, std::string>{"sky130", "# I_EFF = (I(VG = 0.9, VD = 1.8) + I(VG = 1.8, VD = 0.9))/2"},
+          {"sg13g2", "# I_EFF = (I(VG = 0.6, VD = 1.2) + I(VG = 1.2, VD = 0.6))/2"}}) {
+        Kit kit = load_kit(source_dir / "kits", name);
+        DeviceResult result;
+        result.corner = &kit.corners.front();
+        std::string text = technology_file(kit, result);
+        EXPECT_NE(text.find(line + "\n"), std::string::npos) << text;
+    }
+}
+
+TEST(TechnologyFile, OffCurrentCountsAsTwoFields) {
+    DeviceResult result;
+    for (Polarity polarity : {Polarity::nmos, Polarity::pmos}) {
+        DeviceFits fits;
+        fits.polarity = polarity;
+        for (Fit* fit : {&fits.eff_res_width, &fits.stack_ratio, &fits.off_current.fit, &fits.swing, &fits.dibl_factor,
+                         &fits.temperature_swing})
+            fit->accepted = true;
+        result.devices.push_back(fits);
+    }
+    result.capacitance.gate.accepted = result.capacitance.drain.accepted = true;
+    EXPECT_EQ(fields_left_out(result), 0);
+
+    // Both off currents of one type, then the DIBL of the other
+    result.devices[0].off_current.fit.accepted = false;
+    EXPECT_EQ(fields_left_out(result), 2);
+    result.devices[1].dibl_factor.accepted = false;
+    EXPECT_EQ(fields_left_out(result), 3);
+    result.capacitance.drain.accepted = false;
+    EXPECT_EQ(fields_left_out(result), 4);
+}
+
 TEST(TechnologyFile, FieldFitsNameEveryFieldOnce) {
     DeviceResult result;
     for (Polarity polarity : {Polarity::nmos, Polarity::pmos}) {
@@ -428,6 +485,8 @@ TEST(TechnologyFile, FieldFitsNameEveryFieldOnce) {
     EXPECT_EQ(fields[0].fit, &result.capacitance.gate);
     EXPECT_EQ(fields[4].name, "Nmos->OffCurrent and MinOffCurrent");
     EXPECT_EQ(fields[4].fit, &result.devices[0].off_current.fit);
+    EXPECT_EQ(fields[4].fields, 2);
+    EXPECT_EQ(fields[5].fields, 1);
     EXPECT_EQ(fields[13].name, "Pmos->SubthresholdTempSwing");
     EXPECT_EQ(fields[13].fit, &result.devices[1].temperature_swing);
     std::set<std::string> names;
@@ -468,6 +527,8 @@ void second_deck_matches(const std::string& kit_name) {
         double by_hand = kit.vdd / current / (2 * std::log(2.0)) * 1e-6;
         std::string name = (type == "nmos" ? "Nmos" : "Pmos") + std::string("->EffResWidth");
         double written = field(text, name);
+        std::cout << fmt::format("{} {} refitted at 1 um alone: {:.4e} ohm m, by hand {:.4e} ohm m\n", kit_name, name,
+                                 written, by_hand);
         EXPECT_NEAR(written / by_hand, 1, 0.01) << kit_name << " " << name << ": written " << written
                                                 << " ohm m, by hand " << by_hand << " ohm m";
     }
@@ -478,6 +539,20 @@ void second_deck_matches(const std::string& kit_name) {
 TEST(DeviceRuns, Sky130SecondDeckMatchesTheWrittenField) { second_deck_matches("sky130"); }
 
 TEST(DeviceRuns, Sg13g2SecondDeckMatchesTheWrittenField) { second_deck_matches("sg13g2"); }
+
+// Drive and off state of each type and the charge deck: five decks from the first line
+TEST(DeviceRuns, FirstProgressLineNamesTheFinalDeckCount) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    const std::string& progress = ileff::test::step_at_one_micron("sg13g2").progress;
+    std::istringstream lines(progress);
+    std::string first;
+    std::getline(lines, first);
+    EXPECT_NE(first.find("decks 0 done of 5 at most"), std::string::npos) << progress;
+    EXPECT_NE(progress.find("[5/5] "), std::string::npos) << progress;
+    EXPECT_NE(progress.find("decks 5 done of 5 at most"), std::string::npos) << progress;
+    for (const std::string total : {"/4]", "/6]", "of 4 at", "of 6 at"})
+        EXPECT_EQ(progress.find(total), std::string::npos) << progress;
+}
 
 TEST(DeviceRuns, Sky130WidthInMetresFailsWithTheModelError) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
