@@ -214,11 +214,10 @@ RunLock::~RunLock() {
     close(descriptor_);
 }
 
-int wait_child(pid_t pid, const std::string& what) {
-    constexpr int retries = 1000;
+int wait_child(pid_t pid, const std::string& what, int attempts) {
     // The child is dropped from the table while it is still a zombie, so the
     // signal handler can never kill a process that reused its id
-    for (int attempt = 0; attempt < retries; ++attempt) {
+    for (int attempt = 0; attempt < attempts; ++attempt) {
         siginfo_t info{};
         if (waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOWAIT) == 0) {
             drop_child(pid);
@@ -230,7 +229,7 @@ int wait_child(pid_t pid, const std::string& what) {
         }
         if (errno != EINTR) throw Error(fmt::format("lost the process of {}: {}", what, std::strerror(errno)));
     }
-    throw Error(fmt::format("the wait for the process of {} was interrupted {} times", what, retries));
+    throw Error(fmt::format("the wait for the process of {} was interrupted {} times", what, attempts));
 }
 
 int run_ngspice(const fs::path& folder, const std::vector<std::string>& environment) {
@@ -313,13 +312,16 @@ void Runner::run(const std::vector<Chain*>& chains) {
     auto start = std::chrono::steady_clock::now();
 
     // Progress summary line
+    auto decks_at_most = [&]() {
+        int most = given;
+        for (std::size_t c = 0; c < chains.size(); ++c)
+            if (states[c] != State::ended) most += chains[c]->runs_left_at_most();
+        return most;
+    };
     auto summary = [&]() {
-        int most = given, known = transients_given;
-        for (std::size_t c = 0; c < chains.size(); ++c) {
-            if (states[c] == State::ended) continue;
-            most += chains[c]->runs_left_at_most();
-            known += chains[c]->transients_known();
-        }
+        int most = decks_at_most(), known = transients_given;
+        for (std::size_t c = 0; c < chains.size(); ++c)
+            if (states[c] != State::ended) known += chains[c]->transients_known();
         auto seconds = static_cast<long>(
             std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
         // DC decks plan no transients
@@ -375,18 +377,11 @@ void Runner::run(const std::vector<Chain*>& chains) {
             RunOutcome outcome = execute(*job);
             guard.lock();
 
-            // Counts and progress
+            // Counts
             ++done;
             ++processes_;
             transients_ += job->transients;
             transients_done += job->transients;
-            if (progress_) {
-                const char* verdict = interrupt_signal() ? "stopped" : outcome.log.ok() ? "ok" : "FAILED";
-                std::string transients = job->transients ? fmt::format(" {} transients,", job->transients) : "";
-                *progress_ << fmt::format("[{}] {} {}:{} {:.1f} s\n", done, job->name, verdict, transients,
-                                          outcome.seconds)
-                           << std::flush;
-            }
 
             // Interrupt, failure or result
             if (interrupt_signal()) {
@@ -405,6 +400,15 @@ void Runner::run(const std::vector<Chain*>& chains) {
                 }
             }
             states[owner] = State::idle;
+
+            // Progress, after the chain has planned what follows
+            if (progress_) {
+                const char* verdict = interrupt_signal() ? "stopped" : outcome.log.ok() ? "ok" : "FAILED";
+                std::string transients = job->transients ? fmt::format(" {} transients,", job->transients) : "";
+                *progress_ << fmt::format("[{}/{}] {} {}:{} {:.1f} s\n", done, decks_at_most(), job->name, verdict,
+                                          transients, outcome.seconds)
+                           << std::flush;
+            }
             changed.notify_all();
         }
     };
@@ -420,7 +424,11 @@ void Runner::run(const std::vector<Chain*>& chains) {
                 *progress_ << summary() << "\n" << std::flush;
         });
 
-    // Workers, then the final line
+    // First line, workers, then the final line
+    if (progress_) {
+        std::lock_guard<std::mutex> guard(lock);
+        *progress_ << summary() << "\n" << std::flush;
+    }
     std::vector<std::thread> workers;
     for (int i = 0; i < jobs_; ++i) workers.emplace_back(worker);
     for (auto& thread : workers) thread.join();
@@ -449,6 +457,8 @@ std::vector<RunOutcome> Runner::run(const std::vector<Run>& runs) {
             return *job;
         }
         void finished(const RunOutcome& result) override { *outcome = result; }
+        int runs_left_at_most() const override { return given ? 0 : 1; }
+        int transients_known() const override { return given ? 0 : job->transients; }
     };
 
     // One chain per run

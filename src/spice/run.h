@@ -85,10 +85,10 @@ int run_ngspice(const std::filesystem::path& folder, const std::vector<std::stri
 // Version line of the ngspice on PATH ("ngspice-45"), from a run in folder
 std::string ngspice_version(const Kit& kit, const std::filesystem::path& folder);
 
-// Waits for a child; retries an interrupted wait a bounded number of times
-// and throws on any other wait error. Returns the exit code, or 128 plus
-// the signal that ended it.
-int wait_child(pid_t pid, const std::string& what);
+// Waits for a child in at most attempts waits, each of which an interrupt
+// may end, and throws on any other wait error. Returns the exit code, or 128
+// plus the signal that ended it.
+int wait_child(pid_t pid, const std::string& what, int attempts = 1000);
 
 // SIGINT, SIGTERM and SIGHUP end every ngspice process that this program
 // started, by its process id, and make the runners stop with Interrupted

@@ -294,3 +294,15 @@ TEST(Workers, DefaultCountFollowsTheAffinityMask) {
     ASSERT_EQ(sched_getaffinity(0, sizeof(set), &set), 0);
     EXPECT_EQ(spice::default_jobs(), CPU_COUNT(&set));
 }
+
+// ----------------------------------------------------------------------
+// Waits bounded by count
+// ----------------------------------------------------------------------
+
+TEST(WaitChild, NoAttemptLeftGivesUpBeforeWaiting) {
+    pid_t pid = fork();
+    ASSERT_GE(pid, 0);
+    if (pid == 0) _exit(7);
+    ileff::test::expect_error([&] { spice::wait_child(pid, "child", 0); }, {"interrupted 0 times"});
+    EXPECT_EQ(spice::wait_child(pid, "child", 1), 7);
+}

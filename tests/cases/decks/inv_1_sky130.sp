@@ -1,4 +1,4 @@
-* ileff second deck: sky130_fd_sc_hd__inv_1 pin charge and leakage, tt 25 C
+* ileff second deck: sky130_fd_sc_hd__inv_1 pin charge, leakage, delay and slew, tt 25 C
 * written apart from the characteriser; two copies of the cell, each with its own supply
 * input ramps of 0.1 ns full swing (0.06 ns from 20% to 80%), output load 2 fF
 * Xrise sees A rise from 0 V and Xfall sees A fall from 1.8 V, each from its operating point
@@ -41,5 +41,15 @@ let cap_rise = -qrise / 1.8
 let cap_fall = qfall / 1.8
 echo "ileff: cap_rise = $&cap_rise"
 echo "ileff: cap_fall = $&cap_fall"
+
+* delay at 50% and output slew from 20% to 80%, seconds
+meas tran delay_fall trig v(arise) val=0.9 rise=1 targ v(yrise) val=0.9 fall=1
+meas tran delay_rise trig v(afall) val=0.9 fall=1 targ v(yfall) val=0.9 rise=1
+meas tran slew_fall trig v(yrise) val=1.44 fall=1 targ v(yrise) val=0.36 fall=1
+meas tran slew_rise trig v(yfall) val=0.36 rise=1 targ v(yfall) val=1.44 rise=1
+echo "ileff: delay_fall = $&delay_fall"
+echo "ileff: delay_rise = $&delay_rise"
+echo "ileff: slew_fall = $&slew_fall"
+echo "ileff: slew_rise = $&slew_rise"
 .endc
 .end
