@@ -211,8 +211,9 @@ std::string expand(const std::string& text) {
 
         // Value from the environment
         const char* value = std::getenv(name.c_str());
-        if (!value || !*value)
-            throw Error(fmt::format("environment variable {} is not set (needed by '{}')", name, text));
+        if (!value) throw Error(fmt::format("environment variable {} is not set (needed by '{}')", name, text));
+        if (!*value)
+            throw Error(fmt::format("environment variable {} is set but empty (needed by '{}')", name, text));
         out += value;
         i = braced ? end : end - 1;
     }

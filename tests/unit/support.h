@@ -54,9 +54,15 @@ inline double field(const std::string& text, const std::string& name) {
     return std::stod(match[2]);
 }
 
-// Empty folder of this test process under the temporary folder
+// Root of every scratch folder of this test process; scratch.cpp removes it
+// after the last test
+inline std::filesystem::path scratch_root() {
+    return std::filesystem::temp_directory_path() / fmt::format("ileff-test-{}", getpid());
+}
+
+// Empty folder under the scratch root
 inline std::filesystem::path scratch(const std::string& name) {
-    auto folder = std::filesystem::temp_directory_path() / fmt::format("ileff-test-{}-{}", getpid(), name);
+    auto folder = scratch_root() / name;
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder;

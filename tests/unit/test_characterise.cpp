@@ -11,6 +11,7 @@
 #include "cells/characterise.h"
 #include "kit/error.h"
 #include "kit/kit.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace ileff;
@@ -23,7 +24,7 @@ const fs::path source_dir = ILEFF_SOURCE_DIR;
 std::string failure(const Kit& kit, const std::vector<std::string>& cells) {
     cells::Options options;
     options.decks = source_dir / "decks";
-    options.runs = fs::temp_directory_path() / "ileff-test-characterise";
+    options.runs = test::scratch("characterise");
     options.jobs = 1;
     try {
         cells::characterise(kit, kit.corners.front(), cells, options);
@@ -63,6 +64,15 @@ TEST(Characterise, SequentialCellIsRefusedByName) {
     Kit kit = load_kit(source_dir / "kits", "sg13g2");
     auto message = failure(kit, {"dfrbp_1"});
     EXPECT_NE(message.find("not a combinational function"), std::string::npos) << message;
+}
+
+TEST(Characterise, CellWithoutInputIsRefusedByName) {
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set, so the kit files cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sky130");
+    kit.corners.front().liberty = (source_dir / "tests/cases/liberty/tie_conb_1.lib").string();
+    auto message = failure(kit, {"conb_1"});
+    EXPECT_NE(message.find("sky130_fd_sc_hd__conb_1"), std::string::npos) << message;
+    EXPECT_NE(message.find("has no input"), std::string::npos) << message;
 }
 
 TEST(Characterise, NoCellFails) {

@@ -138,7 +138,7 @@ TEST(ReadTemplate, MissingFileThrows) {
 }
 
 TEST(ReadTemplate, ReadsWholeFile) {
-    std::filesystem::path file = std::filesystem::temp_directory_path() / "ileff_test_deck_template.sp";
+    std::filesystem::path file = test::scratch("deck-template") / "delay.sp";
     std::string text = "* arc {{cell}}\r\nVdd vdd 0 {{vdd}}\n.end\n";
     {
         std::ofstream stream(file, std::ios::binary);

@@ -2,6 +2,7 @@
 // test_grid.cpp  tests of index grids and their refinement
 // ======================================================================
 #include "cells/grid.h"
+#include "cells/grid_file.h"
 
 #include "kit/error.h"
 
@@ -11,6 +12,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <limits>
 #include <map>
 #include <set>
@@ -52,6 +54,22 @@ TEST(GridCheck, ZeroOrNegativeThrows) {
     expect_error([] { check_grid({{-0.1, 0.1}, {0.001, 0.002}}, "negative.lib"); }, {"negative.lib", "positive"});
     expect_error([] { check_grid({{0.1, 0.2}, {0, 0.002}}, "load.lib"); }, {"load.lib", "positive"});
     expect_error([] { check_grid({{0.1, nan}, {0.001, 0.002}}, "nan.lib"); }, {"nan.lib"});
+}
+
+// ----------------------------------------------------------------------
+// Grid file
+// ----------------------------------------------------------------------
+
+const std::filesystem::path grids_folder = std::filesystem::path(ILEFF_SOURCE_DIR) / "tests/cases/grids";
+
+TEST(GridFile, ReadsBothAxes) {
+    Grid grid = read_grid(grids_folder / "two_by_two.toml");
+    EXPECT_EQ(grid.slew, (std::vector<double>{0.06, 0.1}));
+    EXPECT_EQ(grid.load, (std::vector<double>{0.002, 0.004}));
+}
+
+TEST(GridFile, TextInTheSlewAxisThrows) {
+    expect_error([] { read_grid(grids_folder / "text_slew.toml"); }, {"text_slew.toml", "'slew'", "list of numbers"});
 }
 
 // ----------------------------------------------------------------------

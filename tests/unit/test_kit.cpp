@@ -22,8 +22,9 @@ namespace {
 const std::filesystem::path kits_folder = std::filesystem::path(ILEFF_SOURCE_DIR) / "kits";
 const std::filesystem::path cases_folder = std::filesystem::path(ILEFF_SOURCE_DIR) / "tests/cases/kits";
 
-// Unset variable cases rely on this name being absent from the environment
+// Variable cases rely on these names being absent from the environment
 const char* const unset_variable = "ILEFF_NOKIT_UNSET_ROOT";
+const char* const empty_variable = "ILEFF_NOKIT_EMPTY_ROOT";
 
 using test::expect_error;
 
@@ -173,9 +174,25 @@ TEST(KitBroken, NumberAsPortName) {
     expect_error([] { load_kit(cases_folder, "number_port"); }, {"number_port.toml", "'ports.power'", "non-empty"});
 }
 
+TEST(KitBroken, EmptyProcess) {
+    expect_error([] { load_kit(cases_folder, "empty_process"); }, {"empty_process.toml", "'process'", "non-empty"});
+}
+
+TEST(KitBroken, NumberAsCornerName) {
+    expect_error([] { load_kit(cases_folder, "number_corner_name"); },
+                 {"number_corner_name.toml", "[[corner]] 1", "'name'", "non-empty"});
+}
+
 TEST(KitBroken, UnsetVariable) {
     ASSERT_EQ(std::getenv(unset_variable), nullptr) << unset_variable << " must not be set";
-    expect_error([] { load_kit(cases_folder, "unset_variable"); }, {unset_variable});
+    expect_error([] { load_kit(cases_folder, "unset_variable"); }, {unset_variable, "is not set"});
+}
+
+TEST(KitBroken, EmptyVariable) {
+    ASSERT_EQ(std::getenv(empty_variable), nullptr) << empty_variable << " must not be set";
+    ASSERT_EQ(setenv(empty_variable, "", 1), 0);
+    expect_error([] { load_kit(cases_folder, "empty_variable"); }, {empty_variable, "is set but empty"});
+    unsetenv(empty_variable);
 }
 
 // ----------------------------------------------------------------------

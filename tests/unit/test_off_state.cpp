@@ -350,9 +350,9 @@ void expect_patched_step_fails(const std::string& kit_name, const std::string& f
 
 }  // namespace
 
-// DR3 at the step's own gmin: a deck that reads the drain instead of the
-// source gives a swing within 0.3% of the source's at gmin 1e-15, so the swing
-// cannot tell them apart, and the tenfold gmin check must stop the step
+// DR3 at the step's own gmin: the swing test of the second deck runs at the
+// default gmin, so it cannot see a step that reads the drain at gmin 1e-15,
+// and the tenfold gmin check must stop such a step
 TEST(DeviceDecks, Sky130DrainMeterStopsTheStep) {
     expect_patched_step_fails("sky130", "device_off.sp", "abs(i(vsource))", "abs(i(vdrain))", 3, 0.42e-6,
                               {"devices/nmos_off", "tenfold lower gmin"});
@@ -449,6 +449,15 @@ TEST(SecondDeck, GateChargeAgainstSmallSignalCapacitance) {
         };
         double written = field(step.text, "Gate->CapPerWidth");
         double fine = integral(1), coarse = integral(10);
+
+        // Miller peak against the rails
+        int peak = 0;
+        for (int k = 1; k <= steps; ++k)
+            if (log.values.at(fmt::format("c{}", k)) > log.values.at(fmt::format("c{}", peak))) peak = k;
+        std::cout << fmt::format("{} inverter input capacitance: {:.2f} fF at 0 V, {:.2f} fF at {:.3g} V, {:.2f} fF "
+                                 "at {:.3g} V\n",
+                                 kit_name, log.values.at("c0") * 1e15, log.values.at(fmt::format("c{}", peak)) * 1e15,
+                                 kit.vdd * peak / steps, log.values.at(fmt::format("c{}", steps)) * 1e15, kit.vdd);
         std::cout << fmt::format("{} gate capacitance: written {:.4e} F/m, small-signal {:.4e} F/m at 101 biases "
                                  "({:+.2f}%), {:.4e} F/m at 11 ({:+.1f}%)\n",
                                  kit_name, written, fine, 100 * (fine / written - 1), coarse,
