@@ -10,8 +10,8 @@ exists. P1 to P5 were found while the characteriser was built. C1 to C12 come fr
 reading of those changes to the cell step against the requirements and the plan alone. F1 to F17
 come from a review of the built code at commit 59849f2, and N1 onwards from a separate reading of
 the resulting changes against the requirements and the plan alone. P6 and D1 to D12 belong to the
-device step (section 7). A part that is not built yet is named as such, and its rows stand on
-signoff/pending.
+device step (section 7), and R3-1 onwards to the second review of the device step (section 8). A
+part that is not built yet is named as such, and its rows stand on signoff/pending.
 
 1 Findings of the architecture review
 =====================================
@@ -749,17 +749,18 @@ reading of its second part (commit 4d2635f) in the same way.
        midpoint error is 4.4%.
      - medium
      - None: a fit whose residual passes 5% is refused by the rule of DR2 for every field. The
-       pending row gives both errors and notes that a pair chosen for the least worst error would
-       hold 4.9% over the eleven widths.
+       pending row gives both errors. A least-worst-error pair was computed once outside the
+       repository; that figure was removed after the second review (R3-7), because no command here
+       makes it.
      - sg13g2:spec:pmos_off_current on signoff/pending.
    * - D16
      - The pending errors of the off current belong to the plan's two-point fit in log space, not
        to the best that the model can do; the plan's expected ihp-sg13g2 NMOS DIBL miss does not
        occur, because the plan's probe spanned 0.30 to 0.88 um and the cells span 0.42 to 0.77 um.
      - low
-     - The pending rows name the fit and give the best worst error of any value pair over the
-       eleven widths (a grid search over the reports' currents). ihp-sg13g2 NMOS DIBL is written
-       (2.87% and 2.74% in the bench).
+     - The pending rows name the fit and give its errors from the step's report. The best worst
+       error of any value pair, from a grid search made outside the repository, was removed after
+       the second review (R3-7). ihp-sg13g2 NMOS DIBL is written (2.87% and 2.74% in the bench).
      - signoff/pending; the devices bench.
    * - D17
      - OffCurrentFit.Sky130NmosCurrentsMissAtTheMidpoints only asserted a miss past 5%, which any
@@ -793,3 +794,98 @@ reading of its second part (commit 4d2635f) in the same way.
      - low
      - Section 5 gives the closing ``.ci/run`` of this part.
      - Datasheet section 5.
+
+8 Second review of the device step
+==================================
+
+A review of the device step at commit c97b76f ran the project as a new user would, recomputed
+fields with separate decks and drew 24 random mutants of src/. R3-1 to R3-9 are its findings. The
+draw itself is a score and is not part of CI. Each surviving mutant now has a unit test that fails
+with it, which was checked by applying the mutant to a copy of the tree and running that test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R3-1
+     - The technology file did not say that its fields hold only inside the fit widths. At W = 1 um
+       a separate deck reads the sky130A NMOS R_EFF x W as 5.4846e-3 ohm m against the written
+       5.9157e-3 ohm m, and the ihp-sg13g2 NMOS residuals rise steadily with width.
+     - medium
+     - Each file says, beside its fit widths, that every transistor field holds for one finger
+       between the smallest and the largest fit width of its type and that a wider device is
+       several fingers in parallel, and names both ends of each span. Datasheet section 4 says the
+       same, and its section 6 row says that the 1 um test refits at 1 um alone.
+     - TechnologyFile.RangeLineNamesBothEndsOfEachSpan; the committed technology files.
+   * - R3-2
+     - The report's histograms counted the fit residuals only, while the midpoint errors decide
+       whether a field is written, and lost the width order that shows a trend.
+     - low
+     - Each field has a table in width order of the fit points and midpoints (measured, model,
+       error), and a histogram of the midpoint errors beside the residual one, in 2.5% bins. The
+       sky130A report went from 312 to 266 lines.
+     - DeviceReport.ErrorOfExactlyFivePercentIsInTheTopRow; devices_report.txt of each corner.
+   * - R3-3
+     - The closing line of ``ileff devices`` counted fit entries, not fields (6 for 10 on sky130A),
+       and told the user to list them on signoff/pending.
+     - low
+     - OffCurrent and MinOffCurrent count as two fields, the count is given by corner, and the
+       line says that the technology file's comments and the report give the reasons.
+     - TechnologyFile.OffCurrentCountsAsTwoFields and FieldFitsNameEveryFieldOnce; the closing run
+       printed 10 fields for sky130A and 8 for ihp-sg13g2.
+   * - R3-4
+     - The device step's progress total grew during a run (6, 7, 9, 10 decks), because its runs
+       gave the runner no planned total.
+     - low
+     - Every run of a fixed list counts itself until it is given out, a progress line is printed
+       at the start, and each finished deck's line gives its number out of the total.
+     - DeviceRuns.FirstProgressLineNamesTheFinalDeckCount; SmallCells.Sky130ProgressTotalHoldsFromTheFirstLine.
+   * - R3-5
+     - README section 4 said that the capacitance and off-state fields were not built, and the
+       README did not say how to build or list the subcommands.
+     - low
+     - README sections 1 and 4 corrected.
+     - README.
+   * - R3-6
+     - An empty PDK_ROOT was reported as "not set".
+     - low
+     - The kit loader, the devices bench and .ci/run say "set but empty".
+     - KitBroken.EmptyVariable.
+   * - R3-7
+     - Datasheet section 4 held figures that named no run, and some that no command in the
+       repository makes (a grid search and a relative-error fit of the off currents, a settling
+       point at the default abstol, a Miller peak, the 38.6% of the dropped factor on the unit
+       tests).
+     - medium
+     - Every figure names its command and commit, or was removed. The tests that make the Miller
+       peak and the 1 um refit now print them, the dropped-factor figure comes from the fault patch
+       applied to a copy, and the grid-search and relative-error figures were removed from the
+       datasheet, signoff/pending and D15 and D16. Section 5 was rerun on the final commit.
+     - Datasheet sections 4 and 5.
+   * - R3-8
+     - Seven mutants survived every unit test: c011 (delay table multiplied by the time unit
+       instead of divided), c008 (empty string accepted for a required kit key), c025 (grid item
+       that is not a number), c017 (progress total one high for each cell in progress), c018 (the
+       "cell has no input" error deleted), c023 (the file's bias point written as 2 VDD) and c002
+       (an interrupted wait retried once past its limit).
+     - medium
+     - One unit test for each. The kits' tie cells have no delay table and are refused by the
+       Liberty reader first, so c018's test uses tests/cases/liberty/tie_conb_1.lib. The wait
+       takes its limit as an argument, so a limit of 0 shows the bound.
+     - SmallCells.*InverterTimingMatchesASecondDeck (c011), KitBroken.EmptyProcess and
+       NumberAsCornerName (c008), GridFile.TextInTheSlewAxisThrows (c025),
+       SmallCells.Sky130ProgressTotalHoldsFromTheFirstLine (c017),
+       Characterise.CellWithoutInputIsRefusedByName (c018),
+       TechnologyFile.BiasPointsAreHalfAndFullSupply (c023), WaitChild.NoAttemptLeftGivesUpBeforeWaiting
+       (c002).
+   * - R3-9
+     - The unit tests left their scratch folders (about 1480 in one draw).
+     - low
+     - Every scratch folder lies under one root per test process, which a GoogleTest environment
+       removes after the last test, passed or failed. A crash or a kill still leaves it.
+     - ``ls /tmp | grep ileff-test`` before and after a run of the unit tests.

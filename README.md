@@ -13,7 +13,15 @@ Two commands do all the set-up, from a clone with the tools of section 2 install
 
 `.ci/run` installs the Debian packages, checks the tools, prints signoff/pending and calls `make test`. Set `JOBS=N` to bound the number of ngspice processes (default: every core). `make update-models` copies the CI sample and the technology files into models/, where the sign-off compares them with the ones just built.
 
-`ileff devices --kit KIT --out DIR` writes the technology file and fit report of every corner of a kit, and `ileff characterise --kit KIT --set ci --out DIR` its Liberty. `ileff` finds kits/, decks/ and build/runs/ from its own location in the build folder, so it runs from any working folder; `--kits`, `--decks` and `--runs` override them, and `ileff characterise --help` shows the defaults. `ileff --version` prints the commit it was built from. A run that is interrupted (SIGINT, SIGTERM or SIGHUP) ends its ngspice processes and leaves the earlier output in place, because new files are written beside the old ones and renamed only when every file is complete.
+`make ileff` builds the program with CMake (`cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake`), and the binary lands in build/cmake/ileff, beside the unit tests (build/cmake/ileff_tests). It has three subcommands.
+
+| subcommand | what it does |
+|---|---|
+| `ileff devices --kit KIT --out DIR` | fits the device fields of every corner of a kit into a technology file, with its fit report |
+| `ileff characterise --kit KIT --set ci --out DIR` | characterises the cells of a list in kits/ into one Liberty file and report per corner |
+| `ileff netlist --kit KIT --cell CELL` | lists the devices of a kit cell with W and L in metres, as the characteriser reads them |
+
+`ileff` finds kits/, decks/ and build/runs/ from its own location in the build folder, so it runs from any working folder; `--kits`, `--decks` and `--runs` override them, and `ileff characterise --help` shows the defaults. `ileff --version` prints the commit it was built from. A run that is interrupted (SIGINT, SIGTERM or SIGHUP) ends its ngspice processes and leaves the earlier output in place, because new files are written beside the old ones and renamed only when every file is complete.
 
 ## 2 Tools
 
@@ -42,7 +50,7 @@ The device step and the combinational characteriser are built. Each kit and corn
 | sky130A | sky130_fd_sc_hd__o21ai_2, inv_1, nand2_1, buf_1 | tt_025C_1v80, tt_340K_1v80 |
 | ihp-sg13g2 | sg13g2_a21oi_1, inv_1, nand2_1, buf_1 | typ_1p20V_25C, typ_1p20V_340K |
 
-The kit median errors and the device proof errors that `signoff run` reported on the committed files are in doc/ileff.rst, with the run that made them. The capacitance and off-state device fields, wires, stages, paths, flip-flops and three-state cells are not built yet and stand on signoff/pending.
+Every per-width field holds for one finger between the smallest and the largest fit width of its type, which each technology file names; a wider device is several fingers in parallel. The kit median errors and the device proof errors that `signoff run` reported on the committed files are in doc/ileff.rst, with the run that made them. Wires, stages, paths, flip-flops, three-state cells and the other cells of the brief are not built yet and stand on signoff/pending.
 
 ## 5 Layout
 
