@@ -391,18 +391,32 @@ TEST(DriveLog, WidthNotAsAskedFails) {
 // Technology file
 // ----------------------------------------------------------------------
 
-TEST(TechnologyFile, RefusedFieldIsLeftOutAndNamed) {
-    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
-    Kit kit = load_kit(source_dir / "kits", "sky130");
+namespace {
+
+// Result of the kit's first corner with both types at the given fit widths
+DeviceResult result_at(const Kit& kit, const std::vector<double>& nmos_widths,
+                       const std::vector<double>& pmos_widths) {
     DeviceResult result;
     result.corner = &kit.corners.front();
     for (Polarity polarity : {Polarity::nmos, Polarity::pmos}) {
         DeviceFits fits;
         fits.polarity = polarity;
-        fits.widths = {0.42e-6, 0.65e-6};
-        fits.eff_res_width = fit_per_width(fits.widths, {14000, polarity == Polarity::nmos ? 9000.0 : 7500.0});
-        fits.stack_ratio = fit_stack_ratio({{2, 1e-6, 1.75}, {3, 1e-6, 2.5}, {4, 1e-6, 3.25}});
+        fits.widths = polarity == Polarity::nmos ? nmos_widths : pmos_widths;
         result.devices.push_back(fits);
+    }
+    return result;
+}
+
+}  // namespace
+
+TEST(TechnologyFile, RefusedFieldIsLeftOutAndNamed) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    Kit kit = load_kit(source_dir / "kits", "sky130");
+    DeviceResult result = result_at(kit, {0.42e-6, 0.65e-6}, {0.42e-6, 0.65e-6});
+    for (auto& fits : result.devices) {
+        fits.eff_res_width =
+            fit_per_width(fits.widths, {14000, fits.polarity == Polarity::nmos ? 9000.0 : 7500.0});
+        fits.stack_ratio = fit_stack_ratio({{2, 1e-6, 1.75}, {3, 1e-6, 2.5}, {4, 1e-6, 3.25}});
     }
     ASSERT_TRUE(result.devices[0].eff_res_width.accepted);
     ASSERT_FALSE(result.devices[1].eff_res_width.accepted);
@@ -421,15 +435,7 @@ TEST(TechnologyFile, RefusedFieldIsLeftOutAndNamed) {
 TEST(TechnologyFile, RangeLineNamesBothEndsOfEachSpan) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
     Kit kit = load_kit(source_dir / "kits", "sky130");
-    DeviceResult result;
-    result.corner = &kit.corners.front();
-    for (Polarity polarity : {Polarity::nmos, Polarity::pmos}) {
-        DeviceFits fits;
-        fits.polarity = polarity;
-        fits.widths = polarity == Polarity::nmos ? std::vector<double>{0.65e-6, 0.42e-6, 0.5e-6}
-                                                 : std::vector<double>{0.42e-6, 1e-6, 0.7e-6};
-        result.devices.push_back(fits);
-    }
+    DeviceResult result = result_at(kit, {0.65e-6, 0.42e-6, 0.5e-6}, {0.42e-6, 1e-6, 0.7e-6});
     std::string text = technology_file(kit, result);
     EXPECT_NE(text.find("# fit width of its type, and a wider device is several fingers in parallel:\n"
                         "# Nmos from 4.2e-07 to 6.5e-07 m, Pmos from 4.2e-07 to 1e-06 m\n"),
