@@ -73,11 +73,13 @@ The Liberty and report of every corner are written beside the old ones and renam
 them are complete, with interrupt signals held during the renames. A run that fails leaves every
 earlier file as it was, for every corner. SIGINT, SIGTERM and SIGHUP end every ngspice process that
 ``ileff`` started with SIGKILL, by its process id (ngspice in batch mode carries on after SIGINT),
-and ``ileff`` then ends by the same signal, so a calling shell stops too. While runs are busy, a
-line at least every 30 s gives the decks and transients done out of those planned and the time
-taken. Later passes are planned only when the pass before them ends, so the deck count is an upper
-bound (one static deck and three passes a cell) and the transient count covers the decks known so
-far. The ngspice version (``ngspice -v``) is written into each Liberty's header comment and each
+and ``ileff`` then ends by the same signal, so a calling shell stops too. A progress line at the
+start, at least every 30 s while runs are busy and at the end gives the decks and transients done
+out of those planned and the time taken, and the line of each finished deck gives its number out
+of the same total. The device step knows every deck before it starts, so its total holds from the
+first line. The cell step plans a later pass only when the pass before it ends, so its deck count
+is an upper bound (one static deck and three passes a cell) that falls as cells finish early, and
+its transient count covers the decks known so far. The ngspice version (``ngspice -v``) is written into each Liberty's header comment and each
 report.
 
 3 Combinational cells
@@ -242,7 +244,11 @@ listed in kits/NAME.cells.toml, read a finger. ihp-sg13g2 writes the total width
 sg13g2_buf_8's w=5.92u ng=8 is eight fingers of 0.74 um; the kit description names that finger
 parameter. The devices are the ones the cells use, matched by their whole model name, so the
 0.36 um sky130_fd_pr__special_nfet_01v8 devices of the sky130A flip-flops are not in the NMOS span.
-The table gives the spans.
+The table gives the spans. Every field of the file holds for one finger between the smallest and
+the largest fit width of its type, and a wider device is taken as several fingers in parallel. Each
+technology file says so beside its fit widths and names both ends of each span. Outside the span
+the fields are not proven. At W = 1 um, above the sky130A NMOS span, the step refitted at that width
+alone gives an NMOS R_EFF x W of 5.4848e-3 ohm m against the written 5.9157e-3 ohm m (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -274,15 +280,17 @@ which no fit uses.
 The off-state deck of a kit, corner and type follows the same width loop. Every terminal of its
 device has its own source, so the source meter reads I_S alone. The drain current of a sky130A
 NMOS at VGS = 0 is mostly gmin current into the body at ngspice's default gmin of 1e-12 S (DR3),
-and a swing read from it there is 0.172 V/dec where the source gives 0.090 V/dec at 1 um. The deck
-runs at gmin 1e-15 S and abstol 1e-18 A, because at the default abstol of 1e-12 A one ihp-sg13g2
-sweep point settled 4.3% away from the solution. At that gmin the drain swing comes within 0.3% of
-the source's, so the swing alone cannot tell the two currents apart. The deck therefore runs each
-width again at gmin 1e-16 S, and the step stops when I_OFF moves by more than 1%. A deck that reads
-the sky130A drain stops there (3.25e-14 A against 3.09e-14 A at 0.42 um). The source junction sits
-at 0 V, where gmin carries next to no current, and the ihp-sg13g2 PSP models take no gmin, so the
-source current moved by at most 0.019% on every corner. The deck sets its temperatures with
-``option temp`` after each operating point. The log check is given the order of its analyses (T
+and a swing read from it there misses the source's by far more than 5% (section 4.2 gives the
+second deck's figures). The deck runs at gmin 1e-15 S, and at abstol 1e-18 A because the default
+abstol of 1e-12 A lies above the sky130A off currents at 25 C (the smallest in the reports is
+2.36e-15 A) and within a factor of ten of the smallest ihp-sg13g2 one (7.38e-12 A). At gmin 1e-15 S the body current is 1.8e-15 A at 1.8 V, about 6% of the 3.0e-14 A off
+current of a 0.42 um sky130A NMOS, so a swing read at the drain would no longer show the fault
+plainly. The deck therefore runs each width again at gmin 1e-16 S, and the step stops when I_OFF
+moves by more than 1%. A deck patched to read the sky130A drain stops there
+(DeviceDecks.Sky130DrainMeterStopsTheStep). The source junction sits at 0 V, where gmin carries
+next to no current, and the ihp-sg13g2 PSP models take no gmin, so the source current moved by at
+most 0.019% on every corner (the reports of ``make devices`` in the run of section 5). The deck
+sets its temperatures with ``option temp`` after each operating point. The log check is given the order of its analyses (T
 for the gate sweep, the half-drain point and the gmin point, then T - 20, -10, -5, +5, +10 and
 +20 K), and fails an analysis at any other temperature or out of that order.
 
@@ -291,12 +299,16 @@ the kit's inv_1 (sky130A 0.65 and 1.0 um, ihp-sg13g2 0.74 and 1.12 um), and scal
 by six factors spaced geometrically from the larger of the two smallest ratios to the smaller of
 the two largest, so every device stays inside its own span, and by their five midpoints. Every
 device carries its drain and source area and perimeter. The sky130A hd netlists carry none, and
-the models then leave out the junction, so the drain charge would be about half (DR14 gives
-0.31 fF/um without it, and the files hold 0.61 fF/um). A field whose worst fit residual or worst midpoint error passes 5% is left out
-of the file, named in its comments and in the report, and must then stand on signoff/pending with
-its error. The report gives the span and the cells it came from, the currents and R_EFF of every
-width, the stack ratios, each fitted value with a text histogram of its residuals, the midpoint
-errors of each field, and the ngspice processes and DC points used.
+the models then leave out the junction, so the drain charge would lose its junction part (DR14).
+A field whose worst fit residual or worst midpoint error passes 5% is left out of the file, named
+in its comments and in the report, and must then stand on signoff/pending with its error.
+
+The report gives the span and the cells it came from, and for each field its value, whether it is
+written, and a table in width order (scale order for the capacitances) of the fit points and the
+midpoints between them, with the measured value, the model's value and the error at each. The fit
+residuals and the midpoint errors are counted side by side in a text histogram of 2.5% bins, and
+the midpoint errors decide whether the field is written together with the residuals. The heading
+gives the ngspice processes, DC points and transients used.
 
 4.2 Proof
 ---------
@@ -313,8 +325,8 @@ at the same width, so the stack row judges the ratio alone. Each figure is the w
 error over its points, and the locked rows hold each to 5%.
 
 The table gives each drive field with its worst proof error in parentheses. The values have not
-changed since commit 875e59e, ``make devices`` wrote the files again byte for byte in the
-``.ci/run`` of section 5, and the errors come from the devices bench of that run's ``signoff run
+changed since commit 875e59e (the files have gained comment lines since), ``make devices`` wrote
+the committed files again byte for byte in the ``.ci/run`` of section 5, and the errors come from the devices bench of that run's ``signoff run
 signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``. Every drive field is written at
 every corner, and none was left out.
 
@@ -360,9 +372,9 @@ hold exactly those two temperatures besides the corner's. A field that is left o
 prints no figure, and its row stands on signoff/pending with the step's midpoint error.
 
 The table gives each capacitance and off-state field with its worst proof error in parentheses,
-or the step's worst midpoint error where the field is left out. The values are those of the
-technology files committed at commit 7a8ac35, which the ``.ci/run`` of section 5 wrote again byte
-for byte, and the errors come from the devices bench of that run. OffCurrent and MinOffCurrent are
+or the step's worst midpoint error where the field is left out. The values have not changed since
+commit 7a8ac35, the ``.ci/run`` of section 5 wrote the committed files again byte for byte, and the
+errors come from the devices bench of that run. OffCurrent and MinOffCurrent are
 written or left out together.
 
 .. list-table::
@@ -424,25 +436,21 @@ written or left out together.
      - 47.09 (1.62%)
      - 55.54 (1.30%)
 
-The off-current model cannot follow the kits' narrow devices (DR12). On sky130A the currents grow
-faster than width, from 3.02e-14 A at 0.42 um to 1.13e-13 A at 0.65 um for the NMOS at 25 C, and
-no value pair of max(OffCurrent x W, MinOffCurrent) comes within 5%. On ihp-sg13g2 they grow more
-slowly than width and miss by 6.6% to 7.6%, except the PMOS at 340 K, whose midpoints lie within
-4.4% but whose fit residual at 1.12 um is 5.3%. A least-squares fit on relative error instead of
-the logarithmic one, computed from the currents of the committed reports outside the step,
-passes none of them either (worst midpoint
-errors 4.5% to 37.8%, fit residuals 5.1% to 44.7%). A grid search over every value pair on the
-same currents finds none within 5% at all eleven widths, except for the ihp-sg13g2 PMOS at 340 K
-(4.9%), which the fit residual of the plan's fit leaves out. The sky130A PMOS DIBL runs from 0.0235 at
-0.42 um to 0.0329 at 1.0 um at 25 C, so one value misses by 13.4% and 14.6% at the midpoints
-(DR13). The sky130A PMOS off current is not even monotonic in width (2.36e-15 A at 0.42 um,
-5.85e-15 A at 0.59 um, 4.57e-15 A at 1.0 um). Each
-report prints the measured currents and per-width values beside the fitted model.
+The off-current model cannot follow the kits' narrow devices (DR12). The currents below come from
+the committed fit reports, which ``make devices`` wrote again byte for byte in the run of section
+5. On sky130A the NMOS currents grow faster than width, from 3.02e-14 A at 0.42 um to 1.13e-13 A at
+0.65 um at 25 C, and the plan's fit misses by 42.1% at the midpoints. The sky130A PMOS current is
+not even monotonic in width (2.36e-15 A at 0.42 um, 5.85e-15 A at 0.59 um, 4.57e-15 A at 1.0 um).
+On ihp-sg13g2 the currents grow more slowly than width and miss by 6.6% to 7.6%, except the PMOS at
+340 K, whose midpoints lie within 4.4% but whose fit residual at 1.12 um is 5.3%. The sky130A PMOS
+DIBL runs from 0.0235 at 0.42 um to 0.0329 at 1.0 um at 25 C, so one value misses by 13.4% and
+14.6% at the midpoints (DR13). Each report prints the measured values at every width beside the
+fitted model, so a user of the file sees how far it holds.
 
 Second decks check one point of each off-state and capacitance kind at the 25 C corner of each
 kit. The SecondDeck tests run the device step at W = 1 um and the inverter at inv_1's own widths,
 and compare the written file with separately written decks (tests/cases/decks/off_KIT.sp and
-gate_ac_KIT.sp). The table gives the results.
+gate_ac_KIT.sp). The table gives the figures that these tests printed in the run of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -472,30 +480,32 @@ gate_ac_KIT.sp). The table gives the results.
      - +20.2%
      - 5%, missed
 
-At 11 biases one bias falls on the Miller peak at the switching point, where the input capacitance
-of the unloaded ihp-sg13g2 inverter reaches 19.6 fF against 2.8 fF elsewhere, and the trapezoid
-misses. The 11-bias comparison therefore stands on signoff/pending, and the test judges the
-101-bias integral.
+At 11 biases one bias falls on the Miller peak at the switching point, and the trapezoid misses.
+The same test prints the peak: the input capacitance of the unloaded ihp-sg13g2 inverter reaches
+19.63 fF at 0.6 V against 2.75 fF at 0 V and 2.59 fF at 1.2 V in the run of section 5. The 11-bias comparison therefore stands on
+signoff/pending, and the test judges the 101-bias integral.
 
-The swing row cannot catch a step that reads the drain at its own gmin of 1e-15 S, where the two
-swings agree within 0.3%. DeviceDecks.Sky130DrainMeterStopsTheStep runs the step on an off-state
+The swing row runs at the default gmin, so it cannot catch a step that reads the drain at the
+step's own gmin of 1e-15 S. DeviceDecks.Sky130DrainMeterStopsTheStep runs the step on an off-state
 deck patched to the drain meter, which must stop at the tenfold gmin check.
 
 One point of each kit checks the drain junction against Magic. Extraction.Sky130Inverter and
 Sg13g2Inverter extract the kit's inv_1 with tcl/extract_inv.tcl and the kit's magicrc, read the
 area and perimeter of the output-side junctions, and compare the drain charge of the off pair at
 inv_1's widths with those junctions against the charge with W x L_diff and 2 (W + L_diff), within
-the 5% bound of the field. The sky130A layout's diffusion is 0.26 um long against the kit
-description's 0.265 um (ad 0.169 against 0.172 um2 for the NMOS), and the charges differ by
-0.73%. The ihp-sg13g2 layout's junctions equal the formula's exactly, so there the charges agree
-to the printed digits.
+the 5% bound of the field. In the run of section 5 the tests printed these figures. The sky130A
+layout's diffusion is 0.26 um long against the kit description's 0.265 um (ad 0.169 against
+0.172 um2 for the NMOS), and the charges differ by 0.73%. The ihp-sg13g2 layout's
+junctions equal the formula's exactly, so there the charges agree to the printed digits.
 
-A second deck checks R_EFF at W = 1 um at the 25 C corner of each kit: DeviceRuns tests run the
-device step at that one width and compare both written fields with VDD / I_EFF / (2 ln 2) x 1 um
-from the two currents of a separately written deck (tests/cases/decks/reff_KIT.sp), within 1%. The
-step is fitted at 1 um alone for this, because 1 um lies outside the sky130A NMOS span, where
-R_EFF x W is 5.48e-3 ohm m against the written 5.92e-3. With the 1/(2 ln 2) factor dropped both
-tests fail by 38.6% (a run on the working tree before commit c0b3b66). The planted fault
+A second deck checks the R_EFF arithmetic at W = 1 um at the 25 C corner of each kit. The DeviceRuns
+tests refit the device step at that one width alone and compare both fields of that refit with
+VDD / I_EFF / (2 ln 2) x 1 um from the two currents of a separately written deck
+(tests/cases/decks/reff_KIT.sp), within 1%. They do not check the committed fields, whose spans end
+below 1 um on sky130A: the refit NMOS field is 5.4848e-3 ohm m against the committed
+5.9157e-3 ohm m. With the 1/(2 ln 2) factor dropped (tests/faults/dropped_2ln2.patch applied to a
+copy of commit 931dc3c, then ``ileff_tests --gtest_filter='DeviceRuns.*SecondDeck*'``) both tests
+fail by 38.6% on both types, the factor 2 ln 2. The planted fault
 ``dropped_2ln2`` drops the same factor in a copy of the project, rebuilds ``ileff`` there in a fresh CMake tree and rewrites
 the sky130A technology files, and the sign-off's nmos_eff_res_width row must then fail. In the run
 of section 5 it read 40.9% at tt_025C_1v80.
@@ -503,7 +513,7 @@ of section 5 it read 40.9% at tt_025C_1v80.
 5 Results
 =========
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit dd124fa, under
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 931dc3c, under
 ``taskset -c 0,1`` with HOME set to an empty folder. Its ``make test`` ran the unit tests, wrote the
 technology files of both kits (``make devices``), characterised the CI sample (``make sample``) and
 ran ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on them. The
@@ -524,7 +534,7 @@ sign-off bound of 5% or 2 ps, with both verdicts. The device proof errors are in
      - Verdict
    * - sky130A
      - 6.27% of 8108 entries (buf_1 furthest, 12.2%)
-     - 1.30% (3.3 ps), inv_1 rise delay between points at 340 K
+     - 1.29% (3.3 ps), inv_1 rise delay between points at 340 K
      - 200 of 200 passed
      - SIGNOFF OPEN
    * - ihp-sg13g2
@@ -534,26 +544,32 @@ sign-off bound of 5% or 2 ps, with both verdicts. The device proof errors are in
      - SIGNOFF OPEN
 
 Both verdicts are OPEN because every cell, field and row not built yet, and every field left out,
-stands on signoff/pending; the 340 K corners have no kit tables to compare. The characterisation
-reports beside each Liberty give decks, transients, final grids and the worst between-point error
-of every cell. After three passes sg13g2_a21oi_1 at 25 C keeps five points past the split limit of
-2.5% and 1 ps (worst 2.74%, 4.61 ps) and sg13g2_inv_1 keeps two at 25 C and three at 340 K (worst
-3.08%, 2.10 ps); all lie within the sign-off bound, so the cells are written. The planted fault
-``dropped_2ln2`` read 40.9% on nmos_eff_res_width at tt_025C_1v80 and was caught.
+stands on signoff/pending; the 340 K corners have no kit tables to compare. The spec rows of the
+wire and stage steps fail because their benches do not exist yet, and stand on signoff/pending as
+not built. The characterisation reports beside each Liberty give decks, transients, final grids
+and the worst between-point error of every cell. After three passes sg13g2_a21oi_1 at 25 C keeps
+five points past the split limit of 2.5% and 1 ps (worst 2.74%, 4.61 ps) and sg13g2_inv_1 keeps
+two at 25 C and three at 340 K (worst 3.08%, 2.10 ps); all lie within the sign-off bound, so the
+cells are written. The planted fault ``dropped_2ln2`` read 40.9% on nmos_eff_res_width at
+tt_025C_1v80 and was caught.
 
-That ``.ci/run`` took 30 min 25 s in all. ``make test`` took 1824 s, of which the 367 unit tests
-took 271 s, the device step 60 s for sky130A and 7 s for ihp-sg13g2, and the sample
-characterisation 510 s for sky130A and 490 s for ihp-sg13g2, both corners at once. The planted
-fault took 185 s of the sky130A sign-off, with its fresh build of ``ileff``. ``make models JOBS=2``
-ran at the same time on cores 2 and 3, so the machine was not otherwise idle. The Debian
-packages were installed already, so the run does not include their download. The Liberty files
-written were byte for byte equal to the committed sample, and so were the technology files.
+That ``.ci/run`` took 25 min 58 s in all. ``make test`` took 1557 s, of which the 382 unit tests
+took 216 s, the device step 56 s for sky130A and 7 s for ihp-sg13g2, and the sample
+characterisation 470 s for sky130A and 386 s for ihp-sg13g2, both corners at once. The planted
+fault took 148 s of the sky130A sign-off, with its fresh build of ``ileff``. Other runs shared the
+machine on other cores (``make models`` and its sign-off on cores 4 to 7, a fault build with two
+unit tests and a rebuild with five unit tests on cores 2 and 3), so it was not otherwise idle. The Debian packages were installed already, so the run took the
+check path of ``.ci/run``, not its install path. The Liberty files written were byte for byte
+equal to the committed sample, and so were the technology files.
 
-``make models JOBS=2``, the main job, ran on commit dd124fa under ``taskset -c 2,3`` beside that
-``.ci/run`` and took 18 min 45 s. It wrote the technology files and the four libraries byte for
-byte equal to the committed ones, since the full lists equal the CI lists for now.
-``signoff run signoff/KIT.toml -D set=full`` on those libraries then gave SIGNOFF OPEN on both kits
-with the same medians (6.27% and 4.01%), every arcs item passed and ``dropped_2ln2`` caught.
+``make models JOBS=4``, the main job, ran on a clean clone of commit 931dc3c under
+``taskset -c 4-7`` beside that ``.ci/run`` and took 12 min 49 s. It wrote the technology files and
+the four libraries byte for byte equal to the committed ones (compared with ``cmp``), since the
+full lists equal the CI lists for now. ``signoff run signoff/KIT.toml -D set=full`` on those
+libraries then gave the same medians (6.27% and 4.01%), every arcs item passed and
+``dropped_2ln2`` caught. Its verdicts were FAIL, not OPEN, because that clone held no CI sample,
+so the ``[[rebuilt]]`` entries, which compare the CI sample with the committed one, had no file to
+read. The lock check was not applicable there, with no ../shared beside the clone.
 
 6 Verification
 ==============
@@ -603,10 +619,15 @@ otherwise. The table gives where.
      - the devices bench's own deck at the midpoint widths, n = 2 to 4
      - 5%
      - signoff [[spec]] rows on the devices bench
-   * - R_EFF at W = 1 um, 25 C, both device types
+   * - R_EFF arithmetic at W = 1 um, 25 C, both device types (the step refitted at 1 um alone,
+       not the committed field)
      - a separately written deck, currents by hand
      - 1%
      - DeviceRuns tests
+   * - inv_1 delay and slew of both edges at one grid point, written table against seconds
+     - a separately written deck, delay at 50% and slew from 20% to 80%
+     - 1%
+     - SmallCells.*InverterTimingMatchesASecondDeck
    * - capacitance and off-state fields
      - the devices bench's own decks at the midpoint widths and scale factors, T +/- 5 K
      - 5%
