@@ -441,8 +441,10 @@ the committed fit reports, which ``make devices`` wrote again byte for byte in t
 5. On sky130A the NMOS currents grow faster than width, from 3.02e-14 A at 0.42 um to 1.13e-13 A at
 0.65 um at 25 C, and the plan's fit misses by 42.1% at the midpoints. The sky130A PMOS current is
 not even monotonic in width (2.36e-15 A at 0.42 um, 5.85e-15 A at 0.59 um, 4.57e-15 A at 1.0 um).
-On ihp-sg13g2 the currents grow more slowly than width and miss by 6.6% to 7.6%, except the PMOS at
-340 K, whose midpoints lie within 4.4% but whose fit residual at 1.12 um is 5.3%. The sky130A PMOS
+On ihp-sg13g2 the NMOS current per width rises from 1.76e-11 A/um at 0.42 um to 2.11e-11 A/um at
+0.77 um and the PMOS one falls from 4.67e-11 to 4.01e-11 A/um over 0.42 to 1.12 um (25 C). Both
+miss by 6.6% to 7.6%, except the PMOS at 340 K, whose midpoints lie within 4.4% but whose fit
+residual at 1.12 um is 5.3%. The sky130A PMOS
 DIBL runs from 0.0235 at 0.42 um to 0.0329 at 1.0 um at 25 C, so one value misses by 13.4% and
 14.6% at the midpoints (DR13). Each report prints the measured values at every width beside the
 fitted model, so a user of the file sees how far it holds.
