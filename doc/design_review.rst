@@ -889,3 +889,11 @@ with it, which was checked by applying the mutant to a copy of the tree and runn
      - Every scratch folder lies under one root per test process, which a GoogleTest environment
        removes after the last test, passed or failed. A crash or a kill still leaves it.
      - ``ls /tmp | grep ileff-test`` before and after a run of the unit tests.
+   * - R3-10
+     - Found while the figures were checked against the reports: the datasheet said that the
+       ihp-sg13g2 off currents grow more slowly than width, which holds for the PMOS only. The NMOS
+       current per width rises from 1.76e-11 to 2.11e-11 A/um over 0.42 to 0.77 um at 25 C.
+     - low
+     - Datasheet section 4.2 and the sg13g2:spec:nmos_off_current row give each type's trend from
+       the committed reports.
+     - devices_report.txt of each ihp-sg13g2 corner.
