@@ -1,6 +1,6 @@
-==============
+===============
 Ileff datasheet
-==============
+===============
 
 Ileff fits the devices of open process kits into technology files and characterises their cells
 with ngspice into Liberty (NLDM) that OpenSTA and Yosys read without a warning. Every value it
