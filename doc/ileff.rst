@@ -515,7 +515,7 @@ of section 5 it read 40.9% at tt_025C_1v80.
 5 Results
 =========
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 931dc3c, under
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 44a1737, under
 ``taskset -c 0,1`` with HOME set to an empty folder. Its ``make test`` ran the unit tests, wrote the
 technology files of both kits (``make devices``), characterised the CI sample (``make sample``) and
 ran ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on them. The
@@ -555,17 +555,18 @@ two at 25 C and three at 340 K (worst 3.08%, 2.10 ps); all lie within the sign-o
 cells are written. The planted fault ``dropped_2ln2`` read 40.9% on nmos_eff_res_width at
 tt_025C_1v80 and was caught.
 
-That ``.ci/run`` took 25 min 58 s in all. ``make test`` took 1557 s, of which the 382 unit tests
-took 216 s, the device step 56 s for sky130A and 7 s for ihp-sg13g2, and the sample
-characterisation 470 s for sky130A and 386 s for ihp-sg13g2, both corners at once. The planted
-fault took 148 s of the sky130A sign-off, with its fresh build of ``ileff``. Other runs shared the
-machine on other cores (``make models`` and its sign-off on cores 4 to 7, a fault build with two
-unit tests and a rebuild with five unit tests on cores 2 and 3), so it was not otherwise idle. The Debian packages were installed already, so the run took the
-check path of ``.ci/run``, not its install path. The Liberty files written were byte for byte
+That ``.ci/run`` took 24 min 30 s in all on an otherwise idle machine. ``make test`` took 1470 s,
+of which the 382 unit tests took 210 s, the device step 45 s for sky130A and 6 s for ihp-sg13g2,
+and the sample characterisation 414 s for sky130A and 380 s for ihp-sg13g2, both corners at once.
+The planted fault took 159 s of the sky130A sign-off, with its fresh build of ``ileff``. An earlier
+run of the same program on commit 931dc3c, with other runs on the other cores, gave the same
+figures in 25 min 58 s. The Debian packages were installed already, so the run took the check path
+of ``.ci/run``, not its install path. The Liberty files written were byte for byte
 equal to the committed sample, and so were the technology files.
 
 ``make models JOBS=4``, the main job, ran on a clean clone of commit 931dc3c under
-``taskset -c 4-7`` beside that ``.ci/run`` and took 12 min 49 s. It wrote the technology files and
+``taskset -c 4-7`` beside the earlier ``.ci/run`` and took 12 min 49 s. The program and its decks
+have not changed since that commit. It wrote the technology files and
 the four libraries byte for byte equal to the committed ones (compared with ``cmp``), since the
 full lists equal the CI lists for now. ``signoff run signoff/KIT.toml -D set=full`` on those
 libraries then gave the same medians (6.27% and 4.01%), every arcs item passed and
