@@ -47,11 +47,13 @@ void check_midpoints(DeviceFits& fits, double vdd, const std::vector<double>& wi
         // Width field against the single device
         const auto& point = points[i];
         double single = effective_resistance(vdd, point.half_gate[0], point.half_drain[0]);
+        fits.midpoint_resistances.push_back(single);
         fits.eff_res_width.checks.push_back(fits.eff_res_width.value / widths[i] / single - 1);
 
         // Stack ratio from the measured single device
         for (int n = 2; n <= max_stack; ++n) {
             double stacked = effective_resistance(vdd, point.half_gate[n - 1], point.half_drain[n - 1]);
+            fits.midpoint_stack_points.push_back({n, widths[i], stacked / single});
             fits.stack_ratio.checks.push_back(single * (1 + (n - 1) * fits.stack_ratio.value) / stacked - 1);
         }
     }

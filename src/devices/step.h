@@ -41,6 +41,8 @@ struct DeviceFits {
     // Geometric midpoints of the fit widths, which the fits did not see
     std::vector<double> midpoint_widths;
     std::vector<DrivePoint> midpoint_points;
+    std::vector<double> midpoint_resistances;       // ohm
+    std::vector<StackPoint> midpoint_stack_points;  // n = 2..4 at every midpoint
 
     // Off state at the fit widths and the midpoints
     std::vector<OffPoint> off_points, off_midpoints;

@@ -121,17 +121,18 @@ std::string device_fits(const Kit& kit, const devices::DeviceResult& result) {
         out += fmt::format("    {:>7} {:>5} {:>12} {:>12} {:>11} {:>11} {:>8}\n", "W (um)", "point", "I_a (A)",
                            "I_b (A)", "R_EFF (ohm)", "model", "error %");
         std::vector<Row> rows;
-        auto resistance_row = [&](double width, const devices::DrivePoint& point, double error, bool midpoint) {
-            double measured = devices::effective_resistance(kit.vdd, point.half_gate[0], point.half_drain[0]);
+        auto resistance_row = [&](double width, const devices::DrivePoint& point, double measured, double error,
+                                  bool midpoint) {
             rows.push_back({width, midpoint,
                             fmt::format("    {:>7.4f} {:>5} {:>12.5e} {:>12.5e} {:>11.1f} {:>11.1f} {:>+8.2f}\n",
                                         width * 1e6, point_kind(midpoint), point.half_gate[0], point.half_drain[0],
                                         measured, width_fit.value / width, 100 * error)});
         };
         for (std::size_t i = 0; i < device.points.size(); ++i)
-            resistance_row(device.widths[i], device.points[i], width_fit.residuals[i], false);
+            resistance_row(device.widths[i], device.points[i], device.resistances[i], width_fit.residuals[i], false);
         for (std::size_t i = 0; i < device.midpoint_points.size(); ++i)
-            resistance_row(device.midpoint_widths[i], device.midpoint_points[i], width_fit.checks[i], true);
+            resistance_row(device.midpoint_widths[i], device.midpoint_points[i], device.midpoint_resistances[i],
+                           width_fit.checks[i], true);
         out += sorted_rows(rows);
         out += "    I_a at |VGS| = VDD/2 and |VDS| = VDD, I_b at |VGS| = VDD and |VDS| = VDD/2;\n"
                "    model R_EFF = EffResWidth / W\n";
@@ -143,26 +144,19 @@ std::string device_fits(const Kit& kit, const devices::DeviceResult& result) {
         out += fmt::format("    {:>7} {:>5} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8}\n", "W (um)", "point", "R2/R1",
                            "error %", "R3/R1", "error %", "R4/R1", "error %");
         rows.clear();
-        auto stack_row = [&](double width, const double* ratios, const double* errors, bool midpoint) {
-            rows.push_back({width, midpoint,
-                            fmt::format("    {:>7.4f} {:>5} {:>8.4f} {:>+8.2f} {:>8.4f} {:>+8.2f} {:>8.4f} {:>+8.2f}\n",
-                                        width * 1e6, point_kind(midpoint), ratios[0], 100 * errors[0], ratios[1],
-                                        100 * errors[1], ratios[2], 100 * errors[2])});
+        // Three stacks a width, in the order of the points and of the errors
+        auto stack_rows = [&](const std::vector<devices::StackPoint>& points, const std::vector<double>& errors,
+                              bool midpoint) {
+            for (std::size_t i = 0; i + 2 < points.size(); i += 3)
+                rows.push_back(
+                    {points[i].width, midpoint,
+                     fmt::format("    {:>7.4f} {:>5} {:>8.4f} {:>+8.2f} {:>8.4f} {:>+8.2f} {:>8.4f} {:>+8.2f}\n",
+                                 points[i].width * 1e6, point_kind(midpoint), points[i].ratio, 100 * errors[i],
+                                 points[i + 1].ratio, 100 * errors[i + 1], points[i + 2].ratio,
+                                 100 * errors[i + 2])});
         };
-        for (std::size_t i = 0; i < device.points.size(); ++i) {
-            double ratios[3];
-            for (int k = 0; k < 3; ++k) ratios[k] = device.stack_points[3 * i + k].ratio;
-            stack_row(device.widths[i], ratios, &stack_fit.residuals[3 * i], false);
-        }
-        for (std::size_t i = 0; i < device.midpoint_points.size(); ++i) {
-            const auto& point = device.midpoint_points[i];
-            double single = devices::effective_resistance(kit.vdd, point.half_gate[0], point.half_drain[0]);
-            double ratios[3];
-            for (int k = 0; k < 3; ++k)
-                ratios[k] =
-                    devices::effective_resistance(kit.vdd, point.half_gate[k + 1], point.half_drain[k + 1]) / single;
-            stack_row(device.midpoint_widths[i], ratios, &stack_fit.checks[3 * i], true);
-        }
+        stack_rows(device.stack_points, stack_fit.residuals, false);
+        stack_rows(device.midpoint_stack_points, stack_fit.checks, true);
         out += sorted_rows(rows);
         out += fmt::format("    stacks at the same bias; model 1 + (n - 1) x {:.4f}\n", stack_fit.value);
         out += error_histograms(stack_fit.residuals, stack_fit.checks);
@@ -203,7 +197,8 @@ std::string device_fits(const Kit& kit, const devices::DeviceResult& result) {
     for (const auto& device : result.devices) {
         std::string type = polarity_field(device.polarity);
         const auto& off = device.off_current;
-        out += fmt::format("\n{} off state ({}), source current at gmin 1e-15 S\n\n", type, device.model);
+        out += fmt::format("\n{} off state ({}), source current at gmin {:g} S\n\n", type, device.model,
+                           devices::off_gmin);
         out += field_title(type + "->OffCurrent",
                            fmt::format("{:.4e} A/m, MinOffCurrent = {:.4e} A", off.per_width, off.minimum), off.fit);
         out += field_title(type + "->SubthresholdSwing", fmt::format("{:.5f} V/dec", device.swing.value),
@@ -235,8 +230,8 @@ std::string device_fits(const Kit& kit, const devices::DeviceResult& result) {
         out += sorted_rows(rows);
         out += "    model max(OffCurrent x W, MinOffCurrent); S, DIBL and TS take the value above;\n"
                "    TS of a fit width from T - 20, -10, +10 and +20 K, of a midpoint from T -+ 5 K\n";
-        out += fmt::format("    largest change of I_OFF at gmin 1e-16 S: {:.3f}%, against 1%\n",
-                           100 * device.gmin_change);
+        out += fmt::format("    largest change of I_OFF at gmin {:g} S: {:.3f}%, against {:g}%\n",
+                           devices::off_gmin_low, 100 * device.gmin_change, 100 * devices::gmin_agreement);
         for (const auto& [name, fit] : {std::pair<const char*, const Fit*>{"OffCurrent", &off.fit},
                                         {"SubthresholdSwing", &device.swing},
                                         {"DIBL", &device.dibl_factor},

@@ -153,6 +153,16 @@ TEST(DeviceFit, MidpointChecksByHand) {
     EXPECT_NEAR(fits.stack_ratio.checks[2], 0, 1e-9);
     EXPECT_TRUE(fits.eff_res_width.accepted);
     EXPECT_EQ(fits.stack_ratio.worst_check, 0u);
+
+    // Measured values that the report prints
+    ASSERT_EQ(fits.midpoint_resistances.size(), 1u);
+    ASSERT_EQ(fits.midpoint_stack_points.size(), 3u);
+    EXPECT_NEAR(fits.midpoint_resistances[0], 2600, 1e-6);
+    EXPECT_NEAR(fits.midpoint_stack_points[0].ratio, 4500.0 / 2600, 1e-9);
+    EXPECT_EQ(fits.midpoint_stack_points[0].devices, 2);
+    EXPECT_EQ(fits.midpoint_stack_points[2].devices, 4);
+    EXPECT_NEAR(fits.midpoint_stack_points[2].ratio, 1 + 3 * 0.7, 1e-9);
+    EXPECT_EQ(fits.midpoint_stack_points[1].width, 2e-6);
 }
 
 TEST(DeviceReport, ErrorOfExactlyFivePercentIsInTheTopRow) {
