@@ -515,7 +515,7 @@ of section 5 it read 40.9% at tt_025C_1v80.
 5 Results
 =========
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 44a1737, under
+The figures below come from one run of ``.ci/run`` on a clean clone of commit fdb1568, under
 ``taskset -c 0,1`` with HOME set to an empty folder. Its ``make test`` ran the unit tests, wrote the
 technology files of both kits (``make devices``), characterised the CI sample (``make sample``) and
 ran ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on them. The
@@ -555,18 +555,18 @@ two at 25 C and three at 340 K (worst 3.08%, 2.10 ps); all lie within the sign-o
 cells are written. The planted fault ``dropped_2ln2`` read 40.9% on nmos_eff_res_width at
 tt_025C_1v80 and was caught.
 
-That ``.ci/run`` took 24 min 30 s in all on an otherwise idle machine. ``make test`` took 1470 s,
-of which the 382 unit tests took 210 s, the device step 45 s for sky130A and 6 s for ihp-sg13g2,
-and the sample characterisation 414 s for sky130A and 380 s for ihp-sg13g2, both corners at once.
-The planted fault took 159 s of the sky130A sign-off, with its fresh build of ``ileff``. An earlier
-run of the same program on commit 931dc3c, with other runs on the other cores, gave the same
-figures in 25 min 58 s. The Debian packages were installed already, so the run took the check path
+That ``.ci/run`` took 24 min 37 s in all on an otherwise idle machine. ``make test`` took 1476 s,
+of which the 382 unit tests took 206 s, the device step 49 s for sky130A and 6 s for ihp-sg13g2,
+and the sample characterisation 434 s for sky130A and 383 s for ihp-sg13g2, both corners at once.
+The planted fault took 153 s of the sky130A sign-off, with its fresh build of ``ileff``. Earlier
+runs on commits 931dc3c (with other runs on the other cores) and 44a1737 gave the same figures in
+25 min 58 s and 24 min 30 s. The Debian packages were installed already, so the run took the check path
 of ``.ci/run``, not its install path. The Liberty files written were byte for byte
 equal to the committed sample, and so were the technology files.
 
 ``make models JOBS=4``, the main job, ran on a clean clone of commit 931dc3c under
-``taskset -c 4-7`` beside the earlier ``.ci/run`` and took 12 min 49 s. The program and its decks
-have not changed since that commit. It wrote the technology files and
+``taskset -c 4-7`` beside the earlier ``.ci/run`` and took 12 min 49 s. Since that commit only
+the device report's code has changed, and it writes the same reports byte for byte. It wrote the technology files and
 the four libraries byte for byte equal to the committed ones (compared with ``cmp``), since the
 full lists equal the CI lists for now. ``signoff run signoff/KIT.toml -D set=full`` on those
 libraries then gave the same medians (6.27% and 4.01%), every arcs item passed and
