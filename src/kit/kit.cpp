@@ -83,6 +83,22 @@ public:
         return value;
     }
 
+    // List of numbers, at least one, each positive
+    std::vector<double> positives(const std::string& path) {
+        const toml::node* found = node(path);
+        if (!found) return {};
+        const auto* array = found->as_array();
+        std::vector<double> out;
+        for (std::size_t i = 0; array && i < array->size(); ++i) {
+            auto value = (*array)[i].value<double>();
+            if (!value || !(*value > 0)) break;
+            out.push_back(*value);
+        }
+        if (!array || out.empty() || out.size() != array->size())
+            fault(fmt::format("{}: key '{}' must be a list of positive numbers", origin_, path));
+        return out;
+    }
+
     std::vector<std::string> texts(const std::string& path, bool may_be_empty = false) {
         const toml::node* found = node(path);
         if (!found) return {};
@@ -243,6 +259,12 @@ std::string Kit::inner(const std::string& instance, const std::string& model) co
     return out;
 }
 
+const WireVia& WireKit::via(const std::string& wanted) const {
+    for (const auto& item : vias)
+        if (item.name == wanted) return item;
+    throw Error(fmt::format("no [[wires.via]] entry named '{}'", wanted));
+}
+
 bool Kit::is_power(const std::string& port) const {
     return std::find(power_ports.begin(), power_ports.end(), port) != power_ports.end();
 }
@@ -285,6 +307,17 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
     kit.lef = read.text("files.lef");
     kit.magicrc = read.text("files.magicrc");
     kit.routing_layers = read.texts("routing.layers");
+    kit.wires.tech = read.text("wires.tech");
+    kit.wires.layouts = read.text("wires.layouts");
+    kit.wires.receiver = read.text("wires.receiver");
+    kit.wires.drivers = read.texts("wires.drivers");
+    kit.wires.tap = read.optional_text("wires.tap");
+    kit.wires.pin_layer = read.text("wires.pin_layer");
+    kit.wires.pin_magic = read.text("wires.pin_magic");
+    kit.wires.lengths = read.positives("wires.lengths");
+    double pieces = read.positive("wires.pieces");
+    auto wire_layers = read.entries("wires.layer", false);
+    auto wire_vias = read.entries("wires.via", false);
     auto startup = read.entries("startup", true);
     const auto* environment = read.free_table("environment");
     auto corners = read.entries("corner", false);
@@ -314,6 +347,59 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
         kit.corners.push_back(corner);
     }
 
+    // Wire layers and contacts
+    for (std::size_t i = 0; i < wire_layers.size(); ++i) {
+        Reader item{*wire_layers[i], file.string(), fmt::format("{} [[wires.layer]] {}", file.string(), i + 1),
+                    "wires.layer."};
+        WireLayer layer;
+        layer.name = item.text("name");
+        layer.magic = item.text("magic");
+        layer.width = item.positive("width");
+        layer.vias = item.texts("vias");
+        item.finish();
+        kit.wires.layers.push_back(layer);
+    }
+    for (std::size_t i = 0; i < wire_vias.size(); ++i) {
+        Reader item{*wire_vias[i], file.string(), fmt::format("{} [[wires.via]] {}", file.string(), i + 1),
+                    "wires.via."};
+        WireVia via;
+        via.name = item.text("name");
+        via.below = item.text("below");
+        via.above = item.text("above");
+        via.size = item.positive("size");
+        via.pad = item.positive("pad");
+        item.finish();
+        if (!(via.pad > via.size))
+            throw Error(fmt::format("{}: [[wires.via]] {} must have a pad larger than its size", file.string(), via.name));
+        kit.wires.vias.push_back(via);
+    }
+    if (pieces != static_cast<int>(pieces) || pieces < 2 || pieces > 1024)
+        throw Error(fmt::format("{}: wires.pieces must be a whole number from 2 to 1024", file.string()));
+    kit.wires.pieces = static_cast<int>(pieces);
+
+    // Every routing layer drawn, its stack from the pin layer up to it
+    for (const auto& name : kit.routing_layers) {
+        auto layer = std::find_if(kit.wires.layers.begin(), kit.wires.layers.end(),
+                                  [&](const WireLayer& item) { return item.name == name; });
+        if (layer == kit.wires.layers.end())
+            throw Error(fmt::format("{}: routing layer {} has no [[wires.layer]] entry", file.string(), name));
+        std::string below = kit.wires.pin_magic;
+        for (const auto& via_name : layer->vias) {
+            auto via = std::find_if(kit.wires.vias.begin(), kit.wires.vias.end(),
+                                    [&](const WireVia& item) { return item.name == via_name; });
+            if (via == kit.wires.vias.end())
+                throw Error(fmt::format("{}: layer {} names via {}, which has no [[wires.via]] entry",
+                                        file.string(), name, via_name));
+            if (via->below != below)
+                throw Error(fmt::format("{}: via {} of layer {} lands on {}, not on {}", file.string(), via_name,
+                                        name, via->below, below));
+            below = via->above;
+        }
+        if (below != layer->magic)
+            throw Error(fmt::format("{}: the vias of layer {} end on {}, not on {}", file.string(), name, below,
+                                    layer->magic));
+    }
+
     // Environment table
     if (environment) {
         for (const auto& [key, value] : *environment) {
@@ -332,9 +418,13 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
     kit.netlist = expand(kit.netlist);
     kit.lef = expand(kit.lef);
     kit.magicrc = expand(kit.magicrc);
-    for (const auto& path : {kit.netlist, kit.lef, kit.magicrc})
+    kit.wires.tech = expand(kit.wires.tech);
+    kit.wires.layouts = expand(kit.wires.layouts);
+    for (const auto& path : {kit.netlist, kit.lef, kit.magicrc, kit.wires.tech})
         if (!std::filesystem::is_regular_file(path))
             throw Error(fmt::format("{}: file not found: {}", file.string(), path));
+    if (!std::filesystem::exists(kit.wires.layouts))
+        throw Error(fmt::format("{}: cell layouts not found: {}", file.string(), kit.wires.layouts));
 
     // Start-up files exist
     for (auto& startup_file : kit.startup) {

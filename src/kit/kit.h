@@ -22,6 +22,37 @@ struct Corner {
     std::vector<std::string> models;
 };
 
+// Contact of a wire's via stack, by its Magic type; sizes in m
+struct WireVia {
+    std::string name, below, above;  // Magic type and the layers it joins
+    double size = 0;                 // drawn square
+    double pad = 0;                  // square of metal drawn around it
+};
+
+// Routing layer of the wire step at its minimum width (m)
+struct WireLayer {
+    std::string name;   // as the kit names it (met1, Metal2)
+    std::string magic;  // Magic type and plane (metal1)
+    double width = 0;
+    std::vector<std::string> vias;  // from the pin layer up
+};
+
+// Wire layouts drawn in Magic between a driver and a receiver cell
+struct WireKit {
+    std::string tech;     // Magic tech file, expanded
+    std::string layouts;  // folder of .mag files or a GDS file, expanded
+    std::string receiver;
+    std::vector<std::string> drivers;
+    std::string tap;  // tap cell beside each cell; empty where the cells hold their own
+    std::string pin_layer, pin_magic;  // the cells' pin layer in LEF and in Magic
+    std::vector<double> lengths;       // m
+    int pieces = 0;                    // labelled pieces of each wire
+    std::vector<WireLayer> layers;
+    std::vector<WireVia> vias;
+
+    const WireVia& via(const std::string& name) const;
+};
+
 struct Kit {
     std::string name;  // file stem: sky130, sg13g2
     std::string process;
@@ -45,6 +76,7 @@ struct Kit {
     std::vector<StartupFile> startup;
     std::map<std::string, std::string> environment;
     std::vector<std::string> routing_layers;
+    WireKit wires;
     std::vector<Corner> corners;
 
     const Corner& corner(const std::string& name) const;

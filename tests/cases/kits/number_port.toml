@@ -29,6 +29,51 @@ magicrc = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 [routing]
 layers = ["met1", "met2"]
 
+# ----------------------------------------------------------------------
+# Wire layouts of the wire step, drawn and extracted in Magic
+# ----------------------------------------------------------------------
+
+# inv_1 drives inv_1 over each wire; the same wire is also drawn with buf_8
+# driving. A tap cell stands beside each cell for the latch-up rules.
+[wires]
+tech      = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"
+layouts   = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag"
+receiver  = "inv_1"
+drivers   = ["inv_1", "buf_8"]
+tap       = "tapvpwrvgnd_1"
+pin_layer = "li1"
+pin_magic = "locali"
+lengths   = [25e-6, 100e-6, 400e-6, 1600e-6]
+pieces    = 16
+
+# Each routing layer at its minimum width, with its contacts from the pin layer up
+[[wires.layer]]
+name  = "met1"
+magic = "metal1"
+width = 0.14e-6
+vias  = ["mcon"]
+
+[[wires.layer]]
+name  = "met2"
+magic = "metal2"
+width = 0.14e-6
+vias  = ["mcon", "m2c"]
+
+# Contacts by their Magic type: drawn size and the square pad of metal around them
+[[wires.via]]
+name  = "mcon"
+below = "locali"
+above = "metal1"
+size  = 0.17e-6
+pad   = 0.29e-6
+
+[[wires.via]]
+name  = "m2c"
+below = "metal1"
+above = "metal2"
+size  = 0.26e-6
+pad   = 0.32e-6
+
 [[corner]]
 name        = "tt_025C_1v80"
 temperature = 25.0

@@ -1,0 +1,30 @@
+// ======================================================================
+// pi.h  admittance moments and O'Brien-Savarino pi model
+// ======================================================================
+#pragma once
+
+#include <string>
+
+#include "wires/tree.h"
+
+namespace ileff::wires {
+
+// Y(s) = y1 s + y2 s^2 + y3 s^3 + ... at the driver pin
+struct Moments {
+    double y1 = 0, y2 = 0, y3 = 0;
+};
+
+// Driver-pin admittance moments of the tree with load (F) added at the
+// receiver pin; throws naming the tree when check_tree refuses it
+Moments admittance_moments(const Tree& tree, double load);
+
+// C_near at the driver pin, R, C_far behind R
+struct Pi {
+    double c_near = 0, r = 0, c_far = 0;
+};
+
+// C2 = y2^2 / y3, C1 = y1 - C2, R = -y3^2 / y2^3. Throws naming the wire
+// when R, C1 or C2 is not positive and finite.
+Pi pi_model(const Moments& moments, const std::string& wire);
+
+}  // namespace ileff::wires
