@@ -3,20 +3,29 @@
 # ======================================================================
 
 JOBS    ?= $(shell nproc)
-BUILD   := build/cmake
+BUILD   ?= build/cmake
+TARGETS ?= all
 ILEFF   := $(BUILD)/ileff
 KITS    := sky130 sg13g2
+
+# Builds go through ccache where it is installed. Paths below the project's
+# root are hashed relative to it, so the fault builds of a copy made
+# elsewhere recompile only the files that their patch changes.
+CCACHE := $(shell command -v ccache 2> /dev/null)
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_DIR ?= $(CURDIR)/build/ccache
+LAUNCHER := $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
 
 # Yosys's ABC hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all ileff devices models sample update-models unit yosys signoff test clean
+.PHONY: all ileff devices wires models sample update-models unit yosys signoff test clean
 
 all: ileff
 
 ileff:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -Wno-dev
-	cmake --build $(BUILD) -j $(JOBS)
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release $(LAUNCHER) -Wno-dev
+	cmake --build $(BUILD) -j $(JOBS) --target $(TARGETS)
 
 # ----------------------------------------------------------------------
 # Device step: technology files of both kits, committed under models/
@@ -28,10 +37,19 @@ devices: ileff
 	done
 
 # ----------------------------------------------------------------------
+# Wire step: Magic layouts, RC trees, pi models and SPEF of both kits
+# ----------------------------------------------------------------------
+
+wires: ileff
+	for kit in $(KITS); do \
+	    $(ILEFF) wires --kit $$kit --out build/wires/$$kit --jobs $(JOBS) || exit 1; \
+	done
+
+# ----------------------------------------------------------------------
 # Main job: the device step and every cell of kits/ at every corner
 # ----------------------------------------------------------------------
 
-models: devices
+models: devices wires
 	for kit in $(KITS); do \
 	    $(ILEFF) characterise --kit $$kit --set full --out build/models/full/$$kit --jobs $(JOBS) || exit 1; \
 	done
@@ -55,6 +73,7 @@ update-models:
 	        corner=$$(basename $$folder); mkdir -p models/$$kit/$$corner; \
 	        cp $$folder/*.model $$folder/devices_report.txt models/$$kit/$$corner/; \
 	    done; \
+	    cp build/wires/$$kit/wires_report.txt models/$$kit/; \
 	done
 
 # ----------------------------------------------------------------------
@@ -74,7 +93,7 @@ signoff:
 	done; \
 	exit $$status
 
-test: unit devices sample yosys signoff
+test: unit devices sample wires yosys signoff
 
 clean:
 	rm -rf build

@@ -13,9 +13,12 @@ namespace ileff::cli {
 
 // Project data folders
 struct Folders {
-    std::string kits, decks, runs;
+    std::string kits, decks, runs, tcl, models;
 };
 Folders default_folders();
+
+// Commit the program was built from
+const char* program_commit();
 
 // Options that every run subcommand takes
 struct RunArguments {
@@ -34,5 +37,6 @@ void add_run_options(CLI::App* command, RunArguments& args, const Folders& folde
 void add_characterise(CLI::App& app, std::function<int()>& action, const Folders& folders);
 void add_netlist(CLI::App& app, std::function<int()>& action, const Folders& folders);
 void add_devices(CLI::App& app, std::function<int()>& action, const Folders& folders);
+void add_wires(CLI::App& app, std::function<int()>& action, const Folders& folders);
 
 }  // namespace ileff::cli

@@ -19,7 +19,12 @@ Folders default_folders() {
     std::error_code error;
     fs::path program = fs::read_symlink("/proc/self/exe", error);
     fs::path root = error ? fs::current_path() : (program.parent_path() / ILEFF_DATA_RELATIVE).lexically_normal();
-    return {(root / "kits").string(), (root / "decks").string(), (root / "build" / "runs").string()};
+    return {(root / "kits").string(), (root / "decks").string(), (root / "build" / "runs").string(),
+            (root / "tcl").string(), (root / "models").string()};
+}
+
+const char* program_commit() {
+    return ILEFF_COMMIT;
 }
 
 }  // namespace ileff::cli
@@ -34,6 +39,7 @@ int main(int argc, char** argv) {
     ileff::cli::add_characterise(app, action, folders);
     ileff::cli::add_devices(app, action, folders);
     ileff::cli::add_netlist(app, action, folders);
+    ileff::cli::add_wires(app, action, folders);
 
     // Command line
     try {

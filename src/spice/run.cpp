@@ -102,21 +102,6 @@ sigset_t interrupt_set() {
     return set;
 }
 
-// Environment of every ngspice process: HOME is the run folder, so that no
-// user .spiceinit is read, and the kit's own variables are set
-std::vector<std::string> child_environment(const Kit& kit, const fs::path& folder) {
-    std::vector<std::string> out;
-    for (char** entry = environ; *entry; ++entry) {
-        std::string item(*entry);
-        auto name = item.substr(0, item.find('='));
-        if (name == "HOME" || kit.environment.count(name)) continue;
-        out.push_back(item);
-    }
-    out.push_back("HOME=" + folder.string());
-    for (const auto& [name, value] : kit.environment) out.push_back(name + "=" + value);
-    return out;
-}
-
 pid_t spawn(const char* const argv[], const fs::path& folder, const std::string& log,
             const std::vector<std::string>& environment) {
     // Child environment
@@ -152,6 +137,19 @@ pid_t spawn(const char* const argv[], const fs::path& folder, const std::string&
 }
 
 }  // namespace
+
+std::vector<std::string> child_environment(const Kit& kit, const fs::path& folder) {
+    std::vector<std::string> out;
+    for (char** entry = environ; *entry; ++entry) {
+        std::string item(*entry);
+        auto name = item.substr(0, item.find('='));
+        if (name == "HOME" || kit.environment.count(name)) continue;
+        out.push_back(item);
+    }
+    out.push_back("HOME=" + folder.string());
+    for (const auto& [name, value] : kit.environment) out.push_back(name + "=" + value);
+    return out;
+}
 
 Interrupted::Interrupted(int signal)
     : Error(fmt::format("interrupted by signal {} ({}); every ngspice process was ended", signal, strsignal(signal))),
@@ -236,6 +234,15 @@ int run_ngspice(const fs::path& folder, const std::vector<std::string>& environm
     const char* argv[] = {"ngspice", "-b", "deck.sp", nullptr};
     pid_t pid = spawn(argv, folder, "ngspice.log", environment);
     return wait_child(pid, folder.string());
+}
+
+int run_program(const std::vector<std::string>& argv, const fs::path& folder, const std::string& log,
+                const std::vector<std::string>& environment) {
+    std::vector<const char*> pointers;
+    for (const auto& word : argv) pointers.push_back(word.c_str());
+    pointers.push_back(nullptr);
+    pid_t pid = spawn(pointers.data(), folder, log, environment);
+    return wait_child(pid, fmt::format("{} in {}", argv.front(), folder.string()));
 }
 
 std::string ngspice_version(const Kit& kit, const fs::path& folder) {

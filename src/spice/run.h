@@ -82,6 +82,15 @@ int default_jobs();
 // Runs ngspice once in folder on deck.sp; returns the exit code and leaves ngspice.log
 int run_ngspice(const std::filesystem::path& folder, const std::vector<std::string>& environment);
 
+// Environment of every child process: HOME is the run folder, so that no
+// user start-up file is read, and the kit's own variables are set
+std::vector<std::string> child_environment(const Kit& kit, const std::filesystem::path& folder);
+
+// Runs program (argv[0] found on PATH) in folder with its output in log,
+// registered like ngspice so that an interrupt ends it; returns the exit code
+int run_program(const std::vector<std::string>& argv, const std::filesystem::path& folder, const std::string& log,
+                const std::vector<std::string>& environment);
+
 // Version line of the ngspice on PATH ("ngspice-45"), from a run in folder
 std::string ngspice_version(const Kit& kit, const std::filesystem::path& folder);
 

@@ -45,6 +45,8 @@ pin_layer = "li1"
 pin_magic = "locali"
 lengths   = [25e-6, 100e-6, 400e-6, 1600e-6]
 pieces    = 16
+# Magic's internal grid; via centres are snapped to it
+grid      = 0.005e-6
 
 # Each routing layer at its minimum width, with its contacts from the pin layer up
 [[wires.layer]]

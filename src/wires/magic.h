@@ -1,0 +1,46 @@
+// ======================================================================
+// magic.h  Magic runs of the wire layouts
+// ======================================================================
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+
+namespace ileff::wires {
+
+// One wire layout, lengths in m, via points in each cell's own frame
+struct Layout {
+    std::string name;  // met1_100_inv_1
+    std::string layouts;
+    std::string driver, receiver, tap;  // full cell names; tap empty where none
+    double tap_width = 0, receiver_width = 0;
+    std::string pin_magic;
+    WireLayer layer;
+    std::vector<WireVia> vias;  // from the pin layer up
+    double length = 0;
+    int pieces = 0;
+    double start_x = 0, start_y = 0;  // driver via
+    double end_x = 0;                 // receiver via
+};
+
+// settings.tcl that tcl/wires.tcl sources, in um
+std::string settings_tcl(const Layout& layout);
+
+// Nearest point of the grid
+double snap(double value, double grid);
+
+// What a Magic run printed: the DRC error count. A missing count or done
+// line, any line holding "error", or a non-zero exit code throws naming the log.
+int check_magic_log(const std::string& text, int exit_code, const std::string& name, const std::string& log);
+
+// Runs tcl/wires.tcl in folder, which must hold settings.tcl; returns the DRC count
+int run_magic(const Kit& kit, const std::filesystem::path& script, const std::filesystem::path& folder,
+              const std::string& name);
+
+// Version of the magic on PATH ("8.3.629")
+std::string magic_version(const Kit& kit, const std::filesystem::path& folder);
+
+}  // namespace ileff::wires

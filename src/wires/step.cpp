@@ -1,0 +1,259 @@
+// ======================================================================
+// step.cpp  wire step: layouts, trees, pi models
+// ======================================================================
+#include "wires/step.h"
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cmath>
+#include <fstream>
+#include <mutex>
+#include <ostream>
+#include <thread>
+
+#include <fmt/format.h>
+
+#include "kit/error.h"
+#include "liberty/library.h"
+#include "liberty/parser.h"
+#include "spice/run.h"
+#include "wires/extraction.h"
+#include "wires/lef.h"
+#include "wires/magic.h"
+#include "wires/magic_tech.h"
+
+namespace ileff::wires {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double micron = 1e-6;
+
+// One drawn wire before its run
+struct Job {
+    Layout layout;
+    WireFacts facts;
+    std::string driver;  // short name
+    HandWire hand;
+};
+
+// Resistance of the labelled pieces, without the via stacks
+double piece_resistance(const Tree& tree) {
+    auto labelled = [&](int node) { return tree.nodes[node].rfind("wire_", 0) == 0; };
+    double sum = 0;
+    for (const auto& resistor : tree.resistors)
+        if (labelled(resistor.from) && labelled(resistor.to)) sum += resistor.ohms;
+    return sum;
+}
+
+// ----------------------------------------------------------------------
+// Cells and pins
+// ----------------------------------------------------------------------
+
+// The single pin of a direction, from the kit's own Liberty (names only)
+std::string only_pin(const Kit& kit, const liberty::Group& library, const std::string& cell,
+                     const std::string& direction) {
+    auto facts = liberty::read_cell(library, cell, kit.corners.front().liberty);
+    std::string found;
+    for (const auto& pin : facts.pins) {
+        if (pin.direction != direction) continue;
+        if (!found.empty())
+            throw Error(fmt::format("{} has more than one {} pin in {}", cell, direction, kit.corners.front().liberty));
+        found = pin.name;
+    }
+    if (found.empty())
+        throw Error(fmt::format("{} has no {} pin in {}", cell, direction, kit.corners.front().liberty));
+    return found;
+}
+
+// ----------------------------------------------------------------------
+// Written Liberty of a corner
+// ----------------------------------------------------------------------
+
+fs::path written_liberty(const fs::path& models, const Corner& corner) {
+    fs::path folder = models / corner.name;
+    std::vector<fs::path> found;
+    if (fs::is_directory(folder))
+        for (const auto& entry : fs::directory_iterator(folder))
+            if (entry.path().extension() == ".lib") found.push_back(entry.path());
+    if (found.size() != 1)
+        throw Error(fmt::format("{} must hold exactly one written Liberty (.lib), not {}", folder.string(),
+                                found.size()));
+    return found.front();
+}
+
+// Input pin capacitance in F
+double pin_capacitance(const fs::path& file, const std::string& cell, const std::string& pin) {
+    liberty::Group root = liberty::read_file(file);
+    const liberty::Group* library = root.type == "library" ? &root : root.group("library", "");
+    if (!library) throw Error(fmt::format("{} holds no library group", file.string()));
+    auto header = liberty::read_header(*library, file.string());
+    const liberty::Group* cell_group = library->group("cell", cell);
+    if (!cell_group) throw Error(fmt::format("{} holds no cell {}", file.string(), cell));
+    const liberty::Group* pin_group = cell_group->group("pin", pin);
+    if (!pin_group) throw Error(fmt::format("{} cell {} has no pin {}", file.string(), cell, pin));
+    const liberty::Attribute* attribute = pin_group->attribute("capacitance");
+    if (!attribute || attribute->values.size() != 1)
+        throw Error(fmt::format("{} pin {}/{} has no capacitance", file.string(), cell, pin));
+    auto values = liberty::parse_list(attribute->values.front(), "capacitance");
+    if (values.size() != 1 || !(values.front() > 0) || !std::isfinite(values.front()))
+        throw Error(fmt::format("{}:{}: capacitance of {}/{} is not a positive number", file.string(),
+                                attribute->line, cell, pin));
+    return values.front() * header.capacitance_unit;
+}
+
+}  // namespace
+
+std::string wire_name(const std::string& layer, double length, const std::string& driver) {
+    return fmt::format("{}_{}_{}", layer, static_cast<long>(std::lround(length / micron)), driver);
+}
+
+StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corners, const Options& options) {
+    StepResult result;
+    const WireKit& wires = kit.wires;
+    std::ostream* progress = options.progress;
+
+    // Cells and their pins
+    liberty::Group kit_root = liberty::read_file(kit.corners.front().liberty);
+    const liberty::Group& kit_library = kit_root.type == "library" ? kit_root : *kit_root.group("library", "");
+    std::string receiver = kit.cell_name(wires.receiver);
+    std::string receiver_pin = only_pin(kit, kit_library, receiver, "input");
+    std::string tap = wires.tap.empty() ? std::string() : kit.cell_name(wires.tap);
+
+    // Hand calculation from the tech file
+    MagicExtract tech = read_magic_extract(wires.tech);
+
+    // One job a layer, length and driver
+    std::vector<Job> jobs;
+    for (const auto& layer_name : kit.routing_layers) {
+        auto found = std::find_if(wires.layers.begin(), wires.layers.end(),
+                                  [&](const WireLayer& item) { return item.name == layer_name; });
+        if (found == wires.layers.end()) throw Error(fmt::format("no [[wires.layer]] entry for {}", layer_name));
+        const WireLayer& layer = *found;
+        std::vector<WireVia> vias;
+        for (const auto& via : layer.vias) vias.push_back(wires.via(via));
+        for (double length : wires.lengths) {
+            HandWire hand = hand_wire(tech, layer, length);
+            for (const auto& driver_short : wires.drivers) {
+                std::string driver = kit.cell_name(driver_short);
+                std::string driver_pin = only_pin(kit, kit_library, driver, "output");
+                ViaPoints points = via_points(kit.lef, driver, driver_pin, receiver, receiver_pin, wires.pin_layer,
+                                              vias.front().size);
+
+                Job job;
+                job.driver = driver_short;
+                Layout& layout = job.layout;
+                layout.name = wire_name(layer.name, length, driver_short);
+                layout.layouts = wires.layouts;
+                layout.driver = driver;
+                layout.receiver = receiver;
+                layout.tap = tap;
+                layout.tap_width = tap.empty() ? 0 : macro_size(kit.lef, tap).width;
+                layout.receiver_width = macro_size(kit.lef, receiver).width;
+                layout.pin_magic = wires.pin_magic;
+                layout.layer = layer;
+                layout.vias = vias;
+                layout.length = length;
+                layout.pieces = wires.pieces;
+
+                // Via centres on Magic's grid, so that every drawn edge is on it
+                layout.start_x = snap(points.driver_x, wires.grid);
+                layout.start_y = snap(points.y, wires.grid);
+                layout.end_x = snap(points.receiver_x, wires.grid);
+
+                job.facts = {layout.name, layer.name, length, wires.pieces, driver, driver_pin, receiver, receiver_pin};
+                job.hand = hand;
+                jobs.push_back(job);
+            }
+        }
+    }
+
+    // Versions
+    fs::path root = options.runs / kit.name / "wires";
+    result.magic_version = magic_version(kit, root / "version");
+    result.ngspice_version = spice::ngspice_version(kit, root / "version");
+
+    // Magic runs, one folder and process each
+    result.wires.resize(jobs.size());
+    std::atomic<std::size_t> next{0};
+    std::atomic<bool> stop{false};
+    std::mutex lock;
+    std::string failure;
+    int done = 0;
+    auto start = std::chrono::steady_clock::now();
+    auto worker = [&]() {
+        for (std::size_t index = next++; index < jobs.size() && !stop; index = next++) {
+            const Job& job = jobs[index];
+            try {
+                fs::path folder = root / job.layout.name;
+                fs::remove_all(folder);
+                fs::create_directories(folder);
+                {
+                    std::ofstream settings(folder / "settings.tcl");
+                    settings << settings_tcl(job.layout);
+                    if (!settings) throw Error(fmt::format("cannot write {}", (folder / "settings.tcl").string()));
+                }
+                WireResult& wire = result.wires[index];
+                wire.drc_count = run_magic(kit, options.script, folder, job.layout.name);
+                wire.tree = read_extraction(job.facts, folder / (job.layout.name + "_flat.res.ext"),
+                                            folder / (job.layout.name + "_wire.ext"));
+                wire.driver = job.driver;
+                wire.resistance = path_resistance(wire.tree);
+                wire.capacitance = wire.tree.wire_cap();
+                wire.wire_resistance = piece_resistance(wire.tree);
+                wire.hand_resistance = job.hand.resistance;
+                wire.hand_capacitance = job.hand.capacitance;
+                wire.hand_resistance_per_length = job.hand.resistance_per_length;
+                wire.hand_capacitance_per_length = job.hand.capacitance_per_length;
+
+                std::lock_guard<std::mutex> guard(lock);
+                ++done;
+                double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+                if (progress)
+                    *progress << fmt::format("ileff: {}: Magic run {}/{} done: {}, DRC {} ({:.0f} s)\n", kit.name,
+                                             done, jobs.size(), job.layout.name, wire.drc_count, seconds)
+                              << std::flush;
+            } catch (const std::exception& error) {
+                std::lock_guard<std::mutex> guard(lock);
+                if (failure.empty()) failure = error.what();
+                stop = true;
+            }
+        }
+    };
+    int workers = std::max(1, std::min<int>(options.jobs > 0 ? options.jobs : spice::default_jobs(),
+                                            static_cast<int>(jobs.size())));
+    std::vector<std::thread> threads;
+    for (int i = 0; i < workers; ++i) threads.emplace_back(worker);
+    for (auto& thread : threads) thread.join();
+    if (spice::interrupt_signal()) throw spice::Interrupted(spice::interrupt_signal());
+    if (!failure.empty()) throw Error(failure);
+
+    // Hand calculation at the longest wire
+    double longest = *std::max_element(wires.lengths.begin(), wires.lengths.end());
+    for (const auto& wire : result.wires) {
+        if (wire.tree.length != longest) continue;
+        for (auto [what, error] : {std::pair<const char*, double>{"resistance", wire.resistance_error()},
+                                   {"capacitance", wire.capacitance_error()}})
+            if (!(std::fabs(error) <= hand_bound))
+                throw Error(fmt::format("{}: extracted {} per length misses the hand calculation from {} by {:+.2f}% "
+                                        "(bound {:g}%)",
+                                        wire.tree.name, what, wires.tech, 100 * error, 100 * hand_bound));
+    }
+
+    // Pi of every wire at each corner
+    for (const Corner* corner : corners) {
+        CornerResult item;
+        item.corner = corner;
+        fs::path liberty = written_liberty(options.models, *corner);
+        item.liberty = liberty.filename().string();
+        item.receiver_cap = pin_capacitance(liberty, receiver, receiver_pin);
+        for (const auto& wire : result.wires)
+            item.pis.push_back(pi_model(admittance_moments(wire.tree, item.receiver_cap), wire.tree.name));
+        result.corners.push_back(item);
+    }
+    return result;
+}
+
+}  // namespace ileff::wires

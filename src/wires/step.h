@@ -1,0 +1,65 @@
+// ======================================================================
+// step.h  wire step: layouts, trees, pi models
+// ======================================================================
+#pragma once
+
+#include <filesystem>
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+#include "wires/pi.h"
+#include "wires/tree.h"
+
+namespace ileff::wires {
+
+// Agreement of the extracted resistance and capacitance per length with the
+// hand calculation from the Magic tech file, at the longest wire
+constexpr double hand_bound = 0.02;
+
+struct Options {
+    std::filesystem::path script;  // tcl/wires.tcl
+    std::filesystem::path runs;    // one folder a Magic run below it
+    std::filesystem::path models;  // written Liberty, MODELS/CORNER/*.lib
+    int jobs = 0;
+    std::ostream* progress = nullptr;
+};
+
+struct WireResult {
+    Tree tree;
+    std::string driver;  // short name (inv_1)
+    int drc_count = 0;
+    double resistance = 0;       // ohm, driver pin to receiver pin
+    double wire_resistance = 0;  // ohm, the labelled pieces alone
+    double capacitance = 0;      // F, the wire and its vias alone
+    double hand_resistance = 0, hand_capacitance = 0;
+    double hand_resistance_per_length = 0, hand_capacitance_per_length = 0;
+
+    double resistance_error() const { return resistance / hand_resistance - 1; }
+    double capacitance_error() const { return capacitance / hand_capacitance - 1; }
+};
+
+struct CornerResult {
+    const Corner* corner = nullptr;
+    std::string liberty;        // file name of the written Liberty read
+    double receiver_cap = 0;    // F, the receiver's input pin
+    std::vector<Pi> pis;        // one a wire, in order
+};
+
+struct StepResult {
+    std::vector<WireResult> wires;
+    std::vector<CornerResult> corners;
+    std::string magic_version, ngspice_version;
+};
+
+// Wire name: layer, length in um, driver's short name (met1_1600_inv_1)
+std::string wire_name(const std::string& layer, double length, const std::string& driver);
+
+// Draws, checks and extracts every wire of the kit, then reduces each to its
+// pi at every corner. Throws naming the wire on a failed Magic run, a DRC
+// error, a tree that cannot be read, a hand calculation missed at the
+// longest wire, or a pi that cannot be formed.
+StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corners, const Options& options);
+
+}  // namespace ileff::wires
