@@ -316,6 +316,7 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name) 
     kit.wires.pin_magic = read.text("wires.pin_magic");
     kit.wires.lengths = read.positives("wires.lengths");
     double pieces = read.positive("wires.pieces");
+    kit.wires.grid = read.positive("wires.grid");
     auto wire_layers = read.entries("wires.layer", false);
     auto wire_vias = read.entries("wires.via", false);
     auto startup = read.entries("startup", true);

@@ -47,6 +47,7 @@ struct WireKit {
     std::string pin_layer, pin_magic;  // the cells' pin layer in LEF and in Magic
     std::vector<double> lengths;       // m
     int pieces = 0;                    // labelled pieces of each wire
+    double grid = 0;                   // m, Magic's internal grid
     std::vector<WireLayer> layers;
     std::vector<WireVia> vias;
 

@@ -24,7 +24,8 @@ struct Pi {
 };
 
 // C2 = y2^2 / y3, C1 = y1 - C2, R = -y3^2 / y2^3. Throws naming the wire
-// when R, C1 or C2 is not positive and finite.
+// when R, C1 or C2 is not positive and finite; C1 below 1e-9 of y1 counts as
+// zero, because that is rounding of y1 - C2.
 Pi pi_model(const Moments& moments, const std::string& wire);
 
 }  // namespace ileff::wires

@@ -31,14 +31,6 @@ namespace {
 
 constexpr double micron = 1e-6;
 
-// One drawn wire before its run
-struct Job {
-    Layout layout;
-    WireFacts facts;
-    std::string driver;  // short name
-    HandWire hand;
-};
-
 // Resistance of the labelled pieces, without the via stacks
 double piece_resistance(const Tree& tree) {
     auto labelled = [&](int node) { return tree.nodes[node].rfind("wire_", 0) == 0; };
@@ -67,6 +59,8 @@ std::string only_pin(const Kit& kit, const liberty::Group& library, const std::s
         throw Error(fmt::format("{} has no {} pin in {}", cell, direction, kit.corners.front().liberty));
     return found;
 }
+
+}  // namespace
 
 // ----------------------------------------------------------------------
 // Written Liberty of a corner
@@ -104,16 +98,12 @@ double pin_capacitance(const fs::path& file, const std::string& cell, const std:
     return values.front() * header.capacitance_unit;
 }
 
-}  // namespace
-
 std::string wire_name(const std::string& layer, double length, const std::string& driver) {
     return fmt::format("{}_{}_{}", layer, static_cast<long>(std::lround(length / micron)), driver);
 }
 
-StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corners, const Options& options) {
-    StepResult result;
+std::vector<WirePlan> plan_wires(const Kit& kit) {
     const WireKit& wires = kit.wires;
-    std::ostream* progress = options.progress;
 
     // Cells and their pins
     liberty::Group kit_root = liberty::read_file(kit.corners.front().liberty);
@@ -126,7 +116,7 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
     MagicExtract tech = read_magic_extract(wires.tech);
 
     // One job a layer, length and driver
-    std::vector<Job> jobs;
+    std::vector<WirePlan> jobs;
     for (const auto& layer_name : kit.routing_layers) {
         auto found = std::find_if(wires.layers.begin(), wires.layers.end(),
                                   [&](const WireLayer& item) { return item.name == layer_name; });
@@ -142,7 +132,7 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
                 ViaPoints points = via_points(kit.lef, driver, driver_pin, receiver, receiver_pin, wires.pin_layer,
                                               vias.front().size);
 
-                Job job;
+                WirePlan job;
                 job.driver = driver_short;
                 Layout& layout = job.layout;
                 layout.name = wire_name(layer.name, length, driver_short);
@@ -170,6 +160,52 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
         }
     }
 
+    return jobs;
+}
+
+WireResult extract_wire(const Kit& kit, const WirePlan& plan, const fs::path& script, const fs::path& folder) {
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    {
+        std::ofstream settings(folder / "settings.tcl");
+        settings << settings_tcl(plan.layout);
+        if (!settings) throw Error(fmt::format("cannot write {}", (folder / "settings.tcl").string()));
+    }
+
+    WireResult wire;
+    wire.drc_count = run_magic(kit, script, folder, plan.layout.name);
+    wire.tree = read_extraction(plan.facts, folder / (plan.layout.name + "_flat.res.ext"),
+                                folder / (plan.layout.name + "_wire.ext"));
+    wire.driver = plan.driver;
+    wire.resistance = path_resistance(wire.tree);
+    wire.wire_resistance = piece_resistance(wire.tree);
+    wire.capacitance = wire.tree.wire_cap();
+    wire.hand_resistance = plan.hand.resistance;
+    wire.hand_capacitance = plan.hand.capacitance;
+    wire.hand_resistance_per_length = plan.hand.resistance_per_length;
+    wire.hand_capacitance_per_length = plan.hand.capacitance_per_length;
+    return wire;
+}
+
+StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corners, const Options& options) {
+    StepResult result;
+    const WireKit& wires = kit.wires;
+    std::ostream* progress = options.progress;
+
+    std::vector<WirePlan> jobs = plan_wires(kit);
+    std::string receiver = kit.cell_name(wires.receiver);
+    std::string receiver_pin = jobs.front().facts.receiver_pin;
+
+    // Receiver load of each corner, read before any run
+    for (const Corner* corner : corners) {
+        CornerResult item;
+        item.corner = corner;
+        fs::path liberty = written_liberty(options.models, *corner);
+        item.liberty = liberty.filename().string();
+        item.receiver_cap = pin_capacitance(liberty, receiver, receiver_pin);
+        result.corners.push_back(item);
+    }
+
     // Versions
     fs::path root = options.runs / kit.name / "wires";
     result.magic_version = magic_version(kit, root / "version");
@@ -185,28 +221,10 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
     auto start = std::chrono::steady_clock::now();
     auto worker = [&]() {
         for (std::size_t index = next++; index < jobs.size() && !stop; index = next++) {
-            const Job& job = jobs[index];
+            const WirePlan& job = jobs[index];
             try {
-                fs::path folder = root / job.layout.name;
-                fs::remove_all(folder);
-                fs::create_directories(folder);
-                {
-                    std::ofstream settings(folder / "settings.tcl");
-                    settings << settings_tcl(job.layout);
-                    if (!settings) throw Error(fmt::format("cannot write {}", (folder / "settings.tcl").string()));
-                }
                 WireResult& wire = result.wires[index];
-                wire.drc_count = run_magic(kit, options.script, folder, job.layout.name);
-                wire.tree = read_extraction(job.facts, folder / (job.layout.name + "_flat.res.ext"),
-                                            folder / (job.layout.name + "_wire.ext"));
-                wire.driver = job.driver;
-                wire.resistance = path_resistance(wire.tree);
-                wire.capacitance = wire.tree.wire_cap();
-                wire.wire_resistance = piece_resistance(wire.tree);
-                wire.hand_resistance = job.hand.resistance;
-                wire.hand_capacitance = job.hand.capacitance;
-                wire.hand_resistance_per_length = job.hand.resistance_per_length;
-                wire.hand_capacitance_per_length = job.hand.capacitance_per_length;
+                wire = extract_wire(kit, job, options.script, root / job.layout.name);
 
                 std::lock_guard<std::mutex> guard(lock);
                 ++done;
@@ -243,16 +261,9 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
     }
 
     // Pi of every wire at each corner
-    for (const Corner* corner : corners) {
-        CornerResult item;
-        item.corner = corner;
-        fs::path liberty = written_liberty(options.models, *corner);
-        item.liberty = liberty.filename().string();
-        item.receiver_cap = pin_capacitance(liberty, receiver, receiver_pin);
+    for (auto& item : result.corners)
         for (const auto& wire : result.wires)
             item.pis.push_back(pi_model(admittance_moments(wire.tree, item.receiver_cap), wire.tree.name));
-        result.corners.push_back(item);
-    }
     return result;
 }
 

@@ -9,6 +9,9 @@
 #include <vector>
 
 #include "kit/kit.h"
+#include "wires/extraction.h"
+#include "wires/magic.h"
+#include "wires/magic_tech.h"
 #include "wires/pi.h"
 #include "wires/tree.h"
 
@@ -55,6 +58,27 @@ struct StepResult {
 
 // Wire name: layer, length in um, driver's short name (met1_1600_inv_1)
 std::string wire_name(const std::string& layer, double length, const std::string& driver);
+
+// The one written Liberty of MODELS/CORNER; none or several throw
+std::filesystem::path written_liberty(const std::filesystem::path& models, const Corner& corner);
+
+// Capacitance (F) of an input pin in a written Liberty
+double pin_capacitance(const std::filesystem::path& file, const std::string& cell, const std::string& pin);
+
+// One wire as it is to be drawn and extracted
+struct WirePlan {
+    Layout layout;
+    WireFacts facts;
+    std::string driver;  // short name
+    HandWire hand;
+};
+
+// Every layer, length and driver of the kit, in that order
+std::vector<WirePlan> plan_wires(const Kit& kit);
+
+// Draws and extracts one wire in folder, which is emptied first
+WireResult extract_wire(const Kit& kit, const WirePlan& plan, const std::filesystem::path& script,
+                        const std::filesystem::path& folder);
 
 // Draws, checks and extracts every wire of the kit, then reduces each to its
 // pi at every corner. Throws naming the wire on a failed Magic run, a DRC

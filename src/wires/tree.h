@@ -30,10 +30,11 @@ struct Tree {
     double wire_cap() const;  // sum of the node capacitances
 };
 
-// Throws naming the tree unless it has at least two nodes, one capacitance
-// per node, every value finite, capacitances not negative, resistances
-// positive, no resistor from a node to itself, and exactly one path of
-// resistors from every node to the driver pin (a tree, connected)
+// Throws naming the tree unless it has at least two nodes with distinct,
+// non-empty names, one capacitance per node, every value finite (the length
+// too), capacitances not negative, resistances positive, no resistor from a
+// node to itself, and exactly one path of resistors from every node to the
+// driver pin (a tree, connected)
 void check_tree(const Tree& tree);
 
 // Resistance of the path from the driver pin to the receiver pin

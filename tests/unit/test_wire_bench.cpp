@@ -1,0 +1,345 @@
+// ======================================================================
+// test_wire_bench.cpp  pi playback bench of the sign-off
+// ======================================================================
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <string>
+
+#include <sys/wait.h>
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include "kit/kit.h"
+#include "liberty/library.h"
+#include "liberty/parser.h"
+#include "support.h"
+
+namespace fs = std::filesystem;
+using namespace ileff;
+using ileff::test::read_text;
+using ileff::test::scratch;
+
+namespace {
+
+const fs::path source_dir = ILEFF_SOURCE_DIR;
+const fs::path cases = source_dir / "tests/cases/wires";
+const std::string corner = "typ_1p20V_25C";
+
+struct BenchRun {
+    int exit_code = -1;
+    std::map<std::string, double> figures;
+    std::string errors;
+    std::string report;
+};
+
+// Header of the kit's own models at typ_1p20V_25C
+std::string kit_header(const std::string& temperature) {
+    Kit kit = load_kit(source_dir / "kits", "sg13g2");
+    std::string text;
+    for (const auto& line : kit.corners.front().models) text += line + "\n";
+    return text + ".temp " + temperature + "\n.param vdd=1.2\n";
+}
+
+// The bench as the sign-off starts it at typ_1p20V_25C of ihp-sg13g2. Runs that must stop before
+// ngspice get an empty header. The interpreter is found before the bench starts, so that path can
+// leave ngspice out.
+BenchRun run_bench(const std::string& name, const std::string& arguments, const std::string& header = "",
+                   const std::string& path = "") {
+    fs::path folder = scratch("wire-bench-" + name);
+    std::ofstream(folder / "header.spice") << header;
+    std::string command = fmt::format(
+        "cd '{}' && python=\"$(python3 -c 'import sys; print(sys.executable)')\" && {}"
+        "SIGNOFF_CORNER={} SIGNOFF_VDD=1.2 SIGNOFF_TEMP=25 SIGNOFF_HEADER='{}' SIGNOFF_DIR='{}' "
+        "\"$python\" src/wires/playback_bench.py sg13g2 {} > '{}' 2> '{}'",
+        source_dir.string(), path.empty() ? "" : "PATH='" + path + "' ", corner, (folder / "header.spice").string(),
+        folder.string(), arguments, (folder / "figures.txt").string(), (folder / "errors.txt").string());
+    BenchRun out;
+    int status = std::system(command.c_str());
+    out.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    out.errors = read_text(folder / "errors.txt");
+    if (fs::exists(folder / "wires_playback.txt")) out.report = read_text(folder / "wires_playback.txt");
+
+    // name = number lines, and nothing else on stdout
+    std::istringstream lines(read_text(folder / "figures.txt"));
+    std::string line;
+    std::regex figure(R"((\w+) = (\S+))");
+    std::smatch match;
+    while (std::getline(lines, line)) {
+        if (std::regex_match(line, match, figure))
+            out.figures[match[1]] = std::stod(match[2]);
+        else
+            ADD_FAILURE() << "stray line on stdout: " << line;
+    }
+    return out;
+}
+
+BenchRun run_results(const std::string& name, const std::string& file, const std::string& more = "") {
+    return run_bench(name, fmt::format("--results '{}' {}", (cases / file).string(), more));
+}
+
+// Case named as worst of a figure in the report, or empty
+std::string worst_case(const std::string& report, const std::string& figure) {
+    std::smatch match;
+    std::regex line(figure + R"( = \S+  worst (\S+ \S+))");
+    return std::regex_search(report, match, line) ? std::string(match[1]) : "";
+}
+
+// Table of a timing group of the written Liberty, in library units
+liberty::Table written_table(const fs::path& file, const std::string& cell, const std::string& pin,
+                             const std::string& kind) {
+    liberty::Group root = liberty::read_file(file);
+    const liberty::Group* library = root.type == "library" ? &root : root.group("library", "");
+    const liberty::Group* table = nullptr;
+    if (library && library->group("cell", cell) && library->group("cell", cell)->group("pin", pin)) {
+        auto timings = library->group("cell", cell)->group("pin", pin)->groups_of("timing");
+        if (timings.size() == 1) {
+            auto found = timings.front()->groups_of(kind);
+            if (found.size() == 1) table = found.front();
+        }
+    }
+    if (!table) throw Error(fmt::format("{}: no single {} of {}/{}", file.string(), kind, cell, pin));
+    liberty::Table out;
+    out.slew = liberty::parse_list(table->attribute("index_1")->values.at(0), "index_1");
+    out.load = liberty::parse_list(table->attribute("index_2")->values.at(0), "index_2");
+    out.values.resize(out.slew.size(), out.load.size());
+    const auto& rows = table->attribute("values")->values;
+    for (std::size_t row = 0; row < rows.size(); ++row) {
+        auto values = liberty::parse_list(rows[row], "values");
+        for (std::size_t column = 0; column < values.size(); ++column) out.values(row, column) = values[column];
+    }
+    return out;
+}
+
+// Total capacitance (F) of one tree in a trees.txt
+double tree_capacitance(const fs::path& file, const std::string& wire) {
+    std::istringstream lines(read_text(file));
+    std::string line;
+    bool inside = false;
+    double sum = 0;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string key, name, index;
+        words >> key;
+        if (key == "wire") {
+            words >> name;
+            inside = name == wire;
+        } else if (inside && key == "node") {
+            double value = 0;
+            words >> index >> name >> value;
+            sum += value;
+        }
+    }
+    return sum;
+}
+
+double percent(double tree, double pi) {
+    return std::abs(pi - tree) / tree * 100;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// Figures from measured cases
+// ----------------------------------------------------------------------
+
+TEST(WireBench, ResultsGiveBothFiguresAsByHand) {
+    auto run = run_results("results", "bench_results.txt");
+    ASSERT_EQ(run.exit_code, 0) << run.errors;
+    ASSERT_EQ(run.figures.size(), 2u) << run.errors;
+
+    // Delay: 4 ps and 3 ps are judged, the 1.5 ps case (7.5%) is not
+    double delay = std::max(percent(80, 84), percent(75, 72));
+    EXPECT_NEAR(run.figures["pi_delay_error_pct"], delay, 1e-4);
+    EXPECT_EQ(worst_case(run.report, "pi_delay_error_pct"), "Metal2_1600_buf_8 rise") << run.report;
+
+    // Slew: 3 ps and 3 ps are judged, the 1 ps case is not
+    double slew = std::max(percent(50, 47), percent(25, 22));
+    EXPECT_NEAR(run.figures["pi_slew_error_pct"], slew, 1e-4);
+    EXPECT_EQ(worst_case(run.report, "pi_slew_error_pct"), "Metal2_25_inv_1 rise") << run.report;
+
+    // Every case is listed
+    for (const std::string wire : {"Metal2_1600_buf_8", "Metal3_1600_buf_8", "Metal2_25_inv_1"})
+        EXPECT_NE(run.report.find(wire), std::string::npos) << wire;
+}
+
+TEST(WireBench, WorstIsTheSameInBothOrders) {
+    auto forward = run_results("forward", "bench_order_forward.txt");
+    auto backward = run_results("backward", "bench_order_backward.txt");
+    ASSERT_EQ(forward.exit_code, 0) << forward.errors;
+    ASSERT_EQ(backward.exit_code, 0) << backward.errors;
+
+    // The larger delay error stands first, the larger slew error second
+    EXPECT_NEAR(forward.figures["pi_delay_error_pct"], percent(100, 109), 1e-4);
+    EXPECT_NEAR(forward.figures["pi_slew_error_pct"], percent(60, 65.4), 1e-4);
+    for (const std::string figure : {"pi_delay_error_pct", "pi_slew_error_pct"}) {
+        EXPECT_NEAR(backward.figures[figure], forward.figures[figure], 1e-9) << figure;
+        EXPECT_EQ(worst_case(backward.report, figure), worst_case(forward.report, figure)) << figure;
+    }
+    EXPECT_EQ(worst_case(forward.report, "pi_delay_error_pct"), "Metal2_1600_buf_8 rise");
+    EXPECT_EQ(worst_case(forward.report, "pi_slew_error_pct"), "Metal3_1600_buf_8 rise");
+}
+
+TEST(WireBench, ErrorJustPastTheLimitIsJudged) {
+    auto run = run_results("limit", "bench_limit.txt");
+    ASSERT_EQ(run.exit_code, 0) << run.errors;
+
+    // 2.01 ps judged in both figures; the 1.99 ps cases would give 9.95% and 1.99%
+    EXPECT_NEAR(run.figures["pi_delay_error_pct"], percent(100, 102.01), 1e-4);
+    EXPECT_NEAR(run.figures["pi_slew_error_pct"], percent(20, 22.01), 1e-4);
+    EXPECT_EQ(worst_case(run.report, "pi_delay_error_pct"), "Metal2_400_buf_8 rise");
+    EXPECT_EQ(worst_case(run.report, "pi_slew_error_pct"), "Metal2_25_inv_1 fall");
+}
+
+TEST(WireBench, MissingOrGarbledLimitOrResultsFail) {
+    auto garbled = run_results("garbled-results", "bench_results_garbled.txt");
+    EXPECT_NE(garbled.exit_code, 0);
+    EXPECT_TRUE(garbled.figures.empty());
+    EXPECT_NE(garbled.errors.find("bench_results_garbled.txt:4: garbled number '8.4x-11'"), std::string::npos)
+        << garbled.errors;
+
+    auto absent = run_results("absent-results", "bench_nothing.txt");
+    EXPECT_NE(absent.exit_code, 0);
+    EXPECT_NE(absent.errors.find("bench_nothing.txt: results file not found"), std::string::npos) << absent.errors;
+
+    for (const std::string name : {"garbled", "missing"}) {
+        std::string file = "bench_limits_" + name + ".toml";
+        auto run = run_results("limits-" + name, "bench_results.txt",
+                               fmt::format("--limits '{}'", (cases / file).string()));
+        EXPECT_NE(run.exit_code, 0) << name;
+        EXPECT_TRUE(run.figures.empty()) << name;
+        EXPECT_NE(run.errors.find(file + ": "), std::string::npos) << run.errors;
+        EXPECT_NE(run.errors.find("arc_error_ps"), std::string::npos) << run.errors;
+    }
+}
+
+// ----------------------------------------------------------------------
+// Inputs of the wire step
+// ----------------------------------------------------------------------
+
+TEST(WireBench, FaultyInputFailsNamingTheFile) {
+    struct Fault {
+        std::string folder, file, message;
+    };
+    const std::string pi = corner + "/pi.txt";
+    const std::vector<Fault> faults{
+        {"bench_absent_pi", pi, "pi file not found"},
+        {"bench_garbled_pi", pi + ":6", "garbled number '4x7.1'"},
+        {"bench_foreign_pi", pi, "kit sky130A, but the bench runs ihp-sg13g2"},
+        {"bench_corner_pi", pi, "corner typ_1p20V_340K, but the bench runs typ_1p20V_25C"},
+        {"bench_missing_pi", pi, "no pi of Metal2_1600_buf_8"},
+        {"bench_node_count", "trees.txt:8", "Metal2_25_inv_1 gives nodes 20, but 19 node lines follow"},
+        {"bench_receiver_past", pi, "receiver capacitance 3.74918896e-15 F"},
+        {"bench_sum_past", pi + ":8", "C_near + C_far of Metal3_1600_buf_8"},
+    };
+    for (const auto& fault : faults) {
+        auto run = run_bench(fault.folder, fmt::format("--partial --wires '{}'", (cases / fault.folder).string()));
+        EXPECT_NE(run.exit_code, 0) << fault.folder;
+        EXPECT_TRUE(run.figures.empty()) << fault.folder;
+        std::string named = (cases / fault.folder / fault.file).string() + ": ";
+        EXPECT_NE(run.errors.find(named), std::string::npos) << "'" << named << "' not in: " << run.errors;
+        EXPECT_NE(run.errors.find(fault.message), std::string::npos) << run.errors;
+        EXPECT_NE(run.errors.find("playback_bench: error: "), std::string::npos) << run.errors;
+    }
+
+    // The sign-off judges every wire of the kit
+    auto partial = run_bench("no-partial", fmt::format("--wires '{}'", (cases / "bench_few").string()));
+    EXPECT_NE(partial.exit_code, 0);
+    EXPECT_NE(partial.errors.find("trees.txt: no tree of Metal2_100_inv_1, so 12 of the kit's 16 wires"),
+              std::string::npos)
+        << partial.errors;
+}
+
+// Within 0.5e-6 of the receiver capacitance and 0.09% of the total, every check passes and the run
+// is reached. With no ngspice on the path, the run then fails.
+TEST(WireBench, JustInsideTheCapacitanceMatchesReachesTheRun) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto run = run_bench("inside", fmt::format("--partial --wires '{}'", (cases / "bench_inside").string()), "",
+                         "/nonexistent");
+    EXPECT_NE(run.exit_code, 0);
+    EXPECT_TRUE(run.figures.empty());
+    EXPECT_NE(run.errors.find("cannot start ngspice"), std::string::npos) << run.errors;
+}
+
+// ----------------------------------------------------------------------
+// ngspice runs
+// ----------------------------------------------------------------------
+
+TEST(WireBench, Sg13g2PlaybackPassesAndExchangedPiFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    std::string header = kit_header("25");
+    auto clean = run_bench("few", fmt::format("--partial --wires '{}'", (cases / "bench_few").string()), header);
+    ASSERT_EQ(clean.exit_code, 0) << clean.errors;
+    ASSERT_EQ(clean.figures.size(), 2u);
+    EXPECT_GE(clean.figures["pi_delay_error_pct"], 0);
+    EXPECT_LT(clean.figures["pi_delay_error_pct"], 5);
+    EXPECT_GE(clean.figures["pi_slew_error_pct"], 0);
+    EXPECT_LT(clean.figures["pi_slew_error_pct"], 5);
+
+    // Four wires, two output edges each, every one within 5% before the 2 ps limit is applied
+    std::regex row(R"((Metal[23]_\d+_(?:inv_1|buf_8)) +sg13g2_\S+ +(rise|fall) +\S+ +\S+ +(\S+) +\S+ +\S+ +\S+ +(\S+) )");
+    int rows = 0;
+    for (auto match = std::sregex_iterator(clean.report.begin(), clean.report.end(), row);
+         match != std::sregex_iterator(); ++match, ++rows) {
+        EXPECT_LT(std::stod((*match)[3]), 5) << (*match)[1] << " " << (*match)[2] << " delay";
+        EXPECT_LT(std::stod((*match)[4]), 5) << (*match)[1] << " " << (*match)[2] << " slew";
+    }
+    EXPECT_EQ(rows, 8) << clean.report;
+
+    // Second simulation: on the 25 um wire the tree is nearly a lumped load, so the driver-pin
+    // delay and slew must lie near the written inv_1 tables at the smallest slew and the total
+    // capacitance. This catches a swapped edge, threshold or unit in the bench's own measures.
+    fs::path liberty = source_dir / "models/sg13g2" / corner / ("ileff_sg13g2_stdcell_" + corner + ".lib");
+    double load = (tree_capacitance(cases / "bench_few/trees.txt", "Metal2_25_inv_1") + 3.74918e-15) / 1e-12;
+    std::regex short_row(
+        R"(Metal2_25_inv_1 +sg13g2_inv_1 +(rise|fall) +(\S+) +\S+ +\S+ +\S+ +(\S+) )");
+    int edges = 0;
+    for (auto match = std::sregex_iterator(clean.report.begin(), clean.report.end(), short_row);
+         match != std::sregex_iterator(); ++match, ++edges) {
+        std::string edge = (*match)[1];
+        auto delay = written_table(liberty, "sg13g2_inv_1", "Y", "cell_" + edge);
+        auto slew = written_table(liberty, "sg13g2_inv_1", "Y", edge + "_transition");
+        double table_delay = liberty::lookup(delay, delay.slew.front(), load) * 1e3;
+        double table_slew = liberty::lookup(slew, slew.slew.front(), load) * 1e3;
+        std::cout << fmt::format("Metal2_25_inv_1 {}: delay {} ps against the table's {:.3f} ps, slew {} ps against {:.3f} ps\n",
+                                 edge, std::string((*match)[2]), table_delay, std::string((*match)[3]), table_slew);
+        EXPECT_NEAR(std::stod((*match)[2]) / table_delay, 1, 0.02) << edge << " delay, table " << table_delay;
+        EXPECT_NEAR(std::stod((*match)[3]) / table_slew, 1, 0.02) << edge << " slew, table " << table_slew;
+    }
+    EXPECT_EQ(edges, 2) << clean.report;
+
+    // C_near and C_far exchanged, the planted fault of the sign-off
+    auto exchanged =
+        run_bench("exchanged", fmt::format("--partial --wires '{}'", (cases / "bench_exchanged").string()), header);
+    ASSERT_EQ(exchanged.exit_code, 0) << exchanged.errors;
+    std::cout << fmt::format("pi_delay_error_pct {:.4g} clean, {:.4g} with C_near and C_far exchanged (worst {})\n",
+                             clean.figures["pi_delay_error_pct"], exchanged.figures["pi_delay_error_pct"],
+                             worst_case(exchanged.report, "pi_delay_error_pct"));
+    EXPECT_GT(exchanged.figures["pi_delay_error_pct"], 15);
+    EXPECT_NE(worst_case(exchanged.report, "pi_delay_error_pct").find("_1600_buf_8 "), std::string::npos)
+        << exchanged.report;
+}
+
+TEST(WireBench, FailedRunFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
+    std::string wires = fmt::format("--partial --wires '{}'", (cases / "bench_few").string());
+
+    // Models that ngspice cannot find
+    auto missing = run_bench("no-models", wires, ".lib \"/nonexistent/models.lib\" mos_tt\n.temp 25\n");
+    EXPECT_NE(missing.exit_code, 0);
+    EXPECT_TRUE(missing.figures.empty());
+    EXPECT_NE(missing.errors.find("ngspice run failed"), std::string::npos) << missing.errors;
+    EXPECT_NE(missing.errors.find("/nonexistent/models.lib"), std::string::npos) << missing.errors;
+
+    // A header at another temperature than the corner's
+    auto hot = run_bench("hot-header", wires, kit_header("30"));
+    EXPECT_NE(hot.exit_code, 0);
+    EXPECT_TRUE(hot.figures.empty());
+    EXPECT_NE(hot.errors.find("analysis at 30"), std::string::npos) << hot.errors;
+}

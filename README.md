@@ -8,20 +8,21 @@ Two commands do all the set-up, from a clone with the tools of section 2 install
 
 | command | what it does |
 |---|---|
-| `make models` | main job: builds `ileff`, writes the technology files of both kits into build/devices/ (`make devices`), and characterises every cell of the `full` lists in kits/ at every corner of both kits, into build/models/full/ |
-| `make test` | builds, runs the unit tests, writes the technology files, characterises the CI sample into build/models/ci/, maps a comparator with Yosys on each Liberty written, and runs `signoff` on both kits |
+| `make models` | main job: builds `ileff`, writes the technology files of both kits into build/devices/ (`make devices`), the wire trees, pi models and SPEF into build/wires/ (`make wires`), and characterises every cell of the `full` lists in kits/ at every corner of both kits, into build/models/full/ |
+| `make test` | builds, runs the unit tests, writes the technology files, characterises the CI sample into build/models/ci/, draws and extracts the wires into build/wires/ (`make wires`), maps a comparator with Yosys on each Liberty written, and runs `signoff` on both kits |
 
-`.ci/run` installs the Debian packages, checks the tools, prints signoff/pending and calls `make test`. Set `JOBS=N` to bound the number of ngspice processes (default: every core). `make update-models` copies the CI sample and the technology files into models/, where the sign-off compares them with the ones just built.
+`.ci/run` installs the Debian packages, checks the tools, prints signoff/pending and calls `make test`. Set `JOBS=N` to bound the number of ngspice processes (default: every core). `make update-models` copies the CI sample, the technology files and the wire reports into models/, where the sign-off compares them with the ones just built.
 
-`make ileff` builds the program with CMake (`cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake`), and the binary lands in build/cmake/ileff, beside the unit tests (build/cmake/ileff_tests). It has three subcommands.
+`make ileff` builds the program with CMake (`cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake`), through ccache where it is installed, and the binary lands in build/cmake/ileff, beside the unit tests (build/cmake/ileff_tests). `make ileff BUILD=build/fault TARGETS=ileff` builds the program alone in another tree, as the planted faults do. It has four subcommands.
 
 | subcommand | what it does |
 |---|---|
 | `ileff devices --kit KIT --out DIR` | fits the device fields of every corner of a kit into a technology file, with its fit report |
 | `ileff characterise --kit KIT --set ci --out DIR` | characterises the cells of a list in kits/ into one Liberty file and report per corner |
+| `ileff wires --kit KIT --out DIR` | draws each wire of the kit in Magic between a driver and a receiver cell, extracts it into an RC tree and writes the trees, the pi models and SPEF of every corner, with a wire report |
 | `ileff netlist --kit KIT --cell CELL` | lists the devices of a kit cell with W and L in metres, as the characteriser reads them |
 
-`ileff` finds kits/, decks/ and build/runs/ from its own location in the build folder, so it runs from any working folder; `--kits`, `--decks` and `--runs` override them, and `ileff characterise --help` shows the defaults. `ileff --version` prints the commit it was built from. A run that is interrupted (SIGINT, SIGTERM or SIGHUP) ends its ngspice processes and leaves the earlier output in place, because new files are written beside the old ones and renamed only when every file is complete.
+`ileff` finds kits/, decks/, tcl/, models/ and build/runs/ from its own location in the build folder, so it runs from any working folder; `--kits`, `--decks`, `--tcl`, `--models` and `--runs` override them, and `ileff characterise --help` shows the defaults. `ileff --version` prints the commit it was built from. A run that is interrupted (SIGINT, SIGTERM or SIGHUP) ends its ngspice processes and leaves the earlier output in place, because new files are written beside the old ones and renamed only when every file is complete.
 
 ## 2 Tools
 
@@ -31,10 +32,11 @@ The project needs these tools on PATH and the kits under `$PDK_ROOT`.
 |---|---|
 | ngspice | every simulation, one process at a time a worker |
 | yosys | mapping test of each written Liberty |
-| magic | extraction of each kit's inv_1 for the drain-junction test |
-| sta (OpenSTA) | read by `signoff` for the Liberty check |
+| magic | wire layouts, DRC and extraction of the wire step (tcl/wires.tcl), and extraction of each kit's inv_1 for the drain-junction test |
+| sta (OpenSTA) | read by `signoff` for the Liberty check, and by the SPEF test of the wire step |
 | signoff | the project's sign-off (section 3); its last line is the verdict, and only SIGNOFF PASS is signed off |
-| python3 (3.11 or later) | the devices bench that the sign-off runs (src/devices/proof_bench.py) |
+| python3 (3.11 or later) | the devices and wires benches that the sign-off runs (src/devices/proof_bench.py, src/wires/playback_bench.py) |
+| ccache | fault builds in a fresh tree recompile only the patched files |
 | cmake, g++, Eigen, Boost, GoogleTest, toml++, fmt, CLI11, nlohmann-json | the build (Debian packages) |
 
 ## 3 Sign-off
@@ -63,10 +65,11 @@ The folders follow the steps of the flow.
 | src/liberty | Liberty reader, writer and table lookup |
 | src/cells | functions, arcs and side states, measures, grid refinement, characterisation |
 | src/devices | width spans, drive sweeps, fits, technology file, the devices bench of the sign-off |
-| src/report | characterisation and device fit reports |
+| src/wires | Magic runs, tech file and LEF readers, RC trees, moments and pi models, SPEF, the wires bench of the sign-off |
+| src/report | characterisation, device fit and wire reports |
 | src/cli | `ileff` subcommands |
 | decks | SPICE deck templates |
-| tcl | Yosys mapping script |
+| tcl | Magic wire layout script, Magic inv_1 extraction script, Yosys mapping script |
 | cmake | build-time script that records the commit for `ileff --version` |
 | kits | kit descriptions and cell lists |
 | models | committed technology files and CI sample Liberty, with their reports |
