@@ -10,8 +10,11 @@ exists. P1 to P5 were found while the characteriser was built. C1 to C12 come fr
 reading of those changes to the cell step against the requirements and the plan alone. F1 to F17
 come from a review of the built code at commit 59849f2, and N1 onwards from a separate reading of
 the resulting changes against the requirements and the plan alone. P6 and D1 to D12 belong to the
-device step (section 7), and R3-1 onwards to the second review of the device step (section 8). A
-part that is not built yet is named as such, and its rows stand on signoff/pending.
+device step (section 7), and R3-1 onwards to the second review of the device step (section 8).
+Section 9 holds the wire step: DR19 to DR21 and DR26 of the release 2 review, B1 onwards found
+while it was built, and W1 onwards from a separate reading of its code against the requirements
+and the wire section of the plan alone. A part that is not built yet is named as such, and its
+rows stand on signoff/pending.
 
 1 Findings of the architecture review
 =====================================
@@ -172,7 +175,7 @@ found by probes after the first build.
      - With ``sta_cond_default_arcs_enabled 0``, OpenSTA 3.1 disables the single unconditional A1
        to Y arc of o21ai_2 and a21oi_1 and finds no path on either kit.
      - high
-     - The rule is corrected in the datasheet (section 7) and on signoff/pending: side inputs are
+     - The rule is corrected in the datasheet (section 8) and on signoff/pending: side inputs are
        tied as constants, which disable the default and non-matching ``when`` arcs, and
        ``report_edges`` must show exactly one live arc a stage. The variable is not set.
      - Not built yet: the path script (ileff:paths:side_states on signoff/pending).
@@ -440,7 +443,7 @@ new user would and by reading every source file. F1 and F13 are DR18 and DR17 of
      - low
      - A line every 30 s while runs are busy gives decks done out of the most still possible,
        transients done out of those planned so far, and the time.
-     - ``make sample`` output of the ``.ci/run`` of datasheet section 5.
+     - ``make sample`` output of the ``.ci/run`` of datasheet section 6.
    * - F7
      - No ``max_transition``, so OpenSTA never checked slews on the written Liberty.
      - medium
@@ -480,7 +483,7 @@ new user would and by reading every source file. F1 and F13 are DR18 and DR17 of
    * - F11
      - The gmin check cannot fail on ihp-sg13g2, whose PSP models ignore gmin.
      - low
-     - Stated where the check is listed (datasheet section 6, C9). ihp-sg13g2 has no leakage check
+     - Stated where the check is listed (datasheet section 7, C9). ihp-sg13g2 has no leakage check
        of its own in the static deck.
      - SmallCells.Sg13g2InverterMatchesASecondDeck compares one kit's inv_1 leakage with a second deck.
    * - F12
@@ -498,7 +501,7 @@ new user would and by reading every source file. F1 and F13 are DR18 and DR17 of
      - Datasheet figures named "the code of this commit" and a CI time from an earlier commit.
      - low
      - Each figure names the commit and the command that made it.
-     - Datasheet section 5.
+     - Datasheet section 6.
    * - F15
      - C7 and C8 cited tests that did not exist, and DR11 a test that could not fail on a code
        change; rows said that a reviewer did something.
@@ -600,8 +603,8 @@ requirements of section 5 alone, with ngspice probes on both kits and runs of th
      - The datasheet did not state unknown keys, ``--version`` or the defaults in ``--help``, and its
        figures came from the three-cell sample.
      - medium
-     - Stated in section 2; section 5 holds the figures of the closing run.
-     - Datasheet sections 2 and 5.
+     - Stated in section 2; section 6 holds the figures of the closing run.
+     - Datasheet sections 2 and 6.
 
 7 Findings of the device step
 =============================
@@ -793,7 +796,7 @@ reading of its second part (commit 4d2635f) in the same way.
      - The datasheet's run times came from a run before this part (device step 17 s and 1 s).
      - low
      - Section 5 gives the closing ``.ci/run`` of this part.
-     - Datasheet section 5.
+     - Datasheet section 6.
 
 8 Second review of the device step
 ==================================
@@ -820,7 +823,7 @@ with it, which was checked by applying the mutant to a copy of the tree and runn
      - Each file says, beside its fit widths, that every transistor field holds for one finger
        between the smallest and the largest fit width of its type and that a wider device is
        several fingers in parallel, and names both ends of each span. Datasheet section 4 says the
-       same, and its section 6 row says that the 1 um test refits at 1 um alone.
+       same, and its section 7 row says that the 1 um test refits at 1 um alone.
      - TechnologyFile.RangeLineNamesBothEndsOfEachSpan; the committed technology files.
    * - R3-2
      - The report's histograms counted the fit residuals only, while the midpoint errors decide
@@ -866,7 +869,7 @@ with it, which was checked by applying the mutant to a copy of the tree and runn
        peak and the 1 um refit now print them, the dropped-factor figure comes from the fault patch
        applied to a copy, and the grid-search and relative-error figures were removed from the
        datasheet, signoff/pending and D15 and D16. Section 5 was rerun on the final commit.
-     - Datasheet sections 4 and 5.
+     - Datasheet sections 4 and 6.
    * - R3-8
      - Seven mutants survived every unit test: c011 (delay table multiplied by the time unit
        instead of divided), c008 (empty string accepted for a required kit key), c025 (grid item
@@ -897,3 +900,105 @@ with it, which was checked by applying the mutant to a copy of the tree and runn
      - Datasheet section 4.2 and the sg13g2:spec:nmos_off_current row give each type's trend from
        the committed reports.
      - devices_report.txt of each ihp-sg13g2 corner.
+
+9 Wire step
+===========
+
+The table below gives the release 2 findings that the wire step answers, and the faults found while
+it was built. The figures of the tests and runs named here are in datasheet sections 5 and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR19
+     - ``extresist`` gives a straight wire as one resistor from via to via with its capacitance on
+       one node, and splits no net without ``all``. A pi taken from it misses under a strong driver.
+     - high
+     - The layout is flattened and carries 15 plain labels that cut the wire into 16 pieces, and
+       ``extresist all`` is run. The capacitance comes from a second extraction of the wire and its
+       vias alone and is spread over the pieces by length.
+     - WireStep.SixteenPiecesGiveThePiOfOneHundredTwentyEight (first layer of each kit at
+       1600 um); WireStep.LongestWiresAgreeWithTheTechFile; the hand error columns of each
+       wires_report.txt.
+   * - DR20
+     - The ``ext2spice`` netlist merges labelled nodes and drops the wire resistor, and ``port
+       make`` on the wire ends crashes ``extresist``.
+     - high
+     - The tree is read from ``.res.ext`` (pieces and via stacks) and the wire-only ``.ext`` (node
+       capacitance), and every label is a plain one. A missing label, a missing piece, a branch off
+       an inner label, a garbled or empty file and a second node in the wire-only file stop the
+       step with the file named.
+     - WireSample.TreeMatchesFiles on the four committed extractions (the resistance between the
+       wire's ends equals the sum of its stack and piece resistors read apart); WireExtraction
+       tests on broken copies (tests/cases/wires/case_*).
+   * - DR21
+     - Under inv_1 even a poor pi plays back well, so the playback and the ``pi_exchange`` fault
+       would pass a wrong model.
+     - high
+     - Every wire is drawn and played back under inv_1 and under buf_8 of its kit, and the fault
+       is judged on ``spec:pi_delay``, whose worst case falls on a 1600 um wire under buf_8.
+     - WireBench.Sg13g2PlaybackPassesAndExchangedPiFails; the ``pi_exchange`` fault of
+       signoff/sg13g2.toml in the closing ``.ci/run``.
+   * - DR26
+     - A playback that ends the tree or the pi in the receiver's transistors counts the receiver
+       twice, because C_far already holds its pin capacitance.
+     - high
+     - Both loads end in the receiver's Liberty pin capacitor and carry no receiver transistors.
+       The bench checks that the pi file's receiver capacitance equals the Liberty's and that
+       C_near + C_far equals the tree plus that capacitor.
+     - The wires bench of both sign-off configurations; WireBench capacitance match cases
+       (bench_receiver_past, bench_sum_past and the cases just inside them).
+   * - B1
+     - Magic writes a via stack as one resistor (13.8 ohm for mcon and via1 on sky130A met2)
+       between the end label and a node at the same place, so no count of via resistors tells
+       where the pin is.
+     - medium
+     - The reader follows resistors from each end label to nodes at exactly its coordinates, and
+       the last such node is the pin. A stack without one fails.
+     - WireExtraction.ChainedViaStack, NoDriverVia and NoReceiverVia.
+   * - B2
+     - The LEF pins put some via centres off Magic's 0.005 um grid (sky130_fd_sc_hd__buf_8 X at
+       4.4175 um), so a drawn via edge would be rounded.
+     - low
+     - Via centres are snapped to the grid given in the kit description, and the sizes and pads
+       are even multiples of it.
+     - MagicLog.SnapPicksTheNearestGridPoint; the DRC count of every layout in the wire reports.
+   * - B3
+     - On ihp-sg13g2 a stacked via with 0.30 um pads leaves a Metal2 landing under the 0.144 um2
+       minimum area (M2.d).
+     - medium
+     - The pads are 0.40 um on ihp-sg13g2. A layout with any DRC error stops the step.
+     - WireStep.DrcErrorStopsTheStep, which draws the 0.30 um pads.
+   * - B4
+     - Magic appends .tech to every ``include`` of a tech file, so ihp-sg13g2's extract section is
+       in ihp-sg13g2-extract.tech.
+     - low
+     - The tech reader resolves includes as Magic does and fails on one it cannot find.
+     - WireTech tests with tests/cases/wires/tech_include*.tech.
+   * - B5
+     - OpenSTA 3.1 sums the *CAP lines of a D_NET and ignores its total, so a wrong total would go
+       unseen.
+     - low
+     - The writer's total is the sum of its *CAP lines, and a test holds them equal.
+     - WireSpef tests.
+   * - B6
+     - A fresh fault tree recompiled every file of ``ileff`` even through ccache, because the
+       generated version header's folder is in each build tree and reached every command line of
+       the program's files.
+     - medium
+     - Only main.cpp sees the generated header, and ``make ileff BUILD=build/fault TARGETS=ileff``
+       builds the faults with ccache based at the copy's root.
+     - The fault build times of the closing ``.ci/run`` (datasheet section 6).
+   * - B7
+     - The first playback bench bounded its ngspice runs by wall-clock time-outs.
+     - low
+     - Each deck is bounded by its step count and its number of passes of doubled stop time, and
+       the bench waits on its runs without a clock. An unsettled output after the last pass fails.
+     - WireBench tests; the bench's own checks of settling and step count.
+

@@ -6,9 +6,9 @@ Ileff fits the devices of open process kits into technology files and characteri
 with ngspice into Liberty (NLDM) that OpenSTA and Yosys read without a warning. Every value it
 writes comes from its own runs on the kit's device models and the kit's plain SPICE netlists, the
 same files that the sign-off simulates. The flow has five steps (devices, cells, wires, stages,
-paths). The device step is built for the transistor fields of the technology model and the cell
-step for combinational cells, and the other parts stand on signoff/pending with the rules of
-section 7.
+paths). The device step is built for the transistor fields of the technology model, the cell
+step for combinational cells and the wire step for the loads of release 2, and the other parts
+stand on signoff/pending with the rules of section 8.
 
 1 Kits and corners
 ==================
@@ -289,7 +289,7 @@ plainly. The deck therefore runs each width again at gmin 1e-16 S, and the step 
 moves by more than 1%. A deck patched to read the sky130A drain stops there
 (DeviceDecks.Sky130DrainMeterStopsTheStep). The source junction sits at 0 V, where gmin carries
 next to no current, and the ihp-sg13g2 PSP models take no gmin, so the source current moved by at
-most 0.019% on every corner (the reports of ``make devices`` in the run of section 5). The deck
+most 0.019% on every corner (the reports of ``make devices`` in the run of section 6). The deck
 sets its temperatures with ``option temp`` after each operating point. The log check is given the order of its analyses (T
 for the gate sweep, the half-drain point and the gmin point, then T - 20, -10, -5, +5, +10 and
 +20 K), and fails an analysis at any other temperature or out of that order.
@@ -326,7 +326,7 @@ error over its points, and the locked rows hold each to 5%.
 
 The table gives each drive field with its worst proof error in parentheses. The values have not
 changed since commit 875e59e (the files have gained comment lines since), ``make devices`` wrote
-the committed files again byte for byte in the ``.ci/run`` of section 5, and the errors come from the devices bench of that run's ``signoff run
+the committed files again byte for byte in the ``.ci/run`` of section 6, and the errors come from the devices bench of that run's ``signoff run
 signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``. Every drive field is written at
 every corner, and none was left out.
 
@@ -373,7 +373,7 @@ prints no figure, and its row stands on signoff/pending with the step's midpoint
 
 The table gives each capacitance and off-state field with its worst proof error in parentheses,
 or the step's worst midpoint error where the field is left out. The values have not changed since
-commit 7a8ac35, the ``.ci/run`` of section 5 wrote the committed files again byte for byte, and the
+commit 7a8ac35, the ``.ci/run`` of section 6 wrote the committed files again byte for byte, and the
 errors come from the devices bench of that run. OffCurrent and MinOffCurrent are
 written or left out together.
 
@@ -452,7 +452,7 @@ fitted model, so a user of the file sees how far it holds.
 Second decks check one point of each off-state and capacitance kind at the 25 C corner of each
 kit. The SecondDeck tests run the device step at W = 1 um and the inverter at inv_1's own widths,
 and compare the written file with separately written decks (tests/cases/decks/off_KIT.sp and
-gate_ac_KIT.sp). The table gives the figures that these tests printed in the run of section 5.
+gate_ac_KIT.sp). The table gives the figures that these tests printed in the run of section 6.
 
 .. list-table::
    :header-rows: 1
@@ -484,7 +484,7 @@ gate_ac_KIT.sp). The table gives the figures that these tests printed in the run
 
 At 11 biases one bias falls on the Miller peak at the switching point, and the trapezoid misses.
 The same test prints the peak: the input capacitance of the unloaded ihp-sg13g2 inverter reaches
-19.63 fF at 0.6 V against 2.75 fF at 0 V and 2.59 fF at 1.2 V in the run of section 5. The 11-bias comparison therefore stands on
+19.63 fF at 0.6 V against 2.75 fF at 0 V and 2.59 fF at 1.2 V in the run of section 6. The 11-bias comparison therefore stands on
 signoff/pending, and the test judges the 101-bias integral.
 
 The swing row runs at the default gmin, so it cannot catch a step that reads the drain at the
@@ -495,7 +495,7 @@ One point of each kit checks the drain junction against Magic. Extraction.Sky130
 Sg13g2Inverter extract the kit's inv_1 with tcl/extract_inv.tcl and the kit's magicrc, read the
 area and perimeter of the output-side junctions, and compare the drain charge of the off pair at
 inv_1's widths with those junctions against the charge with W x L_diff and 2 (W + L_diff), within
-the 5% bound of the field. In the run of section 5 the tests printed these figures. The sky130A
+the 5% bound of the field. In the run of section 6 the tests printed these figures. The sky130A
 layout's diffusion is 0.26 um long against the kit description's 0.265 um (ad 0.169 against
 0.172 um2 for the NMOS), and the charges differ by 0.73%. The ihp-sg13g2 layout's
 junctions equal the formula's exactly, so there the charges agree to the printed digits.
@@ -510,9 +510,87 @@ copy of commit 931dc3c, then ``ileff_tests --gtest_filter='DeviceRuns.*SecondDec
 fail by 38.6% on both types, the factor 2 ln 2. The planted fault
 ``dropped_2ln2`` drops the same factor in a copy of the project, rebuilds ``ileff`` there in a fresh CMake tree and rewrites
 the sky130A technology files, and the sign-off's nmos_eff_res_width row must then fail. In the run
-of section 5 it read 40.9% at tt_025C_1v80.
+of section 6 it read 40.9% at tt_025C_1v80.
 
-5 Results
+5 Wires
+=======
+
+Each kit has eight wires: its two routing layers at 25, 100, 400 and 1600 um. ``ileff wires``
+draws each one in Magic (tcl/wires.tcl) between a driver and a receiver inv_1 and extracts it into
+an RC tree, which it reduces to a pi model at every corner and writes as SPEF. The same wire is
+drawn a second time with buf_8 of the kit driving, for the playback of section 5.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Layers and minimum width
+     - Via stack from the pin layer
+     - Tap cells
+   * - sky130A
+     - met1 and met2, 0.14 um
+     - mcon (met1); mcon and via1 (met2)
+     - sky130_fd_sc_hd__tapvpwrvgnd_1 beside each cell
+   * - ihp-sg13g2
+     - Metal2 and Metal3, 0.20 um
+     - Via1 (Metal2); Via1 and Via2 (Metal3)
+     - none; the cells hold their own
+
+5.1 Layout and extraction
+-------------------------
+
+The wire runs straight at the height of the receiver's input pin, from a via on the driver's
+output pin (the rightmost rectangle of the pin in the kit LEF that holds the via) to a via on the
+receiver's input pin, and its length is the distance between the two via centres. Via centres
+are snapped to Magic's 0.005 um grid. Magic's DRC must count no error in the layout; the count is
+printed and any error stops the step. The layout is flattened into a new cell and carries 17 plain
+labels, one on each via and 15 evenly spaced between them, so ``extract all``, ``ext2sim`` and
+``extresist all`` give 16 pieces. No port is made, because a port on the wire crashes
+``extresist``.
+
+The tree is read from the ``.res.ext`` file. It runs from the driver pin through the driver's via
+stack, which Magic writes as one resistor from the end label to a node at the same place, over the
+16 pieces and through the receiver's stack to the receiver pin. The cells' own li1 or Metal1
+between their pins and their drains is left out. The wire's capacitance comes from a second
+extraction of the wire and its vias alone (the node capacitance of the ``.ext`` file), spread over
+the pieces by length with half of each piece at either end. A 128-piece cut of the 1600 um wire of
+each kit's first layer gives a pi within 1% of the 16-piece one (WireStep tests).
+
+The extracted resistance and capacitance are held against a hand calculation from the extract
+section of the kit's Magic tech file, default style and variant: sheet resistance over width plus
+one contact resistance a via at each end, and area capacitance times width plus two perimeter
+capacitances, to the substrate. At 1600 um both must agree within 2%, or the step stops.
+
+5.2 Pi model and SPEF
+---------------------
+
+The receiver's input pin capacitance is read from the written Liberty of each corner
+(models/KIT/CORNER) and placed at the receiver node. The admittance moments y1, y2 and y3 of that
+loaded tree at the driver pin give the O'Brien-Savarino pi, C_far = y2^2/y3, C_near = y1 - C_far
+and R = -y3^2/y2^3. A non-positive or non-finite value stops the step with the wire named.
+
+Each corner gets one SPEF file with a D_NET for every wire that inv_1 drives, with *CONN (the
+driver's output pin as O, the receiver's input pin as I), *CAP and *RES. It holds the wire's
+capacitance only, because OpenSTA adds the Liberty pin capacitance to a net read without
+``-pin_cap_included``; a matching Verilog netlist is written beside it. The WireSpef tests read
+both into OpenSTA 3.1 with the written Liberty and check with ``report_net`` that the net's total is
+the wire's capacitance plus the receiver's pin capacitance once, with no warning.
+
+5.3 Playback
+------------
+
+The sign-off's ``wires`` bench (src/wires/playback_bench.py) plays every pi back in ngspice at the
+corner it is run for. For each wire, driver (inv_1, buf_8) and output edge, the driver cell's kit
+netlist drives the full tree ending in the receiver's Liberty pin capacitor and, beside it, the pi,
+which already holds that capacitor. Neither carries the receiver's transistors. The input is a
+ramp at the smallest slew of the kit's index grid, and delays and slews are measured at the
+thresholds of the written Liberty's header. The bench prints ``pi_delay_error_pct`` and
+``pi_slew_error_pct``, the worst relative error at the driver pin among cases that differ by more
+than the 2 ps of the specification, and its report lists every case with the far-end delay and
+slew of the tree. On the 25 um wire under inv_1 the tree's driver-pin delay and slew lie within
+2% of the written inv_1 tables at the same slew and total load (WireBench tests).
+
+6 Results
 =========
 
 The figures below come from one run of ``.ci/run`` on a clean clone of commit fdb1568, under
@@ -574,7 +652,7 @@ libraries then gave the same medians (6.27% and 4.01%), every arcs item passed a
 so the ``[[rebuilt]]`` entries, which compare the CI sample with the committed one, had no file to
 read. The lock check was not applicable there, with no ../shared beside the clone.
 
-6 Verification
+7 Verification
 ==============
 
 Each figure is checked once, by the sign-off where it can be and by the project's own tests
@@ -659,6 +737,26 @@ otherwise. The table gives where.
      - hand calculation (6492.13 ohm for 0.1 and 0.3 mA at 1.8 V)
      - 0.01 ohm
      - DeviceFit.EffectiveResistanceByHand
+   * - wire resistance and capacitance per length at 1600 um
+     - hand calculation from the extract section of the kit's Magic tech file, read by the test
+     - 2%
+     - the wire step itself; WireStep.LongestWiresAgreeWithTheTechFile
+   * - pi models, inv_1 and buf_8 drivers
+     - ngspice with the full tree ending in the same pin capacitor
+     - 5% or 2 ps
+     - signoff [[spec]] rows pi_delay and pi_slew on the wires bench
+   * - pi reduction
+     - closed forms: one R and C, a pi, a uniform line of 1000 pieces (1/6, 12/25, 5/6)
+     - 0.1%
+     - WireMoments and WirePi tests
+   * - the playback bench's delay and slew measures, 25 um wire under inv_1, both edges
+     - the written inv_1 tables at the same slew and total load
+     - 2%
+     - WireBench.Sg13g2PlaybackPassesAndExchangedPiFails
+   * - SPEF read by OpenSTA
+     - the tree's capacitance plus the Liberty pin capacitance once
+     - no warning, equal to the printed digit
+     - WireSpef tests
    * - Liberty read by OpenSTA and Yosys
      -
      - no warning
@@ -668,7 +766,7 @@ otherwise. The table gives where.
      - every cell mapped, no warning
      - tests/yosys/run.sh
 
-7 Parts not built yet
+8 Parts not built yet
 =====================
 
 The parts below are planned and stand on signoff/pending. Their rules are fixed here so that the

@@ -52,7 +52,9 @@ The device step and the combinational characteriser are built. Each kit and corn
 | sky130A | sky130_fd_sc_hd__o21ai_2, inv_1, nand2_1, buf_1 | tt_025C_1v80, tt_340K_1v80 |
 | ihp-sg13g2 | sg13g2_a21oi_1, inv_1, nand2_1, buf_1 | typ_1p20V_25C, typ_1p20V_340K |
 
-Every per-width field holds for one finger between the smallest and the largest fit width of its type, which each technology file names, and a wider device is several fingers in parallel. The kit median errors and the device proof errors that `signoff run` reported on the committed files are in doc/ileff.rst, with the run that made them. Wires, stages, paths, flip-flops, three-state cells and the other cells of the brief are not built yet and stand on signoff/pending.
+Every per-width field holds for one finger between the smallest and the largest fit width of its type, which each technology file names, and a wider device is several fingers in parallel. The kit median errors and the device proof errors that `signoff run` reported on the committed files are in doc/ileff.rst, with the run that made them.
+
+The wire step is built. Each kit's eight wires (two layers at 25, 100, 400 and 1600 um) are drawn and extracted in Magic, reduced to pi models at each corner and written as SPEF; models/KIT/wires_report.txt gives each wire's DRC count, resistance and capacitance against the tech file's hand calculation, and its pi models. The sign-off's `wires` bench plays every pi back against its full tree under inv_1 and buf_8. Stages, paths, flip-flops, three-state cells and the other cells of the brief are not built yet and stand on signoff/pending.
 
 ## 5 Layout
 
