@@ -7,11 +7,16 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+# The shared bench code lies in src/spice; no bytecode is left in the tree
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
+from bench_support import (ANALYSIS, NUMBER, BenchError, environment, log_fault, number, render,
+                           run_environment, spice_value)
 
 # The capacitance transients run in a deck of their own, because every device of a
 # deck is evaluated at each of their 2100 time points
@@ -67,19 +72,6 @@ WIDTH_MATCH = 1e-4
 KELVIN = 273.15
 TEMPERATURE_STEP = 5.0    # K, either side of the corner
 GMIN_AGREEMENT = 1.0      # %, off current at a tenfold lower gmin
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-FAILURES = [
-    "no model available",
-    "could not find a valid modelname",
-    "singular matrix",
-    "timestep too small",
-    "simulation(s) aborted",
-]
-WORDS = re.compile(r"\b(error|fatal)\b")
-MEASURE_FAILED = re.compile(r"^\.?meas(ure)?\s+\S+\s+(\S+).*failed!$", re.IGNORECASE)
-ANALYSIS = re.compile(r"^Doing analysis at TEMP\s*=\s*(\S+)", re.IGNORECASE)
 RESULT = re.compile(r"^ileff:\s*(\w+)\s*=\s*(\S+)$")
 POINTS = {
     "drive":          re.compile(r"^ileff: (nmos|pmos) point at \S+ m: r_eff "),
@@ -88,25 +80,6 @@ POINTS = {
     "pmos off state": re.compile(r"^ileff: pmos off point at \S+ m: i_off "),
 }
 GMIN_CHANGES = ["nmos_gmin_change_pct", "pmos_gmin_change_pct"]
-
-
-class BenchError(Exception):
-    pass
-
-
-def number(text, where):
-    if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-        raise BenchError(f"{where}: garbled number '{text}'")
-    return float(text)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    if not value:
-        raise BenchError(f"{name} is set but empty; the bench runs under signoff")
-    return value
 
 
 # ----------------------------------------------------------------------
@@ -185,13 +158,6 @@ def read_technology(path):
 # ----------------------------------------------------------------------
 # Width span of the kit's cells, read apart from ileff
 # ----------------------------------------------------------------------
-
-def spice_value(text, where):
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise BenchError(f"{where}: garbled value '{text}'")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
 
 def cell_widths(kit, cells, model):
     """Finger widths (m) of every instance of model in the cells"""
@@ -280,15 +246,6 @@ def midpoints(values, unit=1.0):
 # Deck
 # ----------------------------------------------------------------------
 
-def render(deck, values):
-    def fill(match):
-        name = match.group(1)
-        if name not in values:
-            raise BenchError(f"{deck}: no value for {{{{{name}}}}}")
-        return str(values[name])
-    return re.sub(r"\{\{(\w+)\}\}", fill, deck.read_text())
-
-
 def deck_values(kit, fields, widths, scales, header, temperature):
     devices = kit["devices"]
     unit = kit["geometry_unit"]
@@ -323,18 +280,7 @@ def deck_values(kit, fields, widths, scales, header, temperature):
 # ----------------------------------------------------------------------
 
 def run_ngspice(kit, folder, deck):
-    # Startup files of the kit
-    for startup in kit.get("startup", []):
-        source = Path(os.path.expandvars(startup["source"]))
-        if "$" in str(source) or not source.is_file():
-            raise BenchError(f"startup file {startup['source']} not found (is PDK_ROOT set?)")
-        shutil.copyfile(source, folder / startup["target"])
-
-    # HOME is the run folder, so that no user .spiceinit is read
-    child = dict(os.environ)
-    child.update({name: str(value) for name, value in kit.get("environment", {}).items()})
-    child["HOME"] = str(folder)
-
+    child = run_environment(kit, folder)
     with (folder / deck.with_suffix(".log").name).open("w") as log:
         finished = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=child,
                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
@@ -369,12 +315,7 @@ def check_log(path, exit_code, temperature, neighbours):
             continue
 
         # Failures that ngspice reports
-        text = line.lower()
-        phrase = next((phrase for phrase in FAILURES if phrase in text), None)
-        if phrase or WORDS.search(text):
-            faults.append(f"{where}: {line}")
-            continue
-        if MEASURE_FAILED.match(line):
+        if log_fault(line):
             faults.append(f"{where}: {line}")
             continue
 

@@ -8,7 +8,6 @@ import concurrent.futures
 import math
 import os
 import re
-import shutil
 import signal
 import subprocess
 import sys
@@ -16,6 +15,12 @@ import threading
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+# The shared bench code lies in src/spice; no bytecode is left in the tree
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
+from bench_support import (ANALYSIS, NUMBER, BenchError, environment, log_fault, number, render,
+                           run_environment, spice_value)
 
 DECK = Path("decks/wire_playback.sp")
 REPORT = "wires_playback.txt"
@@ -34,21 +39,6 @@ RAIL_BAND      = 0.05     # of vdd, for the drivers' initial levels
 RECEIVER_MATCH    = 1e-6
 CAPACITANCE_MATCH = 1e-3
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-FAILURES = [
-    "no model available",
-    "could not find a valid modelname",
-    "singular matrix",
-    "timestep too small",
-    "simulation(s) aborted",
-    "no such vector",
-    "unable to open",
-]
-WORDS = re.compile(r"\b(error|fatal)\b")
-MEASURE_FAILED = re.compile(r"^\.?meas(ure)?\s+\S+\s+(\S+).*failed!$", re.IGNORECASE)
-ANALYSIS = re.compile(r"^Doing analysis at TEMP\s*=\s*(\S+)", re.IGNORECASE)
 START_LINE = re.compile(r"^ileff: start (\d+) (\S+) (\S+)$")
 CASE_LINE = re.compile(r"^ileff: case (\d+) (rise|fall)((?: \S+){6})$")
 SETTLE_LINE = re.compile(r"^ileff: settle (\S+) (\S+)$")
@@ -56,29 +46,10 @@ TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s":
 CAP_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9, "uf": 1e-6}
 
 
-class BenchError(Exception):
-    pass
-
-
-def number(text, where):
-    if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-        raise BenchError(f"{where}: garbled number '{text}'")
-    return float(text)
-
-
 def positive(text, where):
     value = number(text, where)
     if value <= 0:
         raise BenchError(f"{where}: {text} is not positive")
-    return value
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    if not value:
-        raise BenchError(f"{name} is set but empty; the bench runs under signoff")
     return value
 
 
@@ -644,13 +615,6 @@ def read_cells(kit, names):
     return cells
 
 
-def spice_value(text, where):
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise BenchError(f"{where}: garbled value '{text}'")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
 def output_widths(kit, cell, output):
     """Total NMOS and PMOS width with a drain or source on the output, in the netlist's unit"""
     widths = {"nmos": 0.0, "pmos": 0.0}
@@ -707,15 +671,6 @@ def connections(kit, cell, output):
 
 def spice(value):
     return f"{value:.9g}"
-
-
-def render(deck, values):
-    def fill(match):
-        name = match.group(1)
-        if name not in values:
-            raise BenchError(f"{deck}: no value for {{{{{name}}}}}")
-        return str(values[name])
-    return re.sub(r"\{\{(\w+)\}\}", fill, deck.read_text())
 
 
 def full_ramp(index_slew, header, edge):
@@ -881,16 +836,7 @@ class Children:
 
 def run_ngspice(children, kit, deck):
     folder = deck.folder
-    for startup in kit.get("startup", []):
-        source = Path(os.path.expandvars(startup["source"]))
-        if "$" in str(source) or not source.is_file():
-            raise BenchError(f"startup file {startup['source']} not found (is PDK_ROOT set?)")
-        shutil.copyfile(source, folder / startup["target"])
-
-    # HOME is the run folder, so that no user .spiceinit is read
-    child = dict(os.environ)
-    child.update({name: str(value) for name, value in kit.get("environment", {}).items()})
-    child["HOME"] = str(folder)
+    child = run_environment(kit, folder)
     child["OMP_NUM_THREADS"] = "1"
 
     log = folder / DECK.with_suffix(".log").name
@@ -954,8 +900,7 @@ def check_log(path, exit_code, temperature, count):
             continue
 
         # Failures that ngspice reports
-        text = line.lower()
-        if any(phrase in text for phrase in FAILURES) or WORDS.search(text) or MEASURE_FAILED.match(line):
+        if log_fault(line):
             faults.append(f"{where}: {line}")
             continue
 

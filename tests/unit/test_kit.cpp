@@ -212,7 +212,7 @@ TEST(KitUnknownKey, TopLevel) {
 
 TEST(KitUnknownKey, InsideCorner) {
     expect_error([] { load_kit(cases_folder, "unknown_corner_key"); },
-                 {"unknown_corner_key.toml:86:", "unknown key 'corner.voltage'"});
+                 {"unknown_corner_key.toml:88:", "unknown key 'corner.voltage'"});
 }
 
 TEST(KitUnknownKey, InsideCellList) {
