@@ -1002,3 +1002,65 @@ it was built. The figures of the tests and runs named here are in datasheet sect
        the bench waits on its runs without a clock. An unsettled output after the last pass fails.
      - WireBench tests; the bench's own checks of settling and step count.
 
+The table below gives the findings of the separate reading of the wire step's code against the
+issue and the wire section of the plan alone, with Magic, OpenSTA and ngspice probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - W1
+     - The layout script ran Magic's default DRC style, drc(fast), which holds no latch-up or tap
+       rule, so a sky130A layout with both tap cells removed still counted no error.
+     - medium
+     - The flattened cell is checked with drc(full). The hierarchical layout is not checked,
+       because inv_1 alone inside it shows tap errors that its neighbours clear.
+     - WireStep.Sky130LayoutWithoutTapsFails; the DRC count of every layout in the wire reports.
+   * - W2
+     - The via stack was found by coordinates alone, so a cell node at the via centre would join
+       the tree, and a stack cut short would drop a via, with no error. The hand check saw neither
+       below 1600 um.
+     - low
+     - The stack resistance at each end of every wire must equal the sum of the layer's contacts
+       in the tech file within 2%, so a lost via or a cell resistor in the stack stops the step.
+     - HandGate tests; the stack columns of each wires_report.txt.
+   * - W3
+     - Limits without a test just past them: the 2% hand gate, the longest-wire pick in another
+       order, the pi's near-capacitance floor, the bench's rail band, pass count and step count,
+       its table interpolation, and a missing or garbled pin capacitance.
+     - medium
+     - The hand gate is a function of the results. Each limit has a case just inside and one just
+       past, the bench's log and step checks are reached through its own functions, and its
+       table now refuses loads out of order.
+     - HandGate tests; WirePi.NearCapacitanceJust*; WireBench.InitialLevel*, FourPasses*,
+       StepCount*, TreeJust*, RowAt*, GarbledTableFails;
+       WireStep.PinCapacitanceMissingOrGarbledFails.
+   * - W4
+     - The OpenSTA test read SPEF written from hand-made trees, never the files of ``ileff wires``.
+     - low
+     - A test runs the step for one sky130A corner and reads its SPEF and Verilog back with the
+       written Liberty.
+     - WireSpefStep.Sky130StepOutputReadsBack.
+   * - W5
+     - The hand gate compared totals (stacks and pads in them), not the values per length that the
+       issue names.
+     - low
+     - The gate judges the pieces' resistance and the capacitance per length at the longest wire,
+       and the stacks apart (W2).
+     - HandGate tests; WireStep.LongestWiresAgreeWithTheTechFile.
+   * - W6
+     - The SPEF test ran OpenSTA under a 120 s clock limit.
+     - low
+     - Removed. A run that does not end is left to the CI job's own limit.
+     - WireSpef tests.
+   * - W7
+     - Comments joined with semicolons, one pointing to a review ID, and an interrupt message that
+       named ngspice alone after Magic runs.
+     - low
+     - Reworded. The interrupt message names ngspice and Magic.
+     - Reading of the named files.

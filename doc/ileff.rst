@@ -71,7 +71,7 @@ instead of sharing run folders.
 
 The Liberty and report of every corner are written beside the old ones and renamed only when all of
 them are complete, with interrupt signals held during the renames. A run that fails leaves every
-earlier file as it was, for every corner. SIGINT, SIGTERM and SIGHUP end every ngspice process that
+earlier file as it was, for every corner. SIGINT, SIGTERM and SIGHUP end every ngspice and Magic process that
 ``ileff`` started with SIGKILL, by its process id (ngspice in batch mode carries on after SIGINT),
 and ``ileff`` then ends by the same signal, so a calling shell stops too. A progress line at the
 start, at least every 30 s while runs are busy and at the end gives the decks and transients done

@@ -101,8 +101,21 @@ proc draw_layout {} {
         place $wire(name) $wire(tap) [expr {$receiver_x + $wire(receiver_width)}] 0
     }
     paint_wire $x0 $x1 $y
+    label_wire $x0 $x1 $y
+    save $wire(name)
+    return [list $x0 $x1 $y]
+}
 
-    # DRC of the whole layout
+# ----------------------------------------------------------------------
+# DRC
+# ----------------------------------------------------------------------
+
+# The full rule deck holds the latch-up and tap rules that the fast one
+# leaves out. It runs on the flattened cell, because a cell checked alone
+# inside the hierarchy shows tap errors that its neighbours clear.
+proc check_rules {} {
+    global wire
+    drc style drc(full)
     select top cell
     drc on
     drc check
@@ -119,10 +132,6 @@ proc draw_layout {} {
         error "DRC found $count errors in $wire(name)"
     }
     drc off
-
-    label_wire $x0 $x1 $y
-    save $wire(name)
-    return [list $x0 $x1 $y]
 }
 
 # ----------------------------------------------------------------------
@@ -130,12 +139,13 @@ proc draw_layout {} {
 # ----------------------------------------------------------------------
 
 # A hierarchical layout leaves the top-level wire unextracted, so the cells
-# are flattened into a new cell first
+# are flattened into a new cell, which is checked and extracted
 proc extract_tree {} {
     global wire
     set flat $wire(name)_flat
     flatten $flat
     load $flat
+    check_rules
     select top cell
     extract path [pwd]
     extract all

@@ -3,11 +3,22 @@
 // ======================================================================
 #include "report/wires.h"
 
+#include <cmath>
 #include <filesystem>
 
 #include <fmt/format.h>
 
 namespace ileff::report {
+
+namespace {
+
+// Percent of a relative error, with no sign on a rounded zero
+double percent(double error) {
+    double value = 100 * error;
+    return std::fabs(value) < 0.005 ? 0.0 : value;
+}
+
+}  // namespace
 
 std::string wire_report(const Kit& kit, const wires::StepResult& result) {
     constexpr double femto = 1e-15;
@@ -26,22 +37,24 @@ std::string wire_report(const Kit& kit, const wires::StepResult& result) {
     out += fmt::format("pieces       {} labelled pieces a wire\n\n", kit.wires.pieces);
 
     // Wire table
-    out += "Each wire is extracted from driver pin to receiver pin, via stacks included. R and C\n"
-           "are the tree's; the hand values come from the extract section of the tech file, and\n"
-           "err % is extracted / hand - 1, with a bound of 2% at the longest wire. Per length, R is\n"
-           "the labelled pieces alone and C the wire with its via pads.\n\n";
-    out += fmt::format("{:<18} {:>3} {:>5} {:>8} {:>8} {:>6} {:>7} {:>7} {:>8} {:>8} {:>6} {:>6} {:>6}\n", "wire",
-                       "DRC", "nodes", "R (ohm)", "hand", "err %", "ohm/um", "hand", "C (fF)", "hand", "err %", "aF/um",
-                       "hand");
+    out += "Each wire is extracted from driver pin to receiver pin. R is the whole path and C the\n"
+           "wire with its vias alone. The hand values come from the extract section of the tech\n"
+           "file: the contacts' sum for each via stack (both ends shown), sheet resistance over\n"
+           "width for the pieces, and area and perimeter capacitance. err % is extracted / hand - 1,\n"
+           "with a bound of 2% on every stack and on both values per length at the longest wire.\n\n";
+    out += fmt::format("{:<18} {:>3} {:>5} {:>8} {:>11} {:>5} {:>6} {:>7} {:>7} {:>6} {:>8} {:>6} {:>6} {:>6}\n",
+                       "wire", "DRC", "nodes", "R (ohm)", "stacks", "hand", "err %", "ohm/um", "hand", "err %",
+                       "C (fF)", "aF/um", "hand", "err %");
     for (const auto& wire : result.wires) {
         double microns = wire.tree.length / 1e-6;
         out += fmt::format(
-            "{:<18} {:>3} {:>5} {:>8.2f} {:>8.2f} {:>6.2f} {:>7.4f} {:>7.4f} {:>8.3f} {:>8.3f} {:>6.2f} {:>6.2f} "
+            "{:<18} {:>3} {:>5} {:>8.2f} {:>11} {:>5.2f} {:>6.2f} {:>7.4f} {:>7.4f} {:>6.2f} {:>8.3f} {:>6.2f} {:>6.2f} "
             "{:>6.2f}\n",
-            wire.tree.name, wire.drc_count, wire.tree.nodes.size(), wire.resistance, wire.hand_resistance,
-            100 * wire.resistance_error(), wire.wire_resistance / microns, wire.hand_resistance_per_length * 1e-6,
-            wire.capacitance / femto, wire.hand_capacitance / femto, 100 * wire.capacitance_error(),
-            wire.capacitance / 1e-18 / microns, wire.hand_capacitance_per_length / 1e-18 * 1e-6);
+            wire.tree.name, wire.drc_count, wire.tree.nodes.size(), wire.resistance,
+            fmt::format("{:.2f}/{:.2f}", wire.driver_stack, wire.receiver_stack), wire.hand.stack_resistance,
+            percent(wire.stack_error()), wire.wire_resistance / microns, wire.hand.resistance_per_length * 1e-6,
+            percent(wire.resistance_error()), wire.capacitance / femto, wire.capacitance / 1e-18 / microns,
+            wire.hand.capacitance_per_length / 1e-18 * 1e-6, percent(wire.capacitance_error()));
     }
 
     // Pi tables by corner

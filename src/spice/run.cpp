@@ -152,7 +152,7 @@ std::vector<std::string> child_environment(const Kit& kit, const fs::path& folde
 }
 
 Interrupted::Interrupted(int signal)
-    : Error(fmt::format("interrupted by signal {} ({}); every ngspice process was ended", signal, strsignal(signal))),
+    : Error(fmt::format("interrupted by signal {} ({}); every ngspice and Magic process was ended", signal, strsignal(signal))),
       signal_(signal) {}
 
 void catch_interrupts() {

@@ -99,7 +99,7 @@ std::string ngspice_version(const Kit& kit, const std::filesystem::path& folder)
 // plus the signal that ended it.
 int wait_child(pid_t pid, const std::string& what, int attempts = 1000);
 
-// SIGINT, SIGTERM and SIGHUP end every ngspice process that this program
+// SIGINT, SIGTERM and SIGHUP end every ngspice and Magic process that this program
 // started, by its process id, and make the runners stop with Interrupted
 void catch_interrupts();
 int interrupt_signal();  // the signal that arrived, or 0

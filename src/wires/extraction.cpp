@@ -306,7 +306,7 @@ Tree read_extraction(const WireFacts& facts, const std::filesystem::path& resist
             throw Error(fmt::format("{}: piece {} does not connect {} to {}: {} resistors join them", file, piece,
                                     label(piece), label(piece + 1), joins[piece]));
 
-    // Via stacks; an end label may reach nothing but its own stack
+    // Via stacks, and no other resistor at an end label
     Stack driver = follow_stack(network, file, *labels[0], "driver");
     Stack receiver = follow_stack(network, file, *labels[last], "receiver");
     for (int end : {0, last}) {

@@ -10,8 +10,8 @@
 
 namespace ileff::wires {
 
-// Facts of one drawn wire; the layout labels it wire_0 (driver end) to
-// wire_PIECES (receiver end)
+// Facts of one drawn wire. The layout labels it from wire_0 at the driver
+// end to wire_PIECES at the receiver end.
 struct WireFacts {
     std::string name;   // met1_100_inv_1
     std::string layer;

@@ -15,7 +15,7 @@ namespace ileff::wires {
 struct Layout {
     std::string name;  // met1_100_inv_1
     std::string layouts;
-    std::string driver, receiver, tap;  // full cell names; tap empty where none
+    std::string driver, receiver, tap;  // full cell names, tap empty where none
     double tap_width = 0, receiver_width = 0;
     std::string pin_magic;
     WireLayer layer;
@@ -36,7 +36,7 @@ double snap(double value, double grid);
 // line, any line holding "error", or a non-zero exit code throws naming the log.
 int check_magic_log(const std::string& text, int exit_code, const std::string& name, const std::string& log);
 
-// Runs tcl/wires.tcl in folder, which must hold settings.tcl; returns the DRC count
+// Runs tcl/wires.tcl in folder, which must hold settings.tcl, and returns the DRC count
 int run_magic(const Kit& kit, const std::filesystem::path& script, const std::filesystem::path& folder,
               const std::string& name);
 

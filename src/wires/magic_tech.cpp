@@ -36,8 +36,8 @@ struct TechLine {
 // Lines and tokens as Magic reads them
 // ----------------------------------------------------------------------
 
-// Splits at blanks; a token may be quoted, and a backslash takes the next
-// character literally
+// Splits at blanks. A token may be quoted, and a backslash takes the next
+// character literally.
 std::vector<std::string> split_tokens(const std::string& text) {
     std::vector<std::string> tokens;
     std::size_t at = 0;
@@ -68,8 +68,8 @@ void read_lines(const std::filesystem::path& file, const std::filesystem::path& 
                 std::vector<TechLine>& lines);
 
 // Magic appends .tech to every include name, whether it has a suffix or
-// not. It searches the working directory first; that search is left out
-// so that the result does not depend on where the program is started.
+// not. It searches the working directory first, which is left out here so
+// that the result does not depend on where the program is started.
 void include(const TechLine& line, const std::filesystem::path& folder, int depth, std::vector<TechLine>& lines) {
     if (depth >= include_depth)
         throw Error(fmt::format("{}: includes nest deeper than {}", line.origin, include_depth));
@@ -203,7 +203,7 @@ void add(std::map<std::string, std::vector<TechValue>>& values, const std::strin
     values[key].push_back({value, line.origin});
 }
 
-// Scale factor of the .ext output; Magic writes it as a whole number
+// Scale factor of the .ext output, which Magic writes as a whole number
 void check_scale(const TechLine& line) {
     if (line.tokens.size() != 2) garbled(line, line.tokens[0] + " VALUE");
     if (!whole_number(line.tokens[1]) || std::stod(line.tokens[1]) != 1)
@@ -278,13 +278,13 @@ MagicExtract read_magic_extract(const std::filesystem::path& tech) {
             check_scale(line);
         } else if (word == "lambda") {
             // Magic scales only the geometry it writes to .ext files by
-            // lambda; the values of this section keep their units
+            // lambda. The values of this section are not scaled.
             if (tokens.size() != 2) garbled(line, "lambda VALUE");
             extract.lambda = decimal(line, tokens[1], "lambda");
             if (extract.lambda <= 0)
                 throw Error(fmt::format("{}: lambda {} is not positive", line.origin, tokens[1]));
 
-        // Sheet resistance; None marks types that are no node
+        // Sheet resistance, with None for types that are no node
         } else if (word == "resist") {
             if (tokens.size() < 3 || tokens.size() > 4) garbled(line, "resist (TYPES)/PLANE MILLIOHMS [CHOP]");
             if (tokens[2] == "None") continue;
@@ -304,7 +304,7 @@ MagicExtract read_magic_extract(const std::filesystem::path& tech) {
                 add(extract.contacts, type, value * milliohm, line);
             }
 
-        // Capacitance to substrate; longer forms are to other planes
+        // Capacitance to substrate, skipping the longer forms to other planes
         } else if (word == "defaultareacap" || word == "defaultperimeter") {
             if (tokens.size() < 4 || tokens.size() > 6) garbled(line, word + " TYPES PLANE VALUE");
             if (tokens.size() != 4) continue;

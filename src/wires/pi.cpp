@@ -14,8 +14,8 @@ namespace ileff::wires {
 
 namespace {
 
-// C_near below this fraction of y1 is rounding of y1 - C2, not capacitance;
-// a single R and C gives y1 - C2 of a few ulps of either sign
+// C_near below this fraction of y1 is taken as rounding of y1 - C2. A single
+// R and C gives y1 - C2 of a few ulps of either sign.
 constexpr double near_cap_floor = 1e-9;
 
 }  // namespace

@@ -16,7 +16,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# The shared bench code lies in src/spice; no bytecode is left in the tree
+# Shared bench code from src/spice, with no bytecode written into the tree
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
 from bench_support import (ANALYSIS, NUMBER, BenchError, environment, log_fault, number, render,
@@ -32,7 +32,7 @@ EDGES = ["rise", "fall"]
 STEPS_PER_RAMP = 20
 SETTLE_FACTOR  = 2.0
 PASSES         = 4
-MAX_STEPS      = 100000   # first pass; a longer one points to a broken tree
+MAX_STEPS      = 100000   # of the first pass, beyond which the tree is taken as broken
 RAIL_BAND      = 0.05     # of vdd, for the drivers' initial levels
 
 # Relative agreement of the pi file with the Liberty and with its trees
@@ -262,7 +262,11 @@ def read_table(path, library, group):
         entry = group.attribute(name) or (template.attribute(name) if template else None)
         if entry is None or len(entry[0]) != 1:
             raise BenchError(f"{where}: {group.name} has no {name}")
-        return numbers_of(entry[0][0], f"{path}:{entry[1]}")
+        points = numbers_of(entry[0][0], f"{path}:{entry[1]}")
+        if any(later <= earlier for earlier, later in zip(points, points[1:])):
+            raise BenchError(f"{where}: {group.name} {name} {', '.join(f'{point:g}' for point in points)} "
+                             f"is not strictly ascending")
+        return points
 
     index_1, index_2 = index("index_1"), index("index_2")
     values = group.attribute("values")
@@ -749,6 +753,13 @@ class Deck:
     folder: Path = None
 
 
+def check_steps(deck, stop, step, load):
+    if stop / step > MAX_STEPS:
+        slowest = max(deck.trees, key=lambda tree: elmore(tree, load))
+        raise BenchError(f"{deck.name}: a stop time of {stop:.3g} s at a step of {step:.3g} s takes more than "
+                         f"{MAX_STEPS} steps (Elmore delay of {slowest.name} {elmore(slowest, load):.3g} s)")
+
+
 def write_deck(deck, folder, kit, cells, pis, receiver, header, vdd, header_file):
     cell = cells[deck.driver]
     output = deck.trees[0].driver[1]
@@ -763,11 +774,7 @@ def write_deck(deck, folder, kit, cells, pis, receiver, header, vdd, header_file
 
     stop = start + ramp + SETTLE_FACTOR * settle
     step = ramp / STEPS_PER_RAMP
-    if stop / step > MAX_STEPS:
-        slowest = max(deck.trees, key=lambda tree: elmore(tree, receiver.capacitance))
-        raise BenchError(f"{deck.name}: a stop time of {stop:.3g} s at a step of {step:.3g} s takes more than "
-                         f"{MAX_STEPS} steps (Elmore delay of {slowest.name} "
-                         f"{elmore(slowest, receiver.capacitance):.3g} s)")
+    check_steps(deck, stop, step, receiver.capacitance)
 
     instances, settles, measures = [], [], []
     for index, tree in enumerate(deck.trees):
@@ -967,6 +974,14 @@ def deck_cases(deck, starts, cases, header, vdd):
     return found, faults
 
 
+def judge_log(deck, log, exit_code, temperature, header, vdd):
+    """Cases of one deck's log, or none and its faults"""
+    starts, measured, faults = check_log(log, exit_code, temperature, len(deck.trees))
+    if faults:
+        return [], faults
+    return deck_cases(deck, starts, measured, header, vdd)
+
+
 def check_cases(cases, where):
     seen = set()
     for case in cases:
@@ -1132,10 +1147,8 @@ def bench(arguments):
     # Runs and logs
     cases, faults = [], []
     for deck, (log, code) in zip(decks, run_decks(kit, decks)):
-        starts, measured, deck_faults = check_log(log, code, temperature, len(deck.trees))
-        if not deck_faults:
-            found, deck_faults = deck_cases(deck, starts, measured, header, vdd)
-            cases += found
+        found, deck_faults = judge_log(deck, log, code, temperature, header, vdd)
+        cases += found
         faults += [f"{log} {fault}" for fault in deck_faults]
     if faults:
         raise BenchError(f"ngspice run failed, {faults[0]}" + "".join(f"\n  {fault}" for fault in faults[1:]))

@@ -94,7 +94,7 @@ std::string node_name(const SpefNet& net, int node) {
 std::string write_spef(const SpefDesign& design) {
     check_design(design);
 
-    // Header; the date is fixed so the same trees give the same file
+    // Header. The date is fixed so that the same trees give the same file.
     std::string text;
     text += "*SPEF \"IEEE 1481-1998\"\n";
     text += fmt::format("*DESIGN \"{}\"\n", design.name);

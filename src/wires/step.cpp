@@ -31,6 +31,35 @@ namespace {
 
 constexpr double micron = 1e-6;
 
+// Resistance of the path between two nodes of a tree
+double resistance_between(const Tree& tree, int from, int to) {
+    std::vector<std::vector<std::pair<int, double>>> links(tree.nodes.size());
+    for (const auto& resistor : tree.resistors) {
+        links[resistor.from].push_back({resistor.to, resistor.ohms});
+        links[resistor.to].push_back({resistor.from, resistor.ohms});
+    }
+    std::vector<double> reached(tree.nodes.size(), -1);
+    std::vector<int> stack{from};
+    reached[from] = 0;
+    while (!stack.empty()) {
+        int node = stack.back();
+        stack.pop_back();
+        for (auto [next, ohms] : links[node])
+            if (reached[next] < 0) {
+                reached[next] = reached[node] + ohms;
+                stack.push_back(next);
+            }
+    }
+    if (reached[to] < 0) throw Error(fmt::format("{}: no path from {} to {}", tree.name, tree.nodes[from], tree.nodes[to]));
+    return reached[to];
+}
+
+int node_named(const Tree& tree, const std::string& name) {
+    auto found = std::find(tree.nodes.begin(), tree.nodes.end(), name);
+    if (found == tree.nodes.end()) throw Error(fmt::format("{}: no node {}", tree.name, name));
+    return static_cast<int>(found - tree.nodes.begin());
+}
+
 // Resistance of the labelled pieces, without the via stacks
 double piece_resistance(const Tree& tree) {
     auto labelled = [&](int node) { return tree.nodes[node].rfind("wire_", 0) == 0; };
@@ -91,7 +120,12 @@ double pin_capacitance(const fs::path& file, const std::string& cell, const std:
     const liberty::Attribute* attribute = pin_group->attribute("capacitance");
     if (!attribute || attribute->values.size() != 1)
         throw Error(fmt::format("{} pin {}/{} has no capacitance", file.string(), cell, pin));
-    auto values = liberty::parse_list(attribute->values.front(), "capacitance");
+    std::vector<double> values;
+    try {
+        values = liberty::parse_list(attribute->values.front(), "capacitance");
+    } catch (const Error& error) {
+        throw Error(fmt::format("{}:{}: {}", file.string(), attribute->line, error.what()));
+    }
     if (values.size() != 1 || !(values.front() > 0) || !std::isfinite(values.front()))
         throw Error(fmt::format("{}:{}: capacitance of {}/{} is not a positive number", file.string(),
                                 attribute->line, cell, pin));
@@ -179,12 +213,44 @@ WireResult extract_wire(const Kit& kit, const WirePlan& plan, const fs::path& sc
     wire.driver = plan.driver;
     wire.resistance = path_resistance(wire.tree);
     wire.wire_resistance = piece_resistance(wire.tree);
+    wire.driver_stack = resistance_between(wire.tree, wire.tree.driver(), node_named(wire.tree, "wire_0"));
+    wire.receiver_stack = resistance_between(wire.tree, node_named(wire.tree, fmt::format("wire_{}", plan.layout.pieces)),
+                                             wire.tree.receiver());
     wire.capacitance = wire.tree.wire_cap();
-    wire.hand_resistance = plan.hand.resistance;
-    wire.hand_capacitance = plan.hand.capacitance;
-    wire.hand_resistance_per_length = plan.hand.resistance_per_length;
-    wire.hand_capacitance_per_length = plan.hand.capacitance_per_length;
+    wire.hand = plan.hand;
     return wire;
+}
+
+double WireResult::resistance_error() const {
+    return wire_resistance / tree.length / hand.resistance_per_length - 1;
+}
+
+double WireResult::capacitance_error() const {
+    return capacitance / tree.length / hand.capacitance_per_length - 1;
+}
+
+double WireResult::stack_error() const {
+    double driver = driver_stack / hand.stack_resistance - 1, receiver = receiver_stack / hand.stack_resistance - 1;
+    return std::fabs(driver) >= std::fabs(receiver) ? driver : receiver;
+}
+
+void check_hand(const std::vector<WireResult>& wires, const std::string& tech) {
+    if (wires.empty()) throw Error("no wire to hold against the hand calculation");
+    double longest = 0;
+    for (const auto& wire : wires) longest = std::max(longest, wire.tree.length);
+
+    // A lost or extra resistor in a stack shows at any length
+    for (const auto& wire : wires) {
+        std::vector<std::pair<const char*, double>> figures{{"via stack resistance", wire.stack_error()}};
+        if (wire.tree.length == longest) {
+            figures.push_back({"resistance per length", wire.resistance_error()});
+            figures.push_back({"capacitance per length", wire.capacitance_error()});
+        }
+        for (auto [what, error] : figures)
+            if (!(std::fabs(error) <= hand_bound))
+                throw Error(fmt::format("{}: extracted {} misses the hand calculation from {} by {:+.2f}% (bound {:g}%)",
+                                        wire.tree.name, what, tech, 100 * error, 100 * hand_bound));
+    }
 }
 
 StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corners, const Options& options) {
@@ -248,17 +314,8 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
     if (spice::interrupt_signal()) throw spice::Interrupted(spice::interrupt_signal());
     if (!failure.empty()) throw Error(failure);
 
-    // Hand calculation at the longest wire
-    double longest = *std::max_element(wires.lengths.begin(), wires.lengths.end());
-    for (const auto& wire : result.wires) {
-        if (wire.tree.length != longest) continue;
-        for (auto [what, error] : {std::pair<const char*, double>{"resistance", wire.resistance_error()},
-                                   {"capacitance", wire.capacitance_error()}})
-            if (!(std::fabs(error) <= hand_bound))
-                throw Error(fmt::format("{}: extracted {} per length misses the hand calculation from {} by {:+.2f}% "
-                                        "(bound {:g}%)",
-                                        wire.tree.name, what, wires.tech, 100 * error, 100 * hand_bound));
-    }
+    // Hand calculation
+    check_hand(result.wires, wires.tech);
 
     // Pi of every wire at each corner
     for (auto& item : result.corners)

@@ -35,13 +35,19 @@ struct WireResult {
     int drc_count = 0;
     double resistance = 0;       // ohm, driver pin to receiver pin
     double wire_resistance = 0;  // ohm, the labelled pieces alone
+    double driver_stack = 0, receiver_stack = 0;  // ohm, the via stack at each end
     double capacitance = 0;      // F, the wire and its vias alone
-    double hand_resistance = 0, hand_capacitance = 0;
-    double hand_resistance_per_length = 0, hand_capacitance_per_length = 0;
+    HandWire hand;               // from the tech file
 
-    double resistance_error() const { return resistance / hand_resistance - 1; }
-    double capacitance_error() const { return capacitance / hand_capacitance - 1; }
+    double resistance_error() const;  // pieces per length against sheet over width
+    double capacitance_error() const;  // per length, against area and perimeter
+    double stack_error() const;        // the end further from the contacts' sum
 };
+
+// Stacks of every wire, and resistance and capacitance per length at the
+// longest wire, against the hand calculation within hand_bound; throws
+// naming the first wire and figure past it
+void check_hand(const std::vector<WireResult>& wires, const std::string& tech);
 
 struct CornerResult {
     const Corner* corner = nullptr;

@@ -10,6 +10,8 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include <sys/wait.h>
 
@@ -25,6 +27,7 @@ namespace fs = std::filesystem;
 using namespace ileff;
 using ileff::test::read_text;
 using ileff::test::scratch;
+using ileff::test::scratch_root;
 
 namespace {
 
@@ -190,7 +193,7 @@ TEST(WireBench, ErrorJustPastTheLimitIsJudged) {
     auto run = run_results("limit", "bench_limit.txt");
     ASSERT_EQ(run.exit_code, 0) << run.errors;
 
-    // 2.01 ps judged in both figures; the 1.99 ps cases would give 9.95% and 1.99%
+    // 2.01 ps is judged in both figures. The 1.99 ps cases would give 9.95% and 1.99%.
     EXPECT_NEAR(run.figures["pi_delay_error_pct"], percent(100, 102.01), 1e-4);
     EXPECT_NEAR(run.figures["pi_slew_error_pct"], percent(20, 22.01), 1e-4);
     EXPECT_EQ(worst_case(run.report, "pi_delay_error_pct"), "Metal2_400_buf_8 rise");
@@ -265,6 +268,250 @@ TEST(WireBench, JustInsideTheCapacitanceMatchesReachesTheRun) {
     EXPECT_NE(run.exit_code, 0);
     EXPECT_TRUE(run.figures.empty());
     EXPECT_NE(run.errors.find("cannot start ngspice"), std::string::npos) << run.errors;
+}
+
+// ----------------------------------------------------------------------
+// Limits of the bench
+// ----------------------------------------------------------------------
+
+namespace {
+
+struct CheckRun {
+    int exit_code = -1;
+    std::string output;
+    std::string errors;
+};
+
+// One command of bench_checks.py, which calls the bench's own checks
+CheckRun run_checks(const fs::path& folder, const std::string& arguments) {
+    std::string command =
+        fmt::format("cd '{}' && python3 tests/cases/wires/bench_checks.py {} > '{}' 2> '{}'", source_dir.string(),
+                    arguments, (folder / "output.txt").string(), (folder / "errors.txt").string());
+    CheckRun out;
+    int status = std::system(command.c_str());
+    out.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    out.output = read_text(folder / "output.txt");
+    out.errors = read_text(folder / "errors.txt");
+    return out;
+}
+
+// Log of a one-wire deck as ngspice writes it, with any line left out by an empty value
+std::string playback_log(int analyses, const std::string& late, const std::string& tree_level,
+                         const std::string& pi_level, const std::string& edge) {
+    std::string text = "Circuit: * ileff wire playback: sg13g2_inv_1 into rc trees and pi models, input rise\n";
+    for (int pass = 0; pass < analyses; ++pass)
+        text += "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nNo. of Data Rows : 334\n";
+    if (!late.empty()) text += "ileff: settle " + late + " 1.2E-09\n";
+    text += fmt::format("ileff: start 0 {} {}\n", tree_level, pi_level);
+    if (!edge.empty())
+        text += "ileff: case 0 " + edge + " 4.73088E-11 1.35979E-11 4.7333E-11 1.35627E-11 4.7447E-11 1.35904E-11\n";
+    return text;
+}
+
+// The bench's judgement of one log of a deck with Metal2_25_inv_1
+CheckRun judge(const std::string& name, const std::string& log) {
+    fs::path folder = scratch("wire-log-" + name);
+    std::ofstream(folder / "wire_playback.log") << log;
+    return run_checks(folder, fmt::format("log '{}' Metal2_25_inv_1", (folder / "wire_playback.log").string()));
+}
+
+// Step count of a written deck's first pass
+double deck_steps(const fs::path& deck) {
+    std::string text = read_text(deck);
+    std::smatch stop, step;
+    if (!std::regex_search(text, stop, std::regex(R"(\nlet stop = (\S+)\n)")) ||
+        !std::regex_search(text, step, std::regex(R"(\n +tran (\S+) \$&stop )")))
+        return std::nan("");
+    return std::stod(stop[1]) / std::stod(step[1]);
+}
+
+}  // namespace
+
+TEST(WireBench, InitialLevelJustInsideTheRailBandPasses) {
+    // 4.99% of 1.2 V from the rail on either side, for the tree and for the pi
+    struct Levels {
+        std::string edge, tree, pi;
+    };
+    for (const Levels& levels : std::vector<Levels>{{"rise", "0.0599", "-0.0599"},
+                                                    {"rise", "-0.0599", "0.0599"},
+                                                    {"fall", "1.1401", "1.2599"},
+                                                    {"fall", "1.2599", "1.1401"}}) {
+        std::string label = levels.edge + " " + levels.tree + " " + levels.pi;
+        auto run = judge("inside", playback_log(1, "0", levels.tree, levels.pi, levels.edge));
+        EXPECT_EQ(run.exit_code, 0) << label << ": " << run.output << run.errors;
+        EXPECT_NE(run.output.find("case Metal2_25_inv_1 " + levels.edge + " "), std::string::npos) << label;
+        EXPECT_EQ(run.output.find("fault"), std::string::npos) << label << ": " << run.output;
+    }
+}
+
+TEST(WireBench, InitialLevelJustPastTheRailBandFails) {
+    // 5.01% of 1.2 V from the rail, one level at a time
+    struct Levels {
+        std::string edge, tree, pi, past, rail;
+    };
+    for (const Levels& levels : std::vector<Levels>{{"rise", "0.0601", "0", "0.0601", "0"},
+                                                    {"rise", "0", "0.0601", "0.0601", "0"},
+                                                    {"rise", "-0.0601", "0", "-0.0601", "0"},
+                                                    {"fall", "1.1399", "1.2", "1.1399", "1.2"},
+                                                    {"fall", "1.2", "1.2601", "1.2601", "1.2"}}) {
+        std::string label = levels.edge + " " + levels.tree + " " + levels.pi;
+        auto run = judge("past", playback_log(1, "0", levels.tree, levels.pi, levels.edge));
+        EXPECT_NE(run.exit_code, 0) << label;
+        std::string message =
+            fmt::format("fault Metal2_25_inv_1 starts at {} V, not within 0.06 V of {} V for a {} output\n",
+                        levels.past, levels.rail, levels.edge);
+        EXPECT_EQ(run.output, message) << label;
+    }
+}
+
+TEST(WireBench, FourPassesPassAndMoreFail) {
+    auto four = judge("four", playback_log(4, "0", "0", "0", "rise"));
+    EXPECT_EQ(four.exit_code, 0) << four.output << four.errors;
+    EXPECT_NE(four.output.find("case Metal2_25_inv_1 rise "), std::string::npos) << four.output;
+
+    // A fifth analysis, none, and outputs still moving after the last pass
+    auto five = judge("five", playback_log(5, "0", "0", "0", "rise"));
+    EXPECT_NE(five.exit_code, 0);
+    EXPECT_EQ(five.output, "fault 5 analyses, not 1 to 4\n");
+    auto none = judge("none", playback_log(0, "0", "0", "0", "rise"));
+    EXPECT_NE(none.exit_code, 0);
+    EXPECT_EQ(none.output, "fault 0 analyses, not 1 to 4\n");
+    auto late = judge("late", playback_log(4, "1", "0", "0", "rise"));
+    EXPECT_NE(late.exit_code, 0);
+    EXPECT_EQ(late.output, "fault 1 outputs had not passed their far slew threshold at 1.2E-09 s\n");
+}
+
+TEST(WireBench, GarbledOrMissingLogLinesFail) {
+    auto garbled = judge("garbled", playback_log(1, "0", "0.0x1", "0", "rise"));
+    EXPECT_NE(garbled.exit_code, 0);
+    EXPECT_EQ(garbled.output, "fault line 5: ileff: start 0 0.0x1 0\nfault no initial levels of case 0\n");
+
+    auto no_case = judge("no-case", playback_log(1, "0", "0", "0", ""));
+    EXPECT_NE(no_case.exit_code, 0);
+    EXPECT_EQ(no_case.output, "fault no measured values of case 0\n");
+
+    auto no_settle = judge("no-settle", playback_log(1, "", "0", "0", "rise"));
+    EXPECT_NE(no_settle.exit_code, 0);
+    EXPECT_EQ(no_settle.output, "fault 0 settle lines, not one with two numbers\n");
+}
+
+TEST(WireBench, StepCountAtTheLimitPassesAndJustPastFails) {
+    // A step of 2^-40 s keeps every count exact
+    double step = std::ldexp(1.0, -40);
+    double limit = 100000 * step;
+    struct Count {
+        double stop;
+        bool passes;
+    };
+    for (const Count& count : std::vector<Count>{{99999 * step, true},
+                                                 {limit, true},
+                                                 {std::nextafter(limit, 1.0), false},
+                                                 {100001 * step, false}}) {
+        std::string label = fmt::format("{} steps", count.stop / step);
+        auto run = run_checks(scratch("wire-steps"), fmt::format("steps {:.17g} {:.17g}", count.stop, step));
+        if (count.passes) {
+            EXPECT_EQ(run.exit_code, 0) << label << ": " << run.errors;
+            EXPECT_EQ(run.output, "steps within the limit\n") << label;
+        } else {
+            EXPECT_NE(run.exit_code, 0) << label;
+            EXPECT_NE(run.errors.find("playback_sg13g2_inv_1_input_rise: a stop time of "), std::string::npos)
+                << label << ": " << run.errors;
+            EXPECT_NE(run.errors.find(" takes more than 100000 steps (Elmore delay of Metal2_25_inv_1 "),
+                      std::string::npos)
+                << label << ": " << run.errors;
+        }
+    }
+}
+
+// The resistors of Metal3_1600_inv_1 are scaled so that the first pass takes 99900 and 100100
+// steps (tests/cases/wires/bench_steps_cases.py). Neither run reaches ngspice.
+TEST(WireBench, TreeJustInsideTheStepLimitReachesTheRun) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto run = run_bench("steps-inside", fmt::format("--partial --wires '{}'", (cases / "bench_steps_inside").string()),
+                         "", "/nonexistent");
+    EXPECT_NE(run.exit_code, 0);
+    EXPECT_NE(run.errors.find("cannot start ngspice"), std::string::npos) << run.errors;
+    EXPECT_EQ(run.errors.find("steps"), std::string::npos) << run.errors;
+
+    // Both decks as written, with their passes
+    for (const std::string edge : {"rise", "fall"}) {
+        fs::path deck = scratch_root() / "wire-bench-steps-inside" / ("playback_sg13g2_inv_1_input_" + edge) /
+                        "wire_playback.sp";
+        double steps = deck_steps(deck);
+        EXPECT_LE(steps, 100000) << deck;
+        EXPECT_GT(steps, 99800) << deck;
+        EXPECT_NE(read_text(deck).find("\nrepeat 4\n"), std::string::npos) << deck;
+    }
+}
+
+TEST(WireBench, TreeJustPastTheStepLimitFails) {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
+    auto run = run_bench("steps-past", fmt::format("--partial --wires '{}'", (cases / "bench_steps_past").string()),
+                         "", "/nonexistent");
+    EXPECT_NE(run.exit_code, 0);
+    EXPECT_TRUE(run.figures.empty());
+    EXPECT_NE(run.errors.find("playback_bench: error: playback_sg13g2_inv_1_input_rise: a stop time of "),
+              std::string::npos)
+        << run.errors;
+    EXPECT_NE(run.errors.find("takes more than 100000 steps (Elmore delay of Metal3_1600_inv_1 "), std::string::npos)
+        << run.errors;
+    EXPECT_EQ(run.errors.find("cannot start ngspice"), std::string::npos) << run.errors;
+}
+
+// ----------------------------------------------------------------------
+// Load lookup
+// ----------------------------------------------------------------------
+
+// The first row of bench_table.lib rises by 3, 4 and 5 ps/fF over loads of 1, 2, 4 and 8 fF,
+// and the second row differs everywhere.
+TEST(WireBench, RowAtInterpolatesAndExtrapolatesTheFirstRow) {
+    const std::vector<std::pair<std::string, double>> points{
+        {"0.0015", 0.0115},  // first interval
+        {"0.003", 0.017},    // inner interval
+        {"0.006", 0.031},    // last interval
+        {"0.001", 0.010},    // grid points
+        {"0.004", 0.021},
+        {"0.008", 0.041},
+        {"0.0005", 0.0085},  // below the grid, along the first interval
+        {"0.01", 0.051},     // above the grid, along the last interval
+    };
+    std::string loads;
+    for (const auto& point : points) loads += " " + point.first;
+    auto run = run_checks(scratch("wire-row"),
+                          fmt::format("row '{}' table_cell{}", (cases / "bench_table.lib").string(), loads));
+    ASSERT_EQ(run.exit_code, 0) << run.errors;
+
+    std::map<std::string, double> found;
+    std::regex line(R"(row (\S+) (\S+))");
+    std::istringstream lines(run.output);
+    std::string text;
+    std::smatch match;
+    while (std::getline(lines, text))
+        if (std::regex_match(text, match, line)) found[match[1]] = std::stod(match[2]);
+    for (const auto& [load, value] : points) {
+        ASSERT_TRUE(found.count(load)) << load << " not in: " << run.output;
+        EXPECT_NEAR(found[load], value, 1e-12) << "load " << load << " pF";
+    }
+}
+
+TEST(WireBench, GarbledTableFails) {
+    const std::vector<std::pair<std::string, std::string>> faults{
+        {"descending", ":10: cell_rise index_2 0.001, 0.004, 0.002, 0.008 is not strictly ascending"},
+        {"repeated", ":24: cell_rise index_2 0.001, 0.001, 0.004, 0.008 is not strictly ascending"},
+        {"short_row", ":38: cell_rise row of 3 values against 4 loads"},
+        {"garbled_value", ":55: garbled number '0.0x13'"},
+        {"no_values", ":66: cell_rise has no values"},
+        {"no_loads", ":78: cell_rise has no index_2"},
+        {"one_load", ":91: cell_rise row of 1 values against 1 loads"},
+    };
+    for (const auto& [cell, message] : faults) {
+        auto run = run_checks(scratch("wire-row-" + cell),
+                              fmt::format("row '{}' {} 0.003", (cases / "bench_table_garbled.lib").string(), cell));
+        EXPECT_NE(run.exit_code, 0) << cell;
+        EXPECT_EQ(run.output.find("row "), std::string::npos) << cell << ": " << run.output;
+        EXPECT_NE(run.errors.find("bench_table_garbled.lib" + message), std::string::npos)
+            << cell << ": " << run.errors;
+    }
 }
 
 // ----------------------------------------------------------------------

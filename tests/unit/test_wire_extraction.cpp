@@ -68,7 +68,7 @@ std::multimap<std::pair<std::string, std::string>, double> label_resistors(const
     return out;
 }
 
-// The one resistor between two names, in either order; NaN when not exactly one
+// The one resistor between two names in either order, or NaN when not exactly one
 double between(const std::multimap<std::pair<std::string, std::string>, double>& resistors, const std::string& a,
                const std::string& b) {
     std::vector<double> found;
@@ -94,7 +94,7 @@ int index_of(const Tree& tree, const std::string& node) {
     return -1;
 }
 
-// Resistance of the tree's resistor between two named nodes; NaN when absent
+// Resistance of the tree's resistor between two named nodes, or NaN when absent
 double tree_resistor(const Tree& tree, const std::string& a, const std::string& b) {
     int from = index_of(tree, a), to = index_of(tree, b);
     for (const Resistor& resistor : tree.resistors)
@@ -137,8 +137,7 @@ TEST_P(WireSample, TreeMatchesFiles) {
         EXPECT_DOUBLE_EQ(tree_resistor(tree, from, to), expected) << name << " piece " << piece;
     }
 
-    // DR20: path resistance is the sum of every resistor at a label (the
-    // pieces and both stacks)
+    // Path resistance, the sum of the pieces and both stacks
     double sum = 0;
     for (const auto& item : resistors) sum += item.second;
     EXPECT_NEAR(path_resistance(tree), sum, 1e-9 * sum) << name;

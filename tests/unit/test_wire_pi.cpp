@@ -159,6 +159,24 @@ TEST(WirePi, RefusedMoments) {
     expect_error([] { pi_model({std::nan(""), -7100e-30, 9110000e-45}, "met1_25_inv_1"); }, {"met1_25_inv_1"});
 }
 
+// Moments of a pi whose C_near is the given fraction of C_far (8 fF behind 250 ohm)
+Moments pi_with_near(double fraction) {
+    double r = 250, c = 8 * femto;
+    return {c * (1 + fraction), -r * c * c, r * r * c * c * c};
+}
+
+TEST(WirePi, NearCapacitanceJustAboveTheFloorPasses) {
+    Pi pi = pi_model(pi_with_near(1.01e-9), "met1_100_inv_1");
+    expect_relative(pi.c_near, 1.01e-9 * 8 * femto, 1e-5, "C1");
+    expect_relative(pi.r, 250, 1e-9, "R");
+    expect_relative(pi.c_far, 8 * femto, 1e-9, "C2");
+}
+
+TEST(WirePi, NearCapacitanceJustBelowTheFloorThrows) {
+    expect_error([] { pi_model(pi_with_near(0.99e-9), "met1_100_inv_1"); },
+                 {"wire met1_100_inv_1: pi model has C_near 7.92", "e-24 F, not positive"});
+}
+
 // ----------------------------------------------------------------------
 // Tree checks
 // ----------------------------------------------------------------------

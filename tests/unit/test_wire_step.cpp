@@ -156,6 +156,82 @@ TEST(WireStep, MissingLibertyFailsBeforeAnyRun) {
                  {"no-liberty", "exactly one written Liberty"});
 }
 
+// Without its tap cells a sky130A layout breaks the latch-up rules of the full deck
+TEST(WireStep, Sky130LayoutWithoutTapsFails) {
+    Kit kit = kit_named("sky130");
+    WirePlan plan = plan_of(kit, "met1", 25e-6, "inv_1");
+    ASSERT_FALSE(plan.layout.tap.empty());
+    plan.layout.tap.clear();
+    expect_error([&] { extract_wire(kit, plan, script, scratch("no-taps")); }, {"met1_25_inv_1", "DRC"});
+}
+
+TEST(WireStep, PinCapacitanceMissingOrGarbledFails) {
+    fs::path cases = source_dir / "tests/cases/wires";
+    expect_error([&] { pin_capacitance(cases / "liberty_missing_cap.lib", "sg13g2_inv_1", "A"); },
+                 {"liberty_missing_cap.lib", "no capacitance"});
+    expect_error([&] { pin_capacitance(cases / "liberty_garbled_cap.lib", "sg13g2_inv_1", "A"); },
+                 {"liberty_garbled_cap.lib"});
+    expect_error([&] { pin_capacitance(cases / "liberty_garbled_cap.lib", "sg13g2_inv_1", "B"); }, {"no pin B"});
+}
+
+// ----------------------------------------------------------------------
+// Hand calculation gate
+// ----------------------------------------------------------------------
+
+namespace {
+
+// A wire whose stacks, pieces and capacitance miss the hand values by the
+// given fractions
+WireResult hand_case(const std::string& name, double length, double stack, double pieces, double capacitance) {
+    WireResult wire;
+    wire.tree.name = name;
+    wire.tree.length = length;
+    wire.hand.stack_resistance = 9.3;
+    wire.hand.resistance_per_length = 0.893e6;
+    wire.hand.capacitance_per_length = 84.75e-12;
+    wire.driver_stack = 9.3;
+    wire.receiver_stack = 9.3 * (1 + stack);
+    wire.wire_resistance = 0.893e6 * length * (1 + pieces);
+    wire.capacitance = 84.75e-12 * length * (1 + capacitance);
+    return wire;
+}
+
+}  // namespace
+
+TEST(HandGate, JustInsideEachBoundPasses) {
+    for (double sign : {1.0, -1.0}) {
+        EXPECT_NO_THROW(check_hand({hand_case("w", 1600e-6, sign * 0.0199, 0, 0)}, "t.tech"));
+        EXPECT_NO_THROW(check_hand({hand_case("w", 1600e-6, 0, sign * 0.0199, 0)}, "t.tech"));
+        EXPECT_NO_THROW(check_hand({hand_case("w", 1600e-6, 0, 0, sign * 0.0199)}, "t.tech"));
+    }
+}
+
+TEST(HandGate, JustPastEachBoundFails) {
+    for (double sign : {1.0, -1.0}) {
+        expect_error([&] { check_hand({hand_case("w", 1600e-6, sign * 0.0201, 0, 0)}, "t.tech"); },
+                     {"w", "via stack resistance", "t.tech"});
+        expect_error([&] { check_hand({hand_case("w", 1600e-6, 0, sign * 0.0201, 0)}, "t.tech"); },
+                     {"w", "resistance per length"});
+        expect_error([&] { check_hand({hand_case("w", 1600e-6, 0, 0, sign * 0.0201)}, "t.tech"); },
+                     {"w", "capacitance per length"});
+    }
+}
+
+// Per length only the longest wire is judged, in whichever order the wires come;
+// a stack is judged on every wire
+TEST(HandGate, LongestWireIsJudgedInEitherOrder) {
+    WireResult short_miss = hand_case("short", 25e-6, 0, 0.1, 0.1);
+    WireResult long_miss = hand_case("long", 1600e-6, 0, 0.03, 0);
+    WireResult long_fine = hand_case("long", 1600e-6, 0, 0, 0);
+    EXPECT_NO_THROW(check_hand({short_miss, long_fine}, "t.tech"));
+    EXPECT_NO_THROW(check_hand({long_fine, short_miss}, "t.tech"));
+    expect_error([&] { check_hand({short_miss, long_miss}, "t.tech"); }, {"long", "resistance per length"});
+    expect_error([&] { check_hand({long_miss, short_miss}, "t.tech"); }, {"long", "resistance per length"});
+    expect_error([&] { check_hand({hand_case("short", 25e-6, 0.05, 0, 0), long_fine}, "t.tech"); },
+                 {"short", "via stack resistance"});
+    expect_error([] { check_hand({}, "t.tech"); }, {"no wire"});
+}
+
 // ----------------------------------------------------------------------
 // Program
 // ----------------------------------------------------------------------
