@@ -3,6 +3,7 @@
 * wire_playback.sp  driver cell into full trees and their pi models
 * ======================================================================
 
+* Models and driver cells
 .include "{{header}}"
 .include "{{cells}}"
 
@@ -22,8 +23,7 @@ Vinput  in  0 PWL(0 {{input_start}} {{ramp_start}} {{input_start}} {{ramp_end}} 
 .control
 set num_threads=1
 
-* Transient, run again twice as long until every output has passed its far
-* slew threshold
+* Transient, doubled until settled
 let stop = {{stop}}
 let ran = 0
 repeat {{passes}}
@@ -38,7 +38,7 @@ repeat {{passes}}
 end
 echo "ileff: settle $&late $&ran"
 
-* Output edge of every driver from its initial level
+* Output edges from initial levels
 {{measures}}
 .endc
 .end

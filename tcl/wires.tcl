@@ -12,7 +12,7 @@ proc microns {value} {
 }
 
 # ----------------------------------------------------------------------
-# Cells
+# Cell layouts
 # ----------------------------------------------------------------------
 
 proc read_cells {} {
@@ -27,7 +27,7 @@ proc read_cells {} {
     }
 }
 
-# Places cell with its origin at x, y and checks that it arrived
+# Place and check a cell
 proc place {parent cell x y} {
     set before [llength [cellname list childinst $parent]]
     box values [microns $x] [microns $y] [microns $x] [microns $y]
@@ -41,6 +41,7 @@ proc place {parent cell x y} {
 # Wire and via stacks
 # ----------------------------------------------------------------------
 
+# Square centred at x, y
 proc paint_square {layer x y size} {
     set half [expr {$size / 2.0}]
     box values [microns [expr {$x - $half}]] [microns [expr {$y - $half}]] \
@@ -48,8 +49,7 @@ proc paint_square {layer x y size} {
     paint $layer
 }
 
-# Contacts from the pin layer up to the wire's layer, with a square pad of
-# each metal above the pin layer
+# Via stack with metal pads
 proc paint_stack {x y} {
     global wire
     foreach via $wire(vias) {
@@ -62,6 +62,7 @@ proc paint_stack {x y} {
     }
 }
 
+# Wire and both end stacks
 proc paint_wire {x0 x1 y} {
     global wire
     set half [expr {$wire(width) / 2.0}]
@@ -71,8 +72,8 @@ proc paint_wire {x0 x1 y} {
     paint_stack $x1 $y
 }
 
-# Plain labels wire_0 to wire_N, evenly spaced, on the wire's layer; no
-# port is made, because a port on the wire crashes extresist
+# Plain labels wire_0 to wire_N are spread evenly on the wire's layer. No
+# port is made, because a port on the wire crashes extresist.
 proc label_wire {x0 x1 y} {
     global wire
     for {set k 0} {$k <= $wire(pieces)} {incr k} {
@@ -88,11 +89,13 @@ proc label_wire {x0 x1 y} {
 
 proc draw_layout {} {
     global wire
+    # Wire ends and receiver place
     lassign $wire(start) start_x y
     set x0 $start_x
     set x1 [expr {$x0 + $wire(length)}]
     set receiver_x [expr {$x1 - $wire(end_x)}]
 
+    # Cells, wire and labels
     load $wire(name) -silent
     place $wire(name) $wire(driver) 0 0
     place $wire(name) $wire(receiver) $receiver_x 0
@@ -107,7 +110,7 @@ proc draw_layout {} {
 }
 
 # ----------------------------------------------------------------------
-# DRC
+# Design rule check
 # ----------------------------------------------------------------------
 
 # The full rule deck holds the latch-up and tap rules that the fast one
@@ -135,11 +138,11 @@ proc check_rules {} {
 }
 
 # ----------------------------------------------------------------------
-# Extraction
+# Tree and wire extraction
 # ----------------------------------------------------------------------
 
-# A hierarchical layout leaves the top-level wire unextracted, so the cells
-# are flattened into a new cell, which is checked and extracted
+# The cells are flattened into a new cell, which is checked and extracted,
+# because a hierarchical layout leaves the top-level wire unextracted.
 proc extract_tree {} {
     global wire
     set flat $wire(name)_flat
@@ -160,7 +163,7 @@ proc extract_tree {} {
     }
 }
 
-# The wire and its via stacks alone, for the wire's own capacitance
+# Wire alone, for its capacitance
 proc extract_wire {x0 x1 y} {
     global wire
     set alone $wire(name)_wire
@@ -177,6 +180,7 @@ proc extract_wire {x0 x1 y} {
     }
 }
 
+# Whole run of one wire
 proc make_wire {} {
     global wire
     if {![info exists wire(name)]} {
@@ -191,6 +195,7 @@ proc make_wire {} {
     puts stdout "wires: done $wire(name)"
 }
 
+# Run, exit 1 on error
 if {[catch {source settings.tcl} message] || [catch make_wire message]} {
     puts stdout "wires: error: $message"
     exit 1

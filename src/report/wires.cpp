@@ -12,7 +12,7 @@ namespace ileff::report {
 
 namespace {
 
-// Percent of a relative error, with no sign on a rounded zero
+// Percent, zero without a sign
 double percent(double error) {
     double value = 100 * error;
     return std::fabs(value) < 0.005 ? 0.0 : value;

@@ -8,11 +8,12 @@ import re
 import shutil
 from pathlib import Path
 
+# SPICE scale suffixes
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
-# Log lines that void an ngspice run
+# Failure phrases of ngspice logs
 FAILURES = [
     "no model available",
     "could not find a valid modelname",
@@ -72,6 +73,7 @@ def log_fault(line):
 
 def run_environment(kit, folder):
     """Start-up files of the kit beside the deck, and the environment of its ngspice run"""
+    # Kit start-up files
     for startup in kit.get("startup", []):
         source = Path(os.path.expandvars(startup["source"]))
         if "$" in str(source) or not source.is_file():

@@ -24,7 +24,7 @@ namespace {
 
 constexpr double attofarad = 1e-18;
 
-// One non-blank line, split at blanks
+// Non-blank line, split at blanks
 struct Line {
     int number = 0;
     std::vector<std::string> fields;
@@ -42,7 +42,7 @@ struct ResistorLine {
     int line = 0;
 };
 
-// Contents of NAME_flat.res.ext that the tree needs
+// Nodes and resistors of NAME_flat.res.ext
 struct ResistanceFile {
     std::vector<NodePlace> nodes;
     std::vector<ResistorLine> resistors;
@@ -75,7 +75,7 @@ public:
         throw Error(fmt::format("{}:{}: {}", file_.string(), line_.number, message));
     }
 
-    // Exactly count fields, or at least count when more may follow
+    // Field count check
     void expect(std::size_t count, bool more_allowed = false) const {
         std::size_t given = line_.fields.size();
         if (given < count || (!more_allowed && given > count))
@@ -107,7 +107,7 @@ private:
 };
 
 // ----------------------------------------------------------------------
-// Files
+// Extraction files
 // ----------------------------------------------------------------------
 
 ResistanceFile read_resistance_file(const std::filesystem::path& file) {
@@ -131,14 +131,14 @@ ResistanceFile read_resistance_file(const std::filesystem::path& file) {
             if (!(resistor.ohms > 0)) fields.fail(fmt::format("resistance {} is not positive", resistor.ohms));
             out.resistors.push_back(resistor);
         } else if (keyword != "device" && keyword != "fet") {
-            // Devices belong to the cells and are not read
+            // Unknown unless a cell device
             fields.fail(fmt::format("unknown keyword '{}'", keyword));
         }
     }
     return out;
 }
 
-// Wire capacitance (F) of the only node of NAME_wire.ext
+// Wire capacitance (F) of NAME_wire.ext
 double read_wire_capacitance(const std::filesystem::path& file) {
     std::vector<double> scales;
     std::vector<std::pair<int, double>> nodes;  // line, aF
@@ -181,7 +181,7 @@ double read_wire_capacitance(const std::filesystem::path& file) {
 // Wire in the resistance network
 // ----------------------------------------------------------------------
 
-// Index of k in a label wire_k, or -1 for any other name
+// k of wire_k, else -1
 int label_index(const std::string& name) {
     const std::string prefix = "wire_";
     if (name.size() <= prefix.size() || name.compare(0, prefix.size(), prefix) != 0) return -1;
@@ -195,16 +195,17 @@ std::string label(int index) {
     return fmt::format("wire_{}", index);
 }
 
-// Via stack from an end label: resistors to nodes at the label's own place,
-// followed until none is left. Each step's resistance is the parallel value
-// of the resistors that join the two nodes.
+// A via stack is walked from an end label through resistors to nodes at the
+// label's own place, until none is left. Parallel resistors between two
+// nodes are merged into one step.
 struct Stack {
-    std::vector<std::string> nodes;  // in walk order, the pin last
+    std::vector<std::string> nodes;  // walk order, pin last
     std::vector<double> ohms;        // ohms[i] ends at nodes[i]
 };
 
 Stack follow_stack(const ResistanceFile& network, const std::filesystem::path& file, const NodePlace& end,
                    const std::string& pin_side) {
+    // Node places by name
     std::multimap<std::string, const NodePlace*> places;
     for (const NodePlace& node : network.nodes) places.emplace(node.name, &node);
     auto at_end = [&](const std::string& name) {
@@ -219,6 +220,7 @@ Stack follow_stack(const ResistanceFile& network, const std::filesystem::path& f
         return here > 0;
     };
 
+    // Walk toward the pin
     Stack stack;
     std::vector<std::string> visited{end.name};
     std::string current = end.name;
@@ -280,7 +282,7 @@ Tree read_extraction(const WireFacts& facts, const std::filesystem::path& resist
     for (int index = 0; index <= last; ++index)
         if (!labels[index]) throw Error(fmt::format("{}: label {} has no rnode line", file, label(index)));
 
-    // Pieces, and no other resistor at an inner label
+    // Pieces and inner labels
     std::vector<double> pieces(last, 0);
     std::vector<int> joins(last, 0);
     for (const ResistorLine& resistor : network.resistors) {
@@ -306,7 +308,7 @@ Tree read_extraction(const WireFacts& facts, const std::filesystem::path& resist
             throw Error(fmt::format("{}: piece {} does not connect {} to {}: {} resistors join them", file, piece,
                                     label(piece), label(piece + 1), joins[piece]));
 
-    // Via stacks, and no other resistor at an end label
+    // Via stacks and end labels
     Stack driver = follow_stack(network, file, *labels[0], "driver");
     Stack receiver = follow_stack(network, file, *labels[last], "receiver");
     for (int end : {0, last}) {
@@ -321,7 +323,7 @@ Tree read_extraction(const WireFacts& facts, const std::filesystem::path& resist
         }
     }
 
-    // Piece lengths from the label places
+    // Piece lengths from label places
     std::vector<double> lengths(last);
     double total = 0;
     for (int piece = 0; piece < last; ++piece) {
@@ -332,7 +334,7 @@ Tree read_extraction(const WireFacts& facts, const std::filesystem::path& resist
         total += lengths[piece];
     }
 
-    // Tree: driver pin and its stack, labels, receiver stack and pin
+    // Tree facts
     Tree tree;
     tree.name = facts.name;
     tree.layer = facts.layer;
@@ -347,6 +349,7 @@ Tree read_extraction(const WireFacts& facts, const std::filesystem::path& resist
         return static_cast<int>(tree.nodes.size()) - 1;
     };
 
+    // Chain from pin to pin
     int driver_pin = add_node(facts.driver_pin);
     int previous = driver_pin;
     for (int step = static_cast<int>(driver.nodes.size()) - 2; step >= 0; --step) {
@@ -371,6 +374,7 @@ Tree read_extraction(const WireFacts& facts, const std::filesystem::path& resist
         previous = node;
     }
 
+    // Whole tree check
     try {
         check_tree(tree);
     } catch (const Error& error) {

@@ -10,24 +10,21 @@
 
 namespace ileff::wires {
 
-// Facts of one drawn wire. The layout labels it from wire_0 at the driver
-// end to wire_PIECES at the receiver end.
+// Facts of one drawn wire
 struct WireFacts {
-    std::string name;   // met1_100_inv_1
+    std::string name;   // as met1_100_inv_1
     std::string layer;
     double length = 0;  // m, between the via centres
-    int pieces = 0;
+    int pieces = 0;     // wire_0 (driver) to wire_PIECES
     std::string driver_cell, driver_pin;
     std::string receiver_cell, receiver_pin;
 };
 
-// Tree from the driver pin through the via stack, the pieces and the
-// receiver's via stack to the receiver pin. Resistances come from the
-// extresist output of the flattened layout (NAME_flat.res.ext), and the wire
-// capacitance from the extraction of the wire alone (NAME_wire.ext), spread
-// over the pieces by length, half of each piece to either end label. Throws
-// naming the file, and the line where there is one, on anything it cannot
-// read or place.
+// Resistances come from the extresist output of the flattened layout
+// (NAME_flat.res.ext). The wire capacitance comes from the wire extracted
+// alone (NAME_wire.ext) and is spread over the pieces by length, half of each
+// piece to either end label. Throws naming the file, and the line where there
+// is one, on anything it cannot read or place.
 Tree read_extraction(const WireFacts& facts, const std::filesystem::path& resistance_file,
                      const std::filesystem::path& wire_file);
 

@@ -19,8 +19,8 @@ namespace {
 
 constexpr double micron = 1e-6;
 
-// Slack of the via fit, far below the 5 nm grid of both kits
-constexpr double fit_slack = 1e-12;  // m
+// Slack of the via fit in m, far below the 5 nm grid of both kits
+constexpr double fit_slack = 1e-12;
 
 struct Token {
     std::string text;
@@ -28,15 +28,16 @@ struct Token {
 };
 
 // ----------------------------------------------------------------------
-// Tokens
+// LEF tokens
 // ----------------------------------------------------------------------
 
-// Blank-separated words, with ';' always a token of its own, quoted strings
-// whole and '#' comments dropped
+// Splits at blanks, and a ';' is a token of its own even next to a word.
+// Quoted strings stay whole and '#' comments are dropped.
 std::vector<Token> tokenise(const std::filesystem::path& file) {
     std::ifstream stream(file, std::ios::binary);
     if (!stream) throw Error(fmt::format("{}: cannot open the LEF file", file.string()));
 
+    // Tokens line by line
     std::vector<Token> tokens;
     std::string text;
     int line = 0;
@@ -70,7 +71,7 @@ std::vector<Token> tokenise(const std::filesystem::path& file) {
 }
 
 // ----------------------------------------------------------------------
-// Parser of the MACROs asked for
+// MACRO parser
 // ----------------------------------------------------------------------
 
 class Parser {
@@ -116,7 +117,7 @@ private:
         return next();
     }
 
-    // Words of a statement up to its ';', which is consumed
+    // Statement words up to ';'
     std::vector<Token> statement(const Token& word) {
         std::vector<Token> words;
         while (at_ < tokens_.size() && tokens_[at_].text != ";") words.push_back(next());
@@ -152,6 +153,7 @@ private:
             if (at_ >= tokens_.size()) fail(name, fmt::format("MACRO {} has no END {}", name.text, name.text));
             const Token& word = next();
 
+            // End of the macro
             if (word.text == "END") {
                 const Token& closing = next_name(word);
                 if (closing.text != name.text)
@@ -159,6 +161,7 @@ private:
                 break;
             }
 
+            // Macro statements
             if (word.text == "SIZE") {
                 auto words = statement(word);
                 if (words.size() != 3 || words[1].text != "BY") fail(word, "SIZE must be written as 'SIZE W BY H ;'");
@@ -167,7 +170,8 @@ private:
                 if (result.width <= 0 || result.height <= 0) fail(word, "SIZE must be positive");
                 sized = true;
             } else if (word.text == "ORIGIN") {
-                // Pins are read in the cell's own frame, which a shifted origin would move
+                // Only ORIGIN 0 0 is read, because a shifted origin would move the pins
+                // out of the cell's own frame.
                 auto words = statement(word);
                 if (words.size() != 2) fail(word, "ORIGIN must be written as 'ORIGIN X Y ;'");
                 if (number(words[0]) != 0 || number(words[1]) != 0)
@@ -203,7 +207,7 @@ private:
         }
     }
 
-    // LAYER and RECT statements up to a bare END; layers is null in OBS
+    // Shapes up to bare END
     void geometry(const Token& opening, std::map<std::string, std::vector<Rect>>* layers) {
         std::string layer;
         while (true) {
@@ -211,6 +215,7 @@ private:
             const Token& word = next();
             if (word.text == "END") return;
 
+            // One statement
             auto words = statement(word);
             if (word.text == "LAYER") {
                 if (words.empty()) fail(word, "LAYER has no name");
@@ -233,6 +238,7 @@ private:
         double x1 = number(words[first]), y1 = number(words[first + 1]);
         double x2 = number(words[first + 2]), y2 = number(words[first + 3]);
 
+        // Corners in m, ordered
         Rect rect;
         rect.left = std::min(x1, x2) * micron;
         rect.right = std::max(x1, x2) * micron;
@@ -298,7 +304,7 @@ ViaPoints via_points(const LefMacro& driver, const std::string& driver_pin, cons
     if (!std::isfinite(via_size) || via_size <= 0)
         throw Error(fmt::format("via size {} m is not positive", via_size));
 
-    // Receiver's largest rect sets the wire height
+    // Receiver via on largest rect
     const auto& inputs = receiver.rects(receiver_pin, layer);
     const Rect* largest = &inputs.front();
     for (const Rect& rect : inputs)
@@ -313,7 +319,7 @@ ViaPoints via_points(const LefMacro& driver, const std::string& driver_pin, cons
                                 microns(largest->right - largest->left), microns(largest->top - largest->bottom),
                                 microns(via_size)));
 
-    // Driver's rightmost rect that holds the via at that height
+    // Driver via, rightmost fitting rect
     const Rect* rightmost = nullptr;
     for (const Rect& rect : driver.rects(driver_pin, layer))
         if (rect.holds(rect.centre_x(), points.y, via_size) &&

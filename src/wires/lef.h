@@ -10,26 +10,26 @@
 
 namespace ileff::wires {
 
-// RECT of a LEF port, in m
+// LEF port RECT, in m
 struct Rect {
     double left = 0, bottom = 0, right = 0, top = 0;
-    std::string origin;  // file:line
+    std::string origin;  // file and line
 
     double centre_x() const { return (left + right) / 2; }
     double centre_y() const { return (bottom + top) / 2; }
     double area() const { return (right - left) * (top - bottom); }
 
-    // A square of side size centred at (x, y) lies inside
+    // Centred square fits inside
     bool holds(double x, double y, double size) const;
 };
 
-// One MACRO of a LEF library
+// One LEF MACRO
 struct LefMacro {
     std::string file, name;
     double width = 0, height = 0;  // SIZE, m
     std::map<std::string, std::map<std::string, std::vector<Rect>>> pins;  // pin, layer, port RECTs
 
-    // Throws naming the cell, pin and layer when the pin has no RECT on it
+    // Pin RECTs on a layer
     const std::vector<Rect>& rects(const std::string& pin, const std::string& layer) const;
 };
 
@@ -60,7 +60,7 @@ struct ViaPoints {
 ViaPoints via_points(const LefMacro& driver, const std::string& driver_pin, const LefMacro& receiver,
                      const std::string& receiver_pin, const std::string& layer, double via_size);
 
-// The same with both cells read from a LEF file by full name
+// Same, cells read from LEF
 ViaPoints via_points(const std::filesystem::path& file, const std::string& driver, const std::string& driver_pin,
                      const std::string& receiver, const std::string& receiver_pin, const std::string& layer,
                      double via_size);

@@ -51,6 +51,7 @@ std::string settings_tcl(const Layout& layout) {
         vias += fmt::format("{}{{{} {} {} {} {}}}", vias.empty() ? "" : " ", via.name, via.below, via.above,
                             microns(via.size), microns(via.pad));
 
+    // One set line each
     std::string out;
     out += fmt::format("set wire(name)           {}\n", layout.name);
     out += fmt::format("set wire(layouts)        {{{}}}\n", layout.layouts);
@@ -82,7 +83,8 @@ int check_magic_log(const std::string& text, int exit_code, const std::string& n
         if (std::regex_match(line, match, count_line)) count = std::stoi(match[1]);
         if (line == "wires: done " + name) done = true;
 
-        // Magic goes on after most errors, so every line that names one stops the step
+        // Every line that names an error stops the step, because Magic carries on
+        // after most errors.
         if (lower(line).find("error") != std::string::npos)
             throw Error(fmt::format("Magic run of {} printed an error, {}:{}: {}", name, log, line_number, line));
     }

@@ -28,16 +28,15 @@ constexpr double attofarad_um2   = 1e-18 / 1e-12;
 constexpr double attofarad_um    = 1e-18 / 1e-6;
 
 struct TechLine {
-    std::string origin;  // file:line of its first physical line
+    std::string origin;  // file and first physical line
     std::vector<std::string> tokens;
 };
 
 // ----------------------------------------------------------------------
-// Lines and tokens as Magic reads them
+// Magic's lines and tokens
 // ----------------------------------------------------------------------
 
-// Splits at blanks. A token may be quoted, and a backslash takes the next
-// character literally.
+// Tokens, quotes and backslash escapes
 std::vector<std::string> split_tokens(const std::string& text) {
     std::vector<std::string> tokens;
     std::size_t at = 0;
@@ -67,9 +66,9 @@ std::vector<std::string> split_tokens(const std::string& text) {
 void read_lines(const std::filesystem::path& file, const std::filesystem::path& folder, int depth,
                 std::vector<TechLine>& lines);
 
-// Magic appends .tech to every include name, whether it has a suffix or
-// not. It searches the working directory first, which is left out here so
-// that the result does not depend on where the program is started.
+// Magic appends .tech to every include name, even one with a suffix. Its
+// search of the working directory is left out, to avoid a result that
+// depends on where the program is started.
 void include(const TechLine& line, const std::filesystem::path& folder, int depth, std::vector<TechLine>& lines) {
     if (depth >= include_depth)
         throw Error(fmt::format("{}: includes nest deeper than {}", line.origin, include_depth));
@@ -85,6 +84,7 @@ void read_lines(const std::filesystem::path& file, const std::filesystem::path& 
     std::ifstream stream(file, std::ios::binary);
     if (!stream) throw Error(fmt::format("{}: cannot open the tech file", file.string()));
 
+    // Finish one logical line
     std::string physical, joined;
     int number = 0, first = 0;
     auto finish = [&]() {
@@ -97,6 +97,7 @@ void read_lines(const std::filesystem::path& file, const std::filesystem::path& 
             lines.push_back(std::move(line));
     };
 
+    // Join continued lines
     while (std::getline(stream, physical)) {
         ++number;
         if (!physical.empty() && physical.back() == '\r') physical.pop_back();
@@ -105,6 +106,7 @@ void read_lines(const std::filesystem::path& file, const std::filesystem::path& 
         std::string text = trim(physical);
         if (!text.empty() && text.front() == '#') continue;
 
+        // Backslash continuation
         if (joined.empty()) first = number;
         if (!physical.empty() && physical.back() == '\\') {
             joined += physical.substr(0, physical.size() - 1);
@@ -118,7 +120,7 @@ void read_lines(const std::filesystem::path& file, const std::filesystem::path& 
 }
 
 // ----------------------------------------------------------------------
-// Numbers
+// Tech file numbers
 // ----------------------------------------------------------------------
 
 bool whole_number(const std::string& text) {
@@ -128,7 +130,7 @@ bool whole_number(const std::string& text) {
                        [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
 }
 
-// Milliohms, written as a whole number as Magic requires
+// Whole milliohms, as Magic requires
 double milliohms(const TechLine& line, const std::string& text, const std::string& what) {
     if (!whole_number(text))
         throw Error(fmt::format("{}: {} '{}' is not a whole number of milliohms", line.origin, what, text));
@@ -161,8 +163,7 @@ std::vector<std::string> comma_list(const std::string& text) {
 // Extract section
 // ----------------------------------------------------------------------
 
-// Lines of the extract section from its first style line, which comes
-// first, to the next style line or the end of the section
+// Lines of the first style
 std::vector<TechLine> first_style(const std::vector<TechLine>& lines, const std::string& file) {
     bool in_section = false, in_extract = false, found = false;
     std::vector<TechLine> style;
@@ -203,14 +204,14 @@ void add(std::map<std::string, std::vector<TechValue>>& values, const std::strin
     values[key].push_back({value, line.origin});
 }
 
-// Scale factor of the .ext output, which Magic writes as a whole number
+// cscale or rscale, only 1
 void check_scale(const TechLine& line) {
     if (line.tokens.size() != 2) garbled(line, line.tokens[0] + " VALUE");
     if (!whole_number(line.tokens[1]) || std::stod(line.tokens[1]) != 1)
         throw Error(fmt::format("{}: {} {} is not read; only 1 is", line.origin, line.tokens[0], line.tokens[1]));
 }
 
-// One value of a plane or type, which must be given on exactly one line
+// Value given on one line
 double single(const std::map<std::string, std::vector<TechValue>>& values, const std::string& key,
               const std::string& what, const MagicExtract& extract) {
     auto found = values.find(key);
@@ -229,7 +230,7 @@ double single(const std::map<std::string, std::vector<TechValue>>& values, const
 }  // namespace
 
 // ----------------------------------------------------------------------
-// Reader
+// Extract section reader
 // ----------------------------------------------------------------------
 
 MagicExtract read_magic_extract(const std::filesystem::path& tech) {
@@ -240,7 +241,7 @@ MagicExtract read_magic_extract(const std::filesystem::path& tech) {
     MagicExtract extract;
     extract.file = tech.string();
 
-    // Style name and its default variant
+    // Style name and default variant
     const TechLine& header = style.front();
     if (header.tokens.size() == 4 && header.tokens[2].rfind("variant", 0) == 0)
         extract.variant = comma_list(header.tokens[3]).front();
@@ -248,6 +249,7 @@ MagicExtract read_magic_extract(const std::filesystem::path& tech) {
         garbled(header, "style NAME [variants (),(...)]");
     extract.style = header.tokens[1];
 
+    // Lines of the style
     bool units = false, cscale = false, applies = true;
     for (std::size_t index = 1; index < style.size(); ++index) {
         const TechLine& line = style[index];
@@ -284,7 +286,7 @@ MagicExtract read_magic_extract(const std::filesystem::path& tech) {
             if (extract.lambda <= 0)
                 throw Error(fmt::format("{}: lambda {} is not positive", line.origin, tokens[1]));
 
-        // Sheet resistance, with None for types that are no node
+        // Sheet resistance, None skipped
         } else if (word == "resist") {
             if (tokens.size() < 3 || tokens.size() > 4) garbled(line, "resist (TYPES)/PLANE MILLIOHMS [CHOP]");
             if (tokens[2] == "None") continue;
@@ -295,7 +297,7 @@ MagicExtract read_magic_extract(const std::filesystem::path& tech) {
                 throw Error(fmt::format("{}: resist {} names no plane", line.origin, tokens[1]));
             add(extract.sheet_resistances, tokens[1].substr(slash + 1), value * milliohm, line);
 
-        // Contact resistance, the last field after any deprecated sizes
+        // Contact resistance, after deprecated sizes
         } else if (word == "contact") {
             if (tokens.size() < 3 || tokens.size() > 6) garbled(line, "contact TYPES MILLIOHMS");
             double value = milliohms(line, tokens.back(), "contact resistance");
@@ -304,7 +306,7 @@ MagicExtract read_magic_extract(const std::filesystem::path& tech) {
                 add(extract.contacts, type, value * milliohm, line);
             }
 
-        // Capacitance to substrate, skipping the longer forms to other planes
+        // Substrate capacitance, short form only
         } else if (word == "defaultareacap" || word == "defaultperimeter") {
             if (tokens.size() < 4 || tokens.size() > 6) garbled(line, word + " TYPES PLANE VALUE");
             if (tokens.size() != 4) continue;
@@ -318,7 +320,7 @@ MagicExtract read_magic_extract(const std::filesystem::path& tech) {
         }
     }
 
-    // Without units microns the values are per lambda of the layout grid
+    // Without 'units microns' the values would be per lambda of the layout grid.
     std::string name = extract.style + extract.variant;
     if (!units) throw Error(fmt::format("{}: style {} has no 'units microns' line", extract.file, name));
     if (!cscale) throw Error(fmt::format("{}: style {} has no cscale line", extract.file, name));
@@ -355,12 +357,14 @@ HandWire hand_wire(const MagicExtract& extract, const WireLayer& layer, double l
     if (!std::isfinite(layer.width) || layer.width <= 0)
         throw Error(fmt::format("layer {}: width {} m is not positive", layer.name, layer.width));
 
+    // Per length and per stack
     HandWire hand;
     hand.resistance_per_length = extract.sheet_resistance(layer.magic) / layer.width;
     hand.capacitance_per_length =
         extract.area_cap(layer.magic) * layer.width + 2 * extract.perimeter_cap(layer.magic);
     for (const std::string& via : layer.vias) hand.stack_resistance += extract.contact_resistance(via);
 
+    // Totals at this length
     hand.resistance = hand.resistance_per_length * length + 2 * hand.stack_resistance;
     hand.capacitance = hand.capacitance_per_length * length;
     return hand;

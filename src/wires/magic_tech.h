@@ -12,20 +12,20 @@
 
 namespace ileff::wires {
 
-// One value of the extract section and the line that gave it
+// Extract value and its origin
 struct TechValue {
-    double value = 0;    // SI
-    std::string origin;  // file:line
+    double value = 0;    // in SI units
+    std::string origin;  // file and line
 };
 
 // First style of the extract section in its default variant (the first one
-// the style line lists), in SI units. Values are kept a line each, so that a
-// plane or contact given twice throws when it is asked for.
+// the style line lists), in SI units. Every line's value is kept, and a plane
+// or contact given twice throws only when it is asked for.
 struct MagicExtract {
     std::string file;     // top-level tech file
-    std::string style;    // ngspice
-    std::string variant;  // ()
-    double lambda = 0;    // units per lambda of the .ext geometry; 0 when not given
+    std::string style;    // style name (ngspice)
+    std::string variant;  // first listed variant
+    double lambda = 0;    // units per lambda, or 0
 
     std::map<std::string, std::vector<TechValue>> sheet_resistances;  // ohm per square, by plane
     std::map<std::string, std::vector<TechValue>> contacts;           // ohm a contact, by type
@@ -45,27 +45,27 @@ struct MagicExtract {
 // rscale other than 1.
 MagicExtract read_magic_extract(const std::filesystem::path& tech);
 
-// Hand calculation of one straight wire of minimum width
+// Hand values, minimum-width wire
 struct HandWire {
     double resistance_per_length = 0;   // ohm/m, the wire alone
-    double capacitance_per_length = 0;  // F/m, the wire alone, area and both edges
-    double stack_resistance = 0;        // ohm, one via stack from the pin layer
-    double resistance = 0;              // ohm, the wire and a stack at each end
+    double capacitance_per_length = 0;  // F/m, area and both edges
+    double stack_resistance = 0;        // ohm, one via stack
+    double resistance = 0;              // ohm, wire and both stacks
     double capacitance = 0;             // F, the wire alone
 };
 
-// Length in m between the via centres; throws naming the layer when the
-// length or width is not positive, or a plane or contact is not in extract
+// Length is in m between the via centres. Throws naming the layer on a length
+// or width that is not positive, or a plane or contact missing from extract.
 HandWire hand_wire(const MagicExtract& extract, const WireLayer& layer, double length);
 
-// Extracted value / hand value - 1
+// Extracted over hand, minus 1
 struct HandError {
     double resistance = 0;
     double capacitance = 0;
 };
 
 // Extracted resistance (ohm, pin to pin) and capacitance (F) against the hand
-// totals; every value must be positive and finite
+// totals. Every value must be positive and finite.
 HandError hand_error(const HandWire& hand, double resistance, double capacitance);
 
 }  // namespace ileff::wires

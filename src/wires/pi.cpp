@@ -25,7 +25,7 @@ Moments admittance_moments(const Tree& tree, double load) {
     if (!std::isfinite(load) || load < 0)
         throw Error(fmt::format("tree '{}': receiver load {} F is negative or not finite", tree.name, load));
 
-    // Order from the driver pin, each node after its parent
+    // Order from the driver pin
     int count = static_cast<int>(tree.nodes.size());
     std::vector<std::vector<std::pair<int, double>>> neighbours(count);
     for (const Resistor& resistor : tree.resistors) {
@@ -51,8 +51,7 @@ Moments admittance_moments(const Tree& tree, double load) {
     std::vector<double> caps = tree.caps;
     caps[tree.receiver()] += load;
 
-    // One voltage moment from the one before: downstream sums of C v, then
-    // v_k = v_parent - R_k x (sum below k)
+    // Next voltage moment, v_k = v_parent - R_k x (sum of C v below k)
     auto next_moment = [&](const std::vector<double>& previous) {
         std::vector<double> below(count);
         for (int node = 0; node < count; ++node) below[node] = caps[node] * previous[node];
@@ -77,11 +76,13 @@ Moments admittance_moments(const Tree& tree, double load) {
 }
 
 Pi pi_model(const Moments& moments, const std::string& wire) {
+    // Elements from the moments
     Pi pi;
     pi.c_far = moments.y2 * moments.y2 / moments.y3;
     pi.c_near = moments.y1 - pi.c_far;
     pi.r = -moments.y3 * moments.y3 / (moments.y2 * moments.y2 * moments.y2);
 
+    // Refuse a non-positive element
     auto bad = [](double value) { return !std::isfinite(value) || value <= 0; };
     std::string fault;
     if (bad(pi.c_near) || pi.c_near <= near_cap_floor * moments.y1)

@@ -14,18 +14,17 @@ struct Moments {
     double y1 = 0, y2 = 0, y3 = 0;
 };
 
-// Driver-pin admittance moments of the tree with load (F) added at the
-// receiver pin; throws naming the tree when check_tree refuses it
+// Moments with receiver load (F)
 Moments admittance_moments(const Tree& tree, double load);
 
-// C_near at the driver pin, R, C_far behind R
+// C_near at driver, R, C_far
 struct Pi {
     double c_near = 0, r = 0, c_far = 0;
 };
 
 // C2 = y2^2 / y3, C1 = y1 - C2, R = -y3^2 / y2^3. Throws naming the wire
-// when R, C1 or C2 is not positive and finite; C1 below 1e-9 of y1 counts as
-// zero, because that is rounding of y1 - C2.
+// when R, C1 or C2 is not positive and finite. C1 below 1e-9 of y1 counts as
+// zero, because it is rounding of y1 - C2.
 Pi pi_model(const Moments& moments, const std::string& wire);
 
 }  // namespace ileff::wires

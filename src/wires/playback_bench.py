@@ -16,7 +16,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# Shared bench code from src/spice, with no bytecode written into the tree
+# Shared bench code, no bytecode
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
 from bench_support import (ANALYSIS, NUMBER, BenchError, environment, log_fault, number, render,
@@ -32,10 +32,10 @@ EDGES = ["rise", "fall"]
 STEPS_PER_RAMP = 20
 SETTLE_FACTOR  = 2.0
 PASSES         = 4
-MAX_STEPS      = 100000   # of the first pass, beyond which the tree is taken as broken
-RAIL_BAND      = 0.05     # of vdd, for the drivers' initial levels
+MAX_STEPS      = 100000   # first-pass steps, beyond which the tree is taken as broken
+RAIL_BAND      = 0.05     # of vdd, initial levels
 
-# Relative agreement of the pi file with the Liberty and with its trees
+# Pi file matches, relative
 RECEIVER_MATCH    = 1e-6
 CAPACITANCE_MATCH = 1e-3
 
@@ -80,7 +80,7 @@ def read_limit(path, kit):
 
 
 # ----------------------------------------------------------------------
-# Liberty
+# Liberty reading
 # ----------------------------------------------------------------------
 
 LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\r?\n|[(){}:;,]|[^\s(){}:;,"\\]+|\s+|.', re.S)
@@ -116,7 +116,7 @@ def liberty_tokens(path):
 def parse_liberty(path):
     if not path.is_file():
         raise BenchError(f"{path}: Liberty file not found")
-    # A closing brace stands for the end of the file
+    # Closing brace as end sentinel
     tokens = liberty_tokens(path) + [("}", 0, False)]
     position = 0
 
@@ -211,7 +211,7 @@ def read_header(path, library):
             raise BenchError(f"{where}: {name} {text} lies outside (0, 100)")
         return percent / 100
 
-    # Units
+    # Time and capacitance units
     text, where = value("time_unit")
     match = re.fullmatch(r"([0-9.]+)\s*([a-z]+)", text.strip().lower())
     if not match or match.group(2) not in TIME_UNITS:
@@ -268,6 +268,7 @@ def read_table(path, library, group):
                              f"is not strictly ascending")
         return points
 
+    # Indices and first row
     index_1, index_2 = index("index_1"), index("index_2")
     values = group.attribute("values")
     if values is None or not values[0]:
@@ -291,13 +292,14 @@ def row_at(table, load):
 class Receiver:
     cell: str
     pin: str
-    capacitance: float   # F
-    index_slew: float    # smallest input slew of the grid, in the Liberty's time unit
-    tables: dict         # delay and transition tables of the cell
+    capacitance: float   # in farads
+    index_slew: float    # smallest slew, Liberty time unit
+    tables: dict         # delay and transition tables
     output: str          # output pin of the cell
 
 
 def read_receiver(path, library, cell, pin):
+    # Cell and pin capacitance
     cells = [group for group in library.children("cell") if group.args == [cell]]
     if len(cells) != 1:
         raise BenchError(f"{path}: {len(cells)} cells named {cell}, not one")
@@ -309,7 +311,7 @@ def read_receiver(path, library, cell, pin):
         raise BenchError(f"{path}:{pins[0].line}: {cell} pin {pin} has no capacitance")
     capacitance = positive(entry[0][0], f"{path}:{entry[1]}")
 
-    # Delay and transition tables of every arc of the cell
+    # Tables of every arc
     tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     outputs = []
     for output in cells[0].children("pin"):
@@ -402,6 +404,7 @@ def read_trees(path):
     cursor = Cursor(path, content_lines(path))
     (kit,), _ = cursor.take("kit", 1)
 
+    # One block per wire
     trees = []
     while not cursor.done():
         (name,), where = cursor.take("wire", 1)
@@ -412,7 +415,7 @@ def read_trees(path):
         driver, _ = cursor.take("driver", 2)
         receiver, _ = cursor.take("receiver", 2)
 
-        # Nodes, counted against the lines that follow
+        # Nodes, counted and ordered
         (count,), count_where = cursor.take("nodes", 1)
         count = count_field(count, count_where)
         nodes, caps = [], []
@@ -442,10 +445,12 @@ def read_trees(path):
             raise BenchError(f"{count_where}: {name} gives resistors {count}, but {len(resistors)} res lines follow")
         cursor.take("end", 0)
 
+        # Checked tree
         tree = Tree(name, layer, length, tuple(driver), tuple(receiver), nodes, caps, resistors, start)
         check_tree(path, tree)
         trees.append(tree)
 
+    # At least one, no repeats
     if not trees:
         raise BenchError(f"{path}: no wire")
     names = [tree.name for tree in trees]
@@ -456,6 +461,7 @@ def read_trees(path):
 
 
 def check_tree(path, tree):
+    # Node count and end pins
     where = f"{path}:{tree.line}"
     if len(tree.nodes) < 2:
         raise BenchError(f"{where}: {tree.name} has fewer than two nodes")
@@ -463,7 +469,7 @@ def check_tree(path, tree):
         raise BenchError(f"{where}: {tree.name} runs from {tree.nodes[0]} to {tree.nodes[-1]}, not from the "
                          f"driver pin {tree.driver[1]} to the receiver pin {tree.receiver[1]}")
 
-    # One path from every node to the driver pin
+    # Connected tree of resistors
     neighbours = {index: [] for index in range(len(tree.nodes))}
     for start, end, ohms in tree.resistors:
         neighbours[start].append((end, ohms))
@@ -480,6 +486,7 @@ def check_tree(path, tree):
 
 def elmore(tree, load):
     """Elmore delay at the receiver pin, load added there"""
+    # Tree order from the driver
     caps = list(tree.caps)
     caps[-1] += load
     neighbours = {index: [] for index in range(len(tree.nodes))}
@@ -493,7 +500,7 @@ def elmore(tree, load):
                 parent[other], resistance[other] = node, ohms
                 order.append(other)
 
-    # Downstream capacitance of each resistor, summed along the receiver's path
+    # Downstream capacitance along the path
     downstream = list(caps)
     for node in reversed(order[1:]):
         downstream[parent[node]] += downstream[node]
@@ -549,6 +556,7 @@ def missing_wires(trees, kit):
 
 
 def check_pis(pi_path, pis, trees, receiver):
+    # Same wires, same order
     by_name = {}
     for name, pi, where in pis:
         if name in by_name:
@@ -563,7 +571,7 @@ def check_pis(pi_path, pis, trees, receiver):
     if [name for name, _, _ in pis] != [tree.name for tree in trees]:
         raise BenchError(f"{pi_path}: the pi models are not in the order of the trees")
 
-    # The pi holds the receiver's capacitance beside the tree's own
+    # Pi total, tree plus receiver
     for (name, pi, where), tree in zip(pis, trees):
         expected = tree.total_cap() + receiver[2]
         if abs(pi.near + pi.far - expected) > CAPACITANCE_MATCH * expected:
@@ -588,7 +596,7 @@ def read_cells(kit, names):
     if "$" in str(netlist) or not netlist.is_file():
         raise BenchError(f"kit netlist {kit['files']['netlist']} not found (is PDK_ROOT set?)")
 
-    # Subcircuits as they stand, with their ports from the .subckt line and its continuations
+    # Subcircuits and their continued ports
     blocks, current = {}, None
     for raw in netlist.read_text(errors="replace").splitlines():
         words = raw.split()
@@ -610,6 +618,7 @@ def read_cells(kit, names):
     if current is not None:
         raise BenchError(f"{netlist}: {current} has no .ends")
 
+    # Cells, parameters dropped from ports
     cells = {}
     for name in names:
         if name not in blocks:
@@ -670,7 +679,7 @@ def connections(kit, cell, output):
 
 
 # ----------------------------------------------------------------------
-# Decks
+# Deck writing
 # ----------------------------------------------------------------------
 
 def spice(value):
@@ -761,6 +770,7 @@ def check_steps(deck, stop, step, load):
 
 
 def write_deck(deck, folder, kit, cells, pis, receiver, header, vdd, header_file):
+    # Driver and ramp
     cell = cells[deck.driver]
     output = deck.trees[0].driver[1]
     connection = connections(kit, cell, output)
@@ -772,16 +782,19 @@ def write_deck(deck, folder, kit, cells, pis, receiver, header, vdd, header_file
     settle = max(driver_time(receiver, header, (tree.total_cap() + receiver.capacitance) / ratio)
                  + elmore(tree, receiver.capacitance) for tree in deck.trees)
 
+    # Stop time and step
     stop = start + ramp + SETTLE_FACTOR * settle
     step = ramp / STEPS_PER_RAMP
     check_steps(deck, stop, step, receiver.capacitance)
 
+    # Lines of every tree
     instances, settles, measures = [], [], []
     for index, tree in enumerate(deck.trees):
         instances += instance_lines(index, tree, pis[tree.name], connection, cell.name, receiver.capacitance)
         settles += settle_lines(index, tree, header, vdd)
         measures += measure_lines(index, tree, header, vdd, deck.input_edge, start)
 
+    # Deck files
     deck.folder = folder / deck.name
     deck.folder.mkdir(parents=True, exist_ok=True)
     (deck.folder / "driver_cells.spice").write_text(f"* {cell.name} from {kit['files']['netlist']}\n" + cell.text)
@@ -806,7 +819,7 @@ def write_deck(deck, folder, kit, cells, pis, receiver, header, vdd, header_file
 
 
 # ----------------------------------------------------------------------
-# Runs
+# ngspice runs
 # ----------------------------------------------------------------------
 
 class Children:
@@ -846,6 +859,7 @@ def run_ngspice(children, kit, deck):
     child = run_environment(kit, folder)
     child["OMP_NUM_THREADS"] = "1"
 
+    # Batch run into the log
     log = folder / DECK.with_suffix(".log").name
     with log.open("w") as stream:
         process = children.start(["ngspice", "-b", DECK.name], cwd=folder, env=child,
@@ -922,6 +936,7 @@ def check_log(path, exit_code, temperature, count):
             if not abs(seen - temperature) <= 1e-6:
                 faults.append(f"{where}: analysis at {analysis.group(1)} C, not at {temperature:g} C")
 
+    # Counts and exit code
     if not 1 <= analyses <= PASSES:
         faults.append(f"{analyses} analyses, not 1 to {PASSES}")
     if len(settled) != 1 or not all(NUMBER.fullmatch(value) for value in settled[0]):
@@ -1027,10 +1042,11 @@ def read_results(path, process, corner):
 
 
 # ----------------------------------------------------------------------
-# Report
+# Report file
 # ----------------------------------------------------------------------
 
 def write_report(path, lines, cases, result, limit):
+    # Rows in ps and percent
     columns = ["wire", "driver", "edge", "tree delay", "pi delay", "delay err", "delay err",
                "tree slew", "pi slew", "slew err", "slew err", "far delay", "far slew"]
     units = ["", "", "", "ps", "ps", "%", "ps", "ps", "ps", "%", "ps", "ps", "ps"]
@@ -1049,6 +1065,7 @@ def write_report(path, lines, cases, result, limit):
         return "  ".join(cell.ljust(width) if index < 3 else cell.rjust(width)
                          for index, (cell, width) in enumerate(zip(row, widths))).rstrip()
 
+    # Header, table and figures
     text = lines + ["", "Every case is listed below, with the error of the pi against the tree at the driver pin.",
                     "", format_row(columns), format_row(units)]
     text += [format_row(row) for row in rows]
@@ -1074,7 +1091,7 @@ def finish(folder, lines, cases, limit):
 
 
 # ----------------------------------------------------------------------
-# Bench
+# Bench entry point
 # ----------------------------------------------------------------------
 
 def bench(arguments):
@@ -1092,6 +1109,7 @@ def bench(arguments):
                cases, limit)
         return
 
+    # Corner environment
     vdd = positive(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
     temperature = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
     header_file = environment("SIGNOFF_HEADER")
@@ -1133,7 +1151,7 @@ def bench(arguments):
                          f"{receiver.cell} {receiver.pin} {receiver.capacitance:.9g} F")
     pis = check_pis(pi_path, pi_lines, trees, pi_receiver)
 
-    # One deck for each driver and input edge
+    # Deck per driver and edge
     drivers = list(dict.fromkeys(tree.driver[0] for tree in trees))
     cells = read_cells(kit, list(dict.fromkeys(drivers + [receiver.cell])))
     decks = []
@@ -1154,6 +1172,7 @@ def bench(arguments):
         raise BenchError(f"ngspice run failed, {faults[0]}" + "".join(f"\n  {fault}" for fault in faults[1:]))
     check_cases(cases, folder)
 
+    # Report head lines
     ramps = " and ".join(f"{full_ramp(index_slew, header, edge) * 1e12:.4g} ps {edge}" for edge in EDGES)
     lines = [f"Pi playback of {kit['process']} at {corner}, {len(trees)} wires of {every}, "
              f"{len(decks)} ngspice decks in {folder}",
@@ -1177,7 +1196,7 @@ def main():
     parser.add_argument("--partial", action="store_true", help="accept trees of only some of the kit's wires")
     arguments = parser.parse_args()
 
-    # A terminated bench still kills its ngspice children
+    # SIGTERM kills ngspice children
     def terminate(number, frame):
         raise BenchError(f"stopped by signal {number}")
     signal.signal(signal.SIGTERM, terminate)

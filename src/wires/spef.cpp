@@ -15,7 +15,7 @@ namespace ileff::wires {
 namespace {
 
 // ======================================================================
-// Checks
+// Name and tree checks
 // ======================================================================
 
 void check_identifier(const std::string& name, const std::string& what, const std::string& owner) {
@@ -32,8 +32,8 @@ void claim(std::set<std::string>& names, const std::string& name, const std::str
 std::string input_port(const SpefNet& net, const std::string& pin) { return net.driver_instance + "_" + pin; }
 std::string output_port(const SpefNet& net, const std::string& pin) { return net.receiver_instance + "_" + pin; }
 
-// Every name a plain identifier and unique in the design, every tree sound.
-// Nets, instances and ports share one Verilog scope, so they share one set.
+// Nets, instances and ports share one Verilog scope, and with it one set of
+// unique names.
 void check_design(const SpefDesign& design) {
     check_identifier(design.name, "design name", "SPEF design");
     if (design.version.empty() || design.version.find_first_of("\"\n\\") != std::string::npos)
@@ -41,6 +41,7 @@ void check_design(const SpefDesign& design) {
                                 design.name, design.version));
     if (design.nets.empty()) throw Error(fmt::format("SPEF design {}: no net", design.name));
 
+    // Each net's names and tree
     std::set<std::string> names;
     for (const SpefNet& net : design.nets) {
         std::string owner = fmt::format("SPEF net {}", net.name);
@@ -58,6 +59,7 @@ void check_design(const SpefDesign& design) {
             throw Error(fmt::format("{}: {}", owner, error.what()));
         }
 
+        // Unique names and ports
         claim(names, net.name, owner);
         claim(names, net.driver_instance, owner);
         claim(names, net.receiver_instance, owner);
@@ -77,7 +79,7 @@ void check_design(const SpefDesign& design) {
     }
 }
 
-// Pin nodes are the instance pins, the rest NET:index
+// Instance pins, else NET:index
 std::string node_name(const SpefNet& net, int node) {
     const Tree& tree = net.tree;
     if (node == tree.driver()) return net.driver_instance + ":" + tree.driver_pin;
@@ -88,13 +90,13 @@ std::string node_name(const SpefNet& net, int node) {
 }  // namespace
 
 // ======================================================================
-// SPEF
+// SPEF writer
 // ======================================================================
 
 std::string write_spef(const SpefDesign& design) {
     check_design(design);
 
-    // Header. The date is fixed so that the same trees give the same file.
+    // Header with a fixed *DATE, so that the same trees give the same file
     std::string text;
     text += "*SPEF \"IEEE 1481-1998\"\n";
     text += fmt::format("*DESIGN \"{}\"\n", design.name);
@@ -111,11 +113,12 @@ std::string write_spef(const SpefDesign& design) {
     text += "*R_UNIT 1 OHM\n";
     text += "*L_UNIT 1 HENRY\n";
 
+    // One D_NET per net
     for (const SpefNet& net : design.nets) {
         const Tree& tree = net.tree;
         text += fmt::format("\n*D_NET {} {:.9g}\n", net.name, tree.wire_cap() * 1e15);
 
-        // Pins
+        // Connected pins
         text += "\n*CONN\n";
         text += fmt::format("*I {}:{} O *D {}\n", net.driver_instance, tree.driver_pin, tree.driver_cell);
         text += fmt::format("*I {}:{} I *D {}\n", net.receiver_instance, tree.receiver_pin, tree.receiver_cell);
@@ -141,13 +144,13 @@ std::string write_spef(const SpefDesign& design) {
 }
 
 // ======================================================================
-// Verilog
+// Verilog writer
 // ======================================================================
 
 std::string write_verilog(const SpefDesign& design) {
     check_design(design);
 
-    // Ports
+    // Top ports
     std::vector<std::string> inputs, outputs;
     for (const SpefNet& net : design.nets) {
         for (const std::string& pin : net.driver_inputs) inputs.push_back(input_port(net, pin));
@@ -156,6 +159,7 @@ std::string write_verilog(const SpefDesign& design) {
     std::vector<std::string> ports = inputs;
     ports.insert(ports.end(), outputs.begin(), outputs.end());
 
+    // Module header and directions
     std::string text;
     if (ports.empty()) {
         text += fmt::format("module {};\n", design.name);
@@ -172,7 +176,7 @@ std::string write_verilog(const SpefDesign& design) {
     text += "\n";
     for (const SpefNet& net : design.nets) text += fmt::format("  wire {};\n", net.name);
 
-    // Driver and receiver of each net
+    // Driver and receiver instances
     for (const SpefNet& net : design.nets) {
         const Tree& tree = net.tree;
         std::string driver, receiver;

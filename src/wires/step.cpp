@@ -31,7 +31,7 @@ namespace {
 
 constexpr double micron = 1e-6;
 
-// Resistance of the path between two nodes of a tree
+// Path resistance between two nodes
 double resistance_between(const Tree& tree, int from, int to) {
     std::vector<std::vector<std::pair<int, double>>> links(tree.nodes.size());
     for (const auto& resistor : tree.resistors) {
@@ -60,7 +60,7 @@ int node_named(const Tree& tree, const std::string& name) {
     return static_cast<int>(found - tree.nodes.begin());
 }
 
-// Resistance of the labelled pieces, without the via stacks
+// Labelled pieces, stacks left out
 double piece_resistance(const Tree& tree) {
     auto labelled = [&](int node) { return tree.nodes[node].rfind("wire_", 0) == 0; };
     double sum = 0;
@@ -73,7 +73,7 @@ double piece_resistance(const Tree& tree) {
 // Cells and pins
 // ----------------------------------------------------------------------
 
-// The single pin of a direction, from the kit's own Liberty (names only)
+// Single pin of a direction
 std::string only_pin(const Kit& kit, const liberty::Group& library, const std::string& cell,
                      const std::string& direction) {
     auto facts = liberty::read_cell(library, cell, kit.corners.front().liberty);
@@ -146,10 +146,10 @@ std::vector<WirePlan> plan_wires(const Kit& kit) {
     std::string receiver_pin = only_pin(kit, kit_library, receiver, "input");
     std::string tap = wires.tap.empty() ? std::string() : kit.cell_name(wires.tap);
 
-    // Hand calculation from the tech file
+    // Tech file for hand values
     MagicExtract tech = read_magic_extract(wires.tech);
 
-    // One job a layer, length and driver
+    // Jobs by layer, length, driver
     std::vector<WirePlan> jobs;
     for (const auto& layer_name : kit.routing_layers) {
         auto found = std::find_if(wires.layers.begin(), wires.layers.end(),
@@ -166,6 +166,7 @@ std::vector<WirePlan> plan_wires(const Kit& kit) {
                 ViaPoints points = via_points(kit.lef, driver, driver_pin, receiver, receiver_pin, wires.pin_layer,
                                               vias.front().size);
 
+                // Layout settings
                 WirePlan job;
                 job.driver = driver_short;
                 Layout& layout = job.layout;
@@ -182,11 +183,13 @@ std::vector<WirePlan> plan_wires(const Kit& kit) {
                 layout.length = length;
                 layout.pieces = wires.pieces;
 
-                // Via centres on Magic's grid, so that every drawn edge is on it
+                // Via centres are snapped to Magic's grid, so that every drawn edge lands
+                // on it.
                 layout.start_x = snap(points.driver_x, wires.grid);
                 layout.start_y = snap(points.y, wires.grid);
                 layout.end_x = snap(points.receiver_x, wires.grid);
 
+                // Facts and hand values
                 job.facts = {layout.name, layer.name, length, wires.pieces, driver, driver_pin, receiver, receiver_pin};
                 job.hand = hand;
                 jobs.push_back(job);
@@ -198,6 +201,7 @@ std::vector<WirePlan> plan_wires(const Kit& kit) {
 }
 
 WireResult extract_wire(const Kit& kit, const WirePlan& plan, const fs::path& script, const fs::path& folder) {
+    // Fresh folder and settings
     fs::remove_all(folder);
     fs::create_directories(folder);
     {
@@ -206,6 +210,7 @@ WireResult extract_wire(const Kit& kit, const WirePlan& plan, const fs::path& sc
         if (!settings) throw Error(fmt::format("cannot write {}", (folder / "settings.tcl").string()));
     }
 
+    // Magic run and tree
     WireResult wire;
     wire.drc_count = run_magic(kit, script, folder, plan.layout.name);
     wire.tree = read_extraction(plan.facts, folder / (plan.layout.name + "_flat.res.ext"),
@@ -239,7 +244,8 @@ void check_hand(const std::vector<WireResult>& wires, const std::string& tech) {
     double longest = 0;
     for (const auto& wire : wires) longest = std::max(longest, wire.tree.length);
 
-    // A lost or extra resistor in a stack shows at any length
+    // Stacks are judged on every wire, because a lost or extra resistor in a
+    // stack shows at any length.
     for (const auto& wire : wires) {
         std::vector<std::pair<const char*, double>> figures{{"via stack resistance", wire.stack_error()}};
         if (wire.tree.length == longest) {
@@ -258,11 +264,12 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
     const WireKit& wires = kit.wires;
     std::ostream* progress = options.progress;
 
+    // Plan every wire
     std::vector<WirePlan> jobs = plan_wires(kit);
     std::string receiver = kit.cell_name(wires.receiver);
     std::string receiver_pin = jobs.front().facts.receiver_pin;
 
-    // Receiver load of each corner, read before any run
+    // Receiver loads, before any run
     for (const Corner* corner : corners) {
         CornerResult item;
         item.corner = corner;
@@ -272,12 +279,12 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
         result.corners.push_back(item);
     }
 
-    // Versions
+    // Tool versions
     fs::path root = options.runs / kit.name / "wires";
     result.magic_version = magic_version(kit, root / "version");
     result.ngspice_version = spice::ngspice_version(kit, root / "version");
 
-    // Magic runs, one folder and process each
+    // Magic runs, one folder each
     result.wires.resize(jobs.size());
     std::atomic<std::size_t> next{0};
     std::atomic<bool> stop{false};
@@ -292,6 +299,7 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
                 WireResult& wire = result.wires[index];
                 wire = extract_wire(kit, job, options.script, root / job.layout.name);
 
+                // Progress line
                 std::lock_guard<std::mutex> guard(lock);
                 ++done;
                 double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
@@ -317,7 +325,7 @@ StepResult run_wire_step(const Kit& kit, const std::vector<const Corner*>& corne
     // Hand calculation
     check_hand(result.wires, wires.tech);
 
-    // Pi of every wire at each corner
+    // Pi models at each corner
     for (auto& item : result.corners)
         for (const auto& wire : result.wires)
             item.pis.push_back(pi_model(admittance_moments(wire.tree, item.receiver_cap), wire.tree.name));

@@ -17,13 +17,12 @@
 
 namespace ileff::wires {
 
-// Agreement of the extracted resistance and capacitance per length with the
-// hand calculation from the Magic tech file, at the longest wire
+// Hand calculation bound, relative
 constexpr double hand_bound = 0.02;
 
 struct Options {
-    std::filesystem::path script;  // tcl/wires.tcl
-    std::filesystem::path runs;    // one folder a Magic run below it
+    std::filesystem::path script;  // Magic script, tcl/wires.tcl
+    std::filesystem::path runs;    // one folder per Magic run
     std::filesystem::path models;  // written Liberty, MODELS/CORNER/*.lib
     int jobs = 0;
     std::ostream* progress = nullptr;
@@ -33,25 +32,25 @@ struct WireResult {
     Tree tree;
     std::string driver;  // short name (inv_1)
     int drc_count = 0;
-    double resistance = 0;       // ohm, driver pin to receiver pin
+    double resistance = 0;       // ohm, pin to pin
     double wire_resistance = 0;  // ohm, the labelled pieces alone
-    double driver_stack = 0, receiver_stack = 0;  // ohm, the via stack at each end
-    double capacitance = 0;      // F, the wire and its vias alone
+    double driver_stack = 0, receiver_stack = 0;  // ohm, each end's via stack
+    double capacitance = 0;      // F, wire and vias only
     HandWire hand;               // from the tech file
 
-    double resistance_error() const;  // pieces per length against sheet over width
-    double capacitance_error() const;  // per length, against area and perimeter
-    double stack_error() const;        // the end further from the contacts' sum
+    double resistance_error() const;  // pieces against sheet over width
+    double capacitance_error() const;  // against area and perimeter
+    double stack_error() const;        // worse end against contacts' sum
 };
 
-// Stacks of every wire, and resistance and capacitance per length at the
-// longest wire, against the hand calculation within hand_bound; throws
-// naming the first wire and figure past it
+// Judges the stacks of every wire, but resistance and capacitance per length
+// at the longest wire only. Throws naming the first wire and figure past
+// hand_bound.
 void check_hand(const std::vector<WireResult>& wires, const std::string& tech);
 
 struct CornerResult {
     const Corner* corner = nullptr;
-    std::string liberty;        // file name of the written Liberty read
+    std::string liberty;        // written Liberty file name
     double receiver_cap = 0;    // F, the receiver's input pin
     std::vector<Pi> pis;        // one a wire, in order
 };
@@ -62,16 +61,16 @@ struct StepResult {
     std::string magic_version, ngspice_version;
 };
 
-// Wire name: layer, length in um, driver's short name (met1_1600_inv_1)
+// Name with um length (met1_1600_inv_1)
 std::string wire_name(const std::string& layer, double length, const std::string& driver);
 
-// The one written Liberty of MODELS/CORNER; none or several throw
+// The one written Liberty of MODELS/CORNER. None or several throw.
 std::filesystem::path written_liberty(const std::filesystem::path& models, const Corner& corner);
 
-// Capacitance (F) of an input pin in a written Liberty
+// Input pin capacitance (F)
 double pin_capacitance(const std::filesystem::path& file, const std::string& cell, const std::string& pin);
 
-// One wire as it is to be drawn and extracted
+// Wire to draw and extract
 struct WirePlan {
     Layout layout;
     WireFacts facts;
@@ -79,7 +78,7 @@ struct WirePlan {
     HandWire hand;
 };
 
-// Every layer, length and driver of the kit, in that order
+// Jobs by layer, length, driver
 std::vector<WirePlan> plan_wires(const Kit& kit);
 
 // Draws and extracts one wire in folder, which is emptied first

@@ -16,7 +16,7 @@ namespace ileff::wires {
 
 namespace {
 
-// Root of a node's set, halving the path on the way
+// Set root, with path halving
 int root_of(std::vector<int>& parent, int node) {
     while (parent[node] != node) {
         parent[node] = parent[parent[node]];
@@ -36,14 +36,14 @@ void check_tree(const Tree& tree) {
         throw Error(fmt::format("tree '{}': {}", tree.name, message));
     };
 
-    // Sizes
+    // Sizes and length
     int count = static_cast<int>(tree.nodes.size());
     if (count < 2) fail(fmt::format("{} nodes, at least 2 needed", count));
     if (tree.caps.size() != tree.nodes.size())
         fail(fmt::format("{} capacitances for {} nodes", tree.caps.size(), count));
     if (!std::isfinite(tree.length)) fail(fmt::format("length {} is not finite", tree.length));
 
-    // Nodes
+    // Node names and capacitances
     std::set<std::string> names;
     for (int node = 0; node < count; ++node) {
         const std::string& name = tree.nodes[node];
@@ -54,7 +54,8 @@ void check_tree(const Tree& tree) {
             fail(fmt::format("node {} ({}) capacitance {} is negative or not finite", node, name, cap));
     }
 
-    // Resistors, joined one at a time so that a loop shows at its closing resistor
+    // Resistors are joined one at a time, so that a loop is reported at its
+    // closing resistor.
     std::vector<int> parent(count);
     std::iota(parent.begin(), parent.end(), 0);
     for (std::size_t index = 0; index < tree.resistors.size(); ++index) {
@@ -75,7 +76,7 @@ void check_tree(const Tree& tree) {
         parent[to] = from;
     }
 
-    // Connection
+    // Connection to the driver
     int driver = root_of(parent, 0);
     for (int node = 1; node < count; ++node)
         if (root_of(parent, node) != driver)
@@ -85,7 +86,7 @@ void check_tree(const Tree& tree) {
 double path_resistance(const Tree& tree) {
     check_tree(tree);
 
-    // Resistance to the driver pin, breadth first
+    // Breadth-first resistance from driver
     int count = static_cast<int>(tree.nodes.size());
     std::vector<std::vector<std::pair<int, double>>> neighbours(count);
     for (const Resistor& resistor : tree.resistors) {

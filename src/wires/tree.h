@@ -13,16 +13,15 @@ struct Resistor {
     double ohms = 0;
 };
 
-// Nodes run from the driver pin (index 0) to the receiver pin (the last
-// index); every capacitance is to ground, in farads
+// RC tree of one wire
 struct Tree {
-    std::string name;       // met1_100_inv_1: layer, length in um, driver
-    std::string layer;      // routing layer as the kit names it
+    std::string name;       // layer, um, driver (met1_100_inv_1)
+    std::string layer;      // kit's routing layer name
     double length = 0;      // m, between the via centres
     std::string driver_cell, driver_pin;
     std::string receiver_cell, receiver_pin;
-    std::vector<std::string> nodes;
-    std::vector<double> caps;
+    std::vector<std::string> nodes;  // driver pin first, receiver last
+    std::vector<double> caps;        // F to ground
     std::vector<Resistor> resistors;
 
     int driver() const { return 0; }
@@ -37,7 +36,7 @@ struct Tree {
 // driver pin (a tree, connected)
 void check_tree(const Tree& tree);
 
-// Resistance of the path from the driver pin to the receiver pin
+// Pin-to-pin path resistance
 double path_resistance(const Tree& tree);
 
 }  // namespace ileff::wires

@@ -28,7 +28,7 @@ const std::set<std::string> tree_keywords = {"kit",   "wire",  "layer", "length"
 const std::set<std::string> pi_keywords = {"kit", "corner", "receiver", "pi"};
 
 // ----------------------------------------------------------------------
-// Writing
+// Writing the files
 // ----------------------------------------------------------------------
 
 std::string number(double value) {
@@ -39,7 +39,7 @@ bool has_blank(const std::string& text) {
     return std::any_of(text.begin(), text.end(), [](char c) { return is_blank(c); });
 }
 
-// Names are single fields of a line
+// Single-field names only
 void check_name(const std::string& owner, const std::string& what, const std::string& name) {
     if (name.empty() || has_blank(name))
         throw Error(fmt::format("{}: {} '{}' is empty or holds a blank", owner, what, name));
@@ -63,7 +63,7 @@ void write_text(const std::filesystem::path& file, const std::string& text) {
 }
 
 // ----------------------------------------------------------------------
-// Reading
+// Reading the files
 // ----------------------------------------------------------------------
 
 struct Line {
@@ -71,7 +71,7 @@ struct Line {
     std::vector<std::string> fields;
 };
 
-// Data lines of a file, comments and blank lines dropped, read in order
+// Data lines in file order
 class Reader {
 public:
     Reader(std::filesystem::path file, const std::set<std::string>& keywords)
@@ -99,7 +99,7 @@ public:
     }
     [[noreturn]] void fail(const Line& line, const std::string& message) const { fail(line.number, message); }
 
-    // Next line, which must be keyword with exactly count fields after it
+    // Next keyword line, exact fields
     const Line& take(const std::string& keyword, std::size_t count) {
         if (done()) fail(last_, fmt::format("file ends where '{}' is expected", keyword));
         const Line& line = lines_[next_];
@@ -130,7 +130,7 @@ public:
         return out;
     }
 
-    // Whole number of at most nine digits
+    // Index, at most nine digits
     int index(const Line& line, std::size_t field) const {
         const std::string& text = line.fields[field];
         if (text.empty() || text.size() > 9 ||
@@ -139,7 +139,7 @@ public:
         return std::stoi(text);
     }
 
-    // Process of the first data line, which must be the expected one
+    // Expected kit on first line
     void kit(const std::string& process) {
         const Line& line = take("kit", 1);
         if (line.fields[1] != process)
@@ -158,6 +158,7 @@ private:
 };
 
 Tree read_tree(Reader& in, std::set<std::string>& names) {
+    // Wire facts
     Tree tree;
     const Line& wire = in.take("wire", 1);
     int wire_line = wire.number;
@@ -207,7 +208,7 @@ Tree read_tree(Reader& in, std::set<std::string>& names) {
                                        tree.resistors.size()));
     in.take("end", 0);
 
-    // Whole tree
+    // Whole tree and pins
     try {
         check_tree(tree);
     } catch (const Error& error) {
@@ -222,7 +223,7 @@ Tree read_tree(Reader& in, std::set<std::string>& names) {
 }  // namespace
 
 // ----------------------------------------------------------------------
-// trees.txt
+// Trees file, trees.txt
 // ----------------------------------------------------------------------
 
 std::string trees_text(const std::string& process, const std::vector<std::string>& comments,
@@ -231,6 +232,7 @@ std::string trees_text(const std::string& process, const std::vector<std::string
     std::string out = head(fmt::format("trees.txt  RC trees of the {} wires", process), comments);
     out += fmt::format("kit {}\n", process);
     for (const Tree& tree : trees) {
+        // Tree, names and end pins
         check_tree(tree);
         std::string owner = fmt::format("tree '{}'", tree.name);
         check_name(owner, "name", tree.name);
@@ -243,6 +245,7 @@ std::string trees_text(const std::string& process, const std::vector<std::string
             throw Error(fmt::format("{}: runs from node {} to {}, not from pin {} to pin {}", owner,
                                     tree.nodes.front(), tree.nodes.back(), tree.driver_pin, tree.receiver_pin));
 
+        // One tree block
         out += fmt::format("wire {}\nlayer {}\nlength {}\n", tree.name, tree.layer, number(tree.length));
         out += fmt::format("driver {} {}\nreceiver {} {}\n", tree.driver_cell, tree.driver_pin, tree.receiver_cell,
                            tree.receiver_pin);
@@ -273,10 +276,11 @@ std::vector<Tree> read_trees(const std::filesystem::path& file, const std::strin
 }
 
 // ----------------------------------------------------------------------
-// pi.txt
+// Pi file, pi.txt
 // ----------------------------------------------------------------------
 
 std::string pi_text(const std::string& process, const std::vector<std::string>& comments, const PiSet& pis) {
+    // Names and receiver load
     check_name("pi.txt", "kit", process);
     check_name("pi.txt", "corner", pis.corner);
     check_name("pi.txt", "receiver cell", pis.receiver_cell);
@@ -287,6 +291,7 @@ std::string pi_text(const std::string& process, const std::vector<std::string>& 
     };
     positive("receiver capacitance", pis.receiver_cap);
 
+    // Head and pi lines
     std::string out =
         head(fmt::format("pi.txt  pi models of the {} wires at {}", process, pis.corner), comments);
     out += fmt::format("kit {}\ncorner {}\n", process, pis.corner);
@@ -308,6 +313,7 @@ void write_pis(const std::filesystem::path& file, const std::string& process,
 }
 
 PiSet read_pis(const std::filesystem::path& file, const std::string& process, const std::string& corner) {
+    // Kit, corner and receiver
     Reader in(file, pi_keywords);
     in.kit(process);
     PiSet pis;
@@ -320,6 +326,7 @@ PiSet read_pis(const std::filesystem::path& file, const std::string& process, co
     pis.receiver_pin = receiver.fields[2];
     pis.receiver_cap = in.positive(receiver, 3);
 
+    // One pi line per wire
     std::set<std::string> names;
     while (!in.done()) {
         const Line& line = in.take("pi", 4);

@@ -13,7 +13,7 @@
 namespace ileff::wires {
 
 // ----------------------------------------------------------------------
-// trees.txt
+// Trees file, trees.txt
 // ----------------------------------------------------------------------
 
 // Text of trees.txt for the kit's process (sky130A, ihp-sg13g2). Each
@@ -25,13 +25,13 @@ std::string trees_text(const std::string& process, const std::vector<std::string
 void write_trees(const std::filesystem::path& file, const std::string& process,
                  const std::vector<std::string>& comments, const std::vector<Tree>& trees);
 
-// Trees of a trees.txt written for process, in file order; throws naming the
-// file and line on anything out of the format, a foreign kit, or a tree
-// that check_tree refuses
+// Trees of a trees.txt written for process, in file order. Throws naming the
+// file and line on anything out of the format, a foreign kit, or a tree that
+// check_tree refuses.
 std::vector<Tree> read_trees(const std::filesystem::path& file, const std::string& process);
 
 // ----------------------------------------------------------------------
-// pi.txt
+// Pi file, pi.txt
 // ----------------------------------------------------------------------
 
 struct WirePi {
@@ -43,7 +43,7 @@ struct WirePi {
 struct PiSet {
     std::string corner;
     std::string receiver_cell, receiver_pin;
-    double receiver_cap = 0;  // F, from the corner's written Liberty
+    double receiver_cap = 0;  // F, from written Liberty
     std::vector<WirePi> wires;
 };
 
@@ -52,7 +52,7 @@ std::string pi_text(const std::string& process, const std::vector<std::string>& 
 void write_pis(const std::filesystem::path& file, const std::string& process,
                const std::vector<std::string>& comments, const PiSet& pis);
 
-// Pi models of a pi.txt written for process and corner
+// pi.txt for process and corner
 PiSet read_pis(const std::filesystem::path& file, const std::string& process, const std::string& corner);
 
 }  // namespace ileff::wires

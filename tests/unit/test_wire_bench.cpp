@@ -42,7 +42,7 @@ struct BenchRun {
     std::string report;
 };
 
-// Header of the kit's own models at typ_1p20V_25C
+// Kit models at a temperature
 std::string kit_header(const std::string& temperature) {
     Kit kit = load_kit(source_dir / "kits", "sg13g2");
     std::string text;
@@ -50,9 +50,8 @@ std::string kit_header(const std::string& temperature) {
     return text + ".temp " + temperature + "\n.param vdd=1.2\n";
 }
 
-// The bench as the sign-off starts it at typ_1p20V_25C of ihp-sg13g2. Runs that must stop before
-// ngspice get an empty header. The interpreter is found before the bench starts, so that path can
-// leave ngspice out.
+// Runs the bench as the sign-off starts it at typ_1p20V_25C of ihp-sg13g2. The interpreter is found
+// before the bench starts, so that path can leave ngspice out.
 BenchRun run_bench(const std::string& name, const std::string& arguments, const std::string& header = "",
                    const std::string& path = "") {
     fs::path folder = scratch("wire-bench-" + name);
@@ -63,13 +62,14 @@ BenchRun run_bench(const std::string& name, const std::string& arguments, const 
         "\"$python\" src/wires/playback_bench.py sg13g2 {} > '{}' 2> '{}'",
         source_dir.string(), path.empty() ? "" : "PATH='" + path + "' ", corner, (folder / "header.spice").string(),
         folder.string(), arguments, (folder / "figures.txt").string(), (folder / "errors.txt").string());
+    // Exit code and files
     BenchRun out;
     int status = std::system(command.c_str());
     out.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
     out.errors = read_text(folder / "errors.txt");
     if (fs::exists(folder / "wires_playback.txt")) out.report = read_text(folder / "wires_playback.txt");
 
-    // name = number lines, and nothing else on stdout
+    // Only figure lines on stdout
     std::istringstream lines(read_text(folder / "figures.txt"));
     std::string line;
     std::regex figure(R"((\w+) = (\S+))");
@@ -87,14 +87,14 @@ BenchRun run_results(const std::string& name, const std::string& file, const std
     return run_bench(name, fmt::format("--results '{}' {}", (cases / file).string(), more));
 }
 
-// Case named as worst of a figure in the report, or empty
+// Worst case of a figure
 std::string worst_case(const std::string& report, const std::string& figure) {
     std::smatch match;
     std::regex line(figure + R"( = \S+  worst (\S+ \S+))");
     return std::regex_search(report, match, line) ? std::string(match[1]) : "";
 }
 
-// Table of a timing group of the written Liberty, in library units
+// Written Liberty table, library units
 liberty::Table written_table(const fs::path& file, const std::string& cell, const std::string& pin,
                              const std::string& kind) {
     liberty::Group root = liberty::read_file(file);
@@ -108,6 +108,7 @@ liberty::Table written_table(const fs::path& file, const std::string& cell, cons
         }
     }
     if (!table) throw Error(fmt::format("{}: no single {} of {}/{}", file.string(), kind, cell, pin));
+    // Indices and values
     liberty::Table out;
     out.slew = liberty::parse_list(table->attribute("index_1")->values.at(0), "index_1");
     out.load = liberty::parse_list(table->attribute("index_2")->values.at(0), "index_2");
@@ -120,7 +121,7 @@ liberty::Table written_table(const fs::path& file, const std::string& cell, cons
     return out;
 }
 
-// Total capacitance (F) of one tree in a trees.txt
+// Tree capacitance (F) from trees.txt
 double tree_capacitance(const fs::path& file, const std::string& wire) {
     std::istringstream lines(read_text(file));
     std::string line;
@@ -157,12 +158,12 @@ TEST(WireBench, ResultsGiveBothFiguresAsByHand) {
     ASSERT_EQ(run.exit_code, 0) << run.errors;
     ASSERT_EQ(run.figures.size(), 2u) << run.errors;
 
-    // Delay: 4 ps and 3 ps are judged, the 1.5 ps case (7.5%) is not
+    // The 4 ps and 3 ps delay errors exceed the 2 ps limit, the 1.5 ps one (7.5%) does not.
     double delay = std::max(percent(80, 84), percent(75, 72));
     EXPECT_NEAR(run.figures["pi_delay_error_pct"], delay, 1e-4);
     EXPECT_EQ(worst_case(run.report, "pi_delay_error_pct"), "Metal2_1600_buf_8 rise") << run.report;
 
-    // Slew: 3 ps and 3 ps are judged, the 1 ps case is not
+    // The two 3 ps slew errors exceed the limit, the 1 ps one does not.
     double slew = std::max(percent(50, 47), percent(25, 22));
     EXPECT_NEAR(run.figures["pi_slew_error_pct"], slew, 1e-4);
     EXPECT_EQ(worst_case(run.report, "pi_slew_error_pct"), "Metal2_25_inv_1 rise") << run.report;
@@ -201,16 +202,19 @@ TEST(WireBench, ErrorJustPastTheLimitIsJudged) {
 }
 
 TEST(WireBench, MissingOrGarbledLimitOrResultsFail) {
+    // Garbled results file
     auto garbled = run_results("garbled-results", "bench_results_garbled.txt");
     EXPECT_NE(garbled.exit_code, 0);
     EXPECT_TRUE(garbled.figures.empty());
     EXPECT_NE(garbled.errors.find("bench_results_garbled.txt:4: garbled number '8.4x-11'"), std::string::npos)
         << garbled.errors;
 
+    // Absent results file
     auto absent = run_results("absent-results", "bench_nothing.txt");
     EXPECT_NE(absent.exit_code, 0);
     EXPECT_NE(absent.errors.find("bench_nothing.txt: results file not found"), std::string::npos) << absent.errors;
 
+    // Garbled or missing limit
     for (const std::string name : {"garbled", "missing"}) {
         std::string file = "bench_limits_" + name + ".toml";
         auto run = run_results("limits-" + name, "bench_results.txt",
@@ -251,7 +255,7 @@ TEST(WireBench, FaultyInputFailsNamingTheFile) {
         EXPECT_NE(run.errors.find("playback_bench: error: "), std::string::npos) << run.errors;
     }
 
-    // The sign-off judges every wire of the kit
+    // Without --partial every wire counts
     auto partial = run_bench("no-partial", fmt::format("--wires '{}'", (cases / "bench_few").string()));
     EXPECT_NE(partial.exit_code, 0);
     EXPECT_NE(partial.errors.find("trees.txt: no tree of Metal2_100_inv_1, so 12 of the kit's 16 wires"),
@@ -282,7 +286,7 @@ struct CheckRun {
     std::string errors;
 };
 
-// One command of bench_checks.py, which calls the bench's own checks
+// One bench_checks.py command
 CheckRun run_checks(const fs::path& folder, const std::string& arguments) {
     std::string command =
         fmt::format("cd '{}' && python3 tests/cases/wires/bench_checks.py {} > '{}' 2> '{}'", source_dir.string(),
@@ -308,14 +312,14 @@ std::string playback_log(int analyses, const std::string& late, const std::strin
     return text;
 }
 
-// The bench's judgement of one log of a deck with Metal2_25_inv_1
+// Judged log of Metal2_25_inv_1
 CheckRun judge(const std::string& name, const std::string& log) {
     fs::path folder = scratch("wire-log-" + name);
     std::ofstream(folder / "wire_playback.log") << log;
     return run_checks(folder, fmt::format("log '{}' Metal2_25_inv_1", (folder / "wire_playback.log").string()));
 }
 
-// Step count of a written deck's first pass
+// First-pass step count
 double deck_steps(const fs::path& deck) {
     std::string text = read_text(deck);
     std::smatch stop, step;
@@ -328,7 +332,7 @@ double deck_steps(const fs::path& deck) {
 }  // namespace
 
 TEST(WireBench, InitialLevelJustInsideTheRailBandPasses) {
-    // 4.99% of 1.2 V from the rail on either side, for the tree and for the pi
+    // Just inside, 4.99% of vdd
     struct Levels {
         std::string edge, tree, pi;
     };
@@ -345,7 +349,7 @@ TEST(WireBench, InitialLevelJustInsideTheRailBandPasses) {
 }
 
 TEST(WireBench, InitialLevelJustPastTheRailBandFails) {
-    // 5.01% of 1.2 V from the rail, one level at a time
+    // 5.01% of vdd, singly
     struct Levels {
         std::string edge, tree, pi, past, rail;
     };
@@ -365,11 +369,12 @@ TEST(WireBench, InitialLevelJustPastTheRailBandFails) {
 }
 
 TEST(WireBench, FourPassesPassAndMoreFail) {
+    // Four analyses pass
     auto four = judge("four", playback_log(4, "0", "0", "0", "rise"));
     EXPECT_EQ(four.exit_code, 0) << four.output << four.errors;
     EXPECT_NE(four.output.find("case Metal2_25_inv_1 rise "), std::string::npos) << four.output;
 
-    // A fifth analysis, none, and outputs still moving after the last pass
+    // Fifth analysis, none, still moving
     auto five = judge("five", playback_log(5, "0", "0", "0", "rise"));
     EXPECT_NE(five.exit_code, 0);
     EXPECT_EQ(five.output, "fault 5 analyses, not 1 to 4\n");
@@ -382,14 +387,17 @@ TEST(WireBench, FourPassesPassAndMoreFail) {
 }
 
 TEST(WireBench, GarbledOrMissingLogLinesFail) {
+    // Garbled start line
     auto garbled = judge("garbled", playback_log(1, "0", "0.0x1", "0", "rise"));
     EXPECT_NE(garbled.exit_code, 0);
     EXPECT_EQ(garbled.output, "fault line 5: ileff: start 0 0.0x1 0\nfault no initial levels of case 0\n");
 
+    // No case line
     auto no_case = judge("no-case", playback_log(1, "0", "0", "0", ""));
     EXPECT_NE(no_case.exit_code, 0);
     EXPECT_EQ(no_case.output, "fault no measured values of case 0\n");
 
+    // No settle line
     auto no_settle = judge("no-settle", playback_log(1, "", "0", "0", "rise"));
     EXPECT_NE(no_settle.exit_code, 0);
     EXPECT_EQ(no_settle.output, "fault 0 settle lines, not one with two numbers\n");
@@ -433,7 +441,7 @@ TEST(WireBench, TreeJustInsideTheStepLimitReachesTheRun) {
     EXPECT_NE(run.errors.find("cannot start ngspice"), std::string::npos) << run.errors;
     EXPECT_EQ(run.errors.find("steps"), std::string::npos) << run.errors;
 
-    // Both decks as written, with their passes
+    // Both written decks
     for (const std::string edge : {"rise", "fall"}) {
         fs::path deck = scratch_root() / "wire-bench-steps-inside" / ("playback_sg13g2_inv_1_input_" + edge) /
                         "wire_playback.sp";
@@ -472,8 +480,8 @@ TEST(WireBench, RowAtInterpolatesAndExtrapolatesTheFirstRow) {
         {"0.001", 0.010},    // grid points
         {"0.004", 0.021},
         {"0.008", 0.041},
-        {"0.0005", 0.0085},  // below the grid, along the first interval
-        {"0.01", 0.051},     // above the grid, along the last interval
+        {"0.0005", 0.0085},  // below grid, first interval
+        {"0.01", 0.051},     // above grid, last interval
     };
     std::string loads;
     for (const auto& point : points) loads += " " + point.first;
@@ -481,6 +489,7 @@ TEST(WireBench, RowAtInterpolatesAndExtrapolatesTheFirstRow) {
                           fmt::format("row '{}' table_cell{}", (cases / "bench_table.lib").string(), loads));
     ASSERT_EQ(run.exit_code, 0) << run.errors;
 
+    // Printed rows against points
     std::map<std::string, double> found;
     std::regex line(R"(row (\S+) (\S+))");
     std::istringstream lines(run.output);
@@ -539,9 +548,9 @@ TEST(WireBench, Sg13g2PlaybackPassesAndExchangedPiFails) {
     }
     EXPECT_EQ(rows, 8) << clean.report;
 
-    // Second simulation: on the 25 um wire the tree is nearly a lumped load, so the driver-pin
-    // delay and slew must lie near the written inv_1 tables at the smallest slew and the total
-    // capacitance. This catches a swapped edge, threshold or unit in the bench's own measures.
+    // On the 25 um wire the tree is nearly a lumped load, so the driver-pin delay and slew must lie
+    // near the written inv_1 tables at the smallest slew and the total capacitance. This catches a
+    // swapped edge, threshold or unit in the bench's own measures.
     fs::path liberty = source_dir / "models/sg13g2" / corner / ("ileff_sg13g2_stdcell_" + corner + ".lib");
     double load = (tree_capacitance(cases / "bench_few/trees.txt", "Metal2_25_inv_1") + 3.74918e-15) / 1e-12;
     std::regex short_row(
@@ -561,7 +570,7 @@ TEST(WireBench, Sg13g2PlaybackPassesAndExchangedPiFails) {
     }
     EXPECT_EQ(edges, 2) << clean.report;
 
-    // C_near and C_far exchanged, the planted fault of the sign-off
+    // C_near and C_far exchanged
     auto exchanged =
         run_bench("exchanged", fmt::format("--partial --wires '{}'", (cases / "bench_exchanged").string()), header);
     ASSERT_EQ(exchanged.exit_code, 0) << exchanged.errors;
@@ -584,7 +593,7 @@ TEST(WireBench, FailedRunFails) {
     EXPECT_NE(missing.errors.find("ngspice run failed"), std::string::npos) << missing.errors;
     EXPECT_NE(missing.errors.find("/nonexistent/models.lib"), std::string::npos) << missing.errors;
 
-    // A header at another temperature than the corner's
+    // Header at another temperature
     auto hot = run_bench("hot-header", wires, kit_header("30"));
     EXPECT_NE(hot.exit_code, 0);
     EXPECT_TRUE(hot.figures.empty());

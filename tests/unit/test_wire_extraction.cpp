@@ -49,10 +49,10 @@ fs::path wire(const std::string& name) {
 }
 
 // ----------------------------------------------------------------------
-// The files read again here, apart from the reader
+// Independent readings of the files
 // ----------------------------------------------------------------------
 
-// Resistors of the file that touch a label wire_0 to wire_16, by their two names
+// Resistors touching a label
 std::multimap<std::pair<std::string, std::string>, double> label_resistors(const fs::path& file) {
     std::multimap<std::pair<std::string, std::string>, double> out;
     std::regex line(R"re(^resist "([^"]+)" "([^"]+)" (\S+)$)re");
@@ -68,7 +68,7 @@ std::multimap<std::pair<std::string, std::string>, double> label_resistors(const
     return out;
 }
 
-// The one resistor between two names in either order, or NaN when not exactly one
+// Sole resistor, else NaN
 double between(const std::multimap<std::pair<std::string, std::string>, double>& resistors, const std::string& a,
                const std::string& b) {
     std::vector<double> found;
@@ -77,7 +77,7 @@ double between(const std::multimap<std::pair<std::string, std::string>, double>&
     return found.size() == 1 ? found.front() : std::nan("");
 }
 
-// Node capacitance of the wire-only .ext times its cscale, in F
+// Wire-only node capacitance, F
 double node_capacitance(const fs::path& file) {
     std::string text = ileff::test::read_text(file);
     std::smatch scale, node;
@@ -94,7 +94,7 @@ int index_of(const Tree& tree, const std::string& node) {
     return -1;
 }
 
-// Resistance of the tree's resistor between two named nodes, or NaN when absent
+// Tree resistor by node names
 double tree_resistor(const Tree& tree, const std::string& a, const std::string& b) {
     int from = index_of(tree, a), to = index_of(tree, b);
     for (const Resistor& resistor : tree.resistors)
@@ -115,21 +115,21 @@ TEST_P(WireSample, TreeMatchesFiles) {
     Tree tree = read_extraction(facts(layer), flat(name), wire(name));
     auto resistors = label_resistors(flat(name));
 
-    // Facts
+    // Wire facts
     EXPECT_EQ(tree.name, name);
     EXPECT_EQ(tree.layer, layer);
     EXPECT_DOUBLE_EQ(tree.length, 100e-6);
     EXPECT_EQ(tree.driver_pin, "Y");
     EXPECT_EQ(tree.receiver_pin, "A");
 
-    // Pins, labels, and one-resistor via stacks in the samples
+    // Pins, labels, one-resistor stacks
     ASSERT_EQ(tree.nodes.size(), static_cast<std::size_t>(pieces + 3));
     ASSERT_EQ(tree.resistors.size(), static_cast<std::size_t>(pieces + 2));
     EXPECT_EQ(tree.nodes.front(), "Y");
     EXPECT_EQ(tree.nodes.back(), "A");
     for (int label = 0; label <= pieces; ++label) EXPECT_EQ(tree.nodes[label + 1], fmt::format("wire_{}", label));
 
-    // Pieces as the file gives them
+    // Pieces as in the file
     for (int piece = 0; piece < pieces; ++piece) {
         std::string from = fmt::format("wire_{}", piece), to = fmt::format("wire_{}", piece + 1);
         double expected = between(resistors, from, to);
@@ -137,12 +137,12 @@ TEST_P(WireSample, TreeMatchesFiles) {
         EXPECT_DOUBLE_EQ(tree_resistor(tree, from, to), expected) << name << " piece " << piece;
     }
 
-    // Path resistance, the sum of the pieces and both stacks
+    // Path resistance, pieces plus stacks
     double sum = 0;
     for (const auto& item : resistors) sum += item.second;
     EXPECT_NEAR(path_resistance(tree), sum, 1e-9 * sum) << name;
 
-    // Wire capacitance from the wire-only extraction, spread by length
+    // Wire capacitance spread by length
     double total = node_capacitance(wire(name));
     EXPECT_NEAR(tree.wire_cap(), total, 1e-12 * total) << name;
     EXPECT_EQ(tree.caps.front(), 0);
@@ -171,8 +171,8 @@ TEST(WireExtraction, Met1Values) {
 }
 
 TEST(WireExtraction, UnequalPieces) {
-    // wire_8 moved 1250 units toward wire_7: pieces 7 and 8 are 250 and 2250
-    // units of 20000, against 1250 for the others
+    // wire_8 is moved 1250 units toward wire_7, so pieces 7 and 8 are 250 and
+    // 2250 units of 20000 against 1250 for the others.
     Tree tree = read_extraction(facts("met1"), cases / "case_unequal_flat.res.ext", wire("met1_100_inv_1"));
     double total = 8593.44e-18;
     auto share = [&](double units) { return total * units / 20000 / 2; };
@@ -261,13 +261,13 @@ TEST(WireExtraction, BranchOffInnerLabel) {
 }
 
 TEST(WireExtraction, PieceCountOfFacts) {
-    // 15 pieces: the file's wire_16 lies beyond them
+    // Fewer pieces, wire_16 beyond
     WireFacts fewer = facts("met1");
     fewer.pieces = 15;
     expect_error([&] { read_extraction(fewer, flat("met1_100_inv_1"), wire("met1_100_inv_1")); },
                  {flat("met1_100_inv_1").string(), "wire_16"});
 
-    // 17 pieces: wire_17 is missing
+    // More pieces, wire_17 missing
     WireFacts more = facts("met1");
     more.pieces = 17;
     expect_error([&] { read_extraction(more, flat("met1_100_inv_1"), wire("met1_100_inv_1")); },

@@ -24,7 +24,7 @@ const std::filesystem::path garbled_lef =
 using test::expect_error;
 
 constexpr double um = 1e-6;
-constexpr double near = 1e-12;  // m
+constexpr double near = 1e-12;  // tolerance in m
 constexpr double mcon = 0.17e-6;
 
 Kit kit_of(const std::string& name) {
@@ -33,7 +33,7 @@ Kit kit_of(const std::string& name) {
     return load_kit(kits_folder, name);
 }
 
-// Bottom via of the kit's first wire layer
+// First layer's bottom via
 double via_size(const Kit& kit) {
     return kit.wires.via(kit.wires.layers.front().vias.front()).size;
 }
@@ -54,11 +54,13 @@ ViaPoints case_points(const std::string& driver, const std::string& receiver) {
 
 TEST(WireLef, Sky130ViaPoints) {
     Kit kit = kit_of("sky130");
+    // inv_1 driver
     ViaPoints inverter = kit_points(kit, "inv_1", "Y");
     EXPECT_NEAR(inverter.y, 1.195 * um, near);
     EXPECT_NEAR(inverter.receiver_x, 0.485 * um, near);
     EXPECT_NEAR(inverter.driver_x, 0.935 * um, near);
 
+    // buf_8 driver
     ViaPoints buffer = kit_points(kit, "buf_8", "X");
     EXPECT_NEAR(buffer.y, 1.195 * um, near);
     EXPECT_NEAR(buffer.driver_x, 4.4175 * um, near);
@@ -66,12 +68,13 @@ TEST(WireLef, Sky130ViaPoints) {
 
 TEST(WireLef, Sg13g2ViaPoints) {
     Kit kit = kit_of("sg13g2");
+    // inv_1 driver
     ViaPoints inverter = kit_points(kit, "inv_1", "Y");
     EXPECT_NEAR(inverter.y, 1.685 * um, near);
     EXPECT_NEAR(inverter.receiver_x, 0.4675 * um, near);
     EXPECT_NEAR(inverter.driver_x, 0.97 * um, near);
 
-    // Two X rects hold the via; the one at 5.26..5.95 lies further right
+    // Of the two X rects that hold the via, the one at 5.26..5.95 lies further right.
     ViaPoints buffer = kit_points(kit, "buf_8", "X");
     EXPECT_NEAR(buffer.driver_x, 5.605 * um, near);
 }

@@ -46,7 +46,7 @@ Tree branch_tree() {
                      {{0, 1, 100}, {1, 2, 200}, {1, 3, 300}});
 }
 
-// Uniform line of equal pieces, each piece's capacitance half to either end
+// Uniform line of equal pieces
 Tree uniform_line(int pieces, double resistance, double capacitance) {
     Tree tree;
     tree.name = "uniform";
@@ -64,10 +64,11 @@ Tree uniform_line(int pieces, double resistance, double capacitance) {
 }
 
 // ----------------------------------------------------------------------
-// Moments
+// Admittance moments
 // ----------------------------------------------------------------------
 
 TEST(WireMoments, SingleResistorAndCapacitor) {
+    // One RC by hand
     double r = 250, c = 7 * femto;
     Tree tree = make_tree("single", {"Y", "A"}, {0, c}, {{0, 1, r}});
     Moments moments = admittance_moments(tree, 0);
@@ -75,7 +76,7 @@ TEST(WireMoments, SingleResistorAndCapacitor) {
     expect_relative(moments.y2, -r * c * c, 1e-12, "y2");
     expect_relative(moments.y3, r * r * c * c * c, 1e-12, "y3");
 
-    // Nothing at the driver pin, so C_near is zero
+    // With nothing at the driver pin, C_near is zero and refused.
     expect_error([&] { pi_model(moments, "single_wire"); }, {"single_wire", "C_near"});
 }
 
@@ -94,11 +95,12 @@ TEST(WireMoments, BranchAgainstHand) {
     expect_relative(moments.y2, -7100e-30, 1e-12, "y2");
     expect_relative(moments.y3, 9110000e-45, 1e-12, "y3");
 
-    // Path to the receiver skips the branch
+    // Receiver path skips the branch
     EXPECT_NEAR(path_resistance(branch_tree()), 400, 1e-9);
 }
 
 TEST(WireMoments, ReceiverLoad) {
+    // Load adds to y1
     double load = 4 * femto;
     Tree tree = branch_tree();
     Moments bare = admittance_moments(tree, 0);
@@ -106,12 +108,12 @@ TEST(WireMoments, ReceiverLoad) {
     EXPECT_NEAR(loaded.y1 - bare.y1, load, 1e-12 * loaded.y1);
     EXPECT_NEAR(tree.wire_cap(), bare.y1, 1e-12 * bare.y1);
 
-    // The load sits behind the wire, so it goes to C_far
+    // A load behind the wire goes to C_far.
     Pi before = pi_model(bare, "branch");
     Pi after = pi_model(loaded, "branch");
     EXPECT_GT(after.c_far, before.c_far + 0.5 * load);
 
-    // By hand on a pi: the load adds to C2 alone
+    // Load adds to C2 alone
     Tree pi_tree = make_tree("pi", {"Y", "A"}, {3 * femto, 7 * femto}, {{0, 1, 250}});
     Pi loaded_pi = pi_model(admittance_moments(pi_tree, load), "pi");
     expect_relative(loaded_pi.c_near, 3 * femto, 1e-9, "C1");
@@ -145,17 +147,17 @@ TEST(WirePi, UniformLine) {
 }
 
 TEST(WirePi, RefusedMoments) {
-    // y2 positive gives a negative R
+    // Positive y2, negative R
     expect_error([] { pi_model({6.5e-15, 7100e-30, 9110000e-45}, "met1_25_inv_1"); }, {"met1_25_inv_1", "R"});
 
-    // y3 zero gives an infinite C_far
+    // Zero y3, infinite C_far
     expect_error([] { pi_model({6.5e-15, -7100e-30, 0}, "met1_25_inv_1"); }, {"met1_25_inv_1"});
 
-    // C_far above y1 gives a negative C_near
+    // C_far above y1, negative C_near
     expect_error([] { pi_model({1e-15, -7100e-30, 9110000e-45}, "met1_25_inv_1"); },
                  {"met1_25_inv_1", "C_near"});
 
-    // NaN
+    // NaN moment
     expect_error([] { pi_model({std::nan(""), -7100e-30, 9110000e-45}, "met1_25_inv_1"); }, {"met1_25_inv_1"});
 }
 
@@ -245,7 +247,7 @@ TEST(WireTreeCheck, OtherRefusals) {
     tree.resistors[1].to = 4;
     expect_error([&] { check_tree(tree); }, {"branch", "outside"});
 
-    // Names twice, and a single node
+    // Repeated name, single node
     tree = branch_tree();
     tree.nodes[2] = "a";
     expect_error([&] { check_tree(tree); }, {"branch", "'a'"});

@@ -37,22 +37,23 @@ const fs::path source_dir = ILEFF_SOURCE_DIR;
 const fs::path cases = source_dir / "tests/cases/wires";
 
 // ======================================================================
-// Trees
+// Test trees
 // ======================================================================
 
 // Straight wire in equal pieces with a via stack at each end. Node 0 is the
-// driver pin, node 1 the wire start, pieces + 1 the wire end and the last
-// node the receiver pin; each piece puts half its capacitance on each end.
+// driver pin, node 1 the wire start, node pieces + 1 the wire end and the
+// last node the receiver pin.
 struct Line {
     std::string name, layer;
     double length_um = 100;
     double ohm_per_um = 0.893, af_per_um = 84.8, stack_ohm = 9.3;
-    double pin_node_cap = 0;  // F on each pin node, for the vias
+    double pin_node_cap = 0;  // F on each pin node
     int pieces = 16;
     std::string cell = "sky130_fd_sc_hd__inv_1";
 };
 
 Tree line_tree(const Line& line) {
+    // Tree facts
     Tree tree;
     tree.name = line.name;
     tree.layer = line.layer;
@@ -62,12 +63,14 @@ Tree line_tree(const Line& line) {
     tree.receiver_cell = line.cell;
     tree.receiver_pin = "A";
 
+    // Nodes and pin capacitances
     int count = line.pieces + 3;
     for (int node = 0; node < count; ++node) tree.nodes.push_back(fmt::format("n{}", node));
     tree.caps.assign(count, 0.0);
     tree.caps.front() = line.pin_node_cap;
     tree.caps.back() = line.pin_node_cap;
 
+    // Stacks and pieces
     double piece_um = line.length_um / line.pieces;
     tree.resistors.push_back({0, 1, line.stack_ohm});
     for (int piece = 0; piece < line.pieces; ++piece) {
@@ -90,7 +93,7 @@ SpefNet net_of(const Tree& tree, const std::string& driver, const std::string& r
     return net;
 }
 
-// Three nodes, both orders of the resistor ends
+// Three nodes, mixed resistor ends
 Tree small_tree() {
     Tree tree;
     tree.name = "met1_25_inv_1";
@@ -120,7 +123,7 @@ SpefDesign small_design() {
 }
 
 // ======================================================================
-// Kits
+// Kit cases
 // ======================================================================
 
 struct KitCase {
@@ -157,7 +160,7 @@ SpefDesign kit_design(const KitCase& kit) {
     return design;
 }
 
-// Receiver pin capacitance of the written Liberty, in its own units
+// Pin capacitance, Liberty units
 struct PinCap {
     double nominal = 0, rise = 0, fall = 0;
     double unit = 0;  // F per Liberty unit
@@ -181,10 +184,10 @@ PinCap pin_cap(const fs::path& file, const std::string& cell, const std::string&
 }
 
 // ======================================================================
-// OpenSTA
+// OpenSTA runs
 // ======================================================================
 
-// Printed value "low-high", or one value when both round alike
+// Printed range or value
 struct Range {
     double low = std::nan(""), high = std::nan("");
 };
@@ -207,8 +210,10 @@ bool on_path(const std::string& program) {
     return std::system(fmt::format("command -v {} > /dev/null 2>&1", program).c_str()) == 0;
 }
 
-// report_net -digits 6 as OpenSTA 3.1 prints it; every other line is a fault
+// Lines of report_net -digits 6 as OpenSTA 3.1 prints them. Every other line
+// is a fault.
 void parse_reports(StaRun& run) {
+    // Report line patterns
     const std::string number = R"((\d+\.\d{6}))";
     const std::string range = number + "(?:-" + number + ")?";
     const std::regex net_line(R"(Net (\S+))");
@@ -218,6 +223,7 @@ void parse_reports(StaRun& run) {
     const std::regex load_line(R"( (\S+) input \((\S+)\) )" + range);
     const std::regex trouble(R"(warning|error)", std::regex::icase);
 
+    // Range from a match
     auto to_range = [](const std::smatch& match, int first) {
         Range value;
         value.low = std::stod(match[first]);
@@ -225,6 +231,7 @@ void parse_reports(StaRun& run) {
         return value;
     };
 
+    // Line by line
     std::istringstream lines(run.log);
     std::string line;
     NetReport* net = nullptr;
@@ -265,7 +272,7 @@ void parse_reports(StaRun& run) {
     }
 }
 
-// Liberty, Verilog and SPEF read into OpenSTA, then report_net of each net
+// OpenSTA read and report_net
 StaRun run_sta(const fs::path& folder, const fs::path& liberty, const std::string& top,
                const std::vector<std::string>& nets) {
     StaRun run;
@@ -274,11 +281,13 @@ StaRun run_sta(const fs::path& folder, const fs::path& liberty, const std::strin
         return run;
     }
 
+    // Read script
     std::string script = fmt::format("read_liberty {{{}}}\nread_verilog design.v\nlink_design {}\nread_spef design.spef\n",
                                      liberty.string(), top);
     for (const std::string& net : nets) script += fmt::format("report_net -digits 6 {}\n", net);
     std::ofstream(folder / "read.tcl") << script;
 
+    // Batch run
     std::string command =
         fmt::format("cd '{}' && sta -no_init -no_splash -exit read.tcl < /dev/null > sta.log 2>&1", folder.string());
     int status = std::system(command.c_str());
@@ -290,8 +299,8 @@ StaRun run_sta(const fs::path& folder, const fs::path& liberty, const std::strin
     return run;
 }
 
-// A fault holding the piece, so a run that failed for another reason
-// (no sta on PATH) does not pass for it
+// The fault must hold the piece, to avoid passing a run that failed for
+// another reason (no sta on PATH).
 void expect_fault(const StaRun& run, const std::string& piece) {
     bool found = false;
     for (const std::string& fault : run.faults) found = found || fault.find(piece) != std::string::npos;
@@ -314,8 +323,8 @@ void expect_printed(const Range& printed, double low, double high, const std::st
     expect_printed(printed.high, high, what + " (high end)");
 }
 
-// Whole report of one net: wire capacitance of the tree plus the receiver pin
-// once, one driver and one load
+// A net must show the tree's capacitance and the receiver pin once, with one
+// driver and one load.
 void expect_report(const StaRun& run, const SpefNet& net, const PinCap& pin, double extra_wire_cap) {
     auto found = run.nets.find(net.name);
     ASSERT_NE(found, run.nets.end()) << "no report of " << net.name << "\n" << run.log;
@@ -323,6 +332,7 @@ void expect_report(const StaRun& run, const SpefNet& net, const PinCap& pin, dou
     double least = std::min(pin.rise, pin.fall), most = std::max(pin.rise, pin.fall);
     double wire = net.tree.wire_cap() / pin.unit + extra_wire_cap;
 
+    // Capacitance lines
     ASSERT_FALSE(std::isnan(report.pin.low)) << net.name << ": no pin capacitance line\n" << run.log;
     ASSERT_FALSE(std::isnan(report.wire.low)) << net.name << ": no wire capacitance line\n" << run.log;
     ASSERT_FALSE(std::isnan(report.total.low)) << net.name << ": no total capacitance line\n" << run.log;
@@ -330,6 +340,7 @@ void expect_report(const StaRun& run, const SpefNet& net, const PinCap& pin, dou
     expect_printed(report.wire, wire, wire, net.name + " wire capacitance");
     expect_printed(report.total, wire + least, wire + most, net.name + " total capacitance");
 
+    // Driver and load pins
     EXPECT_EQ(report.drivers, 1) << net.name;
     EXPECT_EQ(report.loads, 1) << net.name;
     EXPECT_EQ(report.pins, 2) << net.name;
@@ -490,12 +501,14 @@ TEST_P(WireSpefSta, ReadBackHoldsWireAndPinOnce) {
     ASSERT_NO_THROW(pin = pin_cap(kit.liberty, kit.cell, "A"));
     ASSERT_GT(pin.unit, 0);
 
+    // Write and read back
     SpefDesign design = kit_design(kit);
     fs::path folder = scratch("wire-spef-" + kit.name);
     write_design(folder, design, write_spef(design));
     std::vector<std::string> names;
     for (const SpefNet& net : design.nets) names.push_back(net.name);
 
+    // One report per net
     StaRun run = run_sta(folder, kit.liberty, design.name, names);
     for (const std::string& fault : run.faults) ADD_FAILURE() << fault << "\n" << run.log;
     ASSERT_EQ(run.nets.size(), design.nets.size()) << run.log;
@@ -513,15 +526,18 @@ TEST_P(WireSpefSta, PinCapInSpefIsCountedTwice) {
     const SpefNet& doubled = design.nets.back();
     ASSERT_GT(doubled.tree.caps.back(), 0) << "the receiver node needs a *CAP line to change";
 
+    // SPEF as written
     fs::path right = scratch("wire-spef-right-" + kit.name);
     write_design(right, design, write_spef(design));
     StaRun first = run_sta(right, kit.liberty, design.name, names);
 
+    // Pin added at receiver node
     fs::path wrong = scratch("wire-spef-pin-cap-" + kit.name);
     double pin_ff = pin.nominal * pin.unit * 1e15;
     write_design(wrong, design, add_pin_cap(write_spef(design), doubled, pin_ff));
     StaRun second = run_sta(wrong, kit.liberty, design.name, names);
 
+    // Both runs clean
     for (const std::string& fault : first.faults) ADD_FAILURE() << fault << "\n" << first.log;
     for (const std::string& fault : second.faults) ADD_FAILURE() << fault << "\n" << second.log;
     ASSERT_TRUE(first.nets.count(doubled.name) && second.nets.count(doubled.name));
@@ -578,12 +594,14 @@ TEST(WireSpefReadBack, UnknownNetFails) {
 }
 
 TEST(WireSpefReadBack, ReportParserRefusesStrayLine) {
+    // Stray line
     StaRun run;
     run.log = "Net a\n Wire capacitance: 0.001000\n Pin capacitance 0.002\n";
     parse_reports(run);
     ASSERT_EQ(run.faults.size(), 1u);
     EXPECT_NE(run.faults.front().find("Pin capacitance 0.002"), std::string::npos);
 
+    // OpenSTA warning
     StaRun warned;
     warned.log = "Warning: design.spef line 20, pin rcv0:A not found.\nNet a\n";
     parse_reports(warned);
@@ -596,9 +614,9 @@ TEST(WireSpefReadBack, ReportParserRefusesStrayLine) {
 // Output of the wire step
 // ======================================================================
 
-// The SPEF and Verilog that ileff wires writes for a corner, read back with
-// the committed Liberty: each inv_1 net holds its tree's capacitance and the
-// receiver pin once
+// The SPEF and Verilog that ileff wires writes for a corner are read back with
+// the committed Liberty, and each inv_1 net holds its tree's capacitance and
+// the receiver pin once.
 TEST(WireSpefStep, Sky130StepOutputReadsBack) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be read";
     const std::string corner = "tt_025C_1v80";
@@ -609,7 +627,7 @@ TEST(WireSpefStep, Sky130StepOutputReadsBack) {
     int status = std::system(command.c_str());
     ASSERT_EQ(WEXITSTATUS(status), 0) << read_text(folder / "wires.log");
 
-    // Trees of the inv_1 nets, and the files as OpenSTA reads them
+    // inv_1 trees and copied files
     auto trees = ileff::wires::read_trees(folder / "out" / "trees.txt", "sky130A");
     fs::copy_file(folder / "out" / corner / "wires.v", folder / "design.v");
     fs::copy_file(folder / "out" / corner / "wires.spef", folder / "design.spef");
@@ -623,6 +641,7 @@ TEST(WireSpefStep, Sky130StepOutputReadsBack) {
     }
     ASSERT_EQ(nets.size(), 8u);
 
+    // Reports of every net
     StaRun run = run_sta(folder, liberty, "wires_" + corner, names);
     EXPECT_TRUE(run.faults.empty()) << run.faults.front() << "\n" << run.log;
     PinCap pin = pin_cap(liberty, "sky130_fd_sc_hd__inv_1", "A");

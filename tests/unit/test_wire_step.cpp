@@ -36,14 +36,14 @@ Kit kit_named(const std::string& name) {
     return load_kit(source_dir / "kits", name);
 }
 
-// Plan of a layer, length and driver
+// Plan by layer, length, driver
 WirePlan plan_of(const Kit& kit, const std::string& layer, double length, const std::string& driver) {
     for (const auto& plan : plan_wires(kit))
         if (plan.facts.layer == layer && plan.facts.length == length && plan.driver == driver) return plan;
     throw Error(fmt::format("no plan {} {} {}", layer, length, driver));
 }
 
-// Receiver load of the kit's first corner, from the committed Liberty
+// First corner's committed receiver load
 double receiver_load(const Kit& kit, const WirePlan& plan) {
     fs::path liberty = written_liberty(source_dir / "models" / kit.name, kit.corners.front());
     return pin_capacitance(liberty, plan.facts.receiver_cell, plan.facts.receiver_pin);
@@ -93,7 +93,7 @@ TEST(MagicLog, SnapPicksTheNearestGridPoint) {
 // ----------------------------------------------------------------------
 
 // The tech file is read here apart from the step, so a wrong layer or unit
-// in the step's own reading shows as a miss
+// in the step's own reading shows as a miss.
 TEST(WireStep, LongestWiresAgreeWithTheTechFile) {
     for (const std::string name : {"sky130", "sg13g2"}) {
         Kit kit = kit_named(name);
@@ -103,7 +103,7 @@ TEST(WireStep, LongestWiresAgreeWithTheTechFile) {
             WirePlan plan = plan_of(kit, layer_name, longest, kit.wires.receiver);
             WireResult wire = extract_wire(kit, plan, script, scratch("hand-" + plan.layout.name));
 
-            // Sheet, contact and substrate values of the layer, by hand
+            // Hand values of the layer
             const WireLayer& layer = plan.layout.layer;
             double stacks = 0;
             for (const auto& via : layer.vias) stacks += 2 * tech.contact_resistance(via);
@@ -111,6 +111,7 @@ TEST(WireStep, LongestWiresAgreeWithTheTechFile) {
             double capacitance =
                 (tech.area_cap(layer.magic) * layer.width + 2 * tech.perimeter_cap(layer.magic)) * longest;
 
+            // Clean DRC, within hand_bound
             EXPECT_EQ(wire.drc_count, 0) << plan.layout.name;
             EXPECT_LE(std::fabs(relative(wire.resistance, resistance)), hand_bound)
                 << plan.layout.name << ": " << wire.resistance << " ohm against " << resistance;
@@ -129,6 +130,7 @@ TEST(WireStep, SixteenPiecesGiveThePiOfOneHundredTwentyEight) {
         fine.layout.pieces = fine.facts.pieces = 128;
         ASSERT_EQ(plan.layout.pieces, 16);
 
+        // 16 and 128 pieces
         double load = receiver_load(kit, plan);
         Pi coarse = pi_model(admittance_moments(extract_wire(kit, plan, script, scratch("cut16-" + name)).tree, load),
                              plan.layout.name);
@@ -136,6 +138,7 @@ TEST(WireStep, SixteenPiecesGiveThePiOfOneHundredTwentyEight) {
         EXPECT_EQ(fine_wire.tree.nodes.size(), 131u);
         Pi reference = pi_model(admittance_moments(fine_wire.tree, load), fine.layout.name);
 
+        // Within 1% of 128
         EXPECT_LE(std::fabs(relative(coarse.c_near, reference.c_near)), 0.01) << name;
         EXPECT_LE(std::fabs(relative(coarse.r, reference.r)), 0.01) << name;
         EXPECT_LE(std::fabs(relative(coarse.c_far, reference.c_far)), 0.01) << name;
@@ -180,8 +183,7 @@ TEST(WireStep, PinCapacitanceMissingOrGarbledFails) {
 
 namespace {
 
-// A wire whose stacks, pieces and capacitance miss the hand values by the
-// given fractions
+// Wire missing hand by fractions
 WireResult hand_case(const std::string& name, double length, double stack, double pieces, double capacitance) {
     WireResult wire;
     wire.tree.name = name;
@@ -217,8 +219,8 @@ TEST(HandGate, JustPastEachBoundFails) {
     }
 }
 
-// Per length only the longest wire is judged, in whichever order the wires come;
-// a stack is judged on every wire
+// Per length only the longest wire is judged, in whichever order the wires come,
+// while a stack is judged on every wire.
 TEST(HandGate, LongestWireIsJudgedInEitherOrder) {
     WireResult short_miss = hand_case("short", 25e-6, 0, 0.1, 0.1);
     WireResult long_miss = hand_case("long", 1600e-6, 0, 0.03, 0);
@@ -233,7 +235,7 @@ TEST(HandGate, LongestWireIsJudgedInEitherOrder) {
 }
 
 // ----------------------------------------------------------------------
-// Program
+// ileff wires program
 // ----------------------------------------------------------------------
 
 TEST(WireProgram, UnknownKitFails) {

@@ -64,6 +64,7 @@ TEST(WireTech, Sky130Layers) {
     EXPECT_EQ(extract.variant, "()");
     EXPECT_DOUBLE_EQ(extract.lambda, 1e6);
 
+    // met1 and met2 figures
     expect_layer(extract, layer_of(kit, "met1"), 0.893, 25.78 * 0.14 + 2 * 40.57, 9.3);
     expect_layer(extract, layer_of(kit, "met2"), 0.893, 78.0, 9.3 + 4.5);
 }
@@ -74,6 +75,7 @@ TEST(WireTech, Sg13g2LayersThroughInclude) {
     EXPECT_EQ(extract.style, "ngspice");
     EXPECT_EQ(extract.variant, "()");
 
+    // Metal2 and Metal3 figures
     expect_layer(extract, layer_of(kit, "Metal2"), 0.44, 18.18 * 0.2 + 2 * 34.798, 9);
     expect_layer(extract, layer_of(kit, "Metal3"), 0.44, 65.1, 9 + 9);
     expect_close(extract.contact_resistance("via2"), 9, "via2");
@@ -108,7 +110,7 @@ TEST(WireTech, DefaultVariantOnly) {
     EXPECT_NEAR(extract.area_cap("metal1"), 25.78e-6, 1e-15);
     EXPECT_NEAR(extract.perimeter_cap("metal1"), 40.57e-12, 1e-21);
 
-    // Under (hrhc) alone or in the second style, so never taken
+    // Values under (hrhc) alone or in the second style are never taken.
     expect_error([&] { extract.sheet_resistance("metal2"); }, {"tech_small.tech", "metal2"});
     expect_error([&] { extract.contact_resistance("m2c"); }, {"tech_small.tech", "m2c"});
     expect_error([&] { extract.area_cap("metal2"); }, {"tech_small.tech", "metal2"});
@@ -177,6 +179,7 @@ TEST(WireTech, HandError) {
     hand.resistance = 100;
     hand.capacitance = 10e-15;
 
+    // 2% either way
     HandError high = hand_error(hand, 102, 9.8e-15);
     EXPECT_NEAR(high.resistance, 0.02, 1e-12);
     EXPECT_NEAR(high.capacitance, -0.02, 1e-12);
@@ -184,6 +187,7 @@ TEST(WireTech, HandError) {
     EXPECT_NEAR(low.resistance, -0.02, 1e-12);
     EXPECT_NEAR(low.capacitance, 0.02, 1e-12);
 
+    // Refused values
     expect_error([&] { hand_error(hand, 0, 10e-15); }, {"extracted resistance"});
     expect_error([&] { hand_error(hand, 100, std::nan("")); }, {"extracted capacitance"});
     HandWire empty;
