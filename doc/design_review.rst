@@ -980,12 +980,12 @@ it was built. The figures of the tests and runs named here are in datasheet sect
        in ihp-sg13g2-extract.tech.
      - low
      - The tech reader resolves includes as Magic does and fails on one it cannot find.
-     - WireTech tests with tests/cases/wires/tech_include*.tech.
+     - WireTech tests with ``tests/cases/wires/tech_include*.tech``.
    * - B5
-     - OpenSTA 3.1 sums the *CAP lines of a D_NET and ignores its total, so a wrong total would go
+     - OpenSTA 3.1 sums the ``*CAP`` lines of a D_NET and ignores its total, so a wrong total would go
        unseen.
      - low
-     - The writer's total is the sum of its *CAP lines, and a test holds them equal.
+     - The writer's total is the sum of its ``*CAP`` lines, and a test holds them equal.
      - WireSpef tests.
    * - B6
      - A fresh fault tree recompiled every file of ``ileff`` even through ccache, because the

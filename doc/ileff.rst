@@ -542,11 +542,12 @@ drawn a second time with buf_8 of the kit driving, for the playback of section 5
 The wire runs straight at the height of the receiver's input pin, from a via on the driver's
 output pin (the rightmost rectangle of the pin in the kit LEF that holds the via) to a via on the
 receiver's input pin, and its length is the distance between the two via centres. Via centres
-are snapped to Magic's 0.005 um grid. Magic's DRC must count no error in the layout; the count is
-printed and any error stops the step. The layout is flattened into a new cell and carries 17 plain
-labels, one on each via and 15 evenly spaced between them, so ``extract all``, ``ext2sim`` and
-``extresist all`` give 16 pieces. No port is made, because a port on the wire crashes
-``extresist``.
+are snapped to Magic's 0.005 um grid. The wire carries 17 plain labels, one on each via and 15
+evenly spaced between them, so ``extract all``, ``ext2sim`` and ``extresist all`` give 16 pieces.
+No port is made, because a port on the wire crashes ``extresist``. The layout is flattened into a
+new cell, which Magic's full rule deck checks before extraction. The fast deck that Magic loads
+first holds no latch-up or tap rule, and a cell checked alone inside the hierarchy shows tap errors
+that its neighbours clear. The error count is printed, and any error stops the step.
 
 The tree is read from the ``.res.ext`` file. It runs from the driver pin through the driver's via
 stack, which Magic writes as one resistor from the end label to a node at the same place, over the
@@ -557,9 +558,10 @@ the pieces by length with half of each piece at either end. A 128-piece cut of t
 each kit's first layer gives a pi within 1% of the 16-piece one (WireStep tests).
 
 The extracted resistance and capacitance are held against a hand calculation from the extract
-section of the kit's Magic tech file, default style and variant: sheet resistance over width plus
-one contact resistance a via at each end, and area capacitance times width plus two perimeter
-capacitances, to the substrate. At 1600 um both must agree within 2%, or the step stops.
+section of the kit's Magic tech file, default style and variant: sheet resistance over width for
+the pieces, the sum of the contact resistances for each via stack, and area capacitance times width
+plus two perimeter capacitances, to the substrate. Every stack and, at 1600 um, the resistance and
+capacitance per length must agree within 2%, or the step stops.
 
 5.2 Pi model and SPEF
 ---------------------
@@ -569,8 +571,8 @@ The receiver's input pin capacitance is read from the written Liberty of each co
 loaded tree at the driver pin give the O'Brien-Savarino pi, C_far = y2^2/y3, C_near = y1 - C_far
 and R = -y3^2/y2^3. A non-positive or non-finite value stops the step with the wire named.
 
-Each corner gets one SPEF file with a D_NET for every wire that inv_1 drives, with *CONN (the
-driver's output pin as O, the receiver's input pin as I), *CAP and *RES. It holds the wire's
+Each corner gets one SPEF file with a D_NET for every wire that inv_1 drives, with ``*CONN`` (the
+driver's output pin as O, the receiver's input pin as I), ``*CAP`` and ``*RES``. It holds the wire's
 capacitance only, because OpenSTA adds the Liberty pin capacitance to a net read without
 ``-pin_cap_included``; a matching Verilog netlist is written beside it. The WireSpef tests read
 both into OpenSTA 3.1 with the written Liberty and check with ``report_net`` that the net's total is
@@ -593,13 +595,17 @@ slew of the tree. On the 25 um wire under inv_1 the tree's driver-pin delay and 
 6 Results
 =========
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit fdb1568, under
-``taskset -c 0,1`` with HOME set to an empty folder. Its ``make test`` ran the unit tests, wrote the
-technology files of both kits (``make devices``), characterised the CI sample (``make sample``) and
-ran ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml`` on them. The
-sign-off simulated one grid point and one point between grid points of every table, compared the
-25 C tables with the kit's own, ran the devices bench at every corner and planted the
-``dropped_2ln2`` fault.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 2bd9277, under
+``taskset -c 0,1`` with HOME set to an empty folder, while the main job and its sign-off ran on
+cores 4 to 7. Its ``make test`` ran the unit tests, wrote the technology files of both kits
+(``make devices``), characterised the CI sample (``make sample``), drew and extracted the wires
+(``make wires``) and ran ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``.
+The sign-off simulated one grid point and one point between grid points of every table, compared
+the 25 C tables with the kit's own, ran the devices and wires benches at every corner and planted
+the ``dropped_2ln2`` and ``pi_exchange`` faults.
+
+6.1 Cells and devices
+---------------------
 
 The table gives the kit median errors and the checked table value that stands furthest towards the
 sign-off bound of 5% or 2 ps, with both verdicts. The device proof errors are in section 4.2.
@@ -625,32 +631,275 @@ sign-off bound of 5% or 2 ps, with both verdicts. The device proof errors are in
 
 Both verdicts are OPEN because every cell, field and row not built yet, and every field left out,
 stands on signoff/pending; the 340 K corners have no kit tables to compare. The spec rows of the
-wire and stage steps fail because their benches do not exist yet, and stand on signoff/pending as
-not built. The characterisation reports beside each Liberty give decks, transients, final grids
-and the worst between-point error of every cell. After three passes sg13g2_a21oi_1 at 25 C keeps
-five points past the split limit of 2.5% and 1 ps (worst 2.74%, 4.61 ps) and sg13g2_inv_1 keeps
-two at 25 C and three at 340 K (worst 3.08%, 2.10 ps); all lie within the sign-off bound, so the
-cells are written. The planted fault ``dropped_2ln2`` read 40.9% on nmos_eff_res_width at
-tt_025C_1v80 and was caught.
+stage step fail because its benches do not exist yet, and stand on signoff/pending as not built.
+The characterisation reports beside each Liberty give decks, transients, final grids and the worst
+between-point error of every cell. After three passes sg13g2_a21oi_1 at 25 C keeps five points
+past the split limit of 2.5% and 1 ps (worst 2.74%, 4.61 ps) and sg13g2_inv_1 keeps two at 25 C
+and three at 340 K (worst 3.08%, 2.10 ps); all lie within the sign-off bound, so the cells are
+written. The planted fault ``dropped_2ln2`` read 40.9% on nmos_eff_res_width at tt_025C_1v80 and
+was caught. The Liberty files, technology files and wire reports written were byte for byte equal
+to the committed ones.
 
-That ``.ci/run`` took 24 min 37 s in all on an otherwise idle machine. ``make test`` took 1476 s,
-of which the 382 unit tests took 206 s, the device step 49 s for sky130A and 6 s for ihp-sg13g2,
-and the sample characterisation 434 s for sky130A and 383 s for ihp-sg13g2, both corners at once.
-The planted fault took 153 s of the sky130A sign-off, with its fresh build of ``ileff``. Earlier
-runs on commits 931dc3c (with other runs on the other cores) and 44a1737 gave the same figures in
-25 min 58 s and 24 min 30 s. The Debian packages were installed already, so the run took the check path
-of ``.ci/run``, not its install path. The Liberty files written were byte for byte
-equal to the committed sample, and so were the technology files.
+6.2 Wires
+---------
 
-``make models JOBS=4``, the main job, ran on a clean clone of commit 931dc3c under
-``taskset -c 4-7`` beside the earlier ``.ci/run`` and took 12 min 49 s. Since that commit only
-the device report's code has changed, and it writes the same reports byte for byte. It wrote the technology files and
-the four libraries byte for byte equal to the committed ones (compared with ``cmp``), since the
-full lists equal the CI lists for now. ``signoff run signoff/KIT.toml -D set=full`` on those
-libraries then gave the same medians (6.27% and 4.01%), every arcs item passed and
-``dropped_2ln2`` caught. Its verdicts were FAIL, not OPEN, because that clone held no CI sample,
-so the ``[[rebuilt]]`` entries, which compare the CI sample with the committed one, had no file to
-read. The lock check was not applicable there, with no ../shared beside the clone.
+Every layout counted no DRC error under Magic's full rule deck, and every via stack equals the sum
+of its contacts in the tech file. The tables give each kit's eight wires from its wire report
+(models/KIT/wires_report.txt) and the wires bench at the 25 C corner. R is the path from pin to
+pin, R per length is that of the 16 pieces alone, and C is the wire with its vias. The pi holds the
+receiver's pin capacitance of the written Liberty. The playback columns give the larger relative
+error of the two output edges at the driver pin, before the 2 ps limit is applied.
+
+The table below gives the sky130A wires (tt_025C_1v80).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - R (ohm)
+     - ohm/um
+     - Hand error R/um
+     - C (fF)
+     - aF/um
+     - Hand error C/um
+     - Pi C_near, R, C_far
+     - inv_1 delay, slew error
+     - buf_8 delay, slew error
+   * - met1 25 um
+     - 40.79
+     - 0.8875
+     - -0.60%
+     - 2.24
+     - 89.49
+     - +5.59%
+     - 0.32 fF, 28.1 ohm, 3.98 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - met1 100 um
+     - 107.75
+     - 0.8915
+     - -0.15%
+     - 8.59
+     - 85.93
+     - +1.40%
+     - 1.22 fF, 59.0 ohm, 9.43 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - met1 400 um
+     - 375.61
+     - 0.8925
+     - -0.04%
+     - 34.02
+     - 85.05
+     - +0.35%
+     - 5.39 fF, 187.1 ohm, 30.69 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.01%
+   * - met1 1600 um
+     - 1447.04
+     - 0.8928
+     - -0.01%
+     - 135.72
+     - 84.82
+     - +0.09%
+     - 22.46 fF, 702.6 ohm, 115.32 fF
+     - 0.01%, 0.03%
+     - 0.61%, 3.80%
+   * - met2 25 um
+     - 49.76
+     - 0.8864
+     - -0.72%
+     - 2.18
+     - 87.02
+     - +11.61%
+     - 0.27 fF, 34.0 ohm, 3.96 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - met2 100 um
+     - 116.73
+     - 0.8913
+     - -0.18%
+     - 8.02
+     - 80.23
+     - +2.90%
+     - 1.00 fF, 63.3 ohm, 9.08 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - met2 400 um
+     - 384.58
+     - 0.8925
+     - -0.05%
+     - 31.41
+     - 78.54
+     - +0.73%
+     - 4.73 fF, 190.6 ohm, 28.74 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.01%
+   * - met2 1600 um
+     - 1456.01
+     - 0.8928
+     - -0.01%
+     - 124.98
+     - 78.11
+     - +0.18%
+     - 20.40 fF, 705.7 ohm, 106.64 fF
+     - 0.01%, 0.03%
+     - 0.61%, 3.54%
+
+The table below gives the ihp-sg13g2 wires (typ_1p20V_25C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - R (ohm)
+     - ohm/um
+     - Hand error R/um
+     - C (fF)
+     - aF/um
+     - Hand error C/um
+     - Pi C_near, R, C_far
+     - inv_1 delay, slew error
+     - buf_8 delay, slew error
+   * - Metal2 25 um
+     - 28.91
+     - 0.4365
+     - -0.80%
+     - 1.97
+     - 78.78
+     - +7.57%
+     - 0.33 fF, 23.0 ohm, 5.39 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - Metal2 100 um
+     - 61.91
+     - 0.4391
+     - -0.20%
+     - 7.46
+     - 74.62
+     - +1.89%
+     - 1.05 fF, 38.0 ohm, 10.16 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - Metal2 400 um
+     - 193.91
+     - 0.4398
+     - -0.05%
+     - 29.43
+     - 73.58
+     - +0.47%
+     - 4.49 fF, 100.4 ohm, 28.69 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - Metal2 1600 um
+     - 721.91
+     - 0.4399
+     - -0.01%
+     - 117.31
+     - 73.32
+     - +0.12%
+     - 19.16 fF, 354.1 ohm, 101.90 fF
+     - 0.01%, 0.00%
+     - 0.53%, 0.52%
+   * - Metal3 25 um
+     - 46.91
+     - 0.4365
+     - -0.80%
+     - 1.87
+     - 74.85
+     - +14.97%
+     - 0.29 fF, 37.4 ohm, 5.33 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - Metal3 100 um
+     - 79.91
+     - 0.4391
+     - -0.20%
+     - 6.75
+     - 67.54
+     - +3.74%
+     - 0.73 fF, 48.5 ohm, 9.77 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - Metal3 400 um
+     - 211.91
+     - 0.4398
+     - -0.05%
+     - 26.29
+     - 65.71
+     - +0.94%
+     - 3.37 fF, 108.0 ohm, 26.66 fF
+     - 0.00%, 0.00%
+     - 0.00%, 0.00%
+   * - Metal3 1600 um
+     - 739.91
+     - 0.4399
+     - -0.01%
+     - 104.41
+     - 65.25
+     - +0.23%
+     - 16.13 fF, 360.3 ohm, 92.02 fF
+     - 0.01%, 0.00%
+     - 0.47%, 0.48%
+
+At 1600 um the extracted resistance per length agrees with the hand calculation within 0.01% and
+the capacitance per length within 0.09 to 0.23%. The short wires read up to 15% high in
+capacitance per length, because the via pads weigh more on them, and they are not judged. The
+wires bench gave ``pi_delay_error_pct`` = 0 on both kits at both corners, since no case of 32
+differs by more than 2 ps (the largest delay error is 0.61%, on met1 and met2 at 1600 um under
+buf_8). ``pi_slew_error_pct`` was 3.80% at tt_025C_1v80 and 3.20% at tt_340K_1v80 on sky130A, both
+on met1_1600_buf_8 falling, and 0 on ihp-sg13g2. The planted fault ``pi_exchange`` read 30.39% on
+pi_delay at typ_1p20V_25C (Metal2_1600_buf_8 rising) and was caught.
+
+6.3 Run times
+-------------
+
+That ``.ci/run`` took 29 min 48 s in all. The table gives its phases under ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - sky130A
+     - ihp-sg13g2
+   * - build of ``ileff`` and its tests (empty ccache)
+     - 318 s for both
+     -
+   * - 505 unit tests
+     - 330 s for both
+     -
+   * - device step
+     - 49 s
+     - 5 s
+   * - sample characterisation, both corners
+     - 393 s
+     - 444 s
+   * - wire step, 16 Magic runs
+     - 22 s
+     - 51 s
+   * - wires bench, each corner
+     - 31 to 32 s
+     - 6 to 7 s
+   * - planted fault, with its build through ccache
+     - 65 s (``dropped_2ln2``)
+     - 46 s (``pi_exchange``)
+   * - sign-off in all
+     - 110 s
+     - 63 s
+
+The Debian packages were installed already, so the run took the check path of ``.ci/run``, not
+its install path. Earlier runs on commits 241e6b8 and 36c5c1b, with other runs on the other cores,
+passed in 29 min 16 s and 28 min 57 s with the same figures, except that 241e6b8 still checked the
+layouts with Magic's fast rule deck.
+
+``make models JOBS=4``, the main job, ran on a clean clone of commit 2bd9277 under
+``taskset -c 4-7`` beside that ``.ci/run`` and took 13 min 50 s. It wrote the technology files,
+the wire reports and the four libraries byte for byte equal to the committed ones (compared with
+``cmp``), since the full lists equal the CI lists for now. ``signoff run signoff/KIT.toml -D
+set=full`` on those libraries then gave the same medians (6.27% and 4.01%), every arcs item passed
+and both faults were caught (40.9% and 30.39%). Its verdicts were FAIL, not OPEN, because that
+clone held no CI sample, so the ``[[rebuilt]]`` entries, which compare the CI sample with the
+committed one, had no file to read.
 
 7 Verification
 ==============
