@@ -595,9 +595,8 @@ slew of the tree. On the 25 um wire under inv_1 the tree's driver-pin delay and 
 6 Results
 =========
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 2bd9277, under
-``taskset -c 0,1`` with HOME set to an empty folder, while the main job and its sign-off ran on
-cores 4 to 7. Its ``make test`` ran the unit tests, wrote the technology files of both kits
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 658f6d4, under
+``taskset -c 0,1`` with HOME set to an empty folder, on an otherwise idle machine. Its ``make test`` ran the unit tests, wrote the technology files of both kits
 (``make devices``), characterised the CI sample (``make sample``), drew and extracted the wires
 (``make wires``) and ran ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``.
 The sign-off simulated one grid point and one point between grid points of every table, compared
@@ -854,7 +853,7 @@ pi_delay at typ_1p20V_25C (Metal2_1600_buf_8 rising) and was caught.
 6.3 Run times
 -------------
 
-That ``.ci/run`` took 29 min 48 s in all. The table gives its phases under ``taskset -c 0,1``.
+That ``.ci/run`` took 27 min 8 s in all. The table gives its phases under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -863,37 +862,38 @@ That ``.ci/run`` took 29 min 48 s in all. The table gives its phases under ``tas
      - sky130A
      - ihp-sg13g2
    * - build of ``ileff`` and its tests (empty ccache)
-     - 318 s for both
+     - 255 s for both
      -
    * - 505 unit tests
-     - 330 s for both
+     - 257 s for both
      -
    * - device step
-     - 49 s
-     - 5 s
+     - 52 s
+     - 6 s
    * - sample characterisation, both corners
-     - 393 s
-     - 444 s
+     - 383 s
+     - 386 s
    * - wire step, 16 Magic runs
-     - 22 s
-     - 51 s
+     - 20 s
+     - 48 s
    * - wires bench, each corner
-     - 31 to 32 s
-     - 6 to 7 s
+     - 32 to 35 s
+     - 7 to 10 s
    * - planted fault, with its build through ccache
-     - 65 s (``dropped_2ln2``)
-     - 46 s (``pi_exchange``)
+     - 82 s (``dropped_2ln2``)
+     - 63 s (``pi_exchange``)
    * - sign-off in all
-     - 110 s
-     - 63 s
+     - 132 s
+     - 87 s
 
 The Debian packages were installed already, so the run took the check path of ``.ci/run``, not
-its install path. Earlier runs on commits 241e6b8 and 36c5c1b, with other runs on the other cores,
-passed in 29 min 16 s and 28 min 57 s with the same figures, except that 241e6b8 still checked the
-layouts with Magic's fast rule deck.
+its install path. A run on commit 2bd9277, which differs only in documents, took 29 min 48 s with
+the main job below on other cores, and gave the same figures. Earlier runs on commits 241e6b8 and
+36c5c1b, with other work on the other cores, passed in 29 min 16 s and 28 min 57 s with the same
+figures, except that 241e6b8 still checked the layouts with Magic's fast rule deck.
 
 ``make models JOBS=4``, the main job, ran on a clean clone of commit 2bd9277 under
-``taskset -c 4-7`` beside that ``.ci/run`` and took 13 min 50 s. It wrote the technology files,
+``taskset -c 4-7`` beside the ``.ci/run`` on that commit and took 13 min 50 s. It wrote the technology files,
 the wire reports and the four libraries byte for byte equal to the committed ones (compared with
 ``cmp``), since the full lists equal the CI lists for now. ``signoff run signoff/KIT.toml -D
 set=full`` on those libraries then gave the same medians (6.27% and 4.01%), every arcs item passed
