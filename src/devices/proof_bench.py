@@ -15,7 +15,7 @@ from pathlib import Path
 # The shared bench code lies in src/spice; no bytecode is left in the tree
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
-from bench_support import (ANALYSIS, NUMBER, BenchError, environment, log_fault, number, render,
+from bench_support import (NUMBER, BenchError, analysis_temperature, environment, log_fault, number, render,
                            run_environment, spice_value)
 
 # The capacitance transients run in a deck of their own, because every device of a
@@ -320,17 +320,14 @@ def check_log(path, exit_code, temperature, neighbours):
             continue
 
         # Analyses at the corner temperature and T +/- 5 K only
-        analysis = ANALYSIS.match(line)
-        if analysis:
-            try:
-                seen = float(analysis.group(1))
-            except ValueError:
-                seen = math.nan
+        analysis = analysis_temperature(line)
+        if analysis is not None:
+            written, seen = analysis
             matched = [index for index, value in enumerate(allowed) if abs(seen - value) <= 1e-6]
             if matched:
                 analyses[matched[0]] += 1
             else:
-                faults.append(f"{where}: analysis at {analysis.group(1)} C, not at "
+                faults.append(f"{where}: analysis at {written} C, not at "
                               f"{' or '.join(f'{value:g}' for value in allowed)} C")
 
     # The neighbours only in the temperature runs, so that a header at T + 5 K is caught

@@ -71,6 +71,17 @@ def log_fault(line):
     return None
 
 
+def analysis_temperature(line):
+    """Temperature of an analysis line as written and in C (NaN when garbled), None for any other line"""
+    analysis = ANALYSIS.match(line)
+    if not analysis:
+        return None
+    try:
+        return analysis.group(1), float(analysis.group(1))
+    except ValueError:
+        return analysis.group(1), math.nan
+
+
 def run_environment(kit, folder):
     """Start-up files of the kit beside the deck, and the environment of its ngspice run"""
     # Kit start-up files

@@ -19,7 +19,7 @@ from pathlib import Path
 # Shared bench code, no bytecode
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
-from bench_support import (ANALYSIS, NUMBER, BenchError, environment, log_fault, number, render,
+from bench_support import (NUMBER, BenchError, analysis_temperature, environment, log_fault, number, render,
                            run_environment, spice_value)
 
 DECK = Path("decks/wire_playback.sp")
@@ -926,15 +926,12 @@ def check_log(path, exit_code, temperature, count):
             continue
 
         # Analyses at the corner temperature
-        analysis = ANALYSIS.match(line)
-        if analysis:
+        analysis = analysis_temperature(line)
+        if analysis is not None:
+            written, seen = analysis
             analyses += 1
-            try:
-                seen = float(analysis.group(1))
-            except ValueError:
-                seen = math.nan
             if not abs(seen - temperature) <= 1e-6:
-                faults.append(f"{where}: analysis at {analysis.group(1)} C, not at {temperature:g} C")
+                faults.append(f"{where}: analysis at {written} C, not at {temperature:g} C")
 
     # Counts and exit code
     if not 1 <= analyses <= PASSES:

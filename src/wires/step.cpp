@@ -31,29 +31,6 @@ namespace {
 
 constexpr double micron = 1e-6;
 
-// Path resistance between two nodes
-double resistance_between(const Tree& tree, int from, int to) {
-    std::vector<std::vector<std::pair<int, double>>> links(tree.nodes.size());
-    for (const auto& resistor : tree.resistors) {
-        links[resistor.from].push_back({resistor.to, resistor.ohms});
-        links[resistor.to].push_back({resistor.from, resistor.ohms});
-    }
-    std::vector<double> reached(tree.nodes.size(), -1);
-    std::vector<int> stack{from};
-    reached[from] = 0;
-    while (!stack.empty()) {
-        int node = stack.back();
-        stack.pop_back();
-        for (auto [next, ohms] : links[node])
-            if (reached[next] < 0) {
-                reached[next] = reached[node] + ohms;
-                stack.push_back(next);
-            }
-    }
-    if (reached[to] < 0) throw Error(fmt::format("{}: no path from {} to {}", tree.name, tree.nodes[from], tree.nodes[to]));
-    return reached[to];
-}
-
 int node_named(const Tree& tree, const std::string& name) {
     auto found = std::find(tree.nodes.begin(), tree.nodes.end(), name);
     if (found == tree.nodes.end()) throw Error(fmt::format("{}: no node {}", tree.name, name));
@@ -218,8 +195,8 @@ WireResult extract_wire(const Kit& kit, const WirePlan& plan, const fs::path& sc
     wire.driver = plan.driver;
     wire.resistance = path_resistance(wire.tree);
     wire.wire_resistance = piece_resistance(wire.tree);
-    wire.driver_stack = resistance_between(wire.tree, wire.tree.driver(), node_named(wire.tree, "wire_0"));
-    wire.receiver_stack = resistance_between(wire.tree, node_named(wire.tree, fmt::format("wire_{}", plan.layout.pieces)),
+    wire.driver_stack = path_resistance(wire.tree, wire.tree.driver(), node_named(wire.tree, "wire_0"));
+    wire.receiver_stack = path_resistance(wire.tree, node_named(wire.tree, fmt::format("wire_{}", plan.layout.pieces)),
                                              wire.tree.receiver());
     wire.capacitance = wire.tree.wire_cap();
     wire.hand = plan.hand;

@@ -84,18 +84,24 @@ void check_tree(const Tree& tree) {
 }
 
 double path_resistance(const Tree& tree) {
-    check_tree(tree);
+    return path_resistance(tree, tree.driver(), tree.receiver());
+}
 
-    // Breadth-first resistance from driver
+double path_resistance(const Tree& tree, int from, int to) {
+    check_tree(tree);
     int count = static_cast<int>(tree.nodes.size());
+    if (from < 0 || from >= count || to < 0 || to >= count)
+        throw Error(fmt::format("tree '{}': no node {} or {}", tree.name, from, to));
+
+    // Breadth-first resistance from the first node
     std::vector<std::vector<std::pair<int, double>>> neighbours(count);
     for (const Resistor& resistor : tree.resistors) {
         neighbours[resistor.from].emplace_back(resistor.to, resistor.ohms);
         neighbours[resistor.to].emplace_back(resistor.from, resistor.ohms);
     }
     std::vector<double> resistance(count, -1);
-    std::vector<int> queue{0};
-    resistance[0] = 0;
+    std::vector<int> queue{from};
+    resistance[from] = 0;
     for (std::size_t at = 0; at < queue.size(); ++at) {
         int node = queue[at];
         for (const auto& [next, ohms] : neighbours[node]) {
@@ -104,7 +110,7 @@ double path_resistance(const Tree& tree) {
             queue.push_back(next);
         }
     }
-    return resistance[tree.receiver()];
+    return resistance[to];
 }
 
 }  // namespace ileff::wires

@@ -39,4 +39,7 @@ void check_tree(const Tree& tree);
 // Pin-to-pin path resistance
 double path_resistance(const Tree& tree);
 
+// Resistance of the path between two nodes
+double path_resistance(const Tree& tree, int from, int to);
+
 }  // namespace ileff::wires

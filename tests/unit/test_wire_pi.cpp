@@ -97,6 +97,11 @@ TEST(WireMoments, BranchAgainstHand) {
 
     // Receiver path skips the branch
     EXPECT_NEAR(path_resistance(branch_tree()), 400, 1e-9);
+
+    // Between inner nodes, in both directions
+    EXPECT_NEAR(path_resistance(branch_tree(), 2, 3), 500, 1e-9);
+    EXPECT_NEAR(path_resistance(branch_tree(), 3, 2), 500, 1e-9);
+    ileff::test::expect_error([] { path_resistance(branch_tree(), 0, 4); }, {"branch", "no node"});
 }
 
 TEST(WireMoments, ReceiverLoad) {
