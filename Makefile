@@ -19,7 +19,7 @@ LAUNCHER := $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
 # Yosys's ABC hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all ileff devices wires models sample update-models unit yosys signoff test clean
+.PHONY: all ileff devices wires stages models sample update-models unit yosys signoff test clean
 
 all: ileff
 
@@ -46,12 +46,23 @@ wires: ileff
 	done
 
 # ----------------------------------------------------------------------
-# Main job: the device step and every cell of kits/ at every corner
+# Stage step: the CI sample's stage drivers into the wires, beside OpenSTA
+# ----------------------------------------------------------------------
+
+stages: ileff
+	for kit in $(KITS); do \
+	    $(ILEFF) stages --kit $$kit --set ci --models build/models/ci --out build/stages/ci/$$kit || exit 1; \
+	done
+
+# ----------------------------------------------------------------------
+# Main job: the device step and every cell of kits/ at every corner, then
+# every written cell's stages
 # ----------------------------------------------------------------------
 
 models: devices wires
 	for kit in $(KITS); do \
 	    $(ILEFF) characterise --kit $$kit --set full --out build/models/full/$$kit --jobs $(JOBS) || exit 1; \
+	    $(ILEFF) stages --kit $$kit --set full --models build/models/full --out build/stages/full/$$kit || exit 1; \
 	done
 
 # ----------------------------------------------------------------------
@@ -73,7 +84,7 @@ update-models:
 	        corner=$$(basename $$folder); mkdir -p models/$$kit/$$corner; \
 	        cp $$folder/*.model $$folder/devices_report.txt models/$$kit/$$corner/; \
 	    done; \
-	    cp build/wires/$$kit/wires_report.txt models/$$kit/; \
+	    cp build/wires/$$kit/wires_report.txt build/stages/ci/$$kit/stages_report.txt models/$$kit/; \
 	done
 
 # ----------------------------------------------------------------------
@@ -93,7 +104,7 @@ signoff:
 	done; \
 	exit $$status
 
-test: unit devices sample wires yosys signoff
+test: unit devices sample wires stages yosys signoff
 
 clean:
 	rm -rf build

@@ -38,5 +38,6 @@ void add_characterise(CLI::App& app, std::function<int()>& action, const Folders
 void add_netlist(CLI::App& app, std::function<int()>& action, const Folders& folders);
 void add_devices(CLI::App& app, std::function<int()>& action, const Folders& folders);
 void add_wires(CLI::App& app, std::function<int()>& action, const Folders& folders);
+void add_stages(CLI::App& app, std::function<int()>& action, const Folders& folders);
 
 }  // namespace ileff::cli

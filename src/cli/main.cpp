@@ -40,6 +40,7 @@ int main(int argc, char** argv) {
     ileff::cli::add_devices(app, action, folders);
     ileff::cli::add_netlist(app, action, folders);
     ileff::cli::add_wires(app, action, folders);
+    ileff::cli::add_stages(app, action, folders);
 
     // Command line
     try {

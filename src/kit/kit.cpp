@@ -459,6 +459,7 @@ CellList load_cells(const std::filesystem::path& kits_folder, const std::string&
     list.support = read.texts("support");
     list.ci = read.texts("ci");
     list.full = read.texts("full");
+    list.stages = read.texts("stages");
     read.finish();
     return list;
 }

@@ -95,6 +95,7 @@ std::string expand(const std::string& text);
 // Cell lists of kits/NAME.cells.toml
 struct CellList {
     std::vector<std::string> brief, support, ci, full;
+    std::vector<std::string> stages;  // stage drivers of CI, each in ci
 };
 // An unknown or missing list throws
 CellList load_cells(const std::filesystem::path& kits_folder, const std::string& name);

@@ -383,6 +383,128 @@ double lookup(const Table& table, double slew, double load) {
 }
 
 // ----------------------------------------------------------------------
+// Written model read back
+// ----------------------------------------------------------------------
+
+namespace {
+
+// Optional number attribute, 0 when absent
+double optional_number(const Group& group, const std::string& name, const std::string& origin) {
+    const Attribute* attribute = group.attribute(name);
+    if (!attribute) return 0;
+    double value = 0;
+    if (attribute->values.size() != 1 || !to_number(attribute->values.front(), value))
+        throw Error(fmt::format("{}:{}: {} of {} '{}' is not a number", origin, attribute->line, name, group.type,
+                                group.name()));
+    return value;
+}
+
+// Table with slew rows and load columns, whatever the template's order
+Table read_table(const Group& library, const Group& table, const std::string& origin) {
+    std::string where = fmt::format("{}:{}: {}", origin, table.line, table.type);
+    const Group* table_template = library.group("lu_table_template", table.name());
+    if (!table_template)
+        throw Error(fmt::format("{} names template '{}', which the library does not define", where, table.name()));
+
+    // Axes by variable
+    std::vector<double> index[2] = {table_index(table, *table_template, "index_1", origin),
+                                    table_index(table, *table_template, "index_2", origin)};
+    bool slew_first = lower(optional_text(*table_template, "variable_1")) == "input_net_transition" &&
+                      lower(optional_text(*table_template, "variable_2")) == "total_output_net_capacitance";
+    bool load_first = lower(optional_text(*table_template, "variable_1")) == "total_output_net_capacitance" &&
+                      lower(optional_text(*table_template, "variable_2")) == "input_net_transition";
+    if (!slew_first && !load_first)
+        throw Error(fmt::format("{}: template '{}' is not over input_net_transition and "
+                                "total_output_net_capacitance",
+                                where, table_template->name()));
+
+    // Rows of values
+    const Attribute* values = table.attribute("values");
+    if (!values || values->values.size() != index[0].size())
+        throw Error(fmt::format("{} has {} rows of values against {} points of index_1", where,
+                                values ? values->values.size() : 0, index[0].size()));
+    Table out;
+    out.slew = slew_first ? index[0] : index[1];
+    out.load = slew_first ? index[1] : index[0];
+    out.values.resize(static_cast<Eigen::Index>(out.slew.size()), static_cast<Eigen::Index>(out.load.size()));
+    for (std::size_t row = 0; row < index[0].size(); ++row) {
+        std::vector<double> items =
+            parse_list(values->values[row], fmt::format("{} line {}: values row {}", where, values->line, row + 1));
+        if (items.size() != index[1].size())
+            throw Error(fmt::format("{}: values row {} holds {} numbers against {} points of index_2", where, row + 1,
+                                    items.size(), index[1].size()));
+        for (std::size_t column = 0; column < items.size(); ++column) {
+            auto first = static_cast<Eigen::Index>(slew_first ? row : column);
+            auto second = static_cast<Eigen::Index>(slew_first ? column : row);
+            out.values(first, second) = items[column];
+        }
+    }
+    check_table(out, where);
+    return out;
+}
+
+}  // namespace
+
+Cell read_model(const Group& library, const std::string& cell, const std::string& origin) {
+    const Group* group = library.group("cell", cell);
+    if (!group) throw Error(fmt::format("{}: cell '{}' is not in library '{}'", origin, cell, library.name()));
+    Cell out;
+    out.name = cell;
+
+    // Pins by direction
+    for (const Group* pin : group->groups_of("pin")) {
+        std::string direction = lower(optional_text(*pin, "direction"));
+        for (const auto& name : pin->names) {
+            if (direction == "input") {
+                InputPin input;
+                input.name = name;
+                input.capacitance = optional_number(*pin, "capacitance", origin);
+                input.rise_capacitance = optional_number(*pin, "rise_capacitance", origin);
+                input.fall_capacitance = optional_number(*pin, "fall_capacitance", origin);
+                out.inputs.push_back(input);
+                continue;
+            }
+            if (direction != "output") continue;
+            OutputPin output;
+            output.name = name;
+            output.function = optional_text(*pin, "function");
+            output.max_capacitance = optional_number(*pin, "max_capacitance", origin);
+            output.max_transition = optional_number(*pin, "max_transition", origin);
+
+            // Timing groups and their tables
+            for (const Group* timing : pin->groups_of("timing")) {
+                TimingGroup arc;
+                arc.related_pin = optional_text(*timing, "related_pin");
+                arc.sense = optional_text(*timing, "timing_sense");
+                arc.when = optional_text(*timing, "when");
+                auto one = [&](const char* type, Table& table) {
+                    auto found = timing->groups_of(type);
+                    if (found.size() > 1)
+                        throw Error(fmt::format("{}:{}: timing of {} from {} holds {} {} tables", origin,
+                                                timing->line, name, arc.related_pin, found.size(), type));
+                    if (found.empty()) return false;
+                    table = read_table(library, *found.front(), origin);
+                    return true;
+                };
+                arc.has_rise = one("cell_rise", arc.cell_rise);
+                if (one("rise_transition", arc.rise_transition) != arc.has_rise)
+                    throw Error(fmt::format("{}:{}: timing of {} from {} has cell_rise without rise_transition or "
+                                            "the reverse",
+                                            origin, timing->line, name, arc.related_pin));
+                arc.has_fall = one("cell_fall", arc.cell_fall);
+                if (one("fall_transition", arc.fall_transition) != arc.has_fall)
+                    throw Error(fmt::format("{}:{}: timing of {} from {} has cell_fall without fall_transition or "
+                                            "the reverse",
+                                            origin, timing->line, name, arc.related_pin));
+                output.timing.push_back(arc);
+            }
+            out.outputs.push_back(output);
+        }
+    }
+    return out;
+}
+
+// ----------------------------------------------------------------------
 // Writer
 // ----------------------------------------------------------------------
 

@@ -123,6 +123,11 @@ struct Library {
     std::vector<Cell> cells;
 };
 
+// Pins, max_capacitance and timing tables of one cell of a written Liberty.
+// Throws naming the line on a missing cell, a garbled number or table, or a
+// delay table without its transition.
+Cell read_model(const Group& library, const std::string& cell, const std::string& origin);
+
 // Liberty text of the library; numbers with ten significant digits
 std::string write(const Library& library);
 

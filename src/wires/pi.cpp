@@ -20,21 +20,21 @@ constexpr double near_cap_floor = 1e-9;
 
 }  // namespace
 
-Moments admittance_moments(const Tree& tree, double load) {
+std::vector<std::vector<double>> voltage_moments(const Tree& tree, double load, int count) {
     check_tree(tree);
     if (!std::isfinite(load) || load < 0)
         throw Error(fmt::format("tree '{}': receiver load {} F is negative or not finite", tree.name, load));
 
     // Order from the driver pin
-    int count = static_cast<int>(tree.nodes.size());
-    std::vector<std::vector<std::pair<int, double>>> neighbours(count);
+    int nodes = static_cast<int>(tree.nodes.size());
+    std::vector<std::vector<std::pair<int, double>>> neighbours(nodes);
     for (const Resistor& resistor : tree.resistors) {
         neighbours[resistor.from].emplace_back(resistor.to, resistor.ohms);
         neighbours[resistor.to].emplace_back(resistor.from, resistor.ohms);
     }
-    std::vector<int> order{0}, parent(count, -1);
-    std::vector<double> up(count, 0);  // resistance to the parent
-    std::vector<bool> seen(count, false);
+    std::vector<int> order{0}, parent(nodes, -1);
+    std::vector<double> up(nodes, 0);  // resistance to the parent
+    std::vector<bool> seen(nodes, false);
     seen[0] = true;
     for (std::size_t at = 0; at < order.size(); ++at) {
         int node = order[at];
@@ -51,28 +51,34 @@ Moments admittance_moments(const Tree& tree, double load) {
     std::vector<double> caps = tree.caps;
     caps[tree.receiver()] += load;
 
-    // Next voltage moment, v_k = v_parent - R_k x (sum of C v below k)
-    auto next_moment = [&](const std::vector<double>& previous) {
-        std::vector<double> below(count);
-        for (int node = 0; node < count; ++node) below[node] = caps[node] * previous[node];
+    // Next moment, v_k = v_parent - R_k x (sum of C v below k)
+    std::vector<std::vector<double>> moments{std::vector<double>(nodes, 1.0)};
+    while (static_cast<int>(moments.size()) < count) {
+        const std::vector<double>& previous = moments.back();
+        std::vector<double> below(nodes);
+        for (int node = 0; node < nodes; ++node) below[node] = caps[node] * previous[node];
         for (auto at = order.rbegin(); at != order.rend(); ++at)
             if (parent[*at] >= 0) below[parent[*at]] += below[*at];
-        std::vector<double> moment(count, 0);
+        std::vector<double> moment(nodes, 0);
         for (int node : order)
             if (parent[node] >= 0) moment[node] = moment[parent[node]] - up[node] * below[node];
-        return moment;
-    };
+        moments.push_back(moment);
+    }
+    return moments;
+}
+
+Moments admittance_moments(const Tree& tree, double load) {
+    std::vector<std::vector<double>> moments = voltage_moments(tree, load, 3);
+
+    // y_k is the sum of C v_(k-1) over the nodes
+    std::vector<double> caps = tree.caps;
+    caps[tree.receiver()] += load;
     auto admittance = [&](const std::vector<double>& moment) {
         double sum = 0;
-        for (int node = 0; node < count; ++node) sum += caps[node] * moment[node];
+        for (std::size_t node = 0; node < caps.size(); ++node) sum += caps[node] * moment[node];
         return sum;
     };
-
-    // y1, y2, y3
-    std::vector<double> first(count, 1.0);
-    std::vector<double> second = next_moment(first);
-    std::vector<double> third = next_moment(second);
-    return {admittance(first), admittance(second), admittance(third)};
+    return {admittance(moments[0]), admittance(moments[1]), admittance(moments[2])};
 }
 
 Pi pi_model(const Moments& moments, const std::string& wire) {

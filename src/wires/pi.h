@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "wires/tree.h"
 
@@ -16,6 +17,11 @@ struct Moments {
 
 // Moments with receiver load (F)
 Moments admittance_moments(const Tree& tree, double load);
+
+// Node voltage moments m0 .. m(count - 1) of the tree driven at its driver pin
+// by an ideal source, with the load (F) at the receiver: m0 is 1 everywhere,
+// m1 is minus the Elmore delay. Throws as admittance_moments does.
+std::vector<std::vector<double>> voltage_moments(const Tree& tree, double load, int count);
 
 // C_near at driver, R, C_far
 struct Pi {

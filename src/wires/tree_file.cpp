@@ -279,6 +279,10 @@ std::vector<Tree> read_trees(const std::filesystem::path& file, const std::strin
 // Pi file, pi.txt
 // ----------------------------------------------------------------------
 
+std::string file_head(const std::string& title, const std::vector<std::string>& comments) {
+    return head(title, comments);
+}
+
 std::string pi_text(const std::string& process, const std::vector<std::string>& comments, const PiSet& pis) {
     // Names and receiver load
     check_name("pi.txt", "kit", process);

@@ -12,6 +12,10 @@
 
 namespace ileff::wires {
 
+// Ruled banner with the title, then one '#' line a comment. Throws on a
+// comment of more than one line.
+std::string file_head(const std::string& title, const std::vector<std::string>& comments);
+
 // ----------------------------------------------------------------------
 // Trees file, trees.txt
 // ----------------------------------------------------------------------

@@ -19,10 +19,26 @@
 
 #include "kit/error.h"
 #include "kit/kit.h"
+#include "liberty/library.h"
 #include "spice/deck.h"
 #include "spice/run.h"
 
 namespace ileff::test {
+
+// 50% delays, 20/80 slews, no derate, as both kits' headers
+inline liberty::Header plain_header() {
+    liberty::Header header;
+    header.time_unit = 1e-9;
+    header.capacitance_unit = 1e-12;
+    header.voltage_unit = 1;
+    header.leakage_unit = 1e-9;
+    header.input_threshold_rise = header.input_threshold_fall = 0.5;
+    header.output_threshold_rise = header.output_threshold_fall = 0.5;
+    header.slew_lower_rise = header.slew_lower_fall = 0.2;
+    header.slew_upper_rise = header.slew_upper_fall = 0.8;
+    header.slew_derate = 1;
+    return header;
+}
 
 // Error holding all pieces
 template <typename Call>

@@ -29,24 +29,10 @@ namespace {
 const fs::path source_dir = ILEFF_SOURCE_DIR;
 
 using ileff::test::scratch;
+using ileff::test::plain_header;
 
 bool have_kits() {
     return std::getenv("PDK_ROOT") != nullptr;
-}
-
-// 50% delays, 20/80 slews
-liberty::Header plain_header() {
-    liberty::Header header;
-    header.time_unit = 1e-9;
-    header.capacitance_unit = 1e-12;
-    header.voltage_unit = 1;
-    header.leakage_unit = 1e-9;
-    header.input_threshold_rise = header.input_threshold_fall = 0.5;
-    header.output_threshold_rise = header.output_threshold_fall = 0.5;
-    header.slew_lower_rise = header.slew_lower_fall = 0.2;
-    header.slew_upper_rise = header.slew_upper_fall = 0.8;
-    header.slew_derate = 1;
-    return header;
 }
 
 spice::RunOutcome run_one(const Kit& kit, const std::string& name, const std::string& deck,
