@@ -7,7 +7,8 @@ with ngspice into Liberty (NLDM) that OpenSTA and Yosys read without a warning. 
 writes comes from its own runs on the kit's device models and the kit's plain SPICE netlists, the
 same files that the sign-off simulates. The flow has five steps (devices, cells, wires, stages,
 paths). The device step is built for the transistor fields of the technology model, the cell
-step for combinational cells and the wire step for the loads of release 2, and the other parts
+step for combinational cells, the wire step for the loads of release 2 and the stage step for its
+table driver, and the other parts
 stand on signoff/pending with the rules of section 8.
 
 1 Kits and corners
@@ -512,8 +513,8 @@ fail by 38.6% on both types, the factor 2 ln 2. The planted fault
 the sky130A technology files, and the sign-off's nmos_eff_res_width row must then fail. In the run
 of section 6 it read 40.9% at tt_025C_1v80.
 
-5 Wires
-=======
+5 Wires and stages
+==================
 
 Each kit has eight wires: its two routing layers at 25, 100, 400 and 1600 um. ``ileff wires``
 draws each one in Magic (tcl/wires.tcl) between a driver and a receiver inv_1 and extracts it into
@@ -591,6 +592,77 @@ thresholds of the written Liberty's header. The bench prints ``pi_delay_error_pc
 than the 2 ps of the specification, and its report lists every case with the far-end delay and
 slew of the tree. On the 25 um wire under inv_1 the tree's driver-pin delay and slew lie within
 2% of the written inv_1 tables at the same slew and total load (WireBench tests).
+
+5.4 Stage cases
+---------------
+
+A stage is a driver cell and one of the eight wires, ending in the receiver inv_1. ``ileff stages``
+(src/stages) builds a case for each driver arc, output edge, input slew and wire, and times it with
+the table driver. The driver arc of an output edge is the slowest of the cell's sensitised arcs at
+the case's input slew and total load, each side state with its own ``when`` table where the pin has
+several. A case whose total load (the wire and the receiver's pin capacitance) exceeds the
+driver's max_capacitance is not built and is named in the report. The table gives the cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Drivers
+     - Input slews
+     - Wires
+   * - ``ci`` (``make stages``, from build/models/ci)
+     - the ``stages`` list of kits/KIT.cells.toml: inv_1 and o21ai_2 on sky130A, inv_1 and a21oi_1
+       on ihp-sg13g2
+     - the smallest of the grid
+     - all eight
+   * - ``full`` (``make models``, from build/models/full)
+     - every cell of the written Liberty
+     - the smallest and the middle of the grid
+     - all eight
+
+5.5 Table driver and wire delay
+-------------------------------
+
+The driver's output is a saturated ramp whose full-swing time is the table slew at Ceff times
+slew_derate_from_library over the span of the slew thresholds of the edge. Ceff matches the charge
+that this ramp delivers into the pi of section 5.2 up to the output threshold with the charge into
+one capacitor (Qian, Pullela and Pillage, "Modeling the effective capacitance for the RC
+interconnect of CMOS gates"), Ceff = C_near + C_far [1 - (tau/T)(1 - exp(-T/tau))] with tau = R
+C_far and T the ramp's time to output_threshold_pct_rise, or to output_threshold_pct_fall counted
+from the top of a falling edge. The iteration starts from the total capacitance and stops when
+Ceff moves by less than 0.1%. After 50 updates without that the step stops with the case named;
+there is no fallback to the total or to an Elmore load. Every threshold and the derate come from
+the header of the written Liberty.
+
+The driver delay is the table delay at Ceff. The wire delay is the crossing of the output threshold
+at the receiver node by a two-pole model, 1/(1 + b1 s + b2 s^2) with b1 = -m1 and b2 = m1^2 - m2 from
+the tree's first two voltage moments there, driven by the driver's ramp, less the ramp's own
+crossing. For a ramp much slower than the wire it tends to the Elmore delay. Moments that give
+complex or positive poles stop the step. The stage delay is the driver delay plus the wire delay,
+and the slew handed on is the table slew at Ceff.
+
+Each corner's cases are also timed in OpenSTA 3.1 (tcl/stages.tcl) on the same written Liberty and
+on a SPEF and Verilog netlist of one driver, wire and receiver per case, with the side inputs held
+by ``set_case_analysis`` and the delay calculator ``dmp_ceff_elmore``. The driver delay, driver
+slew and wire delay are read from ``report_checks -digits 6`` and Ceff from the ``Pi model``
+line of ``report_dcalc`` for the arc whose delay is the path's. A warning, an error, a missing path
+or a log line of no known form stops the step. The step writes CORNER/stages.txt (every case in SI
+units, with OpenSTA's figures) and stages_report.txt, committed as models/KIT/stages_report.txt.
+
+5.6 Stage proof
+---------------
+
+The sign-off's ``stages`` bench (src/stages/stage_bench.py) drives each case's tree with the driver
+cell's kit netlist in ngspice at the corner it is run for, in two loads. For Ceff the tree ends in
+the same Liberty pin capacitor that the model places at the receiver, and the reference Ceff is the
+lumped capacitor that gives the same driver-pin delay, found by 16 bisection steps inside the deck
+from a bracket that reaches above the total capacitance. A bisection that ends at either end of its
+bracket fails. For the stage delay the tree ends in the receiver cell's transistors, and the
+receiver term, the receiver-pin delay into the transistors less that into the pin capacitor, is
+printed for each case. The bench prints ``ceff_error_pct``, the worst relative error of Ceff, and
+``stage_delay_error_pct``, the worst relative error of the stage delay among the cases that miss by
+more than the 2 ps of the specification, and its report gives Ileff's and OpenSTA's figures beside
+ngspice's for every case.
 
 6 Results
 =========

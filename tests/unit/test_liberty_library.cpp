@@ -908,3 +908,71 @@ TEST(LibertyWriter, RejectsInvalidModel) {
     library.cells[0].outputs[0].function = "!(A&\"B)";
     EXPECT_TRUE(contains(write_error(library), "function"));
 }
+
+// ----------------------------------------------------------------------
+// Written model read back
+// ----------------------------------------------------------------------
+
+TEST(LibertyModel, ReadsBackWhatTheWriterWrote) {
+    Library library = sample_library();
+    Group parsed = parse(write(library), "written.lib");
+    Cell nand = read_model(parsed, "ileff_nand2", "written.lib");
+
+    // Pins and limit
+    ASSERT_EQ(nand.inputs.size(), 2u);
+    EXPECT_EQ(nand.inputs[1].name, "B");
+    EXPECT_TRUE(same_to_ten_digits(nand.inputs[0].capacitance, 0.00234567891234));
+    ASSERT_EQ(nand.outputs.size(), 1u);
+    EXPECT_EQ(nand.outputs[0].function, "!(A&B)");
+    EXPECT_TRUE(same_to_ten_digits(nand.outputs[0].max_capacitance, 0.1391701234567));
+
+    // Timing groups with their tables and conditions
+    const auto& timing = nand.outputs[0].timing;
+    ASSERT_EQ(timing.size(), 3u);
+    EXPECT_EQ(timing[2].when, "B");
+    EXPECT_FALSE(timing[2].has_rise);
+    EXPECT_TRUE(timing[2].has_fall);
+    const Table& original = library.cells[0].outputs[0].timing[1].fall_transition;
+    const Table& read = timing[1].fall_transition;
+    ASSERT_EQ(read.values.rows(), original.values.rows());
+    ASSERT_EQ(read.values.cols(), original.values.cols());
+    for (Eigen::Index row = 0; row < read.values.rows(); ++row)
+        for (Eigen::Index column = 0; column < read.values.cols(); ++column)
+            EXPECT_TRUE(same_to_ten_digits(read.values(row, column), original.values(row, column)));
+    EXPECT_NEAR(lookup(read, 0.5 * (read.slew[0] + read.slew[1]), read.load.back()),
+                lookup(original, 0.5 * (original.slew[0] + original.slew[1]), original.load.back()), 1e-9);
+}
+
+TEST(LibertyModel, GarbledOrHalfTablesFail) {
+    std::string text = write(sample_library());
+    auto model_error = [](const std::string& changed, const std::string& cell = "ileff_nand2") {
+        try {
+            read_model(parse(changed, "changed.lib"), cell, "changed.lib");
+        } catch (const ileff::Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error thrown");
+    };
+
+    // Missing cell
+    EXPECT_TRUE(contains(model_error(text, "nocell"), "nocell"));
+
+    // A garbled number in a values row
+    std::string garbled = text;
+    std::size_t at = garbled.find("values (\"", garbled.find("cell_rise"));
+    garbled.insert(at + 9, "x");
+    EXPECT_TRUE(contains(model_error(garbled), "changed.lib")) << model_error(garbled);
+
+    // A delay table without its transition
+    std::string half = text;
+    std::size_t start = half.find("rise_transition");
+    std::size_t end = half.find("}", start) + 1;
+    half.erase(start, end - start);
+    EXPECT_TRUE(contains(model_error(half), "without rise_transition")) << model_error(half);
+
+    // A garbled max_capacitance
+    std::string limit = text;
+    std::size_t cap = limit.find("max_capacitance : ") + 18;
+    limit.insert(cap, "big");
+    EXPECT_TRUE(contains(model_error(limit), "max_capacitance")) << model_error(limit);
+}
