@@ -15,8 +15,8 @@ from pathlib import Path
 # The shared bench code lies in src/spice; no bytecode is left in the tree
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
-from bench_support import (NUMBER, BenchError, analysis_temperature, environment, log_fault, number, render,
-                           run_environment, spice_value)
+from bench_support import (NUMBER, BenchError, environment, number, render, run_environment, scan_log,
+                           spice_value)
 
 # The capacitance transients run in a deck of their own, because every device of a
 # deck is evaluated at each of their 2100 time points
@@ -289,46 +289,35 @@ def run_ngspice(kit, folder, deck):
 
 def check_log(path, exit_code, temperature, neighbours):
     """Results, points and faults of one log; neighbours is the count of analyses expected at T - 5 K and at T + 5 K"""
-    faults = []
     results = {}
     points = {kind: 0 for kind in POINTS}
     allowed = [temperature - TEMPERATURE_STEP, temperature, temperature + TEMPERATURE_STEP]
     analyses = [0, 0, 0]
-    for line_number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        line = raw.strip()
-        where = f"line {line_number}"
 
-        # Lines of the deck
-        if line.startswith("ileff:"):
-            for kind, pattern in POINTS.items():
-                if pattern.match(line):
-                    points[kind] += 1
-            result = RESULT.match(line)
-            if result:
-                name, value = result.groups()
-                if name in results:
-                    faults.append(f"{where}: {name} printed twice")
-                elif not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-                    faults.append(f"{where}: {name} is not a finite number ({value})")
-                else:
-                    results[name] = value
-            continue
+    # Lines of the deck
+    def take(line, where):
+        for kind, pattern in POINTS.items():
+            if pattern.match(line):
+                points[kind] += 1
+        result = RESULT.match(line)
+        if result:
+            name, value = result.groups()
+            if name in results:
+                return f"{where}: {name} printed twice"
+            if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
+                return f"{where}: {name} is not a finite number ({value})"
+            results[name] = value
+        return None
 
-        # Failures that ngspice reports
-        if log_fault(line):
-            faults.append(f"{where}: {line}")
-            continue
+    # Analyses at the corner temperature and T +/- 5 K only
+    def analysis(where, written, seen):
+        matched = [index for index, value in enumerate(allowed) if abs(seen - value) <= 1e-6]
+        if not matched:
+            return f"{where}: analysis at {written} C, not at {' or '.join(f'{value:g}' for value in allowed)} C"
+        analyses[matched[0]] += 1
+        return None
 
-        # Analyses at the corner temperature and T +/- 5 K only
-        analysis = analysis_temperature(line)
-        if analysis is not None:
-            written, seen = analysis
-            matched = [index for index, value in enumerate(allowed) if abs(seen - value) <= 1e-6]
-            if matched:
-                analyses[matched[0]] += 1
-            else:
-                faults.append(f"{where}: analysis at {written} C, not at "
-                              f"{' or '.join(f'{value:g}' for value in allowed)} C")
+    faults = scan_log(path, take, analysis)
 
     # The neighbours only in the temperature runs, so that a header at T + 5 K is caught
     for index in (0, 2):

@@ -10,6 +10,8 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "src" / "wires"))
+sys.path.insert(0, str(ROOT / "src" / "spice"))
+import bench_inputs as inputs
 import playback_bench as bench
 
 # Supply and temperature of ihp-sg13g2 at typ_1p20V_25C
@@ -18,8 +20,8 @@ TEMPERATURE = 25.0
 
 
 def small_tree(name):
-    return bench.Tree(name, "Metal2", 25e-6, ("sg13g2_inv_1", "Y"), ("sg13g2_inv_1", "A"),
-                      ["Y", "A"], [0.0, 1e-15], [(0, 1, 100.0)], 1)
+    return inputs.Tree(name, "Metal2", 25e-6, ("sg13g2_inv_1", "Y"), ("sg13g2_inv_1", "A"),
+                       ["Y", "A"], [0.0, 1e-15], [(0, 1, 100.0)], 1)
 
 
 def small_deck(names):
@@ -29,8 +31,8 @@ def small_deck(names):
 
 def unit_header():
     half = {edge: 0.5 for edge in bench.EDGES}
-    return bench.Header(1e-9, 1e-12, half, half, {edge: 0.2 for edge in bench.EDGES},
-                        {edge: 0.8 for edge in bench.EDGES}, 1.0)
+    return inputs.Header(1e-9, 1e-12, half, half, {edge: 0.2 for edge in bench.EDGES},
+                         {edge: 0.8 for edge in bench.EDGES}, 1.0)
 
 
 # ----------------------------------------------------------------------
@@ -59,7 +61,7 @@ def steps(arguments):
 
 def row(arguments):
     path = Path(arguments.liberty)
-    library = bench.parse_liberty(path)
+    library = inputs.parse_liberty(path)
     cells = [cell for cell in library.children("cell") if cell.args == [arguments.cell]]
     if len(cells) != 1:
         raise bench.BenchError(f"{path}: no single cell {arguments.cell}")
@@ -67,9 +69,9 @@ def row(arguments):
               for group in timing.children("cell_rise")]
     if len(tables) != 1:
         raise bench.BenchError(f"{path}: {arguments.cell} has no single cell_rise")
-    table = bench.read_table(path, library, tables[0])
+    table = inputs.read_table(path, library, tables[0])
     for load in arguments.loads:
-        print(f"row {load} {bench.row_at(table, float(load))!r}")
+        print(f"row {load} {inputs.row_at(table, float(load))!r}")
     return 0
 
 

@@ -11,7 +11,9 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "src" / "wires"))
+sys.path.insert(0, str(ROOT / "src" / "spice"))
 import bench_cases as cases
+import bench_inputs as inputs
 import playback_bench as bench
 
 KIT    = "sg13g2"
@@ -33,20 +35,20 @@ def scaled(tree, scale):
 
 
 def bench_tree(tree):
-    return bench.Tree(tree["name"], tree["layer"], tree["length"], tree["driver"], tree["receiver"],
-                      tree["names"], tree["caps"], tree["resistors"], 1)
+    return inputs.Tree(tree["name"], tree["layer"], tree["length"], tree["driver"], tree["receiver"],
+                       tree["names"], tree["caps"], tree["resistors"], 1)
 
 
 def step_counts(tree):
     """First-pass step count of each input edge, as write_deck takes it"""
-    kit = bench.read_toml(ROOT / "kits" / f"{KIT}.toml", "kit description")
+    kit = inputs.read_toml(ROOT / "kits" / f"{KIT}.toml", "kit description")
     library_path = ROOT / "models" / KIT / CORNER / cases.KITS[KIT]["library"].format(corner=CORNER)
-    library = bench.parse_liberty(library_path)
-    header = bench.read_header(library_path, library)
+    library = inputs.parse_liberty(library_path)
+    header = inputs.read_header(library_path, library)
     receiver_cell, receiver_pin = tree["receiver"]
     capacitance, index_slew, tables, output = bench.read_receiver(library_path, library, receiver_cell, receiver_pin)
     receiver = bench.Receiver(receiver_cell, receiver_pin, capacitance * header.cap_unit, index_slew, tables, output)
-    cells = bench.read_cells(kit, list(dict.fromkeys([tree["driver"][0], receiver_cell])))
+    cells = inputs.read_cells(kit, list(dict.fromkeys([tree["driver"][0], receiver_cell])))
     ratio = bench.drive_ratio(kit, cells[tree["driver"][0]], tree["driver"][1], cells[receiver_cell], output)
 
     candidate = bench_tree(tree)
@@ -54,7 +56,7 @@ def step_counts(tree):
               + bench.elmore(candidate, receiver.capacitance))
     counts = {}
     for edge in bench.EDGES:
-        ramp = bench.full_ramp(index_slew, header, edge)
+        ramp = inputs.full_ramp(index_slew * header.time_unit, header, edge)
         counts[edge] = (2 * ramp + bench.SETTLE_FACTOR * settle) / (ramp / bench.STEPS_PER_RAMP)
     return counts
 
