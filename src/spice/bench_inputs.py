@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bench_support import BenchError, environment, number, positive
+from bench_support import BenchError, environment, number, positive, spice
 
 EDGES = ["rise", "fall"]
 TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
@@ -332,6 +332,13 @@ class Tree:
 
     def total_cap(self):
         return sum(self.caps)
+
+    def elements(self, prefix):
+        """Resistors and node capacitors, nodes named prefix_N"""
+        lines = [f"R{prefix}_{number} {prefix}_{start} {prefix}_{end} {spice(ohms)}"
+                 for number, (start, end, ohms) in enumerate(self.resistors)]
+        return lines + [f"C{prefix}_{node} {prefix}_{node} 0 {spice(cap)}"
+                        for node, cap in enumerate(self.caps) if cap > 0]
 
 
 

@@ -267,7 +267,9 @@ def check_log(path, exit_code, temperature, analyses_allowed, take):
     def analysis(where, written, seen):
         nonlocal analyses
         analyses += 1
-        return None if abs(seen - temperature) <= 1e-6 else f"{where}: analysis at {written} C, not at {temperature:g} C"
+        if abs(seen - temperature) <= 1e-6:
+            return None
+        return f"{where}: analysis at {written} C, not at {temperature:g} C"
 
     faults = scan_log(path, deck_line, analysis)
 
@@ -284,14 +286,35 @@ def check_log(path, exit_code, temperature, analyses_allowed, take):
     return faults
 
 
+FAULTS_SHOWN = 20
+
+
 def fail_runs(faults):
     if faults:
-        raise BenchError(f"ngspice run failed, {faults[0]}" + "".join(f"\n  {fault}" for fault in faults[1:]))
+        shown = "".join(f"\n  {fault}" for fault in faults[1:FAULTS_SHOWN])
+        more = f"\n  and {len(faults) - FAULTS_SHOWN} more" if len(faults) > FAULTS_SHOWN else ""
+        raise BenchError(f"ngspice run failed, {faults[0]}{shown}{more}")
 
 
 # ----------------------------------------------------------------------
 # Reports and entry point
 # ----------------------------------------------------------------------
+
+def check_measured(cases, where, name, fields):
+    """Every case once, with positive values under its relative errors"""
+    seen = set()
+    for case in cases:
+        key = name(case)
+        if key in seen:
+            raise BenchError(f"{where}: {key} is measured twice")
+        seen.add(key)
+        for field in fields:
+            if not getattr(case, field) > 0:
+                raise BenchError(f"{where}: {field.replace('_', ' ')} of {key} is {getattr(case, field):g}, so no "
+                                 f"relative error can be taken")
+    if not cases:
+        raise BenchError(f"{where}: no case")
+
 
 def table_lines(columns, units, rows, left):
     """Rows under a title and a unit line, the first left columns flush left and the rest flush right"""
@@ -302,6 +325,12 @@ def table_lines(columns, units, rows, left):
                          for index, (cell, width) in enumerate(zip(row, widths))).rstrip()
 
     return [format_row(row) for row in [columns, units] + rows]
+
+
+def figure_lines(figures, count):
+    """Report lines of (figure, value, worst case, cases judged)"""
+    return [f"  {figure} = {value:.6g}  worst {name}  ({judged} of {count} cases judged)"
+            for figure, value, name, judged in figures]
 
 
 def worst(cases, error, name):

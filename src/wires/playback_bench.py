@@ -11,12 +11,12 @@ from pathlib import Path
 # Shared bench code, no bytecode
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
-from bench_support import (BenchError, check_log as read_log, check_steps as steps_within, corner_environment,
-                           edge_measures, fail_runs, finite_numbers, input_trigger, number, positive, render,
-                           run_decks, run_main, settle_line, spice, spice_value, table_lines, worst)
+from bench_support import (BenchError, check_log as read_log, check_measured, check_steps as steps_within,
+                           corner_environment, edge_measures, fail_runs, figure_lines, finite_numbers, input_trigger, number,
+                           positive, render, run_decks, run_main, settle_line, spice, spice_value, table_lines, worst)
 from bench_inputs import (EDGES, bench_parser, bench_setting, connections, corner_library, full_ramp, library_cell,
-                          line_file, pin_capacitance, read_cells, read_kit_trees, read_table,
-                          results_cursor, row_at, timed_outputs)
+                          line_file, pin_capacitance, read_cells, read_kit_trees, read_table, results_cursor, row_at,
+                          timed_outputs)
 
 DECK = Path("decks/wire_playback.sp")
 REPORT = "wires_playback.txt"
@@ -231,9 +231,7 @@ def instance_lines(index, tree, pi, connection, cell, load):
     tree_node = lambda node: f"tree{index}_{node}"
     lines = [f"* {tree.name}",
              f"Xtree{index} {connection.format(out=tree_node(0))} {cell}"]
-    lines += [f"Rtree{index}_{number} {tree_node(start)} {tree_node(end)} {spice(ohms)}"
-              for number, (start, end, ohms) in enumerate(tree.resistors)]
-    lines += [f"Ctree{index}_{node} {tree_node(node)} 0 {spice(cap)}" for node, cap in enumerate(tree.caps) if cap > 0]
+    lines += tree.elements(f"tree{index}")
     lines += [f"Ctree{index}_load {tree_node(len(tree.nodes) - 1)} 0 {spice(load)}",
               f"Xpi{index} {connection.format(out=f'pi{index}_near')} {cell}",
               f"Cpi{index}_near pi{index}_near 0 {spice(pi.near)}",
@@ -411,18 +409,7 @@ def judge_log(deck, log, exit_code, temperature, header, vdd):
 
 
 def check_cases(cases, where):
-    seen = set()
-    for case in cases:
-        key = (case.wire, case.edge)
-        if key in seen:
-            raise BenchError(f"{where}: {case.wire} {case.edge} is measured twice")
-        seen.add(key)
-        for name in ("tree_delay", "tree_slew"):
-            if not getattr(case, name) > 0:
-                raise BenchError(f"{where}: {name.replace('_', ' ')} of {case.wire} {case.edge} is "
-                                 f"{getattr(case, name):g} s, so no relative error can be taken")
-    if not cases:
-        raise BenchError(f"{where}: no case")
+    check_measured(cases, where, lambda case: f"{case.wire} {case.edge}", ("tree_delay", "tree_slew"))
 
 
 def figures(cases, limit):
@@ -469,10 +456,9 @@ def write_report(path, lines, cases, result, limit):
     text = lines + ["", "Every case is listed below, with the error of the pi against the tree at the driver pin.", ""]
     text += table_lines(columns, units, rows, 3)
     text += ["", f"Only cases whose error exceeds {limit * 1e12:g} ps are judged. The worst case of each figure:"]
-    for kind in ("delay", "slew"):
-        value, found, counted = result[kind]
-        name = f"{found.wire} {found.edge}" if found else "none"
-        text.append(f"  pi_{kind}_error_pct = {value:.6g}  worst {name}  ({counted} of {len(cases)} cases judged)")
+    text += figure_lines([(f"pi_{kind}_error_pct", result[kind][0],
+                           f"{result[kind][1].wire} {result[kind][1].edge}" if result[kind][1] else "none",
+                           result[kind][2]) for kind in ("delay", "slew")], len(cases))
     path.write_text("\n".join(text) + "\n")
 
 

@@ -33,9 +33,9 @@ The project needs these tools on PATH and the kits under `$PDK_ROOT`.
 | ngspice | every simulation, one process at a time a worker |
 | yosys | mapping test of each written Liberty |
 | magic | wire layouts, DRC and extraction of the wire step (tcl/wires.tcl), and extraction of each kit's inv_1 for the drain-junction test |
-| sta (OpenSTA) | read by `signoff` for the Liberty check, and by the SPEF test of the wire step |
+| sta (OpenSTA) | read by `signoff` for the Liberty check, by the SPEF test of the wire step, and by the generator of the stage bench's test cases (tests/cases/stages/stage_cases.py) |
 | signoff | the project's sign-off (section 3); its last line is the verdict, and only SIGNOFF PASS is signed off |
-| python3 (3.11 or later) | the devices and wires benches that the sign-off runs (src/devices/proof_bench.py, src/wires/playback_bench.py) |
+| python3 (3.11 or later) | the devices, wires and stages benches (src/devices/proof_bench.py, src/wires/playback_bench.py, src/stages/stage_bench.py) and their shared code in src/spice |
 | ccache | fault builds in a fresh tree recompile only the patched files |
 | cmake, g++, Eigen, Boost, GoogleTest, toml++, fmt, CLI11, nlohmann-json | the build (Debian packages) |
 
