@@ -21,11 +21,20 @@
 #include "kit/kit.h"
 #include "liberty/library.h"
 #include "liberty/parser.h"
+#include "bench_run.h"
 #include "support.h"
 
 namespace fs = std::filesystem;
 using namespace ileff;
+using ileff::test::BenchCall;
+using ileff::test::BenchRun;
+using ileff::test::CheckRun;
+using ileff::test::expect_same_worst;
+using ileff::test::kit_header;
 using ileff::test::read_text;
+using ileff::test::run_script;
+using ileff::test::run_signoff_bench;
+using ileff::test::worst_case;
 using ileff::test::scratch;
 using ileff::test::scratch_root;
 
@@ -35,63 +44,15 @@ const fs::path source_dir = ILEFF_SOURCE_DIR;
 const fs::path cases = source_dir / "tests/cases/wires";
 const std::string corner = "typ_1p20V_25C";
 
-struct BenchRun {
-    int exit_code = -1;
-    std::map<std::string, double> figures;
-    std::string errors;
-    std::string report;
-};
-
-// Kit models at a temperature
-std::string kit_header(const std::string& temperature) {
-    Kit kit = load_kit(source_dir / "kits", "sg13g2");
-    std::string text;
-    for (const auto& line : kit.corners.front().models) text += line + "\n";
-    return text + ".temp " + temperature + "\n.param vdd=1.2\n";
-}
-
-// Runs the bench as the sign-off starts it at typ_1p20V_25C of ihp-sg13g2. The interpreter is found
-// before the bench starts, so that path can leave ngspice out.
+// Runs the bench as the sign-off starts it at typ_1p20V_25C of ihp-sg13g2
 BenchRun run_bench(const std::string& name, const std::string& arguments, const std::string& header = "",
                    const std::string& path = "") {
-    fs::path folder = scratch("wire-bench-" + name);
-    std::ofstream(folder / "header.spice") << header;
-    std::string command = fmt::format(
-        "cd '{}' && python=\"$(python3 -c 'import sys; print(sys.executable)')\" && {}"
-        "SIGNOFF_CORNER={} SIGNOFF_VDD=1.2 SIGNOFF_TEMP=25 SIGNOFF_HEADER='{}' SIGNOFF_DIR='{}' "
-        "\"$python\" src/wires/playback_bench.py sg13g2 {} > '{}' 2> '{}'",
-        source_dir.string(), path.empty() ? "" : "PATH='" + path + "' ", corner, (folder / "header.spice").string(),
-        folder.string(), arguments, (folder / "figures.txt").string(), (folder / "errors.txt").string());
-    // Exit code and files
-    BenchRun out;
-    int status = std::system(command.c_str());
-    out.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    out.errors = read_text(folder / "errors.txt");
-    if (fs::exists(folder / "wires_playback.txt")) out.report = read_text(folder / "wires_playback.txt");
-
-    // Only figure lines on stdout
-    std::istringstream lines(read_text(folder / "figures.txt"));
-    std::string line;
-    std::regex figure(R"((\w+) = (\S+))");
-    std::smatch match;
-    while (std::getline(lines, line)) {
-        if (std::regex_match(line, match, figure))
-            out.figures[match[1]] = std::stod(match[2]);
-        else
-            ADD_FAILURE() << "stray line on stdout: " << line;
-    }
-    return out;
+    const BenchCall call{"src/wires/playback_bench.py", "sg13g2", corner, "1.2", "25", "wires_playback.txt"};
+    return run_signoff_bench(call, scratch("wire-bench-" + name), arguments, header, path);
 }
 
 BenchRun run_results(const std::string& name, const std::string& file, const std::string& more = "") {
     return run_bench(name, fmt::format("--results '{}' {}", (cases / file).string(), more));
-}
-
-// Worst case of a figure
-std::string worst_case(const std::string& report, const std::string& figure) {
-    std::smatch match;
-    std::regex line(figure + R"( = \S+  worst (\S+ \S+))");
-    return std::regex_search(report, match, line) ? std::string(match[1]) : "";
 }
 
 // Written Liberty table, library units
@@ -176,16 +137,11 @@ TEST(WireBench, ResultsGiveBothFiguresAsByHand) {
 TEST(WireBench, WorstIsTheSameInBothOrders) {
     auto forward = run_results("forward", "bench_order_forward.txt");
     auto backward = run_results("backward", "bench_order_backward.txt");
-    ASSERT_EQ(forward.exit_code, 0) << forward.errors;
-    ASSERT_EQ(backward.exit_code, 0) << backward.errors;
+    expect_same_worst(forward, backward, {"pi_delay_error_pct", "pi_slew_error_pct"});
 
     // The larger delay error stands first, the larger slew error second
     EXPECT_NEAR(forward.figures["pi_delay_error_pct"], percent(100, 109), 1e-4);
     EXPECT_NEAR(forward.figures["pi_slew_error_pct"], percent(60, 65.4), 1e-4);
-    for (const std::string figure : {"pi_delay_error_pct", "pi_slew_error_pct"}) {
-        EXPECT_NEAR(backward.figures[figure], forward.figures[figure], 1e-9) << figure;
-        EXPECT_EQ(worst_case(backward.report, figure), worst_case(forward.report, figure)) << figure;
-    }
     EXPECT_EQ(worst_case(forward.report, "pi_delay_error_pct"), "Metal2_1600_buf_8 rise");
     EXPECT_EQ(worst_case(forward.report, "pi_slew_error_pct"), "Metal3_1600_buf_8 rise");
 }
@@ -280,23 +236,9 @@ TEST(WireBench, JustInsideTheCapacitanceMatchesReachesTheRun) {
 
 namespace {
 
-struct CheckRun {
-    int exit_code = -1;
-    std::string output;
-    std::string errors;
-};
-
 // One bench_checks.py command
 CheckRun run_checks(const fs::path& folder, const std::string& arguments) {
-    std::string command =
-        fmt::format("cd '{}' && python3 tests/cases/wires/bench_checks.py {} > '{}' 2> '{}'", source_dir.string(),
-                    arguments, (folder / "output.txt").string(), (folder / "errors.txt").string());
-    CheckRun out;
-    int status = std::system(command.c_str());
-    out.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    out.output = read_text(folder / "output.txt");
-    out.errors = read_text(folder / "errors.txt");
-    return out;
+    return run_script(folder, "tests/cases/wires/bench_checks.py", arguments);
 }
 
 // Log of a one-wire deck as ngspice writes it, with any line left out by an empty value
@@ -529,7 +471,7 @@ TEST(WireBench, GarbledTableFails) {
 
 TEST(WireBench, Sg13g2PlaybackPassesAndExchangedPiFails) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
-    std::string header = kit_header("25");
+    std::string header = kit_header("sg13g2", "25");
     auto clean = run_bench("few", fmt::format("--partial --wires '{}'", (cases / "bench_few").string()), header);
     ASSERT_EQ(clean.exit_code, 0) << clean.errors;
     ASSERT_EQ(clean.figures.size(), 2u);
@@ -594,7 +536,7 @@ TEST(WireBench, FailedRunFails) {
     EXPECT_NE(missing.errors.find("/nonexistent/models.lib"), std::string::npos) << missing.errors;
 
     // Header at another temperature
-    auto hot = run_bench("hot-header", wires, kit_header("30"));
+    auto hot = run_bench("hot-header", wires, kit_header("sg13g2", "30"));
     EXPECT_NE(hot.exit_code, 0);
     EXPECT_TRUE(hot.figures.empty());
     EXPECT_NE(hot.errors.find("analysis at 30"), std::string::npos) << hot.errors;
