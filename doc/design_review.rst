@@ -13,8 +13,10 @@ the resulting changes against the requirements and the plan alone. P6 and D1 to 
 device step (section 7), and R3-1 onwards to the second review of the device step (section 8).
 Section 9 holds the wire step: DR19 to DR21 and DR26 of the release 2 review, B1 onwards found
 while it was built, and W1 onwards from a separate reading of its code against the requirements
-and the wire section of the plan alone. A part that is not built yet is named as such, and its
-rows stand on signoff/pending.
+and the wire section of the plan alone. Section 10 holds the stage step with the table driver:
+DR22, DR23, DR25, DR28, DR29 and DR30 of the release 2 review, and S1 onwards from a separate
+reading of its code against the requirements and the stage section of the plan alone. A part that
+is not built yet is named as such, and its rows stand on signoff/pending.
 
 1 Findings of the architecture review
 =====================================
@@ -1064,3 +1066,73 @@ issue and the wire section of the plan alone, with Magic, OpenSTA and ngspice pr
      - low
      - Reworded. The interrupt message names ngspice and Magic.
      - Reading of the named files.
+
+10 Stage step
+=============
+
+The table below gives the release 2 findings that the stage step with the table driver answers,
+and the findings of a separate reading of its code. The figures of the tests and runs named here
+are in datasheet sections 5 and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR22
+     - D2M, a step-response metric, misses the wire delay of a slow driver on 1600 um falling
+       stages, where the wire delay tends to the Elmore delay.
+     - medium
+     - The wire delay is the output-threshold crossing at the receiver node of a two-pole model
+       matched to the node's first two voltage moments, driven by the driver's ramp, less the
+       ramp's own crossing. Complex or positive poles stop the step.
+     - StageWire.SlowRampGivesTheElmoreDelay (a 1600 um line under a ramp 1000 times its Elmore
+       delay, within 1%); StageWire.StepGivesTheTwoPoleStepDelay;
+       StageWire.SinglePoleGivesItsClosedForm; the stage_delay rows of the stages bench.
+   * - DR23
+     - Returning the total capacitance moves sky130A rising stages at 1600 um by less than 5%, and
+       every stage at 400 um or less by at most 3.5%, so a fault stated on them could pass.
+     - medium
+     - The total_capacitance fault is stated on the falling outputs of the 1600 um wires and
+       entered in signoff/sky130.toml against spec:stage_delay.
+     - The total_capacitance [[fault]] of the sign-off (datasheet section 6).
+   * - DR25
+     - A Ceff reference that ends the tree in the receiver's transistors judges the receiver model,
+       not Ceff, because the transistors load a short wire about 1 fF less than the pin
+       capacitance up to the threshold.
+     - high
+     - The Ceff reference ends the tree in the same Liberty pin capacitor as the model. Its
+       bisection runs from 0 to a bracket above the total and fails when it ends at either end.
+       The stage delay is judged into the receiver's transistors, and the receiver term is printed
+       for each case.
+     - The stages bench of both sign-off configurations; StageBench tests.
+   * - DR28
+     - Two corners double every bench, and the first stage budget with both corners passed the
+       60 minutes of CI.
+     - high
+     - CI stage cases take the grid's smallest input slew and two drivers a kit. The OpenSTA run
+       and the Ileff model take under a second a kit. The fault build goes through ccache and reruns
+       only the stage_delay row.
+     - The timed ``.ci/run`` of datasheet section 6.
+   * - DR29
+     - A 50% threshold, 20 to 80% slew span or derate of 1 written as a constant passes every run on
+       both kits, whose headers give exactly those values.
+     - medium
+     - Every threshold and the derate of the stage model come from the written Liberty's header.
+     - StageCeff.CaseLibraryGivesTheHandAnswerNotTheFiftyPercentOne on tests/cases/stages/
+       thresholds.lib (45 and 55% outputs, 10 to 90 and 30 to 70% slews, derate 0.5: 21.273 and
+       28.526 fF against 33.191 fF at 50%); StageCeff.RampFromTheHeaderThresholdsAndDerate.
+   * - DR30
+     - The single-ramp Ceff may lose to OpenSTA's own calculator, whose wire delay in turn runs low
+       at 1600 um, and ``dmp_ceff_two_pole`` gives zero wire delay with no warning.
+     - medium
+     - Every stage case is timed in OpenSTA 3.1 with ``dmp_ceff_elmore`` on the same Liberty and a
+       SPEF of the same tree. The stage report prints its Ceff, driver delay, slew and wire delay
+       beside Ileff's, and the stages bench prints both against ngspice. A warning, an unparsed
+       line, a missing path or an arc of another delay stops the step.
+     - StageSta tests (a real run, OpenSTA's driver delay against inv_1's table at its Ceff, and
+       the log refusals); models/KIT/stages_report.txt; the stages bench report.

@@ -1,6 +1,7 @@
 // ======================================================================
 // stages.cpp  ileff stages subcommand
 // ======================================================================
+#include <algorithm>
 #include <chrono>
 #include <filesystem>
 #include <iostream>
@@ -74,6 +75,18 @@ int run(const Arguments& args) {
     // Trees of the wire step
     fs::path wires = args.wires.empty() ? fs::path("build/wires") / kit.name : fs::path(args.wires);
     std::vector<wires::Tree> trees = stages::stage_trees(kit, wires::read_trees(wires / "trees.txt", kit.process));
+
+    // Drivers and wires left out, each a wire of the kit
+    std::vector<stages::LeftCase> left_out;
+    for (const auto& entry : cells.stages_left_out) {
+        for (const auto& wire : entry.wires) {
+            bool known = std::any_of(trees.begin(), trees.end(),
+                                     [&](const wires::Tree& tree) { return stages::wire_label(tree.name) == wire; });
+            if (!known)
+                throw Error(fmt::format("{}.cells.toml: left-out wire {} is none of the kit's wires", args.kit, wire));
+            for (const auto& driver : entry.drivers) left_out.push_back({kit.cell_name(driver), wire, entry.reason});
+        }
+    }
     auto start = std::chrono::steady_clock::now();
     std::string version = stages::sta_version(kit, runs / kit.name / "stages" / "version");
 
@@ -90,9 +103,11 @@ int run(const Arguments& args) {
         item.receiver_pin = trees.front().receiver_pin;
         item.receiver_cap = wires::pin_capacitance(item.liberty, item.receiver_cell, item.receiver_pin);
         std::vector<std::string> drivers = drivers_of(kit, cells, args.set, library);
-        for (const auto& driver : drivers) stages::plan_cell(item, library, driver, trees, args.set);
-        std::cerr << fmt::format("ileff: {} {}: {} cases of {} drivers, {} past max_capacitance; timing in OpenSTA\n",
-                                 kit.name, corner->name, item.cases.size(), drivers.size(), item.skipped.size());
+        for (const auto& driver : drivers) stages::plan_cell(item, library, driver, trees, args.set, left_out);
+        std::cerr << fmt::format(
+            "ileff: {} {}: {} cases of {} drivers, {} past max_capacitance, {} drivers and wires left out; timing "
+            "in OpenSTA\n",
+            kit.name, corner->name, item.cases.size(), drivers.size(), item.skipped.size(), item.left_out.size());
 
         std::vector<std::string> outputs;
         for (const auto& output : liberty::read_model(library, item.receiver_cell, item.liberty.string()).outputs)
@@ -115,8 +130,9 @@ int run(const Arguments& args) {
 
     // Summary line
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::cerr << fmt::format("ileff: wrote {} ({} corners) in {:.0f} s\n",
-                             (fs::path(args.out) / "stages_report.txt").string(), results.size(), seconds);
+    std::cerr << fmt::format("ileff: wrote {} ({} corner{}) in {:.0f} s\n",
+                             (fs::path(args.out) / "stages_report.txt").string(), results.size(),
+                             results.size() == 1 ? "" : "s", seconds);
     return 0;
 }
 

@@ -460,7 +460,17 @@ CellList load_cells(const std::filesystem::path& kits_folder, const std::string&
     list.ci = read.texts("ci");
     list.full = read.texts("full");
     list.stages = read.texts("stages");
+    auto left_out = read.entries("stages_left_out", true);
     read.finish();
+
+    // Stage cases left out
+    for (std::size_t i = 0; i < left_out.size(); ++i) {
+        Reader item{*left_out[i], file.string(), fmt::format("{} [[stages_left_out]] {}", file.string(), i + 1),
+                    "stages_left_out."};
+        StageLeftOut entry{item.texts("drivers"), item.texts("wires"), item.text("reason")};
+        item.finish();
+        list.stages_left_out.push_back(entry);
+    }
     return list;
 }
 

@@ -92,10 +92,18 @@ Kit load_kit(const std::filesystem::path& kits_folder, const std::string& name);
 // Replaces $NAME and ${NAME} from the environment; an unset name throws
 std::string expand(const std::string& text);
 
+// Stage cases left out for a measured miss: each driver into each wire
+// (layer and length, met1_25), with the miss
+struct StageLeftOut {
+    std::vector<std::string> drivers, wires;
+    std::string reason;
+};
+
 // Cell lists of kits/NAME.cells.toml
 struct CellList {
     std::vector<std::string> brief, support, ci, full;
     std::vector<std::string> stages;  // stage drivers of CI, each in ci
+    std::vector<StageLeftOut> stages_left_out;
 };
 // An unknown or missing list throws
 CellList load_cells(const std::filesystem::path& kits_folder, const std::string& name);

@@ -57,6 +57,10 @@ std::string stage_report(const Kit& kit, const std::string& set, const std::stri
                                100 * (item.ceff.ceff / item.sta.ceff - 1), 100 * (item.stage_delay() / sta_stage - 1));
         }
 
+        // Left out for a measured miss
+        for (const auto& left : corner.left_out)
+            out += fmt::format("left out: {} into {}, {}\n", short_name(kit, left.cell), left.wire, left.reason);
+
         // Cases past max_capacitance
         for (const auto& skipped : corner.skipped)
             out += fmt::format("not built: {} {} {} at {:.1f} ps into {}, total {:.3f} fF past max_capacitance "

@@ -371,6 +371,17 @@ class Cursor:
         self.position += 1
         return words[1:], f"{self.path}:{line_number}"
 
+    def take_words(self, keyword, least):
+        """Line of keyword with least fields or more, such as one ending in free text"""
+        if self.done():
+            raise BenchError(f"{self.path}: ends where '{keyword}' is expected")
+        line_number, words = self.lines[self.position]
+        if words[0] != keyword or len(words) < least + 1:
+            raise BenchError(f"{self.path}:{line_number}: expected '{keyword}' with {least} fields or more, "
+                             f"found '{' '.join(words)}'")
+        self.position += 1
+        return words[1:], f"{self.path}:{line_number}"
+
 
 def count_field(text, where):
     if not re.fullmatch(r"\d+", text):

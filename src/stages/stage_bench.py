@@ -138,7 +138,10 @@ def read_stages(path, process, corner):
             positive(fields[3], where)
             if not positive(fields[5], where) > positive(fields[6], where):
                 raise BenchError(f"{where}: skipped case of total {fields[5]} F within max_capacitance {fields[6]} F")
-            skips.append(" ".join(fields))
+            skips.append("skip " + " ".join(fields))
+        elif keyword == "left":
+            fields, where = cursor.take_words("left", 3)
+            skips.append("left " + " ".join(fields))
         else:
             (index, *fields), where = cursor.take("case", CASE_FIELDS)
             if count_field(index, where) != len(stages):
@@ -486,7 +489,7 @@ def write_results(path, process, corner, receiver, skips, cases):
              "a_receiver b_driver b_receiver",
              f"kit {process}", f"corner {corner}",
              f"receiver {receiver.cell} {receiver.pin} {receiver.capacitance:.9g}"]
-    lines += [f"skip {skip}" for skip in skips]
+    lines += skips
     lines += [result_line(case) for case in cases]
     path.write_text("\n".join(lines) + "\n")
 
@@ -496,9 +499,10 @@ def read_results(path, process, corner):
     (cell, pin, farads), where = cursor.take("receiver", 3)
     receiver = Receiver(cell, pin, positive(farads, where), where)
     skips = []
-    while cursor.peek() == "skip":
-        fields, _ = cursor.take("skip", 7)
-        skips.append(" ".join(fields))
+    while cursor.peek() in ("skip", "left"):
+        keyword = cursor.peek()
+        fields, _ = cursor.take("skip", 7) if keyword == "skip" else cursor.take_words("left", 3)
+        skips.append(f"{keyword} {' '.join(fields)}")
     cases = []
     while not cursor.done():
         fields, where = cursor.take("case", RESULT_FIELDS)
@@ -583,12 +587,17 @@ def head_lines(heading, receiver, skips):
              f"Receiver {receiver.cell} {receiver.pin} {receiver.capacitance * 1e15:.6g} fF. Edges are the input "
              f"and output edges of the driver arc. Slews are stated as in the Liberty, the time between the slew "
              f"thresholds over the derate."]
-    if skips:
-        lines.append(f"Not built, total above the driver's max_capacitance ({len(skips)}; cell pin edge slew tree "
+    past = [skip.split(" ", 1)[1] for skip in skips if skip.startswith("skip ")]
+    left = [skip.split(" ", 1)[1] for skip in skips if skip.startswith("left ")]
+    if past:
+        lines.append(f"Not built, total above the driver's max_capacitance ({len(past)}; cell pin edge slew tree "
                      f"total max_capacitance):")
-        lines += [f"  {skip}" for skip in skips]
+        lines += [f"  {skip}" for skip in past]
     else:
         lines.append("No case was skipped for max_capacitance.")
+    if left:
+        lines.append(f"Left out of the stage cases for a measured miss ({len(left)}; cell wire reason):")
+        lines += [f"  {item}" for item in left]
     return lines
 
 

@@ -55,6 +55,14 @@ std::string stages_text(const std::string& process, const std::vector<std::strin
                            number(what, item.sta.wire_delay));
     }
 
+    // Drivers and wires left out for a measured miss
+    for (const LeftCase& left : stages.left_out) {
+        if (left.reason.find_first_of("\r\n") != std::string::npos)
+            throw Error(fmt::format("stages.txt: reason of {} into {} spans lines", left.cell, left.wire));
+        out += fmt::format("left {} {} {}\n", name_field("cell", left.cell), name_field("wire", left.wire),
+                           left.reason);
+    }
+
     // Cases past max_capacitance
     for (const SkippedCase& skipped : stages.skipped)
         out += fmt::format("skip {} {} {} {} {} {} {}\n", name_field("cell", skipped.cell),

@@ -3,6 +3,7 @@
 // ======================================================================
 #include "stages/step.h"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 
@@ -119,7 +120,8 @@ std::vector<wires::Tree> stage_trees(const Kit& kit, const std::vector<wires::Tr
 }
 
 void plan_cell(CornerStages& stages, const liberty::Group& library, const std::string& cell,
-               const std::vector<wires::Tree>& trees, const std::string& set) {
+               const std::vector<wires::Tree>& trees, const std::string& set,
+               const std::vector<LeftCase>& left_out) {
     const liberty::Header& header = stages.header;
     liberty::Cell model = liberty::read_model(library, cell, stages.liberty.string());
     std::vector<std::string> inputs;
@@ -133,6 +135,19 @@ void plan_cell(CornerStages& stages, const liberty::Group& library, const std::s
             for (double slew_units : case_slews(arcs.front().delay->slew, set)) {
                 double slew = slew_units * header.time_unit;
                 for (const wires::Tree& tree : trees) {
+                    // Left out for a measured miss, named once
+                    auto left = std::find_if(left_out.begin(), left_out.end(), [&](const LeftCase& item) {
+                        return item.cell == cell && item.wire == wire_label(tree.name);
+                    });
+                    if (left != left_out.end()) {
+                        bool named = std::any_of(stages.left_out.begin(), stages.left_out.end(),
+                                                 [&](const LeftCase& item) {
+                                                     return item.cell == left->cell && item.wire == left->wire;
+                                                 });
+                        if (!named) stages.left_out.push_back(*left);
+                        continue;
+                    }
+
                     double total = tree.wire_cap() + stages.receiver_cap;
                     double limit = output.max_capacitance * header.capacitance_unit;
 

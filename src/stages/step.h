@@ -52,6 +52,13 @@ struct SkippedCase {
     double total = 0, max_capacitance = 0;  // F
 };
 
+// Driver and wire left out for a measured miss
+struct LeftCase {
+    std::string cell;  // full name
+    std::string wire;  // layer and length, met1_25
+    std::string reason;
+};
+
 struct CornerStages {
     const Corner* corner = nullptr;
     std::filesystem::path liberty;
@@ -60,6 +67,7 @@ struct CornerStages {
     double receiver_cap = 0;  // F
     std::vector<StageCase> cases;
     std::vector<SkippedCase> skipped;
+    std::vector<LeftCase> left_out;  // as listed, each met at least once
 };
 
 // Layer and length of a tree name (met1_1600_inv_1 -> met1_1600)
@@ -74,9 +82,11 @@ std::vector<wires::Tree> stage_trees(const Kit& kit, const std::vector<wires::Tr
 
 // Cases of one driver cell at one corner, with Ileff's figures. For each
 // output edge, input slew and tree the slowest arc at the total load is
-// taken; a total past max_capacitance is skipped. Throws naming the case when
-// an arc has no table, a function cannot be read, or Ceff does not settle.
+// taken; a total past max_capacitance is skipped, and a driver and wire of
+// left_out are not built. Throws naming the case when an arc has no table, a
+// function cannot be read, or Ceff does not settle.
 void plan_cell(CornerStages& stages, const liberty::Group& library, const std::string& cell,
-               const std::vector<wires::Tree>& trees, const std::string& set);
+               const std::vector<wires::Tree>& trees, const std::string& set,
+               const std::vector<LeftCase>& left_out = {});
 
 }  // namespace ileff::stages

@@ -8,6 +8,7 @@
 
 #include <gtest/gtest.h>
 
+#include "kit/kit.h"
 #include "liberty/library.h"
 #include "liberty/parser.h"
 #include "stages/model.h"
@@ -328,4 +329,31 @@ TEST(StageCases, MissingCellOrTableFails) {
     CornerStages other = corner_stages(broken.header, corner);
     expect_error([&] { plan_cell(other, broken.library(), "case_inv", {single_tree()}, "ci"); },
                  {"case_inv", "no fall tables"});
+}
+
+TEST(StageCases, LeftOutDriverAndWireIsNamedOnceAndNotBuilt) {
+    CaseLibrary library = case_library();
+    Corner corner;
+    corner.name = "case";
+    CornerStages stages = corner_stages(library.header, corner);
+    wires::Tree other = single_tree();
+    other.name = "met1_400_case_inv";
+    std::vector<LeftCase> left{{"case_inv", "met1_100", "misses by its receiver term"},
+                               {"slow_first", "met1_400", "another driver"}};
+    plan_cell(stages, library.library(), "case_inv", {single_tree(), other}, "ci", left);
+
+    // Both edges into met1_400 built, met1_100 named once
+    ASSERT_EQ(stages.cases.size(), 2u);
+    for (const auto& item : stages.cases) EXPECT_EQ(item.tree, "met1_400_case_inv");
+    ASSERT_EQ(stages.left_out.size(), 1u);
+    EXPECT_EQ(stages.left_out.front().wire, "met1_100");
+    EXPECT_EQ(stages.left_out.front().reason, "misses by its receiver term");
+}
+
+TEST(StageCases, KitListsItsLeftOutCases) {
+    CellList sg13g2 = load_cells(source_dir / "kits", "sg13g2");
+    ASSERT_EQ(sg13g2.stages_left_out.size(), 2u);
+    EXPECT_EQ(sg13g2.stages_left_out[0].drivers, std::vector<std::string>{"inv_1"});
+    EXPECT_EQ(sg13g2.stages_left_out[0].wires.size(), 4u);
+    EXPECT_TRUE(load_cells(source_dir / "kits", "sky130").stages_left_out.empty());
 }

@@ -8,6 +8,9 @@
 #include <string>
 #include <vector>
 
+#include <sys/wait.h>
+
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "kit/kit.h"
@@ -199,4 +202,64 @@ TEST(StageSta, MissingOpenStaFails) {
     }
     setenv("PATH", path.c_str(), 1);
     EXPECT_TRUE(failed);
+}
+
+// ----------------------------------------------------------------------
+// ileff stages program
+// ----------------------------------------------------------------------
+
+namespace {
+
+const fs::path program = ILEFF_PROGRAM;
+
+// Runs ileff stages on the case trees of ihp-sg13g2 with more options; returns the exit code and log
+std::pair<int, std::string> run_stages(const fs::path& folder, const std::string& more) {
+    std::string command = fmt::format(
+        "'{}' stages --kit sg13g2 --wires '{}' --out '{}' --runs '{}' {} > '{}' 2>&1", program.string(),
+        (source_dir / "tests/cases/wires/bench_sg13g2").string(), (folder / "out").string(),
+        (folder / "runs").string(), more, (folder / "log").string());
+    int status = std::system(command.c_str());
+    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, read_text(folder / "log")};
+}
+
+}  // namespace
+
+TEST(StageProgram, WritesBothCornersAndKeepsThemOnBadInput) {
+    fs::path folder = scratch("stages-program");
+    auto [code, log] = run_stages(folder, "");
+    ASSERT_EQ(code, 0) << log;
+    std::string first = read_text(folder / "out/typ_1p20V_25C/stages.txt");
+    EXPECT_NE(first.find("left sg13g2_inv_1 Metal2_25 "), std::string::npos);
+    EXPECT_NE(read_text(folder / "out/stages_report.txt").find("Stages at typ_1p20V_340K"), std::string::npos);
+
+    // Unknown set, missing trees and missing models each fail and leave the files as they were
+    auto [set_code, set_log] = run_stages(folder, "--set most");
+    EXPECT_EQ(set_code, 1);
+    EXPECT_NE(set_log.find("unknown stage set 'most'"), std::string::npos) << set_log;
+    auto [model_code, model_log] = run_stages(folder, "--models '" + (folder / "none").string() + "'");
+    EXPECT_EQ(model_code, 1);
+    EXPECT_NE(model_log.find("exactly one written Liberty"), std::string::npos) << model_log;
+    EXPECT_EQ(read_text(folder / "out/typ_1p20V_25C/stages.txt"), first);
+}
+
+TEST(StageProgram, UnknownLeftOutWireOrKitFails) {
+    // A copy of the kit descriptions with a left-out wire that the kit does not have
+    fs::path folder = scratch("stages-left-out");
+    fs::create_directories(folder / "kits");
+    for (const char* name : {"sg13g2.toml", "sg13g2.cells.toml"})
+        fs::copy_file(source_dir / "kits" / name, folder / "kits" / name);
+    std::string cells = read_text(folder / "kits/sg13g2.cells.toml");
+    cells.replace(cells.find("\"Metal3_100\"]"), 13, "\"Metal4_100\"]");
+    std::ofstream(folder / "kits/sg13g2.cells.toml") << cells;
+    auto [code, log] = run_stages(folder, "--kits '" + (folder / "kits").string() + "'");
+    EXPECT_EQ(code, 1);
+    EXPECT_NE(log.find("left-out wire Metal4_100 is none of the kit's wires"), std::string::npos) << log;
+
+    fs::path other = scratch("stages-nokit");
+    std::string command = fmt::format("'{}' stages --kit nokit --out '{}' --runs '{}' > '{}' 2>&1", program.string(),
+                                      (other / "out").string(), (other / "runs").string(),
+                                      (other / "log").string());
+    int status = std::system(command.c_str());
+    EXPECT_EQ(WEXITSTATUS(status), 1);
+    EXPECT_NE(read_text(other / "log").find("unknown kit 'nokit'"), std::string::npos) << read_text(other / "log");
 }
