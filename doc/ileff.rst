@@ -1074,6 +1074,36 @@ otherwise. The table gives where.
      - the written inv_1 tables at the same slew and total load
      - 2%
      - WireBench.Sg13g2PlaybackPassesAndExchangedPiFails
+   * - Ceff of the table driver
+     - the lumped capacitor that gives the same driver-pin delay in ngspice as the tree ending in the
+       receiver's pin capacitor, by 16 bisection steps
+     - 5%
+     - signoff [[spec]] row ceff on the stages bench
+   * - stage delay of the table driver
+     - ngspice, the driver into the tree ending in the receiver's transistors
+     - 5% or 2 ps
+     - signoff [[spec]] row stage_delay on the stages bench
+   * - the bench's reference Ceff, one ihp-sg13g2 1600 um case
+     - a sweep of the lumped capacitor in 1 fF steps, crossing by linear interpolation
+     - 1%
+     - StageBench.SweepAgreesWithTheBisection
+   * - charge match, thresholds and derate
+     - hand calculation, on a case Liberty with 45 and 55% outputs, 10 to 90 and 30 to 70% slews
+       and a derate of 0.5
+     - 1e-6 fF
+     - StageCeff tests
+   * - two-pole wire delay
+     - the Elmore delay under a ramp 1000 times slower, the two-pole and single-pole closed forms
+     - 1%, and 1e-9 of the swing
+     - StageWire tests
+   * - OpenSTA's driver delay, inv_1 cases of one corner
+     - inv_1's own table at OpenSTA's Ceff
+     - 0.02 ps
+     - StageSta.DriverDelayIsTheTableAtItsCeff
+   * - Liberty lookup off the grid, in the last interval and past each end
+     - the bilinear form by hand on a 3 x 3 table whose corners all differ
+     - 1e-12
+     - LibertyLookup tests
    * - SPEF read by OpenSTA
      - the tree's capacitance plus the Liberty pin capacitance once
      - no warning, equal to the printed digit

@@ -104,10 +104,12 @@ int run(const Arguments& args) {
         item.receiver_cap = wires::pin_capacitance(item.liberty, item.receiver_cell, item.receiver_pin);
         std::vector<std::string> drivers = drivers_of(kit, cells, args.set, library);
         for (const auto& driver : drivers) stages::plan_cell(item, library, driver, trees, args.set, left_out);
+        auto left = std::count_if(item.cases.begin(), item.cases.end(),
+                                  [](const stages::StageCase& stage) { return !stage.left_out.empty(); });
         std::cerr << fmt::format(
-            "ileff: {} {}: {} cases of {} drivers, {} past max_capacitance, {} drivers and wires left out; timing "
+            "ileff: {} {}: {} cases of {} drivers ({} with the stage delay left out), {} past max_capacitance; timing "
             "in OpenSTA\n",
-            kit.name, corner->name, item.cases.size(), drivers.size(), item.skipped.size(), item.left_out.size());
+            kit.name, corner->name, item.cases.size(), drivers.size(), left, item.skipped.size());
 
         std::vector<std::string> outputs;
         for (const auto& output : liberty::read_model(library, item.receiver_cell, item.liberty.string()).outputs)

@@ -3,6 +3,8 @@
 // ======================================================================
 #include "report/stages.h"
 
+#include <algorithm>
+
 #include <fmt/format.h>
 
 namespace ileff::report {
@@ -45,21 +47,31 @@ std::string stage_report(const Kit& kit, const std::string& set, const std::stri
                            "{:>8} {:>7} {:>6} {:>6}\n",
                            "", "", "", "ps", "", "fF", "fF", "", "ps", "ps", "ps", "ps", "Ceff fF", "stage ps",
                            "slew ps", "Ceff %", "stage %");
+        // Reasons of the stage delays left out of the judged figure
+        std::vector<std::string> reasons;
+        for (const auto& item : corner.cases)
+            if (!item.left_out.empty() && std::find(reasons.begin(), reasons.end(), item.left_out) == reasons.end())
+                reasons.push_back(item.left_out);
+
         for (const auto& item : corner.cases) {
             double sta_stage = item.sta.driver_delay + item.sta.wire_delay;
+            std::string mark;
+            if (!item.left_out.empty())
+                mark = fmt::format(" {}", std::find(reasons.begin(), reasons.end(), item.left_out) - reasons.begin() + 1);
             out += fmt::format("{:<10} {:<3} {:<4} {:>5.1f} {:<11} {:>7.3f} {:>7.3f} {:>2} {:>8.3f} {:>7.3f} "
-                               "{:>8.3f} {:>7.2f} {:>7.3f} {:>8.3f} {:>7.2f} {:>6.2f} {:>6.2f}\n",
+                               "{:>8.3f} {:>7.2f} {:>7.3f} {:>8.3f} {:>7.2f} {:>6.2f} {:>6.2f}{}\n",
                                short_name(kit, item.cell), item.pin, stages::edge_name(item.output_edge),
                                item.input_slew / pico, stages::wire_label(item.tree),
                                item.total / femto, item.ceff.ceff / femto, item.ceff.iterations,
                                item.driver_delay / pico, item.wire_delay / pico, item.stage_delay() / pico,
                                item.ceff.slew / pico, item.sta.ceff / femto, sta_stage / pico, item.sta.slew / pico,
-                               100 * (item.ceff.ceff / item.sta.ceff - 1), 100 * (item.stage_delay() / sta_stage - 1));
+                               100 * (item.ceff.ceff / item.sta.ceff - 1), 100 * (item.stage_delay() / sta_stage - 1), mark);
         }
 
-        // Left out for a measured miss
-        for (const auto& left : corner.left_out)
-            out += fmt::format("left out: {} into {}, {}\n", short_name(kit, left.cell), left.wire, left.reason);
+        // Stage delays left out
+        for (std::size_t index = 0; index < reasons.size(); ++index)
+            out += fmt::format("left out {}: the stage delay of the cases marked {} is not judged; {}\n", index + 1,
+                               index + 1, reasons[index]);
 
         // Cases past max_capacitance
         for (const auto& skipped : corner.skipped)

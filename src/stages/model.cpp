@@ -55,7 +55,7 @@ double step_response(const Poles& poles, double time) {
     return 1 + (p2 * std::exp(p1 * time) - p1 * std::exp(p2 * time)) / (p1 - p2);
 }
 
-// Response to a unit-slope ramp, the integral of the step response
+// Unit-ramp response
 double ramp_integral(const Poles& poles, double time) {
     double p1 = poles.p1, p2 = poles.p2;
     if (poles.count == 1) return time - std::expm1(p1 * time) / p1;
@@ -63,7 +63,7 @@ double ramp_integral(const Poles& poles, double time) {
     return time + (p2 * std::expm1(p1 * time) / p1 - p1 * std::expm1(p2 * time) / p2) / (p1 - p2);
 }
 
-// Saturated ramp of full-swing time ramp, or a step for 0
+// Saturated ramp, or a step at 0
 double response(const Poles& poles, double ramp, double time) {
     if (ramp == 0) return step_response(poles, time);
     double rising = ramp_integral(poles, time);
@@ -128,8 +128,12 @@ CeffResult effective_capacitance(const wires::Pi& pi, const std::function<double
 
     // Charge match at the ramp of the last Ceff
     auto next = [&](double ceff) {
-        double ramp = full_ramp(slew_at(ceff), header, edge);
-        return charge_match(pi, fraction * ramp);
+        try {
+            double ramp = full_ramp(slew_at(ceff), header, edge);
+            return charge_match(pi, fraction * ramp);
+        } catch (const Error& error) {
+            throw Error(fmt::format("{}: at Ceff {:.6g} F, {}", name, ceff, error.what()));
+        }
     };
     CeffResult result;
     result.ceff = converge(pi.c_near + pi.c_far, next, name, result.iterations);

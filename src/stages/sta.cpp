@@ -24,7 +24,7 @@ namespace {
 constexpr double time_unit = 1e-9;
 constexpr double cap_unit = 1e-12;
 
-// Half a unit of the sixth printed digit, in command units
+// A little over half a unit of the sixth printed decimal, in command units
 constexpr double printed = 0.6e-6;
 
 std::string instance(const char* kind, std::size_t index) { return fmt::format("{}{}", kind, index); }
@@ -57,7 +57,6 @@ const std::vector<std::regex>& quiet_lines() {
                  R"(Table value = \S+)",
                  R"(PVT scale factor = \S+)",
                  R"(Slew = \S+)",
-                 R"(Driver waveform slew = \S+)",
                  R"(\.+)",
              })
             out.emplace_back(pattern);
@@ -84,7 +83,7 @@ struct CaseLog {
     std::map<std::string, char> edges;
     struct Arc {
         char from = 0, to = 0;
-        double ceff = NAN, delay = NAN;
+        double ceff = NAN, delay = NAN, waveform = NAN;
         int line = 0;
     };
     std::vector<Arc> arcs;
@@ -154,6 +153,7 @@ void read_sta_log(const std::string& text, CornerStages& stages, const std::stri
     static const std::regex arc(R"((\S+) ([v^]) -> (\S+) ([v^])(?: \(.*\))?)");
     static const std::regex pi(R"(Pi model C2=\S+ Rpi=\S+ C1=\S+, Ceff=(\S+))");
     static const std::regex delay(R"(Delay = (\S+))");
+    static const std::regex waveform(R"(Driver waveform slew = (\S+))");
 
     // Lines into case logs
     std::vector<CaseLog> logs(stages.cases.size());
@@ -180,7 +180,7 @@ void read_sta_log(const std::string& text, CornerStages& stages, const std::stri
         }
         if (std::regex_match(line, match, end)) {
             std::size_t index = std::stoul(match[1]);
-            if (!current || current != &logs.at(std::min(index, logs.size() - 1)) || index >= logs.size())
+            if (!current || index >= logs.size() || current != &logs[index])
                 throw Error(fmt::format("{}: end marker '{}' out of order", where, line));
             current->ended = true;
             current = nullptr;
@@ -223,6 +223,11 @@ void read_sta_log(const std::string& text, CornerStages& stages, const std::stri
             current->arcs.back().delay = number_of(match[1], where);
             continue;
         }
+        if (std::regex_match(line, match, waveform)) {
+            if (current->arcs.empty()) throw Error(fmt::format("{}: Driver waveform slew line before any arc", where));
+            current->arcs.back().waveform = number_of(match[1], where);
+            continue;
+        }
         if (line == "No paths found.") throw Error(fmt::format("{}: OpenSTA finds no path", where));
 
         // Everything else must be of a known quiet form
@@ -256,25 +261,31 @@ void read_sta_log(const std::string& text, CornerStages& stages, const std::stri
         std::vector<double> in = figures(receiver + "/" + stages.receiver_pin, item.output_edge, 3);
         double driver_delay = out[out.size() - 2];
         item.sta.driver_delay = driver_delay * time_unit;
-        item.sta.slew = out[out.size() - 3] * time_unit;
         item.sta.wire_delay = in[in.size() - 2] * time_unit;
 
         // Ceff of the arcs whose delay is the path's
         char from = item.input_edge == Edge::rise ? '^' : 'v', to = item.output_edge == Edge::rise ? '^' : 'v';
-        std::vector<double> ceffs;
+        std::vector<const CaseLog::Arc*> matching;
         for (const auto& candidate : log.arcs) {
             if (candidate.from != from || candidate.to != to) continue;
-            if (std::isnan(candidate.ceff) || std::isnan(candidate.delay))
-                throw Error(fmt::format("{}: arc at line {} lacks its Ceff or delay", what, candidate.line));
-            if (std::abs(candidate.delay - driver_delay) <= printed) ceffs.push_back(candidate.ceff);
+            if (std::isnan(candidate.ceff) || std::isnan(candidate.delay) || std::isnan(candidate.waveform))
+                throw Error(fmt::format("{}: arc at line {} lacks its Ceff, delay or driver waveform slew", what,
+                                        candidate.line));
+            if (std::abs(candidate.delay - driver_delay) <= printed) matching.push_back(&candidate);
         }
-        if (ceffs.empty())
+        if (matching.empty())
             throw Error(fmt::format("{}: no arc of report_dcalc has the path's delay {:.6f}", what, driver_delay));
-        for (double ceff : ceffs)
-            if (std::abs(ceff - ceffs.front()) > printed)
-                throw Error(fmt::format("{}: arcs of the path's delay give Ceff {:.6f} and {:.6f}", what,
-                                        ceffs.front(), ceff));
-        item.sta.ceff = ceffs.front() * cap_unit;
+
+        // The pin's slew in the path is the slowest over every arc, the disabled ones too, so the driver
+        // slew is taken from the live arc's waveform instead
+        for (const auto* candidate : matching)
+            if (std::abs(candidate->ceff - matching.front()->ceff) > printed ||
+                std::abs(candidate->waveform - matching.front()->waveform) > printed)
+                throw Error(fmt::format("{}: arcs of the path's delay at lines {} and {} differ in Ceff or driver "
+                                        "waveform slew",
+                                        what, matching.front()->line, candidate->line));
+        item.sta.slew = matching.front()->waveform * time_unit;
+        item.sta.ceff = matching.front()->ceff * cap_unit;
     }
 }
 
@@ -290,6 +301,11 @@ std::string sta_version(const Kit& kit, const fs::path& folder) {
     std::getline(stream, line);
     if (code != 0 || line.empty())
         throw Error(fmt::format("sta -version exited with code {}; see {}", code, (folder / "version.log").string()));
+
+    // The log reader knows the reports of OpenSTA 3.1 alone
+    if (line.rfind("3.1.", 0) != 0)
+        throw Error(fmt::format("sta on PATH is version {}, but the stage step reads the reports of OpenSTA 3.1",
+                                line));
     return line;
 }
 

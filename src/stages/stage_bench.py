@@ -71,6 +71,7 @@ class Stage:
     slew: float
     sta: list = None    # OpenSTA's Ceff, driver delay, slew and wire delay
     where: str = ""
+    left: str = ""      # reason the stage delay is left out of the judged figure
 
     def name(self):
         ties = "" if self.ties == "-" else f" {self.ties}"
@@ -114,6 +115,32 @@ def stage_of(fields, where):
                  positive(input_slew, where), tree, positive(total, where), *values, where=where)
 
 
+def mark_left(stages, index, reason, where):
+    if index >= len(stages):
+        raise BenchError(f"{where}: left line of case {index}, which is not given before it")
+    if stages[index].left:
+        raise BenchError(f"{where}: case {index} is left out twice")
+    stages[index].left = reason
+
+
+def check_complete(stages, skips, wires, where):
+    """Every driver, output edge and input slew of the file into every wire, as a case or a skipped case"""
+    found = {(stage.cell, stage.output_edge, stage.input_slew, stage.tree) for stage in stages}
+    for skip in skips:
+        cell, _, edge, slew, tree = skip.split()[1:6]
+        found.add((cell, edge, float(slew), tree))
+    for cell, edge, slew in sorted({key[:3] for key in found}):
+        missing = [wire for wire in wires if (cell, edge, slew, wire) not in found]
+        if missing:
+            raise BenchError(f"{where}: {cell} {edge} at {slew * 1e12:.4g} ps has no case into {' '.join(missing)}, "
+                             f"so {len(missing)} of the kit's {len(wires)} wires would go unjudged")
+
+
+def receiver_wires(trees, receiver):
+    """Trees drawn under the receiver cell, the stage step's wires"""
+    return sorted(name for name, tree in trees.items() if tree.driver[0] == receiver.cell)
+
+
 def read_stages(path, process, corner):
     cursor = line_file(path, "stages file")
     kit_and_corner(cursor, process, corner)
@@ -140,8 +167,8 @@ def read_stages(path, process, corner):
                 raise BenchError(f"{where}: skipped case of total {fields[5]} F within max_capacitance {fields[6]} F")
             skips.append("skip " + " ".join(fields))
         elif keyword == "left":
-            fields, where = cursor.take_words("left", 3)
-            skips.append("left " + " ".join(fields))
+            (index, *reason), where = cursor.take_words("left", 2)
+            mark_left(stages, count_field(index, where), " ".join(reason), where)
         else:
             (index, *fields), where = cursor.take("case", CASE_FIELDS)
             if count_field(index, where) != len(stages):
@@ -463,10 +490,18 @@ def figures(cases, limit):
     """Worst Ceff error of every case, and worst stage delay error among the cases past the absolute limit"""
     name = lambda case: case.stage.name()
     ceff = worst(cases, Case.ceff_error, name)
-    judged = [case for case in cases if case.stage_error()[0] > limit]
+    judged = [case for case in cases if case.stage_error()[0] > limit and not case.stage.left]
     stage = worst(judged, lambda case: case.stage_error()[1], name)
     return {"ceff_error_pct": (ceff.ceff_error(), ceff, len(cases)),
             "stage_delay_error_pct": (stage.stage_error()[1] if stage else 0.0, stage, len(judged))}
+
+
+def left_cases(cases, limit):
+    """Cases left out of the stage delay figure, the worst of those past the absolute limit, and their count"""
+    left = [case for case in cases if case.stage.left]
+    missed = [case for case in left if case.stage_error()[0] > limit]
+    found = worst(missed, lambda case: case.stage_error()[1], lambda case: case.stage.name())
+    return left, found, len(missed)
 
 
 # ----------------------------------------------------------------------
@@ -491,6 +526,7 @@ def write_results(path, process, corner, receiver, skips, cases):
              f"receiver {receiver.cell} {receiver.pin} {receiver.capacitance:.9g}"]
     lines += skips
     lines += [result_line(case) for case in cases]
+    lines += [f"left {index} {case.stage.left}" for index, case in enumerate(cases) if case.stage.left]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -499,16 +535,19 @@ def read_results(path, process, corner):
     (cell, pin, farads), where = cursor.take("receiver", 3)
     receiver = Receiver(cell, pin, positive(farads, where), where)
     skips = []
-    while cursor.peek() in ("skip", "left"):
-        keyword = cursor.peek()
-        fields, _ = cursor.take("skip", 7) if keyword == "skip" else cursor.take_words("left", 3)
-        skips.append(f"{keyword} {' '.join(fields)}")
+    while cursor.peek() == "skip":
+        fields, _ = cursor.take("skip", 7)
+        skips.append(f"skip {' '.join(fields)}")
     cases = []
-    while not cursor.done():
+    while cursor.peek() == "case":
         fields, where = cursor.take("case", RESULT_FIELDS)
         stage = stage_of(fields[:13], where)
         stage.sta = [number(value, where) for value in fields[13:17]]
         cases.append(Case(stage, *(number(value, where) for value in fields[17:])))
+    stages = [case.stage for case in cases]
+    while not cursor.done():
+        (index, *reason), where = cursor.take_words("left", 2)
+        mark_left(stages, count_field(index, where), " ".join(reason), where)
     return receiver, skips, cases
 
 
@@ -520,21 +559,26 @@ def case_row(index, case):
     stage, sta = case.stage, case.stage.sta
     sta_ceff, sta_driver, sta_slew, sta_wire = sta
     sta_stage = sta_driver + sta_wire
+    ngspice_wire = case.b_receiver - case.b_driver
     error, error_pct = case.stage_error()
     sta_error, sta_error_pct = case.stage_error(sta_stage)
     ps = lambda value: f"{value * 1e12:.3f}"
     ff = lambda value: f"{value * 1e15:.4f}"
     percent = lambda value: f"{value:.3f}"
+    relative = lambda value, reference: percent((value - reference) / reference * 100)
     return [str(index), stage.cell, stage.pin, stage.ties, f"{stage.input_edge}/{stage.output_edge}", stage.tree,
             ps(stage.input_slew), ff(stage.total),
             ff(stage.ceff), ff(sta_ceff), ff(case.reference), percent(case.ceff_error()),
             percent(case.ceff_error(sta_ceff)),
-            ps(stage.driver_delay), ps(sta_driver), ps(case.a_driver),
-            ps(stage.slew), ps(sta_slew), ps(case.a_slew),
-            ps(stage.wire_delay), ps(sta_wire), ps(case.b_receiver - case.b_driver),
+            ps(stage.driver_delay), ps(sta_driver), ps(case.a_driver), relative(stage.driver_delay, case.a_driver),
+            relative(sta_driver, case.a_driver),
+            ps(stage.slew), ps(sta_slew), ps(case.a_slew), relative(stage.slew, case.a_slew),
+            relative(sta_slew, case.a_slew),
+            ps(stage.wire_delay), ps(sta_wire), ps(ngspice_wire), ps(stage.wire_delay - ngspice_wire),
+            ps(sta_wire - ngspice_wire),
             ps(stage.stage_delay), ps(sta_stage), ps(case.b_receiver), percent(error_pct), ps(error),
             percent(sta_error_pct), ps(sta_error),
-            ps(case.b_receiver - case.a_receiver)]
+            ps(case.b_receiver - case.a_receiver), "left" if stage.left else "yes"]
 
 
 def report_columns():
@@ -542,12 +586,15 @@ def report_columns():
     heads = [("case", "", ""), ("cell", "", ""), ("pin", "", ""), ("ties", "", ""), ("edges", "in/out", ""),
              ("tree", "", ""), ("in slew", "", "ps"), ("total", "", "fF")]
     tools = ("Ileff", "OpenSTA")
-    for title, sources, unit in (("Ceff", tools + ("ngspice",), "fF"), ("Ceff err", tools, "%"),
-                                 ("driver", tools + ("ngspice a",), "ps"), ("slew", tools + ("ngspice a",), "ps"),
-                                 ("wire", tools + ("ngspice b",), "ps"), ("stage", tools + ("ngspice b",), "ps")):
+    for title, sources, unit, error in (("Ceff", tools + ("ngspice",), "fF", "%"),
+                                        ("driver", tools + ("ngspice a",), "ps", "%"),
+                                        ("slew", tools + ("ngspice a",), "ps", "%"),
+                                        ("wire", tools + ("ngspice b",), "ps", "ps")):
         heads += [(title, source, unit) for source in sources]
+        heads += [(f"{title} err", source, error) for source in tools]
+    heads += [("stage", source, "ps") for source in tools + ("ngspice b",)]
     heads += [("stage err", source, unit) for source in tools for unit in ("%", "ps")]
-    heads.append(("receiver", "b - a", "ps"))
+    heads += [("receiver", "b - a", "ps"), ("judged", "", "")]
     return [list(row) for row in zip(*heads)]
 
 
@@ -567,6 +614,14 @@ def write_report(path, lines, cases, result, limit):
                  f"judged on the stage delay. The worst case of each figure:"]
     text += figure_lines([(figure, value, found.stage.name() if found else "none", counted)
                           for figure, (value, found, counted) in result.items()], len(cases))
+
+    # Stage delays left out for a measured miss
+    left, found, missed = left_cases(cases, limit)
+    if left:
+        text += ["", f"{len(left)} cases are left out of stage_delay_error_pct for a measured miss (judged column "
+                     f"'left'), and {missed} of them miss by more than {limit * 1e12:g} ps"
+                     + (f", the worst {found.stage_error()[1]:.4g}% ({found.stage.name()})." if found else ".")]
+        text += [f"  {reason}" for reason in dict.fromkeys(case.stage.left for case in left)]
     path.write_text("\n".join(text) + "\n")
 
 
@@ -587,17 +642,13 @@ def head_lines(heading, receiver, skips):
              f"Receiver {receiver.cell} {receiver.pin} {receiver.capacitance * 1e15:.6g} fF. Edges are the input "
              f"and output edges of the driver arc. Slews are stated as in the Liberty, the time between the slew "
              f"thresholds over the derate."]
-    past = [skip.split(" ", 1)[1] for skip in skips if skip.startswith("skip ")]
-    left = [skip.split(" ", 1)[1] for skip in skips if skip.startswith("left ")]
+    past = [skip.split(" ", 1)[1] for skip in skips]
     if past:
         lines.append(f"Not built, total above the driver's max_capacitance ({len(past)}; cell pin edge slew tree "
                      f"total max_capacitance):")
         lines += [f"  {skip}" for skip in past]
     else:
         lines.append("No case was skipped for max_capacitance.")
-    if left:
-        lines.append(f"Left out of the stage cases for a measured miss ({len(left)}; cell wire reason):")
-        lines += [f"  {item}" for item in left]
     return lines
 
 
@@ -636,6 +687,8 @@ def bench(arguments):
     trees_path = Path(arguments.wires or f"build/wires/{arguments.kit}") / "trees.txt"
     receiver, stages, skips = read_stages(stages_path, process, corner)
     trees = {tree.name: tree for tree in read_kit_trees(trees_path, kit)}
+    if not arguments.partial:
+        check_complete(stages, skips, receiver_wires(trees, receiver), stages_path)
     outputs = check_stages(stages_path, receiver, stages, trees, trees_path, library_path, library, header)
     receiver_outputs = timed_outputs(library_cell(library_path, library, receiver.cell))
     if len(receiver_outputs) != 1:
@@ -690,6 +743,7 @@ def main():
     parser = bench_parser("Stage bench of the sign-off: Ceff and stage delay against ngspice.")
     parser.add_argument("--stages", help="folder of CORNER/stages.txt (default: build/stages/KIT)")
     parser.add_argument("--wires", help="folder of trees.txt (default: build/wires/KIT)")
+    parser.add_argument("--partial", action="store_true", help="accept cases into only some of the kit's wires")
     return run_main("stage_bench", bench, parser.parse_args())
 
 

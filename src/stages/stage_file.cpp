@@ -53,14 +53,11 @@ std::string stages_text(const std::string& process, const std::vector<std::strin
         out += fmt::format("sta {} {} {} {} {}\n", index, number(what, item.sta.ceff),
                            number(what, item.sta.driver_delay), number(what, item.sta.slew),
                            number(what, item.sta.wire_delay));
-    }
-
-    // Drivers and wires left out for a measured miss
-    for (const LeftCase& left : stages.left_out) {
-        if (left.reason.find_first_of("\r\n") != std::string::npos)
-            throw Error(fmt::format("stages.txt: reason of {} into {} spans lines", left.cell, left.wire));
-        out += fmt::format("left {} {} {}\n", name_field("cell", left.cell), name_field("wire", left.wire),
-                           left.reason);
+        if (!item.left_out.empty()) {
+            if (item.left_out.find_first_of("\r\n") != std::string::npos)
+                throw Error(fmt::format("stages.txt: reason of {} spans lines", what));
+            out += fmt::format("left {} {}\n", index, item.left_out);
+        }
     }
 
     // Cases past max_capacitance

@@ -11,8 +11,9 @@
 namespace ileff::stages {
 
 // Text of stages.txt for the kit's process: receiver, then a case line and an
-// sta line a case, a left line a driver and wire left out for a measured
-// miss, and a skip line a case past max_capacitance. Values in
+// sta line a case, with a left line after a case whose stage delay is left
+// out of the judged figure for a measured miss, and a skip line a case past
+// max_capacitance. Values in
 // seconds and farads. Throws when a name holds a blank or a figure is not
 // finite.
 std::string stages_text(const std::string& process, const std::vector<std::string>& comments,

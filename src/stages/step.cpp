@@ -59,7 +59,7 @@ std::vector<ArcTables> edge_arcs(const liberty::OutputPin& output, const std::ve
                 throw Error(fmt::format("{}: timing of {} from {} has no {} tables", cell, output.name, arc.input,
                                         edge_name(output_edge)));
 
-            // Input edge by the state's sense, side inputs at their levels
+            // Input edge and side levels
             ArcTables tables;
             tables.pin = arc.input;
             tables.input_edge = state.inverting == rising ? Edge::fall : Edge::rise;
@@ -130,29 +130,23 @@ void plan_cell(CornerStages& stages, const liberty::Group& library, const std::s
 
     // Each output, edge, slew and tree
     for (const liberty::OutputPin& output : model.outputs) {
+        if (!(output.max_capacitance > 0))
+            throw Error(fmt::format("{}: output {} has no max_capacitance in {}, so no case can be held against it",
+                                    cell, output.name, stages.liberty.string()));
         for (Edge edge : {Edge::rise, Edge::fall}) {
             std::vector<ArcTables> arcs = edge_arcs(output, inputs, cell, edge);
+            for (const auto& arc : arcs)
+                if (arc.delay->slew != arcs.front().delay->slew)
+                    throw Error(fmt::format("{}: the tables of {} and {} into {} {} have different slew indices", cell,
+                                            arcs.front().pin, arc.pin, output.name, edge_name(edge)));
             for (double slew_units : case_slews(arcs.front().delay->slew, set)) {
                 double slew = slew_units * header.time_unit;
                 for (const wires::Tree& tree : trees) {
-                    // Left out for a measured miss, named once
-                    auto left = std::find_if(left_out.begin(), left_out.end(), [&](const LeftCase& item) {
-                        return item.cell == cell && item.wire == wire_label(tree.name);
-                    });
-                    if (left != left_out.end()) {
-                        bool named = std::any_of(stages.left_out.begin(), stages.left_out.end(),
-                                                 [&](const LeftCase& item) {
-                                                     return item.cell == left->cell && item.wire == left->wire;
-                                                 });
-                        if (!named) stages.left_out.push_back(*left);
-                        continue;
-                    }
-
                     double total = tree.wire_cap() + stages.receiver_cap;
                     double limit = output.max_capacitance * header.capacitance_unit;
 
                     // Past max_capacitance
-                    if (output.max_capacitance > 0 && total > limit) {
+                    if (total > limit) {
                         stages.skipped.push_back({cell, output.name, edge, slew, tree.name, total, limit});
                         continue;
                     }
@@ -179,6 +173,8 @@ void plan_cell(CornerStages& stages, const liberty::Group& library, const std::s
                     item.input_slew = slew;
                     item.tree = tree.name;
                     item.total = total;
+                    for (const auto& left : left_out)
+                        if (left.cell == cell && left.wire == wire_label(tree.name)) item.left_out = left.reason;
                     std::string name = fmt::format("{} at {}", item.name(), stages.corner->name);
 
                     // Ceff, then the delays at it

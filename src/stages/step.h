@@ -38,6 +38,7 @@ struct StageCase {
     double driver_delay = 0, wire_delay = 0;  // s
 
     StaFigures sta;
+    std::string left_out;  // reason the stage delay is not judged, for a measured miss
 
     double stage_delay() const { return driver_delay + wire_delay; }
     std::string name() const;  // inv_1 A fall 10ps met1_1600
@@ -67,7 +68,6 @@ struct CornerStages {
     double receiver_cap = 0;  // F
     std::vector<StageCase> cases;
     std::vector<SkippedCase> skipped;
-    std::vector<LeftCase> left_out;  // as listed, each met at least once
 };
 
 // Layer and length of a tree name (met1_1600_inv_1 -> met1_1600)
@@ -83,8 +83,9 @@ std::vector<wires::Tree> stage_trees(const Kit& kit, const std::vector<wires::Tr
 // Cases of one driver cell at one corner, with Ileff's figures. For each
 // output edge, input slew and tree the slowest arc at the total load is
 // taken; a total past max_capacitance is skipped, and a driver and wire of
-// left_out are not built. Throws naming the case when an arc has no table, a
-// function cannot be read, or Ceff does not settle.
+// left_out are built with the reason that leaves their stage delay unjudged.
+// Throws naming the case when an arc has no table, a function cannot be
+// read, or Ceff does not settle.
 void plan_cell(CornerStages& stages, const liberty::Group& library, const std::string& cell,
                const std::vector<wires::Tree>& trees, const std::string& set,
                const std::vector<LeftCase>& left_out = {});

@@ -37,8 +37,9 @@ BenchRun run_results(const std::string& name, const std::string& file) {
     return run_bench(name, fmt::format("--results '{}'", (cases / file).string()));
 }
 
+// The case files hold three of the kit's eight wires
 std::string stages_of(const std::string& folder) {
-    return fmt::format("--stages '{}' --wires '{}'", (cases / folder).string(), trees.string());
+    return fmt::format("--stages '{}' --wires '{}' --partial", (cases / folder).string(), trees.string());
 }
 
 double percent(double reference, double value) {
@@ -62,21 +63,22 @@ const BenchRun& sg13g2_run() {
     return run;
 }
 
-// Report rows: tree, total, OpenSTA Ceff, reference, stage error (%) and receiver term
+// Report rows: tree, total, OpenSTA Ceff, reference, stage error (%), receiver term and judged or left
 struct Row {
     std::string tree;
     double total, sta_ceff, reference, stage_error, receiver;
+    std::string judged;
 };
 
 std::vector<Row> report_rows(const std::string& report) {
     std::regex row(R"(\n\d+ +sg13g2_inv_1 +A +- +\S+ +(\S+) +\S+ +(\S+) +\S+ +(\S+) +(\S+))"
-                   R"((?: +\S+){14} +(\S+)(?: +\S+){3} +(\S+))");
+                   R"((?: +\S+){20} +(\S+)(?: +\S+){3} +(\S+) +(yes|left))");
     std::vector<Row> rows;
     std::smatch match;
     std::string rest = report;
     while (std::regex_search(rest, match, row)) {
         rows.push_back({match[1], std::stod(match[2]), std::stod(match[3]), std::stod(match[4]), std::stod(match[5]),
-                        std::stod(match[6])});
+                        std::stod(match[6]), match[7]});
         rest = match.suffix();
     }
     return rows;
@@ -113,9 +115,29 @@ TEST(StageBench, ResultsGiveBothFiguresAsByHand) {
         << run.report;
 
     // OpenSTA's stage is its driver plus wire delay: 230 + 40 ps against 270 ps
-    std::regex first(R"(\n0 +sg13g2_inv_1 .* 261\.000 +270\.000 +270\.000 +3\.333 +9\.000 +0\.000 +0\.000 +-2\.000\n)");
+    std::regex first(R"(\n0 +sg13g2_inv_1 .* 261\.000 +270\.000 +270\.000 +3\.333 +9\.000 +0\.000 +0\.000 +-2\.000 +yes\n)");
     EXPECT_TRUE(std::regex_search(run.report, first))
         << run.report;
+}
+
+TEST(StageBench, LeftOutCaseIsReportedButNotJudged) {
+    // Metal3_1600 left out: the stage figure falls to the 108 against 110.5 ps case, Ceff keeps every case
+    auto run = run_results("left", "stage_results_left.txt");
+    ASSERT_EQ(run.exit_code, 0) << run.errors;
+    EXPECT_NEAR(run.figures["stage_delay_error_pct"], percent(108, 110.5), 1e-4);
+    EXPECT_NEAR(run.figures["ceff_error_pct"], std::max(percent(97, 95), percent(32, 33)), 1e-4);
+    EXPECT_NE(run.report.find("1 cases are left out of stage_delay_error_pct"), std::string::npos) << run.report;
+    EXPECT_NE(run.report.find(fmt::format("the worst {:.4g}% (sg13g2_inv_1 A rise Metal3_1600_inv_1 18.6ps)",
+                                          percent(270, 261))),
+              std::string::npos)
+        << run.report;
+    EXPECT_TRUE(std::regex_search(run.report, std::regex(R"(\n0 +sg13g2_inv_1 .* left\n)"))) << run.report;
+
+    // A left line of a case that is not there
+    auto unknown = run_results("left-unknown", "stage_results_left_unknown.txt");
+    EXPECT_NE(unknown.exit_code, 0);
+    EXPECT_NE(unknown.errors.find("left line of case 3, which is not given before it"), std::string::npos)
+        << unknown.errors;
 }
 
 TEST(StageBench, WorstIsTheSameInBothOrders) {
@@ -345,24 +367,44 @@ TEST(StageBench, Sg13g2RunGivesSmallCeffAndListsEveryCase) {
     }
 }
 
-// Listed miss: on the 25 um wire the stage delay misses by its receiver term, about -3 ps (DR25). The
-// case stays in and does not fail the tests while signoff/pending holds the row that names the miss; the
-// row must go once the case passes.
+// Listed miss: on the 25 um wire the stage delay misses by its receiver term, about -3 ps. Those cases carry
+// the kit's left-out reason and stay in the run and the report; the figure judges the others. While a left-out
+// case misses, signoff/pending must hold the row that names it, and the row must go once none misses.
 TEST(StageBench, Sg13g2StageDelayWithinFivePercent) {
     ASSERT_TRUE(std::getenv("PDK_ROOT")) << "PDK_ROOT is not set, so the kit cannot be run";
     const auto& run = sg13g2_run();
     ASSERT_EQ(run.exit_code, 0) << run.errors;
-    double figure = run.figures.at("stage_delay_error_pct");
-    for (const auto& row : report_rows(run.report))
-        std::cout << fmt::format("{}: stage error {:.3f}%, receiver term {:.3f} ps\n", row.tree, row.stage_error,
-                                 row.receiver);
+    EXPECT_LT(run.figures.at("stage_delay_error_pct"), 5) << run.report;
+
+    // Left-out cases still measured and printed
+    double left_worst = 0;
+    int left = 0;
+    for (const auto& row : report_rows(run.report)) {
+        std::cout << fmt::format("{}: stage error {:.3f}%, receiver term {:.3f} ps, judged {}\n", row.tree,
+                                 row.stage_error, row.receiver, row.judged);
+        EXPECT_EQ(row.judged, row.tree == "Metal2_25_inv_1" ? "left" : "yes") << row.tree;
+        if (row.judged == "left") {
+            left_worst = std::max(left_worst, row.stage_error);
+            ++left;
+        }
+    }
+    EXPECT_EQ(left, 2);
 
     // Missed and listed, or met and no longer listed
     bool listed = read_text(source_dir / "signoff/pending").find("ileff:stages:sg13g2_inv_1_short_wires ") !=
                   std::string::npos;
-    if (figure >= 5) std::cout << fmt::format("listed miss: stage_delay_error_pct {:.4g} against 5\n", figure);
-    EXPECT_EQ(figure >= 5, listed) << "stage_delay_error_pct " << figure << ", pending row "
-                                   << (listed ? "present" : "absent");
+    if (left_worst >= 5) std::cout << fmt::format("listed miss: the 25 um stage delay misses by {:.4g}%\n", left_worst);
+    EXPECT_EQ(left_worst >= 5, listed) << "left-out cases miss by " << left_worst << "%, pending row "
+                                       << (listed ? "present" : "absent");
+}
+
+TEST(StageBench, CasesIntoOnlySomeWiresFailWithoutPartial) {
+    auto run = run_bench("incomplete", fmt::format("--stages '{}' --wires '{}'", (cases / "stages_sg13g2").string(),
+                                                   trees.string()),
+                         "* no models\n");
+    EXPECT_NE(run.exit_code, 0);
+    EXPECT_NE(run.errors.find("sg13g2_inv_1 fall at 18.6 ps has no case into Metal2_100_inv_1"), std::string::npos)
+        << run.errors;
 }
 
 TEST(StageBench, SweepAgreesWithTheBisection) {

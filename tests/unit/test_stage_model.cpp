@@ -75,14 +75,30 @@ wires::Tree line_tree(int pieces, double ohms, double farads) {
     return tree;
 }
 
-CornerStages corner_stages(const liberty::Header& header, const Corner& corner) {
+const Corner& case_corner() {
+    static Corner corner = [] {
+        Corner out;
+        out.name = "case";
+        return out;
+    }();
+    return corner;
+}
+
+CornerStages corner_stages(const liberty::Header& header) {
     CornerStages stages;
-    stages.corner = &corner;
+    stages.corner = &case_corner();
     stages.liberty = cases / "thresholds.lib";
     stages.header = header;
     stages.receiver_cell = "case_inv";
     stages.receiver_pin = "A";
     stages.receiver_cap = 2 * femto;
+    return stages;
+}
+
+// Cases of one cell into the one-resistor tree
+CornerStages planned(const CaseLibrary& library, const std::string& cell) {
+    CornerStages stages = corner_stages(library.header);
+    plan_cell(stages, library.library(), cell, {single_tree()}, "ci");
     return stages;
 }
 
@@ -114,11 +130,9 @@ TEST(StageCeff, ChargeMatchAgainstHandCase) {
 TEST(StageCeff, PiWithoutResistanceGivesTheTotal) {
     wires::Pi pi{10 * femto, 0, 40 * femto};
     EXPECT_DOUBLE_EQ(charge_match(pi, 80 * pico), 50 * femto);
-    int iterations = 0;
     auto result = effective_capacitance(pi, [](double) { return 100 * pico; }, plain_header(), Edge::fall, "r0");
     EXPECT_DOUBLE_EQ(result.ceff, 50 * femto);
     EXPECT_EQ(result.iterations, 1);
-    (void)iterations;
 }
 
 TEST(StageCeff, RampTimeMustBePositive) {
@@ -150,6 +164,13 @@ TEST(StageCeff, MoveJustPastTheToleranceGoesOn) {
     EXPECT_EQ(iterations, 1);
 }
 
+TEST(StageCeff, NegativeSlewFailsNamingTheCase) {
+    wires::Pi pi{10 * femto, 1000, 40 * femto};
+    expect_error([&] { effective_capacitance(pi, [](double) { return -1 * pico; }, plain_header(), Edge::rise,
+                                             "inv_1 A rise met1_25"); },
+                 {"inv_1 A rise met1_25", "not positive"});
+}
+
 TEST(StageCeff, NonPositiveUpdateFails) {
     expect_error([] {
         int count = 0;
@@ -175,11 +196,7 @@ TEST(StageCeff, RampFromTheHeaderThresholdsAndDerate) {
 }
 
 TEST(StageCeff, CaseLibraryGivesTheHandAnswerNotTheFiftyPercentOne) {
-    CaseLibrary library = case_library();
-    Corner corner;
-    corner.name = "case";
-    CornerStages stages = corner_stages(library.header, corner);
-    plan_cell(stages, library.library(), "case_inv", {single_tree()}, "ci");
+    CornerStages stages = planned(case_library(), "case_inv");
     ASSERT_EQ(stages.cases.size(), 2u);
 
     // Hand values: T = 0.45 x 62.5 ps rising and 0.45 x 125 ps falling into tau 40 ps
@@ -209,6 +226,37 @@ TEST(StageCeff, CaseLibraryGivesTheHandAnswerNotTheFiftyPercentOne) {
     EXPECT_NEAR(rise.stage_delay(), rise.driver_delay + rise.wire_delay, 1e-18);
 }
 
+TEST(StageCeff, LoadDependentSlewSettlesAtTheHandFixedPoint) {
+    // Slew 50 ps + 2 ps/fF: the hand iteration from 50 fF settles at its sixth update, 20.4442 fF, within
+    // 0.1% of the fixed point 20.44315 fF
+    CornerStages stages = planned(case_library(), "slewed_inv");
+    ASSERT_EQ(stages.cases.size(), 2u);
+    const StageCase& rise = stages.cases[0];
+    EXPECT_EQ(rise.ceff.iterations, 6);
+    EXPECT_NEAR(rise.ceff.ceff / femto, 20.44419606, 1e-6);
+    EXPECT_NEAR(rise.ceff.ceff / femto / 20.44315081, 1, 1e-3);
+    EXPECT_NEAR(rise.ceff.slew / pico, 50 + 2 * rise.ceff.ceff / femto, 1e-6);
+
+    // Falling: 30 to 70% slews, fixed point 29.54978 fF after five updates
+    EXPECT_EQ(stages.cases[1].ceff.iterations, 5);
+    EXPECT_NEAR(stages.cases[1].ceff.ceff / femto, 29.55783016, 1e-6);
+}
+
+TEST(StageCeff, FallingThresholdIsTheFallingOne) {
+    // output_threshold_pct_fall 40%: the falling ramp reaches it after 60% of 125 ps
+    std::string text = read_text(cases / "thresholds.lib");
+    text.replace(text.find("output_threshold_pct_fall : 55"), 30, "output_threshold_pct_fall : 40");
+    CornerStages stages = planned(case_library(text), "case_inv");
+    ASSERT_EQ(stages.cases.size(), 2u);
+    EXPECT_NEAR(stages.cases[0].ceff.ceff / femto, 21.27315325, 1e-6);
+    EXPECT_NEAR(stages.cases[1].ceff.ceff / femto, 31.93823929, 1e-6);
+
+    // Wire delay at 60% of the swing: (t - tau(1 - e^(-t/tau))) / T = 0.6 inside the 125 ps ramp
+    double t = stages.cases[1].wire_delay + 0.6 * 125 * pico, tau = 40 * pico;
+    ASSERT_LT(t, 125 * pico);
+    EXPECT_NEAR((t - tau * (1 - std::exp(-t / tau))) / (125 * pico), 0.6, 1e-9);
+}
+
 // ----------------------------------------------------------------------
 // Two-pole wire delay
 // ----------------------------------------------------------------------
@@ -230,6 +278,30 @@ TEST(StageWire, StepGivesTheTwoPoleStepDelay) {
     double step = 1 - (t2 * std::exp(-t / t2) - t1 * std::exp(-t / t1)) / (t2 - t1);
     EXPECT_NEAR(step, 0.5, 1e-9);
     EXPECT_GT(t, 0.5 * 40 * pico);
+}
+
+TEST(StageWire, RampOfTheWiresOwnScaleMatchesANumericalSolution) {
+    // b2 y'' + b1 y' + y = ramp, poles at 10 and 40 ps, a 50 ps ramp, RK4 at 1 fs steps in ps units
+    TwoPole model{50 * pico, 400 * pico * pico};
+    double ramp = 50, step = 0.001, time = 0, y = 0, slope = 0, crossing = 0;
+    auto input = [&](double at) { return std::min(at / ramp, 1.0); };
+    auto acceleration = [&](double at, double level, double rate) { return (input(at) - level - 50 * rate) / 400; };
+    while (crossing == 0 && time < 1000) {
+        double k1y = slope, k1v = acceleration(time, y, slope);
+        double k2y = slope + step / 2 * k1v, k2v = acceleration(time + step / 2, y + step / 2 * k1y, k2y);
+        double k3y = slope + step / 2 * k2v, k3v = acceleration(time + step / 2, y + step / 2 * k2y, k3y);
+        double k4y = slope + step * k3v, k4v = acceleration(time + step, y + step * k3y, k4y);
+        double next = y + step / 6 * (k1y + 2 * k2y + 2 * k3y + k4y);
+        slope += step / 6 * (k1v + 2 * k2v + 2 * k3v + k4v);
+        if (y < 0.5 && next >= 0.5) crossing = time + step * (0.5 - y) / (next - y);
+        y = next;
+        time += step;
+    }
+    ASSERT_GT(crossing, 0);
+    EXPECT_NEAR(crossing_time(model, ramp * pico, 0.5, "ramp") / pico, crossing, 1e-3);
+
+    // A single pole at b1 misses it by more than a picosecond
+    EXPECT_GT(std::abs(crossing_time(TwoPole{50 * pico, 0}, ramp * pico, 0.5, "single") / pico - crossing), 1);
 }
 
 TEST(StageWire, SinglePoleGivesItsClosedForm) {
@@ -277,10 +349,8 @@ TEST(StageCases, SlewsOfEachSet) {
 
 TEST(StageCases, SlowestArcInBothOrders) {
     CaseLibrary library = case_library();
-    Corner corner;
-    corner.name = "case";
     for (const char* cell : {"slow_first", "slow_second"}) {
-        CornerStages stages = corner_stages(library.header, corner);
+        CornerStages stages = corner_stages(library.header);
         plan_cell(stages, library.library(), cell, {single_tree()}, "ci");
         ASSERT_EQ(stages.cases.size(), 2u) << cell;
         for (const auto& item : stages.cases) {
@@ -295,15 +365,13 @@ TEST(StageCases, SlowestArcInBothOrders) {
 TEST(StageCases, LoadJustPastMaxCapacitanceIsNotBuilt) {
     // Total 50 fF against max_capacitance 0.05 pF just above and just below
     std::string text = read_text(cases / "thresholds.lib");
-    Corner corner;
-    corner.name = "case";
     for (const auto& [limit, built] : {std::pair{"0.05000001", true}, std::pair{"0.04999999", false}}) {
         std::string changed = text;
         for (std::size_t at = changed.find("max_capacitance : 0.5"); at != std::string::npos;
              at = changed.find("max_capacitance : 0.5", at))
             changed.replace(at, 21, std::string("max_capacitance : ") + limit);
         CaseLibrary library = case_library(changed);
-        CornerStages stages = corner_stages(library.header, corner);
+        CornerStages stages = corner_stages(library.header);
         plan_cell(stages, library.library(), "case_inv", {single_tree()}, "ci");
         EXPECT_EQ(stages.cases.size(), built ? 2u : 0u) << limit;
         EXPECT_EQ(stages.skipped.size(), built ? 0u : 2u) << limit;
@@ -315,9 +383,7 @@ TEST(StageCases, LoadJustPastMaxCapacitanceIsNotBuilt) {
 
 TEST(StageCases, MissingCellOrTableFails) {
     CaseLibrary library = case_library();
-    Corner corner;
-    corner.name = "case";
-    CornerStages stages = corner_stages(library.header, corner);
+    CornerStages stages = corner_stages(library.header);
     expect_error([&] { plan_cell(stages, library.library(), "nocell", {single_tree()}, "ci"); }, {"nocell"});
 
     // A timing group without its fall tables
@@ -326,28 +392,24 @@ TEST(StageCases, MissingCellOrTableFails) {
     std::size_t end = text.find("        }\n", text.find("fall_transition", at)) + 10;
     std::string changed = text.substr(0, at) + text.substr(end);
     CaseLibrary broken = case_library(changed);
-    CornerStages other = corner_stages(broken.header, corner);
+    CornerStages other = corner_stages(broken.header);
     expect_error([&] { plan_cell(other, broken.library(), "case_inv", {single_tree()}, "ci"); },
                  {"case_inv", "no fall tables"});
 }
 
-TEST(StageCases, LeftOutDriverAndWireIsNamedOnceAndNotBuilt) {
+TEST(StageCases, LeftOutCaseIsBuiltWithItsReason) {
     CaseLibrary library = case_library();
-    Corner corner;
-    corner.name = "case";
-    CornerStages stages = corner_stages(library.header, corner);
+    CornerStages stages = corner_stages(library.header);
     wires::Tree other = single_tree();
     other.name = "met1_400_case_inv";
     std::vector<LeftCase> left{{"case_inv", "met1_100", "misses by its receiver term"},
                                {"slow_first", "met1_400", "another driver"}};
     plan_cell(stages, library.library(), "case_inv", {single_tree(), other}, "ci", left);
 
-    // Both edges into met1_400 built, met1_100 named once
-    ASSERT_EQ(stages.cases.size(), 2u);
-    for (const auto& item : stages.cases) EXPECT_EQ(item.tree, "met1_400_case_inv");
-    ASSERT_EQ(stages.left_out.size(), 1u);
-    EXPECT_EQ(stages.left_out.front().wire, "met1_100");
-    EXPECT_EQ(stages.left_out.front().reason, "misses by its receiver term");
+    // Both edges into both wires, the met1_100 ones with the reason
+    ASSERT_EQ(stages.cases.size(), 4u);
+    for (const auto& item : stages.cases)
+        EXPECT_EQ(item.left_out, item.tree == "met1_100_case_inv" ? "misses by its receiver term" : "") << item.tree;
 }
 
 TEST(StageCases, KitListsItsLeftOutCases) {

@@ -109,14 +109,15 @@ TEST(StageSta, EveryCaseGetsItsFigures) {
         EXPECT_GT(item.sta.slew, 0) << item.name();
         EXPECT_GT(item.sta.wire_delay, 0) << item.name();
 
-        // Same load within a few percent, and the 1600 um wire shields more than the 400 um one
+        // Same load and wire delay within a few percent, both below the total
         EXPECT_NEAR(item.sta.ceff / item.ceff.ceff, 1, 0.06) << item.name();
         EXPECT_LT(item.sta.ceff, item.total) << item.name();
+        EXPECT_NEAR(item.sta.wire_delay / item.wire_delay, 1, 0.1) << item.name();
     }
 }
 
 TEST(StageSta, DriverDelayIsTheTableAtItsCeff) {
-    // Second calculation of OpenSTA's driver delay and slew: inv_1's own tables at OpenSTA's Ceff
+    // Second calculation of OpenSTA's driver delay: inv_1's own table at OpenSTA's Ceff
     const Timed& run = timed();
     const liberty::Header& header = run.stages.header;
     int checked = 0;
@@ -181,6 +182,26 @@ TEST(StageSta, MissingRowMarkerOrArcFails) {
     expect_error([&] { read_altered(changed); }, {"case 0", "no arc of report_dcalc"});
 }
 
+TEST(StageSta, SlewIsTheLiveArcsWaveform) {
+    // Case 0 is inv_1 with a falling input: the driver waveform slew after its A v -> Y ^ arc
+    const Timed& run = timed();
+    const std::string& log = run.log;
+    std::size_t start = log.find("ileff: case 0\n");
+    std::size_t arc = log.find("A v -> Y ^", start);
+    std::smatch match;
+    std::string rest = log.substr(arc, log.find("ileff: end 0\n") - arc);
+    ASSERT_TRUE(std::regex_search(rest, match, std::regex(R"(Driver waveform slew = (\S+))")));
+    EXPECT_NEAR(run.stages.cases[0].sta.slew / 1e-9, std::stod(match[1]), 1e-9);
+
+    // Without its waveform lines case 1 fails
+    std::string changed = log;
+    std::size_t from = changed.find("ileff: case 1\n"), to = changed.find("ileff: end 1\n");
+    std::string block = std::regex_replace(changed.substr(from, to - from),
+                                           std::regex(R"(Driver waveform slew = \S+\n)"), "");
+    changed.replace(from, to - from, block);
+    expect_error([&] { read_altered(changed); }, {"case 1", "lacks its Ceff, delay or driver waveform slew"});
+}
+
 TEST(StageSta, EdgeOtherThanTheCaseFails) {
     const std::string& log = timed().log;
     std::smatch match;
@@ -229,10 +250,12 @@ TEST(StageProgram, WritesBothCornersAndKeepsThemOnBadInput) {
     auto [code, log] = run_stages(folder, "");
     ASSERT_EQ(code, 0) << log;
     std::string first = read_text(folder / "out/typ_1p20V_25C/stages.txt");
-    EXPECT_NE(first.find("left sg13g2_inv_1 Metal2_25 "), std::string::npos);
+    EXPECT_TRUE(std::regex_search(first, std::regex("\ncase (\\d+) sg13g2_inv_1 A - \\S+ \\S+ \\S+ Metal2_25_inv_1 .*\n"
+                                                     "sta \\1 .*\nleft \\1 stage delay misses")))
+        << first;
     EXPECT_NE(read_text(folder / "out/stages_report.txt").find("Stages at typ_1p20V_340K"), std::string::npos);
 
-    // Unknown set, missing trees and missing models each fail and leave the files as they were
+    // Unknown set and missing models each fail and leave the files as they were
     auto [set_code, set_log] = run_stages(folder, "--set most");
     EXPECT_EQ(set_code, 1);
     EXPECT_NE(set_log.find("unknown stage set 'most'"), std::string::npos) << set_log;

@@ -27,15 +27,8 @@ LONG     = ["Metal3_1600_inv_1"]
 def step_cases(program):
     """Case and sta line pairs of inv_1 into WIRES, from ileff stages on the case trees"""
     with tempfile.TemporaryDirectory() as folder:
-        # The kit's cell lists without their left-out stage cases, which the bench tests need
-        kits = Path(folder) / "kits"
-        kits.mkdir()
-        (kits / f"{KIT}.toml").write_text((ROOT / "kits" / f"{KIT}.toml").read_text())
-        cells = (ROOT / "kits" / f"{KIT}.cells.toml").read_text()
-        (kits / f"{KIT}.cells.toml").write_text(cells.split("[[stages_left_out]]")[0])
-
-        subprocess.run([program, "stages", "--kit", KIT, "--corner", CORNER, "--wires", str(TREES), "--kits",
-                        str(kits), "--out", folder, "--runs", str(Path(folder) / "runs")], check=True)
+        subprocess.run([program, "stages", "--kit", KIT, "--corner", CORNER, "--wires", str(TREES), "--out", folder,
+                        "--runs", str(Path(folder) / "runs")], check=True)
         lines = (Path(folder) / CORNER / "stages.txt").read_text().splitlines()
     head = [line for line in lines if line.split()[0] in ("#", "kit", "corner", "receiver")]
     pairs = []
@@ -43,7 +36,8 @@ def step_cases(program):
         words = line.split()
         if words[0] == "case" and words[2] == DRIVER and words[8] in WIRES:
             assert lines[index + 1].split()[:2] == ["sta", words[1]]
-            pairs.append((words, lines[index + 1].split()))
+            left = lines[index + 2].split() if index + 2 < len(lines) else []
+            pairs.append((words, lines[index + 1].split(), left[2:] if left[:2] == ["left", words[1]] else None))
     pairs.sort(key=lambda pair: (WIRES.index(pair[0][8]), pair[0][5] != "rise"))
     return head, pairs
 
@@ -52,13 +46,15 @@ def stage_text(head, pairs, ceff_total=False):
     lines = list(head)
     lines.insert(lines.index(next(line for line in head if line.startswith("kit "))),
                  "# Cases of inv_1 into three wires, picked and numbered by tests/cases/stages/stage_cases.py")
-    for index, (case, sta) in enumerate(pairs):
+    for index, (case, sta, left) in enumerate(pairs):
         case = list(case)
         case[1] = str(index)
         if ceff_total:
             case[10] = case[9]
         lines.append(" ".join(case))
         lines.append(" ".join(["sta", str(index)] + sta[2:]))
+        if left is not None:
+            lines.append(" ".join(["left", str(index)] + left))
     return "\n".join(lines) + "\n"
 
 
@@ -101,7 +97,7 @@ def main():
     write("stages_receiver", edited(receiver_line, f"receiver {receiver_cell} {receiver_pin} {float(receiver) * 1.0000015:.9g}"))
     write("stages_no_case", "\n".join(lines[:receiver_line + 1]) + "\n")
 
-    for case, sta in pairs:
+    for case, sta, _ in pairs:
         print(f"{case[8]} input {case[5]}: Ceff {float(case[10]) * 1e15:.4f} fF of {float(case[9]) * 1e15:.4f} fF, "
               f"OpenSTA {float(sta[2]) * 1e15:.4f} fF")
 

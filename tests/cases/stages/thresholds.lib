@@ -62,6 +62,47 @@ library (stage_thresholds) {
       }
     }
   }
+  cell (slewed_inv) {
+    area : 1 ;
+    pin (A) {
+      direction : input ;
+      capacitance : 0.002 ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      max_capacitance : 0.5 ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise (stage_2x2) {
+          index_1 ("0.01, 0.2") ;
+          index_2 ("0.001, 0.1") ;
+          values ("0.021, 0.120", \
+                  "0.041, 0.140") ;
+        }
+        rise_transition (stage_2x2) {
+          index_1 ("0.01, 0.2") ;
+          index_2 ("0.001, 0.1") ;
+          values ("0.052, 0.25", \
+                  "0.052, 0.25") ;
+        }
+        cell_fall (stage_2x2) {
+          index_1 ("0.01, 0.2") ;
+          index_2 ("0.001, 0.1") ;
+          values ("0.0305, 0.080", \
+                  "0.0505, 0.100") ;
+        }
+        fall_transition (stage_2x2) {
+          index_1 ("0.01, 0.2") ;
+          index_2 ("0.001, 0.1") ;
+          values ("0.052, 0.25", \
+                  "0.052, 0.25") ;
+        }
+      }
+    }
+  }
   cell (slow_first) {
     area : 1 ;
     pin (A) {
