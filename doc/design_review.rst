@@ -1136,3 +1136,88 @@ are in datasheet sections 5 and 6.
        line, a missing path or an arc of another delay stops the step.
      - StageSta tests (a real run, OpenSTA's driver delay against inv_1's table at its Ceff, and
        the log refusals); models/KIT/stages_report.txt; the stages bench report.
+   * - S1
+     - Every transition table of the case Liberty was constant, so a Ceff iteration that looked the
+       slew up at the total instead of the running Ceff passed every unit test.
+     - medium
+     - The case Liberty gains slewed_inv, whose slew grows 2 ps/fF. Its hand iteration from 50 fF
+       settles at the sixth update, within 0.1% of the fixed point.
+     - StageCeff.LoadDependentSlewSettlesAtTheHandFixedPoint.
+   * - S2
+     - The 45% rising and 55% falling thresholds give the same fraction of the swing, so a model
+       that read the rising threshold for both edges passed.
+     - medium
+     - A second hand case sets the falling threshold to 40% (60% of the swing) and checks the falling
+       Ceff and wire delay.
+     - StageCeff.FallingThresholdIsTheFallingOne.
+   * - S3
+     - OpenSTA's wire delay and slew were parsed but only checked to be positive. The pin's slew in
+       the path is also the slowest over every arc into the pin, the constant-disabled ones
+       included, so on o21ai_2 and a21oi_1 it is not the live arc's slew.
+     - medium
+     - The slew is read from the ``Driver waveform slew`` line of the live arc, and arcs of the
+       path's delay that differ in Ceff or waveform stop the step. OpenSTA's wire delay must lie
+       within 10% of Ileff's in the real-run test.
+     - StageSta.SlewIsTheLiveArcsWaveform; StageSta.EveryCaseGetsItsFigures.
+   * - S4
+     - The two-pole response to a ramp was tested only at its limits (slow ramp, step), so a single
+       pole at the Elmore time constant passed.
+     - low
+     - A ramp of the wire's own scale is checked against a fourth-order Runge-Kutta solution of the
+       two-pole equation, and a single pole misses it by more than 1 ps.
+     - StageWire.RampOfTheWiresOwnScaleMatchesANumericalSolution.
+   * - S5
+     - The bench report gave errors against ngspice for Ceff and the stage delay alone.
+     - medium
+     - Error columns of Ileff and OpenSTA against ngspice are added for the driver delay, slew and
+       wire delay.
+     - StageBench.ResultsGiveBothFiguresAsByHand (the table row); the stages bench report.
+   * - S6
+     - Leaving the short ihp-sg13g2 stages out of the cases also dropped their Ceff, their receiver
+       term and any new measure of the miss that signoff/pending states.
+     - medium
+     - The cases are built and benched, and a ``left`` line after each marks its stage delay as left
+       out of stage_delay_error_pct. The report prints them with the worst of their misses.
+     - StageCases.LeftOutCaseIsBuiltWithItsReason; StageBench.LeftOutCaseIsReportedButNotJudged.
+   * - S7
+     - The listed-miss test passed whenever the figure stood at 5% or more with the pending row
+       present, so a new miss on a long wire would have passed.
+     - medium
+     - The test case marks its 25 um cases as left out, judges the others against 5%, and requires
+       the pending row exactly while a left-out case misses.
+     - StageBench.Sg13g2StageDelayWithinFivePercent.
+   * - S8
+     - The bench judged whatever cases the stages file held, so a step that dropped every 1600 um
+       case would pass.
+     - medium
+     - Every driver, output edge and input slew of the file must reach all eight wires of the kit as
+       a case or a skipped case, unless ``--partial`` is given (the tests' three-wire files).
+     - StageBench.CasesIntoOnlySomeWiresFailWithoutPartial.
+   * - S9
+     - A charge match or ramp that failed inside the iteration (a negative slew extrapolated below
+       the grid) stopped the step without naming the case.
+     - low
+     - The iteration's errors name the case and the Ceff they were met at.
+     - StageCeff.NegativeSlewFailsNamingTheCase.
+   * - S10
+     - Ileff and the bench place the pin's ``capacitance`` at the receiver, while OpenSTA uses
+       rise_capacitance or fall_capacitance by edge; the loads differ by about 0.001 fF on sky130A.
+     - low
+     - None. The wire step's pi and the bench's Ceff reference use the same capacitor, so Ileff is
+       judged on like terms; the difference is far below the printed digits of Ceff.
+     - Read from the OpenSTA logs of the stage step.
+   * - S11
+     - A missing max_capacitance let every case through unnamed, arcs of one edge could carry
+       different slew indices, another sta version was read as 3.1, and a stray end marker threw a
+       library exception.
+     - low
+     - Each now stops the step with its cause named.
+     - StageCases.MissingMaxCapacitanceFails; StageSta.StrayEndMarkerFails. The slew-index and
+       version checks were read, not tested, because the written Liberty gives every arc of a cell
+       one grid and the machine has one OpenSTA.
+   * - S12
+     - Stale test comments (a missing-trees run that was not made, a shielding check that was not
+       there), an unused variable and a comment pointing to a review ID.
+     - low
+     - Reworded or removed.
+     - Reading of the named files.

@@ -419,3 +419,13 @@ TEST(StageCases, KitListsItsLeftOutCases) {
     EXPECT_EQ(sg13g2.stages_left_out[0].wires.size(), 4u);
     EXPECT_TRUE(load_cells(source_dir / "kits", "sky130").stages_left_out.empty());
 }
+
+TEST(StageCases, MissingMaxCapacitanceFails) {
+    std::string text = read_text(cases / "thresholds.lib");
+    std::size_t at = text.find("max_capacitance : 0.5 ;", text.find("cell (case_inv)"));
+    text.erase(at, std::string("max_capacitance : 0.5 ;").size());
+    CaseLibrary library = case_library(text);
+    CornerStages stages = corner_stages(library.header);
+    expect_error([&] { plan_cell(stages, library.library(), "case_inv", {single_tree()}, "ci"); },
+                 {"case_inv", "no max_capacitance"});
+}

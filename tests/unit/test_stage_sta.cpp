@@ -202,6 +202,14 @@ TEST(StageSta, SlewIsTheLiveArcsWaveform) {
     expect_error([&] { read_altered(changed); }, {"case 1", "lacks its Ceff, delay or driver waveform slew"});
 }
 
+TEST(StageSta, StrayEndMarkerFails) {
+    const std::string& log = timed().log;
+    expect_error([&] { read_altered(replace_first(log, "ileff: case 0\n", "ileff: end 0\nileff: case 0\n")); },
+                 {"end marker 'ileff: end 0' out of order"});
+    expect_error([&] { read_altered(replace_first(log, "ileff: case 0\n", "ileff: end 99\nileff: case 0\n")); },
+                 {"end marker 'ileff: end 99' out of order"});
+}
+
 TEST(StageSta, EdgeOtherThanTheCaseFails) {
     const std::string& log = timed().log;
     std::smatch match;
