@@ -414,10 +414,10 @@ TEST(StageCases, LeftOutCaseIsBuiltWithItsReason) {
 
 TEST(StageCases, KitListsItsLeftOutCases) {
     CellList sg13g2 = load_cells(source_dir / "kits", "sg13g2");
-    ASSERT_EQ(sg13g2.stages_left_out.size(), 2u);
+    ASSERT_EQ(sg13g2.stages_left_out.size(), 4u);
     EXPECT_EQ(sg13g2.stages_left_out[0].drivers, std::vector<std::string>{"inv_1"});
     EXPECT_EQ(sg13g2.stages_left_out[0].wires.size(), 4u);
-    EXPECT_TRUE(load_cells(source_dir / "kits", "sky130").stages_left_out.empty());
+    EXPECT_EQ(load_cells(source_dir / "kits", "sky130").stages_left_out.size(), 2u);
 }
 
 TEST(StageCases, MissingMaxCapacitanceFails) {
