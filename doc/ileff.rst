@@ -672,13 +672,16 @@ all eight wires for each driver, edge and slew it holds fails the bench.
 6 Results
 =========
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 658f6d4, under
-``taskset -c 0,1`` with HOME set to an empty folder, on an otherwise idle machine. Its ``make test`` ran the unit tests, wrote the technology files of both kits
-(``make devices``), characterised the CI sample (``make sample``), drew and extracted the wires
-(``make wires``) and ran ``signoff run signoff/sky130.toml`` and ``signoff run signoff/sg13g2.toml``.
-The sign-off simulated one grid point and one point between grid points of every table, compared
-the 25 C tables with the kit's own, ran the devices and wires benches at every corner and planted
-the ``dropped_2ln2`` and ``pi_exchange`` faults.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 181382d, under
+``taskset -c 0,1`` with HOME set to an empty folder, on an otherwise idle machine. Its ``make test``
+ran the unit tests, wrote the technology files of both kits (``make devices``), characterised the
+CI sample (``make sample``), drew and extracted the wires (``make wires``), wrote the CI stage
+cases (``make stages``) and ran ``signoff run signoff/sky130.toml`` and ``signoff run
+signoff/sg13g2.toml``. The sign-off simulated one grid point and one point between grid points of
+every table, compared the 25 C tables with the kit's own, ran the devices, wires and stages
+benches at every corner and planted the ``dropped_2ln2``, ``total_capacitance`` and
+``pi_exchange`` faults. The cell, device and wire figures are the same to the printed digit as
+those of the earlier run on commit 658f6d4.
 
 6.1 Cells and devices
 ---------------------
@@ -706,15 +709,15 @@ sign-off bound of 5% or 2 ps, with both verdicts. The device proof errors are in
      - SIGNOFF OPEN
 
 Both verdicts are OPEN because every cell, field and row not built yet, and every field left out,
-stands on signoff/pending; the 340 K corners have no kit tables to compare. The spec rows of the
-stage step fail because its benches do not exist yet, and stand on signoff/pending as not built.
+stands on signoff/pending; the 340 K corners have no kit tables to compare. The reff_slope_ratio
+row fails because the R_EFF driver and its bench are not built yet, and stands on signoff/pending.
 The characterisation reports beside each Liberty give decks, transients, final grids and the worst
 between-point error of every cell. After three passes sg13g2_a21oi_1 at 25 C keeps five points
 past the split limit of 2.5% and 1 ps (worst 2.74%, 4.61 ps) and sg13g2_inv_1 keeps two at 25 C
 and three at 340 K (worst 3.08%, 2.10 ps); all lie within the sign-off bound, so the cells are
 written. The planted fault ``dropped_2ln2`` read 40.9% on nmos_eff_res_width at tt_025C_1v80 and
-was caught. The Liberty files, technology files and wire reports written were byte for byte equal
-to the committed ones.
+was caught. The Liberty files, technology files, wire reports and stage reports written were byte
+for byte equal to the committed ones.
 
 6.2 Wires
 ---------
@@ -927,10 +930,553 @@ buf_8). ``pi_slew_error_pct`` was 3.80% at tt_025C_1v80 and 3.20% at tt_340K_1v8
 on met1_1600_buf_8 falling, and 0 on ihp-sg13g2. The planted fault ``pi_exchange`` read 30.39% on
 pi_delay at typ_1p20V_25C (Metal2_1600_buf_8 rising) and was caught.
 
-6.3 Run times
+6.3 Stages
+----------
+
+The stages bench of that run gave the figures below, with the worst case of each at either corner.
+Edges in the case names are the driver's input edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - ceff_error_pct
+     - stage_delay_error_pct
+     - Stage delays left out
+   * - sky130A
+     - 3.81% at tt_025C_1v80 and 3.00% at tt_340K_1v80 (o21ai_2 A1 rising into met2 1600 um)
+     - 2.83% and 2.25% (o21ai_2 A1 rising and inv_1 rising into met2 1600 um)
+     - inv_1 into the 25 um wires, within 2 ps at the smallest slew
+   * - ihp-sg13g2
+     - 1.56% at typ_1p20V_25C and 1.40% at typ_1p20V_340K (inv_1 rising into Metal3 1600 um)
+     - 2.68% and 2.66% (inv_1 rising into Metal3 400 um)
+     - inv_1 and a21oi_1 into the 25 and 100 um wires, worst 11.25% (3.4 ps, inv_1 into Metal3
+       25 um at 340 K)
+
+The single-ramp Ceff lies below the reference at 1600 um, by up to 3.8% on sky130A's falling
+outputs, where OpenSTA's ``dmp_ceff_elmore`` stays within 0.9%. Over all 128 CI cases Ileff's Ceff
+is closer to the reference in 104 and its stage delay in 104, OpenSTA's driver delay is closer in
+103, and the wire delays split 70 to 58. On the short ihp-sg13g2 wires both timers miss the stage
+delay by the same amount, the receiver term, because both place the Liberty pin capacitance at the
+receiver. The planted fault ``total_capacitance`` read 13.9% on stage_delay at tt_025C_1v80 (o21ai_2
+A1 rising into met2 1600 um) and was caught. The table gives the 400 and 1600 um cases at 25 C;
+stages_bench.txt of each corner lists every case with its driver, slew and wire delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Driver
+     - Output
+     - Wire
+     - Total (fF)
+     - Ceff Ileff (fF)
+     - Ceff OpenSTA (fF)
+     - Reference (fF)
+     - Ileff err (%)
+     - OpenSTA err (%)
+     - Stage Ileff (ps)
+     - Stage OpenSTA (ps)
+     - ngspice (ps)
+     - Ileff err (%)
+     - OpenSTA err (%)
+   * - ihp-sg13g2
+     - inv_1
+     - rise
+     - Metal2 400 um
+     - 33.18
+     - 32.45
+     - 32.56
+     - 32.46
+     - -0.02
+     - +0.31
+     - 111.0
+     - 111.3
+     - 108.6
+     - +2.27
+     - +2.53
+   * - ihp-sg13g2
+     - inv_1
+     - rise
+     - Metal2 1600 um
+     - 121.06
+     - 111.29
+     - 112.66
+     - 112.15
+     - -0.76
+     - +0.46
+     - 369.2
+     - 372.4
+     - 370.7
+     - -0.39
+     - +0.46
+   * - ihp-sg13g2
+     - inv_1
+     - rise
+     - Metal3 400 um
+     - 30.03
+     - 29.29
+     - 29.39
+     - 29.30
+     - -0.02
+     - +0.33
+     - 102.3
+     - 102.6
+     - 99.8
+     - +2.54
+     - +2.82
+   * - ihp-sg13g2
+     - inv_1
+     - rise
+     - Metal3 1600 um
+     - 108.16
+     - 99.07
+     - 100.37
+     - 99.88
+     - -0.81
+     - +0.49
+     - 331.9
+     - 334.9
+     - 333.1
+     - -0.37
+     - +0.53
+   * - ihp-sg13g2
+     - inv_1
+     - fall
+     - Metal2 400 um
+     - 33.18
+     - 32.19
+     - 32.32
+     - 32.22
+     - -0.08
+     - +0.31
+     - 91.2
+     - 91.4
+     - 89.0
+     - +2.41
+     - +2.70
+   * - ihp-sg13g2
+     - inv_1
+     - fall
+     - Metal2 1600 um
+     - 121.06
+     - 107.45
+     - 109.42
+     - 109.01
+     - -1.44
+     - +0.37
+     - 297.1
+     - 300.5
+     - 299.7
+     - -0.87
+     - +0.26
+   * - ihp-sg13g2
+     - inv_1
+     - fall
+     - Metal3 400 um
+     - 30.03
+     - 29.02
+     - 29.13
+     - 29.05
+     - -0.10
+     - +0.26
+     - 84.3
+     - 84.5
+     - 82.1
+     - +2.68
+     - +2.94
+   * - ihp-sg13g2
+     - inv_1
+     - fall
+     - Metal3 1600 um
+     - 108.16
+     - 95.47
+     - 97.37
+     - 96.98
+     - -1.56
+     - +0.40
+     - 267.2
+     - 270.5
+     - 269.6
+     - -0.89
+     - +0.32
+   * - ihp-sg13g2
+     - a21oi_1
+     - rise
+     - Metal2 400 um
+     - 33.18
+     - 32.84
+     - 32.88
+     - 32.84
+     - +0.02
+     - +0.14
+     - 244.7
+     - 244.9
+     - 240.0
+     - +1.95
+     - +2.04
+   * - ihp-sg13g2
+     - a21oi_1
+     - rise
+     - Metal2 1600 um
+     - 121.06
+     - 116.48
+     - 116.98
+     - 116.56
+     - -0.07
+     - +0.36
+     - 766.1
+     - 768.6
+     - 763.0
+     - +0.40
+     - +0.74
+   * - ihp-sg13g2
+     - a21oi_1
+     - rise
+     - Metal3 400 um
+     - 30.03
+     - 29.69
+     - 29.73
+     - 29.68
+     - +0.02
+     - +0.16
+     - 226.5
+     - 226.8
+     - 221.8
+     - +2.14
+     - +2.24
+   * - ihp-sg13g2
+     - a21oi_1
+     - rise
+     - Metal3 1600 um
+     - 108.16
+     - 103.92
+     - 104.39
+     - 103.99
+     - -0.07
+     - +0.38
+     - 690.3
+     - 692.8
+     - 687.2
+     - +0.46
+     - +0.82
+   * - ihp-sg13g2
+     - a21oi_1
+     - fall
+     - Metal2 400 um
+     - 33.18
+     - 32.69
+     - 32.74
+     - 32.69
+     - -0.01
+     - +0.15
+     - 179.1
+     - 179.3
+     - 175.5
+     - +2.02
+     - +2.14
+   * - ihp-sg13g2
+     - a21oi_1
+     - fall
+     - Metal2 1600 um
+     - 121.06
+     - 114.20
+     - 114.97
+     - 114.52
+     - -0.28
+     - +0.39
+     - 552.4
+     - 555.1
+     - 551.0
+     - +0.26
+     - +0.74
+   * - ihp-sg13g2
+     - a21oi_1
+     - fall
+     - Metal3 400 um
+     - 30.03
+     - 29.53
+     - 29.59
+     - 29.54
+     - -0.02
+     - +0.19
+     - 166.2
+     - 166.4
+     - 162.6
+     - +2.23
+     - +2.38
+   * - ihp-sg13g2
+     - a21oi_1
+     - fall
+     - Metal3 1600 um
+     - 108.16
+     - 101.80
+     - 102.53
+     - 102.11
+     - -0.30
+     - +0.42
+     - 498.3
+     - 500.9
+     - 496.8
+     - +0.31
+     - +0.83
+   * - sky130A
+     - inv_1
+     - rise
+     - met1 400 um
+     - 36.08
+     - 35.52
+     - 35.57
+     - 35.53
+     - -0.03
+     - +0.12
+     - 285.0
+     - 285.4
+     - 285.4
+     - -0.13
+     - +0.00
+   * - sky130A
+     - inv_1
+     - rise
+     - met1 1600 um
+     - 137.78
+     - 129.56
+     - 130.60
+     - 130.32
+     - -0.58
+     - +0.22
+     - 1071.2
+     - 1077.8
+     - 1080.2
+     - -0.83
+     - -0.22
+   * - sky130A
+     - inv_1
+     - rise
+     - met2 400 um
+     - 33.47
+     - 32.94
+     - 32.99
+     - 32.94
+     - -0.02
+     - +0.14
+     - 265.7
+     - 266.0
+     - 266.0
+     - -0.12
+     - +0.02
+   * - sky130A
+     - inv_1
+     - rise
+     - met2 1600 um
+     - 127.04
+     - 119.38
+     - 120.36
+     - 120.08
+     - -0.58
+     - +0.23
+     - 989.0
+     - 995.3
+     - 997.4
+     - -0.84
+     - -0.22
+   * - sky130A
+     - inv_1
+     - fall
+     - met1 400 um
+     - 36.08
+     - 34.66
+     - 34.77
+     - 34.74
+     - -0.24
+     - +0.09
+     - 128.0
+     - 128.3
+     - 127.1
+     - +0.68
+     - +0.94
+   * - sky130A
+     - inv_1
+     - fall
+     - met1 1600 um
+     - 137.78
+     - 114.98
+     - 118.65
+     - 118.90
+     - -3.30
+     - -0.21
+     - 479.6
+     - 488.1
+     - 492.6
+     - -2.62
+     - -0.91
+   * - sky130A
+     - inv_1
+     - fall
+     - met2 400 um
+     - 33.47
+     - 32.11
+     - 32.22
+     - 32.19
+     - -0.25
+     - +0.10
+     - 119.4
+     - 119.7
+     - 118.6
+     - +0.73
+     - +1.00
+   * - sky130A
+     - inv_1
+     - fall
+     - met2 1600 um
+     - 127.04
+     - 105.76
+     - 109.22
+     - 109.46
+     - -3.38
+     - -0.22
+     - 442.9
+     - 450.8
+     - 455.0
+     - -2.66
+     - -0.91
+   * - sky130A
+     - o21ai_2
+     - rise
+     - met1 400 um
+     - 36.08
+     - 35.56
+     - 35.62
+     - 35.55
+     - +0.02
+     - +0.19
+     - 339.2
+     - 339.6
+     - 339.3
+     - -0.02
+     - +0.10
+   * - sky130A
+     - o21ai_2
+     - rise
+     - met1 1600 um
+     - 137.78
+     - 129.70
+     - 130.67
+     - 130.12
+     - -0.33
+     - +0.42
+     - 1145.4
+     - 1151.8
+     - 1151.5
+     - -0.53
+     - +0.03
+   * - sky130A
+     - o21ai_2
+     - rise
+     - met2 400 um
+     - 33.47
+     - 32.98
+     - 33.04
+     - 32.97
+     - +0.02
+     - +0.20
+     - 319.3
+     - 319.7
+     - 319.3
+     - -0.01
+     - +0.12
+   * - sky130A
+     - o21ai_2
+     - rise
+     - met2 1600 um
+     - 127.04
+     - 119.52
+     - 120.44
+     - 119.92
+     - -0.33
+     - +0.43
+     - 1061.3
+     - 1067.3
+     - 1066.9
+     - -0.53
+     - +0.03
+   * - sky130A
+     - o21ai_2
+     - fall
+     - met1 400 um
+     - 36.08
+     - 34.53
+     - 34.71
+     - 34.55
+     - -0.08
+     - +0.45
+     - 126.1
+     - 126.6
+     - 125.2
+     - +0.74
+     - +1.09
+   * - sky130A
+     - o21ai_2
+     - fall
+     - met1 1600 um
+     - 137.78
+     - 110.80
+     - 116.01
+     - 115.11
+     - -3.75
+     - +0.78
+     - 424.0
+     - 434.2
+     - 436.3
+     - -2.82
+     - -0.49
+   * - sky130A
+     - o21ai_2
+     - fall
+     - met2 400 um
+     - 33.47
+     - 31.99
+     - 32.17
+     - 32.01
+     - -0.08
+     - +0.48
+     - 119.0
+     - 119.4
+     - 118.0
+     - +0.78
+     - +1.16
+   * - sky130A
+     - o21ai_2
+     - fall
+     - met2 1600 um
+     - 127.04
+     - 101.93
+     - 106.80
+     - 105.96
+     - -3.81
+     - +0.79
+     - 393.1
+     - 402.6
+     - 404.6
+     - -2.83
+     - -0.48
+
+The main job, ``make models JOBS=4`` on a clean clone of commit e44746b under ``taskset -c 4-7``,
+took 16 min 30 s with the stage step of every written cell at the smallest and middle slews (124
+sky130A and 128 ihp-sg13g2 cases a corner; buf_1 into met1 1600 um passes its max_capacitance and is
+not built). Its first ``signoff sim signoff/KIT.toml stages -D set=full`` found the short-wire
+misses of nand2_1 and buf_1 on ihp-sg13g2 (up to 9.8%) and of inv_1 and nand2_1 on sky130A (up to
+6.3%), now entries of kits/KIT.cells.toml. With the stage step rerun on commit 181382d, the same
+command gave ceff_error_pct 3.81% and 1.59% and stage_delay_error_pct 3.06% and 4.27% on sky130A
+and ihp-sg13g2, with 16 and 56 stage delays a corner left out (worst 6.34% and 11.25%). It took
+15 min 9 s and 8 min 18 s on three cores each.
+
+6.4 Run times
 -------------
 
-That ``.ci/run`` took 27 min 8 s in all. The table gives its phases under ``taskset -c 0,1``.
+That ``.ci/run`` took 42 min 17 s in all. The table gives its phases under ``taskset -c 0,1``. The
+sign-off runs its checks side by side and its faults after them, so a bench's time at each corner
+is its share of two cores among the other benches.
 
 .. list-table::
    :header-rows: 1
@@ -939,44 +1485,45 @@ That ``.ci/run`` took 27 min 8 s in all. The table gives its phases under ``task
      - sky130A
      - ihp-sg13g2
    * - build of ``ileff`` and its tests (empty ccache)
-     - 255 s for both
+     - 400 s for both
      -
-   * - 505 unit tests
-     - 257 s for both
+   * - 559 unit tests
+     - 330 s for both
      -
    * - device step
-     - 52 s
-     - 6 s
-   * - sample characterisation, both corners
-     - 383 s
-     - 386 s
-   * - wire step, 16 Magic runs
-     - 20 s
      - 48 s
+     - 5 s
+   * - sample characterisation, both corners
+     - 428 s
+     - 448 s
+   * - wire step, 16 Magic runs
+     - 19 s
+     - 36 s
+   * - stage step with OpenSTA, both corners
+     - under 1 s
+     - under 1 s
    * - wires bench, each corner
-     - 32 to 35 s
-     - 7 to 10 s
-   * - planted fault, with its build through ccache
-     - 82 s (``dropped_2ln2``)
-     - 63 s (``pi_exchange``)
+     - 24 to 27 s
+     - 7 to 9 s
+   * - stages bench, each corner
+     - 182 to 183 s
+     - 151 to 153 s
+   * - sign-off checks before the faults
+     - 216 s
+     - 171 s
+   * - planted faults, with their builds through ccache
+     - 131 s (``dropped_2ln2``) and 359 s (``total_capacitance``), side by side
+     - 65 s (``pi_exchange``)
    * - sign-off in all
-     - 132 s
-     - 87 s
+     - 579 s
+     - 240 s
 
-The Debian packages were installed already, so the run took the check path of ``.ci/run``, not
-its install path. A run on commit 2bd9277, which differs only in documents, took 29 min 48 s with
-the main job below on other cores, and gave the same figures. Earlier runs on commits 241e6b8 and
-36c5c1b, with other work on the other cores, passed in 29 min 16 s and 28 min 57 s with the same
-figures, except that 241e6b8 still checked the layouts with Magic's fast rule deck.
-
-``make models JOBS=4``, the main job, ran on a clean clone of commit 2bd9277 under
-``taskset -c 4-7`` beside the ``.ci/run`` on that commit and took 13 min 50 s. It wrote the technology files,
-the wire reports and the four libraries byte for byte equal to the committed ones (compared with
-``cmp``), since the full lists equal the CI lists for now. ``signoff run signoff/KIT.toml -D
-set=full`` on those libraries then gave the same medians (6.27% and 4.01%), every arcs item passed
-and both faults were caught (40.9% and 30.39%). Its verdicts were FAIL, not OPEN, because that
-clone held no CI sample, so the ``[[rebuilt]]`` entries, which compare the CI sample with the
-committed one, had no file to read.
+Against the run on commit 658f6d4 (27 min 8 s, same machine, idle), the stage step and the stages
+bench added about 310 s to the sign-off checks of both kits, the ``total_capacitance`` fault about
+280 s to the sky130A faults, and the stage tests 73 s to the unit tests. The Debian packages were
+installed already, so the run took the check path of ``.ci/run``, not its install path. A run on
+commit f3ef03e, before the findings of section 10 of the design review were mended, took 45 min
+32 s with the main job on other cores and passed with the same verdicts.
 
 7 Verification
 ==============
