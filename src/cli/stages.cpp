@@ -32,12 +32,6 @@ struct Arguments : RunArguments {
     std::string tcl, models, wires, set = "ci";
 };
 
-const liberty::Group& library_of(const liberty::Group& root, const fs::path& file) {
-    const liberty::Group* library = root.type == "library" ? &root : root.group("library", "");
-    if (!library) throw Error(fmt::format("{} holds no library group", file.string()));
-    return *library;
-}
-
 // Driver cells of the set: the CI list, or every cell of the written Liberty
 std::vector<std::string> drivers_of(const Kit& kit, const CellList& cells, const std::string& set,
                                     const liberty::Group& library) {
@@ -97,7 +91,7 @@ int run(const Arguments& args) {
         item.corner = corner;
         item.liberty = wires::written_liberty(fs::path(args.models) / kit.name, *corner);
         liberty::Group root = liberty::read_file(item.liberty);
-        const liberty::Group& library = library_of(root, item.liberty);
+        const liberty::Group& library = liberty::library_group(root, item.liberty.string());
         item.header = liberty::read_header(library, item.liberty.string());
         item.receiver_cell = trees.front().receiver_cell;
         item.receiver_pin = trees.front().receiver_pin;

@@ -32,7 +32,7 @@ struct Arguments : RunArguments {
 // Pins of a direction
 std::vector<std::string> pins_of(const Kit& kit, const std::string& cell, const std::string& direction) {
     liberty::Group root = liberty::read_file(kit.corners.front().liberty);
-    const liberty::Group& library = root.type == "library" ? root : *root.group("library", "");
+    const liberty::Group& library = liberty::library_group(root, kit.corners.front().liberty);
     std::vector<std::string> out;
     for (const auto& pin : liberty::read_cell(library, cell, kit.corners.front().liberty).pins)
         if (pin.direction == direction) out.push_back(pin.name);

@@ -460,4 +460,10 @@ std::vector<double> parse_list(const std::string& text, const std::string& what)
     return numbers;
 }
 
+const Group& library_group(const Group& root, const std::string& origin) {
+    const Group* library = root.type == "library" ? &root : root.group("library", "");
+    if (!library) throw Error(fmt::format("{} holds no library group", origin));
+    return *library;
+}
+
 }  // namespace ileff::liberty

@@ -34,6 +34,10 @@ struct Group {
 Group parse(const std::string& text, const std::string& origin);
 Group read_file(const std::filesystem::path& file);
 
+// The library group of a read file: the root itself, or its one library
+// child. Throws naming origin when there is none.
+const Group& library_group(const Group& root, const std::string& origin);
+
 // Numbers of a values or index string: "0.01, 0.02" -> {0.01, 0.02}
 std::vector<double> parse_list(const std::string& text, const std::string& what);
 

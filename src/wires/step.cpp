@@ -87,8 +87,7 @@ fs::path written_liberty(const fs::path& models, const Corner& corner) {
 // Input pin capacitance in F
 double pin_capacitance(const fs::path& file, const std::string& cell, const std::string& pin) {
     liberty::Group root = liberty::read_file(file);
-    const liberty::Group* library = root.type == "library" ? &root : root.group("library", "");
-    if (!library) throw Error(fmt::format("{} holds no library group", file.string()));
+    const liberty::Group* library = &liberty::library_group(root, file.string());
     auto header = liberty::read_header(*library, file.string());
     const liberty::Group* cell_group = library->group("cell", cell);
     if (!cell_group) throw Error(fmt::format("{} holds no cell {}", file.string(), cell));
@@ -118,7 +117,7 @@ std::vector<WirePlan> plan_wires(const Kit& kit) {
 
     // Cells and their pins
     liberty::Group kit_root = liberty::read_file(kit.corners.front().liberty);
-    const liberty::Group& kit_library = kit_root.type == "library" ? kit_root : *kit_root.group("library", "");
+    const liberty::Group& kit_library = liberty::library_group(kit_root, kit.corners.front().liberty);
     std::string receiver = kit.cell_name(wires.receiver);
     std::string receiver_pin = only_pin(kit, kit_library, receiver, "input");
     std::string tap = wires.tap.empty() ? std::string() : kit.cell_name(wires.tap);

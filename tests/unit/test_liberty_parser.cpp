@@ -309,3 +309,18 @@ TEST(LibertyParser, NamesTheItemOfAGarbledNumber) {
     message = list_error("0.01, 0.02, , 0.04");
     EXPECT_NE(message.find("empty item 3 in"), std::string::npos) << message;
 }
+
+TEST(LibertyParser, LibraryGroupOfTheRootOrItsChild) {
+    Group library = parse("library (lib) { }", "one.lib");
+    EXPECT_EQ(&library_group(library, "one.lib"), &library);
+
+    // A root that is not a library and holds none
+    Group other;
+    other.type = "cell";
+    try {
+        library_group(other, "other.lib");
+        ADD_FAILURE() << "no error thrown";
+    } catch (const ileff::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("other.lib holds no library group"), std::string::npos);
+    }
+}

@@ -86,6 +86,17 @@ std::string replace_first(std::string text, const std::string& from, const std::
     return text.replace(at, from.size(), to);
 }
 
+// The log with pattern replaced inside one case's report alone
+std::string replace_in_case(const std::string& log, int index, const std::string& pattern,
+                            const std::string& replacement) {
+    std::string changed = log;
+    std::size_t start = changed.find(fmt::format("ileff: case {}\n", index));
+    std::size_t end = changed.find(fmt::format("ileff: end {}\n", index));
+    changed.replace(start, end - start,
+                    std::regex_replace(changed.substr(start, end - start), std::regex(pattern), replacement));
+    return changed;
+}
+
 // Table of the case's arc, found by its pin alone (inv_1 has one)
 const liberty::Table& inv_table(const Timed& run, const StageCase& item, bool delay) {
     static liberty::Cell cell = liberty::read_model(run.root, "sky130_fd_sc_hd__inv_1", "sample");
@@ -174,11 +185,7 @@ TEST(StageSta, MissingRowMarkerOrArcFails) {
     expect_error([&] { read_altered(cut); }, {"ends inside a case"});
 
     // Delay lines that no longer match the path
-    std::string changed = log;
-    std::size_t start = changed.find("ileff: case 0\n"), end = changed.find("ileff: end 0\n");
-    std::string block = std::regex_replace(changed.substr(start, end - start), std::regex(R"(Delay = \S+)"),
-                                           "Delay = 9.999999");
-    changed.replace(start, end - start, block);
+    std::string changed = replace_in_case(log, 0, R"(Delay = \S+)", "Delay = 9.999999");
     expect_error([&] { read_altered(changed); }, {"case 0", "no arc of report_dcalc"});
 }
 
@@ -194,11 +201,7 @@ TEST(StageSta, SlewIsTheLiveArcsWaveform) {
     EXPECT_NEAR(run.stages.cases[0].sta.slew / 1e-9, std::stod(match[1]), 1e-9);
 
     // Without its waveform lines case 1 fails
-    std::string changed = log;
-    std::size_t from = changed.find("ileff: case 1\n"), to = changed.find("ileff: end 1\n");
-    std::string block = std::regex_replace(changed.substr(from, to - from),
-                                           std::regex(R"(Driver waveform slew = \S+\n)"), "");
-    changed.replace(from, to - from, block);
+    std::string changed = replace_in_case(log, 1, R"(Driver waveform slew = \S+\n)", "");
     expect_error([&] { read_altered(changed); }, {"case 1", "lacks its Ceff, delay or driver waveform slew"});
 }
 

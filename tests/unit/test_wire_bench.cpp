@@ -59,9 +59,9 @@ BenchRun run_results(const std::string& name, const std::string& file, const std
 liberty::Table written_table(const fs::path& file, const std::string& cell, const std::string& pin,
                              const std::string& kind) {
     liberty::Group root = liberty::read_file(file);
-    const liberty::Group* library = root.type == "library" ? &root : root.group("library", "");
+    const liberty::Group* library = &liberty::library_group(root, file.string());
     const liberty::Group* table = nullptr;
-    if (library && library->group("cell", cell) && library->group("cell", cell)->group("pin", pin)) {
+    if (library->group("cell", cell) && library->group("cell", cell)->group("pin", pin)) {
         auto timings = library->group("cell", cell)->group("pin", pin)->groups_of("timing");
         if (timings.size() == 1) {
             auto found = timings.front()->groups_of(kind);
